@@ -92,8 +92,8 @@ XM49 copy_clkb copy_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as
 XM50 copy_clk copy_clkb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ copy of d2c M12
 XM51 copy_clk copy_clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of d2c M13
 XC6 copy_clk vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ copy of the clk wire load
-XM52 clk_load copy_clk vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ dummy, stands in for the div678 and spine_buf clock gates
-XM53 clk_load copy_clk vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ dummy, with M52
+XM52 clk_load copy_clk vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ dummy, stands in for the div678 clock gates
+XM53 clk_load copy_clk vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dummy, with M52
 
 * copy the div678 output flop
 * The data input is held at the state that raises div, and the precharge of copy_q

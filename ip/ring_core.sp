@@ -1,6 +1,6 @@
 * Ring oscillator core
 
-.subckt ring_core inj b0 b1 b2 itune vbn op on vdd vss
+.subckt ring_core inj b0 b1 b2 itune vbn op on cp cn vdd vss
 
 * controllers and tuning input
 xbias vbn vlow vdd vss ring_bias
@@ -10,19 +10,20 @@ xbandinv b0 b1 b2 n0 n1 n2 vdd vss ring_bandinv
 
 * four stages, crossed at the return
 xstage1 on op s1p s1n vpb vbn vtn vdd vss ring_cell
-xstage2 s1p s1n s2p s2n vpb vbn vtn vdd vss ring_cell
-xstage3 s2p s2n s3p s3n vpb vbn vtn vdd vss ring_cell
+xstage2 s1p s1n cp cn vpb vbn vtn vdd vss ring_cell
+xstage3 cp cn s3p s3n vpb vbn vtn vdd vss ring_cell
 xstage4 s3p s3n op on vpb vbn vtn vdd vss ring_cell
 
 * band banks
 xbank1 s1p s1n n0 n1 n2 vss ring_bank
-xbank2 s2p s2n n0 n1 n2 vss ring_bank
+xbank2 cp cn n0 n1 n2 vss ring_bank
 xbank3 s3p s3n n0 n1 n2 vss ring_bank
 xbank4 op on n0 n1 n2 vss ring_bank
 
-* loads matching the converter on stage 4
+* loads matching the converters on stages 2 and 4
+* Stage 2 clocks the output, because the switch shorts stage 4 and leaves it with a small
+* swing after each pulse. Stage 4 keeps the pulled crossing for the divider.
 xdummy1 s1p s1n vss ring_dummy
-xdummy2 s2p s2n vss ring_dummy
 xdummy3 s3p s3n vss ring_dummy
 
 * open the injection window while on is above op
@@ -34,7 +35,7 @@ xwindow4 on op vbn q4 vdd vss ring_window
 
 * load the other stages alike
 xwindowload1 s1p s1n vbn vdd vss ring_window_load
-xwindowload2 s2p s2n vbn vdd vss ring_window_load
+xwindowload2 cp cn vbn vdd vss ring_window_load
 xwindowload3 s3p s3n vbn vdd vss ring_window_load
 
 * gate the injection switch
