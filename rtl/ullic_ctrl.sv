@@ -6,14 +6,17 @@ module ullic_ctrl #(
   parameter logic [1:0] RATIO_PRESET   = 2'b10,
   parameter logic [2:0] BAND_PRESET    = 3'd4,
   parameter logic [5:0] CODE_PRESET    = 6'd32,
+  parameter logic [7:0] FRACTION_PRESET = 8'd0,
   parameter bit         START_TRACKING = 1'b0,
   parameter bit         START_FINE     = 1'b0,
+  parameter bit         START_LOCKED   = 1'b0,
   parameter bit         EN_PRESET      = 1'b0
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       early,
   input  logic       cnt,
+  input  logic       hit,
   input  logic [3:0] addr,
   input  logic [7:0] wdata,
   input  logic       we,
@@ -44,9 +47,9 @@ module ullic_ctrl #(
   localparam logic [7:0] DAC_GAIN_TYPICAL = 8'd93;
 
   // Size the accumulator steps
-  localparam logic [12:0] ACCUMULATOR_MAX = 13'h1FFF;
-  localparam logic [12:0] STEP_COARSE     = 13'd32;
-  localparam logic [12:0] STEP_FINE       = 13'd1;
+  localparam logic [13:0] ACCUMULATOR_MAX = 14'h3FFF;
+  localparam logic [13:0] STEP_COARSE     = 14'd64;
+  localparam logic [13:0] STEP_FINE       = 14'd1;
 
   // Name the sequencer states
   typedef enum logic [2:0] {
@@ -75,6 +78,7 @@ module ullic_ctrl #(
   logic [2:0] band_value;
   logic [5:0] dac_value;
   logic [7:0] dac_gain;
+  logic [7:0] fraction_value;
   logic       write_control;
   logic [1:0] ratio_written;
   logic       restart;
@@ -89,7 +93,7 @@ module ullic_ctrl #(
   // Hold control registers
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      enable        <= START_TRACKING;
+      enable        <= START_TRACKING || START_LOCKED;
       ratio         <= RATIO_PRESET;
       hold          <= 1'b0;
       gate_override <= EN_PRESET;
@@ -97,6 +101,7 @@ module ullic_ctrl #(
       band_override <= 1'b0;
       dac_value     <= CODE_PRESET;
       dac_override  <= 1'b0;
+      fraction_value <= FRACTION_PRESET;
       trim          <= 3'b100;
       dac_gain      <= DAC_GAIN_TYPICAL;
     end else if (we) begin
@@ -112,8 +117,9 @@ module ullic_ctrl #(
           band_override <= wdata[7];
         end
         ADDR_DAC: begin
-          dac_value     <= wdata[5:0];
-          dac_override  <= wdata[7];
+          dac_value      <= wdata[5:0];
+          dac_override   <= wdata[7];
+          fraction_value <= 8'd0;
         end
         ADDR_TRIM: trim     <= wdata[2:0];
         ADDR_GAIN: dac_gain <= wdata;
@@ -123,12 +129,15 @@ module ullic_ctrl #(
 
   // Step the sequencer
   state_t state;
+  logic   lock_broken;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)
-      state <= START_TRACKING ? STATE_SYNC : STATE_RESET;
+      state <= START_LOCKED ? STATE_LOCK : START_TRACKING ? STATE_SYNC : STATE_RESET;
     else if (restart || !enable)
       state <= STATE_RESET;
+    else if (state == STATE_LOCK && lock_broken)
+      state <= STATE_ACQUIRE;
     else
       case (state)
         // Band search and DAC set are not built yet, so an enabled sequencer
@@ -144,10 +153,32 @@ module ullic_ctrl #(
 
   assign lock = state == STATE_LOCK;
 
-  // Tie off the lock detector and band counter outputs, which are not built yet.
-  assign lost       = 1'b0;
+  // Tie off the band counter outputs, which are not built yet.
   assign cal_fail   = 1'b0;
   assign count_last = 8'd0;
+
+  // Watch for missed pulses
+  // hit at an edge reports the window of the edge before, when the pulse
+  // generator still saw the inj_en of the period before that.
+  logic hit_sampled, inj_en_last, inj_en_sampled;
+
+  assign lock_broken = (inj_en_sampled && !hit_sampled) || code == 6'd0 || code == 6'd63;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      hit_sampled    <= 1'b1;
+      inj_en_last    <= START_LOCKED;
+      inj_en_sampled <= START_LOCKED;
+      lost           <= 1'b0;
+    end else begin
+      hit_sampled    <= hit;
+      inj_en_last    <= inj_en;
+      inj_en_sampled <= inj_en_last;
+      if (restart)
+        lost <= 1'b0;
+      else if (lock && lock_broken)
+        lost <= 1'b1;
+    end
 
   // Sample the detector
   // early is held for the whole period in which it was produced, and its
@@ -168,7 +199,7 @@ module ullic_ctrl #(
       early_sampled <= 1'b0;
       early_last    <= 1'b0;
       tracked_last  <= 1'b0;
-      toggles       <= 4'd0;
+      toggles       <= START_LOCKED ? 4'd8 : 4'd0;
       preset_step   <= START_FINE;
     end else begin
       early_sampled <= early;
@@ -185,68 +216,68 @@ module ullic_ctrl #(
     end
 
   // Integrate with saturation
-  logic [12:0] accumulator, accumulator_next, step;
+  logic [13:0] accumulator, accumulator_next, step;
 
   assign step = fine ? STEP_FINE : STEP_COARSE;
 
   always_comb begin
     accumulator_next = accumulator;
     if (state == STATE_SYNC || dac_override)
-      accumulator_next = {dac_value, 7'd0};
+      accumulator_next = {dac_value, fraction_value};
     else if (tracking && early_sampled)
-      accumulator_next = (accumulator < step) ? 13'd0 : accumulator - step;
+      accumulator_next = (accumulator < step) ? 14'd0 : accumulator - step;
     else if (tracking)
       accumulator_next = (accumulator > ACCUMULATOR_MAX - step) ? ACCUMULATOR_MAX
                                                                 : accumulator + step;
   end
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) accumulator <= {CODE_PRESET, 7'd0};
+    if (!reset_n) accumulator <= {CODE_PRESET, FRACTION_PRESET};
     else          accumulator <= accumulator_next;
 
   // Dither the fraction
   // The sigma-delta takes the next accumulator value, so code moves on the
   // same edge as the accumulator rather than one period later.
-  logic [6:0] error_first, error_second;
+  logic [7:0] error_first, error_second;
   logic       carry_second_last;
-  logic [7:0] sum_first, sum_second;
+  logic [8:0] sum_first, sum_second;
   logic [7:0] code_sum;
   logic [5:0] code_dithered;
   logic       mash_clear;
 
   assign mash_clear = state == STATE_SYNC || dac_override;
-  assign sum_first  = {1'b0, error_first} + {1'b0, accumulator_next[6:0]};
-  assign sum_second = {1'b0, error_second} + {1'b0, sum_first[6:0]};
+  assign sum_first  = {1'b0, error_first} + {1'b0, accumulator_next[7:0]};
+  assign sum_second = {1'b0, error_second} + {1'b0, sum_first[7:0]};
 
-  assign code_sum = {2'b00, accumulator_next[12:7]} + {7'd0, sum_first[7]}
-                  + {7'd0, sum_second[7]} - {7'd0, carry_second_last};
+  assign code_sum = {2'b00, accumulator_next[13:8]} + {7'd0, sum_first[8]}
+                  + {7'd0, sum_second[8]} - {7'd0, carry_second_last};
 
   // Clamp the dithered code
   assign code_dithered = code_sum[7] ? 6'd0 : code_sum[6] ? 6'd63 : code_sum[5:0];
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      error_first       <= 7'd0;
-      error_second      <= 7'd0;
+      error_first       <= 8'd0;
+      error_second      <= 8'd0;
       carry_second_last <= 1'b0;
     end else if (mash_clear) begin
-      error_first       <= 7'd0;
-      error_second      <= 7'd0;
+      error_first       <= 8'd0;
+      error_second      <= 8'd0;
       carry_second_last <= 1'b0;
     end else begin
-      error_first       <= sum_first[6:0];
-      error_second      <= sum_second[6:0];
-      carry_second_last <= sum_second[7];
+      error_first       <= sum_first[7:0];
+      error_second      <= sum_second[7:0];
+      carry_second_last <= sum_second[8];
     end
 
   // Register the analog controls
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       sync   <= 1'b0;
-      inj_en <= 1'b0;
+      inj_en <= START_LOCKED;
       band   <= BAND_PRESET;
       code   <= CODE_PRESET;
-      en     <= 1'b0;
+      en     <= START_LOCKED;
     end else begin
       sync   <= state == STATE_SYNC;
       inj_en <= state == STATE_ACQUIRE || state == STATE_LOCK;
@@ -254,9 +285,9 @@ module ullic_ctrl #(
         band <= band_value;
       code   <= dac_override ? dac_value : code_dithered;
 
-      // Nothing raises lock until the lock detector is built, so a closed-loop
-      // run opens the gate with the override bit (reset value EN_PRESET).
-      en     <= lock || gate_override;
+      // Nothing raises lock from acquisition until the lock window is built, so a
+      // tracking run opens the gate with the override bit (reset value EN_PRESET).
+      en     <= (lock && !lock_broken) || gate_override;
     end
 
   // Read registers
@@ -272,8 +303,8 @@ module ullic_ctrl #(
         ADDR_GAIN:     rdata <= dac_gain;
         ADDR_STATUS:   rdata <= {1'b0, state, 1'b0, cal_fail, lost, lock};
         ADDR_BAND_NOW: rdata <= {5'd0, band};
-        ADDR_CODE_NOW: rdata <= {2'b00, accumulator[12:7]};
-        ADDR_FRACTION: rdata <= {1'b0, accumulator[6:0]};
+        ADDR_CODE_NOW: rdata <= {2'b00, accumulator[13:8]};
+        ADDR_FRACTION: rdata <= accumulator[7:0];
         ADDR_COUNT:    rdata <= count_last;
         default:       rdata <= 8'd0;
       endcase

@@ -21,6 +21,8 @@ module tb_ctrl;
   logic [7:0] wdata = 8'h00;
   logic       we_track = 1'b0;
   logic       we_cold = 1'b0;
+  logic       hit_lock = 1'b1;
+  logic       early_rail = 1'b0;
 
   logic       inj_en_track, sync_track, en_track;
   logic [1:0] ratio_track;
@@ -34,6 +36,18 @@ module tb_ctrl;
   logic [5:0] code_cold;
   logic [7:0] rdata_cold;
 
+  logic       inj_en_lock, sync_lock, en_lock;
+  logic [1:0] ratio_lock;
+  logic [2:0] band_lock, trim_lock;
+  logic [5:0] code_lock;
+  logic [7:0] rdata_lock;
+
+  logic       inj_en_rail, sync_rail, en_rail;
+  logic [1:0] ratio_rail;
+  logic [2:0] band_rail, trim_rail;
+  logic [5:0] code_rail;
+  logic [7:0] rdata_rail;
+
   always #5 clk = ~clk;
 
   // Preset run, leaving reset in tracking
@@ -44,7 +58,7 @@ module tb_ctrl;
     .START_TRACKING(1'b1),
     .EN_PRESET     (1'b1)
   ) dut_track (
-    .clk(clk), .rst_n(rst_n), .early(early_track), .cnt(1'b0),
+    .clk(clk), .rst_n(rst_n), .early(early_track), .cnt(1'b0), .hit(1'b1),
     .addr(addr), .wdata(wdata), .we(we_track),
     .inj_en(inj_en_track), .sync(sync_track), .ratio(ratio_track), .band(band_track),
     .code(code_track), .en(en_track), .trim(trim_track), .rdata(rdata_track)
@@ -52,10 +66,36 @@ module tb_ctrl;
 
   // Default build, idle until enabled
   ullic_ctrl dut_cold (
-    .clk(clk), .rst_n(rst_n), .early(early_cold), .cnt(1'b0),
+    .clk(clk), .rst_n(rst_n), .early(early_cold), .cnt(1'b0), .hit(1'b1),
     .addr(addr), .wdata(wdata), .we(we_cold),
     .inj_en(inj_en_cold), .sync(sync_cold), .ratio(ratio_cold), .band(band_cold),
     .code(code_cold), .en(en_cold), .trim(trim_cold), .rdata(rdata_cold)
+  );
+
+  // Preset run, leaving reset in lock
+  ullic_ctrl #(
+    .RATIO_PRESET   (2'b10),
+    .BAND_PRESET    (3'd3),
+    .CODE_PRESET    (6'd30),
+    .FRACTION_PRESET(8'h80),
+    .START_LOCKED   (1'b1)
+  ) dut_lock (
+    .clk(clk), .rst_n(rst_n), .early(early_track), .cnt(1'b0), .hit(hit_lock),
+    .addr(addr), .wdata(wdata), .we(1'b0),
+    .inj_en(inj_en_lock), .sync(sync_lock), .ratio(ratio_lock), .band(band_lock),
+    .code(code_lock), .en(en_lock), .trim(trim_lock), .rdata(rdata_lock)
+  );
+
+  // Preset lock next to the top rail
+  ullic_ctrl #(
+    .CODE_PRESET    (6'd61),
+    .FRACTION_PRESET(8'hF0),
+    .START_LOCKED   (1'b1)
+  ) dut_rail (
+    .clk(clk), .rst_n(rst_n), .early(early_rail), .cnt(1'b0), .hit(1'b1),
+    .addr(addr), .wdata(wdata), .we(1'b0),
+    .inj_en(inj_en_rail), .sync(sync_rail), .ratio(ratio_rail), .band(band_rail),
+    .code(code_rail), .en(en_rail), .trim(trim_rail), .rdata(rdata_rail)
   );
 
   // Count failures and unknown outputs
@@ -63,7 +103,9 @@ module tb_ctrl;
   int x_outputs = 0;
   int sync_rises_track = 0;
   int sync_rises_cold = 0;
+  int sync_rises_lock = 0;
   int inj_drops_track = 0;
+  int en_lock_drops = 0;
 
   task automatic check(input bit condition, input string message);
     if (!condition) begin
@@ -77,12 +119,16 @@ module tb_ctrl;
   always @(negedge clk)
     if ((^{inj_en_track, sync_track, ratio_track, band_track, code_track, en_track,
                     trim_track, rdata_track, inj_en_cold, sync_cold, ratio_cold, band_cold,
-                    code_cold, en_cold, trim_cold, rdata_cold}) === 1'bx)
+                    code_cold, en_cold, trim_cold, rdata_cold, inj_en_lock, sync_lock, ratio_lock,
+                    band_lock, code_lock, en_lock, trim_lock, rdata_lock, inj_en_rail, sync_rail,
+                    ratio_rail, band_rail, code_rail, en_rail, trim_rail, rdata_rail}) === 1'bx)
       x_outputs++;
 
   always @(posedge sync_track) sync_rises_track++;
   always @(posedge sync_cold) sync_rises_cold++;
+  always @(posedge sync_lock) sync_rises_lock++;
   always @(negedge inj_en_track) if ($time > 2) inj_drops_track++;
+  always @(negedge en_lock) en_lock_drops++;
 
   // Drive the bus between clock edges
   task automatic write_register(input bit cold, input logic [3:0] address, input logic [7:0] value);
@@ -103,11 +149,11 @@ module tb_ctrl;
     value = cold ? rdata_cold : rdata_track;
   endtask
 
-  function automatic int dither_of(input logic [5:0] code, input logic [12:0] accumulator);
-    return int'(code) - int'(accumulator[12:7]);
+  function automatic int dither_of(input logic [5:0] code, input logic [13:0] accumulator);
+    return int'(code) - int'(accumulator[13:8]);
   endfunction
 
-  logic [12:0] previous;
+  logic [13:0] previous;
   logic [7:0]  value, code_now, fraction;
   int          sync_periods, first_sync, first_inj, sum, expected, delta;
 
@@ -122,6 +168,8 @@ module tb_ctrl;
           "preset code, band or ratio missing in reset");
     check(code_cold == 6'd32 && band_cold == 3'd4 && ratio_cold == 2'b10 && trim_cold == 3'b100,
           "default code, band, ratio or trim missing in reset");
+    check(inj_en_lock && en_lock && !sync_lock && code_lock == 6'd30 && band_lock == 3'd3,
+          "locked preset does not hold inj_en, en and its codes in reset");
 
     // Release reset and find the sync pulse
     $display("tb_ctrl: releasing reset, preset build starts in tracking");
@@ -147,7 +195,7 @@ module tb_ctrl;
     previous = dut_track.accumulator;
     for (int period = 0; period < 12; period++) begin
       @(negedge clk);
-      check(dut_track.accumulator == previous - 13'd32, "coarse step is not -32 fraction LSBs");
+      check(dut_track.accumulator == previous - 14'd64, "coarse step is not -64 fraction LSBs");
       delta = dither_of(code_track, dut_track.accumulator);
       check(delta >= -1 && delta <= 2, "code is outside the sigma-delta range");
       previous = dut_track.accumulator;
@@ -162,36 +210,36 @@ module tb_ctrl;
     repeat (3) @(negedge clk);
     previous = dut_track.accumulator;
     @(negedge clk);
-    check(dut_track.accumulator == previous + 13'd32, "step left coarse before the eighth toggle");
+    check(dut_track.accumulator == previous + 14'd64, "step left coarse before the eighth toggle");
 
     // Toggle the eighth time, fine from then on
-    $display("tb_ctrl: eighth toggle, code falls by 1/128 LSB a period");
+    $display("tb_ctrl: eighth toggle, code falls by 1/256 LSB a period");
     early_track = 1'b1;
     repeat (2) @(negedge clk);
     previous = dut_track.accumulator;
     for (int period = 0; period < 20; period++) begin
       @(negedge clk);
-      check(dut_track.accumulator == previous - 13'd1, "fine step is not -1 fraction LSB");
+      check(dut_track.accumulator == previous - 14'd1, "fine step is not -1 fraction LSB");
       previous = dut_track.accumulator;
     end
 
     // Average the dither with tracking held
-    $display("tb_ctrl: sigma-delta averages to the fraction over 128 periods");
+    $display("tb_ctrl: sigma-delta averages to the fraction over 256 periods");
     for (int trial = 0; trial < 3; trial++) begin
       early_track = 1'b0;
       repeat (17 + 29 * trial) @(negedge clk);
       write_register(1'b0, ADDR_CONTROL, 8'h33);
       read_register(1'b0, ADDR_CODE_NOW, code_now);
       read_register(1'b0, ADDR_FRACTION, fraction);
-      check({code_now[5:0], fraction[6:0]} == dut_track.accumulator,
+      check({code_now[5:0], fraction} == dut_track.accumulator,
             "code and fraction registers disagree with the accumulator");
       sum = 0;
-      repeat (128) begin
+      repeat (256) begin
         @(negedge clk);
         sum += code_track;
       end
-      expected = 128 * code_now + fraction;
-      $display("tb_ctrl: fraction %0d/128 at code %0d, sum %0d against %0d",
+      expected = 256 * code_now + fraction;
+      $display("tb_ctrl: fraction %0d/256 at code %0d, sum %0d against %0d",
                fraction, code_now, sum, expected);
       check(sum >= expected - 1 && sum <= expected + 1, "dither does not average to the fraction");
       write_register(1'b0, ADDR_CONTROL, 8'h23);
@@ -231,12 +279,12 @@ module tb_ctrl;
     check(band_cold == 3'd3, "band changed without override before the sequence started");
 
     // Enable and drive the accumulator into its top rail
-    $display("tb_ctrl: enable starts tracking, accumulator saturates at 63 + 127/128");
+    $display("tb_ctrl: enable starts tracking, accumulator saturates at 63 + 255/256");
     write_register(1'b1, ADDR_CONTROL, 8'h05);
     repeat (16) @(negedge clk);
     check(sync_rises_cold == 1 && inj_en_cold, "enable did not sync and inject");
     check(band_cold == 3'd6, "band not taken from the band register at sync");
-    check(dut_cold.accumulator == 13'h1FFF && code_cold == 6'd63, "top saturation");
+    check(dut_cold.accumulator == 14'h3FFF && code_cold == 6'd63, "top saturation");
     read_register(1'b1, ADDR_STATUS, value);
     check(value == 8'h50, "status does not show acquisition");
 
@@ -246,7 +294,7 @@ module tb_ctrl;
     write_register(1'b1, ADDR_DAC, 8'h01);
     early_cold = 1'b1;
     repeat (12) @(negedge clk);
-    check(dut_cold.accumulator == 13'd0 && code_cold <= 6'd1, "bottom saturation");
+    check(dut_cold.accumulator == 14'd0 && code_cold <= 6'd1, "bottom saturation");
 
     // Restart on ratio writes, then disable
     $display("tb_ctrl: ratio writes restart the sequence");
@@ -259,6 +307,21 @@ module tb_ctrl;
     write_register(1'b1, ADDR_CONTROL, 8'h04);
     repeat (3) @(negedge clk);
     check(!inj_en_cold, "disable did not stop injection");
+
+    // Check the locked preset and its first miss
+    $display("tb_ctrl: locked preset holds en until the first missed hit");
+    check(en_lock && en_lock_drops == 0 && sync_rises_lock == 0, "locked preset lost en or synced");
+    check(dut_lock.state == 3'd6 && dut_lock.fine, "locked preset is not in lock at the fine step");
+    check(dut_rail.lost && !en_rail && inj_en_rail, "code at 63 did not clear lock and close en");
+    @(negedge clk);
+    hit_lock = 1'b0;
+    @(negedge clk);
+    hit_lock = 1'b1;
+    repeat (3) @(negedge clk);
+    check(dut_lock.lost && !dut_lock.lock && !en_lock && inj_en_lock,
+          "one missed hit did not clear lock, set lost and close en");
+    repeat (20) @(negedge clk);
+    check(!en_lock && dut_lock.lost, "en reopened or lost cleared after the miss");
 
     // Report
     check(sync_rises_track == 1 && inj_drops_track == 0, "preset build left tracking");

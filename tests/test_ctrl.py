@@ -47,8 +47,8 @@ def test_cosim_wrapper_takes_presets(tmp_path):
 
     print("compiling ullic_ctrl_cosim with presets")
     program = tmp_path / "ullic_ctrl_cosim.vvp"
-    presets = [("RATIO_PRESET", 2), ("BAND_PRESET", 4), ("CODE_PRESET", 32),
-               ("START_TRACKING", 1), ("EN_PRESET", 1)]
+    presets = [("RATIO_PRESET", 2), ("BAND_PRESET", 4), ("CODE_PRESET", 32), ("FRACTION_PRESET", 128),
+               ("START_TRACKING", 1), ("START_LOCKED", 1), ("EN_PRESET", 1)]
     compile_sources(iverilog, "ullic_ctrl_cosim",
                     [RTL / "ullic_ctrl_cosim.sv", RTL / "ullic_ctrl.sv"], program, presets)
     assert program.stat().st_size > 0
