@@ -1,10 +1,10 @@
 * Ullic analog top
 
-.subckt ullic ref_in ref early cnt clk_out b0 b1 b2 d0 d1 d2 d3 d4 d5 r0 r1 sync inj_en en t0 t1 t2 vdd vss
+.subckt ullic ref_in ref early cnt hit clk_out b0 b1 b2 d0 d1 d2 d3 d4 d5 r0 r1 sync inj_en en t0 t1 t2 vdd vss
 
 * reference path
 xrefbuf ref_in ref vdd vss refbuf
-xpulsegen ref win inj_en t0 t1 t2 pulse refd vdd vss pulsegen
+xpulsegen ref win inj_en t0 t1 t2 pulse refd hit vdd vss pulsegen
 
 * oscillator and fine tuning
 xring pulse b0 b1 b2 itune vbn op on cp cn vdd vss ring_core

@@ -131,9 +131,16 @@ module ullic_ctrl #(
   state_t state;
   logic   lock_broken;
 
+  // A preset run syncs the divider once, then enters lock or acquisition
+  logic preset_lock;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)                preset_lock <= START_LOCKED;
+    else if (state == STATE_SYNC) preset_lock <= 1'b0;
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)
-      state <= START_LOCKED ? STATE_LOCK : START_TRACKING ? STATE_SYNC : STATE_RESET;
+      state <= (START_LOCKED || START_TRACKING) ? STATE_SYNC : STATE_RESET;
     else if (restart || !enable)
       state <= STATE_RESET;
     else if (state == STATE_LOCK && lock_broken)
@@ -143,7 +150,8 @@ module ullic_ctrl #(
         // Band search and DAC set are not built yet, so an enabled sequencer
         // syncs the divider at once and tracks from the band and DAC registers.
         STATE_RESET: state <= STATE_SYNC;
-        STATE_SYNC:  state <= STATE_ACQUIRE;
+        STATE_SYNC:  if (preset_lock) state <= STATE_LOCK;
+                     else             state <= STATE_ACQUIRE;
         default: ;
       endcase
 
@@ -167,8 +175,8 @@ module ullic_ctrl #(
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       hit_sampled    <= 1'b1;
-      inj_en_last    <= START_LOCKED;
-      inj_en_sampled <= START_LOCKED;
+      inj_en_last    <= 1'b0;
+      inj_en_sampled <= 1'b0;
       lost           <= 1'b0;
     end else begin
       hit_sampled    <= hit;
@@ -200,7 +208,7 @@ module ullic_ctrl #(
       early_last    <= 1'b0;
       tracked_last  <= 1'b0;
       toggles       <= START_LOCKED ? 4'd8 : 4'd0;
-      preset_step   <= START_FINE;
+      preset_step   <= START_FINE || START_LOCKED;
     end else begin
       early_sampled <= early;
       early_last    <= early_sampled;
@@ -274,10 +282,10 @@ module ullic_ctrl #(
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       sync   <= 1'b0;
-      inj_en <= START_LOCKED;
+      inj_en <= 1'b0;
       band   <= BAND_PRESET;
       code   <= CODE_PRESET;
-      en     <= START_LOCKED;
+      en     <= 1'b0;
     end else begin
       sync   <= state == STATE_SYNC;
       inj_en <= state == STATE_ACQUIRE || state == STATE_LOCK;

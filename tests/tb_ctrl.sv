@@ -128,7 +128,7 @@ module tb_ctrl;
   always @(posedge sync_cold) sync_rises_cold++;
   always @(posedge sync_lock) sync_rises_lock++;
   always @(negedge inj_en_track) if ($time > 2) inj_drops_track++;
-  always @(negedge en_lock) en_lock_drops++;
+  always @(negedge en_lock) if ($time > 2) en_lock_drops++;
 
   // Drive the bus between clock edges
   task automatic write_register(input bit cold, input logic [3:0] address, input logic [7:0] value);
@@ -168,8 +168,8 @@ module tb_ctrl;
           "preset code, band or ratio missing in reset");
     check(code_cold == 6'd32 && band_cold == 3'd4 && ratio_cold == 2'b10 && trim_cold == 3'b100,
           "default code, band, ratio or trim missing in reset");
-    check(inj_en_lock && en_lock && !sync_lock && code_lock == 6'd30 && band_lock == 3'd3,
-          "locked preset does not hold inj_en, en and its codes in reset");
+    check(!inj_en_lock && !en_lock && !sync_lock && code_lock == 6'd30 && band_lock == 3'd3,
+          "locked preset does not hold its codes in reset");
 
     // Release reset and find the sync pulse
     $display("tb_ctrl: releasing reset, preset build starts in tracking");
@@ -310,7 +310,8 @@ module tb_ctrl;
 
     // Check the locked preset and its first miss
     $display("tb_ctrl: locked preset holds en until the first missed hit");
-    check(en_lock && en_lock_drops == 0 && sync_rises_lock == 0, "locked preset lost en or synced");
+    check(en_lock && inj_en_lock && en_lock_drops == 0 && sync_rises_lock == 1,
+          "locked preset did not sync once and then hold en and inj_en");
     check(dut_lock.state == 3'd6 && dut_lock.fine, "locked preset is not in lock at the fine step");
     check(dut_rail.lost && !en_rail && inj_en_rail, "code at 63 did not clear lock and close en");
     @(negedge clk);

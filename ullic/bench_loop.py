@@ -17,13 +17,23 @@ CELLS = ["refbuf", "pulsegen", "ring_core", "idac", "d2c", "spine_buf", "div678"
 RATIO_BITS = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
 
 # Run plan, in reference periods
+# The run stops at its cap whether or not it has settled. The first pulses pull the
+# ring in from 90 degrees behind, the trend window then shows that the correction has
+# stopped moving, and the judged window follows it.
 FIRST_PULSE = 5
-LOOP_PERIODS = 80
-JUDGED_PERIODS = 64
+PULL_IN_PERIODS = 6
+TREND_PERIODS = 32
+JUDGED_PERIODS = 32
+LOOP_PERIODS = PULL_IN_PERIODS + TREND_PERIODS + JUDGED_PERIODS
 
 # Lock bounds, as shares of an output period
 SLIP_LIMIT = 0.25
 CORRECTION_LIMIT = 0.03
+TREND_LIMIT = 0.01
+
+# Logic interface: drivers for the timed outputs, a source resistance for the codes
+TIMED_OUTPUTS = ("sync", "inj_en", "en")
+CODE_RESISTANCE = 1000
 
 SPINE_LOAD = "x{name} {node} vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8"
 
@@ -174,9 +184,16 @@ def calibrate(setting, cells):
     slope = (end - middle(band)) / (end_code - 32)
     guess = int(np.clip(round(32 + (target - middle(band)) / slope), 0, 63))
     (probe,) = free_running(setting, cells, [(band, guess)], "probe")
-    code = int(np.clip(guess + round((target - probe) / slope), 0, 63))
-    report(f"preset band {band}, code {code} (code {guess} gave {probe / 1e6:.2f} MHz)")
-    return band, code
+    estimate = float(np.clip(guess + (target - probe) / slope, 0, 62.999))
+
+    # Interpolate between the two codes around the estimate for the fraction
+    code = int(np.floor(estimate))
+    below, above = free_running(setting, cells, [(band, code), (band, code + 1)], "fraction")
+    share = float(np.clip((target - below) / (above - below), 0, 255 / 256))
+    fraction = int(round(share * 256)) if share * 256 < 255.5 else 255
+    report(f"preset band {band}, code {code} + {fraction}/256 "
+           f"(codes {code} and {code + 1} give {below / 1e6:.2f} and {above / 1e6:.2f} MHz)")
+    return band, code, fraction
 
 
 def pulse_delay(setting, cells):
@@ -195,7 +212,7 @@ def pulse_delay(setting, cells):
         f"ven inj_en vss {vdd}",
         f"vt2 t2 vss {vdd}", "vt1 t1 vss 0", "vt0 t0 vss 0",
         "xrefbuf ref_in ref vdd vss refbuf",
-        "xpulsegen ref win inj_en t0 t1 t2 pulse refd vdd vss pulsegen",
+        "xpulsegen ref win inj_en t0 t1 t2 pulse refd hit vdd vss pulsegen",
         "xload pulse vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5",
         ".option method=trap",
         ".control",
@@ -218,8 +235,23 @@ def pulse_delay(setting, cells):
 
 OUTPUTS = ["inj_en", "sync", "r1", "r0", "b2", "b1", "b0", "d5", "d4", "d3", "d2", "d1", "d0", "en", "t2", "t1", "t0",
            *[f"rdata{bit}" for bit in range(7, -1, -1)]]
-INPUTS = ["ref", "rst_n", "early", "cnt", "we", *[f"addr{bit}" for bit in (3, 2, 1, 0)],
+INPUTS = ["ref", "rst_n", "early", "cnt", "hit", "we", *[f"addr{bit}" for bit in (3, 2, 1, 0)],
           *[f"wdata{bit}" for bit in range(7, -1, -1)]]
+ANALOG_INPUTS = ["early", "cnt", "hit"]
+
+# Kit inverters for the logic's drivers and input loads
+LOGIC_CELLS = """\
+.subckt logic_inverter a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends logic_inverter
+.subckt logic_buffer a y vdd vss
+xn1 mid a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends logic_buffer
+"""
 
 
 def preset_levels(setting, band, code):
@@ -231,8 +263,8 @@ def preset_levels(setting, band, code):
     return levels
 
 
-def compile_logic(setting, band, code):
-    """Build the logic for a run that leaves reset tracking at the preset codes."""
+def compile_logic(setting, band, code, fraction):
+    """Build the logic for a run that leaves reset in lock at the preset codes."""
     r0, r1 = RATIO_BITS[setting.ratio]
     levels = preset_levels(setting, band, code)
     invert = sum(1 << (len(OUTPUTS) - 1 - index) for index, name in enumerate(OUTPUTS) if levels.get(name))
@@ -240,13 +272,18 @@ def compile_logic(setting, band, code):
     top = "ullic_ctrl_cosim"
     command = ["iverilog", "-g2012", "-o", str(target), "-s", top,
                f"-P{top}.RATIO_PRESET={r1 * 2 + r0}", f"-P{top}.BAND_PRESET={band}",
-               f"-P{top}.CODE_PRESET={code}", f"-P{top}.START_TRACKING=1", f"-P{top}.START_FINE=1", f"-P{top}.EN_PRESET=1",
+               f"-P{top}.CODE_PRESET={code}", f"-P{top}.FRACTION_PRESET={fraction}", f"-P{top}.START_LOCKED=1",
                f"-P{top}.OUTPUT_INVERT={invert}",
                str(ROOT / "rtl" / "ullic_ctrl.sv"), str(ROOT / "rtl" / "ullic_ctrl_cosim.sv")]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise SystemExit(f"iverilog failed: {done.stderr.strip()}")
     return target, levels
+
+
+def driven(names):
+    """The node each logic output bridge drives: rdata is left bare, the rest meet a driver."""
+    return [name if name.startswith("rdata") else f"{name}_logic" for name in names]
 
 
 def loop_deck(setting, cells, logic, levels, ref_delay, stop):
@@ -277,8 +314,16 @@ def loop_deck(setting, cells, logic, levels, ref_delay, stop):
         *[f"vwdata{bit} wdata{bit} vss 0" for bit in range(8)],
         "",
         "* analog top and spine load",
-        "xtop ref_in ref early cnt clk_out b0 b1 b2 d0 d1 d2 d3 d4 d5 r0 r1 sync inj_en en t0 t1 t2 vdd vss ullic",
+        "xtop ref_in ref early cnt hit clk_out b0 b1 b2 d0 d1 d2 d3 d4 d5 r0 r1 sync inj_en en t0 t1 t2 vdd vss ullic",
         SPINE_LOAD.format(name="spine", node="clk_out"),
+        "",
+        "* logic drivers and input loads",
+        LOGIC_CELLS,
+        f"vlogic vdd_logic 0 {vdd}",
+        *[f"xdrive_{name} {name}_logic {name} vdd_logic vss logic_buffer" for name in TIMED_OUTPUTS],
+        *[f"rdrive_{name} {name}_logic {name} {CODE_RESISTANCE}" for name in OUTPUTS
+          if name not in TIMED_OUTPUTS and not name.startswith("rdata")],
+        *[f"xload_{name} {name} {name}_load vdd_logic vss logic_inverter" for name in ANALOG_INPUTS],
         "",
         "* logic",
         "* Outputs whose reset value is 1 leave the logic inverted and are inverted again by their",
@@ -289,15 +334,15 @@ def loop_deck(setting, cells, logic, levels, ref_delay, stop):
         f".model logic d_cosim(simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=100p)",
         f"ain [{' '.join(INPUTS)}] [{' '.join(inputs)}] logic_in",
         f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic",
-        f"aout [{' '.join('l_' + name for name in straight)}] [{' '.join(straight)}] logic_out",
-        f"aoutn [{' '.join('l_' + name for name in inverted)}] [{' '.join(inverted)}] logic_out_inverted",
+        f"aout [{' '.join('l_' + name for name in straight)}] [{' '.join(driven(straight))}] logic_out",
+        f"aoutn [{' '.join('l_' + name for name in inverted)}] [{' '.join(driven(inverted))}] logic_out_inverted",
         *[f"rdummy{bit} rdata{bit} vss 1meg" for bit in range(8)],
         "",
         "* ring start, as in the phase probe",
         *kick(setting, "xtop."),
         ".option method=trap klu",
         f".save v(ref) v(clk_out) v(xtop.op) v(xtop.on) v(xtop.pulse) v(xtop.div) v(xtop.refd) v(early) "
-        "v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vsupply)",
+        "v(hit) v(en) v(xtop.win) v(sync) v(inj_en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vsupply)",
         f".tran 5p {stop:.6e} 0 {t_out / 50:.3e}",
         ".end",
     ]
@@ -349,39 +394,67 @@ def analyse(setting, raw):
         corrections.append(ratio * np.median(np.diff(inside)) - (end - start))
     corrections = np.array(corrections)
 
-    # Judge the last reference periods
+    # Split the run into its trend and judged windows
     window = refs[-JUDGED_PERIODS - 1], refs[-1]
+    trend_window = refs[-JUDGED_PERIODS - TREND_PERIODS - 1], window[0]
+    starts = pulses[:-1]
     judged_slips = slips[(refds >= window[0]) & (refds < window[1])]
-    judged_corrections = corrections[(pulses[:-1] >= window[0]) & (pulses[:-1] < window[1])]
+    judged_corrections = corrections[(starts >= window[0]) & (starts < window[1])]
+    trend_corrections = corrections[(starts >= trend_window[0]) & (starts < trend_window[1])]
+
+    # Test settling: the fitted drift of the correction across the trend window
+    if len(trend_corrections) >= TREND_PERIODS - 1:
+        slope = np.polyfit(np.arange(len(trend_corrections)), trend_corrections, 1)[0]
+        trend = abs(slope) * TREND_PERIODS
+    else:
+        trend = np.inf
+    settled = trend < TREND_LIMIT * t_out
+
+    # Read lock from the logic: en follows lock and never reopens once cleared
+    en_high = raw["v(en)"] > vdd / 2
+    opened = time[np.flatnonzero(en_high)[0]] if en_high.any() else np.inf
+    after_open = time >= opened
+    lock_held = bool(en_high.any() and en_high[after_open].all() and opened < window[0])
+
     # A period with no pulse has no correction, so it counts as out of lock
     complete = len(judged_slips) >= JUDGED_PERIODS - 1 and len(judged_corrections) >= JUDGED_PERIODS - 1
     slip_ok = np.abs(judged_slips) < SLIP_LIMIT * t_out
     correction_ok = np.abs(judged_corrections) < CORRECTION_LIMIT * t_out
-    locked = bool(complete and slip_ok.all() and correction_ok.all())
+    locked = bool(settled and lock_held and complete and slip_ok.all() and correction_ok.all())
     if not len(judged_corrections):
         judged_corrections = np.array([np.nan])
 
     # Lock time: the first pulse after which every period passes
-    good = (np.abs(nearest(refds, pulses[:-1]) - nearest(divs, pulses[:-1])) < SLIP_LIMIT * t_out) & \
+    good = (np.abs(nearest(refds, starts) - nearest(divs, starts)) < SLIP_LIMIT * t_out) & \
         (np.abs(corrections) < CORRECTION_LIMIT * t_out)
     failing = np.flatnonzero(~good)
     settle = pulses[failing[-1] + 1] if failing.size else pulses[0]
 
     # Spur and power over the judged window
     judged_outs = outs[(outs >= window[0]) & (outs < window[1])]
+    if len(judged_outs) < JUDGED_PERIODS * ratio // 2:
+        raise NoLock(f"clk_out gave {len(judged_outs)} edges in the judged window, "
+                     f"because the logic cleared lock {(opened_last_fall(time, en_high) or 0) * 1e9:.0f} ns into the run")
     spur_dbc = spur.reference_spur_dbc(judged_outs, F_REF, ratio)
     inside = (time >= window[0]) & (time <= window[1])
     power = -np.trapezoid(raw["i(vsupply)"][inside], time[inside]) / (window[1] - window[0]) * vdd
 
     return {
         "locked": int(locked), "spur_dbc": spur_dbc, "power_mw": power * 1e3,
+        "trend_ps": trend * 1e12, "settled": int(settled), "lock_held": int(lock_held),
         "initial_phase_deg": initial, "lock_ns": (settle - pulses[0]) * 1e9,
         "slip_max_ps": np.max(np.abs(judged_slips)) * 1e12, "slip_mean_ps": np.mean(judged_slips) * 1e12,
         "correction_max_ps": np.max(np.abs(judged_corrections)) * 1e12,
         "correction_mean_ps": np.mean(judged_corrections) * 1e12,
-        "series": {"time": pulses[:-1], "corrections": corrections, "slip_time": refds, "slips": slips,
-                   "window": window},
+        "series": {"time": starts, "corrections": corrections, "slip_time": refds, "slips": slips,
+                   "window": window, "trend_window": trend_window},
     }
+
+
+def opened_last_fall(time, high):
+    """The time at which a logic level last fell, or None if it never fell."""
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    return time[falls[-1] + 1] if falls.size else None
 
 
 def decoded_code(raw, vdd, times):
@@ -409,7 +482,8 @@ def draw(setting, raw, result, path):
     axes[2].set_ylabel("DAC code")
     axes[2].set_xlabel("time (us)")
     for axis in axes:
-        axis.axvspan(series["window"][0] * 1e6, series["window"][1] * 1e6, color="0.9")
+        axis.axvspan(series["trend_window"][0] * 1e6, series["trend_window"][1] * 1e6, color="0.95")
+        axis.axvspan(series["window"][0] * 1e6, series["window"][1] * 1e6, color="0.85")
         axis.grid(True, linewidth=0.3)
     figure.suptitle(f"Lock transient, ratio {setting.ratio}, {setting.corner} "
                     f"({setting.vdd:g} V, {setting.temp:g} C), schematic")
@@ -423,7 +497,7 @@ def run_loop(setting):
     cells = cells_text(setting)
     if setting.behavioural:
         report(f"behavioural stand-ins: {', '.join(setting.behavioural)}")
-    band, code = calibrate(setting, cells)
+    band, code, fraction = calibrate(setting, cells)
 
     # Place the first injected pulse a quarter period before a rising ring crossing
     t_out = T_REF / setting.ratio
@@ -438,7 +512,7 @@ def run_loop(setting):
     report(f"pulse centre {pulse_offset * 1e12:.0f} ps after the reference edge; reference delayed {ref_delay * 1e12:.0f} ps")
 
     # Run the loop
-    logic, levels = compile_logic(setting, band, code)
+    logic, levels = compile_logic(setting, band, code, fraction)
     stop = ref_delay + (FIRST_PULSE + LOOP_PERIODS) * T_REF
     deck = setting.folder / "loop.sp"
     deck.write_text(loop_deck(setting, cells, logic, levels, ref_delay, stop))
@@ -451,6 +525,7 @@ def run_loop(setting):
         report(f"not locked: {why}; the spur is not measured")
         print(f"band = {band}")
         print(f"preset_code = {code}")
+        print(f"preset_fraction = {fraction}")
         print("locked = 0")
         return None
     if setting.plot:
@@ -459,8 +534,15 @@ def run_loop(setting):
     report(f"initial phase {result['initial_phase_deg']:.0f} degrees, settled {result['lock_ns']:.0f} ns after the first pulse")
     report(f"detector error in the judged window: mean {result['slip_mean_ps']:.1f} ps, worst {result['slip_max_ps']:.1f} ps")
     report(f"per-period correction: mean {result['correction_mean_ps']:.1f} ps, worst {result['correction_max_ps']:.1f} ps")
+    report(f"correction trend over the {TREND_PERIODS} periods before the judged window: {result['trend_ps']:.1f} ps "
+           f"(settled below {TREND_LIMIT * T_REF / setting.ratio * 1e12:.1f} ps: {'yes' if result['settled'] else 'no'})")
+    report(f"lock from the logic held through the run: {'yes' if result['lock_held'] else 'no'}")
     print(f"band = {band}")
     print(f"preset_code = {code}")
+    print(f"preset_fraction = {fraction}")
+    print(f"trend_ps = {result['trend_ps']:.2f}")
+    print(f"settled = {result['settled']}")
+    print(f"lock_held = {result['lock_held']}")
     print(f"locked = {result['locked']}")
     print(f"spur_dbc = {result['spur_dbc']:.2f}")
     print(f"power_mw = {result['power_mw']:.3f}")
