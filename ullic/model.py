@@ -1,0 +1,436 @@
+"""Sampled loop model"""
+
+import math
+from dataclasses import dataclass, field, replace
+from typing import NamedTuple
+
+import numpy as np
+
+F_REF = 100e6
+T_REF = 1 / F_REF
+RATIOS = (6, 7, 8)
+CODES = 64
+FRACTION_BITS = 8
+ACCUMULATOR_TOP = CODES << FRACTION_BITS
+
+# Integrator steps in 1/256 LSB, coarse to fine
+GEAR_STEPS = (64, 16, 4, 1)
+TOGGLES_PER_GEAR = 4
+LOCK_WINDOW = 256
+
+
+@dataclass
+class Params:
+    """Block figures of one corner, as the model bench measures them."""
+
+    corner: str
+    vdd: float
+    temp: float
+    source: str
+
+    # Free-running frequency in Hz, [temperature][band][code], at the measured codes
+    temperatures: tuple
+    codes: tuple
+    frequency: dict
+
+    # Fractional frequency change per fractional supply change
+    supply_sensitivity: float
+    dynamic_sensitivity: dict
+
+    # idac's two poles in Hz
+    dac_poles: tuple
+
+    # Phase response: pulse lag and crossing shift, both in output periods
+    prc_error: tuple
+    prc_shift: tuple
+
+    # Detector zero referred to the ring's phase before injection, s (positive: ring leads)
+    skew: float = 0.0
+
+    # Divider window, as the pulse's lag behind the wanted crossing in output periods
+    window: tuple = (-0.5, 0.5)
+
+    # Reference edge to pulse centre, and ring crossing to clk_out, s
+    pulse_delay: float = 0.3e-9
+    output_delay: float = 0.2e-9
+    count_delay: float = 0.4e-9
+
+    # Delay change per volt of supply on the pulse and the output paths, s/V
+    pulse_delay_supply: float = 0.0
+    output_delay_supply: float = 0.0
+
+    extra: dict = field(default_factory=dict)
+
+    def free_running(self, band, code, temp=None, vdd=None):
+        """Free-running frequency at a band and a (possibly fractional) DAC code."""
+        temp = self.temp if temp is None else temp
+        vdd = self.vdd if vdd is None else vdd
+        temps = np.array(self.temperatures, dtype=float)
+        curves = [np.interp(code, self.codes, self.frequency[t][band]) for t in self.temperatures]
+        if len(curves) == 1:
+            frequency = curves[0]
+        else:
+            order = np.argsort(temps)
+            frequency = np.interp(temp, temps[order], np.array(curves)[order])
+        return float(frequency * (1 + self.supply_sensitivity * (vdd - self.vdd) / self.vdd))
+
+    def dynamic(self, ripple_frequency):
+        """Complex dynamic supply sensitivity at a ripple frequency."""
+        points = sorted(self.dynamic_sensitivity.items())
+        frequencies = np.array([point[0] for point in points])
+        magnitude = np.interp(ripple_frequency, frequencies, [abs(point[1][0]) for point in points])
+        phase = np.interp(ripple_frequency, frequencies, [point[1][1] for point in points])
+        return magnitude * np.exp(1j * math.radians(phase))
+
+    def shift(self, lag):
+        """Crossing shift in output periods for a pulse lagging the crossing by lag periods."""
+        lag = (lag + 0.5) % 1.0 - 0.5
+        errors = np.asarray(self.prc_error)
+        shifts = np.asarray(self.prc_shift)
+        return float(np.interp(lag, np.concatenate((errors - 1, errors, errors + 1)),
+                               np.concatenate((shifts, shifts, shifts))))
+
+    def beta(self):
+        """Share of a small error that one pulse removes, from the curve's central slope."""
+        errors = np.asarray(self.prc_error)
+        near = np.abs(errors) <= 1 / 16 + 1e-9
+        return float(-np.polyfit(errors[near], np.asarray(self.prc_shift)[near], 1)[0])
+
+
+def typical_params():
+    return corner_params("tt")
+
+
+def corner_params(corner):
+    from ullic import model_tables
+    if corner not in model_tables.CORNERS:
+        raise ValueError(f"no model table for corner {corner!r}, only {', '.join(model_tables.CORNERS)}")
+    return from_table(model_tables.CORNERS[corner])
+
+
+def from_table(table):
+    table = dict(table)
+    table["frequency"] = {float(temp): [list(map(float, row)) for row in rows]
+                          for temp, rows in table["frequency"].items()}
+    table["temperatures"] = tuple(sorted(table["frequency"]))
+    table["codes"] = tuple(table["codes"])
+    table["dynamic_sensitivity"] = {float(key): tuple(value) for key, value in table["dynamic_sensitivity"].items()}
+    for key in ("dac_poles", "prc_error", "prc_shift", "window"):
+        if key in table:
+            table[key] = tuple(table[key])
+    return Params(**table)
+
+
+class Ripple(NamedTuple):
+    """Sinusoidal supply ripple: peak-to-peak volts, Hz, starting phase in radians."""
+    peak_to_peak: float
+    frequency: float
+    phase: float = 0.0
+
+    def volts(self, time):
+        return self.peak_to_peak / 2 * np.sin(2 * np.pi * self.frequency * time + self.phase)
+
+
+class Step(NamedTuple):
+    early: bool
+    hit: bool
+    cnt_edges: np.ndarray
+    out_edges: np.ndarray
+    error: float
+    correction: float
+    frequency: float
+
+
+class Plant:
+    """Ring, idac poles, injection, divider and detector, one reference period a step."""
+
+    def __init__(self, params, ratio=8, start_phase=0.0, detune=0.0, initial_code=32.0,
+                 temp=None, vdd=None, ripple=None, reference_scale=1.0):
+        if ratio not in RATIOS:
+            raise ValueError(f"ratio must be one of {RATIOS}, not {ratio!r}")
+        self.params = params
+        self.ratio = ratio
+        self.detune = detune
+        self.temp = params.temp if temp is None else temp
+        self.vdd = params.vdd if vdd is None else vdd
+        self.ripple = ripple
+        self.reference_scale = reference_scale
+        self.period = 0
+        self.time = 0.0
+
+        # Ring phase in cycles at the reference edge, and the divider's count offset
+        self.phase = start_phase - params.pulse_delay / self.output_period
+        self.offset = 0
+
+        # idac pole states, in codes
+        self.poles = [float(initial_code), float(initial_code)]
+
+    @property
+    def reference_period(self):
+        return T_REF / self.reference_scale
+
+    @property
+    def output_period(self):
+        return T_REF / self.ratio
+
+    def target(self):
+        return self.ratio * self.period + self.offset
+
+    def supply(self, time):
+        return self.ripple.volts(time) if self.ripple else 0.0
+
+    def settle_code(self, code):
+        self.poles = [float(code), float(code)]
+
+    def _filter(self, code):
+        """Advance idac's two poles over one period with the code held, and return the mean."""
+        start = self.poles[1]
+        for index, pole in enumerate(self.params.dac_poles):
+            decay = math.exp(-2 * math.pi * pole * self.reference_period)
+            driver = code if index == 0 else self.poles[0]
+            self.poles[index] = driver + (self.poles[index] - driver) * decay
+        return (start + self.poles[1]) / 2
+
+    def _ripple_phase(self, frequency, time):
+        """Cycles gained by the ripple's frequency modulation from time 0 to time."""
+        if not self.ripple:
+            return 0.0
+        gain = self.params.dynamic(self.ripple.frequency)
+        omega = 2 * np.pi * self.ripple.frequency
+        amplitude = frequency * abs(gain) * self.ripple.peak_to_peak / 2 / self.vdd
+        angle = self.ripple.phase + np.angle(gain)
+        return amplitude * (np.cos(angle) - np.cos(omega * time + angle)) / omega
+
+    def step(self, band, code, inj_en, sync):
+        """One reference period, from this reference edge to the next."""
+        params = self.params
+        output_period = self.output_period
+
+        # Run the ring at the filtered code
+        mean_code = self._filter(float(code))
+        frequency = params.free_running(band, mean_code, self.temp, self.vdd) * (1 + self.detune)
+        edge_time = self.time
+        next_edge = edge_time + self.reference_period
+        pulse_time = edge_time + params.pulse_delay + params.pulse_delay_supply * self.supply(edge_time)
+        ripple_start = self._ripple_phase(frequency, edge_time)
+
+        def free_phase(time):
+            return self.phase + frequency * (time - edge_time) + self._ripple_phase(frequency, time) - ripple_start
+
+        # Re-align the divider
+        phase_pulse = free_phase(pulse_time)
+        if sync:
+            self.offset += int(math.floor(phase_pulse - self.target() + 0.5))
+
+        # Decide early and hit before the pulse
+        error = (phase_pulse - self.target()) * output_period
+        lead = (error + self.reference_period / 2) % self.reference_period - self.reference_period / 2
+        early = bool(lead > params.skew)
+        lag = -error / output_period
+        hit = bool(params.window[0] <= lag < params.window[1])
+
+        # Inject through the phase response curve
+        correction = 0.0
+        if inj_en and hit:
+            correction = params.shift(lag) * output_period
+        jump = -correction / output_period
+
+        # Place the crossings before the pulse, at it, and after it
+        # A pulse that advances the ring makes the crossings it skips at the pulse itself,
+        # and one that delays it never repeats a crossing already made.
+        phase_next = free_phase(next_edge) + jump
+        before = np.arange(math.floor(self.phase) + 1, math.floor(phase_pulse) + 1)
+        during = np.arange(math.floor(phase_pulse) + 1, math.floor(phase_pulse + max(jump, 0.0)) + 1)
+        after = np.arange(math.floor(phase_pulse + max(jump, 0.0)) + 1, math.floor(phase_next) + 1)
+        times = [self._solve(before, free_phase, frequency, edge_time, 0.0),
+                 np.full(during.size, pulse_time),
+                 self._solve(after, free_phase, frequency, edge_time, jump)]
+        crossings = np.concatenate((before, during, after))
+        times = np.concatenate(times)
+
+        out_edges = times + params.output_delay + params.output_delay_supply * self.supply(times)
+        halved = ((crossings - self.offset) % (2 * self.ratio)) == 0
+        cnt_edges = times[halved] + params.count_delay
+
+        self.phase = phase_next
+        self.period += 1
+        self.time = next_edge
+        return Step(early, hit, cnt_edges - edge_time, out_edges - edge_time, error, correction, frequency)
+
+    def _solve(self, crossings, free_phase, frequency, edge_time, jump):
+        """Times at which the ring's phase reaches each crossing."""
+        times = edge_time + (crossings - jump - self.phase) / frequency
+        for _ in range(3):
+            times = times - (free_phase(times) + jump - crossings) / frequency
+        return times
+
+
+class Tracker:
+    """Tracking integrator, gear shifts and MASH 1-1 sigma-delta, as in the logic."""
+
+    def __init__(self, code=32, fraction=0, gear=0, fraction_bits=FRACTION_BITS):
+        self.scale = 1 << fraction_bits
+        self.top = CODES * self.scale - 1
+        self.steps = tuple(step * self.scale // 256 or 1 for step in GEAR_STEPS)
+        self.accumulator = int(code) * self.scale + int(fraction)
+        self.gear = gear
+        self.toggles = 0
+        self.fine_toggles = 0
+        self.toggle_values = []
+        self.last = None
+        self.first = 0
+        self.second = 0
+        self.carry_last = 0
+
+    @property
+    def step_size(self):
+        return self.steps[self.gear]
+
+    def update(self, early):
+        """Take one sampled decision and return the dithered code."""
+        if self.last is not None and early != self.last:
+            self.toggle_values = (self.toggle_values + [self.accumulator])[-2:]
+            self.toggles += 1
+            if self.gear == len(self.steps) - 1:
+                self.fine_toggles += 1
+            elif self.toggles >= TOGGLES_PER_GEAR:
+                self.accumulator = sum(self.toggle_values) // 2
+                self.gear += 1
+                self.toggles = 0
+        self.last = early
+
+        # Step against the decision
+        if early:
+            self.accumulator = max(0, self.accumulator - self.step_size)
+        else:
+            self.accumulator = min(self.top, self.accumulator + self.step_size)
+        return self.dither()
+
+    def dither(self):
+        integer, fraction = divmod(self.accumulator, self.scale)
+        first = self.first + fraction
+        carry_first, self.first = divmod(first, self.scale)
+        second = self.second + self.first
+        carry_second, self.second = divmod(second, self.scale)
+        code = integer + carry_first + carry_second - self.carry_last
+        self.carry_last = carry_second
+        return int(min(max(code, 0), CODES - 1))
+
+    @property
+    def value(self):
+        return self.accumulator / self.scale
+
+
+class Run(NamedTuple):
+    locked: bool
+    lock_period: int
+    errors: np.ndarray
+    corrections: np.ndarray
+    codes: np.ndarray
+    accumulators: np.ndarray
+    hits: np.ndarray
+    out_edges: np.ndarray
+
+
+class Loop:
+    """Plant and tracker closed with the logic's two periods of delay."""
+
+    def __init__(self, plant, tracker, band):
+        self.plant = plant
+        self.tracker = tracker
+        self.band = band
+        self.code = tracker.dither()
+        self.sampled = None
+
+    def run(self, periods, inject_from=0, sync_at=None, stop_at_lock=False, keep_edges=False):
+        errors, corrections, codes, accumulators, hits, edges = [], [], [], [], [], []
+        window_hits = window_count = window_length = 0
+        lock_period = -1
+        for period in range(periods):
+            sync = sync_at is not None and period == sync_at
+            out = self.plant.step(self.band, self.code, period >= inject_from, sync)
+            errors.append(out.error)
+            corrections.append(out.correction)
+            codes.append(self.code)
+            accumulators.append(self.tracker.value)
+            hits.append(out.hit)
+            if keep_edges:
+                edges.append(out.out_edges + self.plant.time - self.plant.reference_period)
+
+            # Run the lock window once the fine step has toggled
+            if lock_period < 0 and self.tracker.fine_toggles > 0:
+                window_length += 1
+                window_hits += out.hit
+                window_count += out.cnt_edges.size
+                if window_length == LOCK_WINDOW:
+                    if window_hits == LOCK_WINDOW and window_count == LOCK_WINDOW // 2:
+                        lock_period = period
+                        if stop_at_lock:
+                            break
+                    window_hits = window_count = window_length = 0
+
+            # Sample early, then step the integrator one period later
+            if self.sampled is not None and period >= inject_from:
+                self.code = self.tracker.update(self.sampled)
+            self.sampled = out.early
+        return Run(lock_period >= 0, lock_period, np.array(errors), np.array(corrections), np.array(codes),
+                   np.array(accumulators), np.array(hits),
+                   np.concatenate(edges) if edges else np.array([]))
+
+
+def calibrate(params, ratio, temp=None, vdd=None):
+    """Band and code nearest the target, as the band search and DAC set pick them."""
+    target = ratio * F_REF
+    best = None
+    for band in range(len(params.frequency[params.temperatures[0]])):
+        low = params.free_running(band, 0, temp, vdd)
+        high = params.free_running(band, CODES - 1, temp, vdd)
+        if not low <= target <= high:
+            continue
+        codes = np.linspace(0, CODES - 1, 64 * 256)
+        curve = np.array([params.free_running(band, code, temp, vdd) for code in codes[::256]])
+        exact = float(np.interp(target, curve, codes[::256]))
+        margin = min(exact, CODES - 1 - exact)
+        if best is None or margin > best[2]:
+            best = (band, exact, margin)
+    if best is None:
+        raise ValueError(f"no band reaches {target / 1e6:.0f} MHz at {params.corner}")
+    return best[0], best[1]
+
+
+def capture(params, ratio, start_phase, periods=3000, detune=0.0, code_error=0.0):
+    """Sync, injection on and acquisition from the coarse step, as after the DAC set."""
+    band, exact = calibrate(params, ratio)
+    code = int(round(min(max(exact + code_error, 0), CODES - 1)))
+    plant = Plant(params, ratio, start_phase=start_phase, detune=detune, initial_code=code)
+    loop = Loop(plant, Tracker(code=code), band)
+    return loop.run(periods, inject_from=1, sync_at=0, stop_at_lock=True)
+
+
+def start_locked(params, ratio, band=None, code=None, fraction=None, error=0.0, temp=None, vdd=None,
+                 ripple=None, reference_scale=1.0):
+    """A loop that starts tracking at the fine step from given codes and phase error."""
+    if band is None or code is None:
+        band, exact = calibrate(params, ratio, temp, vdd)
+        code, fraction = int(exact), int(round((exact - int(exact)) * 256))
+    fraction = 0 if fraction is None else fraction
+    value = code + fraction / 256
+    plant = Plant(params, ratio, start_phase=error / (T_REF / ratio), initial_code=value, temp=temp, vdd=vdd,
+                  ripple=ripple, reference_scale=reference_scale)
+    tracker = Tracker(code=code, fraction=fraction, gear=len(GEAR_STEPS) - 1)
+    return Loop(plant, tracker, band)
+
+
+def frequency_step(params, ratio, band, code, fraction, error, step=1e-3, periods=64, before=0):
+    """Per-period correction and accumulator after a reference frequency step."""
+    loop = start_locked(params, ratio, band, code, fraction, error)
+    if before:
+        loop.run(before)
+    loop.plant.reference_scale = 1 + step
+    run = loop.run(periods)
+    return {"correction_s": run.corrections, "accumulator": run.accumulators, "code": run.codes,
+            "error_s": run.errors}
+
+
+def with_changes(params, **changes):
+    return replace(params, **changes)
