@@ -3,14 +3,15 @@
 `timescale 1ns/1ps
 
 module ullic_ctrl #(
-  parameter logic [1:0] RATIO_PRESET   = 2'b10,
-  parameter logic [2:0] BAND_PRESET    = 3'd4,
-  parameter logic [5:0] CODE_PRESET    = 6'd32,
+  parameter logic [1:0] RATIO_PRESET    = 2'b10,
+  parameter logic [2:0] BAND_PRESET     = 3'd4,
+  parameter logic [5:0] CODE_PRESET     = 6'd32,
   parameter logic [7:0] FRACTION_PRESET = 8'd0,
-  parameter bit         START_TRACKING = 1'b0,
-  parameter bit         START_FINE     = 1'b0,
-  parameter bit         START_LOCKED   = 1'b0,
-  parameter bit         EN_PRESET      = 1'b0
+  parameter bit         START_TRACKING  = 1'b0,
+  parameter bit         START_FINE      = 1'b0,
+  parameter bit         START_LOCKED    = 1'b0,
+  parameter bit         EN_PRESET       = 1'b0,
+  parameter int         SETTLE_PERIODS  = 150
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -41,15 +42,31 @@ module ullic_ctrl #(
   localparam logic [3:0] ADDR_CODE_NOW = 4'hA;
   localparam logic [3:0] ADDR_FRACTION = 4'hB;
   localparam logic [3:0] ADDR_COUNT    = 4'hC;
+  localparam logic [3:0] ADDR_TRACKING = 4'hD;
 
   // The gain is DAC codes per count of a 256-period window, in units of 1/32.
-  // One count is 0.78 % of the target and one LSB about 0.27 %, so typical is 2.9 (93).
-  localparam logic [7:0] DAC_GAIN_TYPICAL = 8'd93;
+  // One count is 0.78 % of the target and one LSB about 0.52 %, so typical is 1.5 (48).
+  localparam logic [7:0] DAC_GAIN_TYPICAL = 8'd48;
 
   // Size the accumulator steps
   localparam logic [13:0] ACCUMULATOR_MAX = 14'h3FFF;
-  localparam logic [13:0] STEP_COARSE     = 14'd64;
-  localparam logic [13:0] STEP_FINE       = 14'd1;
+
+  // Time the sequence in reference periods
+  localparam int WAIT_PERIODS    = 30;
+  localparam int SEARCH_PERIODS  = 128;
+  localparam int DAC_PERIODS     = 256;
+  localparam int LOCK_PERIODS    = 256;
+  localparam int ACQUIRE_PERIODS = 2048;
+  localparam int REALIGN_PERIODS = 5;
+
+  // Expected counts of cnt on target
+  localparam int SEARCH_TARGET = SEARCH_PERIODS / 2;
+  localparam int DAC_TARGET    = DAC_PERIODS / 2;
+  localparam int LOCK_TARGET   = LOCK_PERIODS / 2;
+
+  // Keep the set code where the sigma-delta and the limit cycle stay off the rails
+  localparam int CODE_LOW  = 2;
+  localparam int CODE_HIGH = 60;
 
   // Name the sequencer states
   typedef enum logic [2:0] {
@@ -59,7 +76,8 @@ module ullic_ctrl #(
     STATE_DAC_SET = 3'd3,
     STATE_SYNC    = 3'd4,
     STATE_ACQUIRE = 3'd5,
-    STATE_LOCK    = 3'd6
+    STATE_LOCK    = 3'd6,
+    STATE_FAIL    = 3'd7
   } state_t;
 
   // Synchronise reset release
@@ -74,41 +92,42 @@ module ullic_ctrl #(
 
   // Decode bus writes
   logic       enable, hold, gate_override;
+  logic [1:0] ratio_setting;
   logic       band_override, dac_override;
   logic [2:0] band_value;
   logic [5:0] dac_value;
   logic [7:0] dac_gain;
-  logic [7:0] fraction_value;
-  logic       write_control;
+  logic       write_control, write_status;
   logic [1:0] ratio_written;
-  logic       restart;
+  logic       restart, stopping;
 
   assign write_control = we && addr == ADDR_CONTROL;
+  assign write_status  = we && addr == ADDR_STATUS;
 
   // Ratio code 11 is not a divider setting, so it is stored as 10 (divide by 8).
   assign ratio_written = (wdata[2:1] == 2'b11) ? 2'b10 : wdata[2:1];
 
-  assign restart = write_control && (wdata[3] || ratio_written != ratio);
+  assign restart  = write_control && (wdata[3] || ratio_written != ratio_setting);
+  assign stopping = restart || (write_control && !wdata[0]);
 
   // Hold control registers
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      enable        <= START_TRACKING || START_LOCKED;
-      ratio         <= RATIO_PRESET;
+      enable        <= 1'b1;
+      ratio_setting <= RATIO_PRESET;
       hold          <= 1'b0;
       gate_override <= EN_PRESET;
       band_value    <= BAND_PRESET;
       band_override <= 1'b0;
       dac_value     <= CODE_PRESET;
       dac_override  <= 1'b0;
-      fraction_value <= FRACTION_PRESET;
       trim          <= 3'b100;
       dac_gain      <= DAC_GAIN_TYPICAL;
     end else if (we) begin
       case (addr)
         ADDR_CONTROL: begin
           enable        <= wdata[0];
-          ratio         <= ratio_written;
+          ratio_setting <= ratio_written;
           hold          <= wdata[4];
           gate_override <= wdata[5];
         end
@@ -117,9 +136,8 @@ module ullic_ctrl #(
           band_override <= wdata[7];
         end
         ADDR_DAC: begin
-          dac_value      <= wdata[5:0];
-          dac_override   <= wdata[7];
-          fraction_value <= 8'd0;
+          dac_value     <= wdata[5:0];
+          dac_override  <= wdata[7];
         end
         ADDR_TRIM: trim     <= wdata[2:0];
         ADDR_GAIN: dac_gain <= wdata;
@@ -127,103 +145,431 @@ module ullic_ctrl #(
       endcase
     end
 
-  // Step the sequencer
-  state_t state;
-  logic   lock_broken;
+  // Count cnt edges in Gray code
+  // The counter runs free in the cnt domain and is read through two flops at
+  // the start and end of each window, so a stopped ring reads as no count.
+  logic [8:0] count_gray, count_meta, count_sync;
+  logic [8:0] count_now, count_start, count_value;
+  logic [1:0] count_age;
+  logic       count_ready;
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)
-      state <= START_LOCKED ? STATE_LOCK : START_TRACKING ? STATE_SYNC : STATE_RESET;
-    else if (restart || !enable)
-      state <= STATE_RESET;
-    else if (state == STATE_LOCK && lock_broken)
-      state <= STATE_ACQUIRE;
-    else
-      case (state)
-        // Band search and DAC set are not built yet, so an enabled sequencer
-        // syncs the divider at once and tracks from the band and DAC registers.
-        STATE_RESET: state <= STATE_SYNC;
-        STATE_SYNC:  state <= STATE_ACQUIRE;
-        default: ;
-      endcase
+  function automatic logic [8:0] gray_to_binary(input logic [8:0] gray);
+    logic [8:0] binary;
+    binary[8] = gray[8];
+    for (int bit_index = 7; bit_index >= 0; bit_index--)
+      binary[bit_index] = binary[bit_index + 1] ^ gray[bit_index];
+    return binary;
+  endfunction
 
-  // Report status
-  logic       lock, lost, cal_fail;
-  logic [7:0] count_last;
+  function automatic logic [8:0] binary_to_gray(input logic [8:0] binary);
+    return binary ^ (binary >> 1);
+  endfunction
 
-  assign lock = state == STATE_LOCK;
-
-  // Tie off the band counter outputs, which are not built yet.
-  assign cal_fail   = 1'b0;
-  assign count_last = 8'd0;
-
-  // Watch for missed pulses
-  // hit at an edge reports the window of the edge before, when the pulse
-  // generator still saw the inj_en of the period before that.
-  logic hit_sampled, inj_en_last, inj_en_sampled;
-
-  assign lock_broken = (inj_en_sampled && !hit_sampled) || code == 6'd0 || code == 6'd63;
+  always_ff @(posedge cnt or negedge reset_n)
+    if (!reset_n) count_gray <= 9'd0;
+    else          count_gray <= binary_to_gray(gray_to_binary(count_gray) + 9'd1);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
+      count_meta <= 9'd0;
+      count_sync <= 9'd0;
+      count_age  <= 2'd0;
+    end else begin
+      count_meta <= count_gray;
+      count_sync <= count_meta;
+      if (!count_ready) count_age <= count_age + 2'd1;
+    end
+
+  assign count_now   = gray_to_binary(count_sync);
+  assign count_value = count_now - count_start;
+
+  // A window opened before the synchroniser has filled is never judged.
+  assign count_ready = count_age == 2'd3;
+
+  // Sample the detector and the window flag
+  // early and hit are held for the whole period in which they were produced, and
+  // early's flip-flops can be metastable in lock, so each passes one register stage.
+  // hit reports the window of the edge before, when the pulse generator still saw
+  // the inj_en of the period before that.
+  logic early_sampled, early_last;
+  logic hit_sampled, inj_en_last, inj_en_sampled, missed;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      early_sampled  <= 1'b0;
+      early_last     <= 1'b0;
       hit_sampled    <= 1'b1;
       inj_en_last    <= START_LOCKED;
       inj_en_sampled <= START_LOCKED;
-      lost           <= 1'b0;
     end else begin
+      early_sampled  <= early;
+      early_last     <= early_sampled;
       hit_sampled    <= hit;
       inj_en_last    <= inj_en;
       inj_en_sampled <= inj_en_last;
-      if (restart)
-        lost <= 1'b0;
-      else if (lock && lock_broken)
-        lost <= 1'b1;
     end
 
-  // Sample the detector
-  // early is held for the whole period in which it was produced, and its
-  // flip-flops can be metastable in lock, so it passes one register stage.
-  logic       early_sampled, early_last;
-  logic       tracking, tracked_last;
-  logic [3:0] toggles;
-  logic       fine;
-  logic       preset_step;
+  assign missed = inj_en_sampled && !hit_sampled;
 
-  assign tracking = (state == STATE_ACQUIRE || state == STATE_LOCK) && !hold;
-  assign fine     = toggles[3];
+  // Declare the sequencer state
+  state_t      state;
+  logic [15:0] timer;
+  logic [1:0]  trial;
+  logic [2:0]  band_result, band_test, band_held, band_previous;
+  logic [8:0]  count_previous;
+  logic [5:0]  code_set;
+  logic [13:0] start_value;
+  logic        retry, lost, cal_fail, corrected;
+  logic        window_open, window_clean, window_valid;
+  logic [8:0]  window_periods;
+  logic        lock, lock_broken, at_rail;
+  logic [7:0]  count_last;
 
-  // Count toggles between two tracked decisions only, so the sample taken
-  // before injection started is never counted.
+  // Realign the divider after a slip in acquisition
+  // A slipped ring leaves the divider's window off the pulse, so injection would
+  // stay off for good. The divider is synced again, and the integrator holds until
+  // decisions from the realigned divider reach it.
+  logic [2:0] realign_wait;
+  logic       realign;
+
+  assign realign = state == STATE_ACQUIRE && missed && realign_wait == 3'd0;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)         realign_wait <= 3'd0;
+    else if (realign)     realign_wait <= 3'(REALIGN_PERIODS);
+    else if (realign_wait != 3'd0) realign_wait <= realign_wait - 3'd1;
+
+  // Declare the integrator state
+  logic [1:0]  gear, toggles;
+  logic        fine, fine_toggled, toggled, tracking, tracked_last;
+  logic [13:0] accumulator, accumulator_next, step, toggle_value;
+  logic [14:0] toggle_sum;
+  logic [13:0] toggle_mean;
+
+  assign lock     = state == STATE_LOCK;
+  assign fine     = gear == 2'd3;
+  assign tracking = (state == STATE_ACQUIRE || state == STATE_LOCK) && !hold && realign_wait == 3'd0;
+  assign toggled  = tracking && tracked_last && early_sampled != early_last;
+  assign at_rail  = code == 6'd0 || code == 6'd63;
+
+  // Time the search and DAC set windows
+  // The band and code outputs change one period after the timer restarts, and
+  // each window opens a full wait after that.
+  logic measure_start, measure_end;
+  int   measure_periods;
+
+  assign measure_periods = (state == STATE_DAC_SET) ? DAC_PERIODS : SEARCH_PERIODS;
+  assign measure_start   = timer == 16'(WAIT_PERIODS + 1);
+  assign measure_end     = timer == 16'(WAIT_PERIODS + 1 + measure_periods);
+
+  // Compare counts with the target
+  // A band whose count is at or under the target is slow enough to keep.
+  logic       slow_enough;
+  logic [8:0] error_previous, error_current;
+  logic       previous_nearer;
+
+  assign slow_enough = count_value <= 9'(SEARCH_TARGET);
+  assign error_previous  = (count_previous >= 9'(SEARCH_TARGET)) ? count_previous - 9'(SEARCH_TARGET)
+                                                         : 9'(SEARCH_TARGET) - count_previous;
+  assign error_current = (count_value >= 9'(SEARCH_TARGET)) ? count_value - 9'(SEARCH_TARGET)
+                                                          : 9'(SEARCH_TARGET) - count_value;
+  assign previous_nearer = error_previous <= error_current;
+
+  // Convert a count error to a DAC code
+  // Rounds to the nearest code and saturates far outside the DAC, so that the
+  // range check below still sees which end the target lies beyond.
+  function automatic logic signed [15:0] code_from(input logic signed [15:0] code_before,
+                                                    input logic [8:0] count,
+                                                    input int target, input int shift,
+                                                    input logic [7:0] gain);
+    logic signed [15:0] error;
+    logic signed [24:0] product;
+    error   = $signed({7'd0, count}) - 16'(target);
+    product = error * $signed({1'b0, gain});
+    product = (product + (25'sd1 <<< (shift - 1))) >>> shift;
+    if (product > 25'sd4000)       product = 25'sd4000;
+    else if (product < -25'sd4000) product = -25'sd4000;
+    return code_before - 16'(product);
+  endfunction
+
+  function automatic logic [5:0] code_clamped(input logic signed [15:0] value);
+    if (value < 16'(CODE_LOW))  return 6'(CODE_LOW);
+    if (value > 16'(CODE_HIGH)) return 6'(CODE_HIGH);
+    return 6'(value);
+  endfunction
+
+  logic signed [15:0] code_first, code_second;
+  logic               beyond, code_reachable;
+
+  // The search count is over half the DAC window, so its error counts twice.
+  assign code_first     = code_from(16'sd32, count_previous, SEARCH_TARGET, 4, dac_gain);
+  assign code_second    = code_from($signed({10'd0, code_set}), count_value, DAC_TARGET, 5, dac_gain);
+  assign beyond         = (band_held == 3'd7 && count_value < 9'(DAC_TARGET))
+                       || (band_held == 3'd0 && count_value > 9'(DAC_TARGET));
+  assign code_reachable = code_second >= 16'(CODE_LOW) && code_second <= 16'(CODE_HIGH);
+
+  // Judge lock windows
+  logic window_passed, window_failed, window_due;
+
+  assign window_due    = window_open && window_periods == 9'(LOCK_PERIODS - 1);
+  assign window_passed = window_due && window_valid && window_clean && !missed
+                      && count_value == 9'(LOCK_TARGET);
+  assign window_failed = window_due && window_valid && !window_passed;
+
+  assign lock_broken = lock && (missed || at_rail || window_failed);
+
+  // Step the sequencer
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      early_sampled <= 1'b0;
-      early_last    <= 1'b0;
-      tracked_last  <= 1'b0;
-      toggles       <= START_LOCKED ? 4'd8 : 4'd0;
-      preset_step   <= START_FINE;
+      state       <= START_LOCKED ? STATE_LOCK : START_TRACKING ? STATE_SYNC : STATE_RESET;
+      timer       <= 16'd0;
+      trial       <= 2'd0;
+      band_result <= 3'd0;
+      band_test   <= 3'd4;
+      band_held   <= BAND_PRESET;
+      band_previous  <= 3'd0;
+      count_previous  <= 9'd0;
+      code_set    <= CODE_PRESET;
+      start_value <= {CODE_PRESET, FRACTION_PRESET};
+      retry       <= 1'b0;
+      lost        <= 1'b0;
+      cal_fail    <= 1'b0;
+      corrected   <= 1'b0;
     end else begin
-      early_sampled <= early;
-      early_last    <= early_sampled;
-      tracked_last  <= tracking;
+      timer <= timer + 16'd1;
 
-      // A preset run may leave its first sync at the fine step, as if acquisition had ended
-      if (state == STATE_SYNC)
-        toggles <= preset_step ? 4'd8 : 4'd0;
-      else if (tracking && tracked_last && !fine && early_sampled != early_last)
-        toggles <= toggles + 4'd1;
-      if (state == STATE_ACQUIRE)
-        preset_step <= 1'b0;
+      // Clear the sticky lost bit on request
+      if (write_status && wdata[1])
+        lost <= 1'b0;
+
+      if (stopping || !enable) begin
+        state    <= STATE_RESET;
+        timer    <= 16'd0;
+        retry     <= 1'b0;
+        cal_fail  <= 1'b0;
+        corrected <= 1'b0;
+        if (restart) lost <= 1'b0;
+      end else
+        case (state)
+          STATE_RESET: begin
+            state <= STATE_SETTLE;
+            timer <= 16'd0;
+          end
+
+          STATE_SETTLE:
+            if (timer >= 16'(SETTLE_PERIODS - 1)) begin
+              state       <= STATE_SEARCH;
+              timer       <= 16'd0;
+              trial       <= 2'd0;
+              band_result <= 3'd0;
+              band_test   <= band_override ? band_value : 3'd4;
+            end
+
+          STATE_SEARCH:
+            if (measure_end) begin
+              timer      <= 16'd0;
+              count_previous <= count_value;
+              trial      <= trial + 2'd1;
+
+              // Bracket the target in three binary steps, then count the other bracketing band
+              if (band_override) begin
+                band_held  <= band_value;
+                count_previous <= count_value;
+                state      <= STATE_DAC_SET;
+              end else if (trial != 2'd3) begin
+                if (slow_enough) band_result <= band_test;
+                case (trial)
+                  2'd0: band_test <= (slow_enough ? band_test : band_result) | 3'd2;
+                  2'd1: band_test <= (slow_enough ? band_test : band_result) | 3'd1;
+                  default: begin
+                    // Kept the last trial, so its faster neighbour is the other bracket
+                    if (slow_enough && band_test == 3'd7) begin
+                      band_held <= 3'd7;
+                      state     <= STATE_DAC_SET;
+                    end else begin
+                      band_previous <= band_test;
+                      band_test  <= slow_enough ? band_test + 3'd1 : band_test - 3'd1;
+                    end
+                  end
+                endcase
+              end else begin
+                // Keep the nearer band of the two and its count
+                band_held  <= previous_nearer ? band_previous : band_test;
+                count_previous <= previous_nearer ? count_previous : count_value;
+                state      <= STATE_DAC_SET;
+              end
+
+            end
+
+          STATE_DAC_SET: begin
+            // Set the code from the search count, then correct it from one longer count
+            if (timer == 16'd0 && !corrected)
+              code_set <= code_clamped(code_first);
+            if (dac_override) begin
+              start_value <= {dac_value, 8'h80};
+              state       <= STATE_SYNC;
+            end else if (!corrected && measure_end) begin
+              timer <= 16'd0;
+              if (beyond && !code_reachable) begin
+                cal_fail <= 1'b1;
+                state    <= STATE_FAIL;
+              end else begin
+                code_set  <= code_clamped(code_second);
+                corrected <= 1'b1;
+              end
+            end else if (corrected && measure_start) begin
+              // Let idac settle at the corrected code before the divider syncs
+              start_value <= {code_set, 8'h80};
+              state       <= STATE_SYNC;
+            end
+          end
+
+          STATE_SYNC: begin
+            state     <= STATE_ACQUIRE;
+            timer     <= 16'd0;
+            corrected <= 1'b0;
+          end
+
+          STATE_ACQUIRE:
+            if (window_passed) begin
+              state <= STATE_LOCK;
+              retry <= 1'b0;
+            end else if (timer >= 16'(ACQUIRE_PERIODS) || at_rail) begin
+              // Search again when acquisition fails, whether cold or on a retry
+              state       <= STATE_SEARCH;
+              timer       <= 16'd0;
+              trial       <= 2'd0;
+              band_result <= 3'd0;
+              band_test   <= band_override ? band_value : 3'd4;
+              retry       <= 1'b0;
+            end
+
+          STATE_LOCK:
+            if (lock_broken) begin
+              // Retry from the held band and code before searching again
+              lost        <= 1'b1;
+              retry       <= 1'b1;
+              start_value <= accumulator;
+              state       <= STATE_SYNC;
+            end
+
+          default: ;
+        endcase
+    end
+
+  // Run the lock windows
+  // A window opens once the detector has toggled at the fine step, and lock
+  // windows then run back to back for as long as lock holds.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      window_open    <= START_LOCKED;
+      window_clean   <= 1'b1;
+      window_valid   <= 1'b0;
+      window_periods <= 9'd0;
+    end else if (!(state == STATE_ACQUIRE || state == STATE_LOCK) || stopping || lock_broken) begin
+      window_open    <= 1'b0;
+      window_clean   <= 1'b1;
+      window_valid   <= 1'b0;
+      window_periods <= 9'd0;
+    end else if (!window_open) begin
+      if (fine && fine_toggled) begin
+        window_open    <= 1'b1;
+        window_clean   <= !missed;
+        window_valid   <= count_ready;
+        window_periods <= 9'd0;
+      end
+    end else if (window_due) begin
+      window_clean   <= !missed;
+      window_valid   <= count_ready;
+      window_periods <= 9'd0;
+    end else begin
+      if (missed) window_clean <= 1'b0;
+      window_periods <= window_periods + 9'd1;
+    end
+
+  // Snapshot the count at every window start
+  logic measuring, window_starting;
+
+  assign measuring       = state == STATE_SEARCH || state == STATE_DAC_SET;
+  assign window_starting = (state == STATE_ACQUIRE || state == STATE_LOCK)
+                        && ((!window_open && fine && fine_toggled) || window_due);
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      count_start <= 9'd0;
+    else if ((measuring && measure_start) || window_starting)
+      count_start <= count_now;
+
+  // Keep the last finished count
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      count_last <= 8'd0;
+    else if ((measuring && measure_end) || ((state == STATE_ACQUIRE || state == STATE_LOCK) && window_due))
+      count_last <= (count_value > 9'd255) ? 8'd255 : count_value[7:0];
+
+  // Remember the first sync after reset
+  // START_FINE applies to the sync that leaves reset only.
+  logic state_at_reset;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)                  state_at_reset <= 1'b1;
+    else if (state == STATE_ACQUIRE) state_at_reset <= 1'b0;
+
+  // Shift gears
+  // At each shift the accumulator takes the mean of its values at the last two
+  // toggles, because the coarse step limit-cycles by about 3 LSB around the target.
+  logic shift_gear;
+
+  assign shift_gear = toggled && !fine && toggles == 2'd3;
+  assign toggle_sum  = {1'b0, accumulator} + {1'b0, toggle_value};
+  assign toggle_mean = toggle_sum[14:1];
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      tracked_last <= 1'b0;
+      gear         <= START_LOCKED ? 2'd3 : 2'd0;
+      toggles      <= 2'd0;
+      fine_toggled <= START_LOCKED;
+      toggle_value <= {CODE_PRESET, FRACTION_PRESET};
+    end else begin
+      tracked_last <= tracking;
+      if (state == STATE_SYNC) begin
+        gear         <= (START_FINE && !retry && state_at_reset) ? 2'd3 : 2'd0;
+        toggles      <= 2'd0;
+        fine_toggled <= 1'b0;
+      end else if (toggled) begin
+        toggle_value <= accumulator;
+        if (fine)
+          fine_toggled <= 1'b1;
+        else if (toggles == 2'd3) begin
+          gear    <= gear + 2'd1;
+          toggles <= 2'd0;
+        end else
+          toggles <= toggles + 2'd1;
+      end
     end
 
   // Integrate with saturation
-  logic [13:0] accumulator, accumulator_next, step;
-
-  assign step = fine ? STEP_FINE : STEP_COARSE;
+  always_comb
+    case (gear)
+      2'd0:    step = 14'd64;
+      2'd1:    step = 14'd16;
+      2'd2:    step = 14'd4;
+      default: step = 14'd1;
+    endcase
 
   always_comb begin
     accumulator_next = accumulator;
-    if (state == STATE_SYNC || dac_override)
-      accumulator_next = {dac_value, fraction_value};
+    if (dac_override)
+      accumulator_next = {dac_value, 8'd0};
+    else if (state == STATE_SEARCH)
+      accumulator_next = {6'd32, 8'd0};
+    else if (state == STATE_DAC_SET)
+      accumulator_next = {(timer == 16'd0 && !corrected) ? code_clamped(code_first) : code_set, 8'd0};
+    else if (state == STATE_SYNC)
+      accumulator_next = start_value;
+    else if (shift_gear)
+      accumulator_next = toggle_mean;
     else if (tracking && early_sampled)
       accumulator_next = (accumulator < step) ? 14'd0 : accumulator - step;
     else if (tracking)
@@ -245,7 +591,7 @@ module ullic_ctrl #(
   logic [5:0] code_dithered;
   logic       mash_clear;
 
-  assign mash_clear = state == STATE_SYNC || dac_override;
+  assign mash_clear = !(state == STATE_ACQUIRE || state == STATE_LOCK) || dac_override;
   assign sum_first  = {1'b0, error_first} + {1'b0, accumulator_next[7:0]};
   assign sum_second = {1'b0, error_second} + {1'b0, sum_first[7:0]};
 
@@ -271,23 +617,29 @@ module ullic_ctrl #(
     end
 
   // Register the analog controls
+  // en closes on the edge that takes a restarting write, and ratio follows one
+  // period later, so the gate is shut before the divider or the ring moves.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       sync   <= 1'b0;
       inj_en <= START_LOCKED;
+      ratio  <= RATIO_PRESET;
       band   <= BAND_PRESET;
       code   <= CODE_PRESET;
       en     <= START_LOCKED;
     end else begin
-      sync   <= state == STATE_SYNC;
+      sync   <= state == STATE_SYNC || realign;
       inj_en <= state == STATE_ACQUIRE || state == STATE_LOCK;
-      if (state == STATE_SYNC || band_override)
+      if (state == STATE_RESET)
+        ratio <= ratio_setting;
+      if (band_override)
         band <= band_value;
+      else if (state == STATE_SEARCH)
+        band <= band_test;
+      else
+        band <= band_held;
       code   <= dac_override ? dac_value : code_dithered;
-
-      // Nothing raises lock from acquisition until the lock window is built, so a
-      // tracking run opens the gate with the override bit (reset value EN_PRESET).
-      en     <= (lock && !lock_broken) || gate_override;
+      en     <= (lock && !lock_broken && !stopping && enable) || gate_override;
     end
 
   // Read registers
@@ -296,16 +648,17 @@ module ullic_ctrl #(
       rdata <= 8'd0;
     else
       case (addr)
-        ADDR_CONTROL:  rdata <= {2'b00, gate_override, hold, 1'b0, ratio, enable};
+        ADDR_CONTROL:  rdata <= {2'b00, gate_override, hold, 1'b0, ratio_setting, enable};
         ADDR_BAND:     rdata <= {band_override, 4'd0, band_value};
         ADDR_DAC:      rdata <= {dac_override, 1'b0, dac_value};
         ADDR_TRIM:     rdata <= {5'd0, trim};
         ADDR_GAIN:     rdata <= dac_gain;
-        ADDR_STATUS:   rdata <= {1'b0, state, 1'b0, cal_fail, lost, lock};
+        ADDR_STATUS:   rdata <= {1'b0, state, retry, cal_fail, lost, lock};
         ADDR_BAND_NOW: rdata <= {5'd0, band};
         ADDR_CODE_NOW: rdata <= {2'b00, accumulator[13:8]};
         ADDR_FRACTION: rdata <= accumulator[7:0];
         ADDR_COUNT:    rdata <= count_last;
+        ADDR_TRACKING: rdata <= {3'd0, fine_toggled, toggles, gear};
         default:       rdata <= 8'd0;
       endcase
 

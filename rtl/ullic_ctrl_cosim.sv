@@ -13,6 +13,7 @@ module ullic_ctrl_cosim #(
   parameter bit         START_FINE     = 1'b0,
   parameter bit         START_LOCKED   = 1'b0,
   parameter bit         EN_PRESET      = 1'b0,
+  parameter int         SETTLE_PERIODS = 150,
   parameter logic [24:0] OUTPUT_INVERT = '0
 ) (
   input  logic [17:0] inputs,
@@ -44,7 +45,8 @@ module ullic_ctrl_cosim #(
     .START_TRACKING(START_TRACKING),
     .START_FINE    (START_FINE),
     .START_LOCKED  (START_LOCKED),
-    .EN_PRESET     (EN_PRESET)
+    .EN_PRESET     (EN_PRESET),
+    .SETTLE_PERIODS(SETTLE_PERIODS)
   ) control (
     .clk   (clk),
     .rst_n (rst_n),

@@ -10,19 +10,29 @@ module tb_ctrl;
   localparam logic [3:0] ADDR_TRIM     = 4'h3;
   localparam logic [3:0] ADDR_GAIN     = 4'h4;
   localparam logic [3:0] ADDR_STATUS   = 4'h8;
+  localparam logic [3:0] ADDR_BAND_NOW = 4'h9;
   localparam logic [3:0] ADDR_CODE_NOW = 4'hA;
   localparam logic [3:0] ADDR_FRACTION = 4'hB;
+  localparam logic [3:0] ADDR_COUNT    = 4'hC;
+  localparam logic [3:0] ADDR_TRACKING = 4'hD;
+
+  localparam logic [2:0] STATE_RESET   = 3'd0;
+  localparam logic [2:0] STATE_SETTLE  = 3'd1;
+  localparam logic [2:0] STATE_SEARCH  = 3'd2;
+  localparam logic [2:0] STATE_ACQUIRE = 3'd5;
+  localparam logic [2:0] STATE_LOCK    = 3'd6;
+  localparam logic [2:0] STATE_FAIL    = 3'd7;
 
   logic       clk = 1'b0;
+  logic       cnt_on_target = 1'b0;
   logic       rst_n;
   logic       early_track = 1'b1;
-  logic       early_cold = 1'b0;
+  logic       early_rail = 1'b0;
+  logic       hit_lock = 1'b1;
   logic [3:0] addr = 4'h0;
   logic [7:0] wdata = 8'h00;
   logic       we_track = 1'b0;
   logic       we_cold = 1'b0;
-  logic       hit_lock = 1'b1;
-  logic       early_rail = 1'b0;
 
   logic       inj_en_track, sync_track, en_track;
   logic [1:0] ratio_track;
@@ -50,6 +60,12 @@ module tb_ctrl;
 
   always #5 clk = ~clk;
 
+  // Give cnt 50 MHz, its rate on target, with edges clear of the reference's
+  initial begin
+    #2;
+    forever #10 cnt_on_target = ~cnt_on_target;
+  end
+
   // Preset run, leaving reset in tracking
   ullic_ctrl #(
     .RATIO_PRESET  (2'b01),
@@ -58,15 +74,17 @@ module tb_ctrl;
     .START_TRACKING(1'b1),
     .EN_PRESET     (1'b1)
   ) dut_track (
-    .clk(clk), .rst_n(rst_n), .early(early_track), .cnt(1'b0), .hit(1'b1),
+    .clk(clk), .rst_n(rst_n), .early(early_track), .cnt(cnt_on_target), .hit(1'b1),
     .addr(addr), .wdata(wdata), .we(we_track),
     .inj_en(inj_en_track), .sync(sync_track), .ratio(ratio_track), .band(band_track),
     .code(code_track), .en(en_track), .trim(trim_track), .rdata(rdata_track)
   );
 
-  // Default build, idle until enabled
-  ullic_ctrl dut_cold (
-    .clk(clk), .rst_n(rst_n), .early(early_cold), .cnt(1'b0), .hit(1'b1),
+  // Default build with a dead ring, so the search runs off the top band
+  ullic_ctrl #(
+    .SETTLE_PERIODS(10)
+  ) dut_cold (
+    .clk(clk), .rst_n(rst_n), .early(1'b0), .cnt(1'b0), .hit(1'b0),
     .addr(addr), .wdata(wdata), .we(we_cold),
     .inj_en(inj_en_cold), .sync(sync_cold), .ratio(ratio_cold), .band(band_cold),
     .code(code_cold), .en(en_cold), .trim(trim_cold), .rdata(rdata_cold)
@@ -80,7 +98,7 @@ module tb_ctrl;
     .FRACTION_PRESET(8'h80),
     .START_LOCKED   (1'b1)
   ) dut_lock (
-    .clk(clk), .rst_n(rst_n), .early(early_track), .cnt(1'b0), .hit(hit_lock),
+    .clk(clk), .rst_n(rst_n), .early(early_track), .cnt(cnt_on_target), .hit(hit_lock),
     .addr(addr), .wdata(wdata), .we(1'b0),
     .inj_en(inj_en_lock), .sync(sync_lock), .ratio(ratio_lock), .band(band_lock),
     .code(code_lock), .en(en_lock), .trim(trim_lock), .rdata(rdata_lock)
@@ -92,7 +110,7 @@ module tb_ctrl;
     .FRACTION_PRESET(8'hF0),
     .START_LOCKED   (1'b1)
   ) dut_rail (
-    .clk(clk), .rst_n(rst_n), .early(early_rail), .cnt(1'b0), .hit(1'b1),
+    .clk(clk), .rst_n(rst_n), .early(early_rail), .cnt(cnt_on_target), .hit(1'b1),
     .addr(addr), .wdata(wdata), .we(1'b0),
     .inj_en(inj_en_rail), .sync(sync_rail), .ratio(ratio_rail), .band(band_rail),
     .code(code_rail), .en(en_rail), .trim(trim_rail), .rdata(rdata_rail)
@@ -106,6 +124,8 @@ module tb_ctrl;
   int sync_rises_lock = 0;
   int inj_drops_track = 0;
   int en_lock_drops = 0;
+  int inj_rises_cold = 0;
+  int en_rises_cold = 0;
 
   task automatic check(input bit condition, input string message);
     if (!condition) begin
@@ -118,10 +138,10 @@ module tb_ctrl;
   // some concatenations of single bits (it reports {1'b1, 1'b1} as unknown).
   always @(negedge clk)
     if ((^{inj_en_track, sync_track, ratio_track, band_track, code_track, en_track,
-                    trim_track, rdata_track, inj_en_cold, sync_cold, ratio_cold, band_cold,
-                    code_cold, en_cold, trim_cold, rdata_cold, inj_en_lock, sync_lock, ratio_lock,
-                    band_lock, code_lock, en_lock, trim_lock, rdata_lock, inj_en_rail, sync_rail,
-                    ratio_rail, band_rail, code_rail, en_rail, trim_rail, rdata_rail}) === 1'bx)
+           trim_track, rdata_track, inj_en_cold, sync_cold, ratio_cold, band_cold,
+           code_cold, en_cold, trim_cold, rdata_cold, inj_en_lock, sync_lock, ratio_lock,
+           band_lock, code_lock, en_lock, trim_lock, rdata_lock, inj_en_rail, sync_rail,
+           ratio_rail, band_rail, code_rail, en_rail, trim_rail, rdata_rail}) === 1'bx)
       x_outputs++;
 
   always @(posedge sync_track) sync_rises_track++;
@@ -129,6 +149,23 @@ module tb_ctrl;
   always @(posedge sync_lock) sync_rises_lock++;
   always @(negedge inj_en_track) if ($time > 2) inj_drops_track++;
   always @(negedge en_lock) en_lock_drops++;
+  always @(posedge inj_en_cold) inj_rises_cold++;
+  always @(posedge en_cold) en_rises_cold++;
+
+  // Record the bands that the search visits
+  logic [7:0] bands_seen = 8'd0;
+
+  always @(negedge clk)
+    if (rst_n === 1'b1 && dut_cold.state == STATE_SEARCH) bands_seen[band_cold] = 1'b1;
+
+  // Record the accumulator at each toggle of the preset build
+  logic [13:0] toggle_now, toggle_before;
+
+  always @(negedge clk)
+    if (rst_n === 1'b1 && dut_track.toggled) begin
+      toggle_before = toggle_now;
+      toggle_now    = dut_track.accumulator;
+    end
 
   // Drive the bus between clock edges
   task automatic write_register(input bit cold, input logic [3:0] address, input logic [7:0] value);
@@ -149,11 +186,26 @@ module tb_ctrl;
     value = cold ? rdata_cold : rdata_track;
   endtask
 
+  // Toggle early and check the gear that follows
+  task automatic toggle_early(input int count);
+    repeat (count) begin
+      early_track = ~early_track;
+      repeat (3) @(negedge clk);
+    end
+  endtask
+
+  task automatic check_step(input logic [13:0] size, input string message);
+    logic [13:0] start;
+    start = dut_track.accumulator;
+    @(negedge clk);
+    check(dut_track.accumulator == start - size || dut_track.accumulator == start + size, message);
+  endtask
+
   function automatic int dither_of(input logic [5:0] code, input logic [13:0] accumulator);
     return int'(code) - int'(accumulator[13:8]);
   endfunction
 
-  logic [13:0] previous;
+  logic [13:0] previous, expected_mean;
   logic [7:0]  value, code_now, fraction;
   int          sync_periods, first_sync, first_inj, sum, expected, delta;
 
@@ -190,8 +242,26 @@ module tb_ctrl;
     check(first_inj == first_sync + 1, "inj_en does not rise in the period after sync");
     check(en_track && !en_cold, "en does not follow EN_PRESET");
 
+    // Read the default build's registers while it settles
+    $display("tb_ctrl: default build starts its sequence with its reset values");
+    read_register(1'b1, ADDR_CONTROL, value);
+    check(value == 8'h05, "control register reset value");
+    read_register(1'b1, ADDR_BAND, value);
+    check(value == 8'h04, "band register reset value");
+    read_register(1'b1, ADDR_DAC, value);
+    check(value == 8'h20, "DAC register reset value");
+    read_register(1'b1, ADDR_TRIM, value);
+    check(value == 8'h04, "trim register reset value");
+    read_register(1'b1, ADDR_GAIN, value);
+    check(value == 8'd48, "gain register reset value");
+    read_register(1'b1, ADDR_STATUS, value);
+    check((value[6:4] == STATE_SETTLE || value[6:4] == STATE_SEARCH) && value[3:0] == 4'd0,
+          "status while settling or searching");
+
     // Hold early high at the coarse step
     $display("tb_ctrl: early high, code falls by 1/4 LSB a period");
+    early_track = 1'b1;
+    repeat (2) @(negedge clk);
     previous = dut_track.accumulator;
     for (int period = 0; period < 12; period++) begin
       @(negedge clk);
@@ -201,27 +271,46 @@ module tb_ctrl;
       previous = dut_track.accumulator;
     end
 
-    // Toggle seven times, still coarse
-    $display("tb_ctrl: seven toggles keep the coarse step");
-    for (int toggle = 0; toggle < 7; toggle++) begin
-      @(negedge clk);
-      early_track = ~early_track;
-    end
-    repeat (3) @(negedge clk);
-    previous = dut_track.accumulator;
-    @(negedge clk);
-    check(dut_track.accumulator == previous + 14'd64, "step left coarse before the eighth toggle");
+    // Toggle three times, still coarse
+    $display("tb_ctrl: three toggles keep the coarse step");
+    toggle_early(3);
+    check_step(64, "step left coarse before the fourth toggle");
 
-    // Toggle the eighth time, fine from then on
-    $display("tb_ctrl: eighth toggle, code falls by 1/256 LSB a period");
-    early_track = 1'b1;
+    // Toggle the fourth time, mean loaded, 1/16 LSB from then on
+    $display("tb_ctrl: fourth toggle loads the mean of the last two and steps 1/16 LSB");
+    early_track = ~early_track;
     repeat (2) @(negedge clk);
+    expected_mean = ({1'b0, toggle_now} + {1'b0, toggle_before}) >> 1;
+    @(negedge clk);
+    check(dut_track.gear == 2'd1, "gear did not shift after four toggles");
+    check(dut_track.accumulator == expected_mean - 14'd16 || dut_track.accumulator == expected_mean + 14'd16,
+          "accumulator not loaded with the mean of the last two toggles");
+    check_step(16, "second gear is not 1/16 LSB");
+
+    // Shift twice more to the fine step
+    $display("tb_ctrl: four toggles a gear reach 1/64, then 1/256 LSB");
+    repeat (2) @(negedge clk);
+    toggle_early(4);
+    check(dut_track.gear == 2'd2, "gear did not reach 1/64 LSB");
+    check_step(4, "third gear is not 1/64 LSB");
+    toggle_early(4);
+    check(dut_track.gear == 2'd3, "gear did not reach 1/256 LSB");
+    early_track = 1'b1;
+    repeat (3) @(negedge clk);
     previous = dut_track.accumulator;
     for (int period = 0; period < 20; period++) begin
       @(negedge clk);
       check(dut_track.accumulator == previous - 14'd1, "fine step is not -1 fraction LSB");
       previous = dut_track.accumulator;
     end
+
+    // Lock after one clean window at the fine step
+    $display("tb_ctrl: a clean window of 256 periods with 128 counts raises lock");
+    early_track = 1'b0;
+    repeat (300) @(negedge clk);
+    check(dut_track.state == STATE_LOCK && en_track, "no lock after a clean window");
+    read_register(1'b0, ADDR_COUNT, value);
+    check(value == 8'd128, "last count is not 128");
 
     // Average the dither with tracking held
     $display("tb_ctrl: sigma-delta averages to the fraction over 256 periods");
@@ -244,22 +333,20 @@ module tb_ctrl;
       check(sum >= expected - 1 && sum <= expected + 1, "dither does not average to the fraction");
       write_register(1'b0, ADDR_CONTROL, 8'h23);
     end
+    check(sync_rises_track == 1 && inj_drops_track == 0, "preset build left tracking");
 
-    // Check the default build and its registers
-    $display("tb_ctrl: default build stays idle with its reset values");
-    check(sync_rises_cold == 0 && !inj_en_cold, "default build left reset without enable");
-    read_register(1'b1, ADDR_CONTROL, value);
-    check(value == 8'h04, "control register reset value");
-    read_register(1'b1, ADDR_BAND, value);
-    check(value == 8'h04, "band register reset value");
-    read_register(1'b1, ADDR_DAC, value);
-    check(value == 8'h20, "DAC register reset value");
-    read_register(1'b1, ADDR_TRIM, value);
-    check(value == 8'h04, "trim register reset value");
-    read_register(1'b1, ADDR_GAIN, value);
-    check(value == 8'd93, "gain register reset value");
+    // Let the search run off the top band
+    $display("tb_ctrl: with no count the search climbs to band 7 and sets cal_fail");
+    wait (dut_cold.state == STATE_FAIL || $time > 20000);
+    repeat (4) @(negedge clk);
+    check(dut_cold.cal_fail && dut_cold.state == STATE_FAIL, "cal_fail not set by a dead ring");
+    check(bands_seen == 8'b1101_0000, "search did not visit bands 4, 6 and 7 alone");
+    check(band_cold == 3'd7 && inj_rises_cold == 0 && en_rises_cold == 0,
+          "failed search left band 7, injected or opened the gate");
     read_register(1'b1, ADDR_STATUS, value);
-    check(value == 8'h00, "status in reset state");
+    check(value == {1'b0, STATE_FAIL, 4'b0100}, "status does not show cal_fail");
+    read_register(1'b1, ADDR_COUNT, value);
+    check(value == 8'd0, "last count of a dead ring is not 0");
 
     // Write registers and overrides
     $display("tb_ctrl: register writes and overrides");
@@ -273,46 +360,37 @@ module tb_ctrl;
     check(code_cold == 6'd62, "DAC override does not drive code");
     read_register(1'b1, ADDR_GAIN, value);
     check(value == 8'h55, "gain write");
+    read_register(1'b1, ADDR_BAND_NOW, value);
+    check(value == 8'h03, "band now does not follow the override");
+    read_register(1'b1, ADDR_TRACKING, value);
+    check(value[1:0] == 2'd0, "tracking register shows a gear in the failed state");
     write_register(1'b1, ADDR_BAND, 8'h06);
     write_register(1'b1, ADDR_DAC, 8'h3E);
     @(negedge clk);
-    check(band_cold == 3'd3, "band changed without override before the sequence started");
+    check(band_cold == 3'd7, "band left the search result without override");
 
-    // Enable and drive the accumulator into its top rail
-    $display("tb_ctrl: enable starts tracking, accumulator saturates at 63 + 255/256");
-    write_register(1'b1, ADDR_CONTROL, 8'h05);
-    repeat (16) @(negedge clk);
-    check(sync_rises_cold == 1 && inj_en_cold, "enable did not sync and inject");
-    check(band_cold == 3'd6, "band not taken from the band register at sync");
-    check(dut_cold.accumulator == 14'h3FFF && code_cold == 6'd63, "top saturation");
-    read_register(1'b1, ADDR_STATUS, value);
-    check(value == 8'h50, "status does not show acquisition");
-
-    // Drive the accumulator into its bottom rail
-    $display("tb_ctrl: accumulator saturates at 0");
-    write_register(1'b1, ADDR_DAC, 8'h81);
-    write_register(1'b1, ADDR_DAC, 8'h01);
-    early_cold = 1'b1;
-    repeat (12) @(negedge clk);
-    check(dut_cold.accumulator == 14'd0 && code_cold <= 6'd1, "bottom saturation");
-
-    // Restart on ratio writes, then disable
-    $display("tb_ctrl: ratio writes restart the sequence");
-    write_register(1'b1, ADDR_CONTROL, 8'h01);
-    repeat (4) @(negedge clk);
-    check(ratio_cold == 2'b00 && sync_rises_cold == 2, "ratio write did not restart");
+    // Restart on request and on ratio writes
+    $display("tb_ctrl: restart and ratio writes clear cal_fail and restart the sequence");
+    write_register(1'b1, ADDR_CONTROL, 8'h0D);
+    @(negedge clk);
+    check(!dut_cold.cal_fail && dut_cold.state == STATE_SETTLE, "restart did not clear cal_fail");
+    write_register(1'b1, ADDR_CONTROL, 8'h03);
+    repeat (3) @(negedge clk);
+    check(ratio_cold == 2'b01 && dut_cold.state == STATE_SETTLE, "ratio write did not restart");
     write_register(1'b1, ADDR_CONTROL, 8'h07);
-    repeat (4) @(negedge clk);
-    check(ratio_cold == 2'b10 && sync_rises_cold == 3, "ratio code 11 not stored as 10");
+    repeat (3) @(negedge clk);
+    check(ratio_cold == 2'b10, "ratio code 11 not stored as 10");
     write_register(1'b1, ADDR_CONTROL, 8'h04);
     repeat (3) @(negedge clk);
-    check(!inj_en_cold, "disable did not stop injection");
+    check(dut_cold.state == STATE_RESET && !inj_en_cold, "disable did not hold the sequencer in reset");
+    read_register(1'b1, ADDR_CONTROL, value);
+    check(value == 8'h04, "control register after disable");
 
     // Check the locked preset and its first miss
-    $display("tb_ctrl: locked preset holds en until the first missed hit");
+    $display("tb_ctrl: locked preset holds en through clean windows until the first missed hit");
     check(en_lock && en_lock_drops == 0 && sync_rises_lock == 0, "locked preset lost en or synced");
-    check(dut_lock.state == 3'd6 && dut_lock.fine, "locked preset is not in lock at the fine step");
-    check(dut_rail.lost && !en_rail && inj_en_rail, "code at 63 did not clear lock and close en");
+    check(dut_lock.state == STATE_LOCK && dut_lock.fine, "locked preset is not in lock at the fine step");
+    check(dut_rail.lost && !en_rail && dut_rail.state != STATE_LOCK, "code at 63 did not clear lock and close en");
     @(negedge clk);
     hit_lock = 1'b0;
     @(negedge clk);
@@ -322,9 +400,9 @@ module tb_ctrl;
           "one missed hit did not clear lock, set lost and close en");
     repeat (20) @(negedge clk);
     check(!en_lock && dut_lock.lost, "en reopened or lost cleared after the miss");
+    check(sync_rises_lock == 1 && dut_lock.retry, "loss of lock did not retry from a sync");
 
     // Report
-    check(sync_rises_track == 1 && inj_drops_track == 0, "preset build left tracking");
     $display("x_outputs = %0d", x_outputs);
     $display("failures = %0d", failures);
     if (failures == 0 && x_outputs == 0) $display("tb_ctrl PASS");
