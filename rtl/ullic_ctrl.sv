@@ -268,11 +268,11 @@ module ullic_ctrl #(
   logic [8:0] error_previous, error_current;
   logic       previous_nearer;
 
-  assign slow_enough = count_value <= 9'(SEARCH_TARGET);
+  assign slow_enough     = count_value <= 9'(SEARCH_TARGET);
   assign error_previous  = (count_previous >= 9'(SEARCH_TARGET)) ? count_previous - 9'(SEARCH_TARGET)
-                                                         : 9'(SEARCH_TARGET) - count_previous;
-  assign error_current = (count_value >= 9'(SEARCH_TARGET)) ? count_value - 9'(SEARCH_TARGET)
-                                                          : 9'(SEARCH_TARGET) - count_value;
+                                                                 : 9'(SEARCH_TARGET) - count_previous;
+  assign error_current   = (count_value >= 9'(SEARCH_TARGET)) ? count_value - 9'(SEARCH_TARGET)
+                                                              : 9'(SEARCH_TARGET) - count_value;
   assign previous_nearer = error_previous <= error_current;
 
   // Convert a count error to a DAC code

@@ -4,11 +4,12 @@ import cocotb
 
 from ullic.logic_harness import (ADDR_BAND, ADDR_BAND_NOW, ADDR_CODE_NOW, ADDR_CONTROL, ADDR_COUNT, ADDR_DAC,
                                  ADDR_FRACTION, ADDR_GAIN, ADDR_STATUS, ADDR_TRACKING, ADDR_TRIM, CODE_OF_RATIO,
-                                 STATE_FAIL, STATE_LOCK, STATE_NAMES, STATE_SEARCH, Harness, cold_start)
+                                 STATE_FAIL, STATE_NAMES, STATE_SEARCH, Harness, cold_start)
 from ullic.model import Plant, corner_params, typical_params
 
 COLD_LIMIT = 3000
 RELOCK_LIMIT = 2000
+HOLD_PERIODS = 300
 
 # Lock may not rise with more than 3 % of an output period corrected each period
 CORRECTION_SHARE = 0.03
@@ -19,30 +20,32 @@ def report(dut, text):
     print(f"[logic] {text}", flush=True)
 
 
-def check_lock_clean(harness, ratio):
-    """Every period with en high saw its pulse, and the ring ran on frequency."""
-    opened = [period for period in harness.since_reset() if period.en]
-    misses = sum(1 for period in opened if not period.hit)
-    assert misses <= 1, f"{misses} missed pulses while en was high"
-    return len(opened)
-
-
 async def run_cold_start(dut, params, ratio, detune=0.0, start_phase=0.25, label=""):
+    """Cold start to lock, then hold lock for one more window."""
     plant = Plant(params, ratio=ratio, start_phase=start_phase, detune=detune)
     result, harness = await cold_start(dut, plant, limit=COLD_LIMIT)
-    harness.stop()
     output_period_ps = 1e6 / (100 * ratio)
-    assert result.locked, f"{label}: no lock within {COLD_LIMIT} periods (state {STATE_NAMES[int(dut.state.value)]})"
+    if not result.locked:
+        harness.stop()
+        raise AssertionError(f"{label}: no lock within {COLD_LIMIT} periods "
+                             f"(state {STATE_NAMES[int(dut.state.value)]})")
     report(dut, f"{label}: lock after {result.lock_time_us:.2f} us in band {result.band} at code {result.code:.2f}, "
                 f"correction at lock {result.correction_ps:.2f} ps a period, free-running error "
                 f"{result.frequency_error_pct:+.3f} %")
-    print(f"cold_start_us {label} = {result.lock_time_us:.3f}", flush=True)
+    report(dut, f"{label}: " + ", ".join(f"{STATE_NAMES[state]} {time:.2f}" for state, time in timeline(harness))
+           + " us")
     assert result.lock_time_us <= 20, f"{label}: lock after {result.lock_time_us:.2f} us, over 20 us"
     assert result.correction_ps <= CORRECTION_SHARE * output_period_ps, \
         f"{label}: correction at lock {result.correction_ps:.1f} ps over {CORRECTION_SHARE * output_period_ps:.1f} ps"
 
-    report(dut, f"{label}: " + ", ".join(f"{STATE_NAMES[state]} {time:.2f}" for state, time in timeline(harness))
-           + " us")
+    # Hold lock through another window
+    mark = len(harness.periods)
+    await harness.wait_periods(HOLD_PERIODS)
+    held = harness.periods[mark:]
+    assert all(period.lock for period in held[2:]), f"{label}: lock fell within {HOLD_PERIODS} periods"
+    assert all(period.hit for period in held), f"{label}: a pulse missed its window while locked"
+    assert not int(dut.lost.value), f"{label}: lost set while holding lock"
+    report(dut, f"{label}: lock held for {HOLD_PERIODS} periods with every pulse in its window")
     return result, harness
 
 
@@ -60,10 +63,205 @@ def cold_start_case(corner, ratio):
     @cocotb.test(name=f"cold_start_{corner}_ratio{ratio}")
     async def case(dut):
         params = typical_params() if corner == "tt" else corner_params(corner)
-        await run_cold_start(dut, params, ratio, label=f"{corner} ratio {ratio}")
+        result, harness = await run_cold_start(dut, params, ratio, label=f"{corner} ratio {ratio}")
+        harness.stop()
     return case
 
 
 for _corner in ("tt", "ss", "ff"):
     for _ratio in (6, 7, 8):
         globals()[f"cold_start_{_corner}_ratio{_ratio}"] = cold_start_case(_corner, _ratio)
+
+
+# Ring started off its calibrated frequency
+
+def started_off_case(detune):
+    @cocotb.test(name=f"started_off_{round(abs(detune) * 100)}pct")
+    async def case(dut):
+        result, harness = await run_cold_start(dut, typical_params(), 8, detune=detune,
+                                               label=f"ring {detune * 100:+.0f} % off, tt ratio 8")
+        harness.stop()
+    return case
+
+
+for _detune in (0.02, -0.04, 0.07):
+    globals()[f"started_off_{round(abs(_detune) * 100)}pct"] = started_off_case(_detune)
+
+
+# Target within a band bracket
+
+def bracket_detune(params, ratio, band, share):
+    """Detune that puts N x fref at share of the way from band to band + 1, at code 32."""
+    low = params.free_running(band, 32)
+    high = params.free_running(band + 1, 32)
+    return ratio * 100e6 / (low + share * (high - low)) - 1
+
+
+def bracket_case(share):
+    @cocotb.test(name=f"bracket_{round(share * 100)}pct")
+    async def case(dut):
+        params = typical_params()
+        detune = bracket_detune(params, 8, 4, share)
+        label = f"target at {share:.1f} of the band 4 to 5 bracket (ring {detune * 100:+.2f} %), tt ratio 8"
+        result, harness = await run_cold_start(dut, params, 8, detune=detune, label=label)
+        harness.stop()
+        chosen = {0.1: {4}, 0.5: {4, 5}, 0.9: {5}}[share]
+        assert result.band in chosen, f"{label}: search kept band {result.band}, not the nearer of 4 and 5"
+        report(dut, f"{label}: search kept band {result.band}, the nearer bracketing band")
+    return case
+
+
+for _share in (0.1, 0.5, 0.9):
+    globals()[f"bracket_{round(_share * 100)}pct"] = bracket_case(_share)
+
+
+# Target beyond the bank
+
+def beyond_case(end, ratio, detune):
+    @cocotb.test(name=f"beyond_{end}")
+    async def case(dut):
+        label = f"target beyond the {end} band (ring {detune * 100:+.0f} %), tt ratio {ratio}"
+        plant = Plant(typical_params(), ratio=ratio, start_phase=0.25, detune=detune)
+        harness = Harness(dut, plant)
+        await harness.start()
+        await harness.reset()
+        await harness.wait_periods(2)
+        await harness.write(ADDR_CONTROL, 0x01 | CODE_OF_RATIO[ratio] << 1)
+        waited = await harness.wait_until(lambda: int(dut.cal_fail.value) == 1, COLD_LIMIT)
+        await harness.wait_periods(300)
+        harness.stop()
+        periods = harness.since_reset()
+        end_band = 7 if end == "top" else 0
+        searched = {period.band for period in periods if period.state == STATE_SEARCH}
+        assert waited is not None, f"{label}: cal_fail not set within {COLD_LIMIT} periods"
+        assert end_band in searched, f"{label}: band {end_band} never counted before cal_fail"
+        assert int(dut.state.value) == STATE_FAIL, f"{label}: sequencer left the failed state"
+        assert not any(period.lock or period.en for period in periods), f"{label}: lock or en rose"
+        assert not any(period.inj_en for period in periods), f"{label}: injection turned on"
+        report(dut, f"{label}: cal_fail after {waited / 100:.2f} us with band {end_band} counted, "
+                    f"bands searched {sorted(searched)}, no injection, no lock, gate closed")
+    return case
+
+
+beyond_top = beyond_case("top", 8, -0.5)
+beyond_bottom = beyond_case("bottom", 6, 1.0)
+
+
+# Slip while locked
+
+@cocotb.test()
+async def slip_relock(dut):
+    label = "slip of one output period in lock, tt ratio 8"
+    result, harness = await run_cold_start(dut, typical_params(), 8, label="tt ratio 8 before the slip")
+    band = int(dut.band.value)
+    mark = len(harness.periods)
+    harness.slip_next = 1
+    waited = await harness.wait_until(lambda: int(dut.lost.value) == 1, 10)
+    assert waited is not None, f"{label}: lost not set within 10 periods of the slip"
+    closed = await harness.wait_until(lambda: int(dut.en.value) == 0, 2)
+    assert closed is not None, f"{label}: en still high two periods after lost"
+    relock = await harness.wait_until(lambda: int(dut.lock.value) == 1, RELOCK_LIMIT)
+    harness.stop()
+    after = harness.periods[mark:]
+    assert relock is not None, f"{label}: no relock within {RELOCK_LIMIT} periods"
+    assert not any(period.state == STATE_SEARCH for period in after), f"{label}: relock searched again"
+    assert int(dut.band.value) == band, f"{label}: band moved from {band} on relock"
+    open_misses = [period for period in after if period.en and not period.hit]
+    assert len(open_misses) <= 2, f"{label}: en high through {len(open_misses)} missed pulses"
+    report(dut, f"{label}: lost set after {waited + 1} periods, en closed, relock from band {band} and the held "
+                f"code after {(relock + waited) / 100:.2f} us without a search")
+
+
+# Ratio change while locked
+
+@cocotb.test()
+async def ratio_change(dut):
+    label = "ratio 8 to 6 while locked, tt"
+    result, harness = await run_cold_start(dut, typical_params(), 8, label="tt ratio 8 before the ratio change")
+    mark = len(harness.periods)
+    await harness.write(ADDR_CONTROL, 0x01 | CODE_OF_RATIO[6] << 1)
+    relock = await harness.wait_until(lambda: int(dut.lock.value) == 1, COLD_LIMIT)
+    await harness.wait_periods(4)
+    harness.stop()
+    after = harness.periods[mark - 1:]
+    locked = after[0]
+    en_low = next(index for index, period in enumerate(after) if not period.en)
+    changed = next((index for index, period in enumerate(after)
+                    if (period.ratio, period.band, period.inj_en, period.sync)
+                    != (locked.ratio, locked.band, locked.inj_en, locked.sync)), None)
+    assert changed is not None and changed > en_low, \
+        f"{label}: ratio, band or injection moved in period {changed}, en fell in period {en_low}"
+    reopened = next((index for index, period in enumerate(after) if index > en_low and period.en), None)
+    assert relock is not None, f"{label}: no relock at ratio 6 within {COLD_LIMIT} periods"
+    assert reopened is not None and all(period.lock for period in after[reopened - 1:reopened]), \
+        f"{label}: en reopened before lock"
+    assert after[-1].ratio == CODE_OF_RATIO[6], f"{label}: ratio output is not 6"
+    report(dut, f"{label}: en fell {changed - en_low} period before the first change, and reopened only at "
+                f"lock, {relock / 100:.2f} us after the write")
+
+
+# Registers
+
+@cocotb.test()
+async def registers(dut):
+    label = "registers"
+    plant = Plant(typical_params(), ratio=8, start_phase=0.25)
+    harness = Harness(dut, plant)
+    await harness.start()
+    await harness.reset()
+    await harness.wait_periods(2)
+
+    # Read reset values
+    resets = {ADDR_CONTROL: 0x05, ADDR_BAND: 0x04, ADDR_DAC: 0x20, ADDR_TRIM: 0x04, ADDR_GAIN: 48}
+    for address, value in resets.items():
+        read = await harness.read(address)
+        assert read == value, f"{label}: register {address:#x} reads {read:#04x} after reset, not {value:#04x}"
+
+    # Write and read back every writable register
+    written = {ADDR_BAND: 0x06, ADDR_DAC: 0x15, ADDR_TRIM: 0x02, ADDR_GAIN: 0x3C}
+    for address, value in written.items():
+        await harness.write(address, value)
+        read = await harness.read(address)
+        assert read == value, f"{label}: register {address:#x} reads {read:#04x} after writing {value:#04x}"
+    assert int(dut.trim.value) == 0x02, f"{label}: trim output does not follow its register"
+
+    # Keep the control's restart bit out of its read value
+    await harness.write(ADDR_CONTROL, 0x3D)
+    read = await harness.read(ADDR_CONTROL)
+    assert read == 0x35, f"{label}: control reads {read:#04x} after writing 0x3d, not 0x35"
+    assert int(dut.en.value) == 1, f"{label}: gate override does not open en"
+    await harness.write(ADDR_CONTROL, 0x05)
+    await harness.wait_periods(2)
+    assert int(dut.en.value) == 0, f"{label}: en stays high without lock or override"
+
+    # Drive band and code from their overrides
+    await harness.write(ADDR_BAND, 0x82)
+    await harness.write(ADDR_DAC, 0x8B)
+    await harness.wait_periods(2)
+    assert int(dut.band.value) == 2 and int(dut.code.value) == 0x0B, f"{label}: overrides do not drive band and code"
+    band_now = await harness.read(ADDR_BAND_NOW)
+    code_now = await harness.read(ADDR_CODE_NOW)
+    assert band_now == 2 and code_now == 0x0B, f"{label}: band and code now read {band_now} and {code_now}"
+    await harness.write(ADDR_BAND, 0x04)
+    await harness.write(ADDR_DAC, 0x20)
+
+    # Leave read-only registers alone, and clear lost by writing one
+    for address in (ADDR_BAND_NOW, ADDR_CODE_NOW, ADDR_FRACTION, ADDR_COUNT, ADDR_TRACKING):
+        before = await harness.read(address)
+        await harness.write(address, before ^ 0xFF)
+        after = await harness.read(address)
+        assert after != before ^ 0xFF, f"{label}: read-only register {address:#x} took a write"
+    await harness.write(ADDR_STATUS, 0x02)
+    status = await harness.read(ADDR_STATUS)
+    assert status & 0x02 == 0, f"{label}: lost not clear after writing one to it"
+
+    # Lock with the written gain and read the count
+    result, harness = await cold_start(dut, plant, limit=COLD_LIMIT, harness=harness)
+    count = await harness.read(ADDR_COUNT)
+    status = await harness.read(ADDR_STATUS)
+    harness.stop()
+    assert result.locked, f"{label}: no lock after the register writes"
+    assert count == 128, f"{label}: last count reads {count} in lock, not 128"
+    assert status & 0x71 == 0x61, f"{label}: status reads {status:#04x} in lock"
+    report(dut, f"{label}: reset values, write and read back, restart bit, gate override, band and DAC overrides, "
+                f"read-only registers, lost clear, count {count} and status {status:#04x} in lock")

@@ -1,0 +1,82 @@
+"""Logic bench"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from ullic import logic_harness
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Cases that fail and are not counted, with the reason, as (case, reason)
+KNOWN_MISSES = []
+
+
+def reset_test(folder):
+    """Run the Icarus reset test and return (x_outputs, failures)."""
+    program = folder / "tb_ctrl.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "tb_ctrl", "-o", str(program),
+                            str(ROOT / "tests" / "tb_ctrl.sv"), str(ROOT / "rtl" / "ullic_ctrl.sv")],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise SystemExit(f"iverilog failed on tb_ctrl: {build.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=folder, timeout=600)
+    (folder / "tb_ctrl.log").write_text(run.stdout + run.stderr)
+    for line in run.stdout.splitlines():
+        if "FAIL" in line:
+            print(f"[logic] {line}", flush=True)
+    x_outputs = re.search(r"(?m)^x_outputs = (\d+)$", run.stdout)
+    failures = re.search(r"(?m)^failures = (\d+)$", run.stdout)
+    if run.returncode != 0 or not x_outputs or not failures:
+        raise SystemExit("tb_ctrl did not finish or printed no counts")
+    return int(x_outputs[1]), int(failures[1])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not logic_harness.icarus_available():
+        raise SystemExit("Icarus Verilog (iverilog and vvp) is not on PATH")
+
+    # Run the reset test
+    print("[logic] running the Icarus reset test (tests/tb_ctrl.sv)", flush=True)
+    x_outputs, tb_failures = reset_test(folder)
+    print(f"[logic] tb_ctrl: {x_outputs} unknown output samples, {tb_failures} failed checks", flush=True)
+    outcome = {"tb_ctrl": None if tb_failures == 0 and x_outputs == 0 else f"{tb_failures} failed checks"}
+
+    # Run the cases around the model
+    print("[logic] building the logic for cocotb and running its cases around the model", flush=True)
+    cocotb_folder = folder / "cocotb"
+    runner = logic_harness.build(cocotb_folder)
+    log = folder / "cases.log"
+    try:
+        results = logic_harness.run(runner, cocotb_folder, "ullic.logic_cases", log_file=log)
+    except Exception as error:
+        raise SystemExit(f"the cocotb run failed: {error}")
+    if not results:
+        raise SystemExit("the cocotb run reported no cases")
+    for line in log.read_text().splitlines():
+        if line.startswith("[logic]"):
+            print(line, flush=True)
+    outcome.update(results)
+
+    # Count failures off the list of known misses
+    known = {case for case, _ in KNOWN_MISSES}
+    failures = 0
+    for case, message in outcome.items():
+        print(f"[logic] {case}: {'pass' if message is None else 'FAIL ' + message}", flush=True)
+        if message is not None and case not in known:
+            failures += 1
+    print(f"[logic] known misses: {len(KNOWN_MISSES)}", flush=True)
+    for case, reason in KNOWN_MISSES:
+        print(f"[logic]   {case}: {reason} ({'fails' if outcome.get(case) else 'passes now'})", flush=True)
+
+    print(f"x_outputs = {x_outputs}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
