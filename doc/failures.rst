@@ -157,3 +157,34 @@ Block design
        the first clk_out edge after each pulse comes 115 ps late.
      - Open. Candidates are a converter whose delay does not depend on swing, or taking clk from a
        crossing that the pulse does not pull, with refd following it.
+
+Control logic around the model
+------------------------------
+
+These were met in the logic bench (``python3 -m ullic.bench_logic``), which runs the RTL in
+Icarus around the loop model's provisional per-corner tables. Every figure is from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - At ff, ratio 6, the ring slipped out of the window in acquisition and stayed 2.4 % fast
+       with the code inside a 2-LSB band, so lock never rose.
+     - The divider was synced as soon as the DAC set had moved the code by 3 LSB, while idac's
+       poles were still settling. The coarse step then ran the code up during the settling, and
+       the ring overshot beyond the injection's pull-in.
+     - The DAC set waits 30 reference periods at the corrected code before the divider syncs.
+   * - At ff, ratio 7, the ring slipped during the coarse step's limit cycle and never caught
+       again, although the band and code were right.
+     - The injection pulls a fast ring back by at most 0.04 to 0.07 of an output period (0.5 to
+       0.9 % of frequency), less than the coarse step's limit cycle. After one slip the divider's
+       window no longer straddles the pulse, so injection stays off and the detector averages to
+       zero.
+     - A missed hit in acquisition syncs the divider again and holds the integrator for five
+       periods. Sixty-four realigns in one acquisition send the sequencer back to the search.
+   * - A retry after a 25 % jump of the ring's frequency waited for the 2048-period acquisition
+       time-out before it searched again, and relock took over 30 us.
+     - Far outside the pull-in range the detector is blind to frequency, so the code neither
+       settles nor reaches a rail.
+     - The realign limit above ends such a retry after about 4 us. Relock then takes 18.4 us
+       (tt, ratio 8).

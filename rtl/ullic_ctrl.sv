@@ -58,6 +58,7 @@ module ullic_ctrl #(
   localparam int LOCK_PERIODS    = 256;
   localparam int ACQUIRE_PERIODS = 2048;
   localparam int REALIGN_PERIODS = 5;
+  localparam int REALIGN_LIMIT   = 64;
 
   // Expected counts of cnt on target
   localparam int SEARCH_TARGET = SEARCH_PERIODS / 2;
@@ -230,14 +231,22 @@ module ullic_ctrl #(
   // stay off for good. The divider is synced again, and the integrator holds until
   // decisions from the realigned divider reach it.
   logic [2:0] realign_wait;
-  logic       realign;
+  logic [6:0] realigns;
+  logic       realign, slipping;
 
-  assign realign = state == STATE_ACQUIRE && missed && realign_wait == 3'd0;
+  assign realign  = state == STATE_ACQUIRE && missed && realign_wait == 3'd0;
+  assign slipping = realigns == 7'(REALIGN_LIMIT - 1) && realign;
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)         realign_wait <= 3'd0;
-    else if (realign)     realign_wait <= 3'(REALIGN_PERIODS);
+    if (!reset_n)                  realign_wait <= 3'd0;
+    else if (realign)              realign_wait <= 3'(REALIGN_PERIODS);
     else if (realign_wait != 3'd0) realign_wait <= realign_wait - 3'd1;
+
+  // Count realigns, so that a ring that keeps slipping is searched again
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)                realigns <= 7'd0;
+    else if (state == STATE_SYNC) realigns <= 7'd0;
+    else if (realign)            realigns <= realigns + 7'd1;
 
   // Declare the integrator state
   logic [1:0]  gear, toggles;
@@ -434,7 +443,7 @@ module ullic_ctrl #(
             if (window_passed) begin
               state <= STATE_LOCK;
               retry <= 1'b0;
-            end else if (timer >= 16'(ACQUIRE_PERIODS) || at_rail) begin
+            end else if (timer >= 16'(ACQUIRE_PERIODS) || at_rail || slipping) begin
               // Search again when acquisition fails, whether cold or on a retry
               state       <= STATE_SEARCH;
               timer       <= 16'd0;

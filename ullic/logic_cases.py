@@ -4,7 +4,8 @@ import cocotb
 
 from ullic.logic_harness import (ADDR_BAND, ADDR_BAND_NOW, ADDR_CODE_NOW, ADDR_CONTROL, ADDR_COUNT, ADDR_DAC,
                                  ADDR_FRACTION, ADDR_GAIN, ADDR_STATUS, ADDR_TRACKING, ADDR_TRIM, CODE_OF_RATIO,
-                                 STATE_FAIL, STATE_NAMES, STATE_SEARCH, Harness, cold_start)
+                                 STATE_ACQUIRE, STATE_FAIL, STATE_NAMES,
+                                 STATE_SEARCH, Harness, cold_start)
 from ullic.model import Plant, corner_params, typical_params
 
 COLD_LIMIT = 3000
@@ -34,6 +35,7 @@ async def run_cold_start(dut, params, ratio, detune=0.0, start_phase=0.25, label
                 f"{result.frequency_error_pct:+.3f} %")
     report(dut, f"{label}: " + ", ".join(f"{STATE_NAMES[state]} {time:.2f}" for state, time in timeline(harness))
            + " us")
+    assert not any(period.en for period in harness.since_reset()[:-2]), f"{label}: en rose before lock"
     assert result.lock_time_us <= 20, f"{label}: lock after {result.lock_time_us:.2f} us, over 20 us"
     assert result.correction_ps <= CORRECTION_SHARE * output_period_ps, \
         f"{label}: correction at lock {result.correction_ps:.1f} ps over {CORRECTION_SHARE * output_period_ps:.1f} ps"
@@ -170,6 +172,31 @@ async def slip_relock(dut):
     assert len(open_misses) <= 2, f"{label}: en high through {len(open_misses)} missed pulses"
     report(dut, f"{label}: lost set after {waited + 1} periods, en closed, relock from band {band} and the held "
                 f"code after {(relock + waited) / 100:.2f} us without a search")
+
+
+# Retry that fails, then a search
+
+@cocotb.test()
+async def relock_search(dut):
+    label = "ring 25 % faster in lock, tt ratio 8"
+    result, harness = await run_cold_start(dut, typical_params(), 8, label="tt ratio 8 before the jump")
+    band = int(dut.band.value)
+    mark = len(harness.periods)
+    harness.plant.detune = 0.25
+    waited = await harness.wait_until(lambda: int(dut.lost.value) == 1, 10)
+    assert waited is not None, f"{label}: lost not set within 10 periods"
+    relock = await harness.wait_until(lambda: int(dut.lock.value) == 1, COLD_LIMIT)
+    harness.stop()
+    after = harness.periods[mark:]
+    states = [period.state for period in after]
+    assert STATE_SEARCH in states, f"{label}: no search after the retry"
+    retried = states.index(STATE_ACQUIRE)
+    assert retried < states.index(STATE_SEARCH), f"{label}: searched before retrying from the held codes"
+    assert relock is not None, f"{label}: no relock within {COLD_LIMIT} periods"
+    lost_at = next(index for index, period in enumerate(after) if period.lost)
+    assert not any(period.en for period in after[lost_at + 1:-2]), f"{label}: en high between the loss and the relock"
+    report(dut, f"{label}: lost, retried from band {band}, searched again when the retry failed, and relocked "
+                f"in band {int(dut.band.value)} after {relock / 100:.2f} us")
 
 
 # Ratio change while locked

@@ -1,8 +1,8 @@
 """Logic around the loop model"""
 
 import collections
-import os
 import shutil
+import sys
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,6 +31,7 @@ ADDR_TRACKING = 0xD
 # Sequencer states
 STATE_NAMES = ["reset", "settle", "search", "dac_set", "sync", "acquire", "lock", "fail"]
 STATE_SEARCH = 2
+STATE_ACQUIRE = 5
 STATE_LOCK = 6
 STATE_FAIL = 7
 
@@ -267,8 +268,10 @@ def run(runner, folder, module, testcases=None, log_file=None):
     results = folder / "results.xml"
     if results.exists():
         results.unlink()
-    environment = {"PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
-                   "COCOTB_LOG_LEVEL": "INFO"}
+    # The runner hands its own sys.path to the simulator as PYTHONPATH
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    environment = {"COCOTB_LOG_LEVEL": "INFO"}
     runner.test(test_module=module, hdl_toplevel=TOP, testcase=testcases, build_dir=str(folder), test_dir=str(folder),
                 extra_env=environment, results_xml=str(results), log_file=str(log_file) if log_file else None,
                 seed=1)

@@ -164,3 +164,34 @@ is not built yet.
 | `tests/` | pytest tests, `cases/` (inputs written here) |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 | `doc/` | Design review, design failures and plots |
+
+## Registers
+
+The logic has sixteen 8-bit registers on a synchronous bus. A write takes effect on the
+reference edge at which `we` is high, and `rdata` shows the register at `addr` from the edge
+after `addr` is set. Addresses 5 to 7, E and F read 0.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | Control | read/write | 0 enable, 2:1 ratio (00 = 6, 01 = 7, 10 = 8, 11 is stored as 10), 3 restart (reads 0), 4 hold tracking, 5 gate override | 0x05 |
+| 1 | Band | read/write | 2:0 band value, 7 override | 0x04 |
+| 2 | DAC | read/write | 5:0 code value, 7 override | 0x20 |
+| 3 | Trim | read/write | 2:0 detector skew trim | 0x04 |
+| 4 | DAC gain | read/write | DAC codes per count of a 256-period window, in units of 1/32 | 48 |
+| 8 | Status | read, write 1 to bit 1 to clear lost | 0 lock, 1 lost (sticky), 2 cal_fail, 3 retry, 6:4 state | 0x00 |
+| 9 | Band now | read | 2:0 band driven to the ring | 0x04 |
+| A | Code now | read | 5:0 integer part of the accumulator | 0x20 |
+| B | Fraction | read | 7:0 fraction of the accumulator, in 1/256 LSB | 0x00 |
+| C | Count | read | last count of cnt edges in a search, DAC set or lock window (255 at most) | 0x00 |
+| D | Tracking | read | 1:0 gear (0 is 1/4 LSB, 3 is 1/256 LSB), 3:2 toggles at this gear, 4 toggled at the fine step | 0x00 |
+
+The sequencer leaves reset enabled and runs on its own. Its states, as the status register shows
+them, are 0 reset, 1 controller settling, 2 band search, 3 DAC set, 4 divider sync, 5
+acquisition, 6 lock and 7 calibration failed. Writing a new ratio, or a 1 to restart, closes the
+output gate at once and starts the sequence again from reset. Clearing enable holds it in reset.
+A calibration failure holds the sequencer in state 7 with injection off until a restart.
+
+With the band override set, the search counts only the band value and keeps it. With the DAC
+override set, the code is the DAC value and the integrator holds it. The gate override opens
+the output gate without lock. Hold tracking freezes the accumulator, and the sigma-delta goes
+on dithering its fraction.
