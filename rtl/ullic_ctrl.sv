@@ -48,7 +48,7 @@ module ullic_ctrl #(
   // One count is 0.78 % of the target and one LSB about 0.52 %, so typical is 1.5 (48).
   localparam logic [7:0] DAC_GAIN_TYPICAL = 8'd48;
 
-  // Size the accumulator steps
+  // Bound the accumulator
   localparam logic [13:0] ACCUMULATOR_MAX = 14'h3FFF;
 
   // Time the sequence in reference periods
@@ -330,20 +330,20 @@ module ullic_ctrl #(
   // Step the sequencer
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      state       <= START_LOCKED ? STATE_LOCK : START_TRACKING ? STATE_SYNC : STATE_RESET;
-      timer       <= 16'd0;
-      trial       <= 2'd0;
-      band_result <= 3'd0;
-      band_test   <= 3'd4;
-      band_held   <= BAND_PRESET;
+      state          <= START_LOCKED ? STATE_LOCK : START_TRACKING ? STATE_SYNC : STATE_RESET;
+      timer          <= 16'd0;
+      trial          <= 2'd0;
+      band_result    <= 3'd0;
+      band_test      <= 3'd4;
+      band_held      <= BAND_PRESET;
       band_previous  <= 3'd0;
-      count_previous  <= 9'd0;
-      code_set    <= CODE_PRESET;
-      start_value <= {CODE_PRESET, FRACTION_PRESET};
-      retry       <= 1'b0;
-      lost        <= 1'b0;
-      cal_fail    <= 1'b0;
-      corrected   <= 1'b0;
+      count_previous <= 9'd0;
+      code_set       <= CODE_PRESET;
+      start_value    <= {CODE_PRESET, FRACTION_PRESET};
+      retry          <= 1'b0;
+      lost           <= 1'b0;
+      cal_fail       <= 1'b0;
+      corrected      <= 1'b0;
     end else begin
       timer <= timer + 16'd1;
 
@@ -352,8 +352,8 @@ module ullic_ctrl #(
         lost <= 1'b0;
 
       if (stopping || !enable) begin
-        state    <= STATE_RESET;
-        timer    <= 16'd0;
+        state     <= STATE_RESET;
+        timer     <= 16'd0;
         retry     <= 1'b0;
         cal_fail  <= 1'b0;
         corrected <= 1'b0;
@@ -376,15 +376,14 @@ module ullic_ctrl #(
 
           STATE_SEARCH:
             if (measure_end) begin
-              timer      <= 16'd0;
+              timer          <= 16'd0;
               count_previous <= count_value;
-              trial      <= trial + 2'd1;
+              trial          <= trial + 2'd1;
 
               // Bracket the target in three binary steps, then count the other bracketing band
               if (band_override) begin
-                band_held  <= band_value;
-                count_previous <= count_value;
-                state      <= STATE_DAC_SET;
+                band_held <= band_value;
+                state     <= STATE_DAC_SET;
               end else if (trial != 2'd3) begin
                 if (slow_enough) band_result <= band_test;
                 case (trial)
@@ -397,17 +396,16 @@ module ullic_ctrl #(
                       state     <= STATE_DAC_SET;
                     end else begin
                       band_previous <= band_test;
-                      band_test  <= slow_enough ? band_test + 3'd1 : band_test - 3'd1;
+                      band_test     <= slow_enough ? band_test + 3'd1 : band_test - 3'd1;
                     end
                   end
                 endcase
               end else begin
                 // Keep the nearer band of the two and its count
-                band_held  <= previous_nearer ? band_previous : band_test;
+                band_held      <= previous_nearer ? band_previous : band_test;
                 count_previous <= previous_nearer ? count_previous : count_value;
-                state      <= STATE_DAC_SET;
+                state          <= STATE_DAC_SET;
               end
-
             end
 
           STATE_DAC_SET: begin
