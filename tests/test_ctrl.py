@@ -52,3 +52,15 @@ def test_cosim_wrapper_takes_presets(tmp_path):
     compile_sources(iverilog, "ullic_ctrl_cosim",
                     [RTL / "ullic_ctrl_cosim.sv", RTL / "ullic_ctrl.sv"], program, presets)
     assert program.stat().st_size > 0
+
+
+def test_logic_harness_runs_cases(tmp_path):
+    icarus()
+    from ullic import logic_harness
+
+    print("running the registers and beyond_top cases around the model")
+    runner = logic_harness.build(tmp_path)
+    results = logic_harness.run(runner, tmp_path, "ullic.logic_cases", ["registers", "beyond_top"],
+                                log_file=tmp_path / "cases.log")
+    print((tmp_path / "cases.log").read_text())
+    assert results == {"registers": None, "beyond_top": None}
