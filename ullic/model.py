@@ -60,19 +60,31 @@ class Params:
     output_delay_supply: float = 0.0
 
     extra: dict = field(default_factory=dict)
+    _curves: dict = field(default_factory=dict, repr=False, compare=False)
 
     def free_running(self, band, code, temp=None, vdd=None):
         """Free-running frequency at a band and a (possibly fractional) DAC code."""
         temp = self.temp if temp is None else temp
         vdd = self.vdd if vdd is None else vdd
+        key = (band, temp)
+        curve = self._curves.get(key)
+        if curve is None:
+            curve = self._curves[key] = self._curve(band, temp)
+        sensitivity = self.supply_sensitivity
+        if isinstance(sensitivity, dict):
+            sensitivity = sensitivity[min(sensitivity, key=lambda measured: abs(measured - band))]
+        return float(np.polyval(curve, code) * (1 + sensitivity * (vdd - self.vdd) / self.vdd))
+
+    def _curve(self, band, temp):
+        # Fit a polynomial through the measured codes, interpolated between temperatures
         temps = np.array(self.temperatures, dtype=float)
-        curves = [np.interp(code, self.codes, self.frequency[t][band]) for t in self.temperatures]
-        if len(curves) == 1:
-            frequency = curves[0]
+        rows = np.array([self.frequency[t][band] for t in self.temperatures], dtype=float)
+        if len(temps) == 1:
+            row = rows[0]
         else:
             order = np.argsort(temps)
-            frequency = np.interp(temp, temps[order], np.array(curves)[order])
-        return float(frequency * (1 + self.supply_sensitivity * (vdd - self.vdd) / self.vdd))
+            row = np.array([np.interp(temp, temps[order], rows[order, index]) for index in range(rows.shape[1])])
+        return np.polyfit(np.array(self.codes, dtype=float), row, min(len(self.codes) - 1, 3))
 
     def dynamic(self, ripple_frequency):
         """Complex dynamic supply sensitivity at a ripple frequency."""
@@ -115,6 +127,8 @@ def from_table(table):
     table["temperatures"] = tuple(sorted(table["frequency"]))
     table["codes"] = tuple(table["codes"])
     table["dynamic_sensitivity"] = {float(key): tuple(value) for key, value in table["dynamic_sensitivity"].items()}
+    if isinstance(table["supply_sensitivity"], dict):
+        table["supply_sensitivity"] = {int(key): float(value) for key, value in table["supply_sensitivity"].items()}
     for key in ("dac_poles", "prc_error", "prc_shift", "window"):
         if key in table:
             table[key] = tuple(table[key])
@@ -222,10 +236,8 @@ class Plant:
         if sync:
             self.offset += int(math.floor(phase_pulse - self.target() + 0.5))
 
-        # Decide early and hit before the pulse
+        # Take hit from the window before the pulse
         error = (phase_pulse - self.target()) * output_period
-        lead = (error + self.reference_period / 2) % self.reference_period - self.reference_period / 2
-        early = bool(lead > params.skew)
         lag = -error / output_period
         hit = bool(params.window[0] <= lag < params.window[1])
 
@@ -234,6 +246,12 @@ class Plant:
         if inj_en and hit:
             correction = params.shift(lag) * output_period
         jump = -correction / output_period
+
+        # Decide early on the crossing that the divider follows
+        # A crossing after the pulse reaches the divider pulled, one before it as it was.
+        seen = error - correction if lag > 0 else error
+        lead = (seen + self.reference_period / 2) % self.reference_period - self.reference_period / 2
+        early = bool(lead > params.skew)
 
         # Place the crossings before the pulse, at it, and after it
         # A pulse that advances the ring makes the crossings it skips at the pulse itself,
@@ -294,9 +312,12 @@ class Tracker:
             if self.gear == len(self.steps) - 1:
                 self.fine_toggles += 1
             elif self.toggles >= TOGGLES_PER_GEAR:
+                # Load the mean in place of this period's step, as the logic does
                 self.accumulator = sum(self.toggle_values) // 2
                 self.gear += 1
                 self.toggles = 0
+                self.last = early
+                return self.dither()
         self.last = early
 
         # Step against the decision
@@ -379,23 +400,14 @@ class Loop:
 
 
 def calibrate(params, ratio, temp=None, vdd=None):
-    """Band and code nearest the target, as the band search and DAC set pick them."""
+    """Band and exact code for the target, as the band search and DAC set pick them."""
     target = ratio * F_REF
-    best = None
-    for band in range(len(params.frequency[params.temperatures[0]])):
-        low = params.free_running(band, 0, temp, vdd)
-        high = params.free_running(band, CODES - 1, temp, vdd)
-        if not low <= target <= high:
-            continue
-        codes = np.linspace(0, CODES - 1, 64 * 256)
-        curve = np.array([params.free_running(band, code, temp, vdd) for code in codes[::256]])
-        exact = float(np.interp(target, curve, codes[::256]))
-        margin = min(exact, CODES - 1 - exact)
-        if best is None or margin > best[2]:
-            best = (band, exact, margin)
-    if best is None:
-        raise ValueError(f"no band reaches {target / 1e6:.0f} MHz at {params.corner}")
-    return best[0], best[1]
+    bands = range(len(params.frequency[params.temperatures[0]]))
+    band = min(bands, key=lambda candidate: abs(params.free_running(candidate, 32, temp, vdd) - target))
+    codes = np.arange(CODES, dtype=float)
+    curve = np.array([params.free_running(band, code, temp, vdd) for code in codes])
+    exact = float(np.clip(np.interp(target, curve, codes), 0, CODES - 1))
+    return band, exact
 
 
 def capture(params, ratio, start_phase, periods=3000, detune=0.0, code_error=0.0):
