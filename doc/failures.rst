@@ -188,3 +188,13 @@ Icarus around the loop model's provisional per-corner tables. Every figure is fr
        settles nor reaches a rail.
      - The realign limit above ends such a retry after about 4 us. Relock then takes 18.4 us
        (tt, ratio 8).
+   * - After the model came to decide early on the crossing that the divider sees, 10 of the 21
+       cases never locked. The ring settled about 3 % slow, held by pulses that moved it by
+       270 ps a period, and slipped now and then.
+     - A pulse that lags the crossing pulls it by more than its own error in the model's phase
+       response (beta 1.02 to 1.07 on that side), so the divided crossing lands past refd and the
+       detector reads a slow ring as early. The 1/4 LSB step's limit cycle (about 0.8 %) carried
+       the ring into that region.
+     - Acquisition starts at 1/16 LSB (first gear field of the control register, reset 01). Every
+       case locks again, at 13.6 to 15.9 us from reset. The case that starts at 1/4 LSB stays
+       in the bench as a listed miss.

@@ -11,7 +11,8 @@ module ullic_ctrl #(
   parameter bit         START_FINE      = 1'b0,
   parameter bit         START_LOCKED    = 1'b0,
   parameter bit         EN_PRESET       = 1'b0,
-  parameter int         SETTLE_PERIODS  = 150
+  parameter int         SETTLE_PERIODS  = 150,
+  parameter logic [1:0] FIRST_GEAR      = 2'd1
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -93,6 +94,7 @@ module ullic_ctrl #(
 
   // Decode bus writes
   logic       enable, hold, gate_override;
+  logic [1:0] first_gear;
   logic [1:0] ratio_setting;
   logic       band_override, dac_override;
   logic [2:0] band_value;
@@ -118,6 +120,7 @@ module ullic_ctrl #(
       ratio_setting <= RATIO_PRESET;
       hold          <= 1'b0;
       gate_override <= EN_PRESET;
+      first_gear    <= FIRST_GEAR;
       band_value    <= BAND_PRESET;
       band_override <= 1'b0;
       dac_value     <= CODE_PRESET;
@@ -131,6 +134,7 @@ module ullic_ctrl #(
           ratio_setting <= ratio_written;
           hold          <= wdata[4];
           gate_override <= wdata[5];
+          first_gear    <= wdata[7:6];
         end
         ADDR_BAND: begin
           band_value    <= wdata[2:0];
@@ -540,8 +544,13 @@ module ullic_ctrl #(
       toggle_value <= {CODE_PRESET, FRACTION_PRESET};
     end else begin
       tracked_last <= tracking;
+
+      // Start acquisition at the first gear, 1/16 LSB unless written
+      // The DAC set leaves the ring within about 0.6 %, and the 1/4 LSB step's limit cycle
+      // (about 0.8 %) carries a lagging ring to where the pulse pulls the divided crossing
+      // past refd, so the detector reads a slow ring as early.
       if (state == STATE_SYNC) begin
-        gear         <= (START_FINE && !retry && state_at_reset) ? 2'd3 : 2'd0;
+        gear         <= (START_FINE && !retry && state_at_reset) ? 2'd3 : first_gear;
         toggles      <= 2'd0;
         fine_toggled <= 1'b0;
       end else if (toggled) begin
@@ -655,7 +664,7 @@ module ullic_ctrl #(
       rdata <= 8'd0;
     else
       case (addr)
-        ADDR_CONTROL:  rdata <= {2'b00, gate_override, hold, 1'b0, ratio_setting, enable};
+        ADDR_CONTROL:  rdata <= {first_gear, gate_override, hold, 1'b0, ratio_setting, enable};
         ADDR_BAND:     rdata <= {band_override, 4'd0, band_value};
         ADDR_DAC:      rdata <= {dac_override, 1'b0, dac_value};
         ADDR_TRIM:     rdata <= {5'd0, trim};

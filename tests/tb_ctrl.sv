@@ -72,7 +72,8 @@ module tb_ctrl;
     .BAND_PRESET   (3'd5),
     .CODE_PRESET   (6'd20),
     .START_TRACKING(1'b1),
-    .EN_PRESET     (1'b1)
+    .EN_PRESET     (1'b1),
+    .FIRST_GEAR    (2'd0)
   ) dut_track (
     .clk(clk), .rst_n(rst_n), .early(early_track), .cnt(cnt_on_target), .hit(1'b1),
     .addr(addr), .wdata(wdata), .we(we_track),
@@ -245,7 +246,7 @@ module tb_ctrl;
     // Read the default build's registers while it settles
     $display("tb_ctrl: default build starts its sequence with its reset values");
     read_register(1'b1, ADDR_CONTROL, value);
-    check(value == 8'h05, "control register reset value");
+    check(value == 8'h45, "control register reset value");
     read_register(1'b1, ADDR_BAND, value);
     check(value == 8'h04, "band register reset value");
     read_register(1'b1, ADDR_DAC, value);
@@ -384,7 +385,7 @@ module tb_ctrl;
     repeat (3) @(negedge clk);
     check(dut_cold.state == STATE_RESET && !inj_en_cold, "disable did not hold the sequencer in reset");
     read_register(1'b1, ADDR_CONTROL, value);
-    check(value == 8'h04, "control register after disable");
+    check(value == 8'h04, "control register after disable, first gear written 0");
 
     // Check the locked preset and its first miss
     $display("tb_ctrl: locked preset holds en through clean windows until the first missed hit");

@@ -5,7 +5,7 @@ import cocotb
 from ullic.logic_harness import (ADDR_BAND, ADDR_BAND_NOW, ADDR_CODE_NOW, ADDR_CONTROL, ADDR_COUNT, ADDR_DAC,
                                  ADDR_FRACTION, ADDR_GAIN, ADDR_STATUS, ADDR_TRACKING, ADDR_TRIM, CODE_OF_RATIO,
                                  STATE_ACQUIRE, STATE_FAIL, STATE_NAMES,
-                                 STATE_SEARCH, Harness, cold_start)
+                                 STATE_SEARCH, Harness, cold_start, control_word)
 from ullic.model import Plant, corner_params, typical_params
 
 COLD_LIMIT = 3000
@@ -21,10 +21,10 @@ def report(dut, text):
     print(f"[logic] {text}", flush=True)
 
 
-async def run_cold_start(dut, params, ratio, detune=0.0, start_phase=0.25, label=""):
+async def run_cold_start(dut, params, ratio, detune=0.0, start_phase=0.25, label="", first_gear=1):
     """Cold start to lock, then hold lock for one more window."""
     plant = Plant(params, ratio=ratio, start_phase=start_phase, detune=detune)
-    result, harness = await cold_start(dut, plant, limit=COLD_LIMIT)
+    result, harness = await cold_start(dut, plant, limit=COLD_LIMIT, first_gear=first_gear)
     output_period_ps = 1e6 / (100 * ratio)
     if not result.locked:
         harness.stop()
@@ -73,6 +73,13 @@ def cold_start_case(corner, ratio):
 for _corner in ("tt", "ss", "ff"):
     for _ratio in (6, 7, 8):
         globals()[f"cold_start_{_corner}_ratio{_ratio}"] = cold_start_case(_corner, _ratio)
+
+
+@cocotb.test()
+async def cold_start_coarse_tt_ratio7(dut):
+    label = "tt ratio 7, acquisition from 1/4 LSB"
+    result, harness = await run_cold_start(dut, typical_params(), 7, label=label, first_gear=0)
+    harness.stop()
 
 
 # Ring started off its calibrated frequency
@@ -128,7 +135,7 @@ def beyond_case(end, ratio, detune):
         await harness.start()
         await harness.reset()
         await harness.wait_periods(2)
-        await harness.write(ADDR_CONTROL, 0x01 | CODE_OF_RATIO[ratio] << 1)
+        await harness.write(ADDR_CONTROL, control_word(ratio))
         waited = await harness.wait_until(lambda: int(dut.cal_fail.value) == 1, COLD_LIMIT)
         await harness.wait_periods(300)
         harness.stop()
@@ -206,7 +213,7 @@ async def ratio_change(dut):
     label = "ratio 8 to 6 while locked, tt"
     result, harness = await run_cold_start(dut, typical_params(), 8, label="tt ratio 8 before the ratio change")
     mark = len(harness.periods)
-    await harness.write(ADDR_CONTROL, 0x01 | CODE_OF_RATIO[6] << 1)
+    await harness.write(ADDR_CONTROL, control_word(6))
     relock = await harness.wait_until(lambda: int(dut.lock.value) == 1, COLD_LIMIT)
     await harness.wait_periods(4)
     harness.stop()
@@ -239,7 +246,7 @@ async def registers(dut):
     await harness.wait_periods(2)
 
     # Read reset values
-    resets = {ADDR_CONTROL: 0x05, ADDR_BAND: 0x04, ADDR_DAC: 0x20, ADDR_TRIM: 0x04, ADDR_GAIN: 48}
+    resets = {ADDR_CONTROL: 0x45, ADDR_BAND: 0x04, ADDR_DAC: 0x20, ADDR_TRIM: 0x04, ADDR_GAIN: 48}
     for address, value in resets.items():
         read = await harness.read(address)
         assert read == value, f"{label}: register {address:#x} reads {read:#04x} after reset, not {value:#04x}"
@@ -253,11 +260,11 @@ async def registers(dut):
     assert int(dut.trim.value) == 0x02, f"{label}: trim output does not follow its register"
 
     # Keep the control's restart bit out of its read value
-    await harness.write(ADDR_CONTROL, 0x3D)
+    await harness.write(ADDR_CONTROL, 0x7D)
     read = await harness.read(ADDR_CONTROL)
-    assert read == 0x35, f"{label}: control reads {read:#04x} after writing 0x3d, not 0x35"
+    assert read == 0x75, f"{label}: control reads {read:#04x} after writing 0x7d, not 0x75"
     assert int(dut.en.value) == 1, f"{label}: gate override does not open en"
-    await harness.write(ADDR_CONTROL, 0x05)
+    await harness.write(ADDR_CONTROL, 0x45)
     await harness.wait_periods(2)
     assert int(dut.en.value) == 0, f"{label}: en stays high without lock or override"
 

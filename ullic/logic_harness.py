@@ -223,7 +223,12 @@ class Harness:
         return [period for period in self.periods if period.time_ps >= (self.reset_release_ps or 0)]
 
 
-async def cold_start(dut, plant, limit=4000, harness=None):
+def control_word(ratio, first_gear=1):
+    """Control register value that enables the logic at a ratio and a first gear."""
+    return 0x01 | CODE_OF_RATIO[ratio] << 1 | first_gear << 6
+
+
+async def cold_start(dut, plant, limit=4000, harness=None, first_gear=1):
     """Reset the logic around plant and run it to lock; return a ColdStart and the harness."""
     ratio = plant.ratio
     harness = harness or Harness(dut, plant)
@@ -233,7 +238,7 @@ async def cold_start(dut, plant, limit=4000, harness=None):
 
     # Set the ratio as software would, once the reset synchroniser has released
     await harness.wait_periods(2)
-    await harness.write(ADDR_CONTROL, 0x01 | CODE_OF_RATIO[ratio] << 1)
+    await harness.write(ADDR_CONTROL, control_word(ratio, first_gear))
     waited = await harness.wait_until(lambda: int(dut.lock.value) == 1, limit)
     if waited is None:
         return ColdStart(False, float("nan"), int(dut.band.value), float("nan"), float("nan"), float("nan")), harness

@@ -173,7 +173,7 @@ after `addr` is set. Addresses 5 to 7, E and F read 0.
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0 | Control | read/write | 0 enable, 2:1 ratio (00 = 6, 01 = 7, 10 = 8, 11 is stored as 10), 3 restart (reads 0), 4 hold tracking, 5 gate override | 0x05 |
+| 0 | Control | read/write | 0 enable, 2:1 ratio (00 = 6, 01 = 7, 10 = 8, 11 is stored as 10), 3 restart (reads 0), 4 hold tracking, 5 gate override, 7:6 first gear of acquisition (00 = 1/4, 01 = 1/16, 10 = 1/64, 11 = 1/256 LSB) | 0x45 |
 | 1 | Band | read/write | 2:0 band value, 7 override | 0x04 |
 | 2 | DAC | read/write | 5:0 code value, 7 override | 0x20 |
 | 3 | Trim | read/write | 2:0 detector skew trim | 0x04 |
@@ -190,6 +190,9 @@ them, are 0 reset, 1 controller settling, 2 band search, 3 DAC set, 4 divider sy
 acquisition, 6 lock and 7 calibration failed. Writing a new ratio, or a 1 to restart, closes the
 output gate at once and starts the sequence again from reset. Clearing enable holds it in reset.
 A calibration failure holds the sequencer in state 7 with injection off until a restart.
+
+Acquisition starts at the first gear and moves to the next finer one after four toggles of the
+detector, down to 1/256 LSB. The first gear applies from the next divider sync.
 
 With the band override set, the search counts only the band value and keeps it. With the DAC
 override set, the code is the DAC value and the integrator holds it. The gate override opens
