@@ -248,9 +248,9 @@ module ullic_ctrl #(
 
   // Count realigns, so that a ring that keeps slipping is searched again
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)                realigns <= 7'd0;
+    if (!reset_n)                 realigns <= 7'd0;
     else if (state == STATE_SYNC) realigns <= 7'd0;
-    else if (realign)            realigns <= realigns + 7'd1;
+    else if (realign)             realigns <= realigns + 7'd1;
 
   // Declare the integrator state
   logic [1:0]  gear, toggles;
@@ -523,7 +523,7 @@ module ullic_ctrl #(
   logic state_at_reset;
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)                  state_at_reset <= 1'b1;
+    if (!reset_n)                    state_at_reset <= 1'b1;
     else if (state == STATE_ACQUIRE) state_at_reset <= 1'b0;
 
   // Shift gears
@@ -531,7 +531,7 @@ module ullic_ctrl #(
   // toggles, because the coarse step limit-cycles by about 3 LSB around the target.
   logic shift_gear;
 
-  assign shift_gear = toggled && !fine && toggles == 2'd3;
+  assign shift_gear  = toggled && !fine && toggles == 2'd3;
   assign toggle_sum  = {1'b0, accumulator} + {1'b0, toggle_value};
   assign toggle_mean = toggle_sum[14:1];
 
