@@ -35,6 +35,14 @@ async def run_cold_start(dut, params, ratio, detune=0.0, start_phase=0.25, label
                 f"{result.frequency_error_pct:+.3f} %")
     report(dut, f"{label}: " + ", ".join(f"{STATE_NAMES[state]} {time:.2f}" for state, time in timeline(harness))
            + " us")
+
+    # Check that the DAC set left the ring inside the pull-in range
+    synced = next(period for period in harness.since_reset() if period.state == STATE_ACQUIRE)
+    residual = synced.frequency / (ratio * 100e6) - 1
+    pull_in = params.beta() / (2 * ratio)
+    report(dut, f"{label}: free-running error at injection on {residual * 100:+.3f} %, "
+                f"pull-in about {pull_in * 100:.1f} %")
+    assert abs(residual) < pull_in, f"{label}: DAC set left the ring {residual * 100:+.2f} % off"
     assert not any(period.en for period in harness.since_reset()[:-2]), f"{label}: en rose before lock"
     assert result.lock_time_us <= 20, f"{label}: lock after {result.lock_time_us:.2f} us, over 20 us"
     assert result.correction_ps <= CORRECTION_SHARE * output_period_ps, \
