@@ -39,6 +39,12 @@ def reset_test(folder):
     return int(x_outputs[1]), int(failures[1])
 
 
+def expected_cases():
+    """Names of the cocotb cases that ullic.logic_cases defines."""
+    import ullic.logic_cases as cases
+    return {value.name for value in vars(cases).values() if type(value).__name__ == "TestGenerator"}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -60,8 +66,10 @@ def main():
         results = logic_harness.run(runner, cocotb_folder, "ullic.logic_cases", log_file=log)
     except Exception as error:
         raise SystemExit(f"the cocotb run failed: {error}")
-    if not results:
-        raise SystemExit("the cocotb run reported no cases")
+    expected = expected_cases()
+    if set(results) != expected:
+        missing = sorted(expected - set(results))
+        raise SystemExit(f"the cocotb run did not report every case (missing: {', '.join(missing) or 'none'})")
     for line in log.read_text().splitlines():
         if line.startswith("[logic]"):
             print(line, flush=True)

@@ -286,12 +286,13 @@ def run(runner, folder, module, testcases=None, log_file=None):
 def read_results(path):
     outcome = {}
     for case in ElementTree.parse(path).getroot().iter("testcase"):
-        failure = case.find("failure")
-        if failure is None:
-            failure = case.find("error")
         message = None
-        if failure is not None:
-            message = (failure.get("message") or failure.text or "failed").strip().splitlines()[0]
+        for kind in ("failure", "error", "skipped"):
+            found = case.find(kind)
+            if found is not None:
+                text = (found.get("message") or found.text or kind).strip()
+                message = text.splitlines()[0] if text else kind
+                break
         outcome[case.get("name")] = message
     return outcome
 
