@@ -186,7 +186,7 @@ Icarus around the loop model's provisional per-corner tables. Every figure is fr
        time-out before it searched again, and relock took over 30 us.
      - Far outside the pull-in range the detector is blind to frequency, so the code neither
        settles nor reaches a rail.
-     - The realign limit above ends such a retry after about 4 us. Relock then takes 18.4 us
+     - The realign limit above ends such a retry after about 4 us. Relock then takes 17.6 us
        (tt, ratio 8).
    * - After the model came to decide early on the crossing that the divider sees, 10 of the 21
        cases never locked. The ring settled about 3 % slow, held by pulses that moved it by
