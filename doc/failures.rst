@@ -152,11 +152,13 @@ Block design
      - The stage 1 comparator was replaced by a matching input load, so the window opens just
        after the falling crossing.
    * - The reference spur at clk_out is -22.6 dBc at tt and ratio 8 (limit -30 dBc), although the
-       ring's own crossings give -35.3 dBc in the same run. Not fixed yet.
+       ring's own crossings give -35.3 dBc in the same run.
      - The injection leaves stage 4 with a small swing, and d2c's delay grows on a small swing, so
        the first clk_out edge after each pulse comes 115 ps late.
-     - Open. Candidates are a converter whose delay does not depend on swing, or taking clk from a
-       crossing that the pulse does not pull, with refd following it.
+     - clk_out now comes from stage 2 (ring_core's cp and cn) through a second d2c, and stage 4
+       clocks only the divider. Stages 1 and 3 carry a dummy of the converter's input, so every
+       stage is loaded alike. The loop bench then gave -38.7 dBc at tt and ratio 8 and -40.8 dBc
+       at ratio 6 (schematic).
 
 Control logic around the model
 ------------------------------
@@ -198,3 +200,38 @@ Icarus around the loop model's provisional per-corner tables. Every figure is fr
      - Acquisition starts at 1/16 LSB (first gear field of the control register, reset 01). Every
        case locks again, at 13.6 to 15.9 us from reset. The case that starts at 1/4 LSB stays
        in the bench as a listed miss.
+
+Closed loop at every corner
+---------------------------
+
+These were met in loop bench runs (``signoff sim signoff/ullic.toml loop --corner C --at
+ratio=8``) on the schematic, after the loop was changed to start in lock with its fraction preset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - The first run that started in lock lost lock at the seventh reference period, and clk_out
+       stayed gated.
+     - The new flip-flop that samples win into hit had its transmission gates wired with gate and
+       source swapped, so hit followed the ring instead of the window.
+     - The gates were rewired to the clock phases. A short deck that drives win through two
+       reference periods now gives hit high only in the period after a window (tt).
+   * - At ss (1.71 V, 105 C) no pulse reached the ring. The pulse generator's output peaked at
+       0.37 V.
+     - win rose only 66 ps before the reference edge when the ring lagged by a quarter period, and
+       its slow edge through the minimum-size enable gate raised enable after the pulse generator's
+       200 ps gate had mostly passed. The window opens a converter and a flop delay after the
+       crossing before the wanted one, which is half an output period at ss.
+     - The window's opening path in div678 and the enable gate in pulsegen were widened, which
+       opens the window about 50 ps sooner with a sharper edge. The ss run then locked and held
+       lock with a -34.2 dBc spur.
+   * - The ss run that held lock reported locked 0, because the per-period correction still fell
+       by 17.5 ps across the trend window (bound 12.5 ps), from 45 ps after the first pulse to 25 ps.
+       tt shows the same drift, smaller (27 to 14 ps).
+     - The free-running frequency drifts by about 0.2 % for about 0.4 us after the operating
+       point, while the controllers settle with the ring oscillating, and the calibration's 45 ns
+       free-running runs see the frequency before that drift. The 1/256 LSB step cannot follow it
+       within the run.
+     - Open. The controllers are being made faster for their supply rejection, which shortens
+       the drift. The row lock stays in signoff/pending until the ss run settles.

@@ -102,6 +102,18 @@ def kick(setting, path):
     return [f".ic v({path}op)=0.45 v({path}on)={setting.vdd}"]
 
 
+def filter_probe(setting, path=""):
+    """The node of idac's second pole, whose level sets the ring's tuning current."""
+    return "" if "idac" in setting.behavioural else f"v({path}xidac.m2)"
+
+
+def filter_level(setting, name, index):
+    """The mean level of idac's second pole after the start-up transient."""
+    raw = rawfile.read(setting.folder / f"{name}{index}.raw")
+    late = raw["time"] > 15e-9
+    return float(np.mean(raw[filter_probe(setting)][late]))
+
+
 def free_run_deck(setting, cells, points, stop_ns, name):
     """A deck that runs the ring, its DAC and its converter at each (band, code) point."""
     vdd = setting.vdd
@@ -128,7 +140,7 @@ def free_run_deck(setting, cells, points, stop_ns, name):
     for index, (band, code) in enumerate(points):
         for bit_name, level in code_bits("b", band, 3) + code_bits("d", code, 6):
             lines.append(f"alter v{bit_name} dc = {vdd if level else 0}")
-        lines += [f"tran 5p {stop_ns}n 0 20p", f"write {name}{index}.raw v(op) v(on)"]
+        lines += [f"tran 5p {stop_ns}n 0 20p", f"write {name}{index}.raw v(op) v(on) {filter_probe(setting)}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -149,11 +161,19 @@ def free_running(setting, cells, points, name, stop_ns=45):
     return found
 
 
-def phase_probe(setting, cells, band, code, stop):
-    """Crossing times of the free-running ring from the same start as the loop run."""
-    free_running(setting, cells, [(band, code)], "phase", stop * 1e9)
-    raw = rawfile.read(setting.folder / "phase0.raw")
-    return edges.crossings(raw["time"], raw["v(op)"] - raw["v(on)"], 0.0, "rise")
+def phase_probe(setting, cells, band, code, fraction, stop):
+    """Crossing times of the free-running ring from the same start as the loop run.
+
+    The loop's ring runs at the dithered code's mean from the start, so the crossings of the
+    two codes around it are interpolated.
+    """
+    free_running(setting, cells, [(band, code), (band, code + 1)], "phase", stop * 1e9)
+    found = []
+    for index in (0, 1):
+        raw = rawfile.read(setting.folder / f"phase{index}.raw")
+        found.append(edges.crossings(raw["time"], raw["v(op)"] - raw["v(on)"], 0.0, "rise"))
+    count = min(len(found[0]), len(found[1]))
+    return found[0][:count] + fraction / 256 * (found[1][:count] - found[0][:count])
 
 
 def calibrate(setting, cells):
@@ -193,7 +213,14 @@ def calibrate(setting, cells):
     fraction = int(round(share * 256)) if share * 256 < 255.5 else 255
     report(f"preset band {band}, code {code} + {fraction}/256 "
            f"(codes {code} and {code + 1} give {below / 1e6:.2f} and {above / 1e6:.2f} MHz)")
-    return band, code, fraction
+
+    # Preset idac's filter at the level that the dithered code will hold
+    level = None
+    if filter_probe(setting):
+        low, high = filter_level(setting, "fraction", 0), filter_level(setting, "fraction", 1)
+        level = low + fraction / 256 * (high - low)
+        report(f"idac filter preset {level:.4f} V (codes {code} and {code + 1}: {low:.4f} and {high:.4f} V)")
+    return band, code, fraction, level
 
 
 def pulse_delay(setting, cells):
@@ -286,7 +313,7 @@ def driven(names):
     return [name if name.startswith("rdata") else f"{name}_logic" for name in names]
 
 
-def loop_deck(setting, cells, logic, levels, ref_delay, stop):
+def loop_deck(setting, cells, logic, levels, ref_delay, stop, filter_preset=None):
     vdd = setting.vdd
     t_out = T_REF / setting.ratio
     inputs = [f"l_{name}" for name in INPUTS]
@@ -338,8 +365,10 @@ def loop_deck(setting, cells, logic, levels, ref_delay, stop):
         f"aoutn [{' '.join('l_' + name for name in inverted)}] [{' '.join(driven(inverted))}] logic_out_inverted",
         *[f"rdummy{bit} rdata{bit} vss 1meg" for bit in range(8)],
         "",
-        "* ring start, as in the phase probe",
+        "* ring start, as in the phase probe, with idac's filter at the dithered code's mean",
         *kick(setting, "xtop."),
+        *([] if filter_preset is None else
+          [f".ic v(xtop.xidac.m1)={filter_preset:.5f} v(xtop.xidac.m2)={filter_preset:.5f}"]),
         ".option method=trap klu",
         f".save v(ref) v(clk_out) v(xtop.op) v(xtop.on) v(xtop.pulse) v(xtop.div) v(xtop.refd) v(early) "
         "v(hit) v(en) v(xtop.win) v(sync) v(inj_en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vsupply)",
@@ -497,12 +526,12 @@ def run_loop(setting):
     cells = cells_text(setting)
     if setting.behavioural:
         report(f"behavioural stand-ins: {', '.join(setting.behavioural)}")
-    band, code, fraction = calibrate(setting, cells)
+    band, code, fraction, filter_preset = calibrate(setting, cells)
 
     # Place the first injected pulse a quarter period before a rising ring crossing
     t_out = T_REF / setting.ratio
     first_ref = FIRST_PULSE * T_REF + 100e-12
-    crossings = phase_probe(setting, cells, band, code, first_ref + 10e-9)
+    crossings = phase_probe(setting, cells, band, code, fraction, first_ref + 10e-9)
     period = np.mean(np.diff(crossings[-20:]))
     pulse_offset = pulse_delay(setting, cells)
     wanted = crossings[-1] + period * np.ceil((first_ref - crossings[-1]) / period)
@@ -515,7 +544,7 @@ def run_loop(setting):
     logic, levels = compile_logic(setting, band, code, fraction)
     stop = ref_delay + (FIRST_PULSE + LOOP_PERIODS) * T_REF
     deck = setting.folder / "loop.sp"
-    deck.write_text(loop_deck(setting, cells, logic, levels, ref_delay, stop))
+    deck.write_text(loop_deck(setting, cells, logic, levels, ref_delay, stop, filter_preset))
     report(f"closed loop for {LOOP_PERIODS + FIRST_PULSE} reference periods")
     run_spice(deck, setting.folder / "loop.log", setting.folder / "loop.raw")
     raw = rawfile.read(setting.folder / "loop.raw")
