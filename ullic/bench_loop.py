@@ -31,6 +31,11 @@ SLIP_LIMIT = 0.25
 CORRECTION_LIMIT = 0.03
 TREND_LIMIT = 0.01
 
+# Frequency step after the judged window, for the comparison with the model
+STEP = 1e-3
+STEP_PERIODS = 64
+FRACTION_ADDRESS = 0xB
+
 # Logic interface: drivers for the timed outputs, a source resistance for the codes
 TIMED_OUTPUTS = ("sync", "inj_en", "en")
 CODE_RESISTANCE = 1000
@@ -58,6 +63,7 @@ class Setting:
             if name not in CELLS:
                 raise SystemExit(f"{name} is not a leaf cell")
         self.plot = not args.no_plot
+        self.step = args.step
 
 
 def cells_text(setting):
@@ -308,6 +314,22 @@ def compile_logic(setting, band, code, fraction):
     return target, levels
 
 
+def reference_source(setting, ref_delay, stop):
+    """The reference, with its frequency stepped by STEP after the judged window when asked."""
+    vdd = setting.vdd
+    if not setting.step:
+        return f"vref source vss pulse(0 {vdd} {ref_delay:.6e} 200p 200p 4.8n 10n)"
+    points, edge, period, index = [], ref_delay, T_REF, 0
+    while edge < stop:
+        high = 4.8e-9 * period / T_REF
+        points += [(edge, 0), (edge + 200e-12, vdd), (edge + 200e-12 + high, vdd), (edge + 400e-12 + high, 0)]
+        index += 1
+        if index == FIRST_PULSE + LOOP_PERIODS:
+            period = T_REF / (1 + STEP)
+        edge += period
+    return "vref source vss pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+
+
 def driven(names):
     """The node each logic output bridge drives: rdata is left bare, the rest meet a driver."""
     return [name if name.startswith("rdata") else f"{name}_logic" for name in names]
@@ -331,13 +353,14 @@ def loop_deck(setting, cells, logic, levels, ref_delay, stop, filter_preset=None
         "vground vss 0 0",
         "",
         "* reference through 50 ohm, 200 ps edges",
-        f"vref source vss pulse(0 {vdd} {ref_delay:.6e} 200p 200p 4.8n 10n)",
+        reference_source(setting, ref_delay, stop),
         "rsource source ref_in 50",
         "",
         "* reset, released between reference edges",
         f"vreset rst_n vss pwl(0 0 {ref_delay + 5e-9:.6e} 0 {ref_delay + 5.2e-9:.6e} {vdd})",
         "vwe we vss 0",
-        *[f"vaddr{bit} addr{bit} vss 0" for bit in range(4)],
+        *[f"vaddr{bit} addr{bit} vss {vdd if setting.step and FRACTION_ADDRESS >> bit & 1 else 0}"
+          for bit in range(4)],
         *[f"vwdata{bit} wdata{bit} vss 0" for bit in range(8)],
         "",
         "* analog top and spine load",
@@ -371,7 +394,8 @@ def loop_deck(setting, cells, logic, levels, ref_delay, stop, filter_preset=None
           [f".ic v(xtop.xidac.m1)={filter_preset:.5f} v(xtop.xidac.m2)={filter_preset:.5f}"]),
         ".option method=trap klu",
         f".save v(ref) v(clk_out) v(xtop.op) v(xtop.on) v(xtop.pulse) v(xtop.div) v(xtop.refd) v(early) "
-        "v(hit) v(en) v(xtop.win) v(sync) v(inj_en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vsupply)",
+        "v(hit) v(en) v(xtop.win) v(sync) v(inj_en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vsupply) "
+        + " ".join(f"v(rdata{bit})" for bit in range(8)),
         f".tran 5p {stop:.6e} 0 {t_out / 50:.3e}",
         ".end",
     ]
@@ -423,9 +447,10 @@ def analyse(setting, raw):
         corrections.append(ratio * np.median(np.diff(inside)) - (end - start))
     corrections = np.array(corrections)
 
-    # Split the run into its trend and judged windows
-    window = refs[-JUDGED_PERIODS - 1], refs[-1]
-    trend_window = refs[-JUDGED_PERIODS - TREND_PERIODS - 1], window[0]
+    # Split the run into its trend and judged windows, which end at the step if there is one
+    last = len(refs) - 1 - (STEP_PERIODS if setting.step else 0)
+    window = refs[last - JUDGED_PERIODS], refs[last]
+    trend_window = refs[last - JUDGED_PERIODS - TREND_PERIODS], window[0]
     starts = pulses[:-1]
     judged_slips = slips[(refds >= window[0]) & (refds < window[1])]
     judged_corrections = corrections[(starts >= window[0]) & (starts < window[1])]
@@ -443,7 +468,7 @@ def analyse(setting, raw):
     en_high = raw["v(en)"] > vdd / 2
     opened = time[np.flatnonzero(en_high)[0]] if en_high.any() else np.inf
     after_open = time >= opened
-    lock_held = bool(en_high.any() and en_high[after_open].all() and opened < window[0])
+    lock_held = bool(en_high.any() and en_high[after_open & (time <= window[1])].all() and opened < window[0])
 
     # A period with no pulse has no correction, so it counts as out of lock
     complete = len(judged_slips) >= JUDGED_PERIODS - 1 and len(judged_corrections) >= JUDGED_PERIODS - 1
@@ -475,6 +500,7 @@ def analyse(setting, raw):
         "slip_max_ps": np.max(np.abs(judged_slips)) * 1e12, "slip_mean_ps": np.mean(judged_slips) * 1e12,
         "correction_max_ps": np.max(np.abs(judged_corrections)) * 1e12,
         "correction_mean_ps": np.mean(judged_corrections) * 1e12,
+        "refs": refs, "last": last,
         "series": {"time": starts, "corrections": corrections, "slip_time": refds, "slips": slips,
                    "window": window, "trend_window": trend_window},
     }
@@ -484,6 +510,57 @@ def opened_last_fall(time, high):
     """The time at which a logic level last fell, or None if it never fell."""
     falls = np.flatnonzero(high[:-1] & ~high[1:])
     return time[falls[-1] + 1] if falls.size else None
+
+
+def accumulator_path(raw, vdd, refs, start):
+    """The accumulator in LSB at each reference period, from the fraction register and its preset.
+
+    rdata reads 0 in reset, so the path starts at the first period after the sync. The
+    fraction moves by a few 1/256 steps a period at most, so its wraps are unwrapped.
+    """
+    index = np.searchsorted(raw["time"], refs[:-1] + T_REF / 2)
+    fraction = sum((raw[f"v(rdata{bit})"][index] > vdd / 2).astype(int) << bit for bit in range(8))
+    first = FIRST_PULSE
+    steps = (np.diff(fraction[first:]) + 128) % 256 - 128
+    offset = ((fraction[first] - round((start % 1) * 256)) + 128) % 256 - 128
+    path = start + (offset + np.concatenate([[0], np.cumsum(steps)])) / 256
+    return np.concatenate([np.full(first, path[0]), path])
+
+
+def compare_with_model(setting, raw, result, band, code, fraction):
+    """Agreement of the model with the transistors after the reference frequency step, in %."""
+    from ullic import bench_model, model
+
+    bench = bench_model.Bench(dict(os.environ, SIGNOFF_DIR=str(setting.folder / "model")))
+    params = model.from_table(bench.measure())
+    refs, last = result["refs"], result["last"]
+
+    # Transistor response: change of the correction and of the accumulator after the step
+    series = result["series"]
+    after = (series["time"] >= refs[last]) & (series["time"] < refs[last] + STEP_PERIODS * T_REF)
+    before = (series["time"] >= result["series"]["window"][0]) & (series["time"] < refs[last])
+    baseline = np.mean(series["corrections"][before])
+    measured_correction = series["corrections"][after][:STEP_PERIODS] - baseline
+    path = accumulator_path(raw, setting.vdd, refs, code + fraction / 256)
+    measured_accumulator = path[last + STEP_PERIODS - 1] - path[last - 1]
+
+    # Model response from the accumulator's value at the step
+    start = path[last - 1]
+    whole = int(np.floor(start))
+    loop = model.start_locked(params, setting.ratio, band, whole, int(round((start - whole) * 256)))
+    settle = loop.run(TREND_PERIODS)
+    loop.plant.reference_scale = 1 + STEP
+    run = loop.run(STEP_PERIODS)
+    model_correction = np.asarray(run.corrections) - np.mean(settle.corrections)
+    model_accumulator = run.accumulators[-1] - settle.accumulators[-1]
+
+    count = min(len(measured_correction), len(model_correction))
+    area = abs(np.sum(measured_correction[:count]) - np.sum(model_correction[:count])) / abs(np.sum(model_correction[:count]))
+    walk = abs(measured_accumulator - model_accumulator) / abs(model_accumulator)
+    report(f"step response over {count} periods: correction area {np.sum(measured_correction[:count]) * 1e12:.1f} ps "
+           f"(model {np.sum(model_correction[:count]) * 1e12:.1f} ps), accumulator {measured_accumulator:+.3f} LSB "
+           f"(model {model_accumulator:+.3f} LSB)")
+    return 100 * max(area, walk)
 
 
 def decoded_code(raw, vdd, times):
@@ -542,7 +619,7 @@ def run_loop(setting):
 
     # Run the loop
     logic, levels = compile_logic(setting, band, code, fraction)
-    stop = ref_delay + (FIRST_PULSE + LOOP_PERIODS) * T_REF
+    stop = ref_delay + (FIRST_PULSE + LOOP_PERIODS + (STEP_PERIODS if setting.step else 0)) * T_REF
     deck = setting.folder / "loop.sp"
     deck.write_text(loop_deck(setting, cells, logic, levels, ref_delay, stop, filter_preset))
     report(f"closed loop for {LOOP_PERIODS + FIRST_PULSE} reference periods")
@@ -576,6 +653,8 @@ def run_loop(setting):
     print(f"spur_dbc = {result['spur_dbc']:.2f}")
     print(f"power_mw = {result['power_mw']:.3f}")
     print(f"lock_ns = {result['lock_ns']:.1f}")
+    if setting.step:
+        print(f"model_err_pct = {compare_with_model(setting, raw, result, band, code, fraction):.2f}")
     return result
 
 
@@ -585,6 +664,8 @@ def main(argv=None):
     parser.add_argument("--ratio", default="8")
     parser.add_argument("--behavioural", help="cells to replace by their behavioural stand-ins, comma-separated")
     parser.add_argument("--no-plot", action="store_true")
+    parser.add_argument("--step", action="store_true",
+                        help="step the reference frequency after the judged window and compare with the model")
     args = parser.parse_args(argv)
     setting = Setting(args)
     run_loop(setting)
