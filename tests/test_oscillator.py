@@ -2,9 +2,10 @@
 
 import itertools
 
+import numpy as np
 import pytest
 
-from ullic.oscillator import band_overlap, supply_sensitivity, worst
+from ullic.oscillator import band_overlap, ripple_sensitivity, supply_sensitivity, worst
 
 
 def test_worst_both_orders():
@@ -75,3 +76,57 @@ def test_band_overlap_errors():
         band_overlap([(600.0, 500.0), (552.0, 700.0)])
     with pytest.raises(ValueError, match="two or more"):
         band_overlap([(500.0, 600.0)])
+
+
+def modulated_edges(sensitivity, ripple_frequency, phase=0.0, drift=0.0, stop=1.2e-6):
+    # Integrate a frequency modulated by the ripple and read off each whole cycle
+    ring_frequency, relative_ripple = 800e6, 5e-3 / 1.8
+    time = np.linspace(0.0, stop, 400001)
+    angle = 2 * np.pi * ripple_frequency * time + phase
+    frequency = ring_frequency * (1 + sensitivity * relative_ripple * np.sin(angle)
+                                  + drift * time / stop)
+    cycles = np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1])
+                                              * np.diff(time))))
+    count = np.arange(np.ceil(cycles[0] + 0.3), np.floor(cycles[-1]))
+    return np.interp(count + 0.3, cycles, time), relative_ripple
+
+
+def test_ripple_sensitivity_known_modulation():
+    for ripple_frequency, cycles in ((1e6, 1), (5e6, 2), (15e6, 3)):
+        for phase, part in ((0.0, "in_phase"), (np.pi / 2, "quadrature")):
+            edges, relative = modulated_edges(0.04, ripple_frequency, phase)
+            result = ripple_sensitivity(edges, ripple_frequency, relative, start=20e-9,
+                                        cycles=cycles)
+            print(f"{ripple_frequency / 1e6:.0f} MHz, phase {phase:.2f}: "
+                  f"{result.sensitivity:.5f} %/% ({part} {getattr(result, part):.5f})")
+            assert result.sensitivity == pytest.approx(0.04, rel=2e-3)
+            assert getattr(result, part) == pytest.approx(0.04, rel=2e-3)
+            assert result.ring_frequency == pytest.approx(800e6, rel=1e-5)
+
+
+def test_ripple_sensitivity_tells_twice():
+    # Tell a doubled modulation apart, also with a slow drift underneath
+    edges, relative = modulated_edges(0.08, 2e6, phase=1.0, drift=1e-3)
+    result = ripple_sensitivity(edges, 2e6, relative, start=50e-9, cycles=2)
+    print(f"doubled modulation with drift: {result.sensitivity:.5f} %/%")
+    assert result.sensitivity == pytest.approx(0.08, rel=5e-3)
+    assert not result.sensitivity == pytest.approx(0.04, rel=0.5)
+
+
+def test_ripple_sensitivity_errors():
+    edges, relative = modulated_edges(0.04, 10e6, stop=0.3e-6)
+    with pytest.raises(ValueError, match="non-empty"):
+        ripple_sensitivity([], 10e6, relative)
+    with pytest.raises(ValueError, match="finite"):
+        ripple_sensitivity(np.where(np.arange(edges.size) == 7, np.nan, edges), 10e6, relative)
+    with pytest.raises(ValueError, match="increasing"):
+        ripple_sensitivity(edges[::-1], 10e6, relative)
+    with pytest.raises(ValueError, match="short of the window"):
+        ripple_sensitivity(edges, 10e6, relative, start=20e-9, cycles=3)
+    with pytest.raises(ValueError, match="missing or doubled"):
+        ripple_sensitivity(np.delete(edges, 90), 10e6, relative, start=20e-9, cycles=2)
+    with pytest.raises(ValueError, match="whole number"):
+        ripple_sensitivity(edges, 10e6, relative, cycles=1.5)
+    with pytest.raises(ValueError, match="positive"):
+        ripple_sensitivity(edges, 10e6, 0.0)
+    print("empty, unfinished, reversed, short and gapped trains are refused")

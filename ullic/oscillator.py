@@ -68,3 +68,70 @@ def band_overlap(ranges):
 
     overlaps = (tops[:-1] - bottoms[1:]) / tops[:-1] * 100.0
     return float(np.min(overlaps))
+
+
+class Ripple(NamedTuple):
+    sensitivity: float
+    in_phase: float
+    quadrature: float
+    ring_frequency: float
+
+
+def ripple_sensitivity(edges, ripple_frequency, relative_ripple, start=None, cycles=1):
+    """Dynamic (df/f)/(dV/V) of an edge train under a supply ripple of sin(2 pi f t).
+
+    in_phase lies along the ripple and quadrature a quarter period ahead of it.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise ValueError("ripple sensitivity needs a non-empty list of edges")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError("edges contain a value that is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges are not strictly increasing")
+    if not ripple_frequency > 0 or not relative_ripple > 0:
+        raise ValueError("ripple frequency and amplitude must be positive")
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a whole number of ripple periods, not {cycles!r}")
+
+    # Cut whole ripple periods
+    if start is None:
+        start = edges[0]
+    stop = start + cycles / ripple_frequency
+    if edges[0] > start or edges[-1] < stop:
+        raise ValueError(
+            f"edges span {edges[0]:.4e} to {edges[-1]:.4e} s, short of the window "
+            f"{start:.4e} to {stop:.4e} s")
+    window = edges[(edges >= start) & (edges <= stop)]
+    if window.size < 20 * cycles:
+        raise ValueError(f"only {window.size} edges in {cycles} ripple periods")
+
+    # Fit the edge count against time
+    # The square term takes up what is left of the start-up drift. Over a single ripple
+    # period it trades some accuracy on the cosine for that, which simulated edges can afford.
+    count = np.arange(window.size, dtype=float)
+    middle = 0.5 * (start + stop)
+    scale = stop - start
+    relative = (window - middle) / scale
+    angle = 2 * np.pi * ripple_frequency * window
+    basis = np.column_stack((np.ones_like(window), relative, relative ** 2,
+                             np.sin(angle), np.cos(angle)))
+    solution, *_ = np.linalg.lstsq(basis, count, rcond=None)
+    residual = count - basis @ solution
+
+    # A lost or doubled edge leaves a whole-cycle step
+    if np.max(np.abs(residual)) > 0.1:
+        raise ValueError(
+            f"edge count departs {np.max(np.abs(residual)):.3f} cycles from the fit, "
+            "an edge is missing or doubled")
+
+    # Differentiate the phase into frequency
+    mean_frequency = solution[1] / scale
+    if not mean_frequency > 0:
+        raise ValueError("edges give no positive mean frequency")
+    omega = 2 * np.pi * ripple_frequency
+    sine, cosine = solution[3], solution[4]
+    in_phase = -omega * cosine / mean_frequency / relative_ripple
+    quadrature = omega * sine / mean_frequency / relative_ripple
+    return Ripple(float(np.hypot(in_phase, quadrature)), float(in_phase), float(quadrature),
+                  float(mean_frequency))
