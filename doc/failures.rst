@@ -157,3 +157,62 @@ Block design
        the first clk_out edge after each pulse comes 115 ps late.
      - Open. Candidates are a converter whose delay does not depend on swing, or taking clk from a
        crossing that the pulse does not pull, with refd following it.
+
+Controllers' supply rejection
+-----------------------------
+
+The dynamic supply sensitivity is the free-running ring's frequency deviation at the ripple
+frequency, (df/f)/(dV/V), with 10 mV peak to peak on the supply at 1, 2, 5, 10 and 15 MHz, DAC code
+32, in the band nearest 800 MHz. Bench figures below come from ``signoff sim signoff/ullic.toml osc
+--corner C`` on the schematic with wire loads. Figures marked as estimates come from an AC analysis
+of ring_core and idac around their operating point, weighted by the ring's frequency partials,
+which were measured with short transients with vbn, vpb and vtn held by sources. Those scripts are
+not kept in the project. At tt and 27 C the estimate agreed with the bench to within 0.015 %/% at
+every ripple frequency, before and after the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The landed controllers gave 0.174, 0.219, 0.264, 0.352 and 0.449 %/% at 1, 2, 5, 10 and 15
+       MHz (tt, 27 C, band 5) against 0.04.
+     - With vbn, vpb and vtn held, the ring's frequency moves by +2.65 /V with vdd, -5.0 /V with
+       vbn and -2.8 /V with vpb (tt, 27 C). The controllers cancel these large terms only within
+       their loops. The swing loop's unity gain was near 20 MHz, and above it the 1 pF from vpb to
+       vdd let vpb follow the whole ripple where 0.87 of it was needed. Because vlow is a fixed
+       quarter of vdd, the tails must also follow the supply, so vbn moves by 40 mV/V. idac copies
+       vbn through its 4 MHz poles, so above about 1 MHz the tuned share of the tail current stops
+       following, and the swing controller, whose replica holds a tuned tail, moves vpb with it.
+     - Three attempts follow. The row is still missed and stands in ``signoff/pending``.
+   * - Attempt 1: 0.13 pF from vpb to vss, so that vpb follows 0.88 of the ripple above the swing
+       loop. Bench at tt: 0.245, 0.200 and 0.135 %/% at -40, 27 and 105 C.
+     - The step left by idac's filter between 1 and 5 MHz remains, about 0.15 to 0.2 %/%.
+     - Not kept.
+   * - Attempt 2: a swing loop at 100 MHz (0.2 pF on vpb), and idac's cascode gate on vbn in place
+       of vdd. Estimated 0.22 to 0.25 %/% at tt 27 C and ff -40 C.
+     - The swing loop was not what limited the figure, and idac's supply dependence comes mostly
+       from vbn itself, which the bias loop moves on purpose.
+     - Not kept.
+   * - Attempt 3: vlow follows half the ripple above about 200 kHz (four 1.1 Mohm units with 0.6 pF
+       to each rail), the trim sink's copy receives 19/22 of its own ripple through a capacitive
+       divider, and the swing loop runs at 50 MHz with 73 degrees of phase margin (0.4 pF on vpb,
+       AC run of the opened loop). Bench at tt: 0.133, 0.086 and 0.102 %/% at -40, 27 and 105 C.
+     - vbn now stays nearly still between 1 and 15 MHz, so idac's filter no longer matters. What is
+       left is the balance of the large held-gate terms, which moves with process and temperature,
+       so one fixed capacitive share cannot hold 0.04 %/% at every corner. vlow and the trim now
+       settle with a time constant near 1 us after a supply step.
+     - Kept, as the best of the three. The static rows are unchanged.
+   * - The ring drifts 8.0 % at band 4, code 32 between -40 and 105 C (tt, osc bench), against
+       about 7.5 % of DAC headroom.
+     - The bias reference R5 is res_high_po, whose body coefficient is +514 ppm/C, which alone
+       accounts for about 7 % over the range. The trim resistor R6 (res_xhigh_po) makes the sink
+       grow when hot and adds to it.
+     - Two changes were run with short transients on ring_core and idac and not kept. Part of R5 in
+       res_xhigh_po (-2470 ppm/C) let the operating point land on a false state at 27 and 105 C
+       (vbn at 1.8 V, the resistor's voltage term negative). R6 in res_high_po cut the drift to
+       between 6.2 and 6.7 %, but the static supply sensitivity at ff, 105 C, band 7 rose to 0.158
+       %/%, over 0.15. The drift is unchanged and stays with the drift check in
+       ``signoff/pending``.

@@ -27,7 +27,9 @@ RIPPLE_AMPLITUDE = 5e-3
 RIPPLE_CYCLES = {1e6: 1, 2e6: 1, 5e6: 1, 10e6: 2, 15e6: 3}
 RIPPLE_TARGET = 800e6
 RIPPLE_SETTLE = 30e-9
-RIPPLE_STEP = 25e-12
+# A 40 ps step is coarser than the usual fiftieth of a period. It moves the mean frequency
+# by 0.4 % but the ripple figure by under 0.5 % against 12 ps, and saves a third of the time.
+RIPPLE_STEP = 40e-12
 
 DECK = """\
 * ring_core and idac free-running

@@ -14,7 +14,7 @@ XM4 s vtn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 
 * hold y at vlow
 Xamp y vlow vpb vdd vss ring_ota
-XC1 vpb vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF to vdd so the loads ride the supply
+XC1 vpb vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 0.4 pF to vdd so the loads ride the supply, 50 MHz loop
 
 * estimated wire loads
 XC2 y vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
