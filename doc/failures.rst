@@ -199,20 +199,26 @@ every ripple frequency, before and after the change.
    * - Attempt 3: vlow follows half the ripple above about 200 kHz (four 1.1 Mohm units with 0.6 pF
        to each rail), the trim sink's copy receives 19/22 of its own ripple through a capacitive
        divider, and the swing loop runs at 50 MHz with 73 degrees of phase margin (0.4 pF on vpb,
-       AC run of the opened loop). Bench at tt: 0.133, 0.086 and 0.102 %/% at -40, 27 and 105 C.
+       AC run of the opened loop). Bench, worst frequency at -40, 27 and 105 C: 0.133, 0.086 and
+       0.102 %/% at tt, 0.064, 0.079 and 0.128 at ss, 0.139, 0.085 and 0.066 at ff.
      - vbn now stays nearly still between 1 and 15 MHz, so idac's filter no longer matters. What is
-       left is the balance of the large held-gate terms, which moves with process and temperature,
-       so one fixed capacitive share cannot hold 0.04 %/% at every corner. vlow and the trim now
-       settle with a time constant near 1 us after a supply step.
+       left is the balance of the large held-gate terms, which moves with temperature: the part in
+       phase with the ripple is about -0.13 %/% at -40 C (tt, ff) and up to +0.09 %/% at 105 C, so
+       one fixed capacitive share cannot hold 0.04 %/% at every temperature. The 200 kHz corner
+       also leaves up to 0.085 %/% in quadrature at 1 MHz. vlow and the trim settle with a time
+       constant near 1 us after a supply step.
      - Kept, as the best of the three. The static rows are unchanged.
    * - The ring drifts 8.0 % at band 4, code 32 between -40 and 105 C (tt, osc bench), against
        about 7.5 % of DAC headroom.
-     - The bias reference R5 is res_high_po, whose body coefficient is +514 ppm/C, which alone
-       accounts for about 7 % over the range. The trim resistor R6 (res_xhigh_po) makes the sink
-       grow when hot and adds to it.
-     - Two changes were run with short transients on ring_core and idac and not kept. Part of R5 in
-       res_xhigh_po (-2470 ppm/C) let the operating point land on a false state at 27 and 105 C
-       (vbn at 1.8 V, the resistor's voltage term negative). R6 in res_high_po cut the drift to
-       between 6.2 and 6.7 %, but the static supply sensitivity at ff, 105 C, band 7 rose to 0.158
-       %/%, over 0.15. The drift is unchanged and stays with the drift check in
-       ``signoff/pending``.
+     - The bias reference R5 is res_high_po (+514 ppm/C), and the trim resistor R6 (res_xhigh_po)
+       makes the sink grow when hot. With R5's coefficient cancelled the drift at band 4 fell only
+       to 6.2 %, so most of it comes from the ring itself, and R5 needs a coefficient well below
+       zero.
+     - Three changes were run with short transients on ring_core and idac and none was kept. Part
+       of R5 in series in res_xhigh_po (-2470 ppm/C) let the operating point land on a false state
+       at 27 and 105 C (vbn at 1.8 V, the resistor's voltage term negative). R6 in res_high_po cut
+       the drift to between 6.2 and 6.7 %, but the static supply sensitivity at ff, 105 C, band 7
+       rose to 0.158 %/%, over 0.15. R5 as res_high_po in parallel with res_xhigh_po at 1.5 times
+       its conductance cut the drift at band 4 to between 1.3 and 2.0 % at tt, but the same static
+       figure rose to 0.184 %/%, so the supply trim must be balanced again before it can be used.
+       The drift is unchanged and stays with the drift check in ``signoff/pending``.
