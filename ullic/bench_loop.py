@@ -63,7 +63,7 @@ class Setting:
             if name not in CELLS:
                 raise SystemExit(f"{name} is not a leaf cell")
         self.plot = not args.no_plot
-        self.step = args.step
+        self.step = args.step or os.environ.get("ULLIC_LOOP_STEP") == "1"
 
 
 def cells_text(setting):
