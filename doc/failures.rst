@@ -228,13 +228,15 @@ ratio=8``) on the schematic, after the loop was changed to start in lock with it
        lock with a -34.2 dBc spur.
    * - The ss run that held lock reported locked 0, because the per-period correction still fell
        by 17.5 ps across the trend window (bound 12.5 ps), from 45 ps after the first pulse to 25 ps.
-       tt shows the same drift, smaller (27 to 14 ps).
-     - The free-running frequency drifts by about 0.2 % for about 0.4 us after the operating
-       point, while the controllers settle with the ring oscillating, and the calibration's 45 ns
-       free-running runs see the frequency before that drift. The 1/256 LSB step cannot follow it
-       within the run.
-     - Open. The controllers are being made faster for their supply rejection, which shortens
-       the drift. The row lock stays in signoff/pending until the ss run settles.
+       tt showed the same drift, smaller (27 to 14 ps).
+     - idac's two 40 ns poles started at the level of the integer preset code and settled over
+       about 0.4 us to the level that the dithered fraction holds (0.88 LSB at ss, 0.36 at tt,
+       about 0.5 % of frequency an LSB). A free-running run of the ring alone at ss drifted by
+       only 0.04 % over 0.8 us, which ruled out the controllers.
+     - The loop deck presets idac's filter nodes at the level interpolated between the two codes'
+       free-running levels, and the phase probe interpolates between the two codes' crossings.
+       The trend then fell to 0.6 ps at tt, 0.9 ps at ss and 0.3 ps at ff, and every corner
+       locked with spurs of -39.4, -35.1 and -42.6 dBc (ratio 8, schematic).
 
 Controllers' supply rejection
 -----------------------------

@@ -622,7 +622,8 @@ def run_loop(setting):
     stop = ref_delay + (FIRST_PULSE + LOOP_PERIODS + (STEP_PERIODS if setting.step else 0)) * T_REF
     deck = setting.folder / "loop.sp"
     deck.write_text(loop_deck(setting, cells, logic, levels, ref_delay, stop, filter_preset))
-    report(f"closed loop for {LOOP_PERIODS + FIRST_PULSE} reference periods")
+    periods = FIRST_PULSE + LOOP_PERIODS + (STEP_PERIODS if setting.step else 0)
+    report(f"closed loop for {periods} reference periods" + (f", the last {STEP_PERIODS} after a {STEP * 100:g} % step" if setting.step else ""))
     run_spice(deck, setting.folder / "loop.log", setting.folder / "loop.raw")
     raw = rawfile.read(setting.folder / "loop.raw")
     try:
