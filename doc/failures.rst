@@ -302,3 +302,87 @@ every ripple frequency, before and after the change.
        its conductance cut the drift at band 4 to between 1.3 and 2.0 % at tt, but the same static
        figure rose to 0.184 %/%, so the supply trim must be balanced again before it can be used.
        The drift is unchanged and stays with the drift check in ``signoff/pending``.
+
+Injection switch
+----------------
+
+The switch across stage 4 was rebuilt as an nfet_01v8_lvt in a raised p-well, as the
+specification names it, with a gate boosted through a MIM capacitor and a well held at 5/3 of
+the swing controller's low-level reference. It was not taken into the product (see the last
+entry), so the landed transmission gate is still the switch. Every figure below comes from the
+schematic. Unless an entry names
+another run, the figures come from the injection bench, run as
+``signoff sim signoff/ullic.toml inject --corner C --at temp=T`` or through its own
+``measure_beta`` on the same decks while the switch was being sized.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With its gate at vdd and its well at 0.75 V, a 1 um nfet_01v8_lvt measured 5.5 kohm
+       at 1.0 V but 164 kohm at 1.2 V and 2.3 Mohm at 1.3 V (tt, 27 C), and 133 Mohm at 1.2 V
+       at ss, -40 C (operating point of the device alone, 20 mV across it).
+     - At 800 MHz the ring does not reach its low level. op and on swing between about 0.83
+       and 1.75 V, so they cross at 1.23 V (ss, 105 C) to 1.30 V (tt, 27 C), not near 1.08 V.
+       With its body held within 0.35 V of the low level, the switch sits at its threshold
+       there (free-running runs of ring_core at band 5 and 7, code 32).
+     - The gate rests at the well level and the pulse lifts it through a MIM capacitor, to
+       2.2 V at tt, 27 C, which gives about 0.9 V of drive at the crossing. No pair of a
+       device's terminals sees more than 1.8 V, because the gate only rises while op and on
+       are near the crossing.
+   * - Every transient of the ring ran about ten times slower once the switch's well was
+       built (80 s against 12 s for one free-running run at tt), with the warning "IKR too
+       small - model effect disabled".
+     - The kit's p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn),
+       instantiated with area 60 and perimeter 32, slowed the time step.
+     - The diode was left out. It is reverse biased by about 1 V and adds only capacitance to
+       the well, which its 200 fF MIM capacitor already holds.
+   * - At ff, pulses within an eighth of a period of the falling crossing moved the ring by
+       63 to 101 ps (landed transmission gate).
+     - The window comparator's delay was 0.13 of a period at ff, -40 C and 0.21 at ss,
+       105 C (free-running runs at 800 MHz). Its MOS delay speeds up at ff, while the ring's
+       period is held by its band.
+     - The comparator's output node carries a band-switched MIM load, about a quarter of the
+       ring's band unit per unit. Its delay then spans 0.16 to 0.23 of a period over tt, ss
+       and ff at -40 and 105 C, and the wrong pull is under 0.3 ps at all six points.
+   * - beta was 0.06 to 0.14 at tt, 27 C with the gate driven through a NAND gate and an
+       inverter into the boost capacitor.
+     - The switch turned on about 60 ps and off about 90 ps after the pulse's edges, so the
+       peak of the phase response (the crossing held at the switch's turn-on) sat at zero
+       error, where the fit is taken.
+     - The pulse reaches the boost capacitor through a transmission gate that the window
+       opens, and the bench drives inj with an inverter the size of pulsegen's output stage.
+       beta rose to 0.24 at tt, 27 C with a 2 um switch.
+   * - beta misses 0.5 to 0.6 at five of the six points: 0.04 (ss, -40 C), 0.21 (ss, 105 C),
+       0.38 (tt, -40 C), 0.52 (tt, 105 C), 0.73 (ff, -40 C) and 0.68 (ff, 105 C), with a 4 um
+       switch. A pulse that comes after the crossing advances the ring instead of retarding
+       it at tt and ss (beta on that side -0.17 to 0.08, against 0.52 to 1.24 on the other).
+       Not fixed.
+     - The switch does not hold stage 4's outputs together against the tail current. For a
+       pulse 0.125 of a period after the crossing (tt, 27 C), op and on stay about 0.2 V
+       apart during the pulse, op then peaks 0.13 V below its free-running level, and the
+       next crossings come earlier. A lower swing only brings the next crossing forward. To
+       hold the outputs within 0.1 V the switch needs under about 300 ohm in all (0.1 V over
+       the 350 uA tail), which leaves no room for the poly that holds its strength over
+       corners, and then pulls a crossing before the pulse by its whole error (the landed
+       gate: 0.95 to 1.26).
+       The strength also still moves about 2:1 between ss and ff, because the poly's own
+       corner moves the same way as the switch's threshold.
+     - Open. Candidates are a pulse that acts only up to the wanted crossing (with a
+       detector zero that follows it), or a stage 4 whose outputs cross lower, where an
+       nfet needs no boost.
+   * - With the nfet switch in the loop, the ss run (1.71 V, 105 C, ratio 8) kept lock by the
+       bench's rule, but the divided edge wandered from 160 ps to 280 ps after refd and then
+       jumped to -120 ps within 0.7 us. At tt and ff the detector held a steady error of -89
+       and -96 ps (loop bench, schematic).
+     - At ss the pulse moves the ring by a fifth of its error or less, so the phase is held
+       only loosely, and the switch's larger gate load on the pulse line moved the pulse away
+       from refd's replica.
+     - The nfet switch stays out of the product until its strength holds over corners. The
+       landed transmission gate locks at tt, ss and ff with spurs of -44.6, -42.1 and
+       -43.9 dBc and a steady detector error (loop bench, schematic), but misses beta and the
+       wrong pull at ff, which stay in signoff/pending.
+

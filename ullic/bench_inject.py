@@ -39,6 +39,13 @@ RECOVERY = 4
 # A pulse during start-up, long before any measurement, times the driver
 CALIBRATION_DELAY = 1e-9
 
+# Switch device whose junction current to its raised well is reported
+# The nfet_01v8_lvt half of the transmission gate sits in the p-well at pw.
+SWITCH = "@m.xring.xinject.xm9.msky130_fd_pr__nfet_01v8_lvt"
+JUNCTION = (f"{SWITCH}[ibd]", f"{SWITCH}[ibs]")
+WELL = ("v(xring.xinject.pw)", "v(xring.vlow)")
+WAVES = "v(op) v(on) v(inj)"
+
 DECK = """\
 * ring_core single injection
 .include {header}
@@ -50,8 +57,8 @@ DECK = """\
 * active-low pulse with real edges into an inverter that drives inj
 Vpulse src 0 pulse({{supply}} 0 {{delay}} {edge} {edge} {width} 1)
 Rsrc src drv 50
-XMp inj drv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn inj drv 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp inj drv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMn inj drv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 """ + ringdeck.RING
 
@@ -59,8 +66,9 @@ RUN = """\
 alterparam band={band}
 alterparam delay={delay}
 reset
+save {saves}
 tran 5p {stop} 0 {step}
-write {raw} v(op) v(on) v(inj)
+write {raw} {saves}
 echo "run {name} done"
 """
 
@@ -110,7 +118,7 @@ def pick_band(header, netlist, folder, vdd):
     for band in CANDIDATE_BANDS:
         raw = Path(folder) / f"free_{band}.raw"
         runs.append(RUN.format(band=band, delay=CALIBRATION_DELAY, stop=stop, step=PICK_STEP,
-                               raw=raw, name=f"free band {band}"))
+                               raw=raw, name=f"free band {band}", saves=WAVES))
     run_deck(header, netlist, folder, vdd, runs, "inject_bands")
 
     frequencies = {}
@@ -153,9 +161,11 @@ def measure_beta(header, netlist, folder, vdd=None):
     # Run the ring free once more with each step of the injected runs
     # A run is compared only with the free run of its own step, because the step alone
     # moves the period enough to show as a few picoseconds of shift.
+    # The fine run also records the switch's junction currents.
     runs = [RUN.format(band=band, delay=1, stop=stop, step=step, raw=folder / f"base_{name}.raw",
-                       name=f"base {name}")
-            for name, step in (("fine", MAX_STEP), ("coarse", SWEEP_STEP))]
+                       name=f"base {name}", saves=saves)
+            for name, step, saves in (("fine", MAX_STEP, " ".join((WAVES,) + JUNCTION + WELL)),
+                                      ("coarse", SWEEP_STEP, WAVES))]
     run_deck(header, netlist, folder, vdd, runs, "inject_base")
     bases = {step: ring_crossings(folder / f"base_{name}.raw")[1]
              for name, step in (("fine", MAX_STEP), ("coarse", SWEEP_STEP))}
@@ -165,6 +175,7 @@ def measure_beta(header, netlist, folder, vdd=None):
     target = base[base > INJECT_AFTER][0]
     period = float(np.mean(np.diff(base[base > SETTLE])))
     frequency = 1 / period
+    junction_peak, junction_mean, well = junction_current(folder / "base_fine.raw")
 
     # Centre one pulse at each error from the chosen crossing
     # The fitted errors and the sweep share their runs where they coincide.
@@ -175,7 +186,8 @@ def measure_beta(header, netlist, folder, vdd=None):
         delay = target - error * period - PULSE_WIDTH / 2 - offset
         step = steps[error]
         runs.append(RUN.format(band=band, delay=f"{delay:.6e}", stop=stop, step=step,
-                               raw=folder / f"inject_{index}.raw", name=f"error {error:+.4f} T"))
+                               raw=folder / f"inject_{index}.raw", name=f"error {error:+.4f} T",
+                               saves=WAVES))
     print(f"running {len(runs)} injected transients", flush=True)
     run_deck(header, netlist, folder, vdd, runs, "inject_errors")
 
@@ -223,7 +235,52 @@ def measure_beta(header, netlist, folder, vdd=None):
         "sweep_errors_ps": [float(measured[error][0] * 1e12) for error in SWEEP],
         "sweep_shifts_ps": [float(measured[error][1] * 1e12) for error in SWEEP],
         "wrong_pull_ps": float(max(wrong) * 1e12),
+        "junction_ua": junction_peak * 1e6,
+        "junction_mean_ua": junction_mean * 1e6,
+        "well_above_vlow_mv": well * 1e3,
     }
+
+
+def junction_current(path):
+    # Sum the forward currents of the switch's drain and source junctions
+    plot = rawfile.read(path)
+    keep = plot["time"] > SETTLE
+    total = plot[f"i({JUNCTION[0]})"][keep] + plot[f"i({JUNCTION[1]})"][keep]
+
+    # Take the well's highest level above the swing reference
+    well = np.max(plot[WELL[0]][keep] - plot[WELL[1]][keep])
+    return float(max(total.max(), 0.0)), float(total.mean()), float(well)
+
+
+def phase_index(error):
+    return int(round(error * 16)) % 16
+
+
+def plot_response(result, path):
+    # Draw the shift against the error in periods, with the fitted line
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    period = 1e6 / result["frequency_mhz"]
+    errors = np.array(result["sweep_errors_ps"]) / period
+    shifts = np.array(result["sweep_shifts_ps"])
+    figure, axes = pyplot.subplots(figsize=(6, 3.5))
+    axes.plot(errors, shifts, "o-", label="measured")
+    line = np.array([-1 / 16, 1 / 16])
+    axes.plot(line, -result["beta"] * line * period + result["kick_ps"], "--",
+              label=f"beta {result['beta']:.3f}")
+    axes.axvspan(-0.5, -0.375, color="0.9")
+    axes.axvspan(0.375, 0.5, color="0.9")
+    axes.set_xlabel("error (periods, positive: ring lags the pulse)")
+    axes.set_ylabel("shift (ps)")
+    axes.set_title(f"{os.environ.get('SIGNOFF_CORNER', '')} {os.environ.get('SIGNOFF_TEMP', '')} C, "
+                   f"{result['frequency_mhz']:.0f} MHz")
+    axes.grid(True)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
 
 
 def main():
@@ -239,9 +296,20 @@ def main():
     print(f"band {result['band']} code {result['code']}, {result['frequency_mhz']:.1f} MHz, "
           f"fit residual {result['fit_residual_ps']:.2f} ps, one-sided beta "
           f"{result['beta_early_crossing']:.3f} early and {result['beta_late_crossing']:.3f} late")
+    print(f"switch junction current {result['junction_mean_ua']:.4f} uA mean over the free run")
     print(f"beta = {result['beta']:.4f}")
+    print(f"beta_early = {result['beta_early_crossing']:.4f}")
+    print(f"beta_late = {result['beta_late_crossing']:.4f}")
     print(f"kick_ps = {abs(result['kick_ps']):.2f}")
     print(f"wrong_pull_ps = {result['wrong_pull_ps']:.2f}")
+    print(f"junction_ua = {result['junction_ua']:.4f}")
+    print(f"well_above_vlow_mv = {result['well_above_vlow_mv']:.1f}")
+    print(f"frequency_mhz = {result['frequency_mhz']:.2f}")
+
+    # Print the phase response by phase index, k/16 of a period of lag
+    for error, shift in sorted(zip(SWEEP, result["sweep_shifts_ps"]), key=lambda pair: phase_index(pair[0])):
+        print(f"prc_{phase_index(error):02d}_ps = {shift:.2f}")
+    plot_response(result, Path(settings["SIGNOFF_DIR"]) / "prc.png")
 
 
 if __name__ == "__main__":
