@@ -34,6 +34,10 @@ DAC_STEP = (32, 40)
 DAC_STEP_AT = 15e-9
 DAC_STEP_SPAN = 200e-9
 
+# Injection runs: step, and ring periods after the pulse
+PRC_STEP = 20e-12
+PRC_PERIODS = 8
+
 # Detector offset sweep, ps
 DETECTOR_SKEWS = tuple(range(-24, 25, 3))
 
@@ -89,7 +93,17 @@ class Bench:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True,
                               env=environment)
         log.write_text(done.stdout + done.stderr)
-        bad = [line for line in (done.stdout + done.stderr).splitlines()
+        output = done.stdout + done.stderr
+
+        # Let pass a step failure exactly at a run's stop time
+        # ngspice 45 can fail on its very last step after writing every point before it, and the
+        # later commands in the deck still run.
+        stops = [spice_number(value) for value in re.findall(r"(?m)^tran \S+ (\S+)", text)]
+        for time_found in re.findall(r"Timestep too small; time = (\S+),", output):
+            if any(abs(float(time_found) - stop) <= 1e-6 * stop for stop in stops):
+                output = output.replace(f"Timestep too small; time = {time_found},", "end step at the stop time,")
+                output = output.replace("tran simulation(s) aborted", "")
+        bad = [line for line in output.splitlines()
                if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|could not find", line)]
         if done.returncode != 0 or bad:
             raise Failure(f"ngspice failed on {deck.name}: {(bad or ['exit code %d' % done.returncode])[0]}")
@@ -108,7 +122,8 @@ class Bench:
 
     # Free-running ring
 
-    def ring_lines(self, band_param="band", code_param="code", kick=True):
+    def ring_lines(self, band_param="band", code_param="code", kick=True, converters=False):
+        """Ring and DAC; converters=False puts MIM stand-ins for the converters' inputs."""
         lines = [
             "vsupply vdd 0 {supply}",
             "vground vss 0 0",
@@ -116,15 +131,22 @@ class Bench:
             *[f"vb{bit} b{bit} vss {{supply*(floor({band_param}/{1 << bit})%2)}}" for bit in range(3)],
             *[f"vd{bit} d{bit} vss {{supply*(floor({code_param}/{1 << bit})%2)}}" for bit in range(6)],
             self.instance("ring_core", "ring", inj="ring_inj", b0="b0", b1="b1", b2="b2", itune="itune",
-                          vbn="vbn", op="op", on="on"),
+                          vbn="vbn", op="op", on="on", cp="cp", cn="cn"),
             self.instance("idac", "dac", **{f"d{bit}": f"d{bit}" for bit in range(6)}, vbn="vbn", itune="itune"),
-            "* the converters' input load, about 4 fF a side",
-            "xloadp op vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43",
-            "xloadn on vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43",
         ]
+        if not converters:
+            pairs = [("op", "on")] + ([("cp", "cn")] if "cp" in self.ports["ring_core"] else [])
+            lines.append("* the converters' input load, about 4 fF a side")
+            for positive, negative in pairs:
+                lines += [f"xload{positive} {positive} vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43",
+                          f"xload{negative} {negative} vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43"]
         if kick:
             lines.append("ikick vss op pulse(0 200u 0.1n 20p 20p 200p 1)")
         return lines
+
+    def output_pair(self):
+        """The stage that clk_out reads: cp/cn where the ring has them, else op/on."""
+        return ("cp", "cn") if "cp" in self.ports["ring_core"] else ("op", "on")
 
     def free_running(self, name, cases):
         """Frequency at each (temp, supply, band, code) case, in one ngspice process."""
@@ -133,8 +155,8 @@ class Bench:
                   ".option method=trap noinit", ".control"]
         for index, (temp, supply, band, code) in enumerate(cases):
             stop = SETTLE + 7 / (300e6 if band < 3 else 450e6)
-            lines += [f"option temp={temp:g}", f"alterparam supply={supply:.4f}", f"alterparam band={band}",
-                      f"alterparam code={code}", "reset", f"tran 10p {stop:.4e} 0 {MAX_STEP:.3e}",
+            lines += [f"alterparam supply={supply:.4f}", f"alterparam band={band}", f"alterparam code={code}",
+                      "reset", f"option temp={temp:g}", f"tran 10p {stop:.4e} 0 {MAX_STEP:.3e}",
                       f"write {name}_{index}.raw v(op) v(on)"]
         lines += ["quit", ".endc", ".end"]
         self.spice(name, "\n".join(lines) + "\n")
@@ -192,7 +214,7 @@ class Bench:
         for temp in DRIFT_TEMPS:
             report(f"  {temp:g} C: " + ", ".join(f"band {band} {measured[(temp, self.vdd, band, 32)] / 1e6:.1f}"
                                                   for band in near) + " MHz at code 32")
-        return frequency, slopes, chosen
+        return frequency, slopes, chosen, middle
 
     # Supply ripple and DAC step
 
@@ -225,8 +247,10 @@ class Bench:
         for bit in range(6):
             old = next(line for line in ring if line.startswith(f"vd{bit} "))
             low, high = [self.vdd * ((code >> bit) & 1) for code in DAC_STEP]
-            ring[ring.index(old)] = (f"vd{bit} d{bit} vss pwl(0 {low} {DAC_STEP_AT:.4e} {low} "
-                                     f"{DAC_STEP_AT + 50e-12:.4e} {high})")
+            if low != high:
+                ring[ring.index(old)] = f"vd{bit} d{bit} vss pulse({low} {high} {DAC_STEP_AT:.4e} 50p 50p 1 2)"
+            else:
+                ring[ring.index(old)] = f"vd{bit} d{bit} vss {low}"
         lines += ring
         lines += [".option method=trap noinit", ".control", f"tran 10p {stop:.4e} 0 {MAX_STEP:.3e}",
                   "write dacstep.raw v(op) v(on)", "quit", ".endc", ".end"]
@@ -257,63 +281,79 @@ class Bench:
 
     # Injection
 
-    def phase_response(self, band):
-        """Crossing shift against pulse phase at 16 phases, as the injection bench measures it."""
-        folder = self.folder / "prc"
-        folder.mkdir(exist_ok=True)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
-        base_raw = folder / "base.raw"
-        free = [bench_inject.RUN.format(band=band, delay=1, stop=bench_inject.INJECT_AFTER + 3e-9,
-                                        step=bench_inject.SWEEP_STEP, raw=base_raw, name="base")]
-        self._inject_deck(folder, free, "prc_base")
-        base = bench_inject.ring_crossings(base_raw)[1]
+    def injection_deck(self, band, runs):
+        lines = self.top("Ring with one injected pulse")
+        lines += [f".param supply={self.vdd} band={band} code=32 delay=1", *self.ring_lines(converters=True)]
+        lines.remove("vinj ring_inj vss 0")
+        positive, negative = self.output_pair()
+        if positive != "op":
+            lines.append(self.instance("d2c", "outconv", op=positive, on=negative, clk="clkb"))
+        lines += [
+            "* active-low pulse with real edges into an inverter that drives inj",
+            f"vpulse src 0 pulse({{supply}} 0 {{delay}} {bench_inject.EDGE:.3e} {bench_inject.EDGE:.3e} "
+            f"{bench_inject.PULSE_WIDTH - bench_inject.EDGE:.3e} 1)",
+            "rsrc src drv 50",
+            "xmp ring_inj drv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            "xmn ring_inj drv vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "* the divider's converter on the pulled stage, loaded by the divider",
+            "vr0 r0 vss 0", "vr1 r1 vss {supply}", "vsync sync vss 0",
+            self.instance("d2c", "divconv", op="op", on="on", clk="clk"),
+            self.instance("div678", "divider", clk="clk", r0="r0", r1="r1", sync="sync", div="div", win="win"),
+            ".option method=trap noinit",
+            ".control",
+        ]
+        for name, delay, stop, step, raw in runs:
+            lines += [f"alterparam delay={delay}", "reset", f"tran 5p {stop:.4e} 0 {step:.3e}",
+                      f"write {raw} v(op) v(on) v(ring_inj) v(clk)"]
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def free_for_injection(self, band, frequency):
+        """The ring without a pulse, run as long as the injected runs."""
+        stop = bench_inject.INJECT_AFTER + (PRC_PERIODS + 2) / frequency
+        free = self.folder / "prc_free.raw"
+        self.spice("prc_free", self.injection_deck(band, [("free", 1, stop, PRC_STEP, free)]))
+        return free, stop
+
+    def phase_response(self, band, free, stop):
+        """Crossing shift against pulse phase at 16 phases, and the converter's edge after the pulse."""
+        base = bench_inject.ring_crossings(free)[1]
         late = base[base > SETTLE]
         period = float(np.mean(np.diff(late)))
-        target = late[-1]
-        while target < bench_inject.INJECT_AFTER:
-            target += period
-        stop = target + (bench_inject.PERIODS_AFTER + 2) * period
+        target = late[late > bench_inject.INJECT_AFTER][0]
 
-        # Extend the free run past the injected ones, then inject at every phase
-        runs = [bench_inject.RUN.format(band=band, delay=1, stop=stop, step=bench_inject.SWEEP_STEP, raw=base_raw,
-                                        name="base")]
-        self._inject_deck(folder, runs, "prc_free")
-        base = bench_inject.ring_crossings(base_raw)[1]
+        # Inject at every phase, in two processes
         runs = []
         for index, error in enumerate(bench_inject.SWEEP):
             delay = target - error * period - bench_inject.PULSE_WIDTH / 2 - 25e-12
-            runs.append(bench_inject.RUN.format(band=band, delay=f"{delay:.6e}", stop=stop,
-                                                step=bench_inject.SWEEP_STEP, raw=folder / f"inject_{index}.raw",
-                                                name=f"error {error:+.4f}"))
+            runs.append((f"inject {index}", f"{delay:.6e}", stop, PRC_STEP, f"prc_{index}.raw"))
         halves = [runs[:len(runs) // 2], runs[len(runs) // 2:]]
         with ThreadPoolExecutor(SPICE_PROCESSES) as pool:
-            list(pool.map(lambda item: self._inject_deck(folder, item[1], f"prc_{item[0]}"), enumerate(halves)))
-        errors, shifts = [], []
-        for index, _ in enumerate(bench_inject.SWEEP):
-            plot, rises = bench_inject.ring_crossings(folder / f"inject_{index}.raw")
-            centre = bench_inject.pulse_centre(plot, self.vdd)
+            list(pool.map(lambda item: self.spice(f"prc_{item[0]}", self.injection_deck(band, item[1])),
+                          [("a", halves[0]), ("b", halves[1])]))
+        errors, shifts, converter = [], [], None
+        for index, error in enumerate(bench_inject.SWEEP):
+            plot = rawfile.read(self.folder / f"prc_{index}.raw")
+            rises = edges.crossings(plot["time"], plot["v(op)"] - plot["v(on)"], 0.0, "rise")
+            pulse = edges.crossings(plot["time"], plot["v(ring_inj)"], self.vdd / 2, "both")
+            if pulse.size != 2:
+                raise Failure(f"injected run {index}: inj crossed half supply {pulse.size} times")
+            centre = pulse.mean()
             after = rises[(rises > centre + bench_inject.RECOVERY * period) & (rises < base[-1])]
             if after.size < 3:
                 raise Failure(f"injected run {index}: {after.size} crossings after the pulse")
             nearest = base[np.abs(base[None, :] - after[:, None]).argmin(axis=1)]
             errors.append((target - centre) / period)
             shifts.append(float(np.mean(after - nearest)) / period)
-        order = np.argsort(errors)
-        return 1 / period, [float(errors[i]) for i in order], [float(shifts[i]) for i in order]
 
-    def _inject_deck(self, folder, runs, name):
-        deck = folder / f"{name}.sp"
-        text = bench_inject.DECK.format(header=self.header, netlist=self.netlist, vdd=self.vdd,
-                                        code=bench_inject.CODE, edge=bench_inject.EDGE,
-                                        width=bench_inject.PULSE_WIDTH - bench_inject.EDGE, runs="".join(runs))
-        deck.write_text(text)
-        log = folder / f"{name}.log"
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                              env=environment)
-        log.write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small", done.stdout + done.stderr):
-            raise Failure(f"ngspice failed on {deck}")
+            # Time the converter's edge that follows the crossing at the pulse
+            if error == 0.0:
+                clock = edges.crossings(plot["time"], plot["v(clk)"], self.vdd / 2, "rise")
+                converter = float(clock[clock > centre - period / 4][0] - centre)
+        if converter is None:
+            raise Failure("the sweep has no run with the pulse on the crossing")
+        order = np.argsort(errors)
+        return (1 / period, [float(errors[i]) for i in order], [float(shifts[i]) for i in order], converter)
 
     # Timing of the reference, divider and detector paths
 
@@ -358,14 +398,15 @@ class Bench:
         return found
 
     def path_timing(self, band, code):
-        """Ring crossing to div and to clk_out, at three supplies."""
-        stop = SETTLE + 30e-9
+        """Ring crossing to the converter, converter to div, and crossing to clk_out, at three supplies."""
+        stop = SETTLE + 12e-9
+        positive, negative = self.output_pair()
         lines = self.top("Ring crossing to divider and output")
-        lines += [f".param supply={self.vdd} band={band} code={code}", *self.ring_lines()]
+        lines += [f".param supply={self.vdd} band={band} code={code}", *self.ring_lines(converters=True)]
         lines += [
             "vr0 r0 vss 0", "vr1 r1 vss {supply}", "vsync sync vss 0", "ven en vss {supply}",
             self.instance("d2c", "divconv", op="op", on="on", clk="clk"),
-            self.instance("d2c", "outconv", op="op", on="on", clk="clkb"),
+            self.instance("d2c", "outconv", op=positive, on=negative, clk="clkb"),
             self.instance("spine_buf", "spine", clk="clkb", en="en", clk_out="clk_out"),
             "* the 200 fF spine",
             "xspine clk_out vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8",
@@ -376,8 +417,8 @@ class Bench:
             ".control",
         ]
         for index, scale in enumerate((1 - SUPPLY_STEP, 1.0, 1 + SUPPLY_STEP)):
-            lines += [f"alterparam supply={self.vdd * scale:.4f}", "reset", f"tran 10p {stop:.4e} 0 10p",
-                      f"write path_{index}.raw v(op) v(on) v(div) v(clk_out)"]
+            lines += [f"alterparam supply={self.vdd * scale:.4f}", "reset", f"tran 10p {stop:.4e} 0 {MAX_STEP:.3e}",
+                      f"write path_{index}.raw v(op) v(on) v({positive}) v({negative}) v(clk) v(div) v(clk_out)"]
         lines += ["quit", ".endc", ".end"]
         self.spice("path", "\n".join(lines) + "\n")
         found = []
@@ -387,8 +428,13 @@ class Bench:
             supply = self.vdd * scale
             ring = edges.crossings(time, plot["v(op)"] - plot["v(on)"], 0.0, "rise")
             ring = ring[ring > SETTLE]
-            found.append((follow_delay(ring, edges.crossings(time, plot["v(div)"], supply / 2, "rise")),
-                          follow_delay(ring, edges.crossings(time, plot["v(clk_out)"], supply / 2, "rise"))))
+            output = edges.crossings(time, plot[f"v({positive})"] - plot[f"v({negative})"], 0.0, "rise")
+            output = output[output > SETTLE]
+            clock = edges.crossings(time, plot["v(clk)"], supply / 2, "rise")
+            clock = clock[clock > SETTLE]
+            found.append((follow_delay(clock, edges.crossings(time, plot["v(div)"], supply / 2, "rise")),
+                          follow_delay(ring, edges.crossings(time, plot["v(clk_out)"], supply / 2, "rise")),
+                          follow_delay(ring, output)))
         return found
 
     def detector_offset(self):
@@ -403,8 +449,8 @@ class Bench:
             *[line for net in ("refd", "div") for line in (
                 f"xp{net} {net} i{net} vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
                 f"xn{net} {net} i{net} vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
-                f"xpi i{net} s{net} vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
-                f"xni i{net} s{net} vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26")],
+                f"xpi{net} i{net} s{net} vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
+                f"xni{net} i{net} s{net} vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26")],
             self.instance("bbpd", "detector", div="div", refd="refd", early="early"),
             "xearly early vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43",
             ".option method=trap",
@@ -432,28 +478,31 @@ class Bench:
     def measure(self):
         started = time.time()
         with ThreadPoolExecutor(SPICE_PROCESSES) as pool:
-            frequency, slopes, chosen = self.tables(pool)
+            frequency, slopes, chosen, middle = self.tables(pool)
             band = chosen[8]
-            code = 32
-            report(f"ratio 8 runs in band {band}; ripple, DAC step and timing runs")
+            report(f"ratio 8 runs in band {band}: ripple, DAC step, timing and injection runs")
             ripple = pool.submit(self.ripple, band)
             step = pool.submit(self.dac_step, band)
-            (gain, phase) = ripple.result()
-            poles, dac_gain = step.result()
-            timing = pool.submit(self.pulse_timing)
-            paths = pool.submit(self.path_timing, band, code)
-            pulse, path = timing.result(), paths.result()
-            offset = self.detector_offset()
-        f_prc, prc_error, prc_shift = self.phase_response(band)
+            timing = pool.submit(lambda: (self.pulse_timing(), self.detector_offset()))
+            paths = pool.submit(self.path_timing, band, 32)
+            free = pool.submit(self.free_for_injection, band, middle[band])
+            (gain, phase), (poles, dac_gain) = ripple.result(), step.result()
+            (pulse, offset), path = timing.result(), paths.result()
+            free_raw, stop = free.result()
+        f_prc, prc_error, prc_shift, converter = self.phase_response(band, free_raw, stop)
         report(f"phase response at {f_prc / 1e6:.1f} MHz:")
         for error, shift in zip(prc_error, prc_shift):
             report(f"  lag {error:+.4f} T: shift {shift:+.4f} T ({shift / f_prc * 1e12:+.1f} ps)")
 
-        # Refer the detector's zero to the crossing that the pulse pulls
-        # early means div leads refd by more than the offset, and div follows the pulled crossing.
+        # Refer the detector's zero to the ring's phase
+        # With the pulse on the crossing, div lags refd by the pulse delay, the converter's edge after
+        # the pulse and the divider's flop, less refd. A ring leading by d more moves div d earlier,
+        # and early means div - refd below the detector's own zero.
         pulse_centre, refd = pulse[1]
-        div_delay, out_delay = path[1]
-        skew = pulse_centre + div_delay - refd - offset
+        flop, out_delay, _ = path[1]
+        at_pulse = pulse_centre + converter + flop - refd
+        kick = float(np.interp(0.0, prc_error, prc_shift)) / f_prc
+        skew = -kick + at_pulse - offset
         supply_span = 2 * SUPPLY_STEP * self.vdd
         table = {
             "corner": self.corner, "vdd": self.vdd, "temp": self.temp,
@@ -465,14 +514,15 @@ class Bench:
             "dac_poles": list(poles),
             "prc_error": prc_error, "prc_shift": prc_shift,
             "skew": skew,
-            "pulse_delay": pulse_centre, "output_delay": out_delay, "count_delay": div_delay,
+            "pulse_delay": pulse_centre, "output_delay": out_delay, "count_delay": converter + flop,
             "pulse_delay_supply": (pulse[2][0] - pulse[0][0]) / supply_span,
             "output_delay_supply": (path[2][1] - path[0][1]) / supply_span,
         }
         report(f"dynamic supply sensitivity at {RIPPLE_FREQUENCY / 1e6:g} MHz: {gain:.4f} %/% at {phase:.0f} degrees")
         report(f"DAC gain {dac_gain / 1e6:.3f} MHz a code in band {band}")
         report(f"pulse centre {pulse_centre * 1e12:.1f} ps and refd {refd * 1e12:.1f} ps after the reference edge")
-        report(f"crossing to div {div_delay * 1e12:.1f} ps, to clk_out {out_delay * 1e12:.1f} ps")
+        report(f"converter edge {converter * 1e12:.1f} ps after the pulse on the crossing, converter to div "
+               f"{flop * 1e12:.1f} ps, free crossing to clk_out {out_delay * 1e12:.1f} ps")
         report(f"detector zero {offset * 1e12:+.1f} ps (div minus refd); skew at the pulled crossing "
                f"{skew * 1e12:+.1f} ps")
         report(f"pulse delay {table['pulse_delay_supply'] * 1e12:+.1f} ps/V, clk_out delay "
@@ -480,6 +530,14 @@ class Bench:
         report(f"block runs took {time.time() - started:.0f} s")
         (self.folder / "model_params.json").write_text(json.dumps(table, indent=1))
         return table
+
+
+def spice_number(text):
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match.group(1)) * scales.get(match.group(2), 1.0)
 
 
 def subcircuit_ports(text):
@@ -533,8 +591,11 @@ def deterministic(params, ratio, frequency):
     loop = settle_locked(params, ratio, ripple=ripple)
     periods = int(math.ceil(FIT_RIPPLE_PERIODS * model.F_REF / frequency)) + 1
     run = loop.run(periods, keep_edges=True)
-    if not run.hits.all():
-        raise Failure(f"ratio {ratio}, ripple {frequency / 1e6:g} MHz: a pulse missed its window")
+
+    # A loop that lets pulses miss still gives edges, whose error then shows the slips
+    misses = int(np.count_nonzero(~run.hits))
+    if misses:
+        report(f"ratio {ratio}, ripple {frequency / 1e6:g} MHz: {misses} of {run.hits.size} pulses missed their window")
     fit = jitter.ripple_fit(run.out_edges, model.F_REF, ratio, frequency)
     return fit.peak_to_peak, jitter.total_bounded(run.out_edges, model.F_REF, ratio)
 

@@ -351,6 +351,7 @@ class Run(NamedTuple):
     accumulators: np.ndarray
     hits: np.ndarray
     out_edges: np.ndarray
+    frequencies: np.ndarray
 
 
 class Loop:
@@ -363,8 +364,8 @@ class Loop:
         self.code = tracker.dither()
         self.sampled = None
 
-    def run(self, periods, inject_from=0, sync_at=None, stop_at_lock=False, keep_edges=False):
-        errors, corrections, codes, accumulators, hits, edges = [], [], [], [], [], []
+    def run(self, periods, inject_from=0, sync_at=None, stop_at_lock=False, keep_edges=False, modulation=None):
+        errors, corrections, codes, accumulators, hits, edges, frequencies = [], [], [], [], [], [], []
         window_hits = window_count = window_length = 0
         lock_period = -1
         for period in range(periods):
@@ -375,6 +376,9 @@ class Loop:
             codes.append(self.code)
             accumulators.append(self.tracker.value)
             hits.append(out.hit)
+            frequencies.append(out.frequency)
+            if modulation is not None:
+                self.plant.reference_scale = modulation(self.plant.time)
             if keep_edges:
                 edges.append(out.out_edges + self.plant.time - self.plant.reference_period)
 
@@ -396,7 +400,7 @@ class Loop:
             self.sampled = out.early
         return Run(lock_period >= 0, lock_period, np.array(errors), np.array(corrections), np.array(codes),
                    np.array(accumulators), np.array(hits),
-                   np.concatenate(edges) if edges else np.array([]))
+                   np.concatenate(edges) if edges else np.array([]), np.array(frequencies))
 
 
 def calibrate(params, ratio, temp=None, vdd=None):
@@ -442,6 +446,38 @@ def frequency_step(params, ratio, band, code, fraction, error, step=1e-3, period
     run = loop.run(periods)
     return {"correction_s": run.corrections, "accumulator": run.accumulators, "code": run.codes,
             "error_s": run.errors}
+
+
+def tracking_gain(params, ratio, modulation_frequency, amplitude=1e-3, cycles=8):
+    """Share of a sinusoidal reference frequency modulation that the ring's frequency follows."""
+    loop = start_locked(params, ratio)
+    loop.run(400)
+    start = loop.plant.time
+    periods = int(math.ceil(cycles / (modulation_frequency * T_REF)))
+
+    def scale(time):
+        return 1 + amplitude * math.sin(2 * math.pi * modulation_frequency * (time - start))
+
+    run = loop.run(periods, modulation=scale)
+    times = start + T_REF * np.arange(periods)
+    angle = 2 * np.pi * modulation_frequency * (times - start)
+    basis = np.column_stack([np.ones(periods), np.sin(angle), np.cos(angle)])
+    coefficients, *_ = np.linalg.lstsq(basis, run.frequencies, rcond=None)
+    return math.hypot(coefficients[1], coefficients[2]) / coefficients[0] / amplitude
+
+
+def tracking_bandwidth(params, ratio, amplitude=1e-3, frequencies=None):
+    """Modulation frequency at which the ring follows the reference 3 dB down."""
+    frequencies = np.geomspace(50e3, 5e6, 15) if frequencies is None else np.asarray(frequencies)
+    gains = np.array([tracking_gain(params, ratio, frequency, amplitude) for frequency in frequencies])
+    below = np.flatnonzero(gains < 1 / math.sqrt(2))
+    if below.size == 0 or below[0] == 0:
+        raise ValueError(f"the tracking gain never crosses 3 dB down between {frequencies[0]:g} and "
+                         f"{frequencies[-1]:g} Hz: {np.round(gains, 3).tolist()}")
+    index = below[0]
+    low, high = np.log(frequencies[index - 1]), np.log(frequencies[index])
+    share = (gains[index - 1] - 1 / math.sqrt(2)) / (gains[index - 1] - gains[index])
+    return float(np.exp(low + share * (high - low))), frequencies, gains
 
 
 def with_changes(params, **changes):
