@@ -48,6 +48,7 @@ WARM_UP = 400
 FIT_RIPPLE_PERIODS = 24
 CAPTURE_PHASES = 16
 CAPTURE_LIMIT = 3000
+DRIFT_RAMPS = {"temp": 12000, "vdd": 2000}
 
 
 def report(text):
@@ -331,7 +332,10 @@ class Bench:
         with ThreadPoolExecutor(SPICE_PROCESSES) as pool:
             list(pool.map(lambda item: self.spice(f"prc_{item[0]}", self.injection_deck(band, item[1])),
                           [("a", halves[0]), ("b", halves[1])]))
-        errors, shifts, converter = [], [], None
+        free_plot = rawfile.read(free)
+        free_clock = edges.crossings(free_plot["time"], free_plot["v(clk)"], self.vdd / 2, "rise")
+        own_edge = free_clock[free_clock > target][0]
+        errors, shifts, detector = [], [], []
         for index, error in enumerate(bench_inject.SWEEP):
             plot = rawfile.read(self.folder / f"prc_{index}.raw")
             rises = edges.crossings(plot["time"], plot["v(op)"] - plot["v(on)"], 0.0, "rise")
@@ -346,14 +350,12 @@ class Bench:
             errors.append((target - centre) / period)
             shifts.append(float(np.mean(after - nearest)) / period)
 
-            # Time the converter's edge that follows the crossing at the pulse
-            if error == 0.0:
-                clock = edges.crossings(plot["time"], plot["v(clk)"], self.vdd / 2, "rise")
-                converter = float(clock[clock > centre - period / 4][0] - centre)
-        if converter is None:
-            raise Failure("the sweep has no run with the pulse on the crossing")
+            # Time the converter's edge for the wanted crossing against the free run
+            clock = edges.crossings(plot["time"], plot["v(clk)"], self.vdd / 2, "rise")
+            detector.append(float(clock[np.argmin(np.abs(clock - own_edge))] - own_edge) / period)
         order = np.argsort(errors)
-        return (1 / period, [float(errors[i]) for i in order], [float(shifts[i]) for i in order], converter)
+        return (1 / period, [float(errors[i]) for i in order], [float(shifts[i]) for i in order],
+                [float(detector[i]) for i in order], float(own_edge - target))
 
     # Timing of the reference, divider and detector paths
 
@@ -399,7 +401,7 @@ class Bench:
 
     def path_timing(self, band, code):
         """Ring crossing to the converter, converter to div, and crossing to clk_out, at three supplies."""
-        stop = SETTLE + 12e-9
+        stop = SETTLE + 22e-9
         positive, negative = self.output_pair()
         lines = self.top("Ring crossing to divider and output")
         lines += [f".param supply={self.vdd} band={band} code={code}", *self.ring_lines(converters=True)]
@@ -489,20 +491,20 @@ class Bench:
             (gain, phase), (poles, dac_gain) = ripple.result(), step.result()
             (pulse, offset), path = timing.result(), paths.result()
             free_raw, stop = free.result()
-        f_prc, prc_error, prc_shift, converter = self.phase_response(band, free_raw, stop)
-        report(f"phase response at {f_prc / 1e6:.1f} MHz:")
-        for error, shift in zip(prc_error, prc_shift):
-            report(f"  lag {error:+.4f} T: shift {shift:+.4f} T ({shift / f_prc * 1e12:+.1f} ps)")
+        f_prc, prc_error, prc_shift, detector_shift, converter = self.phase_response(band, free_raw, stop)
+        report(f"phase response at {f_prc / 1e6:.1f} MHz (shift of later crossings, and of the divider's "
+               f"converter edge for the wanted crossing):")
+        for error, shift, seen in zip(prc_error, prc_shift, detector_shift):
+            report(f"  lag {error:+.4f} T: shift {shift:+.4f} T ({shift / f_prc * 1e12:+.1f} ps), "
+                   f"converter edge {seen / f_prc * 1e12:+.1f} ps")
 
-        # Refer the detector's zero to the ring's phase
-        # With the pulse on the crossing, div lags refd by the pulse delay, the converter's edge after
-        # the pulse and the divider's flop, less refd. A ring leading by d more moves div d earlier,
-        # and early means div - refd below the detector's own zero.
+        # Refer the detector's zero to the ring's phase before the pulse
+        # div follows the wanted crossing by the converter and the divider's flop, and moves by the
+        # converter edge's own shift where a pulse lands. early means div - refd below the
+        # detector's own zero.
         pulse_centre, refd = pulse[1]
         flop, out_delay, _ = path[1]
-        at_pulse = pulse_centre + converter + flop - refd
-        kick = float(np.interp(0.0, prc_error, prc_shift)) / f_prc
-        skew = -kick + at_pulse - offset
+        skew = pulse_centre + converter + flop - refd - offset
         supply_span = 2 * SUPPLY_STEP * self.vdd
         table = {
             "corner": self.corner, "vdd": self.vdd, "temp": self.temp,
@@ -512,7 +514,7 @@ class Bench:
             "supply_sensitivity": {int(band): value for band, value in slopes.items()},
             "dynamic_sensitivity": {0.0: (slopes[band], 0.0), RIPPLE_FREQUENCY: (gain, phase)},
             "dac_poles": list(poles),
-            "prc_error": prc_error, "prc_shift": prc_shift,
+            "prc_error": prc_error, "prc_shift": prc_shift, "detector_shift": detector_shift,
             "skew": skew,
             "pulse_delay": pulse_centre, "output_delay": out_delay, "count_delay": converter + flop,
             "pulse_delay_supply": (pulse[2][0] - pulse[0][0]) / supply_span,
@@ -521,10 +523,9 @@ class Bench:
         report(f"dynamic supply sensitivity at {RIPPLE_FREQUENCY / 1e6:g} MHz: {gain:.4f} %/% at {phase:.0f} degrees")
         report(f"DAC gain {dac_gain / 1e6:.3f} MHz a code in band {band}")
         report(f"pulse centre {pulse_centre * 1e12:.1f} ps and refd {refd * 1e12:.1f} ps after the reference edge")
-        report(f"converter edge {converter * 1e12:.1f} ps after the pulse on the crossing, converter to div "
-               f"{flop * 1e12:.1f} ps, free crossing to clk_out {out_delay * 1e12:.1f} ps")
-        report(f"detector zero {offset * 1e12:+.1f} ps (div minus refd); skew at the pulled crossing "
-               f"{skew * 1e12:+.1f} ps")
+        report(f"crossing to converter edge {converter * 1e12:.1f} ps, converter to div {flop * 1e12:.1f} ps, "
+               f"crossing to clk_out {out_delay * 1e12:.1f} ps")
+        report(f"detector zero {offset * 1e12:+.1f} ps (div minus refd); referred skew {skew * 1e12:+.1f} ps")
         report(f"pulse delay {table['pulse_delay_supply'] * 1e12:+.1f} ps/V, clk_out delay "
                f"{table['output_delay_supply'] * 1e12:+.1f} ps/V")
         report(f"block runs took {time.time() - started:.0f} s")
@@ -617,18 +618,22 @@ def drift_margin(params, ratio, start, end, quantity):
     loop = model.start_locked(params, ratio, band=band, code=int(exact),
                               fraction=int(round((exact % 1) * 256)), **settings)
     loop.run(WARM_UP)
-    codes = []
-    ramp = 2000
+
+    # Ramp slowly enough for the fine step, which moves the code by 0.39 LSB a microsecond
+    codes, misses = [], 0
     for target in (end, start):
         origin = getattr(loop.plant, quantity)
-        for step in range(1, ramp + 1):
-            setattr(loop.plant, quantity, origin + (target - origin) * step / ramp)
+        ramp = DRIFT_RAMPS[quantity]
+        for index in range(1, ramp + 1):
+            setattr(loop.plant, quantity, origin + (target - origin) * index / ramp)
             run = loop.run(1)
-            codes.append(run.codes[0])
+            codes.append(int(run.codes[0]))
+            misses += int(not run.hits[0])
         run = loop.run(WARM_UP)
-        codes += list(run.codes)
-    return min(min(codes), model.CODES - 1 - max(codes)), band, min(codes), max(codes)
-
+        codes += [int(code) for code in run.codes]
+        misses += int(np.count_nonzero(~run.hits))
+    margin = min(min(codes), model.CODES - 1 - max(codes))
+    return (0 if misses else margin), band, min(codes), max(codes), misses
 
 def run_model(table, folder):
     params = model.from_table(table)
@@ -661,9 +666,9 @@ def run_model(table, folder):
     for ratio in model.RATIOS:
         for start, end, quantity in ((-40.0, 105.0, "temp"), (105.0, -40.0, "temp"),
                                      (low_supply, high_supply, "vdd"), (high_supply, low_supply, "vdd")):
-            margin, band, low, high = drift_margin(params, ratio, start, end, quantity)
+            margin, band, low, high, misses = drift_margin(params, ratio, start, end, quantity)
             report(f"ratio {ratio}, band {band}: lock at {start:g}, move to {end:g} and back "
-                   f"({quantity}): code {low} to {high}, margin {margin}")
+                   f"({quantity}): code {low} to {high}, {misses} pulses missed their window, margin {margin}")
             margins.append(margin)
     print(f"code_margin = {min(margins)}")
     report(f"model runs took {time.time() - started:.0f} s")

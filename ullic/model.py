@@ -44,6 +44,9 @@ class Params:
     prc_error: tuple
     prc_shift: tuple
 
+    # Shift of the divider's edge for the wanted crossing, at the same lags, in output periods
+    detector_shift: tuple = ()
+
     # Detector zero referred to the ring's phase before injection, s (positive: ring leads)
     skew: float = 0.0
 
@@ -102,6 +105,16 @@ class Params:
         return float(np.interp(lag, np.concatenate((errors - 1, errors, errors + 1)),
                                np.concatenate((shifts, shifts, shifts))))
 
+    def seen_shift(self, lag):
+        """Shift of the divider's edge for a pulse at lag; without a measured curve, the pulled crossing."""
+        if not self.detector_shift:
+            return self.shift(lag) if lag > 0 else 0.0
+        lag = (lag + 0.5) % 1.0 - 0.5
+        errors = np.asarray(self.prc_error)
+        shifts = np.asarray(self.detector_shift)
+        return float(np.interp(lag, np.concatenate((errors - 1, errors, errors + 1)),
+                               np.concatenate((shifts, shifts, shifts))))
+
     def beta(self):
         """Share of a small error that one pulse removes, from the curve's central slope."""
         errors = np.asarray(self.prc_error)
@@ -129,7 +142,7 @@ def from_table(table):
     table["dynamic_sensitivity"] = {float(key): tuple(value) for key, value in table["dynamic_sensitivity"].items()}
     if isinstance(table["supply_sensitivity"], dict):
         table["supply_sensitivity"] = {int(key): float(value) for key, value in table["supply_sensitivity"].items()}
-    for key in ("dac_poles", "prc_error", "prc_shift", "window"):
+    for key in ("dac_poles", "prc_error", "prc_shift", "detector_shift", "window"):
         if key in table:
             table[key] = tuple(table[key])
     return Params(**table)
@@ -247,9 +260,8 @@ class Plant:
             correction = params.shift(lag) * output_period
         jump = -correction / output_period
 
-        # Decide early on the crossing that the divider follows
-        # A crossing after the pulse reaches the divider pulled, one before it as it was.
-        seen = error - correction if lag > 0 else error
+        # Decide early on the divider's edge for the wanted crossing
+        seen = error - params.seen_shift(lag) * output_period if correction else error
         lead = (seen + self.reference_period / 2) % self.reference_period - self.reference_period / 2
         early = bool(lead > params.skew)
 
