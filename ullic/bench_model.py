@@ -48,6 +48,7 @@ WARM_UP = 400
 FIT_RIPPLE_PERIODS = 24
 CAPTURE_PHASES = 16
 CAPTURE_LIMIT = 3000
+COLD_START_LIMIT_US = 30
 DRIFT_RAMPS = {"temp": 12000, "vdd": 2000}
 
 
@@ -283,29 +284,40 @@ class Bench:
     # Injection
 
     def injection_deck(self, band, runs):
+        """Ring, DAC, reference buffer, pulse generator, converters and divider, one reference edge."""
+        positive, negative = self.output_pair()
         lines = self.top("Ring with one injected pulse")
         lines += [f".param supply={self.vdd} band={band} code=32 delay=1", *self.ring_lines(converters=True)]
         lines.remove("vinj ring_inj vss 0")
-        positive, negative = self.output_pair()
-        if positive != "op":
-            lines.append(self.instance("d2c", "outconv", op=positive, on=negative, clk="clkb"))
         lines += [
-            "* active-low pulse with real edges into an inverter that drives inj",
-            f"vpulse src 0 pulse({{supply}} 0 {{delay}} {bench_inject.EDGE:.3e} {bench_inject.EDGE:.3e} "
-            f"{bench_inject.PULSE_WIDTH - bench_inject.EDGE:.3e} 1)",
-            "rsrc src drv 50",
-            "xmp ring_inj drv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            "xmn ring_inj drv vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            "* the divider's converter on the pulled stage, loaded by the divider",
-            "vr0 r0 vss 0", "vr1 r1 vss {supply}", "vsync sync vss 0",
+            "* one reference edge through 50 ohm, 200 ps edges",
+            "vref source vss pulse(0 {supply} {delay} 200p 200p 4.8n 1)",
+            "rsource source ref_in 50",
+            "vwin win_on vss {supply}", "ven inj_en vss {supply}",
+            "vt2 t2 vss {supply}", "vt1 t1 vss 0", "vt0 t0 vss 0",
+            self.instance("refbuf", "refbuf", ref_in="ref_in", ref="ref"),
+            self.instance("pulsegen", "pulsegen", ref="ref", win="win_on", inj_en="inj_en", t0="t0", t1="t1",
+                          t2="t2", pulse="ring_inj", refd="refd"),
+            self.instance("bbpd", "detector", div="div", refd="refd"),
+            "* converters, divider and the spine",
+            "vr0 r0 vss 0", "vr1 r1 vss {supply}", "vsync sync vss 0", "ven_out en vss {supply}",
             self.instance("d2c", "divconv", op="op", on="on", clk="clk"),
             self.instance("div678", "divider", clk="clk", r0="r0", r1="r1", sync="sync", div="div", win="win"),
+            self.instance("div2", "half", div="div", cnt="cnt"),
+        ]
+        if positive == "op":
+            lines.append(self.instance("spine_buf", "spine", clk="clk", en="en", clk_out="clk_out"))
+        else:
+            lines += [self.instance("d2c", "outconv", op=positive, on=negative, clk="clkb"),
+                      self.instance("spine_buf", "spine", clk="clkb", en="en", clk_out="clk_out")]
+        lines += [
+            "xspine clk_out vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8",
             ".option method=trap noinit",
             ".control",
         ]
         for name, delay, stop, step, raw in runs:
             lines += [f"alterparam delay={delay}", "reset", f"tran 5p {stop:.4e} 0 {step:.3e}",
-                      f"write {raw} v(op) v(on) v(ring_inj) v(clk)"]
+                      f"write {raw} v(op) v(on) v(source) v(ring_inj) v(refd) v(clk)"]
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -316,8 +328,8 @@ class Bench:
         self.spice("prc_free", self.injection_deck(band, [("free", 1, stop, PRC_STEP, free)]))
         return free, stop
 
-    def phase_response(self, band, free, stop):
-        """Crossing shift against pulse phase at 16 phases, and the converter's edge after the pulse."""
+    def phase_response(self, band, free, stop, pulse_delay):
+        """Crossing shift against pulse phase at 16 phases, the converter's edge and refd."""
         base = bench_inject.ring_crossings(free)[1]
         late = base[base > SETTLE]
         period = float(np.mean(np.diff(late)))
@@ -326,23 +338,31 @@ class Bench:
         # Inject at every phase, in two processes
         runs = []
         for index, error in enumerate(bench_inject.SWEEP):
-            delay = target - error * period - bench_inject.PULSE_WIDTH / 2 - 25e-12
+            # The source reaches half supply half-way up its 200 ps edge
+            delay = target - error * period - pulse_delay - 100e-12
             runs.append((f"inject {index}", f"{delay:.6e}", stop, PRC_STEP, f"prc_{index}.raw"))
         halves = [runs[:len(runs) // 2], runs[len(runs) // 2:]]
         with ThreadPoolExecutor(SPICE_PROCESSES) as pool:
             list(pool.map(lambda item: self.spice(f"prc_{item[0]}", self.injection_deck(band, item[1])),
                           [("a", halves[0]), ("b", halves[1])]))
+
         free_plot = rawfile.read(free)
         free_clock = edges.crossings(free_plot["time"], free_plot["v(clk)"], self.vdd / 2, "rise")
         own_edge = free_clock[free_clock > target][0]
-        errors, shifts, detector = [], [], []
+        errors, shifts, detector, delays, refds = [], [], [], [], []
         for index, error in enumerate(bench_inject.SWEEP):
             plot = rawfile.read(self.folder / f"prc_{index}.raw")
-            rises = edges.crossings(plot["time"], plot["v(op)"] - plot["v(on)"], 0.0, "rise")
-            pulse = edges.crossings(plot["time"], plot["v(ring_inj)"], self.vdd / 2, "both")
+            time_axis = plot["time"]
+            rises = edges.crossings(time_axis, plot["v(op)"] - plot["v(on)"], 0.0, "rise")
+            pulse = edges.crossings(time_axis, plot["v(ring_inj)"], self.vdd / 2, "both")
+            pulse = pulse[pulse > bench_inject.INJECT_AFTER - period]
             if pulse.size != 2:
-                raise Failure(f"injected run {index}: inj crossed half supply {pulse.size} times")
+                raise Failure(f"injected run {index}: the pulse crossed half supply {pulse.size} times")
             centre = pulse.mean()
+            source = edges.crossings(time_axis, plot["v(source)"], self.vdd / 2, "rise")[0]
+            refd = edges.crossings(time_axis, plot["v(refd)"], self.vdd / 2, "rise")
+            delays.append(centre - source)
+            refds.append(refd[refd > source][0] - centre)
             after = rises[(rises > centre + bench_inject.RECOVERY * period) & (rises < base[-1])]
             if after.size < 3:
                 raise Failure(f"injected run {index}: {after.size} crossings after the pulse")
@@ -351,11 +371,13 @@ class Bench:
             shifts.append(float(np.mean(after - nearest)) / period)
 
             # Time the converter's edge for the wanted crossing against the free run
-            clock = edges.crossings(plot["time"], plot["v(clk)"], self.vdd / 2, "rise")
+            clock = edges.crossings(time_axis, plot["v(clk)"], self.vdd / 2, "rise")
             detector.append(float(clock[np.argmin(np.abs(clock - own_edge))] - own_edge) / period)
         order = np.argsort(errors)
-        return (1 / period, [float(errors[i]) for i in order], [float(shifts[i]) for i in order],
-                [float(detector[i]) for i in order], float(own_edge - target))
+        return {"frequency": 1 / period, "errors": [float(errors[i]) for i in order],
+                "shifts": [float(shifts[i]) for i in order], "detector": [float(detector[i]) for i in order],
+                "converter": float(own_edge - target), "pulse_delay": float(np.median(delays)),
+                "refd": float(np.median(refds))}
 
     # Timing of the reference, divider and detector paths
 
@@ -491,7 +513,10 @@ class Bench:
             (gain, phase), (poles, dac_gain) = ripple.result(), step.result()
             (pulse, offset), path = timing.result(), paths.result()
             free_raw, stop = free.result()
-        f_prc, prc_error, prc_shift, detector_shift, converter = self.phase_response(band, free_raw, stop)
+        pulse_centre = pulse[1][0]
+        injection = self.phase_response(band, free_raw, stop, pulse_centre)
+        f_prc, prc_error, prc_shift = injection["frequency"], injection["errors"], injection["shifts"]
+        detector_shift = injection["detector"]
         report(f"phase response at {f_prc / 1e6:.1f} MHz (shift of later crossings, and of the divider's "
                f"converter edge for the wanted crossing):")
         for error, shift, seen in zip(prc_error, prc_shift, detector_shift):
@@ -501,10 +526,10 @@ class Bench:
         # Refer the detector's zero to the ring's phase before the pulse
         # div follows the wanted crossing by the converter and the divider's flop, and moves by the
         # converter edge's own shift where a pulse lands. early means div - refd below the
-        # detector's own zero.
-        pulse_centre, refd = pulse[1]
+        # detector's own zero. Pulse, refd and converter come from the same injected runs.
         flop, out_delay, _ = path[1]
-        skew = pulse_centre + converter + flop - refd - offset
+        pulse_centre, converter, refd = injection["pulse_delay"], injection["converter"], injection["refd"]
+        skew = converter + flop - refd - offset
         supply_span = 2 * SUPPLY_STEP * self.vdd
         table = {
             "corner": self.corner, "vdd": self.vdd, "temp": self.temp,
@@ -522,7 +547,8 @@ class Bench:
         }
         report(f"dynamic supply sensitivity at {RIPPLE_FREQUENCY / 1e6:g} MHz: {gain:.4f} %/% at {phase:.0f} degrees")
         report(f"DAC gain {dac_gain / 1e6:.3f} MHz a code in band {band}")
-        report(f"pulse centre {pulse_centre * 1e12:.1f} ps and refd {refd * 1e12:.1f} ps after the reference edge")
+        report(f"pulse centre {pulse_centre * 1e12:.1f} ps after the reference edge, refd {refd * 1e12:.1f} ps "
+               f"after the pulse centre")
         report(f"crossing to converter edge {converter * 1e12:.1f} ps, converter to div {flop * 1e12:.1f} ps, "
                f"crossing to clk_out {out_delay * 1e12:.1f} ps")
         report(f"detector zero {offset * 1e12:+.1f} ps (div minus refd); referred skew {skew * 1e12:+.1f} ps")
@@ -702,8 +728,12 @@ def main(argv=None):
         if not args.no_cold_start:
             times = cold_start(table, folder)
             for ratio, value in sorted(times.items()):
-                report(f"cold start, ratio {ratio}: lock after {value:.2f} us")
-            print(f"lock_us = {max(times.values()):.3f}")
+                report(f"cold start, ratio {ratio}: " + (f"lock after {value:.2f} us" if value is not None
+                                                          else f"no lock within {COLD_START_LIMIT_US:g} us"))
+
+            # A ratio that never locks has no lock time, so the row gets no figure and fails
+            if all(value is not None for value in times.values()):
+                print(f"lock_us = {max(times.values()):.3f}")
     except (Failure, ValueError, OSError, rawfile.RawfileError) as error:
         print(f"bench_model: {error}", file=sys.stderr)
         raise SystemExit(1)

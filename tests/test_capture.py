@@ -1,0 +1,23 @@
+"""Capture from every start phase"""
+
+import pytest
+
+from ullic import model
+
+PHASES = 16
+LIMIT = 3000
+
+# Corner and ratio whose capture misses lock from some start phase with the committed tables
+MISSES = {}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("ratio", model.RATIOS)
+def test_capture_from_every_phase(corner, ratio):
+    if (corner, ratio) in MISSES:
+        pytest.xfail(MISSES[(corner, ratio)])
+    params = model.corner_params(corner)
+    periods = [model.capture(params, ratio, index / PHASES - 0.5, LIMIT).lock_period for index in range(PHASES)]
+    print(f"{corner} ratio {ratio}: periods from sync to lock {periods}")
+    missed = [index for index, value in enumerate(periods) if value < 0]
+    assert not missed, f"no lock within {LIMIT} periods from start phases {[index / PHASES - 0.5 for index in missed]}"
