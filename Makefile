@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUNS := build/signoff/ullic.sim.loop/spec/loop
 OSC_RUNS := build/signoff/ullic.sim.osc/spec/osc
 
-.PHONY: all test pytest signoff loop osc beta tuning lock-plot cosim clean
+.PHONY: all test pytest signoff loop osc beta tuning lock-plot cosim model-tables clean
 
 all: test
 
@@ -40,6 +40,15 @@ tuning:
 # Copy the typical lock transient at ratio 8 into doc/ after make loop
 lock-plot:
 	cp $(LOOP_RUNS)/tt_ratio_8/lock.png doc/lock_transient.png
+
+# Run the model bench at each corner and write its figures into ullic/model_tables.py
+MODEL_RUNS := build/signoff/ullic.sim.model/spec/model
+model-tables:
+	@mkdir -p build/model_tables
+	@for corner in tt ss ff; do \
+	  signoff sim signoff/ullic.toml model --corner $$corner; \
+	  cp $(MODEL_RUNS)/$$corner/model_params.json build/model_tables/$$corner.json || exit 1; done
+	$(PYTHON) -m ullic.tables build/model_tables/tt.json build/model_tables/ss.json build/model_tables/ff.json
 
 # Run the logic in ngspice alone
 cosim:

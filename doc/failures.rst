@@ -157,3 +157,53 @@ Block design
        the first clk_out edge after each pulse comes 115 ps late.
      - Open. Candidates are a converter whose delay does not depend on swing, or taking clk from a
        crossing that the pulse does not pull, with refd following it.
+
+Loop model and its bench
+------------------------
+
+Each entry below was met in the model bench (``signoff sim signoff/ullic.toml model --corner C``),
+which measures the blocks on the schematic and runs the sampled model with those figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - The ring's tables at -40 and 105 C equalled those at 27 C.
+     - ``option temp`` was set before ``reset``, which restores the deck's own temperature.
+     - The bench sets the temperature after ``reset`` in every run.
+   * - A few transients ended with "Timestep too small" at exactly their stop time, after every
+       point before it had been written.
+     - An ngspice 45 failure on the last step, seen on the DAC step run (215 ns) and not on shorter
+       runs of the same deck.
+     - The bench lets that message pass only where its time equals a stop time of the deck, and
+       fails on it anywhere else.
+   * - At ss the runs that carry the divider (the path and injection decks) had not finished
+       after 12 minutes of one core each, where tt and ff took about a minute.
+     - The runs started from an operating point that ngspice solves with the divider's flops free.
+       The loop bench had met the same stall, because with clk high the flops are transparent
+       round the divider's Johnson loop.
+     - The decks hold op low and on high in the operating point (.ic), as the loop bench does, and
+       the ss runs then finish in about a minute.
+   * - The model's loop ran the code to its end stop from every start phase at tt.
+     - The detector was modelled on the shift of the crossings that follow the pulse. The pulled
+       stage's converter edge moves differently: it comes up to 130 ps late just after the pulse,
+       and a pulse that leads the crossing pulls the crossing by more than its lag. The detector
+       then saw early at every phase.
+     - The injection runs also time the divider's converter edge for the wanted crossing, and the
+       model decides early on that edge.
+   * - A referred skew of -139 ps at tt left the model's lock where the pulse corrects 280 ps a
+       period.
+     - The pulse came from an ideal driver in the injection runs while refd came from a separate
+       pulse generator run, so the pulse centre and refd disagreed by about 40 ps.
+     - The injection runs are driven from the reference buffer and the pulse generator, so the
+       pulse, refd and the converter edge come from the same run (referred skew -121 ps at tt).
+   * - The deterministic jitter is 24.3 ps at tt (ratio 6, 15 MHz ripple) against 12 ps. Not fixed
+       yet.
+     - The ring's dynamic supply sensitivity is 0.44 %/% at 15 MHz (0.015 to 0.04 %/% static),
+       because the controllers do not follow the ripple at that rate.
+     - Open. The controllers' supply rejection at 15 MHz must improve about tenfold.
+   * - At tt the model reaches lock from 35 of 48 start phases. Not fixed yet.
+     - The injection's response is one-sided (beta near 1.1 behind the crossing and near 0.3 ahead
+       of it) and the referred skew is -121 ps, so at ratios 6 and 7 the coarse step walks some
+       starts through the window faster than the pulses can hold them.
+     - Open. The injection switch redesign and the detector's replica path set both.

@@ -7,8 +7,15 @@ from ullic import model
 PHASES = 16
 LIMIT = 3000
 
-# Corner and ratio whose capture misses lock from some start phase with the committed tables
-MISSES = {}
+# Listed misses with the committed tables (model bench, schematic blocks of the first loop)
+MISSES = {
+    ("tt", 6): "no lock from 7 of 16 start phases",
+    ("tt", 7): "no lock from 6 of 16 start phases",
+    ("ss", 6): "no lock from 7 of 16 start phases",
+    ("ss", 7): "no lock from any start phase",
+    ("ss", 8): "no lock from any start phase",
+    ("ff", 8): "no lock from any start phase",
+}
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

@@ -152,3 +152,18 @@ def test_committed_tables_load():
 def test_bad_ratio_fails():
     with pytest.raises(ValueError):
         model.Plant(flat_params(), ratio=5)
+
+
+def test_tracking_follows_slow_modulation_and_not_fast():
+    print("modulating the reference frequency by 0.1 %")
+    params = flat_params()
+    slow = model.tracking_gain(params, RATIO, 50e3)
+    fast = model.tracking_gain(params, RATIO, 5e6)
+    assert slow == pytest.approx(1.0, abs=0.1)
+    assert fast < 0.3
+
+
+def test_detector_sees_the_pulled_crossing_without_a_measured_curve():
+    params = flat_params(beta=0.6)
+    assert params.seen_shift(0.1) == pytest.approx(params.shift(0.1))
+    assert params.seen_shift(-0.1) == 0.0

@@ -44,7 +44,7 @@ DETECTOR_SKEWS = tuple(range(-24, 25, 3))
 # Model runs
 RIPPLES = (1e6, 2e6, 5e6, 10e6, 15e6)
 RIPPLE_PP = 0.010
-WARM_UP = 400
+WARM_UP = 1500
 FIT_RIPPLE_PERIODS = 24
 CAPTURE_PHASES = 16
 CAPTURE_LIMIT = 3000
@@ -142,6 +142,10 @@ class Bench:
             for positive, negative in pairs:
                 lines += [f"xload{positive} {positive} vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43",
                           f"xload{negative} {negative} vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43"]
+        if converters:
+            # Hold clk low in the operating point: with clk high the divider's flops are
+            # transparent round its Johnson loop, and the operating point may not converge.
+            lines.append(f".ic v(op)=0.45 v(on)={self.vdd}")
         if kick:
             lines.append("ikick vss op pulse(0 200u 0.1n 20p 20p 200p 1)")
         return lines
@@ -533,7 +537,8 @@ class Bench:
         supply_span = 2 * SUPPLY_STEP * self.vdd
         table = {
             "corner": self.corner, "vdd": self.vdd, "temp": self.temp,
-            "source": f"model bench at {self.corner} ({self.vdd:g} V, {self.temp:g} C), schematic",
+            "source": f"signoff sim signoff/ullic.toml model --corner {self.corner} ({self.vdd:g} V, "
+                      f"{self.temp:g} C), schematic",
             "codes": list(TABLE_CODES),
             "frequency": {temp: rows for temp, rows in frequency.items()},
             "supply_sensitivity": {int(band): value for band, value in slopes.items()},
