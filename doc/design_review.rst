@@ -38,7 +38,8 @@ First review of the plan
        cal_fail, the DAC is set from a count before injection, and lock needs a slip-free count.
      - Not built yet. The logic's cocotb bench (row logic_bench) will run the target at 0.1, 0.5
        and 0.9 of a bracket, the ring 2, 4 and 7 % off, and a ratio change while locked. The model
-       bench (row cold_start_lock) will hold the wrapped, windowed injection.
+       bench (row cold_start_lock) runs the logic around a model whose injection is periodic in
+       the output period and gated by the window (built).
    * - 3
      - With the divided edge taken from the crossing that the injection pulls, the detector sees
        only (1 - beta) of the error, so its skew counts 1/(1 - beta) times. At beta 0.7 a 15 ps
@@ -55,7 +56,9 @@ First review of the plan
      - Fine step 1/128 LSB (7 fraction bits), coarse step 1/4 LSB in acquisition, a MASH 1-1
        sigma-delta, and two DAC poles near 4 MHz.
      - The loop bench runs the tracking integrator at the fine step in lock (built). The model
-       bench (rows deterministic_jitter and model_agreement) is not built yet.
+       bench (row deterministic_jitter) holds the integrator, its delay, the sigma-delta and the
+       DAC's two measured poles (built). The comparison with transistors (row model_agreement)
+       is not built yet.
    * - 5
      - Walking back a 2-LSB step at 1/16 LSB a period outlasted the 32-window loss rule, so the
        plan's own step test restarted the band search.
@@ -116,8 +119,8 @@ Second review of the plan
        the pull near the falling crossing is still 63 to 101 ps (injection bench, schematic), so
        the case stays open there.
      - The injection bench's phase sweep (``wrong_pull_ps``) and the loop bench, started with the
-       ring 90 degrees behind the reference. Starts from phases all round the output period belong
-       to the model bench, which is not built yet.
+       ring 90 degrees behind the reference. The model bench starts from 16 phases round the output
+       period at each ratio (row capture, built, not met).
    * - 2
      - The reference spur is never measured with the extracted ring, so layout coupling that
        raises the switch's kick goes unseen.
@@ -131,7 +134,8 @@ Second review of the plan
      - High
      - A check at every corner and ratio that chooses band and code at one temperature and supply
        extreme, moves to the other, and requires the code to stay off its end stops.
-     - Not built yet. The model bench will hold it. Listed in signoff/pending.
+     - The model bench locks at one end of -40 to 105 C and of 1.71 to 1.89 V, moves to the
+       other and back, and prints the code's margin from its end stops (row code_margin, built).
    * - 4
      - A lock detector that counts cnt over a window cannot see a slip of one output period, so
        lock can stay high while the ring runs free.
@@ -153,4 +157,5 @@ Second review of the plan
      - Medium
      - The ripple response is fitted separately for each of the N edge positions in the
        reference period, and the peak-to-peak is taken over all the fits.
-     - Not built yet. The model bench (row deterministic_jitter) will hold it.
+     - ``ullic/jitter.py`` fits each edge position on its own, with its tests; the model bench
+       uses it for row deterministic_jitter (built).
