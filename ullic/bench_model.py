@@ -27,9 +27,9 @@ DRIFT_TEMPS = (-40.0, 105.0)
 SUPPLY_STEP = 0.05
 
 # Ripple and DAC step runs
-RIPPLE_FREQUENCY = 15e6
+# Ripple runs: frequency and ripple periods, at 50 mV pp for a clear fit
+RIPPLE_RUNS = ((5e6, 1), (15e6, 2))
 RIPPLE_VOLTS = 0.05
-RIPPLE_PERIODS = 2
 DAC_STEP = (32, 40)
 DAC_STEP_AT = 15e-9
 DAC_STEP_SPAN = 200e-9
@@ -224,18 +224,19 @@ class Bench:
 
     # Supply ripple and DAC step
 
-    def ripple(self, band):
+    def ripple(self, band, frequency, periods):
         """Ring frequency modulation under a sinusoidal supply ripple."""
-        stop = SETTLE + 3e-9 + RIPPLE_PERIODS / RIPPLE_FREQUENCY
+        stop = SETTLE + 3e-9 + periods / frequency
+        name = f"ripple_{frequency / 1e6:g}MHz"
         lines = self.top("Ring under supply ripple")
         lines += [f".param supply={self.vdd} band={band} code=32", *self.ring_lines()]
         lines[lines.index("vsupply vdd 0 {supply}")] = (
-            f"vsupply vdd 0 dc {self.vdd} sin({self.vdd} {RIPPLE_VOLTS / 2} {RIPPLE_FREQUENCY:.4e} {SETTLE + 3e-9:.4e})")
+            f"vsupply vdd 0 dc {self.vdd} sin({self.vdd} {RIPPLE_VOLTS / 2} {frequency:.4e} {SETTLE + 3e-9:.4e})")
         lines += [".option method=trap noinit", ".control", f"tran 10p {stop:.4e} 0 {MAX_STEP:.3e}",
-                  "write ripple.raw v(op) v(on)", "quit", ".endc", ".end"]
-        self.spice("ripple", "\n".join(lines) + "\n")
-        times, frequency = instantaneous_frequency(self.folder / "ripple.raw", SETTLE + 3e-9)
-        omega = 2 * np.pi * RIPPLE_FREQUENCY
+                  f"write {name}.raw v(op) v(on)", "quit", ".endc", ".end"]
+        self.spice(name, "\n".join(lines) + "\n")
+        omega = 2 * np.pi * frequency
+        times, frequency = instantaneous_frequency(self.folder / f"{name}.raw", SETTLE + 3e-9)
         phase = omega * (times - SETTLE - 3e-9)
         basis = np.column_stack([np.ones_like(times), times - times.mean(), np.sin(phase), np.cos(phase)])
         coefficients, *_ = np.linalg.lstsq(basis, frequency, rcond=None)
@@ -509,12 +510,13 @@ class Bench:
             frequency, slopes, chosen, middle = self.tables(pool)
             band = chosen[8]
             report(f"ratio 8 runs in band {band}: ripple, DAC step, timing and injection runs")
-            ripple = pool.submit(self.ripple, band)
+            ripples = [pool.submit(self.ripple, band, frequency, periods) for frequency, periods in RIPPLE_RUNS]
             step = pool.submit(self.dac_step, band)
             timing = pool.submit(lambda: (self.pulse_timing(), self.detector_offset()))
             paths = pool.submit(self.path_timing, band, 32)
             free = pool.submit(self.free_for_injection, band, middle[band])
-            (gain, phase), (poles, dac_gain) = ripple.result(), step.result()
+            dynamic = {frequency: run.result() for (frequency, _), run in zip(RIPPLE_RUNS, ripples)}
+            poles, dac_gain = step.result()
             (pulse, offset), path = timing.result(), paths.result()
             free_raw, stop = free.result()
         pulse_centre = pulse[1][0]
@@ -542,7 +544,7 @@ class Bench:
             "codes": list(TABLE_CODES),
             "frequency": {temp: rows for temp, rows in frequency.items()},
             "supply_sensitivity": {int(band): value for band, value in slopes.items()},
-            "dynamic_sensitivity": {0.0: (slopes[band], 0.0), RIPPLE_FREQUENCY: (gain, phase)},
+            "dynamic_sensitivity": {0.0: (slopes[band], 0.0), **dynamic},
             "dac_poles": list(poles),
             "prc_error": prc_error, "prc_shift": prc_shift, "detector_shift": detector_shift,
             "skew": skew,
@@ -550,7 +552,8 @@ class Bench:
             "pulse_delay_supply": (pulse[2][0] - pulse[0][0]) / supply_span,
             "output_delay_supply": (path[2][1] - path[0][1]) / supply_span,
         }
-        report(f"dynamic supply sensitivity at {RIPPLE_FREQUENCY / 1e6:g} MHz: {gain:.4f} %/% at {phase:.0f} degrees")
+        for frequency, (gain, phase) in dynamic.items():
+            report(f"dynamic supply sensitivity at {frequency / 1e6:g} MHz: {gain:.4f} %/% at {phase:.0f} degrees")
         report(f"DAC gain {dac_gain / 1e6:.3f} MHz a code in band {band}")
         report(f"pulse centre {pulse_centre * 1e12:.1f} ps after the reference edge, refd {refd * 1e12:.1f} ps "
                f"after the pulse centre")

@@ -11,7 +11,6 @@ T_REF = 1 / F_REF
 RATIOS = (6, 7, 8)
 CODES = 64
 FRACTION_BITS = 8
-ACCUMULATOR_TOP = CODES << FRACTION_BITS
 
 # Integrator steps in 1/256 LSB, coarse to fine
 GEAR_STEPS = (64, 16, 4, 1)
@@ -40,7 +39,8 @@ class Params:
     # idac's two poles in Hz
     dac_poles: tuple
 
-    # Phase response: pulse lag and crossing shift, both in output periods
+    # Phase response: the wanted crossing's lag behind the pulse and the later crossings' shift,
+    # both in output periods
     prc_error: tuple
     prc_shift: tuple
 
@@ -50,7 +50,7 @@ class Params:
     # Detector zero referred to the ring's phase before injection, s (positive: ring leads)
     skew: float = 0.0
 
-    # Divider window, as the pulse's lag behind the wanted crossing in output periods
+    # Divider window, as the wanted crossing's lag behind the pulse in output periods
     window: tuple = (-0.5, 0.5)
 
     # Reference edge to pulse centre, and ring crossing to clk_out, s
@@ -62,7 +62,6 @@ class Params:
     pulse_delay_supply: float = 0.0
     output_delay_supply: float = 0.0
 
-    extra: dict = field(default_factory=dict)
     _curves: dict = field(default_factory=dict, repr=False, compare=False)
 
     def free_running(self, band, code, temp=None, vdd=None):
@@ -90,15 +89,15 @@ class Params:
         return np.polyfit(np.array(self.codes, dtype=float), row, min(len(self.codes) - 1, 3))
 
     def dynamic(self, ripple_frequency):
-        """Complex dynamic supply sensitivity at a ripple frequency."""
+        """Complex dynamic supply sensitivity at a ripple frequency, interpolated between the points."""
         points = sorted(self.dynamic_sensitivity.items())
         frequencies = np.array([point[0] for point in points])
-        magnitude = np.interp(ripple_frequency, frequencies, [abs(point[1][0]) for point in points])
-        phase = np.interp(ripple_frequency, frequencies, [point[1][1] for point in points])
-        return magnitude * np.exp(1j * math.radians(phase))
+        gains = np.array([value * np.exp(1j * math.radians(phase)) for _, (value, phase) in points])
+        return complex(np.interp(ripple_frequency, frequencies, gains.real),
+                       np.interp(ripple_frequency, frequencies, gains.imag))
 
     def shift(self, lag):
-        """Crossing shift in output periods for a pulse lagging the crossing by lag periods."""
+        """Shift of later crossings, in output periods, for a wanted crossing lagging the pulse by lag."""
         lag = (lag + 0.5) % 1.0 - 0.5
         errors = np.asarray(self.prc_error)
         shifts = np.asarray(self.prc_shift)

@@ -14,8 +14,8 @@ SMALLEST_WIDTH = 0.42
 HEADER = """\
 Deliberate test bug: the injection switch in ring_inject is ten times too narrow.
 Each low-threshold device across stage 4 keeps a tenth of its width (an nmos stops at
-the kit's 0.42 um minimum), so the injection strength falls and the model's deterministic
-jitter must rise over its limit. Made by python3 tests/faults/make_narrow_switch.py.
+the kit's 0.42 um minimum), so each pulse pulls the ring less. Made by
+python3 tests/faults/make_narrow_switch.py from the cell as it stood.
 
 """
 
