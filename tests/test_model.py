@@ -167,3 +167,12 @@ def test_detector_sees_the_pulled_crossing_without_a_measured_curve():
     params = flat_params(beta=0.6)
     assert params.seen_shift(0.1) == pytest.approx(params.shift(0.1))
     assert params.seen_shift(-0.1) == 0.0
+
+
+def test_command_writes_edges_that_the_spur_code_reads(tmp_path, capsys):
+    path = tmp_path / "edges.txt"
+    model.main(["--corner", "ff", "--ratio", "7", "--periods", "40", "--edges", str(path)])
+    edges = np.loadtxt(path)
+    assert edges.size == 40 * 7
+    assert np.all(np.diff(edges) > 0)
+    assert "spur_dbc = " in capsys.readouterr().out

@@ -493,3 +493,43 @@ def tracking_bandwidth(params, ratio, amplitude=1e-3, frequencies=None):
 
 def with_changes(params, **changes):
     return replace(params, **changes)
+
+
+def main(argv=None):
+    import argparse
+
+    from ullic import jitter, spur
+
+    parser = argparse.ArgumentParser(description="Run the loop model in lock and print clk_out edge times")
+    parser.add_argument("--corner", default="tt", help="corner of the committed tables")
+    parser.add_argument("--ratio", type=int, default=8)
+    parser.add_argument("--periods", type=int, default=2400, help="reference periods after settling")
+    parser.add_argument("--ripple-mhz", type=float, help="10 mV pp supply ripple at this frequency")
+    parser.add_argument("--edges", help="file for the edge times, one a line, in seconds")
+    args = parser.parse_args(argv)
+
+    # Settle at the fine step, then keep the edges
+    params = corner_params(args.corner)
+    ripple = Ripple(0.010, args.ripple_mhz * 1e6) if args.ripple_mhz else None
+    loop = start_locked(params, args.ratio, ripple=ripple)
+    loop.run(1500)
+    run = loop.run(args.periods, keep_edges=True)
+    if args.edges:
+        with open(args.edges, "w") as handle:
+            handle.writelines(f"{edge:.15e}\n" for edge in run.out_edges)
+        print(f"model: {run.out_edges.size} clk_out edges in {args.edges}")
+    else:
+        for edge in run.out_edges:
+            print(f"{edge:.15e}")
+
+    # Measure the edges as the benches do
+    print(f"model: {args.corner}, ratio {args.ratio}, {int(run.hits.sum())} of {run.hits.size} pulses in their window")
+    print(f"spur_dbc = {spur.reference_spur_dbc(run.out_edges, F_REF, args.ratio):.2f}")
+    print(f"dj_total_ps = {jitter.total_bounded(run.out_edges, F_REF, args.ratio) * 1e12:.3f}")
+    if ripple:
+        figure = jitter.deterministic_jitter(run.out_edges, F_REF, args.ratio, ripple.frequency)
+        print(f"dj_ps = {figure * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    main()
