@@ -322,7 +322,7 @@ class Bench:
         ]
         for name, delay, stop, step, raw in runs:
             lines += [f"alterparam delay={delay}", "reset", f"tran 5p {stop:.4e} 0 {step:.3e}",
-                      f"write {raw} v(op) v(on) v(source) v(ring_inj) v(refd) v(clk)"]
+                      f"write {raw} v(op) v(on) v(source) v(ring_inj) v(refd) v(clk) v(div)"]
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -354,6 +354,8 @@ class Bench:
         free_plot = rawfile.read(free)
         free_clock = edges.crossings(free_plot["time"], free_plot["v(clk)"], self.vdd / 2, "rise")
         own_edge = free_clock[free_clock > target][0]
+        flop = follow_delay(free_clock[free_clock > SETTLE],
+                            edges.crossings(free_plot["time"], free_plot["v(div)"], self.vdd / 2, "rise"), fewest=1)
         errors, shifts, detector, delays, refds = [], [], [], [], []
         for index, error in enumerate(bench_inject.SWEEP):
             plot = rawfile.read(self.folder / f"prc_{index}.raw")
@@ -381,7 +383,7 @@ class Bench:
         order = np.argsort(errors)
         return {"frequency": 1 / period, "errors": [float(errors[i]) for i in order],
                 "shifts": [float(shifts[i]) for i in order], "detector": [float(detector[i]) for i in order],
-                "converter": float(own_edge - target), "pulse_delay": float(np.median(delays)),
+                "converter": float(own_edge - target), "flop": flop, "pulse_delay": float(np.median(delays)),
                 "refd": float(np.median(refds))}
 
     # Timing of the reference, divider and detector paths
@@ -533,8 +535,9 @@ class Bench:
         # div follows the wanted crossing by the converter and the divider's flop, and moves by the
         # converter edge's own shift where a pulse lands. early means div - refd below the
         # detector's own zero. Pulse, refd and converter come from the same injected runs.
-        flop, out_delay, _ = path[1]
+        out_delay = path[1][1]
         pulse_centre, converter, refd = injection["pulse_delay"], injection["converter"], injection["refd"]
+        flop = injection["flop"]
         skew = converter + flop - refd - offset
         supply_span = 2 * SUPPLY_STEP * self.vdd
         table = {
@@ -604,10 +607,10 @@ def instantaneous_frequency(path, settle):
     return (rises[1:] + rises[:-1]) / 2, 1 / np.diff(rises)
 
 
-def follow_delay(ring, later):
+def follow_delay(ring, later, fewest=2):
     """Median delay from each edge in later back to the ring crossing before it."""
     later = later[later > ring[0]]
-    if later.size < 2:
+    if later.size < fewest:
         raise Failure(f"only {later.size} edges follow the ring")
     index = np.searchsorted(ring, later) - 1
     return float(np.median(later - ring[index]))
