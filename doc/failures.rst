@@ -197,13 +197,17 @@ which measures the blocks on the schematic and runs the sampled model with those
        pulse generator run, so the pulse centre and refd disagreed by about 40 ps.
      - The injection runs are driven from the reference buffer and the pulse generator, so the
        pulse, refd and the converter edge come from the same run (referred skew -121 ps at tt).
-   * - The deterministic jitter is 24.3 ps at tt (ratio 6, 15 MHz ripple) against 12 ps. Not fixed
-       yet.
-     - The ring's dynamic supply sensitivity is 0.44 %/% at 15 MHz (0.015 to 0.04 %/% static),
-       because the controllers do not follow the ripple at that rate.
+   * - The deterministic jitter is 25.9 ps at ss and 24.3 ps at tt against 12 ps (11.8 ps at ff).
+       Not fixed yet.
+     - The ring's dynamic supply sensitivity is 0.22 to 0.28 %/% at 5 MHz and 0.36 to 0.44 %/% at
+       15 MHz (0.01 to 0.09 %/% static), because the controllers do not follow the ripple at
+       those rates.
      - Open. The controllers' supply rejection at 15 MHz must improve about tenfold.
-   * - At tt the model reaches lock from 35 of 48 start phases. Not fixed yet.
-     - The injection's response is one-sided (beta near 1.1 behind the crossing and near 0.3 ahead
-       of it) and the referred skew is -121 ps, so at ratios 6 and 7 the coarse step walks some
-       starts through the window faster than the pulses can hold them.
+   * - The model reaches lock from 34 of 48 start phases at tt, 9 at ss and 32 at ff. Not fixed
+       yet.
+     - The injection's response is one-sided (about 1.1 of the error behind the crossing and 0.3
+       ahead of it), and near lock the pulled converter edge follows the pulse, so div moves by
+       only about a tenth of the ring's phase. A referred skew of -109 to -171 ps then sets the
+       lock where the pulse corrects 100 to 260 ps a period, near the edge of the pull-in range,
+       and the coarse step walks many starts out of it.
      - Open. The injection switch redesign and the detector's replica path set both.
