@@ -196,7 +196,7 @@ which measures the blocks on the schematic and runs the sampled model with those
      - The pulse came from an ideal driver in the injection runs while refd came from a separate
        pulse generator run, so the pulse centre and refd disagreed by about 40 ps.
      - The injection runs are driven from the reference buffer and the pulse generator, so the
-       pulse, refd and the converter edge come from the same run (referred skew -121 ps at tt).
+       pulse, refd and the converter edge come from the same run (referred skew -120 ps at tt).
    * - The deterministic jitter is 25.9 ps at ss and 24.3 ps at tt against 12 ps (11.8 ps at ff).
        Not fixed yet.
      - The ring's dynamic supply sensitivity is 0.22 to 0.28 %/% at 5 MHz and 0.36 to 0.44 %/% at
