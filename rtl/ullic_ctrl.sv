@@ -11,7 +11,8 @@ module ullic_ctrl #(
   parameter bit         START_FINE      = 1'b0,
   parameter bit         START_LOCKED    = 1'b0,
   parameter bit         EN_PRESET       = 1'b0,
-  parameter int         SETTLE_PERIODS  = 150
+  parameter int         SETTLE_PERIODS  = 150,
+  parameter logic [1:0] FIRST_GEAR      = 2'd1
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -48,7 +49,7 @@ module ullic_ctrl #(
   // One count is 0.78 % of the target and one LSB about 0.52 %, so typical is 1.5 (48).
   localparam logic [7:0] DAC_GAIN_TYPICAL = 8'd48;
 
-  // Size the accumulator steps
+  // Bound the accumulator
   localparam logic [13:0] ACCUMULATOR_MAX = 14'h3FFF;
 
   // Time the sequence in reference periods
@@ -58,6 +59,7 @@ module ullic_ctrl #(
   localparam int LOCK_PERIODS    = 256;
   localparam int ACQUIRE_PERIODS = 2048;
   localparam int REALIGN_PERIODS = 5;
+  localparam int REALIGN_LIMIT   = 64;
 
   // Expected counts of cnt on target
   localparam int SEARCH_TARGET = SEARCH_PERIODS / 2;
@@ -92,6 +94,7 @@ module ullic_ctrl #(
 
   // Decode bus writes
   logic       enable, hold, gate_override;
+  logic [1:0] first_gear;
   logic [1:0] ratio_setting;
   logic       band_override, dac_override;
   logic [2:0] band_value;
@@ -117,6 +120,7 @@ module ullic_ctrl #(
       ratio_setting <= RATIO_PRESET;
       hold          <= 1'b0;
       gate_override <= EN_PRESET;
+      first_gear    <= FIRST_GEAR;
       band_value    <= BAND_PRESET;
       band_override <= 1'b0;
       dac_value     <= CODE_PRESET;
@@ -130,6 +134,7 @@ module ullic_ctrl #(
           ratio_setting <= ratio_written;
           hold          <= wdata[4];
           gate_override <= wdata[5];
+          first_gear    <= wdata[7:6];
         end
         ADDR_BAND: begin
           band_value    <= wdata[2:0];
@@ -230,14 +235,22 @@ module ullic_ctrl #(
   // stay off for good. The divider is synced again, and the integrator holds until
   // decisions from the realigned divider reach it.
   logic [2:0] realign_wait;
-  logic       realign;
+  logic [6:0] realigns;
+  logic       realign, slipping;
 
-  assign realign = state == STATE_ACQUIRE && missed && realign_wait == 3'd0;
+  assign realign  = state == STATE_ACQUIRE && missed && realign_wait == 3'd0;
+  assign slipping = realigns == 7'(REALIGN_LIMIT - 1) && realign;
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)         realign_wait <= 3'd0;
-    else if (realign)     realign_wait <= 3'(REALIGN_PERIODS);
+    if (!reset_n)                  realign_wait <= 3'd0;
+    else if (realign)              realign_wait <= 3'(REALIGN_PERIODS);
     else if (realign_wait != 3'd0) realign_wait <= realign_wait - 3'd1;
+
+  // Count realigns, so that a ring that keeps slipping is searched again
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)                 realigns <= 7'd0;
+    else if (state == STATE_SYNC) realigns <= 7'd0;
+    else if (realign)             realigns <= realigns + 7'd1;
 
   // Declare the integrator state
   logic [1:0]  gear, toggles;
@@ -321,20 +334,20 @@ module ullic_ctrl #(
   // Step the sequencer
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      state       <= START_LOCKED ? STATE_LOCK : START_TRACKING ? STATE_SYNC : STATE_RESET;
-      timer       <= 16'd0;
-      trial       <= 2'd0;
-      band_result <= 3'd0;
-      band_test   <= 3'd4;
-      band_held   <= BAND_PRESET;
+      state          <= START_LOCKED ? STATE_LOCK : START_TRACKING ? STATE_SYNC : STATE_RESET;
+      timer          <= 16'd0;
+      trial          <= 2'd0;
+      band_result    <= 3'd0;
+      band_test      <= 3'd4;
+      band_held      <= BAND_PRESET;
       band_previous  <= 3'd0;
-      count_previous  <= 9'd0;
-      code_set    <= CODE_PRESET;
-      start_value <= {CODE_PRESET, FRACTION_PRESET};
-      retry       <= 1'b0;
-      lost        <= 1'b0;
-      cal_fail    <= 1'b0;
-      corrected   <= 1'b0;
+      count_previous <= 9'd0;
+      code_set       <= CODE_PRESET;
+      start_value    <= {CODE_PRESET, FRACTION_PRESET};
+      retry          <= 1'b0;
+      lost           <= 1'b0;
+      cal_fail       <= 1'b0;
+      corrected      <= 1'b0;
     end else begin
       timer <= timer + 16'd1;
 
@@ -343,8 +356,8 @@ module ullic_ctrl #(
         lost <= 1'b0;
 
       if (stopping || !enable) begin
-        state    <= STATE_RESET;
-        timer    <= 16'd0;
+        state     <= STATE_RESET;
+        timer     <= 16'd0;
         retry     <= 1'b0;
         cal_fail  <= 1'b0;
         corrected <= 1'b0;
@@ -367,15 +380,14 @@ module ullic_ctrl #(
 
           STATE_SEARCH:
             if (measure_end) begin
-              timer      <= 16'd0;
+              timer          <= 16'd0;
               count_previous <= count_value;
-              trial      <= trial + 2'd1;
+              trial          <= trial + 2'd1;
 
               // Bracket the target in three binary steps, then count the other bracketing band
               if (band_override) begin
-                band_held  <= band_value;
-                count_previous <= count_value;
-                state      <= STATE_DAC_SET;
+                band_held <= band_value;
+                state     <= STATE_DAC_SET;
               end else if (trial != 2'd3) begin
                 if (slow_enough) band_result <= band_test;
                 case (trial)
@@ -388,17 +400,16 @@ module ullic_ctrl #(
                       state     <= STATE_DAC_SET;
                     end else begin
                       band_previous <= band_test;
-                      band_test  <= slow_enough ? band_test + 3'd1 : band_test - 3'd1;
+                      band_test     <= slow_enough ? band_test + 3'd1 : band_test - 3'd1;
                     end
                   end
                 endcase
               end else begin
                 // Keep the nearer band of the two and its count
-                band_held  <= previous_nearer ? band_previous : band_test;
+                band_held      <= previous_nearer ? band_previous : band_test;
                 count_previous <= previous_nearer ? count_previous : count_value;
-                state      <= STATE_DAC_SET;
+                state          <= STATE_DAC_SET;
               end
-
             end
 
           STATE_DAC_SET: begin
@@ -434,7 +445,7 @@ module ullic_ctrl #(
             if (window_passed) begin
               state <= STATE_LOCK;
               retry <= 1'b0;
-            end else if (timer >= 16'(ACQUIRE_PERIODS) || at_rail) begin
+            end else if (timer >= 16'(ACQUIRE_PERIODS) || at_rail || slipping) begin
               // Search again when acquisition fails, whether cold or on a retry
               state       <= STATE_SEARCH;
               timer       <= 16'd0;
@@ -512,7 +523,7 @@ module ullic_ctrl #(
   logic state_at_reset;
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)                  state_at_reset <= 1'b1;
+    if (!reset_n)                    state_at_reset <= 1'b1;
     else if (state == STATE_ACQUIRE) state_at_reset <= 1'b0;
 
   // Shift gears
@@ -520,7 +531,7 @@ module ullic_ctrl #(
   // toggles, because the coarse step limit-cycles by about 3 LSB around the target.
   logic shift_gear;
 
-  assign shift_gear = toggled && !fine && toggles == 2'd3;
+  assign shift_gear  = toggled && !fine && toggles == 2'd3;
   assign toggle_sum  = {1'b0, accumulator} + {1'b0, toggle_value};
   assign toggle_mean = toggle_sum[14:1];
 
@@ -533,8 +544,13 @@ module ullic_ctrl #(
       toggle_value <= {CODE_PRESET, FRACTION_PRESET};
     end else begin
       tracked_last <= tracking;
+
+      // Start acquisition at the first gear, 1/16 LSB unless written
+      // The DAC set leaves the ring within about 0.6 %, and the 1/4 LSB step's limit cycle
+      // (about 0.8 %) carries a lagging ring to where the pulse pulls the divided crossing
+      // past refd, so the detector reads a slow ring as early.
       if (state == STATE_SYNC) begin
-        gear         <= (START_FINE && !retry && state_at_reset) ? 2'd3 : 2'd0;
+        gear         <= (START_FINE && !retry && state_at_reset) ? 2'd3 : first_gear;
         toggles      <= 2'd0;
         fine_toggled <= 1'b0;
       end else if (toggled) begin
@@ -648,7 +664,7 @@ module ullic_ctrl #(
       rdata <= 8'd0;
     else
       case (addr)
-        ADDR_CONTROL:  rdata <= {2'b00, gate_override, hold, 1'b0, ratio_setting, enable};
+        ADDR_CONTROL:  rdata <= {first_gear, gate_override, hold, 1'b0, ratio_setting, enable};
         ADDR_BAND:     rdata <= {band_override, 4'd0, band_value};
         ADDR_DAC:      rdata <= {dac_override, 1'b0, dac_value};
         ADDR_TRIM:     rdata <= {5'd0, trim};

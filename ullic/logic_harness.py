@@ -1,8 +1,8 @@
 """Logic around the loop model"""
 
 import collections
-import os
 import shutil
+import sys
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,6 +31,7 @@ ADDR_TRACKING = 0xD
 # Sequencer states
 STATE_NAMES = ["reset", "settle", "search", "dac_set", "sync", "acquire", "lock", "fail"]
 STATE_SEARCH = 2
+STATE_ACQUIRE = 5
 STATE_LOCK = 6
 STATE_FAIL = 7
 
@@ -222,7 +223,12 @@ class Harness:
         return [period for period in self.periods if period.time_ps >= (self.reset_release_ps or 0)]
 
 
-async def cold_start(dut, plant, limit=4000, harness=None):
+def control_word(ratio, first_gear=1):
+    """Control register value that enables the logic at a ratio and a first gear."""
+    return 0x01 | CODE_OF_RATIO[ratio] << 1 | first_gear << 6
+
+
+async def cold_start(dut, plant, limit=4000, harness=None, first_gear=1):
     """Reset the logic around plant and run it to lock; return a ColdStart and the harness."""
     ratio = plant.ratio
     harness = harness or Harness(dut, plant)
@@ -232,7 +238,7 @@ async def cold_start(dut, plant, limit=4000, harness=None):
 
     # Set the ratio as software would, once the reset synchroniser has released
     await harness.wait_periods(2)
-    await harness.write(ADDR_CONTROL, 0x01 | CODE_OF_RATIO[ratio] << 1)
+    await harness.write(ADDR_CONTROL, control_word(ratio, first_gear))
     waited = await harness.wait_until(lambda: int(dut.lock.value) == 1, limit)
     if waited is None:
         return ColdStart(False, float("nan"), int(dut.band.value), float("nan"), float("nan"), float("nan")), harness
@@ -267,8 +273,10 @@ def run(runner, folder, module, testcases=None, log_file=None):
     results = folder / "results.xml"
     if results.exists():
         results.unlink()
-    environment = {"PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
-                   "COCOTB_LOG_LEVEL": "INFO"}
+    # The runner hands its own sys.path to the simulator as PYTHONPATH
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    environment = {"COCOTB_LOG_LEVEL": "INFO"}
     runner.test(test_module=module, hdl_toplevel=TOP, testcase=testcases, build_dir=str(folder), test_dir=str(folder),
                 extra_env=environment, results_xml=str(results), log_file=str(log_file) if log_file else None,
                 seed=1)
@@ -278,12 +286,13 @@ def run(runner, folder, module, testcases=None, log_file=None):
 def read_results(path):
     outcome = {}
     for case in ElementTree.parse(path).getroot().iter("testcase"):
-        failure = case.find("failure")
-        if failure is None:
-            failure = case.find("error")
         message = None
-        if failure is not None:
-            message = (failure.get("message") or failure.text or "failed").strip().splitlines()[0]
+        for kind in ("failure", "error", "skipped"):
+            found = case.find(kind)
+            if found is not None:
+                text = (found.get("message") or found.text or kind).strip()
+                message = text.splitlines()[0] if text else kind
+                break
         outcome[case.get("name")] = message
     return outcome
 
