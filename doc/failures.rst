@@ -244,11 +244,11 @@ which measures the blocks on the schematic and runs the sampled model with those
        15 MHz (0.01 to 0.09 %/% static), because the controllers do not follow the ripple at
        those rates.
      - Open. The controllers' supply rejection at 15 MHz must improve about tenfold.
-   * - The model reaches lock from 34 of 48 start phases at tt, 9 at ss and 32 at ff. Not fixed
-       yet.
+   * - With acquisition from 1/16 LSB, the model reaches lock from every start phase at tt and ff
+       and at ss ratios 6 and 7, but from none at ss ratio 8. From 1/4 LSB it missed 14, 39 and
+       16 of 48 at tt, ss and ff. Not fixed yet.
      - The injection's response is one-sided (about 1.1 of the error behind the crossing and 0.3
        ahead of it), and near lock the pulled converter edge follows the pulse, so div moves by
        only about a tenth of the ring's phase. A referred skew of -109 to -171 ps then sets the
-       lock where the pulse corrects 100 to 260 ps a period, near the edge of the pull-in range,
-       and the coarse step walks many starts out of it.
+       lock where the pulse corrects 100 to 260 ps a period, near the edge of the pull-in range.
      - Open. The injection switch redesign and the detector's replica path set both.

@@ -9,13 +9,7 @@ LIMIT = 3000
 
 # Listed misses with the committed tables (model bench, schematic blocks of the first loop)
 MISSES = {
-    ("tt", 6): "no lock from 7 of 16 start phases",
-    ("tt", 7): "no lock from 6 of 16 start phases",
-    ("tt", 8): "no lock from 1 of 16 start phases",
-    ("ss", 6): "no lock from 7 of 16 start phases",
-    ("ss", 7): "no lock from any start phase",
     ("ss", 8): "no lock from any start phase",
-    ("ff", 8): "no lock from any start phase",
 }
 
 

@@ -12,8 +12,9 @@ RATIOS = (6, 7, 8)
 CODES = 64
 FRACTION_BITS = 8
 
-# Integrator steps in 1/256 LSB, coarse to fine
+# Integrator steps in 1/256 LSB, coarse to fine, and the logic's first gear of acquisition
 GEAR_STEPS = (64, 16, 4, 1)
+FIRST_GEAR = 1
 TOGGLES_PER_GEAR = 4
 LOCK_WINDOW = 256
 
@@ -430,7 +431,7 @@ def capture(params, ratio, start_phase, periods=3000, detune=0.0, code_error=0.0
     band, exact = calibrate(params, ratio)
     code = int(round(min(max(exact + code_error, 0), CODES - 1)))
     plant = Plant(params, ratio, start_phase=start_phase, detune=detune, initial_code=code)
-    loop = Loop(plant, Tracker(code=code), band)
+    loop = Loop(plant, Tracker(code=code, gear=FIRST_GEAR), band)
     return loop.run(periods, inject_from=1, sync_at=0, stop_at_lock=True)
 
 
