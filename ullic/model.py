@@ -11,10 +11,10 @@ T_REF = 1 / F_REF
 RATIOS = (6, 7, 8)
 CODES = 64
 FRACTION_BITS = 8
-ACCUMULATOR_TOP = CODES << FRACTION_BITS
 
-# Integrator steps in 1/256 LSB, coarse to fine
+# Integrator steps in 1/256 LSB, coarse to fine, and the logic's first gear of acquisition
 GEAR_STEPS = (64, 16, 4, 1)
+FIRST_GEAR = 1
 TOGGLES_PER_GEAR = 4
 LOCK_WINDOW = 256
 
@@ -40,14 +40,18 @@ class Params:
     # idac's two poles in Hz
     dac_poles: tuple
 
-    # Phase response: pulse lag and crossing shift, both in output periods
+    # Phase response: the wanted crossing's lag behind the pulse and the later crossings' shift,
+    # both in output periods
     prc_error: tuple
     prc_shift: tuple
+
+    # Shift of the divider's edge for the wanted crossing, at the same lags, in output periods
+    detector_shift: tuple = ()
 
     # Detector zero referred to the ring's phase before injection, s (positive: ring leads)
     skew: float = 0.0
 
-    # Divider window, as the pulse's lag behind the wanted crossing in output periods
+    # Divider window, as the wanted crossing's lag behind the pulse in output periods
     window: tuple = (-0.5, 0.5)
 
     # Reference edge to pulse centre, and ring crossing to clk_out, s
@@ -59,7 +63,6 @@ class Params:
     pulse_delay_supply: float = 0.0
     output_delay_supply: float = 0.0
 
-    extra: dict = field(default_factory=dict)
     _curves: dict = field(default_factory=dict, repr=False, compare=False)
 
     def free_running(self, band, code, temp=None, vdd=None):
@@ -87,18 +90,28 @@ class Params:
         return np.polyfit(np.array(self.codes, dtype=float), row, min(len(self.codes) - 1, 3))
 
     def dynamic(self, ripple_frequency):
-        """Complex dynamic supply sensitivity at a ripple frequency."""
+        """Complex dynamic supply sensitivity at a ripple frequency, interpolated between the points."""
         points = sorted(self.dynamic_sensitivity.items())
         frequencies = np.array([point[0] for point in points])
-        magnitude = np.interp(ripple_frequency, frequencies, [abs(point[1][0]) for point in points])
-        phase = np.interp(ripple_frequency, frequencies, [point[1][1] for point in points])
-        return magnitude * np.exp(1j * math.radians(phase))
+        gains = np.array([value * np.exp(1j * math.radians(phase)) for _, (value, phase) in points])
+        return complex(np.interp(ripple_frequency, frequencies, gains.real),
+                       np.interp(ripple_frequency, frequencies, gains.imag))
 
     def shift(self, lag):
-        """Crossing shift in output periods for a pulse lagging the crossing by lag periods."""
+        """Shift of later crossings, in output periods, for a wanted crossing lagging the pulse by lag."""
         lag = (lag + 0.5) % 1.0 - 0.5
         errors = np.asarray(self.prc_error)
         shifts = np.asarray(self.prc_shift)
+        return float(np.interp(lag, np.concatenate((errors - 1, errors, errors + 1)),
+                               np.concatenate((shifts, shifts, shifts))))
+
+    def seen_shift(self, lag):
+        """Shift of the divider's edge for a pulse at lag; without a measured curve, the pulled crossing."""
+        if not self.detector_shift:
+            return self.shift(lag) if lag > 0 else 0.0
+        lag = (lag + 0.5) % 1.0 - 0.5
+        errors = np.asarray(self.prc_error)
+        shifts = np.asarray(self.detector_shift)
         return float(np.interp(lag, np.concatenate((errors - 1, errors, errors + 1)),
                                np.concatenate((shifts, shifts, shifts))))
 
@@ -129,7 +142,7 @@ def from_table(table):
     table["dynamic_sensitivity"] = {float(key): tuple(value) for key, value in table["dynamic_sensitivity"].items()}
     if isinstance(table["supply_sensitivity"], dict):
         table["supply_sensitivity"] = {int(key): float(value) for key, value in table["supply_sensitivity"].items()}
-    for key in ("dac_poles", "prc_error", "prc_shift", "window"):
+    for key in ("dac_poles", "prc_error", "prc_shift", "detector_shift", "window"):
         if key in table:
             table[key] = tuple(table[key])
     return Params(**table)
@@ -247,9 +260,8 @@ class Plant:
             correction = params.shift(lag) * output_period
         jump = -correction / output_period
 
-        # Decide early on the crossing that the divider follows
-        # A crossing after the pulse reaches the divider pulled, one before it as it was.
-        seen = error - correction if lag > 0 else error
+        # Decide early on the divider's edge for the wanted crossing
+        seen = error - params.seen_shift(lag) * output_period if correction else error
         lead = (seen + self.reference_period / 2) % self.reference_period - self.reference_period / 2
         early = bool(lead > params.skew)
 
@@ -351,6 +363,7 @@ class Run(NamedTuple):
     accumulators: np.ndarray
     hits: np.ndarray
     out_edges: np.ndarray
+    frequencies: np.ndarray
 
 
 class Loop:
@@ -363,8 +376,8 @@ class Loop:
         self.code = tracker.dither()
         self.sampled = None
 
-    def run(self, periods, inject_from=0, sync_at=None, stop_at_lock=False, keep_edges=False):
-        errors, corrections, codes, accumulators, hits, edges = [], [], [], [], [], []
+    def run(self, periods, inject_from=0, sync_at=None, stop_at_lock=False, keep_edges=False, modulation=None):
+        errors, corrections, codes, accumulators, hits, edges, frequencies = [], [], [], [], [], [], []
         window_hits = window_count = window_length = 0
         lock_period = -1
         for period in range(periods):
@@ -375,6 +388,9 @@ class Loop:
             codes.append(self.code)
             accumulators.append(self.tracker.value)
             hits.append(out.hit)
+            frequencies.append(out.frequency)
+            if modulation is not None:
+                self.plant.reference_scale = modulation(self.plant.time)
             if keep_edges:
                 edges.append(out.out_edges + self.plant.time - self.plant.reference_period)
 
@@ -396,7 +412,7 @@ class Loop:
             self.sampled = out.early
         return Run(lock_period >= 0, lock_period, np.array(errors), np.array(corrections), np.array(codes),
                    np.array(accumulators), np.array(hits),
-                   np.concatenate(edges) if edges else np.array([]))
+                   np.concatenate(edges) if edges else np.array([]), np.array(frequencies))
 
 
 def calibrate(params, ratio, temp=None, vdd=None):
@@ -415,7 +431,7 @@ def capture(params, ratio, start_phase, periods=3000, detune=0.0, code_error=0.0
     band, exact = calibrate(params, ratio)
     code = int(round(min(max(exact + code_error, 0), CODES - 1)))
     plant = Plant(params, ratio, start_phase=start_phase, detune=detune, initial_code=code)
-    loop = Loop(plant, Tracker(code=code), band)
+    loop = Loop(plant, Tracker(code=code, gear=FIRST_GEAR), band)
     return loop.run(periods, inject_from=1, sync_at=0, stop_at_lock=True)
 
 
@@ -444,5 +460,77 @@ def frequency_step(params, ratio, band, code, fraction, error, step=1e-3, period
             "error_s": run.errors}
 
 
+def tracking_gain(params, ratio, modulation_frequency, amplitude=1e-3, cycles=8):
+    """Share of a sinusoidal reference frequency modulation that the ring's frequency follows."""
+    loop = start_locked(params, ratio)
+    loop.run(400)
+    start = loop.plant.time
+    periods = int(math.ceil(cycles / (modulation_frequency * T_REF)))
+
+    def scale(time):
+        return 1 + amplitude * math.sin(2 * math.pi * modulation_frequency * (time - start))
+
+    run = loop.run(periods, modulation=scale)
+    times = start + T_REF * np.arange(periods)
+    angle = 2 * np.pi * modulation_frequency * (times - start)
+    basis = np.column_stack([np.ones(periods), np.sin(angle), np.cos(angle)])
+    coefficients, *_ = np.linalg.lstsq(basis, run.frequencies, rcond=None)
+    return math.hypot(coefficients[1], coefficients[2]) / coefficients[0] / amplitude
+
+
+def tracking_bandwidth(params, ratio, amplitude=1e-3, frequencies=None):
+    """Modulation frequency at which the ring follows the reference 3 dB down."""
+    frequencies = np.geomspace(50e3, 5e6, 15) if frequencies is None else np.asarray(frequencies)
+    gains = np.array([tracking_gain(params, ratio, frequency, amplitude) for frequency in frequencies])
+    below = np.flatnonzero(gains < 1 / math.sqrt(2))
+    if below.size == 0 or below[0] == 0:
+        raise ValueError(f"the tracking gain never crosses 3 dB down between {frequencies[0]:g} and "
+                         f"{frequencies[-1]:g} Hz: {np.round(gains, 3).tolist()}")
+    index = below[0]
+    low, high = np.log(frequencies[index - 1]), np.log(frequencies[index])
+    share = (gains[index - 1] - 1 / math.sqrt(2)) / (gains[index - 1] - gains[index])
+    return float(np.exp(low + share * (high - low))), frequencies, gains
+
+
 def with_changes(params, **changes):
     return replace(params, **changes)
+
+
+def main(argv=None):
+    import argparse
+
+    from ullic import jitter, spur
+
+    parser = argparse.ArgumentParser(description="Run the loop model in lock and print clk_out edge times")
+    parser.add_argument("--corner", default="tt", help="corner of the committed tables")
+    parser.add_argument("--ratio", type=int, default=8)
+    parser.add_argument("--periods", type=int, default=2400, help="reference periods after settling")
+    parser.add_argument("--ripple-mhz", type=float, help="10 mV pp supply ripple at this frequency")
+    parser.add_argument("--edges", help="file for the edge times, one a line, in seconds")
+    args = parser.parse_args(argv)
+
+    # Settle at the fine step, then keep the edges
+    params = corner_params(args.corner)
+    ripple = Ripple(0.010, args.ripple_mhz * 1e6) if args.ripple_mhz else None
+    loop = start_locked(params, args.ratio, ripple=ripple)
+    loop.run(1500)
+    run = loop.run(args.periods, keep_edges=True)
+    if args.edges:
+        with open(args.edges, "w") as handle:
+            handle.writelines(f"{edge:.15e}\n" for edge in run.out_edges)
+        print(f"model: {run.out_edges.size} clk_out edges in {args.edges}")
+    else:
+        for edge in run.out_edges:
+            print(f"{edge:.15e}")
+
+    # Measure the edges as the benches do
+    print(f"model: {args.corner}, ratio {args.ratio}, {int(run.hits.sum())} of {run.hits.size} pulses in their window")
+    print(f"spur_dbc = {spur.reference_spur_dbc(run.out_edges, F_REF, args.ratio):.2f}")
+    print(f"dj_total_ps = {jitter.total_bounded(run.out_edges, F_REF, args.ratio) * 1e12:.3f}")
+    if ripple:
+        figure = jitter.deterministic_jitter(run.out_edges, F_REF, args.ratio, ripple.frequency)
+        print(f"dj_ps = {figure * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    main()
