@@ -13,85 +13,116 @@ ref_in --refbuf-- ref --+------------------------------------------------- logic
                         +--pulsegen-- pulse --> ring_core.inj
                         |    ^ win ^ inj_en ^ trim[2:0]
                         |    +-- refd -------------------------------> bbpd.refd
+                        |    +-- hit (win sampled at each ref edge) --> logic
  logic -- dac[5:0] -- idac -- itune --> ring_core <-- band[2:0] -- logic
-                                        | op/on
-                                        d2c -- clk --+-- spine_buf (en from logic) -- clk_out, 200 fF
-                                                     +-- div678 -- div --+-- bbpd.div -- early --> logic
-                                                          ^ ratio, sync  +-- div2 -- cnt --> logic
+                                  op/on |   | cp/cn (stage 2, which the switch does not short)
+                          d2c (divider) |   d2c (output) -- clk -- spine_buf (en from lock) -- clk_out, 200 fF
+                                  clkd -+
+                                        +-- div678 -- div --+-- bbpd.div -- early --> logic
+                                            ^ ratio, sync   +-- div2 -- cnt --> logic
 ```
+
+The divider takes stage 4, whose crossing the injection pulls, and the output clock takes
+stage 2 through its own converter. Stages 1 and 3 carry a dummy of the converter's input, so
+every stage is loaded alike.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. No block is drawn yet, so
-no figure comes from an extracted layout, and none from a model. The runs were made on
-2026-12-20 in the session that built this version: the oscillator rows by
-`signoff sim signoff/ullic.toml osc --corner C` at each corner, the loop rows by the loop bench
-(`python3 -m ullic.bench_loop loop`) at each corner and ratio, the injection strength by the
-injection bench (`python3 -m ullic.bench_inject`). CI reruns the oscillator and loop benches on
-every landing through `signoff run`, and its log holds the figures of that landing.
+Every figure below comes from the schematic with estimated wire loads, or from the model fed
+with block figures measured on that schematic. No block is drawn yet, so no figure comes from an
+extracted layout. The runs named below were made on 2026-12-20 in the session that built this
+version. CI reruns every bench through `signoff run` on each landing, and its log holds the figures
+of that landing.
 
 ### Closed loop (loop bench, schematic)
 
-| Corner | Ratio | Output (MHz) | locked | Spur (dBc), at most -30 | Power (mW), at most 12 | Detector error, mean (ps) | Correction, worst (ps) |
-|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 6 | 600 | 1 | -24.2 (missed) | 4.54 | 1.3 | 12.5 |
-| tt, 1.8 V, 27 C | 7 | 700 | 1 | -23.6 (missed) | 4.80 | -0.6 | 20.1 |
-| tt, 1.8 V, 27 C | 8 | 800 | 1 | -22.6 (missed) | 4.98 | -6.1 | 17.0 |
-| ss, 1.71 V, 105 C | 8 | 800 | 0 (missed) | not measured | not measured | | |
-| ff, 1.89 V, -40 C | 8 | 800 | 1 | -26.0 (missed) | 6.29 | -21.0 | 28.9 |
+| Corner | Ratio | Output (MHz) | Locked | Spur (dBc), at most -30 | Power (mW), at most 12 | Trend (ps) |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 6 | 600 | 1 | -46.5 | 5.20 | 0.5 |
+| tt, 1.8 V, 27 C | 7 | 700 | 1 | -45.8 | 5.16 | 1.5 |
+| tt, 1.8 V, 27 C | 8 | 800 | 1 | -44.6 | 5.35 | 0.4 |
+| ss, 1.71 V, 105 C | 8 | 800 | 1 | -42.1 | 4.33 | 1.4 |
+| ff, 1.89 V, -40 C | 8 | 800 | 1 | -43.9 | 6.93 | 0.3 |
 
-Each run starts with the ring 90 degrees behind the reference and is judged over its last 64
-reference periods. The power is that of every analog block with the spine buffer driving 200 fF.
-One loop run at tt and ratio 8 took 598 s on one core with five other runs sharing the 8-core
-machine, under the 10 minute budget. In the two CI runs of this version, with 13 other runs sharing it,
-the same run took 708 s and 631 s, which is over the budget. The figures above are those of the CI run
-(`.ci/run` on a clean clone, `signoff run signoff/ullic.toml`, which ended SIGNOFF OPEN); the
-earlier runs gave the same figures.
-
-The lock holds, but the spur misses -30 dBc at every point. At tt and ratio 8 the ring's own
-crossings give -35.3 dBc, while clk_out gives -22.6 dBc: the first clk_out edge after each pulse
-is 115 ps later than the other seven, because the short leaves stage 4 with a small swing and the
-converter (d2c) is slow on a small swing. At ss the loop does not lock: no pulse reached the ring.
-All of these stand in `signoff/pending`.
+The ratio 8 rows come from `signoff sim signoff/ullic.toml loop --corner C --at ratio=8` on the
+version with the controllers' ripple rework. The ratio 6 and 7 rows come from the run before that
+rework and before the DAC filter preset (`--corner tt --at ratio=6,7`). Each run starts in lock
+with the ring 90 to 96 degrees behind the reference. The trend is the fitted drift of the
+per-period correction over the 32 periods before the judged window, against a bound of 1 % of an
+output period. The power is that of every analog block, with the spine buffer driving 200 fF.
 
 ### Free-running ring (osc bench, schematic)
 
-| Corner | Temp (C) | f_low (MHz), at most 600 | f_high (MHz), at least 800 | Band overlap (%), at least 3 | Supply sensitivity (%/%), at most 0.15 | Band 4, code 32 (MHz), stretch 560 to 840 |
+| Corner | Temp (C) | f_low (MHz), at most 600 | f_high (MHz), at least 800 | Band overlap (%), at least 3 | Static supply sensitivity (%/%), at most 0.15 | Band 4, code 32 (MHz), stretch 560 to 840 |
 |---|---|---|---|---|---|---|
-| tt | -40 | 397.0 | 1259.9 | 12.29 | 0.095 | 718.3 |
-| tt | 27 | 383.9 | 1196.9 | 13.22 | 0.054 | 697.5 |
-| tt | 105 | 364.3 | 1107.1 | 13.06 | 0.106 | 662.5 |
-| ss, 1.71 V | -40 | 299.9 | 951.5 | 8.60 | 0.133 | 539.3 (missed) |
-| ss, 1.71 V | 27 | 289.4 | 906.1 | 10.22 | 0.097 | 525.1 (missed) |
-| ss, 1.71 V | 105 | 273.5 | 837.9 | 10.58 | 0.083 | 498.6 (missed) |
-| ff, 1.89 V | -40 | 553.2 | 1720.2 | 15.61 | 0.056 | 999.9 (missed) |
-| ff, 1.89 V | 27 | 537.4 | 1631.2 | 15.79 | 0.086 | 970.9 (missed) |
-| ff, 1.89 V | 105 | 514.7 | 1513.3 | 15.08 | 0.145 | 926.6 (missed) |
+| tt | -40 | 397.0 | 1260.2 | 12.32 | 0.096 | 718.4 |
+| tt | 27 | 383.9 | 1197.3 | 13.25 | 0.053 | 697.7 |
+| tt | 105 | 364.3 | 1107.6 | 13.10 | 0.105 | 662.7 |
+| ss, 1.71 V | -40 | 299.8 | 951.9 | 8.64 | 0.134 | 539.4 (missed) |
+| ss, 1.71 V | 27 | 289.5 | 906.5 | 10.25 | 0.097 | 525.2 (missed) |
+| ss, 1.71 V | 105 | 273.6 | 838.1 | 10.61 | 0.083 | 498.8 (missed) |
+| ff, 1.89 V | -40 | 553.2 | 1720.4 | 15.62 | 0.058 | 1000.0 (missed) |
+| ff, 1.89 V | 27 | 537.4 | 1631.6 | 15.81 | 0.085 | 971.0 (missed) |
+| ff, 1.89 V | 105 | 514.7 | 1514.0 | 15.10 | 0.144 | 926.8 (missed) |
 
-The band step is about 18 % and the DAC spans about 33 %, twice the plan's figures, because the
-load resistance and the MIM capacitance move together with the process corners. The stretch row
-corner_spread is missed at ss and ff for the same reason.
+The same runs (`signoff sim signoff/ullic.toml osc --corner C`) measure the dynamic supply
+sensitivity with 10 mV peak to peak of ripple at 1, 2, 5, 10 and 15 MHz. The worst is 0.064 to
+0.139 %/% over the nine points against the project's own row of 0.04 %/%, which is missed and
+listed in `signoff/pending`. The band step is about 18 % and the DAC spans about 33 %, so one
+DAC LSB is about 0.5 % of frequency.
 
-### Injection strength (injection bench, schematic)
+### Injection (inject bench, schematic)
 
 beta is the share of a small phase error that one pulse removes, fitted over errors of plus and
 minus 1/16 and 1/32 of a period. The kick is the shift at zero error. The wrong pull is the
-largest shift within an eighth of a period of the falling crossing, where no lock may form.
-Each run holds the band nearest 800 MHz at code 32.
+largest shift within an eighth of a period of the falling crossing. Each run holds the band
+nearest 800 MHz at code 32 (`signoff sim signoff/ullic.toml inject`, every corner at -40 and
+105 C). Each run also prints the phase response at 16 phases and draws it (`prc.png` in its run
+folder).
 
-| Corner | Temp (C) | Band, MHz | beta, target 0.5 to 0.6 | Kick (ps) | Wrong pull (ps) |
-|---|---|---|---|---|---|
-| tt | 27 | 5, 792 | 0.74 (missed) | 6.6 | 3.2 |
-| tt | -40 | 5, 819 | 0.77 (missed) | 11.8 | 3.4 |
-| tt | 105 | 5, 750 | 0.72 (missed) | 1.6 | 6.1 |
-| ss, 1.71 V | -40 | 7, 852 | 0.58 | 1.2 | 0.4 |
-| ss, 1.71 V | 105 | 7, 760 | 0.62 (missed) | 4.3 | 0.3 |
-| ff, 1.89 V | -40 | 2, 806 | 0.88 (missed) | 22.3 | 101.4 |
-| ff, 1.89 V | 105 | 3, 832 | 0.75 (missed) | 6.3 | 63.3 |
+| Corner | Temp (C) | beta, 0.5 to 0.6 | Kick (ps) | Wrong pull (ps), at most 10 | Well above the low-level reference (mV), at most 350 | Junction current at 105 C (uA) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 0.86 (missed) | 17.4 | 8.5 | 451 (missed) | |
+| tt | 105 | 0.77 (missed) | 5.2 | 10.4 (missed) | 451 (missed) | 0.000 |
+| ss, 1.71 V | -40 | 0.72 (missed) | 7.8 | 0.3 | 428 (missed) | |
+| ss, 1.71 V | 105 | 0.69 (missed) | 0.3 | 0.2 | 429 (missed) | 0.000 |
+| ff, 1.89 V | -40 | 0.93 (missed) | 25.7 | 99.6 (missed) | 473 (missed) | |
+| ff, 1.89 V | 105 | 0.79 (missed) | 8.6 | 64.1 (missed) | 474 (missed) | 0.000 |
 
-The response is one-sided: a crossing that comes after the pulse is pulled in by 0.95 to 1.26 of
-its error, one that comes before it by only 0.14 to 0.52. At ff the window closes late enough
-that a pulse near the falling crossing still moves the ring by up to 101 ps.
+The switch is still the landed transmission gate, in which a pfet_01v8_lvt carries the
+injection. An nfet_01v8_lvt switch with a boosted gate and a well derived from the swing
+controller's reference was built and measured (beta 0.04 to 0.73, wrong pull under 0.3 ps, well
+198 to 241 mV above the reference), but in the loop it held the ring only loosely at ss, so it
+was not taken. `doc/failures.rst` records both.
+
+### Model (model bench, schematic blocks)
+
+`signoff sim signoff/ullic.toml model --corner C` measures the blocks at the corner, fits the
+sampled loop model, and runs the logic's RTL around it in Icarus through cocotb for the cold start.
+
+| Corner | Deterministic jitter (ps), at most 12 | Cold start to lock (us), at most 20 | Code margin after a temperature or supply move (codes), at least 1 | Start phases that miss lock, of 48 |
+|---|---|---|---|---|
+| tt | 71.2 (missed) | 17.1 | 2 | 0 |
+| ss, 1.71 V, 105 C | 20.5 (missed) | 19.3 | 11 | 7 (missed) |
+| ff, 1.89 V, -40 C | 5.4 | 16.2 | 8 | 0 |
+
+The model's tracking bandwidth at the 1/256 LSB step, where the ring follows a 0.1 % reference
+frequency modulation 3 dB down, is 491 to 549 kHz at tt, 350 to 417 kHz at ss and 602 to 673 kHz
+at ff over ratios 6 to 8 (`model.tracking_bandwidth`, committed tables). The model is not yet
+checked against the transistor loop: it places the lock 82 to 244 ps a period from the pulse,
+where the loop bench finds 11 to 26 ps, so its jitter figures are listed as open, not as a
+verdict on the ring.
+
+### Logic (logic bench)
+
+`signoff sim signoff/ullic.toml logic` runs the Icarus reset test (no unknown output after
+reset) and the cocotb cases around the model with its committed tables. With the tables measured
+at tt, ss and ff, 15 cases fail because the model's correction at lock exceeds 3 % of an output
+period; the row stays in `signoff/pending` and the bench prints every case with its reason.
+
+## CI time
+
+CI_TIME_PLACEHOLDER
 
 ## Running it
 
@@ -105,53 +136,55 @@ packages are listed in `requirements.txt`. The SKY130 kit must be in `$PDK_ROOT`
 | `make test` | Runs the pytest tests, then `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
 On a fresh machine, install the Python packages first with
-`python3 -m pip install -r requirements.txt`. `.ci/run` does this and then runs `make test`.
+`python3 -m pip install -r requirements.txt`. `.ci/run` installs the Debian packages it can
+(make, git, Icarus Verilog, patch), fails with a message if a tool that only this machine kind
+provides is missing, installs the Python packages, and then runs `make test`.
 
 Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items in `signoff/pending`, which also lists every
 part of the specification that is not built yet.
 
 Other targets: `make osc CORNER=ss` runs the oscillator bench at one corner, `make beta` measures
-the injection strength at tt, ss and ff at -40 and 105 C, `make tuning` redraws the tuning curves,
-and `make cosim` runs the logic alone in ngspice.
+the injection at tt, ss and ff at -40 and 105 C, `make agreement CORNER=tt` runs the loop with a
+0.1 % reference step after its judged window and compares it with the model, `make model-tables`
+regenerates the model's committed tables, `make tuning` redraws the tuning curves, and
+`make cosim` runs the logic alone in ngspice.
 
 ## How the loop bench works
 
 The loop bench (`python3 -m ullic.bench_loop loop`, bench `loop` in `signoff/ullic.toml`) runs
 the analog top `ip/ullic.sp` on transistors, with the logic co-simulated in Icarus through
-ngspice's d_cosim. Every run takes its models and cells from the sign-off command, and works as
-follows.
+ngspice's d_cosim. Every run takes its models and cells from the sign-off command.
 
-1. The free-running ring, its DAC and its converter are calibrated for N x 100 MHz. The band is
-   bracketed in three binary steps at code 32, the nearer of the two bracketing bands is kept, and
-   the code is set from the slope towards the target and corrected once. This stands in for the
-   band search and DAC set, which are not built yet.
+1. The free-running ring, its DAC and both converters are calibrated for N x 100 MHz. The band is
+   bracketed in three binary steps at code 32 and the nearer bracketing band is kept. The code is
+   set from the slope towards the target, and the fraction is interpolated between the two codes
+   around it. idac's filter level is read at both codes too.
 2. The delay from the reference edge to the pulse centre is measured, and a free-running run from
-   the same start gives the ring's crossings. The reference is then delayed so that the first
-   pulse arrives a quarter output period before a rising crossing, so the ring starts 90 degrees
-   behind the reference.
-3. The logic is compiled with presets: ratio, band and code, tracking from reset at the fine step,
-   and the output gate open. Outputs whose reset value is 1 are bridged inverted, so that the DC
-   solution already sees the preset codes.
-4. The loop runs for 85 reference periods. sync is high in the third, the first pulse comes in
-   the fifth, and 80 periods of closed loop follow.
-5. The last 64 reference periods are judged. `locked` is 1 only if every divided edge lies within
-   a quarter output period of refd, and the per-period correction stays within 3 % of an output
-   period (37.5 ps at 800 MHz, 50 ps at 600 MHz). The per-period correction is N times the median
-   ring period in that reference period less the reference period, which is the phase that the
-   injection must remove.
+   the same start gives the ring's crossings, interpolated between the two codes. The reference is
+   then delayed so that the first pulse arrives a quarter output period before a rising crossing,
+   so the ring starts 90 degrees behind the reference.
+3. The logic is compiled with the locked preset: ratio, band, code and fraction, one divider sync,
+   then lock at the fine step with inj_en and en high. The first missed hit, another count or a
+   code at 0 or 63 still clears lock and closes en. idac's filter nodes start at the level that
+   the dithered fraction holds.
+4. sync, inj_en and en reach the analog top through buffers of kit transistors, the codes through
+   1 kohm, and early, cnt and hit are loaded by a kit inverter. The drivers have their own supply,
+   so the power figure holds only the analog blocks.
+5. The loop runs for 75 reference periods: 5 before the first pulse, 6 to pull in, 32 in the trend
+   window and 32 judged. `locked` is 1 only if the correction's fitted drift across the trend
+   window is under 1 % of an output period, en stayed high from before the judged window to its
+   end, every divided edge in the judged window lies within a quarter output period of refd, and
+   every per-period correction stays within 3 % of an output period. The per-period correction is
+   N times the median ring period in that reference period less the reference period.
 6. `spur_dbc` comes from the rising edges of clk_out over the judged window (`ullic/spur.py`), and
-   `power_mw` from the supply current over the same window, with the spine buffer driving 200 fF.
+   `power_mw` from the supply current over the same window.
 
-The injection only acts in the part of the output period around the wanted rising crossing.
-Comparators on stages 1 and 4 open the switch's gate drive about a quarter period before the
-crossing and close it an eighth after, so the ring can never lock half a period off. The
-divider delays sync to centre its count on the crossing that the pulse pulls, and its window
-opens a period before that crossing.
-
-Runs that start from preset codes begin at the fine step (1/128 LSB), because the coarse step's
-limit cycle lasts several microseconds. Acquisition from a cold start belongs to the model, which
-is not built yet.
+With `ULLIC_LOOP_STEP=1` (`make agreement`) the run goes on for 64 periods after a 0.1 % step of
+the reference frequency. The model, fitted from the blocks measured in the same run, is started
+from the accumulator's value at the step. `model_err_pct` is the larger of two relative errors
+over those 64 periods: the sum of the change in the per-period correction, and the change of the
+accumulator, each against the model's.
 
 ## Files
 
@@ -159,9 +192,9 @@ is not built yet.
 |---|---|
 | `ip/`, `ip/ring/` | SPICE subcircuits, one block a file. `ip/ullic.sp` is the analog top. |
 | `rtl/` | The logic (`ullic_ctrl.sv`) and its co-simulation wrapper |
-| `ullic/` | Python package: rawfile reader, edge and spur measurements, oscillator figures, benches |
-| `benches/` | Block testbenches (`blocks/`) and the behavioural stand-ins used to close the loop first (`behavioural/`) |
-| `tests/` | pytest tests, `cases/` (inputs written here) |
+| `ullic/` | Python package: the model, measurements (rawfile, edges, spur, jitter, oscillator figures) and the bench scripts |
+| `benches/` | The detector deck, block testbenches (`blocks/`) and the behavioural stand-ins used to close the loop first (`behavioural/`) |
+| `tests/` | pytest tests, `cases/` (inputs written here), `faults/` (planted faults) |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 | `doc/` | Design review, design failures and plots |
 
