@@ -46,8 +46,9 @@ First review of the plan
      - High
      - The pulled crossing is kept, beta is held at 0.6 or below, and refd is a replica of the
        divided-edge path so that detector offset plus replica error stays under 10 ps.
-     - The loop bench's reference_spur rows (built). The detector bench with 30 mismatch samples
-       (rows detector_offset and detector_offset_corners) is not built yet.
+     - The loop bench's reference_spur rows (built), and the detector bench
+       (``benches/bbpd_offset.sp``), which bisects the skew at which early changes at every corner
+       (row detector_offset_corners) and in 30 mismatch samples at tt (row detector_offset). Built.
    * - 4
      - With a 1/16-LSB step, one period of latency and a 2 MHz DAC pole, the tracking loop
        limit-cycles at 3 to 6 MHz, and supply ripple entrains it past the 12 ps limit.
