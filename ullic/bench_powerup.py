@@ -1,0 +1,245 @@
+"""Power-up bench"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from ullic import edges, rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+T_REF = 10e-9
+
+# Run plan, in reference periods
+RAMP_PERIODS = 100
+RUN_PERIODS = 250
+FINAL_PERIODS = 20
+
+# The ring's frequency is averaged over four reference periods, because at a 100 ps step
+# its value over one period wanders by about 0.5 %.
+FREQUENCY_PERIODS = 4
+
+# Settling bounds
+SETTLED = 0.01
+STEADY = 0.002
+MIN_SWING = 0.5
+
+# The logic's outputs after reset, each held through 1 kohm to vdd or vss
+RESET_LEVELS = {
+    "b0": 0, "b1": 0, "b2": 1,
+    "d0": 0, "d1": 0, "d2": 0, "d3": 0, "d4": 0, "d5": 1,
+    "r0": 0, "r1": 1, "sync": 0, "inj_en": 0, "en": 0,
+    "t0": 0, "t1": 0, "t2": 1,
+}
+LOGIC_INPUTS = ("ref", "early", "cnt", "hit")
+SPINE = "clk_out"
+REFERENCE = "ref_in"
+SUPPLIES = ("vdd", "vss")
+
+# Controller outputs, each as the gate drive that it sets
+# The swing controller's vpb rides the supply, so the loads see vdd - vpb.
+PROBES = {"vbn": "v(xtop.vbn)", "vpb": "v(xtop.xring.vpb)"}
+FROM_SUPPLY = ("vpb",)
+
+
+def report(text):
+    print(f"[powerup] {text}", flush=True)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"bench_powerup: missing environment {', '.join(missing)}")
+    settings = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(settings[name]).is_file():
+            raise SystemExit(f"bench_powerup: {name} {settings[name]} is not a file")
+    return settings
+
+
+def top_ports(path):
+    """The port list of the analog top, read from its .subckt line."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = re.search(r"(?im)^\.subckt\s+ullic\s+(.*)$", text)
+    if not found:
+        raise SystemExit(f"bench_powerup: no .subckt ullic in {path}")
+    return found[1].split()
+
+
+def port_lines(ports):
+    """Sources and loads for every port of the top, by name."""
+    lines = []
+    for port in ports:
+        if port in RESET_LEVELS:
+            rail = "vdd" if RESET_LEVELS[port] else "vss"
+            lines.append(f"r{port} {port} {rail} 1k")
+        elif port in LOGIC_INPUTS:
+            lines += [
+                f"xload{port}n {port}_load {port} vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 "
+                "ad=0.17 as=0.17 pd=1.82 ps=1.82",
+                f"xload{port}p {port}_load {port} vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 "
+                "ad=0.26 as=0.26 pd=2.52 ps=2.52",
+            ]
+        elif port == SPINE:
+            lines.append(f"xspine {port} vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8")
+        elif port == REFERENCE:
+            lines.append(f"rreference reference {port} 50")
+        elif port not in SUPPLIES:
+            raise SystemExit(f"bench_powerup: the top's port {port} has no drive or load here; "
+                             "add it to RESET_LEVELS or LOGIC_INPUTS in ullic/bench_powerup.py")
+    return lines
+
+
+def deck(settings, ports):
+    vdd = float(settings["SIGNOFF_VDD"])
+    ramp = RAMP_PERIODS * T_REF
+    stop = RUN_PERIODS * T_REF
+    lines = [
+        "* Power-up from zero",
+        f".include {settings['SIGNOFF_HEADER']}",
+        f".include {settings['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'ip' / 'ullic.sp'}",
+        "",
+        "* supply ramp through 1 ohm",
+        f"vsupply source 0 pwl(0 0 {ramp:.6e} {vdd})",
+        "rsupply source vdd 1",
+        "vground vss 0 0",
+        "",
+        "* reference through 50 ohm, 200 ps edges",
+        f"vreference reference vss pulse(0 {vdd} 5n 200p 200p 4.8n 10n)",
+        "",
+        "* logic outputs as after reset, logic inputs and the spine load",
+        *port_lines(ports),
+        "",
+        "* analog top",
+        f"xtop {' '.join(ports)} ullic",
+        "",
+        "* A 100 ps step reads the frequency 1.6 % low against a 20 ps step, but gives the same",
+        "* settling time within two reference periods at a third of the cost.",
+        ".option method=trap reltol=1e-3 klu",
+        f".save v(vdd) v(xtop.op) v(xtop.on) {' '.join(PROBES.values())}",
+        f".tran 100p {stop:.6e} 0 100p",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_spice(path, log, raw):
+    command = ["ngspice", "-b", "-r", str(raw.resolve()), str(path.resolve())]
+    done = subprocess.run(command, cwd=path.parent, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line for line in text.splitlines()
+           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|could not find", line)]
+    if done.returncode != 0 or bad:
+        raise SystemExit(f"ngspice failed on {path.name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+
+
+def window_means(time, values, start, width):
+    """Mean of values over consecutive windows of the given width from start."""
+    bounds = np.arange(start, time[-1] - width / 2, width)
+    means = []
+    for low in bounds:
+        inside = (time >= low) & (time < low + width)
+        means.append(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return bounds + width / 2, np.array(means)
+
+
+def settle_time(centres, values, final):
+    """Centre of the last window outside the settling band, or of the first if none is."""
+    outside = np.flatnonzero(np.abs(values / final - 1) > SETTLED)
+    if outside.size == 0:
+        return centres[0]
+    if outside[-1] == len(values) - 1:
+        return None
+    return centres[outside[-1] + 1]
+
+
+def steady(values):
+    half = len(values) // 2
+    return abs(values[:half].mean() / values[half:].mean() - 1) < STEADY
+
+
+def analyse(raw, vdd):
+    time = raw["time"]
+    supply = raw["v(vdd)"]
+    reached = edges.crossings(time, supply, 0.9 * vdd, "rise")[0]
+    final_start = time[-1] - FINAL_PERIODS * T_REF
+    results = {"supply_90_ns": reached * 1e9}
+    started = True
+
+    # Controllers, averaged over each reference period
+    for name, probe in PROBES.items():
+        drive = supply - raw[probe] if name in FROM_SUPPLY else raw[probe]
+        centres, means = window_means(time, drive, reached, T_REF)
+        late = centres >= final_start
+        final = means[late].mean()
+        settled = settle_time(centres, means, final)
+        if not steady(means[late]) or settled is None:
+            report(f"{name} has not settled by the end of the run (final drive {final:.3f} V)")
+            started = False
+            continue
+        results[f"{name}_drive_v"] = final
+        results[f"{name}_settle_ns"] = (settled - reached) * 1e9
+        report(f"{name} settles to a drive of {final:.4f} V, within 1 % {results[f'{name}_settle_ns']:.0f} ns "
+               "after 90 % supply")
+
+    # Ring frequency, averaged over four reference periods
+    difference = raw["v(xtop.op)"] - raw["v(xtop.on)"]
+    late = time >= final_start
+    swing = difference[late].max() - difference[late].min()
+    if swing < MIN_SWING:
+        report(f"the ring is not oscillating at the end of the run (swing {swing:.3f} V)")
+        return results, False
+    rises = edges.crossings(time, difference, 0.0, "rise")
+    rises = rises[rises >= reached]
+    if rises.size < 2:
+        report("the ring gave no crossings after the supply reached 90 %")
+        return results, False
+    periods = np.diff(rises)
+    width = FREQUENCY_PERIODS * T_REF
+    centres, counts = [], []
+    for low in np.arange(reached, time[-1] - width / 2, width):
+        inside = (rises[:-1] >= low) & (rises[:-1] < low + width)
+        if inside.any():
+            centres.append(low + width / 2)
+            counts.append(1 / periods[inside].mean())
+    centres, frequencies = np.array(centres), np.array(counts)
+    final = frequencies[centres >= final_start].mean()
+    settled = settle_time(centres, frequencies, final)
+    if not steady(frequencies[centres >= final_start]) or settled is None:
+        report(f"the ring's frequency has not settled by the end of the run (final {final / 1e6:.1f} MHz)")
+        return results, False
+    results["f_final_mhz"] = final / 1e6
+    results["startup_ns"] = (settled - reached) * 1e9
+    report(f"ring at {final / 1e6:.1f} MHz, within 1 % {results['startup_ns']:.0f} ns after 90 % supply")
+    return results, started
+
+
+def main():
+    settings = environment()
+    folder = Path(settings["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(settings["SIGNOFF_VDD"])
+    report(f"{settings['SIGNOFF_CORNER']} at {vdd:g} V, {float(settings['SIGNOFF_TEMP']):g} C")
+
+    # Ramp the supply and run
+    ports = top_ports(ROOT / "ip" / "ullic.sp")
+    path = folder / "powerup.sp"
+    path.write_text(deck(settings, ports))
+    raw = folder / "powerup.raw"
+    report(f"ramping the supply over {RAMP_PERIODS} reference periods, {RUN_PERIODS} periods in all")
+    run_spice(path, folder / "powerup.log", raw)
+
+    # Judge the start
+    results, started = analyse(rawfile.read(raw), vdd)
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}")
+    print(f"started = {int(started)}")
+
+
+if __name__ == "__main__":
+    main()
