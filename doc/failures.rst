@@ -157,3 +157,35 @@ Block design
        the first clk_out edge after each pulse comes 115 ps late.
      - Open. Candidates are a converter whose delay does not depend on swing, or taking clk from a
        crossing that the pulse does not pull, with refd following it.
+
+Detector and power-up benches
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The detector bench stopped at tt with a time step too small, at the source corner of the
+       judged div edge.
+     - The bisection sets the skew to round fractions of its range. With the judged edges at 6 ns,
+       8 of 120 such skews put a source corner where ngspice could not step past it (the bench's
+       deck at tt, schematic).
+     - The judged pair starts at 3.0137 ns, which gave no failure in the same 120 skews.
+   * - The first power-up run at ss, -40 C reported that the swing controller had not settled by
+       the end of the run (2.5 us).
+     - vpb was judged within 1 % of its own value, about 2.5 mV at 0.23 V. It follows the tuning
+       current, which idac's two filter sections (80 kohm and 0.5 pF each) deliver last, because
+       their nodes charge from 0 V once vbn is up.
+     - The controller is judged by the gate drive that it sets, vdd - vpb, as the loads see it.
+       The idac filter still sets the start-up time, which is longest at ss, -40 C (power-up
+       bench, schematic). A switch across the filter resistors while the logic is in reset would
+       start the filter at its final level, but it needs a port on idac.
+   * - The first power-up run at ff, -40 C gave a start-up time of 1535 ns, although the ring was
+       within 1 % by about 600 ns (power-up bench, schematic).
+     - At a 100 ps step the frequency averaged over one reference period wanders by about 0.5 %,
+       more at 1 GHz, and one late window left the band.
+     - The frequency is averaged over four reference periods, where it still wanders by 0.2 %
+       rms at 1 GHz, and the two halves of the final window may differ by 0.5 %.

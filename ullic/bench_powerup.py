@@ -18,12 +18,13 @@ RUN_PERIODS = 250
 FINAL_PERIODS = 20
 
 # The ring's frequency is averaged over four reference periods, because at a 100 ps step
-# its value over one period wanders by about 0.5 %.
+# its value over one period wanders by about 0.5 %. Over four it still wanders by 0.2 % rms
+# at 1 GHz, so the two halves of the final window may differ by up to 0.5 %.
 FREQUENCY_PERIODS = 4
 
 # Settling bounds
 SETTLED = 0.01
-STEADY = 0.002
+STEADY = 0.005
 MIN_SWING = 0.5
 
 # The logic's outputs after reset, each held through 1 kohm to vdd or vss
