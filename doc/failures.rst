@@ -180,8 +180,9 @@ Detector and power-up benches
        current, which idac's two filter sections (80 kohm and 0.5 pF each) deliver last, because
        their nodes charge from 0 V once vbn is up.
      - The controller is judged by the gate drive that it sets, vdd - vpb, as the loads see it.
-       The idac filter still sets the start-up time, which is longest at ss, -40 C (power-up
-       bench, schematic). A switch across the filter resistors while the logic is in reset would
+       The idac filter still sets the start-up time, which is longest at ss, -40 C: 1220 ns from
+       the supply at 90 % to the ring within 1 % of its final frequency (power-up bench,
+       schematic). A switch across the filter resistors while the logic is in reset would
        start the filter at its final level, but it needs a port on idac.
    * - The first power-up run at ff, -40 C gave a start-up time of 1535 ns, although the ring was
        within 1 % by about 600 ns (power-up bench, schematic).
