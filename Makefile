@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUNS := build/signoff/ullic.sim.loop/spec/loop
 OSC_RUNS := build/signoff/ullic.sim.osc/spec/osc
 
-.PHONY: all test pytest signoff loop osc beta tuning lock-plot cosim clean
+.PHONY: all test pytest signoff loop agreement osc beta tuning lock-plot cosim clean
 
 all: test
 
@@ -22,6 +22,10 @@ signoff:
 loop:
 	signoff sim signoff/ullic.toml loop --corner tt
 	@for run in $(LOOP_RUNS)/tt_*; do echo "lock transient: $$run/lock.png"; done
+
+# Step the reference by 0.1 % after the judged window and compare the loop with the model
+agreement:
+	ULLIC_LOOP_STEP=1 signoff sim signoff/ullic.toml loop --corner $(CORNER) --at ratio=8 --out build/agreement
 
 # Run the free-running oscillator bench at one corner (CORNER=tt)
 CORNER ?= tt

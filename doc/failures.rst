@@ -152,11 +152,240 @@ Block design
      - The stage 1 comparator was replaced by a matching input load, so the window opens just
        after the falling crossing.
    * - The reference spur at clk_out is -22.6 dBc at tt and ratio 8 (limit -30 dBc), although the
-       ring's own crossings give -35.3 dBc in the same run. Not fixed yet.
+       ring's own crossings give -35.3 dBc in the same run.
      - The injection leaves stage 4 with a small swing, and d2c's delay grows on a small swing, so
        the first clk_out edge after each pulse comes 115 ps late.
-     - Open. Candidates are a converter whose delay does not depend on swing, or taking clk from a
-       crossing that the pulse does not pull, with refd following it.
+     - clk_out now comes from stage 2 (ring_core's cp and cn) through a second d2c, and stage 4
+       clocks only the divider. Stages 1 and 3 carry a dummy of the converter's input, so every
+       stage is loaded alike. The loop bench then gave -38.7 dBc at tt and ratio 8 and -40.8 dBc
+       at ratio 6 (schematic).
+
+Control logic around the model
+------------------------------
+
+These were met in the logic bench (``python3 -m ullic.bench_logic``), which runs the RTL in
+Icarus around the loop model's provisional per-corner tables. Every figure is from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - At ff, ratio 6, the ring slipped out of the window in acquisition and stayed 2.4 % fast
+       with the code inside a 2-LSB band, so lock never rose.
+     - The divider was synced as soon as the DAC set had moved the code by 3 LSB, while idac's
+       poles were still settling. The coarse step then ran the code up during the settling, and
+       the ring overshot beyond the injection's pull-in.
+     - The DAC set waits 30 reference periods at the corrected code before the divider syncs.
+   * - At ff, ratio 7, the ring slipped during the coarse step's limit cycle and never caught
+       again, although the band and code were right.
+     - The injection pulls a fast ring back by at most 0.04 to 0.07 of an output period (0.5 to
+       0.9 % of frequency), less than the coarse step's limit cycle. After one slip the divider's
+       window no longer straddles the pulse, so injection stays off and the detector averages to
+       zero.
+     - A missed hit in acquisition syncs the divider again and holds the integrator for five
+       periods. Sixty-four realigns in one acquisition send the sequencer back to the search.
+   * - A retry after a 25 % jump of the ring's frequency waited for the 2048-period acquisition
+       time-out before it searched again, and relock took over 30 us.
+     - Far outside the pull-in range the detector is blind to frequency, so the code neither
+       settles nor reaches a rail.
+     - The realign limit above ends such a retry after about 4 us. Relock then takes 17.6 us
+       (tt, ratio 8).
+   * - After the model came to decide early on the crossing that the divider sees, 10 of the 21
+       cases never locked. The ring settled about 3 % slow, held by pulses that moved it by
+       270 ps a period, and slipped now and then.
+     - A pulse that lags the crossing pulls it by more than its own error in the model's phase
+       response (beta 1.02 to 1.07 on that side), so the divided crossing lands past refd and the
+       detector reads a slow ring as early. The 1/4 LSB step's limit cycle (about 0.8 %) carried
+       the ring into that region.
+     - Acquisition starts at 1/16 LSB (first gear field of the control register, reset 01). Every
+       case locks again, at 13.6 to 15.9 us from reset. The case that starts at 1/4 LSB stays
+       in the bench as a listed miss.
+
+Closed loop at every corner
+---------------------------
+
+These were met in loop bench runs (``signoff sim signoff/ullic.toml loop --corner C --at
+ratio=8``) on the schematic, after the loop was changed to start in lock with its fraction preset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - The first run that started in lock lost lock at the seventh reference period, and clk_out
+       stayed gated.
+     - The new flip-flop that samples win into hit had its transmission gates wired with gate and
+       source swapped, so hit followed the ring instead of the window.
+     - The gates were rewired to the clock phases. A short deck that drives win through two
+       reference periods now gives hit high only in the period after a window (tt).
+   * - At ss (1.71 V, 105 C) no pulse reached the ring. The pulse generator's output peaked at
+       0.37 V.
+     - win rose only 66 ps before the reference edge when the ring lagged by a quarter period, and
+       its slow edge through the minimum-size enable gate raised enable after the pulse generator's
+       200 ps gate had mostly passed. The window opens a converter and a flop delay after the
+       crossing before the wanted one, which is half an output period at ss.
+     - The window's opening path in div678 and the enable gate in pulsegen were widened, which
+       opens the window about 50 ps sooner with a sharper edge. The ss run then locked and held
+       lock with a -34.2 dBc spur.
+   * - The ss run that held lock reported locked 0, because the per-period correction still fell
+       by 17.5 ps across the trend window (bound 12.5 ps), from 45 ps after the first pulse to 25 ps.
+       tt showed the same drift, smaller (27 to 14 ps).
+     - idac's two 40 ns poles started at the level of the integer preset code and settled over
+       about 0.4 us to the level that the dithered fraction holds (0.88 LSB at ss, 0.36 at tt,
+       about 0.5 % of frequency an LSB). A free-running run of the ring alone at ss drifted by
+       only 0.04 % over 0.8 us, which ruled out the controllers.
+     - The loop deck presets idac's filter nodes at the level interpolated between the two codes'
+       free-running levels, and the phase probe interpolates between the two codes' crossings.
+       The trend then fell to 0.6 ps at tt, 0.9 ps at ss and 0.3 ps at ff, and every corner
+       locked with spurs of -39.4, -35.1 and -42.6 dBc (ratio 8, schematic).
+
+Controllers' supply rejection
+-----------------------------
+
+The dynamic supply sensitivity is the free-running ring's frequency deviation at the ripple
+frequency, (df/f)/(dV/V), with 10 mV peak to peak on the supply at 1, 2, 5, 10 and 15 MHz, DAC code
+32, in the band nearest 800 MHz. Bench figures below come from ``signoff sim signoff/ullic.toml osc
+--corner C`` on the schematic with wire loads. Figures marked as estimates come from an AC analysis
+of ring_core and idac around their operating point, weighted by the ring's frequency partials,
+which were measured with short transients with vbn, vpb and vtn held by sources. Those scripts are
+not kept in the project. At tt and 27 C the estimate agreed with the bench to within 0.015 %/% at
+every ripple frequency, before and after the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The landed controllers gave 0.174, 0.219, 0.264, 0.352 and 0.449 %/% at 1, 2, 5, 10 and 15
+       MHz (tt, 27 C, band 5) against 0.04.
+     - With vbn, vpb and vtn held, the ring's frequency moves by +2.65 /V with vdd, -5.0 /V with
+       vbn and -2.8 /V with vpb (tt, 27 C). The controllers cancel these large terms only within
+       their loops. The swing loop's unity gain was near 20 MHz, and above it the 1 pF from vpb to
+       vdd let vpb follow the whole ripple where 0.87 of it was needed. Because vlow is a fixed
+       quarter of vdd, the tails must also follow the supply, so vbn moves by 40 mV/V. idac copies
+       vbn through its 4 MHz poles, so above about 1 MHz the tuned share of the tail current stops
+       following, and the swing controller, whose replica holds a tuned tail, moves vpb with it.
+     - Three attempts follow. The row is still missed and stands in ``signoff/pending``.
+   * - Attempt 1: 0.13 pF from vpb to vss, so that vpb follows 0.88 of the ripple above the swing
+       loop. Bench at tt: 0.245, 0.200 and 0.135 %/% at -40, 27 and 105 C.
+     - The step left by idac's filter between 1 and 5 MHz remains, about 0.15 to 0.2 %/%.
+     - Not kept.
+   * - Attempt 2: a swing loop at 100 MHz (0.2 pF on vpb), and idac's cascode gate on vbn in place
+       of vdd. Estimated 0.22 to 0.25 %/% at tt 27 C and ff -40 C.
+     - The swing loop was not what limited the figure, and idac's supply dependence comes mostly
+       from vbn itself, which the bias loop moves on purpose.
+     - Not kept.
+   * - Attempt 3: vlow follows half the ripple above about 200 kHz (four 1.1 Mohm units with 0.6 pF
+       to each rail), the trim sink's copy receives 19/22 of its own ripple through a capacitive
+       divider, and the swing loop runs at 50 MHz with 73 degrees of phase margin (0.4 pF on vpb,
+       AC run of the opened loop). Bench, worst frequency at -40, 27 and 105 C: 0.133, 0.086 and
+       0.102 %/% at tt, 0.064, 0.079 and 0.128 at ss, 0.139, 0.085 and 0.066 at ff.
+     - vbn now stays nearly still between 1 and 15 MHz, so idac's filter no longer matters. What is
+       left is the balance of the large held-gate terms, which moves with temperature: the part in
+       phase with the ripple is about -0.13 %/% at -40 C (tt, ff) and up to +0.09 %/% at 105 C, so
+       one fixed capacitive share cannot hold 0.04 %/% at every temperature. The 200 kHz corner
+       also leaves up to 0.085 %/% in quadrature at 1 MHz. vlow and the trim settle with a time
+       constant near 1 us after a supply step.
+     - Kept, as the best of the three. The static rows are unchanged.
+   * - The ring drifts 8.0 % at band 4, code 32 between -40 and 105 C (tt, osc bench), against
+       about 7.5 % of DAC headroom.
+     - The bias reference R5 is res_high_po (+514 ppm/C), and the trim resistor R6 (res_xhigh_po)
+       makes the sink grow when hot. With R5's coefficient cancelled the drift at band 4 fell only
+       to 6.2 %, so most of it comes from the ring itself, and R5 needs a coefficient well below
+       zero.
+     - Three changes were run with short transients on ring_core and idac and none was kept. Part
+       of R5 in series in res_xhigh_po (-2470 ppm/C) let the operating point land on a false state
+       at 27 and 105 C (vbn at 1.8 V, the resistor's voltage term negative). R6 in res_high_po cut
+       the drift to between 6.2 and 6.7 %, but the static supply sensitivity at ff, 105 C, band 7
+       rose to 0.158 %/%, over 0.15. R5 as res_high_po in parallel with res_xhigh_po at 1.5 times
+       its conductance cut the drift at band 4 to between 1.3 and 2.0 % at tt, but the same static
+       figure rose to 0.184 %/%, so the supply trim must be balanced again before it can be used.
+       The drift is unchanged and stays with the drift check in ``signoff/pending``.
+
+Injection switch
+----------------
+
+The switch across stage 4 was rebuilt as an nfet_01v8_lvt in a raised p-well, as the
+specification names it, with a gate boosted through a MIM capacitor and a well held at 5/3 of
+the swing controller's low-level reference. It was not taken into the product (see the last
+entry), so the landed transmission gate is still the switch. Every figure below comes from the
+schematic. Unless an entry names
+another run, the figures come from the injection bench, run as
+``signoff sim signoff/ullic.toml inject --corner C --at temp=T`` or through its own
+``measure_beta`` on the same decks while the switch was being sized.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With its gate at vdd and its well at 0.75 V, a 1 um nfet_01v8_lvt measured 5.5 kohm
+       at 1.0 V but 164 kohm at 1.2 V and 2.3 Mohm at 1.3 V (tt, 27 C), and 133 Mohm at 1.2 V
+       at ss, -40 C (operating point of the device alone, 20 mV across it).
+     - At 800 MHz the ring does not reach its low level. op and on swing between about 0.83
+       and 1.75 V, so they cross at 1.23 V (ss, 105 C) to 1.30 V (tt, 27 C), not near 1.08 V.
+       With its body held within 0.35 V of the low level, the switch sits at its threshold
+       there (free-running runs of ring_core at band 5 and 7, code 32).
+     - The gate rests at the well level and the pulse lifts it through a MIM capacitor, to
+       2.2 V at tt, 27 C, which gives about 0.9 V of drive at the crossing. No pair of a
+       device's terminals sees more than 1.8 V, because the gate only rises while op and on
+       are near the crossing.
+   * - Every transient of the ring ran about ten times slower once the switch's well was
+       built (80 s against 12 s for one free-running run at tt), with the warning "IKR too
+       small - model effect disabled".
+     - The kit's p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn),
+       instantiated with area 60 and perimeter 32, slowed the time step.
+     - The diode was left out. It is reverse biased by about 1 V and adds only capacitance to
+       the well, which its 200 fF MIM capacitor already holds.
+   * - At ff, pulses within an eighth of a period of the falling crossing moved the ring by
+       63 to 101 ps (landed transmission gate).
+     - The window comparator's delay was 0.13 of a period at ff, -40 C and 0.21 at ss,
+       105 C (free-running runs at 800 MHz). Its MOS delay speeds up at ff, while the ring's
+       period is held by its band.
+     - The comparator's output node carries a band-switched MIM load, about a quarter of the
+       ring's band unit per unit. Its delay then spans 0.16 to 0.23 of a period over tt, ss
+       and ff at -40 and 105 C, and the wrong pull is under 0.3 ps at all six points.
+   * - beta was 0.06 to 0.14 at tt, 27 C with the gate driven through a NAND gate and an
+       inverter into the boost capacitor.
+     - The switch turned on about 60 ps and off about 90 ps after the pulse's edges, so the
+       peak of the phase response (the crossing held at the switch's turn-on) sat at zero
+       error, where the fit is taken.
+     - The pulse reaches the boost capacitor through a transmission gate that the window
+       opens, and the bench drives inj with an inverter the size of pulsegen's output stage.
+       beta rose to 0.24 at tt, 27 C with a 2 um switch.
+   * - beta misses 0.5 to 0.6 at five of the six points: 0.04 (ss, -40 C), 0.21 (ss, 105 C),
+       0.38 (tt, -40 C), 0.52 (tt, 105 C), 0.73 (ff, -40 C) and 0.68 (ff, 105 C), with a 4 um
+       switch. A pulse that comes after the crossing advances the ring instead of retarding
+       it at tt and ss (beta on that side -0.17 to 0.08, against 0.52 to 1.24 on the other).
+       Not fixed.
+     - The switch does not hold stage 4's outputs together against the tail current. For a
+       pulse 0.125 of a period after the crossing (tt, 27 C), op and on stay about 0.2 V
+       apart during the pulse, op then peaks 0.13 V below its free-running level, and the
+       next crossings come earlier. A lower swing only brings the next crossing forward. To
+       hold the outputs within 0.1 V the switch needs under about 300 ohm in all (0.1 V over
+       the 350 uA tail), which leaves no room for the poly that holds its strength over
+       corners, and then pulls a crossing before the pulse by its whole error (the landed
+       gate: 0.95 to 1.26).
+       The strength also still moves about 2:1 between ss and ff, because the poly's own
+       corner moves the same way as the switch's threshold.
+     - Open. Candidates are a pulse that acts only up to the wanted crossing (with a
+       detector zero that follows it), or a stage 4 whose outputs cross lower, where an
+       nfet needs no boost.
+   * - With the nfet switch in the loop, the ss run (1.71 V, 105 C, ratio 8) kept lock by the
+       bench's rule, but the divided edge wandered from 160 ps to 280 ps after refd and then
+       jumped to -120 ps within 0.7 us. At tt and ff the detector held a steady error of -89
+       and -96 ps (loop bench, schematic).
+     - At ss the pulse moves the ring by a fifth of its error or less, so the phase is held
+       only loosely, and the switch's larger gate load on the pulse line moved the pulse away
+       from refd's replica.
+     - The nfet switch stays out of the product until its strength holds over corners. The
+       landed transmission gate locks at tt, ss and ff with spurs of -44.6, -42.1 and
+       -43.9 dBc and a steady detector error (loop bench, schematic), but misses beta and the
+       wrong pull at ff, which stay in signoff/pending.
+
 
 Detector and power-up benches
 -----------------------------

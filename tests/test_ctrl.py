@@ -47,8 +47,20 @@ def test_cosim_wrapper_takes_presets(tmp_path):
 
     print("compiling ullic_ctrl_cosim with presets")
     program = tmp_path / "ullic_ctrl_cosim.vvp"
-    presets = [("RATIO_PRESET", 2), ("BAND_PRESET", 4), ("CODE_PRESET", 32),
-               ("START_TRACKING", 1), ("EN_PRESET", 1)]
+    presets = [("RATIO_PRESET", 2), ("BAND_PRESET", 4), ("CODE_PRESET", 32), ("FRACTION_PRESET", 128),
+               ("START_TRACKING", 1), ("START_LOCKED", 1), ("EN_PRESET", 1)]
     compile_sources(iverilog, "ullic_ctrl_cosim",
                     [RTL / "ullic_ctrl_cosim.sv", RTL / "ullic_ctrl.sv"], program, presets)
     assert program.stat().st_size > 0
+
+
+def test_logic_harness_runs_cases(tmp_path):
+    icarus()
+    from ullic import logic_harness
+
+    print("running the registers and beyond_top cases around the model")
+    runner = logic_harness.build(tmp_path)
+    results = logic_harness.run(runner, tmp_path, "ullic.logic_cases", ["registers", "beyond_top"],
+                                log_file=tmp_path / "cases.log")
+    print((tmp_path / "cases.log").read_text())
+    assert results == {"registers": None, "beyond_top": None}
