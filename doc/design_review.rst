@@ -149,7 +149,8 @@ Second review of the plan
        oscillation required and the settling time fed to the model and the sequencer.
      - The power-up bench (``python3 -m ullic.bench_powerup``) ramps the supply from 0 V over
        1 us with the analog top and the logic's reset levels, at every corner at -40 and 105 C
-       (rows powerup_start and powerup_time). Built.
+       (rows powerup_start and powerup_time). Built. Since the controllers' supply-rejection
+       rework, ss at -40 C does not settle within the run (see the design failures).
    * - 6
      - One fit of the ripple response through every edge averages the error before and after
        each pulse, so it reports about 0.74 of the real deterministic jitter.

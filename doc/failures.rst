@@ -409,9 +409,9 @@ Detector and power-up benches
        current, which idac's two filter sections (80 kohm and 0.5 pF each) deliver last, because
        their nodes charge from 0 V once vbn is up.
      - The controller is judged by the gate drive that it sets, vdd - vpb, as the loads see it.
-       The idac filter still sets the start-up time, which is longest at ss, -40 C: 1220 ns from
-       the supply at 90 % to the ring within 1 % of its final frequency (power-up bench,
-       schematic). A switch across the filter resistors while the logic is in reset would
+       Before the controllers' supply-rejection rework was merged, the idac filter set the
+       start-up time, which was longest at ss, -40 C: 1220 ns from the supply at 90 % to the
+       ring within 1 % of its final frequency (power-up bench, schematic). A switch across the filter resistors while the logic is in reset would
        start the filter at its final level, but it needs a port on idac.
    * - The first power-up run at ff, -40 C gave a start-up time of 1535 ns, although the ring was
        within 1 % by about 600 ns (power-up bench, schematic).
@@ -419,3 +419,14 @@ Detector and power-up benches
        more at 1 GHz, and one late window left the band.
      - The frequency is averaged over four reference periods, where it still wanders by 0.2 %
        rms at 1 GHz, and the two halves of the final window may differ by 0.5 %.
+   * - After the controllers' supply-rejection rework was merged, the power-up run at ss, -40 C
+       found vbn still below 0.1 V 500 ns after the supply reached 90 %, the ring still
+       at rest 1.3 us after it, and nothing settled by the end of the run (power-up bench,
+       schematic). At tt, -40 C the start-up time grew from 900 to 1380 ns.
+     - vlow now comes from four 1.1 Mohm units with 0.6 pF to vdd and 0.6 pF to vss, so a supply
+       ramp leaves it near vdd/2, and it decays to vdd/4 with a time constant near 1 us, longer
+       when cold. With vlow that high the controllers' pmos-input amplifier has no headroom at
+       1.71 V and cold, and vbn cannot rise until vlow has come down.
+     - Open. vlow must reach vdd/4 within the start-up budget, for example by capacitors in the
+       ratio of the divider at power-up, a start-up switch across the divider, or a shorter time
+       constant. The file belongs to the supply-rejection rework, so the fix is left to it.
