@@ -47,8 +47,9 @@ First review of the plan
      - High
      - The pulled crossing is kept, beta is held at 0.6 or below, and refd is a replica of the
        divided-edge path so that detector offset plus replica error stays under 10 ps.
-     - The loop bench's reference_spur rows (built). The detector bench with 30 mismatch samples
-       (rows detector_offset and detector_offset_corners) is not built yet.
+     - The loop bench's reference_spur rows (built), and the detector bench
+       (``benches/bbpd_offset.sp``), which bisects the skew at which early changes at every corner
+       (row detector_offset_corners) and in 30 mismatch samples at tt (row detector_offset). Built.
    * - 4
      - With a 1/16-LSB step, one period of latency and a 2 MHz DAC pole, the tracking loop
        limit-cycles at 3 to 6 MHz, and supply ripple entrains it past the 12 ps limit.
@@ -150,7 +151,10 @@ Second review of the plan
      - High
      - A transistor bench that ramps the supply from zero at each corner and temperature, with
        oscillation required and the settling time fed to the model and the sequencer.
-     - Not built yet. Listed in signoff/pending.
+     - The power-up bench (``python3 -m ullic.bench_powerup``) ramps the supply from 0 V over
+       1 us with the analog top and the logic's reset levels, at every corner at -40 and 105 C
+       (rows powerup_start and powerup_time). Built. Since the controllers' supply-rejection
+       rework, ss at -40 C does not settle within the run (see the design failures).
    * - 6
      - One fit of the ripple response through every edge averages the error before and after
        each pulse, so it reports about 0.74 of the real deterministic jitter.
