@@ -122,7 +122,10 @@ period; the row stays in `signoff/pending` and the bench prints every case with 
 
 ## CI time
 
-CI_TIME_PLACEHOLDER
+CI runs every bench at every corner through `signoff run`. Each bench's time-out is at least
+twice its run time measured on this machine while other runs shared it: loop 40 minutes (runs
+took 9.5 to 13 minutes), osc 16 (about 8), inject 8 (2.3 to 3.1), model 30 (5.5 to 6), logic 3
+(under 0.5), bbpd 2 and powerup 30.
 
 ## Running it
 
