@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUNS := build/signoff/ullic.sim.loop/spec/loop
 OSC_RUNS := build/signoff/ullic.sim.osc/spec/osc
 
-.PHONY: all test pytest signoff loop agreement osc beta tuning lock-plot cosim model-tables clean
+.PHONY: all test pytest signoff loop agreement osc beta tuning lock-plot doc-plots cosim model-tables clean
 
 all: test
 
@@ -34,8 +34,7 @@ osc:
 
 # Measure the injection strength at every corner and temperature extreme
 beta:
-	@for corner in tt ss ff; do for temp in -40 105; do \
-	  signoff sim signoff/ullic.toml inject --corner $$corner --at temp=$$temp || exit 1; done; done
+	signoff sim signoff/ullic.toml inject
 
 # Draw the typical tuning curves into doc/
 tuning:
@@ -53,6 +52,10 @@ model-tables:
 	  signoff sim signoff/ullic.toml model --corner $$corner; \
 	  cp $(MODEL_RUNS)/$$corner/model_params.json build/model_tables/$$corner.json || exit 1; done
 	$(PYTHON) -m ullic.tables build/model_tables/tt.json build/model_tables/ss.json build/model_tables/ff.json
+
+# Draw the phase responses of make beta's runs and the model's acquisition into doc/
+doc-plots:
+	$(PYTHON) -m ullic.plots --inject build/signoff/ullic.sim.inject/spec/inject --doc doc
 
 # Run the logic in ngspice alone
 cosim:

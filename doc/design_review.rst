@@ -36,8 +36,8 @@ First review of the plan
      - High
      - A fourth count picks the nearer bracketing band, both end bands are counted before
        cal_fail, the DAC is set from a count before injection, and lock needs a slip-free count.
-     - Not built yet. The logic's cocotb bench (row logic_bench) will run the target at 0.1, 0.5
-       and 0.9 of a bracket, the ring 2, 4 and 7 % off, and a ratio change while locked. The model
+     - The logic's cocotb bench (row logic_bench) runs the target at 0.1, 0.5 and 0.9 of a
+       bracket, the ring 2, 4 and 7 % off, and a ratio change while locked (built). The model
        bench (row cold_start_lock) runs the logic around a model whose injection is periodic in
        the output period and gated by the window (built).
    * - 3
@@ -65,8 +65,10 @@ First review of the plan
        plan's own step test restarted the band search.
      - Medium
      - Loss of lock comes only from a slipped count or a code at 0 or 63.
-     - Not built yet. The lock detector comes with the logic's sequencer, and the loop bench's
-       0.1 % reference step comes with the model comparison (row model_agreement).
+     - The logic clears lock only on a missed hit, a count other than 128 in a window, or a code
+       at 0 or 63 (``tests/tb_ctrl.sv`` and the logic bench, built). The loop bench's 0.1 %
+       reference step (``make agreement``) is built but not yet run to a figure, so row
+       model_agreement stays open.
    * - 6
      - On loss of lock the band search ran with clk_out live, so the fabric saw 770 MHz at ratio 6
        for about 3 us.
@@ -74,7 +76,8 @@ First review of the plan
      - spine_buf gates the clock glitch-free, en follows lock, and relock first retries from
        the held codes.
      - The spine buffer bench (``benches/blocks/spine_buf_tb.sp``) toggles en at every phase of
-       clk. The cocotb relock case is not built yet.
+       clk. The logic bench's slip case checks that lost is set, en falls and relock starts from
+       the held codes (built).
    * - 7
      - Rows without their bench, listed under keys with no colon, cover nothing, so every
        landing would end SIGNOFF FAIL.
@@ -117,8 +120,10 @@ Second review of the plan
        pulled a crossing 0.3 of a period off by 174 ps (injection bench, schematic, tt). A comparator on stage 4 now passes the
        pulse only from just after the falling crossing of op to an eighth of a period after its
        rising crossing, and the divider's window opens a period before the wanted crossing. At ff
-       the pull near the falling crossing is still 63 to 101 ps (injection bench, schematic), so
-       the case stays open there.
+       the pull near the falling crossing is still 64 to 100 ps (injection bench, schematic), so
+       the case stays open there. A comparator whose delay follows the band cut it to under
+       0.3 ps but passed a ring lagging by a quarter period only at tt and ff, so it was not
+       taken.
      - The injection bench's phase sweep (``wrong_pull_ps``) and the loop bench, started with the
        ring 90 degrees behind the reference. The model bench starts from 16 phases round the output
        period at each ratio (row capture, built, not met).
@@ -143,8 +148,9 @@ Second review of the plan
      - High
      - win is sampled with every reference pulse, lock rises only if it was high in every period
        of the window, and a miss clears lock and sets lost.
-     - Not built yet. The lock detector and its cocotb cases come with the sequencer. Listed in
-       signoff/pending.
+     - pulsegen samples win into hit at every reference edge, and the logic clears lock on the
+       first miss (``tests/tb_ctrl.sv``, the logic bench's slip case, and the loop bench, whose
+       runs start in lock and fail if en falls). Built.
    * - 5
      - No bench starts the controllers from power-off, so a dead or slow start-up at slow and cold
        would go unseen.
@@ -163,3 +169,102 @@ Second review of the plan
        reference period, and the peak-to-peak is taken over all the fits.
      - ``ullic/jitter.py`` fits each edge position on its own, with its tests; the model bench
        uses it for row deterministic_jitter (built).
+
+Review of the first closed loop
+-------------------------------
+
+The first loop on transistors was reviewed by reading every netlist and the lock transient, and
+by running CI on a clean clone. The figures in the last column come from the runs named in
+``README.md`` and ``doc/failures.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The clean-clone CI ended SIGNOFF FAIL on a slower machine because two loop runs passed the
+       bench's 20-minute time-out.
+     - High
+     - Loop runs start in lock with their fraction preset and last 75 reference periods. Every
+       bench's time-out is at least twice its measured time (loop 40 minutes).
+     - The whole CI run, its time recorded in the README.
+   * - R2
+     - The output converter read stage 4, which the switch shorts, and put the spur at clk_out at
+       -22.6 dBc.
+     - High
+     - clk_out comes from stage 2 through its own converter. Stages 1 and 3 carry a dummy of the
+       converter's input.
+     - Rows reference_spur_typical and reference_spur: -44.6 to -46.5 dBc at tt and -42.1 and
+       -43.9 dBc at ss and ff (loop bench, schematic). Met.
+   * - R3
+     - A pfet_01v8_lvt carries the injection where the specification names an nfet_01v8_lvt, and
+       beta and the wrong pull miss their targets.
+     - High
+     - An nfet switch with a boosted gate and a well from the swing controller's reference was
+       built and measured (beta 0.04 to 0.73), but held the ring only loosely at ss in the loop,
+       so the transmission gate stays. Open.
+     - Rows injection_beta, injection_wrong_pull and injection_well (inject bench), listed in
+       signoff/pending with their figures.
+   * - R4
+     - No pulse reached the ring at ss.
+     - High
+     - The divider's window path and pulsegen's enable gate were widened, so the window opens
+       sooner with a sharper edge.
+     - Row lock at ss: locked, spur -42.1 dBc (loop bench, schematic). The model's row capture
+       still misses 7 of 48 start phases at ss.
+   * - R5
+     - The loop was judged before it settled.
+     - Medium
+     - The integrator's fraction and idac's filter are preset from the calibration, and a run is
+       locked only if the correction's drift across the 32 periods before the judged window is
+       under 1 % of an output period.
+     - The loop bench prints trend_ps and settled with every run: 0.3 to 1.5 ps.
+   * - R6
+     - The logic drove the analog inputs from ideal bridges, and the gate was opened by an
+       override.
+     - Medium
+     - sync, inj_en and en pass through buffers of kit transistors, the codes through 1 kohm, and
+       en follows lock from the locked preset.
+     - The loop deck, and lock_held in every loop run.
+   * - R7
+     - The ring drifts 8 to 14 % from -40 to 105 C against about 7.5 % of DAC headroom.
+     - High
+     - The model locks at one temperature or supply extreme, moves to the other and back.
+       Attempts to cut the drift in the bias reference broke the static supply sensitivity.
+     - Row code_margin: 2 to 11 codes (model bench). Met.
+   * - R8
+     - A well at the crossing forward-biases the switch's junctions.
+     - High
+     - The nfet switch's well sat 198 to 241 mV above the reference, but that switch was not
+       taken. The transmission gate's well sits 428 to 474 mV above it, with no junction current.
+     - Rows injection_well (missed, listed) and injection_junction (met).
+   * - R9
+     - A hand-over to the fine step after eight toggles leaves a 7.7 us walk.
+     - High
+     - Gear shifts by four after four toggles, loading the mean of the last two toggle values.
+     - Row cold_start_lock: 16.2 to 19.3 us (model bench with the RTL). Met.
+   * - R10
+     - The ring's dynamic supply sensitivity passes the deterministic-jitter budget.
+     - High
+     - The swing loop's capacitor, the low-level reference and the trim were reworked: 0.449 to
+       0.139 %/% worst. Open.
+     - Row dynamic_supply_sensitivity (osc bench) and row deterministic_jitter (model bench), both
+       listed.
+   * - R11
+     - A run that reaches lock through a 256-period window before the spur is read costs about an
+       hour.
+     - High
+     - The locked preset syncs once and enters lock. Reaching lock is shown by the model and the
+       logic bench.
+     - The loop bench (75 periods) and row cold_start_lock.
+   * - R12
+     - The CI plan added up to 244 core-minutes.
+     - Medium
+     - Loop runs are 75 periods, and the narrow-switch fault stays out of the configuration while
+       its row is unmet.
+     - The whole CI run's time, recorded in the README.

@@ -44,6 +44,11 @@ of that landing.
 | ss, 1.71 V, 105 C | 8 | 800 | 1 | -42.1 | 4.33 | 1.4 |
 | ff, 1.89 V, -40 C | 8 | 800 | 1 | -43.9 | 6.93 | 0.3 |
 
+![Lock transient](doc/lock_transient.png)
+
+The lock transient above is the tt, ratio 8 run: the detector error, the per-period correction and
+the DAC code, with the trend window shaded light and the judged window dark.
+
 The ratio 8 rows come from `signoff sim signoff/ullic.toml loop --corner C --at ratio=8` on the
 version with the controllers' ripple rework. The ratio 6 and 7 rows come from the run before that
 rework and before the DAC filter preset (`--corner tt --at ratio=6,7`). Each run starts in lock
@@ -89,6 +94,10 @@ folder).
 | ff, 1.89 V | -40 | 0.93 (missed) | 25.7 | 99.6 (missed) | 473 (missed) | |
 | ff, 1.89 V | 105 | 0.79 (missed) | 8.6 | 64.1 (missed) | 474 (missed) | 0.000 |
 
+![Phase response](doc/phase_response.png)
+
+`doc/phase_response.png` is drawn by `make doc-plots` from these runs.
+
 The switch is still the landed transmission gate, in which a pfet_01v8_lvt carries the
 injection. An nfet_01v8_lvt switch with a boosted gate and a well derived from the swing
 controller's reference was built and measured (beta 0.04 to 0.73, wrong pull under 0.3 ps, well
@@ -105,6 +114,12 @@ sampled loop model, and runs the logic's RTL around it in Icarus through cocotb 
 | tt | 71.2 (missed) | 17.1 | 2 | 0 |
 | ss, 1.71 V, 105 C | 20.5 (missed) | 19.3 | 11 | 7 (missed) |
 | ff, 1.89 V, -40 C | 5.4 | 16.2 | 8 | 0 |
+
+![Acquisition in the model](doc/model_acquisition.png)
+
+The plot shows the model's acquisition at tt and ratio 8 from divider sync to lock, with the ring
+a quarter period behind and the committed tables (`make doc-plots`). The full cold start from
+reset runs the RTL around the model in the model bench.
 
 The model's tracking bandwidth at the 1/256 LSB step, where the ring follows a 0.1 % reference
 frequency modulation 3 dB down, is 491 to 549 kHz at tt, 350 to 417 kHz at ss and 602 to 673 kHz
