@@ -427,6 +427,8 @@ Detector and power-up benches
        ramp leaves it near vdd/2, and it decays to vdd/4 with a time constant near 1 us, longer
        when cold. With vlow that high the controllers' pmos-input amplifier has no headroom at
        1.71 V and cold, and vbn cannot rise until vlow has come down.
-     - Open. vlow must reach vdd/4 within the start-up budget, for example by capacitors in the
-       ratio of the divider at power-up, a start-up switch across the divider, or a shorter time
-       constant. The file belongs to the supply-rejection rework, so the fix is left to it.
+     - Open. vlow must reach vdd/4 within the start-up budget. With the two capacitors in the
+       divider's own ratio (0.3 pF to vdd, 0.9 pF to vss) the same deck started in 1020 ns at ss,
+       -40 C (schematic), which confirms the cause, but vlow then follows only a quarter of the
+       ripple. A start-up switch across the divider or a shorter time constant would keep the
+       rework's half share. The file belongs to that rework, so the fix is left to it.
