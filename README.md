@@ -104,6 +104,28 @@ controller's reference was built and measured (beta 0.04 to 0.73, wrong pull und
 198 to 241 mV above the reference), but in the loop it held the ring only loosely at ss, so it
 was not taken. `doc/failures.rst` records both.
 
+### Detector and power-up (schematic)
+
+The detector deck (`benches/bbpd_offset.sp`) bisects the skew between div and refd at which
+early changes, with both inputs through the divider's and pulse generator's own output stages
+and early loaded by an inverter. The offset is -0.77, -0.70 and -0.66 ps at tt, ss and ff, and
+at most 10.75 ps in magnitude over 30 mismatch samples at tt, against 15 ps
+(`signoff sim signoff/ullic.toml bbpd`).
+
+The power-up bench (`python3 -m ullic.bench_powerup`) ramps the supply from 0 V over 1 us with no
+preset node and the logic's reset levels, and times the ring to within 1 % of its final
+frequency after the supply reaches 90 %.
+
+| Corner | -40 C (ns) | 105 C (ns) |
+|---|---|---|
+| tt | 1380 | 820 |
+| ss, 1.71 V | did not start within the run (missed) | 1180 |
+| ff, 1.89 V | 820 | 580 |
+
+At ss and -40 C the controllers wait for the low-level reference, whose new 1.1 Mohm divider
+starts near half the supply and decays with a time constant near 1 us. Before that rework the
+slowest start was 1220 ns at the same point, inside the 1.5 us settling wait of the sequencer.
+
 ### Model (model bench, schematic blocks)
 
 `signoff sim signoff/ullic.toml model --corner C` measures the blocks at the corner, fits the
