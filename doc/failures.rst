@@ -485,3 +485,11 @@ Detector and power-up benches
        -40 C (schematic), which confirms the cause, but vlow then follows only a quarter of the
        ripple. A start-up switch across the divider or a shorter time constant would keep the
        rework's half share. The file belongs to that rework, so the fix is left to it.
+   * - A second attempt at the slow start at ss, -40 C cut the low-level reference's divider to
+       four 370 kohm units, a third of the time constant. vbn then settled 615 ns after the supply
+       reached 90 % and the swing controller 1255 ns after it, but the ring was still not within
+       1 % of its final frequency when the run ended, 1.6 us after 90 % (power-up bench,
+       schematic). The ripple runs at ff gave 0.074 to 0.143 %/%, as before.
+     - idac's filter still charges from 0 V once vbn is up, and the swing controller now settles
+       later than before the rework, so the two tails add.
+     - Not taken. The divider is back at 1.1 Mohm units, and the row stays in signoff/pending.
