@@ -159,10 +159,16 @@ period; the row stays in `signoff/pending` and the bench prints every case with 
 
 ## CI time
 
-CI runs every bench at every corner through `signoff run`. Each bench's time-out is at least
-twice its run time measured on this machine while other runs shared it: loop 40 minutes (runs
-took 9.5 to 13 minutes), osc 16 (about 8), inject 8 (2.3 to 3.1), model 30 (5.5 to 6), logic 3
-(under 0.5), bbpd 2 and powerup 30.
+CI runs every bench at every corner through `signoff run`. The whole `.ci/run` on a clean clone
+with an empty HOME took 42 minutes 53 seconds on this 8-core machine, over the 30-minute aim, and
+used 221 minutes of CPU. Added up from that CPU time, a 2-core machine needs at least 111 minutes,
+over the 100-minute limit and close to CI's 120. Another four simulations of the same kind shared
+the machine for about 20 minutes of that run. The slowest runs were the loop (15 to 20 minutes
+each), the model bench (12.5 to 13.5), and the power-up bench at ff, -40 C (16.7).
+
+Each bench's time-out is at least twice its longest run in that CI run: loop 50 minutes, model
+35, power-up 40, osc 18 (runs of 5.4 to 7.1 minutes), inject 8 (2.2 to 3.0), logic 3 (0.4) and
+bbpd 2 (under 0.4).
 
 ## Running it
 
