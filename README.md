@@ -49,12 +49,12 @@ of that landing.
 The lock transient above is the tt, ratio 8 run: the detector error, the per-period correction and
 the DAC code, with the trend window shaded light and the judged window dark.
 
-The ratio 8 rows come from `signoff sim signoff/ullic.toml loop --corner C --at ratio=8` on the
-version with the controllers' ripple rework. The ratio 6 and 7 rows come from the run before that
-rework and before the DAC filter preset (`--corner tt --at ratio=6,7`). Each run starts in lock
-with the ring 90 to 96 degrees behind the reference. The trend is the fitted drift of the
-per-period correction over the 32 periods before the judged window, against a bound of 1 % of an
-output period. The power is that of every analog block, with the spine buffer driving 200 fF.
+Every row comes from the loop bench in the clean-clone CI run recorded under CI time below
+(`signoff run signoff/ullic.toml`), and the development runs (`signoff sim signoff/ullic.toml loop
+--corner C --at ratio=N`) on the same version gave the same figures. Each run starts in lock with
+the ring 90 to 96 degrees behind the reference. The trend is the fitted drift of the per-period
+correction over the 32 periods before the judged window, against a bound of 1 % of an output
+period. The power is that of every analog block, with the spine buffer driving 200 fF.
 
 ### Free-running ring (osc bench, schematic)
 
@@ -145,10 +145,12 @@ reset runs the RTL around the model in the model bench.
 
 The model's tracking bandwidth at the 1/256 LSB step, where the ring follows a 0.1 % reference
 frequency modulation 3 dB down, is 491 to 549 kHz at tt, 350 to 417 kHz at ss and 602 to 673 kHz
-at ff over ratios 6 to 8 (`model.tracking_bandwidth`, committed tables). The model is not yet
-checked against the transistor loop: it places the lock 82 to 244 ps a period from the pulse,
-where the loop bench finds 11 to 26 ps, so its jitter figures are listed as open, not as a
-verdict on the ring.
+at ff over ratios 6 to 8 (`model.tracking_bandwidth`, committed tables). The model does not yet agree
+with the transistor loop. It places the lock 82 to 244 ps a period from the pulse, where the loop
+bench finds 11 to 26 ps. After a 0.1 % reference step (`make agreement CORNER=tt`) the
+transistor detector said early in all 64 periods and the accumulator fell 0.250 LSB, where the
+model toggled and moved 0.031 LSB, so `model_err_pct` is 700 % against 20 %. Its jitter figures
+are therefore listed as open, not as a verdict on the ring.
 
 ### Logic (logic bench)
 
