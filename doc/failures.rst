@@ -237,6 +237,15 @@ ratio=8``) on the schematic, after the loop was changed to start in lock with it
        free-running levels, and the phase probe interpolates between the two codes' crossings.
        The trend then fell to 0.6 ps at tt, 0.9 ps at ss and 0.3 ps at ff, and every corner
        locked with spurs of -39.4, -35.1 and -42.6 dBc (ratio 8, schematic).
+   * - After a 0.1 % step of the reference (``make agreement CORNER=tt``), the detector said
+       early in every one of the 64 periods, and the accumulator fell by 0.250 LSB where the model
+       expected 0.031 LSB. Before the step the detector error stayed at -3 to -4 ps with the
+       correction creeping up by about 0.1 ps a period.
+     - The landed switch pulls the crossing that the divider sees, so the detector sees only the
+       share of the error that the pulse leaves (beta 0.7 to 0.9), and the integrator at 1/256
+       LSB a period walks in one direction until the divided edge crosses refd.
+     - Open. The model does not reproduce it, so row model_agreement is listed.
+
 
 Controllers' supply rejection
 -----------------------------
