@@ -161,16 +161,18 @@ period; the row stays in `signoff/pending` and the bench prints every case with 
 
 ## CI time
 
-CI runs every bench at every corner through `signoff run`. The whole `.ci/run` on a clean clone
-with an empty HOME took 42 minutes 53 seconds on this 8-core machine, over the 30-minute aim, and
-used 221 minutes of CPU. Added up from that CPU time, a 2-core machine needs at least 111 minutes,
-over the 100-minute limit and close to CI's 120. Another four simulations of the same kind shared
-the machine for about 20 minutes of that run. The slowest runs were the loop (15 to 20 minutes
-each), the model bench (12.5 to 13.5), and the power-up bench at ff, -40 C (16.7).
+CI runs every bench at every corner through `signoff run`. The last whole `.ci/run` on a clean
+clone with an empty HOME (commit "List the search-sense fault as open while its row fails, and set
+every time-out from the CI run's times") ended SIGNOFF OPEN after 40 minutes 12 seconds on this
+8-core machine, over the 30-minute aim. It used 218 minutes of CPU, so a 2-core machine needs at
+least 109 minutes, added up from that CPU time: over the 100-minute limit and close to CI's 120.
+One more loop run of the same kind shared the machine for about 20 minutes of that run. The
+slowest runs were the loop (up to 18.7 minutes each), the power-up bench at ff, -40 C (15.9) and
+the model bench (12.2).
 
-Each bench's time-out is at least twice its longest run in that CI run: loop 50 minutes, model
-35, power-up 40, osc 18 (runs of 5.4 to 7.1 minutes), inject 8 (2.2 to 3.0), logic 3 (0.4) and
-bbpd 2 (under 0.4).
+Each bench's time-out is at least twice its longest run in the two clean-clone CI runs: loop 50
+minutes (longest 20.1), model 35 (13.6), power-up 40 (16.7), osc 18 (7.3), inject 8 (3.0), logic 3
+(0.4) and bbpd 2 (0.4).
 
 ## Running it
 
