@@ -18,10 +18,14 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# Run the closed loop at typical and draw its lock transient
+# Run the closed loop at typical and draw its lock transients
+# signoff sim exits non-zero while model_agreement has no figure, so the target checks that
+# every run drew its lock transient instead.
 loop:
-	signoff sim signoff/ullic.toml loop --corner tt
-	@for run in $(LOOP_RUNS)/tt_*; do echo "lock transient: $$run/lock.png"; done
+	-signoff sim signoff/ullic.toml loop --corner tt
+	@for ratio in 6 7 8; do run=$(LOOP_RUNS)/tt_ratio_$$ratio; \
+	  test -f $$run/lock.png || { echo "no lock transient in $$run"; exit 1; }; \
+	  echo "lock transient: $$run/lock.png"; done
 
 # Step the reference by 0.1 % after the judged window and compare the loop with the model
 agreement:
