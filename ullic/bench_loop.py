@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ullic import edges, rawfile, spur
+from ullic.spice import run_spice
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 100e6
@@ -76,20 +77,6 @@ def cells_text(setting):
     path = setting.folder / "loop_cells.spice"
     path.write_text(text)
     return path
-
-
-def run_spice(deck, log, raw=None):
-    """Run one deck in batch mode, and fail on any error that ngspice reports."""
-    deck = Path(deck).resolve()
-    command = ["ngspice", "-b", *(["-r", str(Path(raw).resolve())] if raw else []), str(deck)]
-    done = subprocess.run(command, cwd=deck.parent, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    bad = [line for line in text.splitlines()
-           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|could not find", line)]
-    if done.returncode != 0 or bad:
-        raise SystemExit(f"ngspice failed on {deck.name}: {(bad or ['exit code %d' % done.returncode])[0]}")
-    return text
 
 
 def code_bits(prefix, value, width):

@@ -2,12 +2,12 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from ullic import edges, rawfile
+from ullic.spice import run_spice
 
 ROOT = Path(__file__).resolve().parent.parent
 T_REF = 10e-9
@@ -126,17 +126,6 @@ def deck(settings, ports):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def run_spice(path, log, raw):
-    command = ["ngspice", "-b", "-r", str(raw.resolve()), str(path.resolve())]
-    done = subprocess.run(command, cwd=path.parent, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    bad = [line for line in text.splitlines()
-           if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|could not find", line)]
-    if done.returncode != 0 or bad:
-        raise SystemExit(f"ngspice failed on {path.name}: {(bad or ['exit code %d' % done.returncode])[0]}")
 
 
 def window_means(time, values, start, width):
