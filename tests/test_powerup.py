@@ -57,9 +57,36 @@ def test_top_ports():
     ports = bench_powerup.top_ports(bench_powerup.ROOT / "ip" / "ullic.sp")
     print(f"top ports: {' '.join(ports)}")
     assert ports[-2:] == ["vdd", "vss"]
-    lines = bench_powerup.port_lines(ports)
-    assert "rb2 b2 vdd 1k" in lines
-    assert "rd0 d0 vss 1k" in lines
+
+
+def test_core_top():
+    ports, lines = bench_powerup.core_top(bench_powerup.ROOT / "ip" / "ullic.sp")
+    print("\n".join(lines))
+    assert ports == ["b0", "b1", "b2", "d0", "d1", "d2", "d3", "d4", "d5", "vdd", "vss"]
+    cells = {line.split()[-1] for line in lines[1:-1] if line.startswith("x") and "cap_mim" not in line}
+    assert cells == set(bench_powerup.CELLS)
+    assert "rpulse pulse vss 1k" in lines
+    assert any(line.startswith("xloadclkd clkd vss") for line in lines)
+    levels = bench_powerup.port_lines(ports)
+    assert "rb2 b2 vdd 1k" in levels
+    assert "rd0 d0 vss 1k" in levels
+
+
+def test_open_net(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt ullic b0 vdd vss\n"
+                   "xring spare b0 b0 b0 itune vbn op on cp cn vdd vss ring_core\n"
+                   "xidac b0 b0 b0 b0 b0 b0 vbn itune vdd vss idac\n"
+                   "xd2c op on clk vdd vss d2c\n.ends\n")
+    with pytest.raises(SystemExit, match="net spare"):
+        bench_powerup.core_top(top)
+
+
+def test_missing_cell(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt ullic b0 vdd vss\nxidac b0 b0 b0 b0 b0 b0 vbn itune vdd vss idac\n.ends\n")
+    with pytest.raises(SystemExit, match="ring_core"):
+        bench_powerup.core_top(top)
 
 
 def test_unknown_port(tmp_path):
@@ -68,4 +95,4 @@ def test_unknown_port(tmp_path):
     ports = bench_powerup.top_ports(top)
     assert ports == ["ref_in", "ref", "spare", "vdd", "vss"]
     with pytest.raises(SystemExit, match="spare"):
-        bench_powerup.port_lines(ports)
+        bench_powerup.port_lines(["b0", "spare", "vdd", "vss"])

@@ -13,8 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 T_REF = 10e-9
 
 # Run plan, in reference periods
+# The supply reaches 90 % after 90 periods. The run goes on for the row's 150 periods after
+# that, then the final window, then 40 more, so that a figure at the bound is still judged
+# against a final level that the slow tail of idac's filter has reached.
 RAMP_PERIODS = 100
-RUN_PERIODS = 250
+RUN_PERIODS = 300
 FINAL_PERIODS = 20
 
 # The ring's frequency is averaged over four reference periods, because at a 100 ps step
@@ -27,16 +30,20 @@ SETTLED = 0.01
 STEADY = 0.005
 MIN_SWING = 0.5
 
+# Cells on the ring's path
+# Leave out the reference path, the divider and the detector. They neither load the ring nor
+# act on it while inj_en is low, yet they cost about three quarters of the run, most of it in
+# the divider's flops at the ring's rate. The nets that they drove are held at their idle
+# level, and each converter output gets the clock inputs and wire that it drove (about 30 fF).
+CELLS = ("ring_core", "idac", "d2c")
+IDLE_LEVELS = {"pulse": 0}
+CLOCK_LOADS = ("clk", "clkd")
+
 # The logic's outputs after reset, each held through 1 kohm to vdd or vss
 RESET_LEVELS = {
     "b0": 0, "b1": 0, "b2": 1,
     "d0": 0, "d1": 0, "d2": 0, "d3": 0, "d4": 0, "d5": 1,
-    "r0": 0, "r1": 1, "sync": 0, "inj_en": 0, "en": 0,
-    "t0": 0, "t1": 0, "t2": 1,
 }
-LOGIC_INPUTS = ("ref", "early", "cnt", "hit")
-SPINE = "clk_out"
-REFERENCE = "ref_in"
 SUPPLIES = ("vdd", "vss")
 
 # Controller outputs, each as the gate drive that it sets
@@ -70,53 +77,74 @@ def top_ports(path):
     return found[1].split()
 
 
+def core_top(path):
+    """The analog top cut down to CELLS, as subcircuit ullic_core, and the ports that it keeps."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    body = re.search(r"(?ims)^\.subckt\s+ullic\s.*?$(.*?)^\.ends", text)
+    if not body:
+        raise SystemExit(f"bench_powerup: no .subckt ullic in {path}")
+    instances = [line.split() for line in body[1].splitlines() if line[:1].lower() == "x"]
+    kept = [words for words in instances if words[-1] in CELLS]
+    missing = set(CELLS) - {words[-1] for words in kept}
+    if missing:
+        raise SystemExit(f"bench_powerup: the top has no {', '.join(sorted(missing))}")
+
+    # Keep the top's own port order
+    nets = [net for words in kept for net in words[1:-1]]
+    ports = [port for port in top_ports(path) if port in nets]
+
+    # Hold or load every net that a left-out cell drove
+    lines = [f".subckt ullic_core {' '.join(ports)}", *(" ".join(words) for words in kept)]
+    for net in dict.fromkeys(nets):
+        if net in ports:
+            continue
+        if net in IDLE_LEVELS:
+            rail = "vdd" if IDLE_LEVELS[net] else "vss"
+            lines.append(f"r{net} {net} {rail} 1k")
+        elif net in CLOCK_LOADS:
+            lines.append(f"xload{net} {net} vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8")
+        elif nets.count(net) < 2:
+            raise SystemExit(f"bench_powerup: net {net} of the top is left open once "
+                             f"{', '.join(CELLS)} stand alone; add it to IDLE_LEVELS or CLOCK_LOADS")
+    lines.append(".ends ullic_core")
+    return ports, lines
+
+
 def port_lines(ports):
-    """Sources and loads for every port of the top, by name."""
+    """The reset level of every port of the cut-down top, by name."""
     lines = []
     for port in ports:
         if port in RESET_LEVELS:
             rail = "vdd" if RESET_LEVELS[port] else "vss"
             lines.append(f"r{port} {port} {rail} 1k")
-        elif port in LOGIC_INPUTS:
-            lines += [
-                f"xload{port}n {port}_load {port} vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 "
-                "ad=0.17 as=0.17 pd=1.82 ps=1.82",
-                f"xload{port}p {port}_load {port} vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 "
-                "ad=0.26 as=0.26 pd=2.52 ps=2.52",
-            ]
-        elif port == SPINE:
-            lines.append(f"xspine {port} vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8")
-        elif port == REFERENCE:
-            lines.append(f"rreference reference {port} 50")
         elif port not in SUPPLIES:
-            raise SystemExit(f"bench_powerup: the top's port {port} has no drive or load here; "
-                             "add it to RESET_LEVELS or LOGIC_INPUTS in ullic/bench_powerup.py")
+            raise SystemExit(f"bench_powerup: the top's port {port} has no level here; "
+                             "add it to RESET_LEVELS in ullic/bench_powerup.py")
     return lines
 
 
-def deck(settings, ports):
+def deck(settings, top):
     vdd = float(settings["SIGNOFF_VDD"])
     ramp = RAMP_PERIODS * T_REF
     stop = RUN_PERIODS * T_REF
+    ports, subcircuit = core_top(top)
     lines = [
         "* Power-up from zero",
         f".include {settings['SIGNOFF_HEADER']}",
         f".include {settings['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'ip' / 'ullic.sp'}",
+        "",
+        f"* analog top, the cells on the ring's path ({top.name})",
+        *subcircuit,
         "",
         "* supply ramp through 1 ohm",
         f"vsupply source 0 pwl(0 0 {ramp:.6e} {vdd})",
         "rsupply source vdd 1",
         "vground vss 0 0",
         "",
-        "* reference through 50 ohm, 200 ps edges",
-        f"vreference reference vss pulse(0 {vdd} 5n 200p 200p 4.8n 10n)",
-        "",
-        "* logic outputs as after reset, logic inputs and the spine load",
+        "* logic outputs as after reset",
         *port_lines(ports),
         "",
-        "* analog top",
-        f"xtop {' '.join(ports)} ullic",
+        f"xtop {' '.join(ports)} ullic_core",
         "",
         "* A 100 ps step reads the frequency 1.6 % low against a 20 ps step, but gives the same",
         "* settling time within two reference periods at a third of the cost.",
@@ -217,11 +245,11 @@ def main():
     report(f"{settings['SIGNOFF_CORNER']} at {vdd:g} V, {float(settings['SIGNOFF_TEMP']):g} C")
 
     # Ramp the supply and run
-    ports = top_ports(ROOT / "ip" / "ullic.sp")
     path = folder / "powerup.sp"
-    path.write_text(deck(settings, ports))
+    path.write_text(deck(settings, ROOT / "ip" / "ullic.sp"))
     raw = folder / "powerup.raw"
-    report(f"ramping the supply over {RAMP_PERIODS} reference periods, {RUN_PERIODS} periods in all")
+    report(f"ramping the supply over {RAMP_PERIODS} reference periods, {RUN_PERIODS} periods in all, "
+           f"cells {', '.join(CELLS)}")
     run_spice(path, folder / "powerup.log", raw)
 
     # Judge the start
