@@ -158,9 +158,10 @@ Second review of the plan
      - A transistor bench that ramps the supply from zero at each corner and temperature, with
        oscillation required and the settling time fed to the model and the sequencer.
      - The power-up bench (``python3 -m ullic.bench_powerup``) ramps the supply from 0 V over
-       1 us with the analog top and the logic's reset levels, at every corner at -40 and 105 C
-       (rows powerup_start and powerup_time). Built. Since the controllers' supply-rejection
-       rework, ss at -40 C does not settle within the run (see the design failures).
+       1 us with the cells on the ring's path and the logic's reset levels, at every corner at -40
+       and 105 C (rows powerup_start and powerup_time). Built. After the controllers'
+       supply-rejection rework, a start-up hold in the bias controller brought ss at -40 C back
+       within the bound (see the design failures).
    * - 6
      - One fit of the ripple response through every edge averages the error before and after
        each pulse, so it reports about 0.74 of the real deterministic jitter.

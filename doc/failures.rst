@@ -489,11 +489,10 @@ Detector and power-up benches
        ramp leaves it near vdd/2, and it decays to vdd/4 with a time constant near 1 us, longer
        when cold. With vlow that high the controllers' pmos-input amplifier has no headroom at
        1.71 V and cold, and vbn cannot rise until vlow has come down.
-     - Open. vlow must reach vdd/4 within the start-up budget. With the two capacitors in the
+     - Fixed by the fourth attempt below, a start-up hold. With the two capacitors in the
        divider's own ratio (0.3 pF to vdd, 0.9 pF to vss) the same deck started in 1020 ns at ss,
-       -40 C (schematic), which confirms the cause, but vlow then follows only a quarter of the
-       ripple. A start-up switch across the divider or a shorter time constant would keep the
-       rework's half share. The file belongs to that rework, so the fix is left to it.
+       -40 C (schematic), which confirmed the cause, but vlow then followed only a quarter of the
+       ripple.
    * - A second attempt at the slow start at ss, -40 C cut the low-level reference's divider to
        four 370 kohm units, a third of the time constant. vbn then settled 615 ns after the supply
        reached 90 % and the swing controller 1255 ns after it, but the ring was still not within
@@ -502,3 +501,40 @@ Detector and power-up benches
      - idac's filter still charges from 0 V once vbn is up, and the swing controller now settles
        later than before the rework, so the two tails add.
      - Not taken. The divider is back at 1.1 Mohm units, and the row stays in signoff/pending.
+   * - A third attempt held vlow at a fast copy of its divider (four 50 kohm units, switched at
+       the foot) through an nfet while a node lifted by 0.1 pF from vdd stayed high, and an nfet
+       on vbn pulled that node low. At ss, -40 C the ring started in 1100 ns, but its frequency
+       still fell by about 0.2 % a 100 ns at the end of the run, and ndf was still 35 mV short of
+       nd (power-up bench, schematic, with that ring_bias and more nodes saved).
+     - The supply trim's copy ndf follows 0.86 of nd through its capacitive divider during the
+       ramp, then settles through XR7 (1.1 Mohm, about 1 pF) with a time constant near 1 us, so
+       the trim sink starts weak. An nfet across XR7 cannot short it, because nd sits at 0.93 V
+       at 1.71 V and cold. The settled figure judged a ring that was still moving.
+     - Not taken as it was. The fourth attempt adds the short across XR7.
+   * - The fourth attempt: ring_bias holds vlow at a fast copy of its divider (four 25 kohm
+       units with a foot switch, and an lvt nfet to vlow) and shorts XR7 through an lvt
+       transmission gate while start is high. start rides the supply on 0.2 pF, and a long nfet on vbn pulls it to
+       0 V a few hundred ns after vbn rises. Start-up time at -40 and 105 C: 940 and 740 ns
+       at tt, 1300 and 1020 ns at ss, 620 and 460 ns at ff (power-up bench, schematic).
+     - vlow stays within 2 mV of vdd/4 and ndf within 1 mV of nd from the end of the ramp at ss
+       and ff, -40 C (the same deck with more nodes saved). What is left at ss, -40 C is idac's
+       filter, whose nodes charge from 0 V once vbn is up, as before the rework (1220 ns then).
+     - Kept. The copy draws about 18 uA only while start is high, and once vbn is up nothing
+       lifts start again, so every switch is off in operation. The osc bench's static figures are
+       unchanged at tt, 27 C and ff, -40 C. The worst dynamic figure rose from 0.086 to 0.088 %/%
+       at tt, 27 C and from 0.139 to 0.143 %/% at ff, -40 C, at every ripple frequency but 15 MHz
+       at tt, because the off switches add a few fF to vlow and ndf.
+   * - The power-up bench took 306 to 953 s a run in the last clean-clone CI run, 49 of its 218
+       CPU-minutes.
+     - The deck held every leaf cell. Over 60 reference periods at ff, -40 C the deck with every
+       cell took 245 s and the deck with ring_core, idac and the two converters 60 s, so the
+       reference path, the divider's flops at the ring's rate and the detector took three
+       quarters of the time, although none of them loads the ring or acts on it while inj_en is
+       low.
+     - The deck holds ring_core, idac and both converters, with pulse held low through 1 kohm
+       and about 30 fF on each converter output for the clock inputs that it drove. The ramp is
+       still 1 us. The run grew from 250 to 300 periods, because at 270 periods the frequency at
+       ss, -40 C still rose by 0.7 % over the last 400 ns and the figure read 40 ns early
+       (1260 against 1300 ns at 300 periods). The six runs then took 112 to 258 s each, 18.6
+       minutes in all, with three runs sharing the machine.
+
