@@ -114,17 +114,21 @@ at most 10.75 ps in magnitude over 30 mismatch samples at tt, against 15 ps
 
 The power-up bench (`python3 -m ullic.bench_powerup`) ramps the supply from 0 V over 1 us with no
 preset node and the logic's reset levels, and times the ring to within 1 % of its final
-frequency after the supply reaches 90 %.
+frequency after the supply reaches 90 %. Its deck holds ring_core, idac and the two converters,
+which are all that the ring's start depends on while injection is off, and it runs for 300
+reference periods.
 
 | Corner | -40 C (ns) | 105 C (ns) |
 |---|---|---|
-| tt | 1380 | 820 |
-| ss, 1.71 V | did not start within the run (missed) | 1180 |
-| ff, 1.89 V | 820 | 580 |
+| tt | 940 | 740 |
+| ss, 1.71 V | 1300 | 1020 |
+| ff, 1.89 V | 620 | 460 |
 
-At ss and -40 C the controllers wait for the low-level reference, whose new 1.1 Mohm divider
-starts near half the supply and decays with a time constant near 1 us. Before that rework the
-slowest start was 1220 ns at the same point, inside the 1.5 us settling wait of the sequencer.
+A supply ramp leaves the low-level reference near half the supply and the supply trim's copy
+short of its diode, and both would take about a microsecond to settle. The bias controller
+therefore holds them at their dividers' levels until vbn is up. At ss and -40 C the start then
+waits on idac's filter, whose nodes charge from 0 V, and 1300 ns is inside the 1.5 us settling
+wait of the sequencer.
 
 ### Model (model bench, schematic blocks)
 
@@ -171,8 +175,10 @@ slowest runs were the loop (up to 18.7 minutes each), the power-up bench at ff, 
 the model bench (12.2).
 
 Each bench's time-out is at least twice its longest run in the two clean-clone CI runs: loop 50
-minutes (longest 20.1), model 35 (13.6), power-up 40 (16.7), osc 18 (7.3), inject 8 (3.0), logic 3
-(0.4) and bbpd 2 (0.4).
+minutes (longest 20.1), model 35 (13.6), osc 18 (7.3), inject 8 (3.0), logic 3 (0.4) and bbpd 2
+(0.4). The power-up bench has since been cut to the cells on the ring's path. Its six runs took
+1.9 to 4.3 minutes each with three sharing this machine (18.6 minutes in all, against 49 in that
+CI run), and its time-out is 12 minutes.
 
 ## Running it
 
