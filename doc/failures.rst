@@ -513,17 +513,28 @@ Detector and power-up benches
      - Not taken as it was. The fourth attempt adds the short across XR7.
    * - The fourth attempt: ring_bias holds vlow at a fast copy of its divider (four 25 kohm
        units with a foot switch, and an lvt nfet to vlow) and shorts XR7 through an lvt
-       transmission gate while start is high. start rides the supply on 0.2 pF, and a long nfet on vbn pulls it to
-       0 V a few hundred ns after vbn rises. Start-up time at -40 and 105 C: 940 and 740 ns
-       at tt, 1300 and 1020 ns at ss, 620 and 460 ns at ff (power-up bench, schematic).
+       transmission gate while start is high. start rides the supply on 0.2 pF, and a long
+       nfet on vbn pulls it to 0 V a few hundred ns after vbn rises. Start-up time at -40 and
+       105 C: 940 and 740 ns at tt, 1300 and 1020 ns at ss, 620 and 460 ns at ff (power-up
+       bench, schematic).
      - vlow stays within 2 mV of vdd/4 and ndf within 1 mV of nd from the end of the ramp at ss
        and ff, -40 C (the same deck with more nodes saved). What is left at ss, -40 C is idac's
        filter, whose nodes charge from 0 V once vbn is up, as before the rework (1220 ns then).
-     - Kept. The copy draws about 18 uA only while start is high, and once vbn is up nothing
-       lifts start again, so every switch is off in operation. The osc bench's static figures are
-       unchanged at tt, 27 C and ff, -40 C. The worst dynamic figure rose from 0.086 to 0.088 %/%
-       at tt, 27 C and from 0.139 to 0.143 %/% at ff, -40 C, at every ripple frequency but 15 MHz
-       at tt, because the off switches add a few fF to vlow and ndf.
+     - Kept, with the latch of the next entry. The copy draws about 18 uA only while start is
+       high, and once vbn is up nothing lifts start again.
+   * - With the fourth attempt the osc bench's static figures were unchanged at tt, 27 C and ff,
+       -40 C, but the worst dynamic figure rose from 0.086 to 0.088 %/% at tt, 27 C and from
+       0.139 to 0.143 %/% at ff, -40 C (osc bench, schematic).
+     - start was held low only through XM5, about 200 kohm, so through XC9 it followed the
+       supply ripple above about 4 MHz, and the off switches passed a little of it on. At ff,
+       -40 C, leaving out the short across XR7 gave 0.142 %/%, a switch to vlow half as wide
+       still gave 0.143, and XM5 four times as strong gave 0.140 (osc bench, schematic).
+     - XM12 latches start at 0 V once startb rises. The worst dynamic figure is then 0.140 %/% at
+       ff, -40 C and 0.087 %/% at tt, 27 C, and the static figures are unchanged. Start-up time at
+       -40 and 105 C: 940 and 700 ns at tt, 1260 and 1020 ns at ss, 700 and 460 ns at ff
+       (power-up bench, schematic). The 80 ns against the fourth attempt at ff, -40 C is the
+       averaged frequency's wander of 0.2 % at 1 GHz, where the two runs' frequencies agree
+       within it at every point.
    * - The power-up bench took 306 to 953 s a run in the last clean-clone CI run, 49 of its 218
        CPU-minutes.
      - The deck held every leaf cell. Over 60 reference periods at ff, -40 C the deck with every
@@ -533,8 +544,11 @@ Detector and power-up benches
        low.
      - The deck holds ring_core, idac and both converters, with pulse held low through 1 kohm
        and about 30 fF on each converter output for the clock inputs that it drove. The ramp is
-       still 1 us. The run grew from 250 to 300 periods, because at 270 periods the frequency at
-       ss, -40 C still rose by 0.7 % over the last 400 ns and the figure read 40 ns early
-       (1260 against 1300 ns at 300 periods). The six runs then took 112 to 258 s each, 18.6
-       minutes in all, with three runs sharing the machine.
+       still 1 us. The run grew from 250 to 300 periods, because with the fourth attempt at
+       ss, -40 C the frequency still rose by 0.7 % over the last 400 ns of a 270-period run, and
+       the figure read 40 ns early (1260 ns, against 1300 ns at 300 periods). With the same
+       circuit and 300 periods, the deck with every cell gave 1260 ns and 553.6 MHz in 485 s at
+       ss, -40 C, and the cut-down deck 1300 ns and 554.5 MHz in 112 s (power-up bench,
+       schematic). The six runs with the latch took 132 to 298 s each, 19.6 minutes in all, with
+       three runs sharing the machine.
 

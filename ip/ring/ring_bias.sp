@@ -39,11 +39,14 @@ XC8 ndf vss sky130_fd_pr__cap_mim_m3_1 w=3 l=22 $ about 0.14 pF, share held stil
 * A supply ramp leaves vlow near vdd/2 and ndf short of nd, and both settle with a time
 * constant near 1 us. At 1.71 V and cold that leaves the amplifiers no headroom, so a fast
 * copy of the divider holds vlow and a switch shorts XR7 while start is high. start rides
-* the supply on XC9 and falls a few hundred ns after vbn rises, and nothing pulls it up again.
+* the supply on XC9 and falls a few hundred ns after vbn rises. XM12 then holds it at 0 V,
+* because through XM5 alone it followed the supply ripple above about 4 MHz, and that raised
+* the dynamic supply sensitivity by 3 %.
 XC9 start vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, 20 times the switch gates, so start follows the ramp
 XM5 start vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak and long, so start falls 0.4 to 0.8 us after vbn rises
-XM6 startb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives one gate
+XM6 startb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, drives two small gates
 XM7 startb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+XM12 start startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, latches start low so it carries no ripple
 XR8 vdd f1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.1 $ about 25 kohm, holds vlow's 1.2 pF to within 25 ns
 XR9 f1 f2 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.1 $ equal unit
 XR10 f2 ftap vss sky130_fd_pr__res_xhigh_po_0p35 l=4.1 $ equal unit
