@@ -120,14 +120,14 @@ reference periods.
 
 | Corner | -40 C (ns) | 105 C (ns) |
 |---|---|---|
-| tt | 940 | 740 |
-| ss, 1.71 V | 1300 | 1020 |
-| ff, 1.89 V | 620 | 460 |
+| tt | 940 | 700 |
+| ss, 1.71 V | 1260 | 1020 |
+| ff, 1.89 V | 700 | 460 |
 
 A supply ramp leaves the low-level reference near half the supply and the supply trim's copy
 short of its diode, and both would take about a microsecond to settle. The bias controller
 therefore holds them at their dividers' levels until vbn is up. At ss and -40 C the start then
-waits on idac's filter, whose nodes charge from 0 V, and 1300 ns is inside the 1.5 us settling
+waits on idac's filter, whose nodes charge from 0 V, and 1260 ns is inside the 1.5 us settling
 wait of the sequencer.
 
 ### Model (model bench, schematic blocks)
@@ -177,7 +177,7 @@ the model bench (12.2).
 Each bench's time-out is at least twice its longest run in the two clean-clone CI runs: loop 50
 minutes (longest 20.1), model 35 (13.6), osc 18 (7.3), inject 8 (3.0), logic 3 (0.4) and bbpd 2
 (0.4). The power-up bench has since been cut to the cells on the ring's path. Its six runs took
-1.9 to 4.3 minutes each with three sharing this machine (18.6 minutes in all, against 49 in that
+2.2 to 5.0 minutes each with three sharing this machine (19.6 minutes in all, against 49 in that
 CI run), and its time-out is 12 minutes.
 
 ## Running it
