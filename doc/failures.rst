@@ -534,7 +534,12 @@ Detector and power-up benches
        -40 and 105 C: 940 and 700 ns at tt, 1260 and 1020 ns at ss, 700 and 460 ns at ff
        (power-up bench, schematic). The 80 ns against the fourth attempt at ff, -40 C is the
        averaged frequency's wander of 0.2 % at 1 GHz, where the two runs' frequencies agree
-       within it at every point.
+       within it at every point. With the ramp at 100 ns and at 5 us, ss at -40 C started in
+       1340 ns both times. At ff, -40 C a 5 us ramp started in 300 ns, but vbn rose at 1.5 V, so
+       start fell before the ramp ended, and vlow was left 45 mV high and still 13 mV high 1.5 us
+       after 90 %. The frequency stayed within 0.3 % of its final value meanwhile, because the
+       ring's frequency follows Ibias/Vswing and not vlow itself (the bench's deck with the ramp
+       changed and more nodes saved, schematic).
    * - The power-up bench took 306 to 953 s a run in the last clean-clone CI run, 49 of its 218
        CPU-minutes.
      - The deck held every leaf cell. Over 60 reference periods at ff, -40 C the deck with every
