@@ -448,6 +448,17 @@ which measures the blocks on the schematic and runs the sampled model with those
        only about a tenth of the ring's phase. A referred skew of -109 to -171 ps then sets the
        lock where the pulse corrects 100 to 260 ps a period, near the edge of the pull-in range.
      - Open. The injection switch redesign and the detector's replica path set both.
+   * - After the controllers' ripple rework the deterministic jitter at tt rose from 24.3 to
+       71.2 ps, with the clk_out path's supply coefficient at +6462 ps/V against -332 to -398 ps/V
+       at ss and ff.
+     - clk_out was timed from the ring's op/on crossing, which it follows by 1239 ps at tt, just
+       under a period (907 ps to the output stage's crossing and 332 ps through the converter and
+       the spine). At 1.71 V the edge before it was taken, so the delay wrapped by a period
+       between the supplies.
+     - The bench times clk_out from the output stage's own crossing and adds the ring-to-stage
+       delay once. At tt the jitter fell to 13.5 ps (ratio 6, 1 MHz) with a coefficient of
+       -332 ps/V. The phase sweep was also made twice as dense within a sixteenth of a period
+       of the crossing (18 phases), where the divider's converter edge moves fastest.
 
 Detector and power-up benches
 -----------------------------

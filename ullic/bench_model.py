@@ -34,9 +34,12 @@ DAC_STEP = (32, 40)
 DAC_STEP_AT = 15e-9
 DAC_STEP_SPAN = 200e-9
 
-# Injection runs: step, and ring periods after the pulse
+# Injection runs: step, ring periods after the pulse, and pulse phases in output periods
+# The phases are twice as dense within a sixteenth of a period of the crossing, where the
+# detector's edge moves fastest and the loop sets its lock point.
 PRC_STEP = 20e-12
 PRC_PERIODS = 8
+PRC_PHASES = tuple(step / 32 for step in (-16, -12, -10, -8, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6, 8, 10, 12))
 
 # Detector offset sweep, ps
 DETECTOR_SKEWS = tuple(range(-24, 25, 3))
@@ -334,7 +337,7 @@ class Bench:
         return free, stop
 
     def phase_response(self, band, free, stop, pulse_delay):
-        """Crossing shift against pulse phase at 16 phases, the converter's edge and refd."""
+        """Crossing shift against pulse phase, the converter's edge and refd."""
         base = bench_inject.ring_crossings(free)[1]
         late = base[base > SETTLE]
         period = float(np.mean(np.diff(late)))
@@ -342,7 +345,7 @@ class Bench:
 
         # Inject at every phase, in two processes
         runs = []
-        for index, error in enumerate(bench_inject.SWEEP):
+        for index, error in enumerate(PRC_PHASES):
             # The source reaches half supply half-way up its 200 ps edge
             delay = target - error * period - pulse_delay - 100e-12
             runs.append((f"inject {index}", f"{delay:.6e}", stop, PRC_STEP, f"prc_{index}.raw"))
@@ -357,7 +360,7 @@ class Bench:
         flop = follow_delay(free_clock[free_clock > SETTLE],
                             edges.crossings(free_plot["time"], free_plot["v(div)"], self.vdd / 2, "rise"), fewest=1)
         errors, shifts, detector, delays, refds = [], [], [], [], []
-        for index, error in enumerate(bench_inject.SWEEP):
+        for index, error in enumerate(PRC_PHASES):
             plot = rawfile.read(self.folder / f"prc_{index}.raw")
             time_axis = plot["time"]
             rises = edges.crossings(time_axis, plot["v(op)"] - plot["v(on)"], 0.0, "rise")
@@ -429,7 +432,7 @@ class Bench:
         return found
 
     def path_timing(self, band, code):
-        """Ring crossing to the converter, converter to div, and crossing to clk_out, at three supplies."""
+        """Converter to div, output stage crossing to clk_out, and ring crossing to the output stage's."""
         stop = SETTLE + 22e-9
         positive, negative = self.output_pair()
         lines = self.top("Ring crossing to divider and output")
@@ -464,7 +467,7 @@ class Bench:
             clock = edges.crossings(time, plot["v(clk)"], supply / 2, "rise")
             clock = clock[clock > SETTLE]
             found.append((follow_delay(clock, edges.crossings(time, plot["v(div)"], supply / 2, "rise")),
-                          follow_delay(ring, edges.crossings(time, plot["v(clk_out)"], supply / 2, "rise")),
+                          follow_delay(output, edges.crossings(time, plot["v(clk_out)"], supply / 2, "rise")),
                           follow_delay(ring, output)))
         return found
 
@@ -535,7 +538,9 @@ class Bench:
         # div follows the wanted crossing by the converter and the divider's flop, and moves by the
         # converter edge's own shift where a pulse lands. early means div - refd below the
         # detector's own zero. Pulse, refd and converter come from the same injected runs.
-        out_delay = path[1][1]
+        # Time clk_out from the output stage's own crossing, because the ring's crossing
+        # to clk_out lies near a whole period at some corners and wraps between supplies.
+        out_delay = path[1][2] + path[1][1]
         pulse_centre, converter, refd = injection["pulse_delay"], injection["converter"], injection["refd"]
         flop = injection["flop"]
         skew = converter + flop - refd - offset
@@ -561,7 +566,8 @@ class Bench:
         report(f"pulse centre {pulse_centre * 1e12:.1f} ps after the reference edge, refd {refd * 1e12:.1f} ps "
                f"after the pulse centre")
         report(f"crossing to converter edge {converter * 1e12:.1f} ps, converter to div {flop * 1e12:.1f} ps, "
-               f"crossing to clk_out {out_delay * 1e12:.1f} ps")
+               f"crossing to output stage {path[1][2] * 1e12:.1f} ps, output stage to clk_out "
+               f"{path[1][1] * 1e12:.1f} ps")
         report(f"detector zero {offset * 1e12:+.1f} ps (div minus refd); referred skew {skew * 1e12:+.1f} ps")
         report(f"pulse delay {table['pulse_delay_supply'] * 1e12:+.1f} ps/V, clk_out delay "
                f"{table['output_delay_supply'] * 1e12:+.1f} ps/V")
