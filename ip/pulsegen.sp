@@ -43,7 +43,7 @@ XM26 copy_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 p
 XM27 copy copy_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of M19
 XM28 copy copy_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of M20
 XC2 copy vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ copy of the pulse wire load
-XM29 vss copy vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the injection switch gate, about 10 fF
+XM29 vss copy vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the switch driver's inputs on inj, about 20 fF
 
 * trim refd
 * At mid code (t2 high) the switched capacitors add to the copied pulse load, so
