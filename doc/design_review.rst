@@ -199,23 +199,24 @@ by running CI on a clean clone. The figures in the last column come from the run
      - High
      - clk_out comes from stage 2 through its own converter. Stages 1 and 3 carry a dummy of the
        converter's input.
-     - Rows reference_spur_typical and reference_spur: -44.6 to -46.5 dBc at tt and -42.1 and
-       -43.9 dBc at ss and ff (loop bench, schematic). Met.
+     - Rows reference_spur_typical and reference_spur: -45.8 to -46.7 dBc at tt and -45.3 and
+       -45.1 dBc at ss and ff (loop bench, schematic). Met.
    * - R3
      - A pfet_01v8_lvt carries the injection where the specification names an nfet_01v8_lvt, and
        beta and the wrong pull miss their targets.
      - High
      - An nfet switch with a boosted gate and a well from the swing controller's reference was
        built and measured (beta 0.04 to 0.73), but held the ring only loosely at ss in the loop,
-       so the transmission gate stays. Open.
-     - Rows injection_beta, injection_wrong_pull and injection_well (inject bench), listed in
-       signoff/pending with their figures.
+       so the transmission gate stays. Its driver and series poly were resized, which moved
+       beta from 0.69 to 0.93 down to 0.62 to 0.83. A weaker gate lost lock. Open.
+     - Row injection_beta (inject bench), listed in signoff/pending with its figures. Rows
+       injection_wrong_pull (0.23 to 1.14 ps) and injection_well are met.
    * - R4
      - No pulse reached the ring at ss.
      - High
      - The divider's window path and pulsegen's enable gate were widened, so the window opens
        sooner with a sharper edge.
-     - Row lock at ss: locked, spur -42.1 dBc (loop bench, schematic). The model's row capture
+     - Row lock at ss: locked, spur -45.3 dBc (loop bench, schematic). The model's row capture
        still misses 7 of 48 start phases at ss.
    * - R5
      - The loop was judged before it settled.
@@ -241,8 +242,9 @@ by running CI on a clean clone. The figures in the last column come from the run
      - A well at the crossing forward-biases the switch's junctions.
      - High
      - The nfet switch's well sat 198 to 241 mV above the reference, but that switch was not
-       taken. The transmission gate's well sits 428 to 474 mV above it, with no junction current.
-     - Rows injection_well (missed, listed) and injection_junction (met).
+       taken. The transmission gate's p-well is tapped at 0.4 vdd, 257 to 285 mV above it,
+       with no junction current.
+     - Rows injection_well and injection_junction (inject bench). Met.
    * - R9
      - A hand-over to the fine step after eight toggles leaves a 7.7 us walk.
      - High

@@ -394,6 +394,54 @@ another run, the figures come from the injection bench, run as
        landed transmission gate locks at tt, ss and ff with spurs of -44.6, -42.1 and
        -43.9 dBc and a steady detector error (loop bench, schematic), but misses beta and the
        wrong pull at ff, which stay in signoff/pending.
+   * - With the transmission gate's series poly (XR11, XR12) lengthened from 2.5 to 10 um
+       (about 210 to 640 ohm each), beta was 0.497 (ss, -40 C), 0.498 (ss, 105 C), 0.607
+       (tt, -40 C), 0.582 (tt, 105 C), 0.659 (ff, -40 C) and 0.580 (ff, 105 C), and the wrong
+       pull 0.23, 0.25, 7.6, 0.63, 82.4 and 57.0 ps at the same points. At 6 um beta was
+       0.585 (ss, 105 C), 0.715 (tt, -40 C) and 0.774 (ff, -40 C). Both lengths were run
+       through ``measure_beta`` on the inject bench's decks (schematic).
+     - beta at ss was 0.76 of beta at ff, -40 C at both lengths, because the poly tracks the
+       stage's own poly loads. The spread comes from elsewhere. With the nfet half's gate
+       tied off beta moved by 0.006 or less (0.504 and 0.662 at ss, 105 C and ff, -40 C), and a
+       32 um pmos raised both ends alike (0.536 and 0.698).
+     - The switch's gate driver was resized next (see the next entry).
+   * - With the poly at 10 um and the gate driver (XM1, XM3, XM4, XM6) scaled, beta at ss,
+       105 C and ff, -40 C was 0.561 and 0.681 at twice the width, 0.551 and 0.671 at three
+       times and 0.517 and 0.654 at four times. With only the window side (XM3, XM6) at three
+       times it was 0.511 and 0.659, and with a strong pull-down and a weak pulse-side pull-up
+       (XM1 2.5 um, XM4 9.5 um, XM6 28 um) 0.441 and 0.611. A 12 um pmos with the driver
+       doubled gave 0.525 and 0.658 (``measure_beta`` on the inject bench's decks, schematic).
+     - The driver's delay moves the switch's on-time later than the pulse, most at ss, and a
+       later on-time lowers beta there. Beyond twice the width the driver's inputs load inj
+       and slow the pulse itself. Three times the window side also took the wrong pull at ff,
+       -40 C from 82 to under 2 ps, because the switch then turns off as soon as the window closes.
+     - The pulse side is doubled (XM1 10 um, XM4 14 um), and pulsegen's copy of the switch
+       gate (XM29) is doubled with it so that refd keeps the same load. The window side is
+       three times (XM3 15 um, XM6 21 um). beta at ss is then 0.82 of beta at ff, -40 C.
+   * - With that driver, the poly at 12.5 um and the p-well tapped at 0.4 vdd, beta was 0.471
+       (ss, -40 C), 0.520 (ss, 105 C), 0.604 (tt, -40 C), 0.597 (tt, 105 C), 0.631 (ff, -40 C)
+       and 0.562 (ff, 105 C), the wrong pull 0.23 to 1.13 ps, the well 257 to 285 mV above
+       the low-level reference and the junction current 0 (inject bench, schematic). But the
+       loop did not lock at ratio 8. The detector error stayed at -496, -657 and -411 ps at
+       tt, ss and ff, with spurs of -39.4, -49.7 and -43.8 dBc (loop bench, schematic).
+     - A switch this weak advances the ring at every error within an eighth of a period of
+       the crossing: by 8 to 24 ps for a ring that leads by 1/16 of a period and by 27 to 48 ps
+       at zero error. No point near the crossing then has zero correction, and the ring slid
+       to the edge of the window, a third to a half of a period away from refd.
+     - The poly goes back to 5.5 um, where a ring that leads by 1/16 of a period is still
+       retarded by 6 to 22 ps. The driver and the well tap stay.
+   * - With the poly at 5.5 um (about 380 ohm each), beta is 0.620 (ss, -40 C), 0.667 (ss,
+       105 C), 0.780 (tt, -40 C), 0.737 (tt, 105 C), 0.826 (ff, -40 C) and 0.741 (ff, 105 C),
+       against 0.69 to 0.93 before. The wrong pull is 0.23 to 1.14 ps, the well 257 to 285 mV
+       above the low-level reference and the junction current 0 (inject bench, schematic).
+       The loop locks at tt, ss and ff with spurs of -46.7, -45.3 and -45.1 dBc and steady
+       detector errors of -54, -85 and -50 ps (loop bench, ratio 8, schematic).
+     - beta and the restoring side of the phase response fall together. The gate must still
+       retard a ring that leads the pulse, which takes a fitted beta near 0.62 at ss, and beta
+       at ff, -40 C is then 1.33 times that at ss, -40 C.
+     - Open. beta stays in the pending list. A lower beta with a restoring zero needs a pulse
+       that acts only up to the wanted crossing, or a refd that follows the point of least
+       correction.
 
 Loop model and its bench
 ------------------------

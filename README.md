@@ -40,9 +40,12 @@ of that landing.
 |---|---|---|---|---|---|---|
 | tt, 1.8 V, 27 C | 6 | 600 | 1 | -46.5 | 5.20 | 0.5 |
 | tt, 1.8 V, 27 C | 7 | 700 | 1 | -45.8 | 5.16 | 1.5 |
-| tt, 1.8 V, 27 C | 8 | 800 | 1 | -44.6 | 5.35 | 0.4 |
-| ss, 1.71 V, 105 C | 8 | 800 | 1 | -42.1 | 4.33 | 1.4 |
-| ff, 1.89 V, -40 C | 8 | 800 | 1 | -43.9 | 6.93 | 0.3 |
+| tt, 1.8 V, 27 C | 8 | 800 | 1 | -46.7 | 5.45 | 4.2 |
+| ss, 1.71 V, 105 C | 8 | 800 | 1 | -45.3 | 4.42 | 2.5 |
+| ff, 1.89 V, -40 C | 8 | 800 | 1 | -45.1 | 7.05 | 0.8 |
+
+The ratio 8 rows were run after the injection gate was resized. The ratio 6 and 7 rows are
+from the gate before it.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -87,12 +90,12 @@ folder).
 
 | Corner | Temp (C) | beta, 0.5 to 0.6 | Kick (ps) | Wrong pull (ps), at most 10 | Well above the low-level reference (mV), at most 350 | Junction current at 105 C (uA) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 0.86 (missed) | 17.4 | 8.5 | 451 (missed) | |
-| tt | 105 | 0.77 (missed) | 5.2 | 10.4 (missed) | 451 (missed) | 0.000 |
-| ss, 1.71 V | -40 | 0.72 (missed) | 7.8 | 0.3 | 428 (missed) | |
-| ss, 1.71 V | 105 | 0.69 (missed) | 0.3 | 0.2 | 429 (missed) | 0.000 |
-| ff, 1.89 V | -40 | 0.93 (missed) | 25.7 | 99.6 (missed) | 473 (missed) | |
-| ff, 1.89 V | 105 | 0.79 (missed) | 8.6 | 64.1 (missed) | 474 (missed) | 0.000 |
+| tt | -40 | 0.780 (missed) | 38.9 | 0.2 | 271 | |
+| tt | 105 | 0.737 (missed) | 27.5 | 0.7 | 271 | 0.000 |
+| ss, 1.71 V | -40 | 0.620 (missed) | 25.0 | 0.4 | 257 | |
+| ss, 1.71 V | 105 | 0.667 (missed) | 20.6 | 1.1 | 258 | 0.000 |
+| ff, 1.89 V | -40 | 0.826 (missed) | 46.2 | 0.6 | 284 | |
+| ff, 1.89 V | 105 | 0.741 (missed) | 30.3 | 0.9 | 285 | 0.000 |
 
 ![Phase response](doc/phase_response.png)
 
@@ -103,6 +106,11 @@ injection. An nfet_01v8_lvt switch with a boosted gate and a well derived from t
 controller's reference was built and measured (beta 0.04 to 0.73, wrong pull under 0.3 ps, well
 198 to 241 mV above the reference), but in the loop it held the ring only loosely at ss, so it
 was not taken. `doc/failures.rst` records both.
+
+The gate's driver and series poly have since been resized and its p-well is tapped at 0.4 vdd,
+which moved beta from 0.69 to 0.93 down to 0.62 to 0.83 and met the wrong pull and the well. A weaker gate
+(beta 0.47 to 0.63) no longer retards a ring that leads the pulse, and the loop then did not
+lock. The attempts are listed under Injection switch in the design failures.
 
 ### Detector and power-up (schematic)
 
