@@ -55,13 +55,14 @@ XC4 trim_2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=4.85 $ 2 trim units
 XM32 trim_4 t2 copy vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ switch scaled with its capacitor
 XC5 trim_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=9.85 $ 4 trim units
 
-* add half the pulse width and the ring slope
-* Two stages ahead of the half-width chain stand for the slower crossing that a pulse
-* leaves behind. The lock point then sits where the injection corrects least.
-XM63 ahead_1 copy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the width chain
-XM64 ahead_1 copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.23 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the width chain
-XM65 ahead_2 ahead_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the width chain
-XM66 ahead_2 ahead_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.23 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the width chain
+* add half the pulse width and the pulled crossing's delay
+* Two minimum-length stages ahead of the half-width chain stand for the later converter
+* edge that a pulse at the crossing leaves behind, so the detector's zero sits where the
+* injection corrects least.
+XM63 ahead_1 copy vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the pulled edge's share of refd
+XM64 ahead_1 copy vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x nmos for equal edges
+XM65 ahead_2 ahead_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XM63
+XM66 ahead_2 ahead_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as XM64
 XM33 half_1 ahead_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the width chain, L tunes refd
 XM34 half_1 ahead_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.31 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the width chain, L tunes refd
 XM35 half_2 half_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the width chain, L tunes refd

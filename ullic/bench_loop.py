@@ -32,6 +32,11 @@ SLIP_LIMIT = 0.25
 CORRECTION_LIMIT = 0.03
 TREND_LIMIT = 0.01
 
+# Fewest periods of the judged window in which the detector must give each decision
+# A detector held on one side walks the code at the fine step, so the correction still
+# grows at about 10 ps a period every 64 periods while the trend test passes.
+BALANCE_SHARE = 1 / 8
+
 # Frequency step after the judged window, for the comparison with the model
 STEP = 1e-3
 STEP_PERIODS = 64
@@ -461,7 +466,12 @@ def analyse(setting, raw):
     complete = len(judged_slips) >= JUDGED_PERIODS - 1 and len(judged_corrections) >= JUDGED_PERIODS - 1
     slip_ok = np.abs(judged_slips) < SLIP_LIMIT * t_out
     correction_ok = np.abs(judged_corrections) < CORRECTION_LIMIT * t_out
-    locked = bool(settled and lock_held and complete and slip_ok.all() and correction_ok.all())
+    # Read each decision half a period after its refd edge
+    judged_refds = refds[(refds >= window[0]) & (refds < window[1] - T_REF / 2)]
+    decisions = raw["v(early)"][np.searchsorted(time, judged_refds + T_REF / 2)] > vdd / 2
+    early_share = float(np.mean(decisions)) if len(decisions) else 0.0
+    balanced = min(early_share, 1 - early_share) >= BALANCE_SHARE
+    locked = bool(settled and balanced and lock_held and complete and slip_ok.all() and correction_ok.all())
     if not len(judged_corrections):
         judged_corrections = np.array([np.nan])
 
@@ -483,6 +493,7 @@ def analyse(setting, raw):
     return {
         "locked": int(locked), "spur_dbc": spur_dbc, "power_mw": power * 1e3,
         "trend_ps": trend * 1e12, "settled": int(settled), "lock_held": int(lock_held),
+        "early_share": early_share, "balanced": int(balanced),
         "initial_phase_deg": initial, "lock_ns": (settle - pulses[0]) * 1e9,
         "slip_max_ps": np.max(np.abs(judged_slips)) * 1e12, "slip_mean_ps": np.mean(judged_slips) * 1e12,
         "correction_max_ps": np.max(np.abs(judged_corrections)) * 1e12,
@@ -630,12 +641,15 @@ def run_loop(setting):
     report(f"per-period correction: mean {result['correction_mean_ps']:.1f} ps, worst {result['correction_max_ps']:.1f} ps")
     report(f"correction trend over the {TREND_PERIODS} periods before the judged window: {result['trend_ps']:.1f} ps "
            f"(settled below {TREND_LIMIT * T_REF / setting.ratio * 1e12:.1f} ps: {'yes' if result['settled'] else 'no'})")
+    report(f"detector early in {result['early_share'] * 100:.0f} % of the judged periods "
+           f"(both decisions in at least {BALANCE_SHARE * 100:.1f} %: {'yes' if result['balanced'] else 'no'})")
     report(f"lock from the logic held through the run: {'yes' if result['lock_held'] else 'no'}")
     print(f"band = {band}")
     print(f"preset_code = {code}")
     print(f"preset_fraction = {fraction}")
     print(f"trend_ps = {result['trend_ps']:.2f}")
     print(f"settled = {result['settled']}")
+    print(f"balanced = {result['balanced']}")
     print(f"lock_held = {result['lock_held']}")
     print(f"locked = {result['locked']}")
     print(f"spur_dbc = {result['spur_dbc']:.2f}")
