@@ -224,8 +224,10 @@ by running CI on a clean clone. The figures in the last column come from the run
      - Medium
      - The integrator's fraction and idac's filter are preset from the calibration, and a run is
        locked only if the correction's drift across the 32 periods before the judged window is
-       under 1 % of an output period.
-     - The loop bench prints trend_ps and settled with every run: 0.3 to 1.5 ps.
+       under 1 % of an output period and the detector gives each decision in at least an eighth
+       of the judged periods.
+     - The loop bench prints trend_ps, settled and balanced with every run. The detector was
+       still one-sided at the end of every run (rows lock and lock_typical, listed).
    * - R6
      - The logic drove the analog inputs from ideal bridges, and the gate was opened by an
        override.

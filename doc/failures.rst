@@ -245,6 +245,33 @@ ratio=8``) on the schematic, after the loop was changed to start in lock with it
        share of the error that the pulse leaves (beta 0.7 to 0.9), and the integrator at 1/256
        LSB a period walks in one direction until the divided edge crosses refd.
      - Open. The model does not reproduce it, so row model_agreement is listed.
+   * - Read again with a test of the detector's decisions, every loop run so far held the
+       detector on one side: early in all 32 judged periods at tt (ratios 6, 7 and 8), ss and ff,
+       with div 2.5 to 45 ps ahead of refd. The trend test passed because the code walks at only
+       1/256 LSB a period, which moves the correction by about 6 ps over 32 periods.
+     - refd's replica did not put the detector's zero where the injection corrects least, and
+       with the pulled crossing a step of the ring's phase moves div by only (1 - beta) of it,
+       so the fine step needs about 60 to 150 periods to walk div onto refd.
+     - The loop bench now also requires each decision in at least an eighth of the judged
+       periods (balanced), and refd's replica was retuned (next entry). Open: with the retuned
+       replica div still sits 3.8 to 9.5 ps ahead of refd at the end of the 75-period run, so
+       rows lock and lock_typical are listed.
+   * - Once the gate was resized, div sat 54, 85 and 50 ps ahead of refd at tt, ss and ff (ratio
+       8). Four replicas were run. Without the two stages that stand for the pulled converter
+       edge, div fell 32 and 50 ps behind refd at tt and ss and balanced at ff (early in half
+       of the periods). Two minimum-length stages of minimum width left div 10, 33 and 18 ps
+       ahead. Two minimum-length stages of twice that width left it 3.8, 9.5 and 6.7 ps ahead,
+       with spurs of -46.0, -45.7 and -45.4 dBc while the code walked (loop bench, schematic).
+     - The weaker gate delays the pulled crossing's converter edge less than the landed gate, and
+       the stand-in stages of the old replica were sized for the landed gate.
+     - The wide minimum-length stages were taken, within the 10 ps that the detector's offset and
+       the replica may share. The detector's zero still differs between corners by about 6 ps,
+       more than the walk can absorb within the run.
+   * - After the power-up bench was cut down to the ring's cells, every loop and model run failed
+       with "unknown subckt" for the reference buffer.
+     - The edit that cut the power-up bench's cell list in the configuration replaced the same
+       list in the loop and model benches, which were written alike.
+     - The two benches list every leaf cell again.
 
 
 Controllers' supply rejection

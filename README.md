@@ -237,9 +237,11 @@ ngspice's d_cosim. Every run takes its models and cells from the sign-off comman
    so the power figure holds only the analog blocks.
 5. The loop runs for 75 reference periods: 5 before the first pulse, 6 to pull in, 32 in the trend
    window and 32 judged. `locked` is 1 only if the correction's fitted drift across the trend
-   window is under 1 % of an output period, en stayed high from before the judged window to its
-   end, every divided edge in the judged window lies within a quarter output period of refd, and
-   every per-period correction stays within 3 % of an output period. The per-period correction is
+   window is under 1 % of an output period, the detector called early in at least an eighth and
+   at most seven eighths of the judged periods (`balanced`, so the tracking loop is toggling
+   rather than walking), en stayed high from before the judged window to its end, every divided
+   edge in the judged window lies within a quarter output period of refd, and every per-period
+   correction stays within 3 % of an output period. The per-period correction is
    N times the median ring period in that reference period less the reference period.
 6. `spur_dbc` comes from the rising edges of clk_out over the judged window (`ullic/spur.py`), and
    `power_mw` from the supply current over the same window.
