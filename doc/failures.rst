@@ -534,6 +534,18 @@ which measures the blocks on the schematic and runs the sampled model with those
        delay once. At tt the jitter fell to 13.5 ps (ratio 6, 1 MHz) with a coefficient of
        -332 ps/V. The phase sweep was also made twice as dense within a sixteenth of a period
        of the crossing (18 phases), where the divider's converter edge moves fastest.
+   * - After the injection gate's resizing and refd's retuning, the model's rows fell back at
+       ss and at ratio 6: capture from 2 of 48 start phases at ss, deterministic jitter 46.3 ps at
+       tt and 1257 ps at ss (both at ratio 6, 1 MHz), and cold start in 22.2 us at tt, ratio 6,
+       with none at ss. At ratios 7 and 8 the tt jitter fell to 7.5 ps.
+     - The model's referred skew is now -59, -83 and -67 ps at tt, ss and ff. It is a fixed time,
+       so at ratio 6 it sets the lock nearer the edge of the phase response, where ripple takes
+       the ring past the point of zero correction. At ss the resized gate's response also has a
+       wrong-way lobe from 0.2 to 0.33 of a period ahead of the crossing.
+     - Open. The transistor loop centred its detector within 9.5 ps at ratio 8 with the same
+       replica, so the model's skew, taken from separate free-running and injected runs, is the
+       first suspect. The logic bench's failures fell from 15 to 6 with these tables.
+
 
 Detector and power-up benches
 -----------------------------

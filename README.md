@@ -145,9 +145,9 @@ sampled loop model, and runs the logic's RTL around it in Icarus through cocotb 
 
 | Corner | Deterministic jitter (ps), at most 12 | Cold start to lock (us), at most 20 | Code margin after a temperature or supply move (codes), at least 1 | Start phases that miss lock, of 48 |
 |---|---|---|---|---|
-| tt | 71.2 (missed) | 17.1 | 2 | 0 |
-| ss, 1.71 V, 105 C | 20.5 (missed) | 19.3 | 11 | 7 (missed) |
-| ff, 1.89 V, -40 C | 5.4 | 16.2 | 8 | 0 |
+| tt | 46.3 (missed) | 22.2 (missed) | 1 | 0 |
+| ss, 1.71 V, 105 C | 1257 (missed) | no lock (missed) | 10 | 46 (missed) |
+| ff, 1.89 V, -40 C | 9.7 | 17.7 | 11 | 0 |
 
 ![Acquisition in the model](doc/model_acquisition.png)
 
@@ -155,21 +155,25 @@ The plot shows the model's acquisition at tt and ratio 8 from divider sync to lo
 a quarter period behind and the committed tables (`make doc-plots`). The full cold start from
 reset runs the RTL around the model in the model bench.
 
-The model's tracking bandwidth at the 1/256 LSB step, where the ring follows a 0.1 % reference
-frequency modulation 3 dB down, is 491 to 549 kHz at tt, 350 to 417 kHz at ss and 602 to 673 kHz
-at ff over ratios 6 to 8 (`model.tracking_bandwidth`, committed tables). The model does not yet agree
-with the transistor loop. It places the lock 82 to 244 ps a period from the pulse, where the loop
-bench finds 11 to 26 ps. After a 0.1 % reference step (`make agreement CORNER=tt`) the
-transistor detector said early in all 64 periods and the accumulator fell 0.250 LSB, where the
-model toggled and moved 0.031 LSB, so `model_err_pct` is 700 % against 20 %. Its jitter figures
-are therefore listed as open, not as a verdict on the ring.
+These figures come from development runs of the model bench after the injection gate was
+resized and refd was retuned (`signoff sim signoff/ullic.toml model --corner C`), and the
+committed tables (`make model-tables`) come from the same runs. The worst jitter is at ratio 6
+and 1 MHz. At tt, ratios 7 and 8 give 7.5 ps. Before the gate and refd changes the same bench
+gave 13.5, 20.6 and 5.9 ps, cold starts of 17.1, 19.3 and 16.2 us and 7 misses at ss.
+
+The model does not yet agree with the transistor loop. Its referred skew (-59, -83 and -67 ps
+at tt, ss and ff) sets a lock point that the loop bench does not show, and at ss it leaves the
+ring near a wrong-way lobe of the phase response. `make agreement CORNER=tt` was last run before
+these changes and gave `model_err_pct` 700 % against 20 %. Its jitter, capture and cold-start
+figures are therefore listed as open, not as a verdict on the ring.
 
 ### Logic (logic bench)
 
 `signoff sim signoff/ullic.toml logic` runs the Icarus reset test (no unknown output after
 reset) and the cocotb cases around the model with its committed tables. With the tables measured
-at tt, ss and ff, 15 cases fail because the model's correction at lock exceeds 3 % of an output
-period; the row stays in `signoff/pending` and the bench prints every case with its reason.
+at tt, ss and ff, 6 cases fail: the three cold starts at ss reach no lock, and three tt cases
+lock in 20.6 to 22.2 us against 20 us. The row stays in `signoff/pending` and the bench prints
+every case with its reason.
 
 ## CI time
 
