@@ -30,31 +30,35 @@ every stage is loaded alike.
 
 Every figure below comes from the schematic with estimated wire loads, or from the model fed
 with block figures measured on that schematic. No block is drawn yet, so no figure comes from an
-extracted layout. The runs named below were made on 2026-12-20 in the session that built this
-version. CI reruns every bench through `signoff run` on each landing, and its log holds the figures
-of that landing.
+extracted layout. Unless a table says otherwise, its figures come from the clean-clone CI run of
+commit "Take the model tables from the bench after the gate and refd changes" (`signoff run
+signoff/ullic.toml`, recorded under CI time below). CI reruns every bench on each landing, and its
+log holds the figures of that landing.
 
 ### Closed loop (loop bench, schematic)
 
-| Corner | Ratio | Output (MHz) | Locked | Spur (dBc), at most -30 | Power (mW), at most 12 | Trend (ps) |
-|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 6 | 600 | 1 | -46.5 | 5.20 | 0.5 |
-| tt, 1.8 V, 27 C | 7 | 700 | 1 | -45.8 | 5.16 | 1.5 |
-| tt, 1.8 V, 27 C | 8 | 800 | 1 | -46.7 | 5.45 | 4.2 |
-| ss, 1.71 V, 105 C | 8 | 800 | 1 | -45.3 | 4.42 | 2.5 |
-| ff, 1.89 V, -40 C | 8 | 800 | 1 | -45.1 | 7.05 | 0.8 |
+| Corner | Ratio | Output (MHz) | Locked | Detector early (% of judged periods) | div - refd (ps) | Spur (dBc), at most -30 | Power (mW), at most 12 | Trend (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 6 | 600 | 0 (missed) | 0 | +17.0 | -44.1 | 4.98 | 13.2 |
+| tt, 1.8 V, 27 C | 7 | 700 | 1 | 22 | +3.2 | -42.5 | 5.27 | 10.1 |
+| tt, 1.8 V, 27 C | 8 | 800 | 0 (missed) | 100 | -3.8 | -46.0 | 5.46 | 11.0 |
+| ss, 1.71 V, 105 C | 8 | 800 | 0 (missed) | 100 | -9.5 | -45.7 | 4.42 | 3.0 |
+| ff, 1.89 V, -40 C | 8 | 800 | 0 (missed) | 100 | -6.7 | -45.4 | 7.05 | 0.4 |
 
-The ratio 8 rows were run after the injection gate was resized. The ratio 6 and 7 rows are
-from the gate before it.
+A run is locked only if the detector gives each decision in at least an eighth of the judged
+periods. Only ratio 7 does so. In the other runs div stays 3.8 to 17 ps from refd, and the code
+is still walking at the fine step when the 75-period run ends, because a step of the ring's phase
+moves the pulled crossing's divided edge by only about (1 - beta) of it. The spur is read while
+the code walks, so it is not yet the spur of the settled loop.
 
 ![Lock transient](doc/lock_transient.png)
 
 The lock transient above is the tt, ratio 8 run: the detector error, the per-period correction and
 the DAC code, with the trend window shaded light and the judged window dark.
 
-Every row comes from the loop bench in the clean-clone CI run recorded under CI time below
-(`signoff run signoff/ullic.toml`), and the development runs (`signoff sim signoff/ullic.toml loop
---corner C --at ratio=N`) on the same version gave the same figures. Each run starts in lock with
+Every row comes from the loop bench in the clean-clone CI run. The development runs at ratio 8
+(`signoff sim signoff/ullic.toml loop --corner C --at ratio=8`) on the same version gave the same
+figures. Each run starts in lock with
 the ring 90 to 96 degrees behind the reference. The trend is the fitted drift of the per-period
 correction over the 32 periods before the judged window, against a bound of 1 % of an output
 period. The power is that of every analog block, with the spine buffer driving 200 fF.
@@ -63,15 +67,15 @@ period. The power is that of every analog block, with the spine buffer driving 2
 
 | Corner | Temp (C) | f_low (MHz), at most 600 | f_high (MHz), at least 800 | Band overlap (%), at least 3 | Static supply sensitivity (%/%), at most 0.15 | Band 4, code 32 (MHz), stretch 560 to 840 |
 |---|---|---|---|---|---|---|
-| tt | -40 | 397.0 | 1260.2 | 12.32 | 0.096 | 718.4 |
-| tt | 27 | 383.9 | 1197.3 | 13.25 | 0.053 | 697.7 |
-| tt | 105 | 364.3 | 1107.6 | 13.10 | 0.105 | 662.7 |
-| ss, 1.71 V | -40 | 299.8 | 951.9 | 8.64 | 0.134 | 539.4 (missed) |
-| ss, 1.71 V | 27 | 289.5 | 906.5 | 10.25 | 0.097 | 525.2 (missed) |
-| ss, 1.71 V | 105 | 273.6 | 838.1 | 10.61 | 0.083 | 498.8 (missed) |
-| ff, 1.89 V | -40 | 553.2 | 1720.4 | 15.62 | 0.058 | 1000.0 (missed) |
-| ff, 1.89 V | 27 | 537.4 | 1631.6 | 15.81 | 0.085 | 971.0 (missed) |
-| ff, 1.89 V | 105 | 514.7 | 1514.0 | 15.10 | 0.144 | 926.8 (missed) |
+| tt | -40 | 395.4 | 1251.7 | 12.39 | 0.096 | 714.2 |
+| tt | 27 | 382.3 | 1189.5 | 13.32 | 0.053 | 693.7 |
+| tt | 105 | 362.8 | 1100.5 | 13.16 | 0.106 | 659.0 |
+| ss, 1.71 V | -40 | 298.5 | 944.9 | 8.72 | 0.133 | 536.1 (missed) |
+| ss, 1.71 V | 27 | 288.2 | 899.9 | 10.32 | 0.097 | 522.0 (missed) |
+| ss, 1.71 V | 105 | 272.4 | 832.2 | 10.67 | 0.083 | 495.7 (missed) |
+| ff, 1.89 V | -40 | 551.1 | 1710.6 | 15.69 | 0.057 | 994.8 (missed) |
+| ff, 1.89 V | 27 | 535.3 | 1622.6 | 15.86 | 0.086 | 966.1 (missed) |
+| ff, 1.89 V | 105 | 512.7 | 1505.8 | 15.16 | 0.145 | 922.2 (missed) |
 
 The same runs (`signoff sim signoff/ullic.toml osc --corner C`) measure the dynamic supply
 sensitivity with 10 mV peak to peak of ripple at 1, 2, 5, 10 and 15 MHz. The worst is 0.064 to
@@ -178,19 +182,16 @@ every case with its reason.
 ## CI time
 
 CI runs every bench at every corner through `signoff run`. The last whole `.ci/run` on a clean
-clone with an empty HOME (commit "List the search-sense fault as open while its row fails, and set
-every time-out from the CI run's times") ended SIGNOFF OPEN after 40 minutes 12 seconds on this
-8-core machine, over the 30-minute aim. It used 218 minutes of CPU, so a 2-core machine needs at
-least 109 minutes, added up from that CPU time: over the 100-minute limit and close to CI's 120.
-One more loop run of the same kind shared the machine for about 20 minutes of that run. The
-slowest runs were the loop (up to 18.7 minutes each), the power-up bench at ff, -40 C (15.9) and
-the model bench (12.2).
+clone with an empty HOME (commit "Take the model tables from the bench after the gate and refd
+changes, list the model rows that fell back, and list the capture misses at ss") ended SIGNOFF
+OPEN with exit 0 after 27 minutes 22 seconds on this 8-core machine, inside the 30-minute aim.
+It used 195 minutes of CPU (11599 s user and 91 s system, from `/usr/bin/time`), so a 2-core
+machine needs at least 97 minutes, added up from that CPU time. That is under the 100-minute
+limit with little margin, and no run was held to two cores.
 
-Each bench's time-out is at least twice its longest run in the two clean-clone CI runs: loop 50
-minutes (longest 20.1), model 35 (13.6), osc 18 (7.3), inject 8 (3.0), logic 3 (0.4) and bbpd 2
-(0.4). The power-up bench has since been cut to the cells on the ring's path. Its six runs took
-2.2 to 5.0 minutes each with three sharing this machine (19.6 minutes in all, against 49 in that
-CI run), and its time-out is 12 minutes.
+The benches' runs took, added up and longest: loop 70.0 minutes (15.9), osc 48.6 (6.0), model
+29.8 (10.2), inject 17.2 (3.2) and power-up 16.8 (3.9). Each bench's time-out is at least twice
+its longest run: loop 50 minutes, model 35, osc 18, power-up 12, inject 8, logic 3 and bbpd 2.
 
 ## Running it
 
