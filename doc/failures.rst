@@ -245,6 +245,15 @@ ratio=8``) on the schematic, after the loop was changed to start in lock with it
        share of the error that the pulse leaves (beta 0.7 to 0.9), and the integrator at 1/256
        LSB a period walks in one direction until the divided edge crosses refd.
      - Open. The model does not reproduce it, so row model_agreement is listed.
+   * - With the resized gate and the retuned refd, ``make agreement CORNER=tt`` gave 1550 %.
+       The correction over the 64 periods after the step summed 625 ps against the model's 771 ps,
+       and the transistor accumulator now rose 0.227 LSB, the right way for a faster reference,
+       but the model's moved only -0.016 LSB.
+     - The model's detector already toggles at its own lock point, so its accumulator barely
+       moves, while the transistor loop was still walking when the step came (detector early in
+       all 32 judged periods).
+     - Open. The figure divides by the model's accumulator change, which is near zero, and the
+       row stays listed until the model's lock point matches the loop's.
    * - Read again with a test of the detector's decisions, every loop run so far held the
        detector on one side: early in all 32 judged periods at tt (ratios 6, 7 and 8), ss and ff,
        with div 2.5 to 45 ps ahead of refd. The trend test passed because the code walks at only

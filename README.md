@@ -167,8 +167,11 @@ gave 13.5, 20.6 and 5.9 ps, cold starts of 17.1, 19.3 and 16.2 us and 7 misses a
 
 The model does not yet agree with the transistor loop. Its referred skew (-59, -83 and -67 ps
 at tt, ss and ff) sets a lock point that the loop bench does not show, and at ss it leaves the
-ring near a wrong-way lobe of the phase response. `make agreement CORNER=tt` was last run before
-these changes and gave `model_err_pct` 700 % against 20 %. Its jitter, capture and cold-start
+ring near a wrong-way lobe of the phase response. `make agreement CORNER=tt` on this version gave
+`model_err_pct` 1550 % against 20 %. The correction summed over the 64 periods after the 0.1 %
+step agrees within 19 % (625 ps against 771 ps), but the transistor accumulator rose 0.227 LSB
+where the model's moved -0.016 LSB, and the figure divides by that small change. Before these
+changes it gave 700 %. Its jitter, capture and cold-start
 figures are therefore listed as open, not as a verdict on the ring.
 
 ### Logic (logic bench)
