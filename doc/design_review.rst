@@ -200,8 +200,9 @@ by running CI on a clean clone. The figures in the last column come from the run
      - High
      - clk_out comes from stage 2 through its own converter. Stages 1 and 3 carry a dummy of the
        converter's input.
-     - Rows reference_spur_typical and reference_spur: -45.8 to -46.7 dBc at tt and -45.3 and
-       -45.1 dBc at ss and ff (loop bench, schematic). Met.
+     - Rows reference_spur_typical and reference_spur: -42.5 to -46.0 dBc at tt and -45.7 and
+       -45.4 dBc at ss and ff (loop bench, schematic, clean-clone CI run of 745adce). Met, but
+       read while the code was still walking at four of the five points (see R5).
    * - R3
      - A pfet_01v8_lvt carries the injection where the specification names an nfet_01v8_lvt, and
        beta and the wrong pull miss their targets.
@@ -217,8 +218,10 @@ by running CI on a clean clone. The figures in the last column come from the run
      - High
      - The divider's window path and pulsegen's enable gate were widened, so the window opens
        sooner with a sharper edge.
-     - Row lock at ss: locked, spur -45.3 dBc (loop bench, schematic). The model's row capture
-       still misses 7 of 48 start phases at ss.
+     - Row lock at ss: pulses reach the ring and the logic holds lock, spur -45.7 dBc, but the
+       detector is early in every judged period, so the bench gives locked 0 (loop bench,
+       schematic, clean-clone CI run of 745adce). The model's row capture misses 46 of 48 start
+       phases at ss (model bench, schematic blocks, same run).
    * - R5
      - The loop was judged before it settled.
      - Medium

@@ -470,7 +470,7 @@ another run, the figures come from the injection bench, run as
        105 C), 0.780 (tt, -40 C), 0.737 (tt, 105 C), 0.826 (ff, -40 C) and 0.741 (ff, 105 C),
        against 0.69 to 0.93 before. The wrong pull is 0.23 to 1.14 ps, the well 257 to 285 mV
        above the low-level reference and the junction current 0 (inject bench, schematic).
-       The loop locks at tt, ss and ff with spurs of -46.7, -45.3 and -45.1 dBc and steady
+       By the trend test then in use the loop locked at tt, ss and ff with spurs of -46.7, -45.3 and -45.1 dBc and steady
        detector errors of -54, -85 and -50 ps (loop bench, ratio 8, schematic).
      - beta and the restoring side of the phase response fall together. The gate must still
        retard a ring that leads the pulse, which takes a fitted beta near 0.62 at ss, and beta
