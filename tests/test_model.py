@@ -149,6 +149,18 @@ def test_committed_tables_load():
         model.corner_params("nokit")
 
 
+def test_each_ratio_takes_its_own_injection_figures():
+    print("giving ratio 6 its own skew and response, keyed and listed as in the bench's JSON")
+    table = {key: value for key, value in vars(flat_params()).items() if key != "_curves"}
+    table["ratios"] = {"6": {"skew": 80e-12, "prc_error": [-0.25, 0.0, 0.25], "prc_shift": [0.0, 0.0, -0.2]}}
+    params = model.from_table(table)
+    sixth = model.Plant(params, 6).params
+    assert sixth.skew == 80e-12
+    assert sixth.shift(0.25) == pytest.approx(-0.2)
+    assert model.Plant(params, 8).params.skew == 0.0
+    assert model.Plant(params, 7).params.shift(0.125) == pytest.approx(-0.6 * 0.125)
+
+
 def test_bad_ratio_fails():
     with pytest.raises(ValueError):
         model.Plant(flat_params(), ratio=5)

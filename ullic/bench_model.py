@@ -35,11 +35,22 @@ DAC_STEP_AT = 15e-9
 DAC_STEP_SPAN = 200e-9
 
 # Injection runs: step, ring periods after the pulse, and pulse phases in output periods
-# The phases are twice as dense within a sixteenth of a period of the crossing, where the
-# detector's edge moves fastest and the loop sets its lock point.
+# The phases are twice as dense from an eighth of a period ahead of the crossing to a
+# sixteenth behind it, where the detector's edge moves fastest and the loop sets its lock
+# point. A pulse half a period away lands on the falling crossing, where it moved the ring by
+# under a picosecond at every corner, so that phase is left out and the curve wraps across it.
 PRC_STEP = 20e-12
-PRC_PERIODS = 8
-PRC_PHASES = tuple(step / 32 for step in (-16, -12, -10, -8, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6, 8, 10, 12))
+PRC_PERIODS = 7
+PRC_PHASES = tuple(step / 32 for step in (-12, -10, -8, -6, -4, -3, -2, -1, 0, 1, 2, 4, 6, 8, 10, 12))
+
+# Injection runs restart from a snapshot of the settled ring, taken this long after the kick
+# The open bank units take about 12 ns to pump up to their own level, and every injected
+# run would otherwise repeat that start-up.
+SNAPSHOT_AT = 14e-9
+SNAPSHOT_SPAN = 6e-9
+RESTART_LEAD = 1.2e-9
+INJECTION_VECTORS = "v(op) v(on) v(source) v(ring_inj) v(refd) v(clk) v(div)"
+DIVIDER_BITS = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
 
 # Detector offset sweep, ps
 DETECTOR_SKEWS = tuple(range(-24, 25, 3))
@@ -53,6 +64,7 @@ CAPTURE_PHASES = 16
 CAPTURE_LIMIT = 3000
 COLD_START_LIMIT_US = 30
 DRIFT_RAMPS = {"temp": 12000, "vdd": 2000}
+LOCK_POINT_PERIODS = 600
 
 
 def report(text):
@@ -291,15 +303,21 @@ class Bench:
 
     # Injection
 
-    def injection_deck(self, band, runs):
-        """Ring, DAC, reference buffer, pulse generator, converters and divider, one reference edge."""
+    def injection_deck(self, settings, runs, state=None):
+        """Ring, DAC, reference buffer, pulse generator, converters and divider, one reference edge.
+
+        settings gives band, code and ratio, and each run gives the reference edge's delay. With a
+        state, the runs start from those node voltages instead of the kick.
+        """
         positive, negative = self.output_pair()
+        low, high = DIVIDER_BITS[settings["ratio"]]
         lines = self.top("Ring with one injected pulse")
-        lines += [f".param supply={self.vdd} band={band} code=32 delay=1", *self.ring_lines(converters=True)]
+        lines += [f".param supply={self.vdd} band={settings['band']} code={settings['code']}",
+                  *self.ring_lines(converters=True, kick=state is None)]
         lines.remove("vinj ring_inj vss 0")
         lines += [
             "* one reference edge through 50 ohm, 200 ps edges",
-            "vref source vss pulse(0 {supply} {delay} 200p 200p 4.8n 1)",
+            f"vref source vss pulse(0 {self.vdd} {runs[0][0]} 200p 200p 4.8n 1)",
             "rsource source ref_in 50",
             "vwin win_on vss {supply}", "ven inj_en vss {supply}",
             "vt2 t2 vss {supply}", "vt1 t1 vss 0", "vt0 t0 vss 0",
@@ -308,7 +326,8 @@ class Bench:
                           t2="t2", pulse="ring_inj", refd="refd"),
             self.instance("bbpd", "detector", div="div", refd="refd"),
             "* converters, divider and the spine",
-            "vr0 r0 vss 0", "vr1 r1 vss {supply}", "vsync sync vss 0", "ven_out en vss {supply}",
+            f"vr0 r0 vss {self.vdd * low:g}", f"vr1 r1 vss {self.vdd * high:g}", "vsync sync vss 0",
+            "ven_out en vss {supply}",
             self.instance("d2c", "divconv", op="op", on="on", clk="clk"),
             self.instance("div678", "divider", clk="clk", r0="r0", r1="r1", sync="sync", div="div", win="win"),
             self.instance("div2", "half", div="div", cnt="cnt"),
@@ -318,76 +337,157 @@ class Bench:
         else:
             lines += [self.instance("d2c", "outconv", op=positive, on=negative, clk="clkb"),
                       self.instance("spine_buf", "spine", clk="clkb", en="en", clk_out="clk_out")]
-        lines += [
-            "xspine clk_out vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8",
-            ".option method=trap noinit",
-            ".control",
-        ]
-        for name, delay, stop, step, raw in runs:
-            lines += [f"alterparam delay={delay}", "reset", f"tran 5p {stop:.4e} 0 {step:.3e}",
-                      f"write {raw} v(op) v(on) v(source) v(ring_inj) v(refd) v(clk) v(div)"]
+        lines.append("xspine clk_out vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8")
+        if state is not None:
+            driven = {line.split()[1].lower() for line in lines if line[:1].lower() == "v"}
+            lines = [line for line in lines if not line.startswith(".ic ")]
+            lines += [f".ic v({node})={value:.6g}" for node, value in sorted(state.items()) if node not in driven]
+        lines += [".option method=trap noinit", ".control"]
+
+        # Move the reference edge with alter, because reset parses the whole deck again
+        for index, (delay, stop, start, raw, vectors) in enumerate(runs):
+            if index:
+                lines.append(f"alter @vref[pulse] = [ 0 {self.vdd} {delay} 200p 200p 4.8n 1 ]")
+            lines += [f"tran 5p {stop:.4e} {start:.4e} {PRC_STEP:.3e}", f"write {raw} {vectors}".rstrip()]
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def free_for_injection(self, band, frequency):
-        """The ring without a pulse, run as long as the injected runs."""
-        stop = bench_inject.INJECT_AFTER + (PRC_PERIODS + 2) / frequency
-        free = self.folder / "prc_free.raw"
-        self.spice("prc_free", self.injection_deck(band, [("free", 1, stop, PRC_STEP, free)]))
-        return free, stop
+    def settled_state(self, ratio, band, code):
+        """Every node voltage of the injection deck once the ring has settled, without a pulse.
 
-    def phase_response(self, band, free, stop, pulse_delay):
-        """Crossing shift against pulse phase, the converter's edge and refd."""
-        base = bench_inject.ring_crossings(free)[1]
-        late = base[base > SETTLE]
-        period = float(np.mean(np.diff(late)))
-        target = late[late > bench_inject.INJECT_AFTER][0]
+        Returns the node voltages at the end of the settling run and the ring's last crossings,
+        timed from that end.
+        """
+        name = f"prc_{ratio}_settle_{code}"
+        settings = {"band": band, "code": code, "ratio": ratio}
+        self.spice(name, self.injection_deck(settings, [(1, SNAPSHOT_AT, SNAPSHOT_AT - SNAPSHOT_SPAN,
+                                                         f"{name}.raw", "")]))
+        plot = rawfile.read(self.folder / f"{name}.raw")
+        state = {}
+        for vector in plot.names:
+            match = re.fullmatch(r"v\(([^()#]+)\)|([^()#]+)", vector.lower())
+            if match and vector.lower() != "time":
+                state[match.group(1) or match.group(2)] = float(plot[vector][-1])
+        if "op" not in state or "on" not in state:
+            raise Failure(f"{name}.raw holds no ring outputs to restart from")
+        crossings = edges.crossings(plot["time"], plot["v(op)"] - plot["v(on)"], 0.0, "rise")
+        if crossings.size < 3:
+            raise Failure(f"ratio {ratio}: the ring made {crossings.size} crossings in the last "
+                          f"{SNAPSHOT_SPAN * 1e9:g} ns before the snapshot")
+        return state, crossings - plot["time"][-1]
 
-        # Inject at every phase, in two processes
+    def converter_scale(self, band, row):
+        """Frequency with the converters and divider over the table's, from ratio 8's settled ring.
+
+        The free-running decks load the ring with stand-ins for the converters, which load it
+        more than the converters do, so each ratio's code is taken from the table scaled by this.
+        """
+        code = lock_code(row, 8 * model.F_REF)
+        state, before = self.settled_state(8, band, code)
+        settled = 1 / float(np.mean(np.diff(before)))
+        scale = settled / table_frequency(row, code)
+        report(f"ratio 8: band {band} code {code} settles at {settled / 1e6:.1f} MHz with the converters, "
+               f"{(scale - 1) * 100:+.1f} % off the table")
+        return scale, code, (state, before)
+
+    def injection_start(self, ratio, band, row, scale, probe=None):
+        """The settled ring at the ratio's own frequency, and its free run from the snapshot.
+
+        probe is a settled state at a known code, used where the ratio takes that code.
+        """
+        target_frequency = ratio * model.F_REF
+        code = lock_code([value * scale for value in row], target_frequency)
+        if probe and probe[0] == code:
+            state, before = probe[1]
+        else:
+            state, before = self.settled_state(ratio, band, code)
+
+        # Settle again where the band's own scale puts the ratio more than a code away
+        settled = 1 / float(np.mean(np.diff(before)))
+        own = lock_code([value * settled / table_frequency(row, code) for value in row], target_frequency)
+        report(f"ratio {ratio}: band {band} code {code} settles at {settled / 1e6:.1f} MHz"
+               + (f", so it settles again at code {own}" if abs(own - code) > 1 else ""))
+        if abs(own - code) > 1:
+            code = own
+            state, before = self.settled_state(ratio, band, code)
+
+        # Run on from the snapshot without a pulse, as the injected runs' reference
+        period = float(np.mean(np.diff(before)))
+        expected = before[-1] + period * np.arange(1, PRC_PERIODS + 8)
+        stop = float(expected[expected > RESTART_LEAD][0]) + (PRC_PERIODS + 2) * period
+        positive, negative = self.output_pair()
+        name = f"prc_{ratio}_free"
+        self.spice(name, self.injection_deck({"band": band, "code": code, "ratio": ratio},
+                                             [(1, stop, 0.0, f"{name}.raw",
+                                               f"{INJECTION_VECTORS} v({positive}) v({negative}) v(clk_out)")],
+                                             state))
+        free = rawfile.read(self.folder / f"{name}.raw")
+        base = edges.crossings(free["time"], free["v(op)"] - free["v(on)"], 0.0, "rise")
+        target = float(base[base > RESTART_LEAD][0])
+        return {"band": band, "code": code, "state": state, "target": target, "stop": stop,
+                "period": float(np.mean(np.diff(base)))}
+
+    def injection_runs(self, ratio, start, pulse_delay):
+        """Two decks of one pulse at each phase, restarted from the settled state."""
         runs = []
         for index, error in enumerate(PRC_PHASES):
             # The source reaches half supply half-way up its 200 ps edge
-            delay = target - error * period - pulse_delay - 100e-12
-            runs.append((f"inject {index}", f"{delay:.6e}", stop, PRC_STEP, f"prc_{index}.raw"))
-        halves = [runs[:len(runs) // 2], runs[len(runs) // 2:]]
-        with ThreadPoolExecutor(SPICE_PROCESSES) as pool:
-            list(pool.map(lambda item: self.spice(f"prc_{item[0]}", self.injection_deck(band, item[1])),
-                          [("a", halves[0]), ("b", halves[1])]))
+            delay = start["target"] - error * start["period"] - pulse_delay - 100e-12
+            runs.append((f"{delay:.6e}", start["stop"], 0.0, f"prc_{ratio}_{index}.raw", INJECTION_VECTORS))
+        settings = {"band": start["band"], "code": start["code"], "ratio": ratio}
+        middle = len(runs) // 2
+        return [(f"prc_{ratio}_{half}", self.injection_deck(settings, part, start["state"]))
+                for half, part in (("a", runs[:middle]), ("b", runs[middle:]))]
 
-        free_plot = rawfile.read(free)
-        free_clock = edges.crossings(free_plot["time"], free_plot["v(clk)"], self.vdd / 2, "rise")
+    def phase_response(self, ratio, target):
+        """Crossing shift against pulse phase, the converter's edge, refd and the output path."""
+        supply = self.vdd
+        positive, negative = self.output_pair()
+        free_plot = rawfile.read(self.folder / f"prc_{ratio}_free.raw")
+        free_time = free_plot["time"]
+        base = edges.crossings(free_time, free_plot["v(op)"] - free_plot["v(on)"], 0.0, "rise")
+        period = float(np.mean(np.diff(base)))
+
+        # Time the converter, the divider's flop and the output path in the free run
+        # clk_out is timed from the output stage's own crossing, because the ring's crossing to
+        # clk_out lies near a whole period at some corners.
+        free_clock = edges.crossings(free_time, free_plot["v(clk)"], supply / 2, "rise")
         own_edge = free_clock[free_clock > target][0]
-        flop = follow_delay(free_clock[free_clock > SETTLE],
-                            edges.crossings(free_plot["time"], free_plot["v(div)"], self.vdd / 2, "rise"), fewest=1)
+        flop = follow_delay(free_clock, edges.crossings(free_time, free_plot["v(div)"], supply / 2, "rise"),
+                            fewest=1)
+        output = edges.crossings(free_time, free_plot[f"v({positive})"] - free_plot[f"v({negative})"], 0.0, "rise")
+        output_delay = (follow_delay(base, output)
+                        + follow_delay(output, edges.crossings(free_time, free_plot["v(clk_out)"], supply / 2, "rise")))
+
         errors, shifts, detector, delays, refds = [], [], [], [], []
         for index, error in enumerate(PRC_PHASES):
-            plot = rawfile.read(self.folder / f"prc_{index}.raw")
+            plot = rawfile.read(self.folder / f"prc_{ratio}_{index}.raw")
             time_axis = plot["time"]
             rises = edges.crossings(time_axis, plot["v(op)"] - plot["v(on)"], 0.0, "rise")
-            pulse = edges.crossings(time_axis, plot["v(ring_inj)"], self.vdd / 2, "both")
-            pulse = pulse[pulse > bench_inject.INJECT_AFTER - period]
+            pulse = edges.crossings(time_axis, plot["v(ring_inj)"], supply / 2, "both")
             if pulse.size != 2:
-                raise Failure(f"injected run {index}: the pulse crossed half supply {pulse.size} times")
+                raise Failure(f"ratio {ratio}, injected run {index}: the pulse crossed half supply "
+                              f"{pulse.size} times")
             centre = pulse.mean()
-            source = edges.crossings(time_axis, plot["v(source)"], self.vdd / 2, "rise")[0]
-            refd = edges.crossings(time_axis, plot["v(refd)"], self.vdd / 2, "rise")
+            source = edges.crossings(time_axis, plot["v(source)"], supply / 2, "rise")[0]
+            refd = edges.crossings(time_axis, plot["v(refd)"], supply / 2, "rise")
             delays.append(centre - source)
             refds.append(refd[refd > source][0] - centre)
             after = rises[(rises > centre + bench_inject.RECOVERY * period) & (rises < base[-1])]
             if after.size < 3:
-                raise Failure(f"injected run {index}: {after.size} crossings after the pulse")
+                raise Failure(f"ratio {ratio}, injected run {index}: {after.size} crossings after the pulse")
             nearest = base[np.abs(base[None, :] - after[:, None]).argmin(axis=1)]
             errors.append((target - centre) / period)
             shifts.append(float(np.mean(after - nearest)) / period)
 
             # Time the converter's edge for the wanted crossing against the free run
-            clock = edges.crossings(time_axis, plot["v(clk)"], self.vdd / 2, "rise")
+            clock = edges.crossings(time_axis, plot["v(clk)"], supply / 2, "rise")
             detector.append(float(clock[np.argmin(np.abs(clock - own_edge))] - own_edge) / period)
         order = np.argsort(errors)
         return {"frequency": 1 / period, "errors": [float(errors[i]) for i in order],
                 "shifts": [float(shifts[i]) for i in order], "detector": [float(detector[i]) for i in order],
                 "converter": float(own_edge - target), "flop": flop, "pulse_delay": float(np.median(delays)),
-                "refd": float(np.median(refds))}
+                "refd": float(np.median(refds)), "output_delay": output_delay}
 
     # Timing of the reference, divider and detector paths
 
@@ -512,38 +612,56 @@ class Bench:
     def measure(self):
         started = time.time()
         with ThreadPoolExecutor(SPICE_PROCESSES) as pool:
-            frequency, slopes, chosen, middle = self.tables(pool)
+            frequency, slopes, chosen, _ = self.tables(pool)
             band = chosen[8]
-            report(f"ratio 8 runs in band {band}: ripple, DAC step, timing and injection runs")
+            report(f"ratio 8 runs in band {band}: ripple, DAC step and timing runs; injection runs in "
+                   + ", ".join(f"band {chosen[ratio]} for ratio {ratio}" for ratio in model.RATIOS))
+            rows = {ratio: frequency[self.temp][chosen[ratio]] for ratio in model.RATIOS}
+            probe = pool.submit(self.converter_scale, band, rows[8])
             ripples = [pool.submit(self.ripple, band, frequency, periods) for frequency, periods in RIPPLE_RUNS]
             step = pool.submit(self.dac_step, band)
             timing = pool.submit(lambda: (self.pulse_timing(), self.detector_offset()))
             paths = pool.submit(self.path_timing, band, 32)
-            free = pool.submit(self.free_for_injection, band, middle[band])
+            scale, code, settled = probe.result()
+            starts = {ratio: pool.submit(self.injection_start, ratio, chosen[ratio], rows[ratio], scale,
+                                         (code, settled) if ratio == 8 else None)
+                      for ratio in model.RATIOS}
             dynamic = {frequency: run.result() for (frequency, _), run in zip(RIPPLE_RUNS, ripples)}
             poles, dac_gain = step.result()
             (pulse, offset), path = timing.result(), paths.result()
-            free_raw, stop = free.result()
-        pulse_centre = pulse[1][0]
-        injection = self.phase_response(band, free_raw, stop, pulse_centre)
-        f_prc, prc_error, prc_shift = injection["frequency"], injection["errors"], injection["shifts"]
-        detector_shift = injection["detector"]
-        report(f"phase response at {f_prc / 1e6:.1f} MHz (shift of later crossings, and of the divider's "
-               f"converter edge for the wanted crossing):")
-        for error, shift, seen in zip(prc_error, prc_shift, detector_shift):
-            report(f"  lag {error:+.4f} T: shift {shift:+.4f} T ({shift / f_prc * 1e12:+.1f} ps), "
-                   f"converter edge {seen / f_prc * 1e12:+.1f} ps")
+            starts = {ratio: run.result() for ratio, run in starts.items()}
+
+            # Inject at every phase for each ratio, two decks a ratio
+            report(f"injection runs: {len(PRC_PHASES)} phases at each ratio, restarted from the settled ring")
+            decks = [deck for ratio in model.RATIOS for deck in self.injection_runs(ratio, starts[ratio], pulse[1][0])]
+            list(pool.map(lambda deck: self.spice(*deck), decks))
+        injections = {ratio: self.phase_response(ratio, starts[ratio]["target"]) for ratio in model.RATIOS}
 
         # Refer the detector's zero to the ring's phase before the pulse
         # div follows the wanted crossing by the converter and the divider's flop, and moves by the
         # converter edge's own shift where a pulse lands. early means div - refd below the
         # detector's own zero. Pulse, refd and converter come from the same injected runs.
-        # Time clk_out from the output stage's own crossing, because the ring's crossing
-        # to clk_out lies near a whole period at some corners and wraps between supplies.
-        out_delay = path[1][2] + path[1][1]
-        pulse_centre, converter, refd = injection["pulse_delay"], injection["converter"], injection["refd"]
-        flop = injection["flop"]
-        skew = converter + flop - refd - offset
+        ratios = {}
+        for ratio, injection in injections.items():
+            f_prc = injection["frequency"]
+            report(f"ratio {ratio}: phase response at {f_prc / 1e6:.1f} MHz (shift of later crossings, and of the "
+                   f"divider's converter edge for the wanted crossing):")
+            for error, shift, seen in zip(injection["errors"], injection["shifts"], injection["detector"]):
+                report(f"  lag {error:+.4f} T: shift {shift:+.4f} T ({shift / f_prc * 1e12:+.1f} ps), "
+                       f"converter edge {seen / f_prc * 1e12:+.1f} ps")
+            converter, flop, refd = injection["converter"], injection["flop"], injection["refd"]
+            ratios[ratio] = {
+                "prc_error": injection["errors"], "prc_shift": injection["shifts"],
+                "detector_shift": injection["detector"], "skew": converter + flop - refd - offset,
+                "pulse_delay": injection["pulse_delay"], "count_delay": converter + flop,
+                "output_delay": injection["output_delay"],
+            }
+            report(f"ratio {ratio}: pulse centre {injection['pulse_delay'] * 1e12:.1f} ps after the reference edge, "
+                   f"refd {refd * 1e12:.1f} ps after it; crossing to converter edge {converter * 1e12:.1f} ps, "
+                   f"converter to div {flop * 1e12:.1f} ps, crossing to clk_out "
+                   f"{injection['output_delay'] * 1e12:.1f} ps; referred skew {ratios[ratio]['skew'] * 1e12:+.1f} ps")
+
+        # Keep ratio 8's figures at the top level as the table's default
         supply_span = 2 * SUPPLY_STEP * self.vdd
         table = {
             "corner": self.corner, "vdd": self.vdd, "temp": self.temp,
@@ -554,21 +672,17 @@ class Bench:
             "supply_sensitivity": {int(band): value for band, value in slopes.items()},
             "dynamic_sensitivity": {0.0: (slopes[band], 0.0), **dynamic},
             "dac_poles": list(poles),
-            "prc_error": prc_error, "prc_shift": prc_shift, "detector_shift": detector_shift,
-            "skew": skew,
-            "pulse_delay": pulse_centre, "output_delay": out_delay, "count_delay": converter + flop,
+            **ratios[8],
             "pulse_delay_supply": (pulse[2][0] - pulse[0][0]) / supply_span,
             "output_delay_supply": (path[2][1] - path[0][1]) / supply_span,
+            "ratios": ratios,
         }
         for frequency, (gain, phase) in dynamic.items():
             report(f"dynamic supply sensitivity at {frequency / 1e6:g} MHz: {gain:.4f} %/% at {phase:.0f} degrees")
         report(f"DAC gain {dac_gain / 1e6:.3f} MHz a code in band {band}")
-        report(f"pulse centre {pulse_centre * 1e12:.1f} ps after the reference edge, refd {refd * 1e12:.1f} ps "
-               f"after the pulse centre")
-        report(f"crossing to converter edge {converter * 1e12:.1f} ps, converter to div {flop * 1e12:.1f} ps, "
-               f"crossing to output stage {path[1][2] * 1e12:.1f} ps, output stage to clk_out "
-               f"{path[1][1] * 1e12:.1f} ps")
-        report(f"detector zero {offset * 1e12:+.1f} ps (div minus refd); referred skew {skew * 1e12:+.1f} ps")
+        report(f"band {band} at code 32: crossing to output stage {path[1][2] * 1e12:.1f} ps, output stage to "
+               f"clk_out {path[1][1] * 1e12:.1f} ps, converter to div {path[1][0] * 1e12:.1f} ps")
+        report(f"detector zero {offset * 1e12:+.1f} ps (div minus refd)")
         report(f"pulse delay {table['pulse_delay_supply'] * 1e12:+.1f} ps/V, clk_out delay "
                f"{table['output_delay_supply'] * 1e12:+.1f} ps/V")
         report(f"block runs took {time.time() - started:.0f} s")
@@ -593,6 +707,18 @@ def subcircuit_ports(text):
 
 def nearest_band(middle, target):
     return min(middle, key=lambda band: abs(middle[band] - target))
+
+
+def table_frequency(row, code):
+    """A band's frequency at a code, from its row at TABLE_CODES, as the model fits it."""
+    return float(np.polyval(np.polyfit(TABLE_CODES, row, len(TABLE_CODES) - 1), code))
+
+
+def lock_code(row, target):
+    """The whole DAC code nearest the target on a band's row at TABLE_CODES."""
+    codes = np.arange(model.CODES, dtype=float)
+    curve = np.array([table_frequency(row, code) for code in codes])
+    return int(round(float(np.clip(np.interp(target, curve, codes), 0, model.CODES - 1))))
 
 
 def ring_frequency(path, settle):
@@ -681,7 +807,18 @@ def drift_margin(params, ratio, start, end, quantity):
 def run_model(table, folder):
     params = model.from_table(table)
     started = time.time()
-    report(f"model at {params.corner}: beta {params.beta():.3f}, skew {params.skew * 1e12:+.1f} ps")
+
+    # Report each ratio's lock point
+    # The correction is printed as the loop bench prints it, positive where the pulse advances
+    # the ring, which is the opposite sense of the model's own shift.
+    for ratio in model.RATIOS:
+        own = params.for_ratio(ratio)
+        run = settle_locked(params, ratio).run(LOCK_POINT_PERIODS)
+        output_period = model.T_REF / ratio
+        report(f"model at {params.corner}, ratio {ratio}: beta {own.beta():.3f}, skew {own.skew * 1e12:+.1f} ps; "
+               f"lock with correction {-np.mean(run.corrections) * 1e12:+.1f} ps a period at lag "
+               f"{-np.mean(run.errors) / output_period:+.4f} T, "
+               f"{int(np.count_nonzero(run.hits))} of {run.hits.size} pulses in their window")
 
     # Capture from every start phase
     captured = capture_table(params)

@@ -39,7 +39,7 @@ async def run_cold_start(dut, params, ratio, detune=0.0, start_phase=0.25, label
     # Check that the DAC set left the ring inside the pull-in range
     synced = next(period for period in harness.since_reset() if period.state == STATE_ACQUIRE)
     residual = synced.frequency / (ratio * 100e6) - 1
-    pull_in = params.beta() / (2 * ratio)
+    pull_in = params.for_ratio(ratio).beta() / (2 * ratio)
     report(dut, f"{label}: free-running error at injection on {residual * 100:+.3f} %, "
                 f"pull-in about {pull_in * 100:.1f} %")
     assert abs(residual) < pull_in, f"{label}: DAC set left the ring {residual * 100:+.2f} % off"

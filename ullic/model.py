@@ -63,7 +63,16 @@ class Params:
     pulse_delay_supply: float = 0.0
     output_delay_supply: float = 0.0
 
+    # Figures measured in each ratio's own band and frequency, by ratio, which replace the
+    # injection and path fields above at that ratio
+    ratios: dict = field(default_factory=dict)
+
     _curves: dict = field(default_factory=dict, repr=False, compare=False)
+
+    def for_ratio(self, ratio):
+        """These figures with the injection and paths measured at the ratio, where there are any."""
+        own = self.ratios.get(ratio)
+        return replace(self, ratios={}, **own) if own else self
 
     def free_running(self, band, code, temp=None, vdd=None):
         """Free-running frequency at a band and a (possibly fractional) DAC code."""
@@ -145,6 +154,9 @@ def from_table(table):
     for key in ("dac_poles", "prc_error", "prc_shift", "detector_shift", "window"):
         if key in table:
             table[key] = tuple(table[key])
+    table["ratios"] = {int(ratio): {key: tuple(value) if isinstance(value, list) else value
+                                    for key, value in own.items()}
+                       for ratio, own in table.get("ratios", {}).items()}
     return Params(**table)
 
 
@@ -175,6 +187,7 @@ class Plant:
                  temp=None, vdd=None, ripple=None, reference_scale=1.0):
         if ratio not in RATIOS:
             raise ValueError(f"ratio must be one of {RATIOS}, not {ratio!r}")
+        params = params.for_ratio(ratio)
         self.params = params
         self.ratio = ratio
         self.detune = detune

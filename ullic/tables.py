@@ -121,6 +121,8 @@ def main(argv=None):
                                         for key, value in table["dynamic_sensitivity"].items()}
         if isinstance(table["supply_sensitivity"], dict):
             table["supply_sensitivity"] = {int(key): value for key, value in table["supply_sensitivity"].items()}
+        if "ratios" in table:
+            table["ratios"] = {int(ratio): own for ratio, own in table["ratios"].items()}
         corners[table["corner"]] = table
         names.append(f"{table['corner']} ({table['source']})")
         print(f"tables: corner {table['corner']} from {path}", flush=True)
