@@ -9,9 +9,8 @@ LIMIT = 3000
 
 # Listed misses with the committed tables (model bench, schematic blocks)
 MISSES = {
-    ("ss", 6): "no lock from any start phase since the injection gate's resizing and refd's retuning",
-    ("ss", 7): "lock from 2 of 16 start phases since the injection gate's resizing and refd's retuning",
-    ("ss", 8): "no lock from any start phase",
+    ("ss", 7): "lock from 7 of 16 start phases: the pulse advances a ring that leads by 0.2 to 0.33 of a period",
+    ("ss", 8): "no lock from any start phase: the pulse advances a ring that leads by 0.2 to 0.33 of a period",
 }
 
 
