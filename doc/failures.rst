@@ -554,6 +554,48 @@ which measures the blocks on the schematic and runs the sampled model with those
      - Open. The transistor loop centred its detector within 9.5 ps at ratio 8 with the same
        replica, so the model's skew, taken from separate free-running and injected runs, is the
        first suspect. The logic bench's failures fell from 15 to 6 with these tables.
+   * - The model's correction at ratio 8 seemed to agree with the transistor loop's at tt
+       (-2.5 ps a period in both), while ratios 7 and 6 disagreed (+4.5 and +9.3 ps against about
+       -9 ps and below -12.5 ps, the model's last 300 of 600 periods in lock).
+     - The two figures have opposite senses. The model's correction is the pulse's shift of the
+       ring, positive where it delays the ring, while the loop bench's is the ratio times the
+       free-running period less the pulse interval, positive where the pulse advances the ring.
+       In the loop bench's sense the model stood at +2.5, -4.5 and -9.3 ps, off by 5.0 and 4.5 ps
+       at ratios 8 and 7.
+     - The model bench prints each ratio's lock point in the loop bench's sense. The comparison
+       below is made at the loop's own phases, which needs no settled loop.
+   * - Compared at the phases where the loop bench's ring sat in its last 20 periods (tt,
+       clean-clone CI run), the model's correction exceeded the loop's by 24.2, 13.0 and 4.3 ps at
+       ratios 6, 7 and 8, and its detector error (div minus refd) by 18.6, 9.5 and 1.7 ps. Its lock
+       lay 0.048, 0.039 and 0.030 of a period ahead of the crossing, where the loop balanced at
+       about 0.030 at ratios 7 and 8. The loop's phases, pulse shifts and detector errors were read
+       from its loop.raw by a short script that is not kept in the project. Deterministic jitter was
+       46.3 ps at tt, ratio 6.
+     - The bench measured the phase response, the converter edge's shift and the path delays in
+       ratio 8's band only, at code 32, and the model used them in output periods at every ratio. In
+       each ratio's own band the response crosses zero 0.012, 0.019 and 0.031 of a period ahead of
+       the crossing at ratios 6, 7 and 8 (tt), and the referred skew is -51.0, -55.6 and -59.5 ps.
+       The table's code also ran the injection deck's ring 3.6 % fast at tt, because the
+       free-running decks' stand-ins load the ring more than the converters do.
+     - The bench settles the injection deck in each ratio's band, with the divider at that ratio and
+       at the code that gives the ratio's frequency with the converters to within a code, and
+       measures the response, the converter edge, the divider's flop and the clk_out path there. The
+       model takes each ratio's own figures. At the loop's phases the model now differs from the
+       loop by +2.8, +0.8 and +2.0 ps in correction and by -1.4, +0.8 and +0.4 ps in detector error
+       at tt. At ss and ff, ratio 8, it differs by -2.9 and -0.3 ps in correction and by -2.9 and
+       -3.4 ps in detector error. Deterministic jitter is 7.8, 21.1 and 6.9 ps at tt, ss and ff. The
+       injected runs restart from a snapshot of the settled ring and move the reference edge with
+       alter, because reset parses the deck again, and the phase half a period from the crossing is
+       no longer run. The bench takes 914 s of CPU at tt, against 794 s before.
+   * - With each ratio's own figures the model still misses lock from 25 of 48 start phases at ss
+       (9 at ratio 7, all 16 at ratio 8), and the logic's cold start at ss, ratio 8, takes 28.6 us.
+     - At ss a pulse that lands 0.2 to 0.33 of a period ahead of the crossing advances the ring
+       further, by up to 0.21 of a period at ratio 8. From a start there the coarse step follows
+       the detector's early decisions down by about 10 codes while the pulse holds the ring
+       ahead, until the ring, then about 3 % slow, falls through the crossing and slips. With no
+       pulse in its window the detector gives no frequency information, so the code stays there.
+     - Open. The model reproduces the injection switch's response at ss, so the fix lies in the
+       switch or in acquisition.
 
 
 Detector and power-up benches
