@@ -46,7 +46,11 @@ First review of the plan
        detector gives a -29.9 dBc spur.
      - High
      - The pulled crossing is kept, beta is held at 0.6 or below, and refd is a replica of the
-       divided-edge path so that detector offset plus replica error stays under 10 ps.
+       divided-edge path so that detector offset plus replica error stays under 10 ps. The
+       loop runs show that this does not hold: where the phase response is steep the pulled
+       crossing's divided edge carries almost no phase, and starts at coarser steps overshot
+       (see the design failures). Taking the divided edge from stage 3 with a replica delay
+       cell in the pulse path (the architecture's first way) is not built yet.
      - The loop bench's reference_spur rows (built), and the detector bench
        (``benches/bbpd_offset.sp``), which bisects the skew at which early changes at every corner
        (row detector_offset_corners) and in 30 mismatch samples at tt (row detector_offset). Built.
@@ -220,8 +224,9 @@ by running CI on a clean clone. The figures in the last column come from the run
        sooner with a sharper edge.
      - Row lock at ss: pulses reach the ring and the logic holds lock, spur -45.7 dBc, but the
        detector is early in every judged period, so the bench gives locked 0 (loop bench,
-       schematic, clean-clone CI run of 745adce). The model's row capture misses 46 of 48 start
-       phases at ss (model bench, schematic blocks, same run).
+       schematic, clean-clone CI run of 745adce). With the phase response measured in each
+       ratio's own band, the model's row capture misses 25 of 48 start phases at ss (model
+       bench, schematic blocks, ``make model-tables``), from 46 with ratio 8's figures.
    * - R5
      - The loop was judged before it settled.
      - Medium
@@ -255,7 +260,8 @@ by running CI on a clean clone. The figures in the last column come from the run
      - A hand-over to the fine step after eight toggles leaves a 7.7 us walk.
      - High
      - Gear shifts by four after four toggles, loading the mean of the last two toggle values.
-     - Row cold_start_lock: 16.2 to 19.3 us (model bench with the RTL). Met.
+     - Row cold_start_lock (model bench with the RTL): 15.8 to 20.2 us at tt and ff, and up to
+       28.6 us at ss (ratio 8), with the per-ratio model tables. Listed.
    * - R10
      - The ring's dynamic supply sensitivity passes the deterministic-jitter budget.
      - High

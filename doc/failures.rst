@@ -281,6 +281,22 @@ ratio=8``) on the schematic, after the loop was changed to start in lock with it
      - The edit that cut the power-up bench's cell list in the configuration replaced the same
        list in the loop and model benches, which were written alike.
      - The two benches list every leaf cell again.
+   * - Started in lock at the 1/16 LSB step (tt, ratio 8) and at the 1/64 LSB step (tt, ss and
+       ff at ratio 8, tt at ratio 6), the code reached the detector's turn within 15 to 25
+       periods but did not settle. At 1/16 LSB the correction overshot to -16 ps, div went
+       ahead of refd, and the detector kept saying early while the ring fell further behind,
+       until the ring slipped by 490 ps. At 1/64 LSB none of the four runs balanced (early in
+       100, 100, 0 and 84 % of the judged periods, div 14 to 26 ps off refd at the end). These
+       were trial runs of the loop bench with the logic's first gear passed to the preset lock.
+     - The divided edge comes from the crossing that the pulse pulls. Where the phase response
+       is steep the pulse puts that crossing near the pulse whatever the ring's lag, and the
+       short delays the divider converter's edge by 40 to 150 ps, less as the lag grows, so the
+       detector's characteristic turns over and a lagging ring reads as early. Near the
+       detector's zero the ring's phase followed the code over about ten periods, so the faster
+       steps overshot.
+     - Not kept. The remedy is the architecture's first way for the detector's zero: the divided
+       edge from a stage that the pulse does not pull (stage 3), with the pulse passed through a
+       replica of the ring's delay cell. It is not in the design yet.
 
 
 Controllers' supply rejection
