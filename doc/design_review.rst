@@ -281,4 +281,6 @@ by running CI on a clean clone. The figures in the last column come from the run
      - Medium
      - Loop runs are 75 periods, and the narrow-switch fault stays out of the configuration while
        its row is unmet.
-     - The whole CI run's time, recorded in the README.
+     - The whole CI run's time, recorded in the README. The last run used 217 CPU-minutes with
+       development runs on the machine (195 on an unloaded machine before the per-ratio model
+       bench), so the 2-core figure of about 109 minutes is over the 100-minute limit. Open.

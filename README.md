@@ -31,9 +31,11 @@ every stage is loaded alike.
 Every figure below comes from the schematic with estimated wire loads, or from the model fed
 with block figures measured on that schematic. No block is drawn yet, so no figure comes from an
 extracted layout. Unless a table says otherwise, its figures come from the clean-clone CI run of
-commit "Take the model tables from the bench after the gate and refd changes" (`signoff run
-signoff/ullic.toml`, recorded under CI time below). CI reruns every bench on each landing, and its
-log holds the figures of that landing.
+commit "Give the inject and power-up benches time-outs that hold on an oversubscribed machine"
+(`signoff run signoff/ullic.toml`, recorded under CI time below). The loop, osc, inject, detector
+and power-up figures are the same as in the CI run of the earlier commit "Take the model tables
+from the bench after the gate and refd changes", because those blocks have not changed since.
+CI reruns every bench on each landing, and its log holds the figures of that landing.
 
 ### Closed loop (loop bench, schematic)
 
@@ -146,55 +148,64 @@ wait of the sequencer.
 
 `signoff sim signoff/ullic.toml model --corner C` measures the blocks at the corner, fits the
 sampled loop model, and runs the logic's RTL around it in Icarus through cocotb for the cold start.
+The phase response, the divider converter's edge, the paths and refd are measured for each ratio
+in that ratio's own band and near its own frequency, and the model takes each ratio's figures.
 
 | Corner | Deterministic jitter (ps), at most 12 | Cold start to lock (us), at most 20 | Code margin after a temperature or supply move (codes), at least 1 | Start phases that miss lock, of 48 |
 |---|---|---|---|---|
-| tt | 46.3 (missed) | 22.2 (missed) | 1 | 0 |
-| ss, 1.71 V, 105 C | 1257 (missed) | no lock (missed) | 10 | 46 (missed) |
-| ff, 1.89 V, -40 C | 9.7 | 17.7 | 11 | 0 |
+| tt | 7.8 | 20.18 (missed) | 1 | 0 |
+| ss, 1.71 V, 105 C | 21.1 (missed) | 28.63 (missed) | 11 | 25 (missed) |
+| ff, 1.89 V, -40 C | 6.9 | 16.45 | 12 | 0 |
 
 ![Acquisition in the model](doc/model_acquisition.png)
 
 The plot shows the model's acquisition at tt and ratio 8 from divider sync to lock, with the ring
-a quarter period behind and the committed tables (`make doc-plots`). The full cold start from
-reset runs the RTL around the model in the model bench.
+a quarter period behind and the tables of an earlier version (`make doc-plots`). The full cold
+start from reset runs the RTL around the model in the model bench.
 
-These figures come from development runs of the model bench after the injection gate was
-resized and refd was retuned (`signoff sim signoff/ullic.toml model --corner C`), and the
-committed tables (`make model-tables`) come from the same runs. The worst jitter is at ratio 6
-and 1 MHz. At tt, ratios 7 and 8 give 7.5 ps. Before the gate and refd changes the same bench
-gave 13.5, 20.6 and 5.9 ps, cold starts of 17.1, 19.3 and 16.2 us and 7 misses at ss.
+The worst jitter is at ratio 7 (tt) and ratio 6 (ss), both at 1 MHz ripple, where the ring's
+dynamic supply sensitivity sets it. The cold start is worst at ratio 8 at tt and ss, and the ss
+capture misses come from a pulse 0.2 to 0.33 of a period ahead of the crossing, which pushes the
+ring further ahead, as the switch's measured response does. With ratio 8's figures used at
+every ratio the same bench gave 46.3, 1257 and 9.7 ps of jitter and 46 misses at ss.
 
-The model does not yet agree with the transistor loop. Its referred skew (-59, -83 and -67 ps
-at tt, ss and ff) sets a lock point that the loop bench does not show, and at ss it leaves the
-ring near a wrong-way lobe of the phase response. `make agreement CORNER=tt` on this version gave
-`model_err_pct` 1550 % against 20 %. The correction summed over the 64 periods after the 0.1 %
-step agrees within 19 % (625 ps against 771 ps), but the transistor accumulator rose 0.227 LSB
-where the model's moved -0.016 LSB, and the figure divides by that small change. Before these
-changes it gave 700 %. Its jitter, capture and cold-start
-figures are therefore listed as open, not as a verdict on the ring.
+Checked at the transistor loop's own phases by a comparison run outside the project (against
+the loop runs of the clean-clone CI run of an earlier version, tt at ratios 6, 7 and 8, ss and ff
+at ratio 8), the model's per-period correction now agrees with the
+loop's within 3.4 ps, where the model with ratio 8's figures was up to 24 ps off. The step
+comparison with the transistors (`make agreement`, row model_agreement) was not rerun on this
+version. It last gave 1550 % against 20 %, while the transistor loop was still walking.
 
 ### Logic (logic bench)
 
 `signoff sim signoff/ullic.toml logic` runs the Icarus reset test (no unknown output after
-reset) and the cocotb cases around the model with its committed tables. With the tables measured
-at tt, ss and ff, 6 cases fail: the three cold starts at ss reach no lock, and three tt cases
-lock in 20.6 to 22.2 us against 20 us. The row stays in `signoff/pending` and the bench prints
-every case with its reason.
+reset) and the cocotb cases around the model with its committed tables. With the per-ratio
+tables 8 cases fail, each a lock time over 20 us: tt ratio 8 (20.18 us) and the four cases that
+start from it, the ring 2 % off (20.46 us), the mid-bracket target (20.40 us), and ss ratios 7
+and 8 (21.36 and 28.63 us). The row stays in `signoff/pending` and the bench prints every case
+with its reason.
 
 ## CI time
 
 CI runs every bench at every corner through `signoff run`. The last whole `.ci/run` on a clean
-clone with an empty HOME (commit "Take the model tables from the bench after the gate and refd
-changes, list the model rows that fell back, and list the capture misses at ss") ended SIGNOFF
-OPEN with exit 0 after 27 minutes 22 seconds on this 8-core machine, inside the 30-minute aim.
-It used 195 minutes of CPU (11599 s user and 91 s system, from `/usr/bin/time`), so a 2-core
-machine needs at least 97 minutes, added up from that CPU time. That is under the 100-minute
-limit with little margin, and no run was held to two cores.
+clone with an empty HOME (commit "Give the inject and power-up benches time-outs that hold on an
+oversubscribed machine") ended SIGNOFF OPEN with exit 0 after 36 minutes 9 seconds on this 8-core
+machine, over the 30-minute aim. It used 217 minutes of CPU (12926 s user and 119 s system, from
+`/usr/bin/time`), so a 2-core machine needs at least 109 minutes, added up from that CPU time and
+not run under two cores. That is over the 100-minute limit, though under CI's 120. Five loop runs
+of a development branch shared the machine during the first and last quarter of an hour of that
+run, so its wall times, and to a smaller degree its CPU time, are inflated. The run before it, on
+an unloaded machine, used 195 minutes of CPU, and the per-ratio model bench adds about 6. The
+whole run must still be cut by at least a tenth.
 
-The benches' runs took, added up and longest: loop 70.0 minutes (15.9), osc 48.6 (6.0), model
-29.8 (10.2), inject 17.2 (3.2) and power-up 16.8 (3.9). Each bench's time-out is at least twice
-its longest run: loop 50 minutes, model 35, osc 18, power-up 12, inject 8, logic 3 and bbpd 2.
+The benches' runs took, added up and longest (wall time, with the load above): loop 100.6
+minutes (23.7), osc 67.8 (10.5), model 44.7 (15.6), inject 20.7 (3.7) and power-up 18.0 (4.1).
+Each bench's time-out is at least twice its longest run: loop 50 minutes, model 35, osc 24,
+power-up 16, inject 16, logic 3 and bbpd 2. The osc time-out was raised from 18 to 24 minutes
+after this run, whose longest osc run took 10.5 minutes. The run before this one, of commit "Record the trial
+starts at coarser steps", ended SIGNOFF FAIL because the inject bench at ss and 105 C passed its
+8-minute time-out while the same five development runs loaded the machine, and the inject and
+power-up time-outs were raised to 16 minutes.
 
 ## Running it
 
