@@ -1,6 +1,6 @@
 * Injection pulse generator
 
-.subckt pulsegen ref win inj_en t0 t1 t2 pulse refd hit vdd vss
+.subckt pulsegen ref win inj_en t0 t1 t2 gate pulse refd hit vdd vss
 
 * combine the enables
 XM1 enable_n win mid_1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x stack, win arrives last and must raise enable before the reference edge
@@ -110,28 +110,45 @@ XC7 refd vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load, 5 f
 XM61 div_load refd vss vss sky130_fd_pr__nfet_01v8 w=2.62 l=0.15 ad=0.76 as=0.76 pd=5.8 ps=5.8 $ dummy, stands in for the div2 and div678 gates on div
 XM62 div_load refd vdd vdd sky130_fd_pr__pfet_01v8 w=5.34 l=0.15 ad=1.55 as=1.55 pd=11.36 ps=11.36 $ dummy, with M61
 
-* sample win at each rising reference edge
-* A static master-slave flip-flop, so hit holds through the whole period for the logic.
+* flag a pulse that reached the switch
+* flag_n is set low by the ring's gate copy while ref is high, and precharged while ref
+* is low. The precharge follows two inverters after clock, whose fall closes the master
+* below, so the flag is held until it has been sampled.
+XM87 clear_1 clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delays the precharge
+XM88 clear_1 clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for equal edges
+XM89 clear clear_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low while ref is low
+XM90 clear clear_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for equal edges
+XM91 flag_n clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge, beats the keeper
+XM92 flag_n gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the flag within a 200 ps gate pulse
+XM93 flag flag_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XM94 flag flag_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos
+XM95 flag_n flag vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, long so set and precharge win
+XM96 flag_n flag vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, long so set and precharge win
+XC9 gate vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load from ring_core
+
+* sample the flag at each falling reference edge
+* A static master-slave flip-flop, so hit holds through the next rising edge, where the
+* logic reads it, and reports the pulse of the period before.
 XM67 clock_n ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on ref
 XM68 clock_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for equal edges
 XM69 clock clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, four gates
 XM70 clock clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for equal edges
-XM71 master clock_n win vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input gate, open while ref is low
-XM72 master clock win vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with M71
+XM71 master clock flag vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input gate, open while ref is high
+XM72 master clock_n flag vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with M71
 XM73 master_n master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XM74 master_n master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos
 XM75 master_back master_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, long for a light load
 XM76 master_back master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, long for a light load
-XM77 master clock master_back vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closes the master while ref is high
-XM78 master clock_n master_back vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with M77
-XM79 slave clock master_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input gate, open while ref is high
-XM80 slave clock_n master_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with M79
+XM77 master clock_n master_back vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closes the master while ref is low
+XM78 master clock master_back vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with M77
+XM79 slave clock_n master_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input gate, open while ref is low
+XM80 slave clock master_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with M79
 XM81 hit slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the logic input and its wire
 XM82 hit slave vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x nmos for equal edges
 XM83 slave_back hit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, long for a light load
 XM84 slave_back hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, long for a light load
-XM85 slave clock_n slave_back vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closes the slave while ref is low
-XM86 slave clock slave_back vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with M85
+XM85 slave clock slave_back vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closes the slave while ref is high
+XM86 slave clock_n slave_back vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with M85
 XC8 hit vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load, 5 fF
 
 .ends pulsegen

@@ -95,9 +95,11 @@ def kick(setting, path):
     if "ring_core" in setting.behavioural:
         return []
 
-    # Hold clk low in the DC solution: with clk high the divider's flops are transparent
-    # around the Johnson loop, and the operating point does not converge.
-    return [f".ic v({path}op)=0.45 v({path}on)={setting.vdd}"]
+    # Hold clkd low in the DC solution: with clkd high the divider's flops are transparent
+    # around the Johnson loop, and the operating point does not converge. The shadow
+    # starts where stage 4, which drives the same stage, starts.
+    return [f".ic v({path}xring.op)=0.45 v({path}xring.on)={setting.vdd} "
+            f"v({path}dp)=0.45 v({path}dn)={setting.vdd}"]
 
 
 def filter_probe(setting, path=""):
@@ -124,9 +126,10 @@ def free_run_deck(setting, cells, points, stop_ns, name):
         "vinj pulse vss 0",
         "vb0 b0 vss 0", "vb1 b1 vss 0", "vb2 b2 vss 0",
         *[f"vd{bit} d{bit} vss 0" for bit in range(6)],
-        "xring pulse b0 b1 b2 itune vbn op on cp cn vdd vss ring_core",
+        "xring pulse b0 b1 b2 itune vbn dp dn cp cn gate vdd vss ring_core",
         "xidac d0 d1 d2 d3 d4 d5 vbn itune vdd vss idac",
-        "xd2cdiv op on clkd vdd vss d2c",
+        "xd2cdiv dp dn clkd vdd vss d2c",
+        "cgate gate vss 5f",
         "xd2cout cp cn clk vdd vss d2c",
         "cclkd clkd vss 10f",
         "cclk clk vss 10f",
@@ -138,7 +141,7 @@ def free_run_deck(setting, cells, points, stop_ns, name):
     for index, (band, code) in enumerate(points):
         for bit_name, level in code_bits("b", band, 3) + code_bits("d", code, 6):
             lines.append(f"alter v{bit_name} dc = {vdd if level else 0}")
-        lines += [f"tran 5p {stop_ns}n 0 20p", f"write {name}{index}.raw v(op) v(on) {filter_probe(setting)}"]
+        lines += [f"tran 5p {stop_ns}n 0 20p", f"write {name}{index}.raw v(dp) v(dn) {filter_probe(setting)}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -151,7 +154,7 @@ def free_running(setting, cells, points, name, stop_ns=45):
     found = []
     for index, (band, code) in enumerate(points):
         raw = rawfile.read(setting.folder / f"{name}{index}.raw")
-        rising = edges.crossings(raw["time"], raw["v(op)"] - raw["v(on)"], 0.0, "rise")
+        rising = edges.crossings(raw["time"], raw["v(dp)"] - raw["v(dn)"], 0.0, "rise")
         rising = rising[rising > 15e-9]
         if len(rising) < 10:
             raise SystemExit(f"the ring did not oscillate at band {band}, code {code}")
@@ -169,7 +172,7 @@ def phase_probe(setting, cells, band, code, fraction, stop):
     found = []
     for index in (0, 1):
         raw = rawfile.read(setting.folder / f"phase{index}.raw")
-        found.append(edges.crossings(raw["time"], raw["v(op)"] - raw["v(on)"], 0.0, "rise"))
+        found.append(edges.crossings(raw["time"], raw["v(dp)"] - raw["v(dn)"], 0.0, "rise"))
     count = min(len(found[0]), len(found[1]))
     return found[0][:count] + fraction / 256 * (found[1][:count] - found[0][:count])
 
@@ -237,7 +240,7 @@ def pulse_delay(setting, cells):
         f"ven inj_en vss {vdd}",
         f"vt2 t2 vss {vdd}", "vt1 t1 vss 0", "vt0 t0 vss 0",
         "xrefbuf ref_in ref vdd vss refbuf",
-        "xpulsegen ref win inj_en t0 t1 t2 pulse refd hit vdd vss pulsegen",
+        "xpulsegen ref win inj_en t0 t1 t2 vss pulse refd hit vdd vss pulsegen",
         "xload pulse vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5",
         ".option method=trap",
         ".control",
@@ -385,7 +388,7 @@ def loop_deck(setting, cells, logic, levels, ref_delay, stop, filter_preset=None
         *([] if filter_preset is None else
           [f".ic v(xtop.xidac.m1)={filter_preset:.5f} v(xtop.xidac.m2)={filter_preset:.5f}"]),
         ".option method=trap klu",
-        f".save v(ref) v(clk_out) v(xtop.op) v(xtop.on) v(xtop.pulse) v(xtop.div) v(xtop.refd) v(early) "
+        f".save v(ref) v(clk_out) v(xtop.dp) v(xtop.dn) v(xtop.pulse) v(xtop.div) v(xtop.refd) v(early) "
         "v(hit) v(en) v(xtop.win) v(sync) v(inj_en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vsupply) "
         + " ".join(f"v(rdata{bit})" for bit in range(8)),
         f".tran 5p {stop:.6e} 0 {t_out / 50:.3e}",
@@ -410,7 +413,7 @@ def analyse(setting, raw):
     t_out = T_REF / ratio
     time = raw["time"]
     refs = edges.crossings(time, raw["v(ref)"], vdd / 2, "rise")
-    ring = edges.crossings(time, raw["v(xtop.op)"] - raw["v(xtop.on)"], 0.0, "rise")
+    ring = edges.crossings(time, raw["v(xtop.dp)"] - raw["v(xtop.dn)"], 0.0, "rise")
     if raw["v(xtop.pulse)"].max() < vdd / 2:
         raise NoLock("no injection pulse reached the ring")
     rises = edges.crossings(time, raw["v(xtop.pulse)"], vdd / 2, "rise")

@@ -148,7 +148,7 @@ class Bench:
             *[f"vb{bit} b{bit} vss {{supply*(floor({band_param}/{1 << bit})%2)}}" for bit in range(3)],
             *[f"vd{bit} d{bit} vss {{supply*(floor({code_param}/{1 << bit})%2)}}" for bit in range(6)],
             self.instance("ring_core", "ring", inj="ring_inj", b0="b0", b1="b1", b2="b2", itune="itune",
-                          vbn="vbn", op="op", on="on", cp="cp", cn="cn"),
+                          vbn="vbn", dp="op", dn="on", cp="cp", cn="cn"),
             self.instance("idac", "dac", **{f"d{bit}": f"d{bit}" for bit in range(6)}, vbn="vbn", itune="itune"),
         ]
         if not converters:
@@ -162,7 +162,7 @@ class Bench:
             # transparent round its Johnson loop, and the operating point may not converge.
             lines.append(f".ic v(op)=0.45 v(on)={self.vdd}")
         if kick:
-            lines.append("ikick vss op pulse(0 200u 0.1n 20p 20p 200p 1)")
+            lines.append("ikick vss cp pulse(0 200u 0.1n 20p 20p 200p 1)")
         return lines
 
     def output_pair(self):
@@ -323,7 +323,7 @@ class Bench:
             "vt2 t2 vss {supply}", "vt1 t1 vss 0", "vt0 t0 vss 0",
             self.instance("refbuf", "refbuf", ref_in="ref_in", ref="ref"),
             self.instance("pulsegen", "pulsegen", ref="ref", win="win_on", inj_en="inj_en", t0="t0", t1="t1",
-                          t2="t2", pulse="ring_inj", refd="refd"),
+                          t2="t2", gate="vss", pulse="ring_inj", refd="refd"),
             self.instance("bbpd", "detector", div="div", refd="refd"),
             "* converters, divider and the spine",
             f"vr0 r0 vss {self.vdd * low:g}", f"vr1 r1 vss {self.vdd * high:g}", "vsync sync vss 0",
@@ -505,7 +505,7 @@ class Bench:
             "vt2 t2 vss {supply}", "vt1 t1 vss 0", "vt0 t0 vss 0",
             self.instance("refbuf", "refbuf", ref_in="ref_in", ref="ref"),
             self.instance("pulsegen", "pulsegen", ref="ref", win="win", inj_en="inj_en", t0="t0", t1="t1",
-                          t2="t2", pulse="pulse", refd="refd"),
+                          t2="t2", gate="vss", pulse="pulse", refd="refd"),
             "* the switch driver's gates and the detector's refd input",
             "xload pulse vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5",
             self.instance("bbpd", "detector", div="vss", refd="refd"),

@@ -37,7 +37,7 @@ MIN_SWING = 0.5
 # level, and each converter output gets the clock inputs and wire that it drove (about 30 fF).
 CELLS = ("ring_core", "idac", "d2c")
 IDLE_LEVELS = {"pulse": 0}
-CLOCK_LOADS = ("clk", "clkd")
+CLOCK_LOADS = ("clk", "clkd", "gate")
 
 # The logic's outputs after reset, each held through 1 kohm to vdd or vss
 RESET_LEVELS = {

@@ -18,15 +18,17 @@ Vd5 d5 0 {{supply*(floor(code/32)%2)}}
 
 RING = """\
 * ring, fine-tuning DAC and the converters' input loads
-xring inj b0 b1 b2 itune vbn op on cp cn vdd 0 ring_core
+* op and on here are the shadow's outputs (ring_core dp dn), stage 4 before injection.
+xring inj b0 b1 b2 itune vbn op on cp cn gate vdd 0 ring_core
 xidac d0 d1 d2 d3 d4 d5 vbn itune vdd 0 idac
 XCp op 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 XCn on 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 XCcp cp 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 XCcn cn 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XCgate gate 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 
 * kick the ring out of its balanced operating point
-Ikick 0 op pulse(0 200u 0.1n 20p 20p 200p 1)
+Ikick 0 cp pulse(0 200u 0.1n 20p 20p 200p 1)
 
 .option method=trap noinit
 .control

@@ -1,7 +1,8 @@
 * Behavioural pulse generator
 
+* hit samples win here, not the ring's gate flag.
 * refd's delay stands for the pulse centre plus the behavioural d2c and divider delays.
-.subckt pulsegen ref win inj_en t0 t1 t2 pulse refd hit vdd vss
+.subckt pulsegen ref win inj_en t0 t1 t2 gate pulse refd hit vdd vss
 .param width=200p refd_delay=455p
 ain [ref win inj_en] [dref dwin den] slicer
 adelay dref dref_late late

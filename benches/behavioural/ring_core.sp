@@ -2,7 +2,7 @@
 
 * Each stage is a limiting transconductor into R||C, in differential voltage. The injection
 * switch is a conductance across stage 4 while inj is high, so beta follows gsw.
-.subckt ring_core inj b0 b1 b2 itune vbn op on cp cn vdd vss
+.subckt ring_core inj b0 b1 b2 itune vbn dp dn cp cn gate vdd vss
 .param cunit=0.1 cfix=0.130p rload=1.35k inom=1m ifull=60u span=0.17 gsw=1.5m
 
 * band code and tail current
@@ -34,8 +34,10 @@ ikick vss x1 pwl(0 1m 10p 0)
 binj x4 vss i = {'gsw*v(x4)*(v(inj,vss) > 0.9 ? 1 : 0)*(v(x2) > 0 ? 1 : 0)'}
 
 * outputs about the crossing, low level 0.45 V
-bop op vss v = {'(v(vdd,vss) + 0.45)/2 + v(x4)/2'}
-bon on vss v = {'(v(vdd,vss) + 0.45)/2 - v(x4)/2'}
+* The stand-in has no shadow stage, so dp and dn carry stage 4 after injection.
+bgate gate vss v = {'v(inj,vss)*(v(x2) > 0 ? 1 : 0)'}
+bop dp vss v = {'(v(vdd,vss) + 0.45)/2 + v(x4)/2'}
+bon dn vss v = {'(v(vdd,vss) + 0.45)/2 - v(x4)/2'}
 bcp cp vss v = {'(v(vdd,vss) + 0.45)/2 + v(x2)/2'}
 bcn cn vss v = {'(v(vdd,vss) + 0.45)/2 - v(x2)/2'}
 bvbn vbn vss v = 0.6

@@ -31,7 +31,7 @@ rt1 t1 0 1k
 rt2 t2 vdd 1k
 
 * load pulse with a copy of the injection switch and refd with bbpd
-xpulsegen ref win inj_en t0 t1 t2 pulse refd hit vdd_block 0 pulsegen
+xpulsegen ref win inj_en t0 t1 t2 0 pulse refd hit vdd_block 0 pulsegen
 xswitch pulse_sd pulse pulse_sd 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vswitch_sd pulse_sd 0 0
 xbbpd div refd early vdd 0 bbpd
@@ -40,14 +40,14 @@ xbbpd div refd early vdd 0 bbpd
 vref_trim ref_trim_src 0 pulse(0 {vdd} 1n 200p 200p 4.8n 10n)
 rref_trim ref_trim_src ref_trim_in 50
 xrefbuf_trim ref_trim_in ref_trim vdd 0 refbuf
-xtrim0 ref_trim vdd vdd 0 0 0 p0 refd0 hit0 vdd 0 pulsegen
-xtrim1 ref_trim vdd vdd vdd 0 0 p1 refd1 hit1 vdd 0 pulsegen
-xtrim2 ref_trim vdd vdd 0 vdd 0 p2 refd2 hit2 vdd 0 pulsegen
-xtrim3 ref_trim vdd vdd vdd vdd 0 p3 refd3 hit3 vdd 0 pulsegen
-xtrim4 ref_trim vdd vdd 0 0 vdd p4 refd4 hit4 vdd 0 pulsegen
-xtrim5 ref_trim vdd vdd vdd 0 vdd p5 refd5 hit5 vdd 0 pulsegen
-xtrim6 ref_trim vdd vdd 0 vdd vdd p6 refd6 hit6 vdd 0 pulsegen
-xtrim7 ref_trim vdd vdd vdd vdd vdd p7 refd7 hit7 vdd 0 pulsegen
+xtrim0 ref_trim vdd vdd 0 0 0 0 p0 refd0 hit0 vdd 0 pulsegen
+xtrim1 ref_trim vdd vdd vdd 0 0 0 p1 refd1 hit1 vdd 0 pulsegen
+xtrim2 ref_trim vdd vdd 0 vdd 0 0 p2 refd2 hit2 vdd 0 pulsegen
+xtrim3 ref_trim vdd vdd vdd vdd 0 0 p3 refd3 hit3 vdd 0 pulsegen
+xtrim4 ref_trim vdd vdd 0 0 vdd 0 p4 refd4 hit4 vdd 0 pulsegen
+xtrim5 ref_trim vdd vdd vdd 0 vdd 0 p5 refd5 hit5 vdd 0 pulsegen
+xtrim6 ref_trim vdd vdd 0 vdd vdd 0 p6 refd6 hit6 vdd 0 pulsegen
+xtrim7 ref_trim vdd vdd vdd vdd vdd 0 p7 refd7 hit7 vdd 0 pulsegen
 
 * make ring-like outputs for the d2c and div678 terms
 vring_p ring_p_src 0 sin({(vdd+0.45)/2} {(vdd-0.45)/2} 800meg 0)

@@ -16,7 +16,7 @@ Vd5 d5 0 {vdd}
 Vinj inj 0 0
 
 * ring, DAC and the converters' input loads
-xring inj b0 b1 b2 itune vbn op on cp cn vdd 0 ring_core
+xring inj b0 b1 b2 itune vbn op on cp cn gate vdd 0 ring_core
 xidac d0 d1 d2 d3 d4 d5 vbn itune vdd 0 idac
 XCp op 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 XCn on 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
@@ -24,7 +24,7 @@ XCcp cp 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 XCcn cn 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 
 * kick the ring out of its balanced operating point
-Ikick 0 op pulse(0 200u 0.1n 20p 20p 200p 1)
+Ikick 0 cp pulse(0 200u 0.1n 20p 20p 200p 1)
 
 .option method=trap noinit
 .control

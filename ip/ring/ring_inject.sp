@@ -1,6 +1,6 @@
 * Ring injection switch
 
-.subckt ring_inject inj q4 op on vdd vss
+.subckt ring_inject inj q4 op on gate vdd vss
 
 * well biases near the crossing
 * Use 8 kohm units, not xhigh poly. With 55 kohm units the operating point search at
@@ -39,7 +39,12 @@ XM9 a injn b pw sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 XM10 a injb b nw sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt minimum L, n-well at nw, wide so the poly dominates
 XR12 b on vss sky130_fd_pr__res_high_po_5p73 l=5.5 $ matches XR11
 
+* flag the pulses that reach the switch
+XM11 gate injb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the switch gate
+XM12 gate injb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for equal edges
+
 * estimated wire loads
+XC6 gate vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load to pulsegen
 XC3 injb vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
 XC4 inj vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
 XC5 injn vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
