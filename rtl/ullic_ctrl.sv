@@ -44,9 +44,12 @@ module ullic_ctrl #(
   localparam logic [3:0] ADDR_FRACTION = 4'hB;
   localparam logic [3:0] ADDR_COUNT    = 4'hC;
   localparam logic [3:0] ADDR_TRACKING = 4'hD;
+  localparam logic [3:0] ADDR_GAIN_NOW = 4'hE;
+  localparam logic [3:0] ADDR_COUNT_HI = 4'hF;
 
-  // The gain is DAC codes per count of a 256-period window, in units of 1/32.
-  // One count is 0.78 % of the target and one LSB about 0.52 %, so typical is 1.5 (48).
+  // The gain is DAC codes per count of a 256-period window, in units of 1/64.
+  // Both edges of cnt are counted, so one count is 0.39 % of the target and one LSB
+  // about 0.52 %, which makes typical 0.75 (48).
   localparam logic [7:0] DAC_GAIN_TYPICAL = 8'd48;
 
   // Bound the accumulator
@@ -55,16 +58,18 @@ module ullic_ctrl #(
   // Time the sequence in reference periods
   localparam int WAIT_PERIODS    = 30;
   localparam int SEARCH_PERIODS  = 128;
+  localparam int SLOPE_PERIODS   = 128;
   localparam int DAC_PERIODS     = 256;
   localparam int LOCK_PERIODS    = 256;
   localparam int ACQUIRE_PERIODS = 2048;
   localparam int REALIGN_PERIODS = 5;
   localparam int REALIGN_LIMIT   = 64;
 
-  // Expected counts of cnt on target
-  localparam int SEARCH_TARGET = SEARCH_PERIODS / 2;
-  localparam int DAC_TARGET    = DAC_PERIODS / 2;
-  localparam int LOCK_TARGET   = LOCK_PERIODS / 2;
+  // Expected counts of cnt edges on target, one a period
+  localparam int SEARCH_TARGET = SEARCH_PERIODS;
+  localparam int SLOPE_TARGET  = SLOPE_PERIODS;
+  localparam int DAC_TARGET    = DAC_PERIODS;
+  localparam int LOCK_TARGET   = LOCK_PERIODS;
 
   // Keep the set code where the sigma-delta and the limit cycle stay off the rails
   localparam int CODE_LOW  = 2;
@@ -150,42 +155,53 @@ module ullic_ctrl #(
       endcase
     end
 
-  // Count cnt edges in Gray code
-  // The counter runs free in the cnt domain and is read through two flops at
-  // the start and end of each window, so a stopped ring reads as no count.
-  logic [8:0] count_gray, count_meta, count_sync;
-  logic [8:0] count_now, count_start, count_value;
+  // Count both edges of cnt in Gray code
+  // Each edge has its own counter in the cnt domain, read through two flops at the
+  // start and end of each window, so a stopped ring reads as no count. Counting both
+  // edges halves the count's quantum, which the DAC set needs (div2 keeps cnt near
+  // 50 % duty).
+  logic [9:0] rise_gray, rise_meta, rise_sync;
+  logic [9:0] fall_gray, fall_meta, fall_sync;
+  logic [9:0] count_now, count_start, count_value;
   logic [1:0] count_age;
   logic       count_ready;
 
-  function automatic logic [8:0] gray_to_binary(input logic [8:0] gray);
-    logic [8:0] binary;
-    binary[8] = gray[8];
-    for (int bit_index = 7; bit_index >= 0; bit_index--)
+  function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
+    logic [9:0] binary;
+    binary[9] = gray[9];
+    for (int bit_index = 8; bit_index >= 0; bit_index--)
       binary[bit_index] = binary[bit_index + 1] ^ gray[bit_index];
     return binary;
   endfunction
 
-  function automatic logic [8:0] binary_to_gray(input logic [8:0] binary);
+  function automatic logic [9:0] binary_to_gray(input logic [9:0] binary);
     return binary ^ (binary >> 1);
   endfunction
 
   always_ff @(posedge cnt or negedge reset_n)
-    if (!reset_n) count_gray <= 9'd0;
-    else          count_gray <= binary_to_gray(gray_to_binary(count_gray) + 9'd1);
+    if (!reset_n) rise_gray <= 10'd0;
+    else          rise_gray <= binary_to_gray(gray_to_binary(rise_gray) + 10'd1);
+
+  always_ff @(negedge cnt or negedge reset_n)
+    if (!reset_n) fall_gray <= 10'd0;
+    else          fall_gray <= binary_to_gray(gray_to_binary(fall_gray) + 10'd1);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      count_meta <= 9'd0;
-      count_sync <= 9'd0;
-      count_age  <= 2'd0;
+      rise_meta <= 10'd0;
+      rise_sync <= 10'd0;
+      fall_meta <= 10'd0;
+      fall_sync <= 10'd0;
+      count_age <= 2'd0;
     end else begin
-      count_meta <= count_gray;
-      count_sync <= count_meta;
+      rise_meta <= rise_gray;
+      rise_sync <= rise_meta;
+      fall_meta <= fall_gray;
+      fall_sync <= fall_meta;
       if (!count_ready) count_age <= count_age + 2'd1;
     end
 
-  assign count_now   = gray_to_binary(count_sync);
+  assign count_now   = gray_to_binary(rise_sync) + gray_to_binary(fall_sync);
   assign count_value = count_now - count_start;
 
   // A window opened before the synchroniser has filled is never judged.
@@ -221,14 +237,15 @@ module ullic_ctrl #(
   logic [15:0] timer;
   logic [1:0]  trial;
   logic [2:0]  band_result, band_test, band_held, band_previous;
-  logic [8:0]  count_previous;
-  logic [5:0]  code_set;
+  logic [9:0]  count_previous, count_slope;
+  logic [13:0] code_set;
+  logic [1:0]  dac_step;
   logic [13:0] start_value;
-  logic        retry, lost, cal_fail, corrected;
+  logic        retry, lost, cal_fail;
   logic        window_open, window_clean, window_valid;
   logic [8:0]  window_periods;
   logic        lock, lock_broken, at_rail;
-  logic [7:0]  count_last;
+  logic [9:0]  count_last;
 
   // Realign the divider after a slip in acquisition
   // A slipped ring leaves the divider's window off the pulse, so injection would
@@ -268,65 +285,130 @@ module ullic_ctrl #(
   // Time the search and DAC set windows
   // The band and code outputs change one period after the timer restarts, and
   // each window opens a full wait after that.
+  localparam logic [1:0] DAC_SLOPE  = 2'd0;
+  localparam logic [1:0] DAC_DIVIDE = 2'd1;
+  localparam logic [1:0] DAC_LAST   = 2'd2;
+  localparam logic [1:0] DAC_SETTLE = 2'd3;
+
   logic measure_start, measure_end;
   int   measure_periods;
 
-  assign measure_periods = (state == STATE_DAC_SET) ? DAC_PERIODS : SEARCH_PERIODS;
+  assign measure_periods = (state != STATE_DAC_SET) ? SEARCH_PERIODS
+                         : (dac_step == DAC_LAST)   ? DAC_PERIODS : SLOPE_PERIODS;
   assign measure_start   = timer == 16'(WAIT_PERIODS + 1);
   assign measure_end     = timer == 16'(WAIT_PERIODS + 1 + measure_periods);
 
   // Compare counts with the target
   // A band whose count is at or under the target is slow enough to keep.
   logic       slow_enough;
-  logic [8:0] error_previous, error_current;
+  logic [9:0] error_previous, error_current;
   logic       previous_nearer;
 
-  assign slow_enough     = count_value <= 9'(SEARCH_TARGET);
-  assign error_previous  = (count_previous >= 9'(SEARCH_TARGET)) ? count_previous - 9'(SEARCH_TARGET)
-                                                                 : 9'(SEARCH_TARGET) - count_previous;
-  assign error_current   = (count_value >= 9'(SEARCH_TARGET)) ? count_value - 9'(SEARCH_TARGET)
-                                                              : 9'(SEARCH_TARGET) - count_value;
+  assign slow_enough     = count_value <= 10'(SEARCH_TARGET);
+  assign error_previous  = (count_previous >= 10'(SEARCH_TARGET)) ? count_previous - 10'(SEARCH_TARGET)
+                                                                  : 10'(SEARCH_TARGET) - count_previous;
+  assign error_current   = (count_value >= 10'(SEARCH_TARGET)) ? count_value - 10'(SEARCH_TARGET)
+                                                               : 10'(SEARCH_TARGET) - count_value;
   assign previous_nearer = error_previous <= error_current;
 
-  // Convert a count error to a DAC code
-  // Rounds to the nearest code and saturates far outside the DAC, so that the
-  // range check below still sees which end the target lies beyond.
-  function automatic logic signed [15:0] code_from(input logic signed [15:0] code_before,
-                                                    input logic [8:0] count,
-                                                    input int target, input int shift,
-                                                    input logic [7:0] gain);
-    logic signed [15:0] error;
-    logic signed [24:0] product;
-    error   = $signed({7'd0, count}) - 16'(target);
-    product = error * $signed({1'b0, gain});
-    product = (product + (25'sd1 <<< (shift - 1))) >>> shift;
-    if (product > 25'sd4000)       product = 25'sd4000;
-    else if (product < -25'sd4000) product = -25'sd4000;
-    return code_before - 16'(product);
+  // Convert a count error to a DAC value with its fraction
+  // Values are in 1/256 LSB, like the accumulator. A count of a 128-period window
+  // weighs twice one of a 256-period window, so its product is scaled by 8, not 4.
+  // The step saturates far outside the DAC, so that the range check below still
+  // sees which end the target lies beyond.
+  function automatic logic signed [23:0] value_from(input logic signed [23:0] value_before,
+                                                     input logic [9:0] count, input int target,
+                                                     input int scale, input logic [7:0] gain);
+    logic signed [23:0] error, product;
+    error   = $signed({14'd0, count}) - 24'(target);
+    product = error * $signed({16'd0, gain}) * 24'(scale);
+    if (product > 24'sd40000)       product = 24'sd40000;
+    else if (product < -24'sd40000) product = -24'sd40000;
+    return value_before - product;
   endfunction
 
-  function automatic logic [5:0] code_clamped(input logic signed [15:0] value);
-    if (value < 16'(CODE_LOW))  return 6'(CODE_LOW);
-    if (value > 16'(CODE_HIGH)) return 6'(CODE_HIGH);
-    return 6'(value);
+  function automatic logic [13:0] value_clamped(input logic signed [23:0] value);
+    if (value < 24'(CODE_LOW * 256))  return 14'(CODE_LOW * 256);
+    if (value > 24'(CODE_HIGH * 256)) return 14'(CODE_HIGH * 256);
+    return 14'(value);
   endfunction
 
-  logic signed [15:0] code_first, code_second;
-  logic               beyond, code_reachable;
+  // Measure the DAC gain from the search count and the first DAC count
+  // The register's typical gain is 0.6 to 1.2 times the true one over the corners, and
+  // one correction would leave that error in the ring. The slope between the two
+  // 128-period counts of the same band is used in its place when the count moved by
+  // four or more in the sense of the code, held within half and twice the register gain.
+  localparam int SLOPE_MIN_COUNTS = 4;
 
-  // The search count is over half the DAC window, so its error counts twice.
-  assign code_first     = code_from(16'sd32, count_previous, SEARCH_TARGET, 4, dac_gain);
-  assign code_second    = code_from($signed({10'd0, code_set}), count_value, DAC_TARGET, 5, dac_gain);
-  assign beyond         = (band_held == 3'd7 && count_value < 9'(DAC_TARGET))
-                       || (band_held == 3'd0 && count_value > 9'(DAC_TARGET));
-  assign code_reachable = code_second >= 16'(CODE_LOW) && code_second <= 16'(CODE_HIGH);
+  logic signed [23:0] value_first, value_second, value_last;
+  logic signed [10:0] slope_counts;
+  logic signed [14:0] slope_codes;
+  logic [13:0]        slope_numerator;
+  logic [9:0]         slope_magnitude;
+  logic [12:0]        slope_denominator;
+  logic               slope_usable;
+  logic [20:0]        divide_remainder;
+  logic [8:0]         divide_quotient;
+  logic [3:0]         divide_bit;
+  logic               dividing;
+  logic [8:0]         gain_low, gain_high;
+  logic [7:0]         gain_used;
+
+  assign value_first  = value_from(24'sd8192, count_previous, SEARCH_TARGET, 8, dac_gain);
+  assign slope_counts = $signed({1'b0, count_slope}) - $signed({1'b0, count_previous});
+  assign slope_codes  = $signed({1'b0, code_set}) - 15'sd8192;
+
+  assign slope_usable = (slope_counts >= 11'(SLOPE_MIN_COUNTS) && slope_codes > 15'sd0)
+                     || (slope_counts <= -11'(SLOPE_MIN_COUNTS) && slope_codes < 15'sd0);
+  assign slope_numerator   = slope_codes < 15'sd0 ? 14'(-slope_codes) : 14'(slope_codes);
+  assign slope_magnitude   = slope_counts < 11'sd0 ? 10'(-slope_counts) : 10'(slope_counts);
+  assign slope_denominator = {slope_magnitude, 3'd0};
+
+  // Divide one quotient bit a period
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      divide_remainder <= 21'd0;
+      divide_quotient  <= 9'd0;
+      divide_bit       <= 4'd0;
+      dividing         <= 1'b0;
+    end else if (state == STATE_DAC_SET && dac_step == DAC_SLOPE && measure_end) begin
+      divide_remainder <= 21'(slope_numerator);
+      divide_quotient  <= 9'd0;
+      divide_bit       <= 4'd8;
+      dividing         <= 1'b1;
+    end else if (dividing) begin
+      if (divide_remainder >= 21'(slope_denominator) << divide_bit) begin
+        divide_remainder            <= divide_remainder - (21'(slope_denominator) << divide_bit);
+        divide_quotient[divide_bit] <= 1'b1;
+      end
+      if (divide_bit == 4'd0) dividing   <= 1'b0;
+      else                    divide_bit <= divide_bit - 4'd1;
+    end
+
+  assign gain_low  = {1'b0, dac_gain} >> 1;
+  assign gain_high = {dac_gain, 1'b0};
+
+  assign gain_used = !slope_usable                     ? dac_gain
+                   : divide_quotient < gain_low          ? gain_low[7:0]
+                   : divide_quotient <= gain_high
+                     && divide_quotient <= 9'd255        ? divide_quotient[7:0]
+                   : gain_high > 9'd255                  ? 8'd255
+                   :                                       gain_high[7:0];
+
+  logic beyond, code_reachable;
+
+  assign value_second   = value_from($signed({10'd0, code_set}), count_slope, SLOPE_TARGET, 8, gain_used);
+  assign value_last     = value_from($signed({10'd0, code_set}), count_value, DAC_TARGET, 4, gain_used);
+  assign beyond         = (band_held == 3'd7 && count_slope < 10'(SLOPE_TARGET))
+                       || (band_held == 3'd0 && count_slope > 10'(SLOPE_TARGET));
+  assign code_reachable = value_second >= 24'(CODE_LOW * 256) && value_second <= 24'(CODE_HIGH * 256);
 
   // Judge lock windows
   logic window_passed, window_failed, window_due;
 
   assign window_due    = window_open && window_periods == 9'(LOCK_PERIODS - 1);
   assign window_passed = window_due && window_valid && window_clean && !missed
-                      && count_value == 9'(LOCK_TARGET);
+                      && count_value == 10'(LOCK_TARGET);
   assign window_failed = window_due && window_valid && !window_passed;
 
   assign lock_broken = lock && (missed || at_rail || window_failed);
@@ -350,13 +432,14 @@ module ullic_ctrl #(
       band_test      <= 3'd4;
       band_held      <= BAND_PRESET;
       band_previous  <= 3'd0;
-      count_previous <= 9'd0;
-      code_set       <= CODE_PRESET;
+      count_previous <= 10'd0;
+      count_slope    <= 10'd0;
+      code_set       <= {CODE_PRESET, FRACTION_PRESET};
+      dac_step       <= DAC_SLOPE;
       start_value    <= {CODE_PRESET, FRACTION_PRESET};
       retry          <= 1'b0;
       lost           <= 1'b0;
       cal_fail       <= 1'b0;
-      corrected      <= 1'b0;
     end else begin
       timer <= timer + 16'd1;
 
@@ -369,7 +452,7 @@ module ullic_ctrl #(
         timer     <= 16'd0;
         retry     <= 1'b0;
         cal_fail  <= 1'b0;
-        corrected <= 1'b0;
+        dac_step  <= DAC_SLOPE;
         if (restart) lost <= 1'b0;
       end else
         case (state)
@@ -421,34 +504,55 @@ module ullic_ctrl #(
               end
             end
 
-          STATE_DAC_SET: begin
-            // Set the code from the search count, then correct it from one longer count
-            if (timer == 16'd0 && !corrected)
-              code_set <= code_clamped(code_first);
+          STATE_DAC_SET:
+            // Set the value from the search count, measure the slope, correct, and
+            // correct once more from the last and longer count
             if (dac_override) begin
               start_value <= {dac_value, 8'h80};
               state       <= STATE_SYNC;
-            end else if (!corrected && measure_end) begin
-              timer <= 16'd0;
-              if (beyond && !code_reachable) begin
-                cal_fail <= 1'b1;
-                state    <= STATE_FAIL;
-              end else begin
-                code_set  <= code_clamped(code_second);
-                corrected <= 1'b1;
-              end
-            end else if (corrected && measure_start) begin
-              // Let idac settle at the corrected code before the divider syncs
-              start_value <= {code_set, 8'h80};
-              state       <= STATE_SYNC;
-            end
-          end
+            end else
+              case (dac_step)
+                DAC_SLOPE: begin
+                  if (timer == 16'd0)
+                    code_set <= value_clamped(value_first);
+                  if (measure_end) begin
+                    count_slope <= count_value;
+                    dac_step    <= DAC_DIVIDE;
+                  end
+                end
+
+                DAC_DIVIDE:
+                  if (!dividing && timer > 16'(WAIT_PERIODS + 2 + SLOPE_PERIODS)) begin
+                    timer <= 16'd0;
+                    if (beyond && !code_reachable) begin
+                      cal_fail <= 1'b1;
+                      state    <= STATE_FAIL;
+                    end else begin
+                      code_set <= value_clamped(value_second);
+                      dac_step <= DAC_LAST;
+                    end
+                  end
+
+                DAC_LAST:
+                  if (measure_end) begin
+                    timer    <= 16'd0;
+                    code_set <= value_clamped(value_last);
+                    dac_step <= DAC_SETTLE;
+                  end
+
+                default:
+                  // Let idac settle at the last value before the divider syncs
+                  if (measure_start) begin
+                    start_value <= code_set;
+                    state       <= STATE_SYNC;
+                  end
+              endcase
 
           STATE_SYNC: begin
             if (preset_lock) state <= STATE_LOCK;
             else             state <= STATE_ACQUIRE;
             timer     <= 16'd0;
-            corrected <= 1'b0;
+            dac_step  <= DAC_SLOPE;
           end
 
           STATE_ACQUIRE:
@@ -511,7 +615,8 @@ module ullic_ctrl #(
   // Snapshot the count at every window start
   logic measuring, window_starting;
 
-  assign measuring       = state == STATE_SEARCH || state == STATE_DAC_SET;
+  assign measuring       = state == STATE_SEARCH
+                        || (state == STATE_DAC_SET && (dac_step == DAC_SLOPE || dac_step == DAC_LAST));
   assign window_starting = (state == STATE_ACQUIRE || state == STATE_LOCK)
                         && ((!window_open && fine && fine_toggled) || window_due);
 
@@ -524,9 +629,19 @@ module ullic_ctrl #(
   // Keep the last finished count
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)
-      count_last <= 8'd0;
+      count_last <= 10'd0;
     else if ((measuring && measure_end) || ((state == STATE_ACQUIRE || state == STATE_LOCK) && window_due))
-      count_last <= (count_value > 9'd255) ? 8'd255 : count_value[7:0];
+      count_last <= count_value;
+
+  // Keep the gain of the last DAC set's corrections
+  logic [7:0] gain_last;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      gain_last <= 8'd0;
+    else if (state == STATE_DAC_SET && dac_step == DAC_DIVIDE && !dividing
+             && timer > 16'(WAIT_PERIODS + 2 + SLOPE_PERIODS))
+      gain_last <= gain_used;
 
   // Remember the first sync after reset
   // START_FINE applies to the sync that leaves reset only.
@@ -556,9 +671,8 @@ module ullic_ctrl #(
       tracked_last <= tracking;
 
       // Start acquisition at the first gear, 1/16 LSB unless written
-      // The DAC set leaves the ring within about 0.6 %, and the 1/4 LSB step's limit cycle
-      // (about 0.8 %) carries a lagging ring to where the pulse pulls the divided crossing
-      // past refd, so the detector reads a slow ring as early.
+      // The DAC set leaves the ring within about 0.4 %, and the 1/4 LSB step's limit cycle
+      // would swing it by up to 3 %, past the pull-in, so that the ring slips.
       if (state == STATE_SYNC) begin
         gear         <= ((START_FINE || START_LOCKED) && !retry && state_at_reset) ? 2'd3 : first_gear;
         toggles      <= 2'd0;
@@ -591,7 +705,7 @@ module ullic_ctrl #(
     else if (state == STATE_SEARCH)
       accumulator_next = {6'd32, 8'd0};
     else if (state == STATE_DAC_SET)
-      accumulator_next = {(timer == 16'd0 && !corrected) ? code_clamped(code_first) : code_set, 8'd0};
+      accumulator_next = (dac_step == DAC_SLOPE && timer == 16'd0) ? value_clamped(value_first) : code_set;
     else if (state == STATE_SYNC)
       accumulator_next = start_value;
     else if (shift_gear)
@@ -617,7 +731,8 @@ module ullic_ctrl #(
   logic [5:0] code_dithered;
   logic       mash_clear;
 
-  assign mash_clear = !(state == STATE_ACQUIRE || state == STATE_LOCK) || dac_override;
+  // The DAC set's values carry a fraction, so the sigma-delta runs from the DAC set on.
+  assign mash_clear = !(state == STATE_DAC_SET || state == STATE_ACQUIRE || state == STATE_LOCK) || dac_override;
   assign sum_first  = {1'b0, error_first} + {1'b0, accumulator_next[7:0]};
   assign sum_second = {1'b0, error_second} + {1'b0, sum_first[7:0]};
 
@@ -683,8 +798,10 @@ module ullic_ctrl #(
         ADDR_BAND_NOW: rdata <= {5'd0, band};
         ADDR_CODE_NOW: rdata <= {2'b00, accumulator[13:8]};
         ADDR_FRACTION: rdata <= accumulator[7:0];
-        ADDR_COUNT:    rdata <= count_last;
+        ADDR_COUNT:    rdata <= count_last[7:0];
         ADDR_TRACKING: rdata <= {3'd0, fine_toggled, toggles, gear};
+        ADDR_GAIN_NOW: rdata <= gain_last;
+        ADDR_COUNT_HI: rdata <= {6'd0, count_last[9:8]};
         default:       rdata <= 8'd0;
       endcase
 

@@ -15,6 +15,7 @@ module tb_ctrl;
   localparam logic [3:0] ADDR_FRACTION = 4'hB;
   localparam logic [3:0] ADDR_COUNT    = 4'hC;
   localparam logic [3:0] ADDR_TRACKING = 4'hD;
+  localparam logic [3:0] ADDR_COUNT_HI = 4'hF;
 
   localparam logic [2:0] STATE_RESET   = 3'd0;
   localparam logic [2:0] STATE_SETTLE  = 3'd1;
@@ -207,7 +208,7 @@ module tb_ctrl;
   endfunction
 
   logic [13:0] previous, expected_mean;
-  logic [7:0]  value, code_now, fraction;
+  logic [7:0]  value, code_now, fraction, count_high;
   int          sync_periods, first_sync, first_inj, sum, expected, delta;
 
   initial begin
@@ -306,12 +307,13 @@ module tb_ctrl;
     end
 
     // Lock after one clean window at the fine step
-    $display("tb_ctrl: a clean window of 256 periods with 128 counts raises lock");
+    $display("tb_ctrl: a clean window of 256 periods with 256 cnt edges raises lock");
     early_track = 1'b0;
     repeat (300) @(negedge clk);
     check(dut_track.state == STATE_LOCK && en_track, "no lock after a clean window");
     read_register(1'b0, ADDR_COUNT, value);
-    check(value == 8'd128, "last count is not 128");
+    read_register(1'b0, ADDR_COUNT_HI, count_high);
+    check({count_high[1:0], value} == 10'd256, "last count is not 256 edges");
 
     // Average the dither with tracking held
     $display("tb_ctrl: sigma-delta averages to the fraction over 256 periods");

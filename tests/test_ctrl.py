@@ -64,3 +64,15 @@ def test_logic_harness_runs_cases(tmp_path):
                                 log_file=tmp_path / "cases.log")
     print((tmp_path / "cases.log").read_text())
     assert results == {"registers": None, "beyond_top": None}
+
+
+def test_locked_preset_clears_lock_with_the_window_shut(tmp_path):
+    icarus()
+    from ullic import logic_cases, logic_harness
+
+    print("running the shut_window case in the locked preset's build")
+    runner = logic_harness.build(tmp_path, logic_cases.preset_parameters())
+    results = logic_harness.run(runner, tmp_path, "ullic.logic_cases", ["shut_window"],
+                                log_file=tmp_path / "cases.log")
+    print((tmp_path / "cases.log").read_text())
+    assert results == {"shut_window": None}

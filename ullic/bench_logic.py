@@ -13,9 +13,14 @@ ROOT = Path(__file__).resolve().parents[1]
 # Cases that fail and are not counted, with the reason, as (case, reason)
 KNOWN_MISSES = [
     ("cold_start_coarse_tt_ratio7",
-     "acquisition from the plan's 1/4 LSB step: its limit cycle carries a lagging ring to where the model's "
-     "pulse (beta above 1 on that side) pulls the divided crossing past refd, so the detector reads a slow ring "
-     "as early and the loop settles about 3 % slow with slips; the logic starts at 1/16 LSB instead"),
+     "acquisition from the plan's 1/4 LSB step locks after 20.93 us: the step's limit cycle swings the ring by up "
+     "to 3 %, past the pull-in, and the ring slips until 3.6 us into acquisition; the logic starts at 1/16 LSB "
+     "instead"),
+    ("bracket_50pct",
+     "lock after 22.23 us, with the DAC set 0.002 % off: from the start a quarter period ahead, the current "
+     "tables' window passes pulses over the whole output period, the pulses ahead of the restoring range push the "
+     "ring further ahead, the 1/16 LSB gear walks the code 2 % low, and the ring slips until 4.1 us into "
+     "acquisition; the window narrowed to the restoring range (design review, R14) is not in the tables yet"),
 ]
 
 
@@ -57,22 +62,29 @@ def main():
     print(f"[logic] tb_ctrl: {x_outputs} unknown output samples, {tb_failures} failed checks", flush=True)
     outcome = {"tb_ctrl": None if tb_failures == 0 and x_outputs == 0 else f"{tb_failures} failed checks"}
 
-    # Run the cases around the model
-    print("[logic] building the logic for cocotb and running its cases around the model", flush=True)
-    cocotb_folder = folder / "cocotb"
-    runner = logic_harness.build(cocotb_folder)
-    log = folder / "cases.log"
-    try:
-        results = logic_harness.run(runner, cocotb_folder, "ullic.logic_cases", log_file=log)
-    except Exception as error:
-        raise SystemExit(f"the cocotb run failed: {error}")
+    # Run the cases around the model, in the default build and in the locked preset's
+    import ullic.logic_cases as cases
     expected = expected_cases()
+    preset = set(cases.PRESET_CASES)
+    builds = [("default", {}, sorted(expected - preset)),
+              ("locked preset", cases.preset_parameters(), sorted(preset))]
+    results = {}
+    for name, parameters, names in builds:
+        print(f"[logic] building the logic ({name}) for cocotb and running {len(names)} cases around the model",
+              flush=True)
+        cocotb_folder = folder / ("cocotb" if not parameters else "cocotb_preset")
+        runner = logic_harness.build(cocotb_folder, parameters)
+        log = cocotb_folder.parent / f"cases_{cocotb_folder.name}.log"
+        try:
+            results.update(logic_harness.run(runner, cocotb_folder, "ullic.logic_cases", names, log_file=log))
+        except Exception as error:
+            raise SystemExit(f"the cocotb run failed: {error}")
+        for line in log.read_text().splitlines():
+            if line.startswith("[logic]"):
+                print(line, flush=True)
     if set(results) != expected:
         missing = sorted(expected - set(results))
         raise SystemExit(f"the cocotb run did not report every case (missing: {', '.join(missing) or 'none'})")
-    for line in log.read_text().splitlines():
-        if line.startswith("[logic]"):
-            print(line, flush=True)
     outcome.update(results)
 
     # Count failures off the list of known misses

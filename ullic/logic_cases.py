@@ -2,15 +2,23 @@
 
 import cocotb
 
-from ullic.logic_harness import (ADDR_BAND, ADDR_BAND_NOW, ADDR_CODE_NOW, ADDR_CONTROL, ADDR_COUNT, ADDR_DAC,
-                                 ADDR_FRACTION, ADDR_GAIN, ADDR_STATUS, ADDR_TRACKING, ADDR_TRIM, CODE_OF_RATIO,
-                                 STATE_ACQUIRE, STATE_FAIL, STATE_NAMES,
-                                 STATE_SEARCH, Harness, cold_start, control_word)
-from ullic.model import Plant, corner_params, typical_params
+from ullic.logic_harness import (ADDR_BAND, ADDR_BAND_NOW, ADDR_CODE_NOW, ADDR_CONTROL, ADDR_COUNT,
+                                 ADDR_COUNT_HI, ADDR_DAC, ADDR_FRACTION, ADDR_GAIN, ADDR_GAIN_NOW, ADDR_STATUS,
+                                 ADDR_TRACKING, ADDR_TRIM, CODE_OF_RATIO, STATE_ACQUIRE, STATE_FAIL, STATE_LOCK,
+                                 STATE_NAMES, STATE_SEARCH, Harness, cold_start, control_word, locked_start)
+from ullic.model import Plant, calibrate, corner_params, typical_params
 
 COLD_LIMIT = 3000
 RELOCK_LIMIT = 2000
 HOLD_PERIODS = 300
+SHUT_PERIODS = 1000
+
+# Cases that run in the build with the locked preset, at tt and ratio 8
+PRESET_CASES = ("slip_relock", "relock_search", "ratio_change", "shut_window")
+PRESET_RATIO = 8
+
+# DAC gain register after reset, in 1/64 code per count
+GAIN_RESET = 48
 
 # Lock may not rise with more than 3 % of an output period corrected each period
 CORRECTION_SHARE = 0.03
@@ -33,16 +41,24 @@ async def run_cold_start(dut, params, ratio, detune=0.0, start_phase=0.25, label
     report(dut, f"{label}: lock after {result.lock_time_us:.2f} us in band {result.band} at code {result.code:.2f}, "
                 f"correction at lock {result.correction_ps:.2f} ps a period, free-running error "
                 f"{result.frequency_error_pct:+.3f} %")
+    gain = await harness.read(ADDR_GAIN_NOW)
+    report(dut, f"{label}: gain of the DAC set's corrections {gain}/64 code a count (register {GAIN_RESET}/64)")
     report(dut, f"{label}: " + ", ".join(f"{STATE_NAMES[state]} {time:.2f}" for state, time in timeline(harness))
            + " us")
 
-    # Check that the DAC set left the ring inside the pull-in range
+    # Check that the DAC set left the ring within half the pull-in range
+    # The pull-in is about beta/(8N) with the window over the restoring range. The DAC
+    # set's residual is read at the value it chose, with idac settled.
     synced = next(period for period in harness.since_reset() if period.state == STATE_ACQUIRE)
-    residual = synced.frequency / (ratio * 100e6) - 1
-    pull_in = params.for_ratio(ratio).beta() / (2 * ratio)
-    report(dut, f"{label}: free-running error at injection on {residual * 100:+.3f} %, "
-                f"pull-in about {pull_in * 100:.1f} %")
-    assert abs(residual) < pull_in, f"{label}: DAC set left the ring {residual * 100:+.2f} % off"
+    settled = params.free_running(synced.band, synced.accumulator / 256) * (1 + detune)
+    residual = settled / (ratio * 100e6) - 1
+    at_injection = synced.frequency / (ratio * 100e6) - 1
+    pull_in = params.for_ratio(ratio).beta() / (8 * ratio)
+    report(dut, f"{label}: DAC set left the ring {residual * 100:+.3f} % off at code "
+                f"{synced.accumulator / 256:.2f} ({at_injection * 100:+.3f} % at injection on, idac settling), "
+                f"half the pull-in {pull_in * 50:.2f} %")
+    assert abs(residual) < pull_in / 2, \
+        f"{label}: DAC set left the ring {residual * 100:+.3f} % off, over half the pull-in ({pull_in * 50:.2f} %)"
     assert not any(period.en for period in harness.since_reset()[:-2]), f"{label}: en rose before lock"
     assert result.lock_time_us <= 20, f"{label}: lock after {result.lock_time_us:.2f} us, over 20 us"
     assert result.correction_ps <= CORRECTION_SHARE * output_period_ps, \
@@ -164,17 +180,42 @@ beyond_top = beyond_case("top", 8, -0.5)
 beyond_bottom = beyond_case("bottom", 6, 1.0)
 
 
+# Locked preset
+
+def preset_parameters():
+    """Parameters of the build that leaves reset in lock at tt and ratio 8, at the calibrated codes."""
+    band, exact = calibrate(typical_params(), PRESET_RATIO)
+    code = int(exact)
+    fraction = min(int(round((exact - code) * 256)), 255)
+    return {"RATIO_PRESET": CODE_OF_RATIO[PRESET_RATIO], "BAND_PRESET": band, "CODE_PRESET": code,
+            "FRACTION_PRESET": fraction, "START_LOCKED": 1}
+
+
+async def start_in_lock(dut, label):
+    """Start the locked preset around the model at its own codes."""
+    parameters = preset_parameters()
+    value = parameters["CODE_PRESET"] + parameters["FRACTION_PRESET"] / 256
+    plant = Plant(typical_params(), ratio=PRESET_RATIO, start_phase=0.0, initial_code=value)
+    harness = await locked_start(dut, plant)
+    assert harness is not None, f"{label}: no lock after reset, so the logic was not built with the locked preset"
+    report(dut, f"{label}: started in lock from the preset, band {parameters['BAND_PRESET']} at code {value:.2f}")
+    return harness
+
+
 # Slip while locked
 
 @cocotb.test()
 async def slip_relock(dut):
     label = "slip of one output period in lock, tt ratio 8"
-    result, harness = await run_cold_start(dut, typical_params(), 8, label="tt ratio 8 before the slip")
+    harness = await start_in_lock(dut, label)
+    await harness.wait_periods(HOLD_PERIODS)
+    assert int(dut.lock.value) and not int(dut.lost.value), f"{label}: the preset lock did not hold"
     band = int(dut.band.value)
     mark = len(harness.periods)
     harness.slip_next = 1
     waited = await harness.wait_until(lambda: int(dut.lost.value) == 1, 10)
     assert waited is not None, f"{label}: lost not set within 10 periods of the slip"
+    report(dut, f"{label}: lost set {waited + 1} periods after the slip")
     closed = await harness.wait_until(lambda: int(dut.en.value) == 0, 2)
     assert closed is not None, f"{label}: en still high two periods after lost"
     relock = await harness.wait_until(lambda: int(dut.lock.value) == 1, RELOCK_LIMIT)
@@ -185,8 +226,8 @@ async def slip_relock(dut):
     assert int(dut.band.value) == band, f"{label}: band moved from {band} on relock"
     open_misses = [period for period in after if period.en and not period.hit]
     assert len(open_misses) <= 2, f"{label}: en high through {len(open_misses)} missed pulses"
-    report(dut, f"{label}: lost set after {waited + 1} periods, en closed, relock from band {band} and the held "
-                f"code after {(relock + waited) / 100:.2f} us without a search")
+    report(dut, f"{label}: en closed, relock from band {band} and the held code "
+                f"{(relock + waited + closed) / 100:.2f} us after the slip, without a search")
 
 
 # Retry that fails, then a search
@@ -194,12 +235,15 @@ async def slip_relock(dut):
 @cocotb.test()
 async def relock_search(dut):
     label = "ring 25 % faster in lock, tt ratio 8"
-    result, harness = await run_cold_start(dut, typical_params(), 8, label="tt ratio 8 before the jump")
+    harness = await start_in_lock(dut, label)
+    await harness.wait_periods(HOLD_PERIODS)
+    assert int(dut.lock.value) and not int(dut.lost.value), f"{label}: the preset lock did not hold"
     band = int(dut.band.value)
     mark = len(harness.periods)
     harness.plant.detune = 0.25
     waited = await harness.wait_until(lambda: int(dut.lost.value) == 1, 10)
     assert waited is not None, f"{label}: lost not set within 10 periods"
+    report(dut, f"{label}: lost set {waited + 1} periods after the jump")
     relock = await harness.wait_until(lambda: int(dut.lock.value) == 1, COLD_LIMIT)
     harness.stop()
     after = harness.periods[mark:]
@@ -207,11 +251,13 @@ async def relock_search(dut):
     assert STATE_SEARCH in states, f"{label}: no search after the retry"
     retried = states.index(STATE_ACQUIRE)
     assert retried < states.index(STATE_SEARCH), f"{label}: searched before retrying from the held codes"
+    report(dut, f"{label}: retried from band {band}, then searched "
+                f"{(states.index(STATE_SEARCH) - retried) / 100:.2f} us later")
     assert relock is not None, f"{label}: no relock within {COLD_LIMIT} periods"
     lost_at = next(index for index, period in enumerate(after) if period.lost)
     assert not any(period.en for period in after[lost_at + 1:-2]), f"{label}: en high between the loss and the relock"
-    report(dut, f"{label}: lost, retried from band {band}, searched again when the retry failed, and relocked "
-                f"in band {int(dut.band.value)} after {relock / 100:.2f} us")
+    report(dut, f"{label}: relocked in band {int(dut.band.value)} {(relock + waited) / 100:.2f} us after the jump, "
+                f"en low from the loss to the relock")
 
 
 # Ratio change while locked
@@ -219,7 +265,9 @@ async def relock_search(dut):
 @cocotb.test()
 async def ratio_change(dut):
     label = "ratio 8 to 6 while locked, tt"
-    result, harness = await run_cold_start(dut, typical_params(), 8, label="tt ratio 8 before the ratio change")
+    harness = await start_in_lock(dut, label)
+    await harness.wait_periods(HOLD_PERIODS)
+    assert int(dut.lock.value) and not int(dut.lost.value), f"{label}: the preset lock did not hold"
     mark = len(harness.periods)
     await harness.write(ADDR_CONTROL, control_word(6))
     relock = await harness.wait_until(lambda: int(dut.lock.value) == 1, COLD_LIMIT)
@@ -233,13 +281,49 @@ async def ratio_change(dut):
                     != (locked.ratio, locked.band, locked.inj_en, locked.sync)), None)
     assert changed is not None and changed > en_low, \
         f"{label}: ratio, band or injection moved in period {changed}, en fell in period {en_low}"
+    report(dut, f"{label}: en fell {changed - en_low} period before the ratio, band or injection moved")
+    own = harness.plant.base.for_ratio(6)
+    assert harness.plant.ratio == 6 and harness.plant.params.skew == own.skew \
+        and harness.plant.params.prc_shift == own.prc_shift, f"{label}: the plant kept ratio 8's figures"
+    report(dut, f"{label}: the plant took ratio 6's injection and path figures (beta {own.beta():.3f})")
     reopened = next((index for index, period in enumerate(after) if index > en_low and period.en), None)
     assert relock is not None, f"{label}: no relock at ratio 6 within {COLD_LIMIT} periods"
     assert reopened is not None and all(period.lock for period in after[reopened - 1:reopened]), \
         f"{label}: en reopened before lock"
     assert after[-1].ratio == CODE_OF_RATIO[6], f"{label}: ratio output is not 6"
-    report(dut, f"{label}: en fell {changed - en_low} period before the first change, and reopened only at "
-                f"lock, {relock / 100:.2f} us after the write")
+    report(dut, f"{label}: en reopened only at lock, {relock / 100:.2f} us after the write")
+
+
+# Ring window held shut
+
+@cocotb.test()
+async def shut_window(dut):
+    label = "ring window held shut in lock, tt ratio 8"
+    harness = await start_in_lock(dut, label)
+    harness.plant.window_shut = True
+    mark = len(harness.periods)
+
+    # Find the first period whose pulse saw inj_en, and judge it
+    judged = await harness.wait_until(lambda: int(dut.inj_en_sampled.value) == 1, 16)
+    assert judged is not None, f"{label}: no pulse was judged within 16 periods of lock"
+    assert int(dut.lock_broken.value), f"{label}: the first judged pulse, missed, does not clear lock"
+    await harness.wait_until(lambda: True, 1)
+    assert int(dut.state.value) != STATE_LOCK and not int(dut.lock.value), f"{label}: lock still high"
+    assert int(dut.lost.value), f"{label}: lost not set"
+    assert not int(dut.en.value), f"{label}: en still high"
+    held = sum(period.lock for period in harness.periods[mark:])
+    report(dut, f"{label}: lock cleared, lost set and en low at the end of the first period whose pulse is judged "
+                f"(lock held {held} periods while inj_en reached the judged hit)")
+
+    # Stay out of lock with the window shut
+    mark = len(harness.periods)
+    await harness.wait_periods(SHUT_PERIODS)
+    harness.stop()
+    after = harness.periods[mark:]
+    assert not any(period.hit for period in after), f"{label}: a hit came through the shut window"
+    assert not any(period.lock or period.en for period in after), f"{label}: lock or en rose again with the window shut"
+    report(dut, f"{label}: no hit, no lock and en low for {SHUT_PERIODS} more periods, "
+                f"in states {', '.join(sorted({STATE_NAMES[period.state] for period in after}))}")
 
 
 # Registers
@@ -288,7 +372,8 @@ async def registers(dut):
     await harness.write(ADDR_DAC, 0x20)
 
     # Leave read-only registers alone, and clear lost by writing one
-    for address in (ADDR_BAND_NOW, ADDR_CODE_NOW, ADDR_FRACTION, ADDR_COUNT, ADDR_TRACKING):
+    for address in (ADDR_BAND_NOW, ADDR_CODE_NOW, ADDR_FRACTION, ADDR_COUNT, ADDR_TRACKING, ADDR_GAIN_NOW,
+                    ADDR_COUNT_HI):
         before = await harness.read(address)
         await harness.write(address, before ^ 0xFF)
         after = await harness.read(address)
@@ -297,13 +382,17 @@ async def registers(dut):
     status = await harness.read(ADDR_STATUS)
     assert status & 0x02 == 0, f"{label}: lost not clear after writing one to it"
 
-    # Lock with the written gain and read the count
+    # Lock from a new reset and read the count and gain
     result, harness = await cold_start(dut, plant, limit=COLD_LIMIT, harness=harness)
     count = await harness.read(ADDR_COUNT)
+    count += await harness.read(ADDR_COUNT_HI) << 8
+    gain = await harness.read(ADDR_GAIN_NOW)
     status = await harness.read(ADDR_STATUS)
     harness.stop()
     assert result.locked, f"{label}: no lock after the register writes"
-    assert count == 128, f"{label}: last count reads {count} in lock, not 128"
+    assert count == 256, f"{label}: last count reads {count} cnt edges in lock, not 256"
+    assert GAIN_RESET // 2 <= gain <= 2 * GAIN_RESET, f"{label}: gain used reads {gain}, outside the DAC set's range"
     assert status & 0x71 == 0x61, f"{label}: status reads {status:#04x} in lock"
     report(dut, f"{label}: reset values, write and read back, restart bit, gate override, band and DAC overrides, "
-                f"read-only registers, lost clear, count {count} and status {status:#04x} in lock")
+                f"read-only registers, lost clear, count {count}, gain used {gain} and status {status:#04x} "
+                f"in lock")

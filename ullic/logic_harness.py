@@ -1,11 +1,14 @@
 """Logic around the loop model"""
 
 import collections
+import math
 import shutil
 import sys
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "ullic_ctrl.sv"]
@@ -27,10 +30,14 @@ ADDR_CODE_NOW = 0xA
 ADDR_FRACTION = 0xB
 ADDR_COUNT = 0xC
 ADDR_TRACKING = 0xD
+ADDR_GAIN_NOW = 0xE
+ADDR_COUNT_HI = 0xF
 
 # Sequencer states
 STATE_NAMES = ["reset", "settle", "search", "dac_set", "sync", "acquire", "lock", "fail"]
 STATE_SEARCH = 2
+STATE_DAC_SET = 3
+STATE_SYNC = 4
 STATE_ACQUIRE = 5
 STATE_LOCK = 6
 STATE_FAIL = 7
@@ -55,6 +62,7 @@ class Period:
     early: bool
     hit: bool
     count: int
+    accumulator: int
     error: float
     correction: float
     frequency: float
@@ -82,6 +90,7 @@ class Harness:
         self.reset_release_ps = None
         self.slip_next = 0
         self._cnt_times = collections.deque()
+        self._cnt_count = 0
         self._cnt_ready = None
         self._tasks = []
 
@@ -101,6 +110,12 @@ class Harness:
         dut.we.value = 0
         dut.addr.value = 0
         dut.wdata.value = 0
+
+        # Start the clock from low
+        # A case that follows another may find clk left high, and the clock's first
+        # rising edge, and with it one plant period, would then be lost.
+        dut.clk.value = 0
+        await Timer(1, "ns")
         self._tasks = [cocotb.start_soon(Clock(dut.clk, T_REF_PS, unit="ps").start()),
                        cocotb.start_soon(self._drive_periods()),
                        cocotb.start_soon(self._drive_cnt())]
@@ -140,7 +155,7 @@ class Harness:
                 previous = now
             ratio = RATIO_OF_CODE.get(now["ratio"], 8)
             if ratio != self.plant.ratio:
-                self.plant.ratio = ratio
+                self.plant.set_ratio(ratio)
 
             # Slip the ring on request
             if self.slip_next:
@@ -148,21 +163,32 @@ class Harness:
                 self.slip_next = 0
 
             # The pulse at this edge saw inj_en and sync as they were before it
+            phase_before = self.plant.phase
             out = self.plant.step(now["band"], now["code"], bool(previous["inj_en"]), bool(previous["sync"]))
             dut.early.value = int(out.early)
             dut.hit.value = int(out.hit)
 
             # Delay cnt by one reference period so that no edge falls before this point
-            for time in out.cnt_edges:
-                self._cnt_times.append(edge_ps + T_REF_PS + int(round(float(time) * 1e12)))
+            for time, level in self._cnt_levels(phase_before, out):
+                self._cnt_times.append((edge_ps + T_REF_PS + int(round(float(time) * 1e12)), level))
             self._cnt_ready.set()
 
             self.periods.append(Period(
                 len(self.periods), edge_ps, now["band"], now["code"], now["ratio"], now["inj_en"], now["sync"],
                 now["en"], int(dut.state.value), int(dut.lock.value), int(dut.lost.value), int(dut.cal_fail.value),
-                out.early, out.hit, len(out.cnt_edges), float(out.error), float(out.correction),
-                float(out.frequency)))
+                out.early, out.hit, self._cnt_count, int(dut.accumulator.value), float(out.error),
+                float(out.correction), float(out.frequency)))
             previous = now
+
+    def _cnt_levels(self, phase_before, out):
+        """cnt's edges in one period as (time, level): div2 toggles at every divided crossing."""
+        plant = self.plant
+        crossings = math.floor(phase_before) + 1 + np.arange(out.out_edges.size)
+        times = out.out_edges - plant.params.output_delay + plant.params.count_delay
+        toggles = (crossings - plant.offset) % plant.ratio == 0
+        rising = (crossings - plant.offset) % (2 * plant.ratio) == 0
+        self._cnt_count = int(toggles.sum())
+        return [(time, int(high)) for time, high in zip(times[toggles], rising[toggles])]
 
     async def _drive_cnt(self):
         from cocotb.triggers import Timer
@@ -174,13 +200,11 @@ class Harness:
                 self._cnt_ready.clear()
                 await self._cnt_ready.wait()
                 continue
-            target = self._cnt_times.popleft()
+            target, level = self._cnt_times.popleft()
             wait = target - int(get_sim_time("ps"))
             if wait > 0:
                 await Timer(wait, "ps")
-            dut.cnt.value = 1
-            await Timer(1500, "ps")
-            dut.cnt.value = 0
+            dut.cnt.value = level
 
     # Bus
 
@@ -253,6 +277,15 @@ async def cold_start(dut, plant, limit=4000, harness=None, first_gear=1):
     accumulator = int(dut.accumulator.value) / 256
     return ColdStart(True, (lock_ps - harness.reset_release_ps) / 1e6, int(dut.band.value), accumulator,
                      correction * 1e12, error * 100), harness
+
+
+async def locked_start(dut, plant, limit=16):
+    """Release reset in a build with the locked preset and wait for lock; return the harness or None."""
+    harness = Harness(dut, plant)
+    await harness.start()
+    await harness.reset()
+    waited = await harness.wait_until(lambda: int(dut.lock.value) == 1, limit)
+    return harness if waited is not None else None
 
 
 # Build and run

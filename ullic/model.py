@@ -187,10 +187,12 @@ class Plant:
                  temp=None, vdd=None, ripple=None, reference_scale=1.0):
         if ratio not in RATIOS:
             raise ValueError(f"ratio must be one of {RATIOS}, not {ratio!r}")
+        self.base = params
         params = params.for_ratio(ratio)
         self.params = params
         self.ratio = ratio
         self.detune = detune
+        self.window_shut = False
         self.temp = params.temp if temp is None else temp
         self.vdd = params.vdd if vdd is None else vdd
         self.ripple = ripple
@@ -212,6 +214,13 @@ class Plant:
     @property
     def output_period(self):
         return T_REF / self.ratio
+
+    def set_ratio(self, ratio):
+        """Divide by another ratio, with the injection and path figures measured at it."""
+        if ratio not in RATIOS:
+            raise ValueError(f"ratio must be one of {RATIOS}, not {ratio!r}")
+        self.ratio = ratio
+        self.params = self.base.for_ratio(ratio)
 
     def target(self):
         return self.ratio * self.period + self.offset
@@ -265,7 +274,7 @@ class Plant:
         # Take hit from the window before the pulse
         error = (phase_pulse - self.target()) * output_period
         lag = -error / output_period
-        hit = bool(params.window[0] <= lag < params.window[1])
+        hit = bool(params.window[0] <= lag < params.window[1]) and not self.window_shut
 
         # Inject through the phase response curve
         correction = 0.0
