@@ -201,6 +201,56 @@ Icarus around the loop model's provisional per-corner tables. Every figure is fr
        case locks again, at 13.6 to 15.9 us from reset. The case that starts at 1/4 LSB stays
        in the bench as a listed miss.
 
+Logic bench cases
+-----------------
+
+These were met in the logic bench (``signoff sim signoff/ullic.toml logic``) on the committed
+per-ratio model tables, made before the divider took the shadow stage. Every figure is from the
+model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - slip_relock, relock_search and ratio_change failed before any of their own checks.
+     - Each began with the cold start at tt, ratio 8, and its assertion of lock within 20 us,
+       which that start missed at 20.18 us.
+     - The three cases, and the shut-window case, run in a second build with the locked preset
+       at the band, code and fraction that the model calibrates at tt and ratio 8, hold lock for
+       300 periods, and then run their own checks. All four pass.
+   * - After a ratio change the model ran on ratio 8's phase response, skew and path delays.
+     - The harness set only the plant's ratio.
+     - The plant's set_ratio takes the new ratio's own figures from the tables, and ratio_change
+       checks that it did.
+   * - At ss, ratio 7, the DAC set left the ring 1.24 % slow at injection on, over half the
+       pull-in (0.82 % with beta/(8N) and the tables' beta of 0.92).
+     - The last count resolved one cnt period in 128 (0.78 %), the set code had no fraction
+       (0.26 %), and the gain register's typical value is 0.6 to 1.2 times the gain in the tables
+       over the corners, so one correction left up to 40 % of the first error in the ring.
+     - Both edges of cnt are counted, the DAC set's values carry a fraction, and a 128-period count
+       at the first value gives the slope against the search count, which replaces the register's
+       gain when the count moved by four or more. The residual is now 0.002 to 0.364 % over the
+       18 cold starts, against half-pull-ins of 0.67 to 0.96 %. The DAC set takes 4.9 us instead
+       of 3.2 us.
+   * - The same cold start (tt, ratio 8) locked after 18.17 us when it ran alone and after
+       21.20 us when another case ran before it.
+     - A case found clk left high by the clock of the case before, so the new clock's first
+       rising edge, and with it one period of the plant, was lost. The ring then met its first
+       pulse at another phase.
+     - The harness drives clk low for 1 ns before it starts the clock. Each case now gives the
+       figures it gives alone.
+   * - The target midway between bands 4 and 5 (tt, ratio 8) locked after 22.23 us, although the
+       DAC set left the ring 0.002 % off.
+     - The tables' window passes pulses over the whole output period. From the start a quarter
+       period ahead, the pulses ahead of the restoring range push the ring further ahead, the
+       1/16 LSB gear walks the code 2 % low, and the ring slips until 4.1 us into acquisition.
+     - Open. The window narrowed to the restoring range comes with the next tables. The case is on
+       the bench's list of known misses, as is the start from the 1/4 LSB gear (tt, ratio 7),
+       which locks after 20.93 us.
+
 Closed loop at every corner
 ---------------------------
 

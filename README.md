@@ -179,11 +179,52 @@ version. It last gave 1550 % against 20 %, while the transistor loop was still w
 ### Logic (logic bench)
 
 `signoff sim signoff/ullic.toml logic` runs the Icarus reset test (no unknown output after
-reset) and the cocotb cases around the model with its committed tables. With the per-ratio
-tables 8 cases fail, each a lock time over 20 us: tt ratio 8 (20.18 us) and the four cases that
-start from it, the ring 2 % off (20.46 us), the mid-bracket target (20.40 us), and ss ratios 7
-and 8 (21.36 and 28.63 us). The row stays in `signoff/pending` and the bench prints every case
-with its reason.
+reset) and the cocotb cases around the model with its committed tables. Most cases run in the
+default build. The four cases that begin in lock (a slip of one output period, a 25 % jump of the
+ring's frequency, a ratio change from 8 to 6, and the ring's window held shut) run in a second
+build with the locked preset at the band, code and fraction that the model calibrates at tt and
+ratio 8, and each holds lock for 300 periods before its own checks. On a ratio change the model
+takes the new ratio's injection and path figures.
+
+The DAC set counts both edges of cnt, so that a 256-period count resolves one part in 256
+(0.39 %), and its values carry a fraction of an LSB, which the sigma-delta dithers from the DAC
+set on. The first value comes from the kept band's search count and the gain register. A
+128-period count at that value gives the slope against the search count, which replaces the
+register's gain when the count has moved by four or more, because the typical gain is 0.6 to 1.2
+times the gain in the tables over the corners. A last count of 256 periods then sets the value
+that acquisition starts from. The DAC set takes 4.9 us, against 2.9 us in the plan's cold-start
+budget. Each cold-start case checks that the DAC set leaves the ring within half the pull-in
+range, beta/(8N) with the tables' own beta, read at the value the DAC set chose with idac
+settled.
+
+| Corner | Ratio | Lock after reset (us), at most 20 | DAC set residual (%) | Half the pull-in (%) | Gain of the DAC set (1/64 code a count) |
+|---|---|---|---|---|---|
+| tt | 6 | 18.72 | +0.190 | 0.90 | 48 |
+| tt | 7 | 19.19 | -0.228 | 0.79 | 48 |
+| tt | 8 | 18.17 | +0.210 | 0.71 | 48 |
+| ss | 6 | 18.33 | +0.060 | 0.96 | 54 |
+| ss | 7 | 18.59 | -0.257 | 0.82 | 61 |
+| ss | 8 | 17.02 | +0.074 | 0.69 | 67 |
+| ff | 6 | 17.88 | -0.095 | 0.83 | 42 |
+| ff | 7 | 17.58 | +0.258 | 0.75 | 48 |
+| ff | 8 | 18.55 | +0.252 | 0.67 | 48 |
+
+The figures above come from the logic bench on the committed per-ratio tables (model bench,
+schematic), which were made before the divider took the shadow stage. A gain of 48
+is the register's, used where the count moved by less than four. Over all 18 cold starts the
+residual lies between 0.002 and 0.364 %. Lock is cleared, lost set and en closed at the end of
+the first period whose pulse is judged with the window shut. After a slip the logic relocks from
+the held band and code in 6.72 us, after the 25 % jump it retries, searches again and relocks
+in 23.82 us, and after the ratio change it relocks at ratio 6 in 17.97 us.
+
+Two cases fail and are on the bench's list of known misses, so the row logic_bench is met. The
+case that starts acquisition at the 1/4 LSB gear (tt, ratio 7) locks after 20.93 us, because
+that gear's limit cycle swings the ring past the pull-in and it slips. The target midway between
+bands 4 and 5 (tt, ratio 8) locks after 22.23 us, although the DAC set leaves it 0.002 % off,
+because the tables' window still passes pulses over the whole output period and pulses ahead of
+the restoring range push the ring further ahead. With the planted fault search_sense applied to
+a copy of the tree, `python3 -m ullic.bench_logic` gave 20 failing cases off the list. The fault
+was not run through `signoff run`.
 
 ## CI time
 
@@ -287,7 +328,7 @@ accumulator, each against the model's.
 
 The logic has sixteen 8-bit registers on a synchronous bus. A write takes effect on the
 reference edge at which `we` is high, and `rdata` shows the register at `addr` from the edge
-after `addr` is set. Addresses 5 to 7, E and F read 0.
+after `addr` is set. Addresses 5 to 7 read 0.
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
@@ -295,13 +336,15 @@ after `addr` is set. Addresses 5 to 7, E and F read 0.
 | 1 | Band | read/write | 2:0 band value, 7 override | 0x04 |
 | 2 | DAC | read/write | 5:0 code value, 7 override | 0x20 |
 | 3 | Trim | read/write | 2:0 detector skew trim | 0x04 |
-| 4 | DAC gain | read/write | DAC codes per count of a 256-period window, in units of 1/32 | 48 |
+| 4 | DAC gain | read/write | DAC codes per count of cnt edges in a 256-period window, in units of 1/64 | 48 |
 | 8 | Status | read, write 1 to bit 1 to clear lost | 0 lock, 1 lost (sticky), 2 cal_fail, 3 retry, 6:4 state | 0x00 |
 | 9 | Band now | read | 2:0 band driven to the ring | 0x04 |
 | A | Code now | read | 5:0 integer part of the accumulator | 0x20 |
 | B | Fraction | read | 7:0 fraction of the accumulator, in 1/256 LSB | 0x00 |
-| C | Count | read | last count of cnt edges in a search, DAC set or lock window (255 at most) | 0x00 |
+| C | Count | read | 7:0 of the last count of cnt edges, rising and falling, in a search, DAC set or lock window | 0x00 |
 | D | Tracking | read | 1:0 gear (0 is 1/4 LSB, 3 is 1/256 LSB), 3:2 toggles at this gear, 4 toggled at the fine step | 0x00 |
+| E | Gain used | read | gain of the last DAC set's two corrections, measured from its slope or taken from register 4, in the same units | 0x00 |
+| F | Count high | read | 1:0 bits 9:8 of the last count | 0x00 |
 
 The sequencer leaves reset enabled and runs on its own. Its states, as the status register shows
 them, are 0 reset, 1 controller settling, 2 band search, 3 DAC set, 4 divider sync, 5
