@@ -313,18 +313,21 @@ module ullic_ctrl #(
 
   // Convert a count error to a DAC value with its fraction
   // Values are in 1/256 LSB, like the accumulator. A count of a 128-period window
-  // weighs twice one of a 256-period window, so its product is scaled by 8, not 4.
+  // weighs twice one of a 256-period window, so its product is shifted by 3, not 2.
   // The step saturates far outside the DAC, so that the range check below still
   // sees which end the target lies beyond.
   function automatic logic signed [23:0] value_from(input logic signed [23:0] value_before,
                                                      input logic [9:0] count, input int target,
-                                                     input int scale, input logic [7:0] gain);
-    logic signed [23:0] error, product;
-    error   = $signed({14'd0, count}) - 24'(target);
-    product = error * $signed({16'd0, gain}) * 24'(scale);
-    if (product > 24'sd40000)       product = 24'sd40000;
-    else if (product < -24'sd40000) product = -24'sd40000;
-    return value_before - product;
+                                                     input int shift, input logic [7:0] gain);
+    logic signed [10:0] error;
+    logic signed [19:0] product;
+    logic signed [23:0] step;
+    error   = $signed({1'b0, count}) - 11'(target);
+    product = error * $signed({1'b0, gain});
+    step    = 24'(product) <<< shift;
+    if (step > 24'sd40000)       step = 24'sd40000;
+    else if (step < -24'sd40000) step = -24'sd40000;
+    return value_before - step;
   endfunction
 
   function automatic logic [13:0] value_clamped(input logic signed [23:0] value);
@@ -354,7 +357,7 @@ module ullic_ctrl #(
   logic [8:0]         gain_low, gain_high;
   logic [7:0]         gain_used;
 
-  assign value_first  = value_from(24'sd8192, count_previous, SEARCH_TARGET, 8, dac_gain);
+  assign value_first  = value_from(24'sd8192, count_previous, SEARCH_TARGET, 3, dac_gain);
   assign slope_counts = $signed({1'b0, count_slope}) - $signed({1'b0, count_previous});
   assign slope_codes  = $signed({1'b0, code_set}) - 15'sd8192;
 
@@ -397,8 +400,8 @@ module ullic_ctrl #(
 
   logic beyond, code_reachable;
 
-  assign value_second   = value_from($signed({10'd0, code_set}), count_slope, SLOPE_TARGET, 8, gain_used);
-  assign value_last     = value_from($signed({10'd0, code_set}), count_value, DAC_TARGET, 4, gain_used);
+  assign value_second   = value_from($signed({10'd0, code_set}), count_slope, SLOPE_TARGET, 3, gain_used);
+  assign value_last     = value_from($signed({10'd0, code_set}), count_value, DAC_TARGET, 2, gain_used);
   assign beyond         = (band_held == 3'd7 && count_slope < 10'(SLOPE_TARGET))
                        || (band_held == 3'd0 && count_slope > 10'(SLOPE_TARGET));
   assign code_reachable = value_second >= 24'(CODE_LOW * 256) && value_second <= 24'(CODE_HIGH * 256);
