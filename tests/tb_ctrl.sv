@@ -15,6 +15,7 @@ module tb_ctrl;
   localparam logic [3:0] ADDR_FRACTION = 4'hB;
   localparam logic [3:0] ADDR_COUNT    = 4'hC;
   localparam logic [3:0] ADDR_TRACKING = 4'hD;
+  localparam logic [3:0] ADDR_GAIN_NOW = 4'hE;
   localparam logic [3:0] ADDR_COUNT_HI = 4'hF;
 
   localparam logic [2:0] STATE_RESET   = 3'd0;
@@ -350,6 +351,8 @@ module tb_ctrl;
     check(value == {1'b0, STATE_FAIL, 4'b0100}, "status does not show cal_fail");
     read_register(1'b1, ADDR_COUNT, value);
     check(value == 8'd0, "last count of a dead ring is not 0");
+    read_register(1'b1, ADDR_GAIN_NOW, value);
+    check(value == 8'd48, "DAC set of a dead ring did not keep the register gain");
 
     // Write registers and overrides
     $display("tb_ctrl: register writes and overrides");

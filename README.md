@@ -193,7 +193,7 @@ set on. The first value comes from the kept band's search count and the gain reg
 register's gain when the count has moved by four or more, because the typical gain is 0.6 to 1.2
 times the gain in the tables over the corners. A last count of 256 periods then sets the value
 that acquisition starts from. The DAC set takes 4.9 us, against 2.9 us in the plan's cold-start
-budget. Each cold-start case checks that the DAC set leaves the ring within half the pull-in
+budget. A lock window counts the same edges, exactly 256 in its 256 periods. Each cold-start case checks that the DAC set leaves the ring within half the pull-in
 range, beta/(8N) with the tables' own beta, read at the value the DAC set chose with idac
 settled.
 
