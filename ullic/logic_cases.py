@@ -148,6 +148,47 @@ for _share in (0.1, 0.5, 0.9):
     globals()[f"bracket_{round(_share * 100)}pct"] = bracket_case(_share)
 
 
+# DAC set over targets across the bands
+
+@cocotb.test()
+async def dac_set_targets(dut):
+    label = "DAC set over targets from -6 to +6 %, ratio 8"
+    ratio = 8
+    worst = {}
+    for corner in ("tt", "ss", "ff"):
+        params = corner_params(corner)
+        pull_in = params.for_ratio(ratio).beta() / (8 * ratio)
+        for detune in [share / 100 for share in range(-6, 7, 2)]:
+            target = ratio * 100e6 / (1 + detune)
+            reachable = any(params.free_running(band, 2) <= target <= params.free_running(band, 60) for band in range(8))
+            if not reachable:
+                continue
+
+            # Run from reset to injection on
+            plant = Plant(params, ratio=ratio, start_phase=0.25, detune=detune)
+            harness = Harness(dut, plant)
+            await harness.start()
+            await harness.reset()
+            await harness.wait_periods(2)
+            await harness.write(ADDR_CONTROL, control_word(ratio))
+            waited = await harness.wait_until(lambda: int(dut.state.value) in (STATE_ACQUIRE, STATE_FAIL), COLD_LIMIT)
+            harness.stop()
+            case = f"{label}: {corner}, ring {detune * 100:+.0f} %"
+            assert waited is not None and int(dut.state.value) == STATE_ACQUIRE, f"{case}: no injection on"
+
+            # Judge the value the DAC set chose
+            value = int(dut.accumulator.value) / 256
+            residual = params.free_running(int(dut.band.value), value) * (1 + detune) / (ratio * 100e6) - 1
+            assert abs(residual) < pull_in / 2, \
+                f"{case}: DAC set left the ring {residual * 100:+.3f} % off, over {pull_in * 50:.2f} %"
+            judged, largest = worst.get(corner, (0, 0.0))
+            worst[corner] = (judged + 1, residual if abs(residual) > abs(largest) else largest)
+    for corner, (judged, largest) in worst.items():
+        half = corner_params(corner).for_ratio(ratio).beta() / (16 * ratio)
+        report(dut, f"{label}: {corner}, {judged} targets in reach, worst residual {largest * 100:+.3f} %, "
+                    f"half the pull-in {half * 100:.2f} %")
+
+
 # Target beyond the bank
 
 def beyond_case(end, ratio, detune):

@@ -212,7 +212,9 @@ settled.
 The figures above come from the logic bench on the committed per-ratio tables (model bench,
 schematic), which were made before the divider took the shadow stage. A gain of 48
 is the register's, used where the count moved by less than four. Over all 18 cold starts the
-residual lies between 0.002 and 0.364 %. Lock is cleared, lost set and en closed at the end of
+residual lies between 0.002 and 0.364 %. The case dac_set_targets runs from reset to injection on
+at ratio 8 for rings 6 % slow to 6 % fast in steps of 2 %, at every corner, and its worst residual
+is -0.364, -0.200 and +0.252 % at tt, ss and ff over the 19 targets in the bank's reach. Lock is cleared, lost set and en closed at the end of
 the first period whose pulse is judged with the window shut. After a slip the logic relocks from
 the held band and code in 6.72 us, after the 25 % jump it retries, searches again and relocks
 in 23.82 us, and after the ratio change it relocks at ratio 6 in 17.97 us.
