@@ -225,7 +225,7 @@ that gear's limit cycle swings the ring past the pull-in and it slips. The targe
 bands 4 and 5 (tt, ratio 8) locks after 22.23 us, although the DAC set leaves it 0.002 % off,
 because the tables' window still passes pulses over the whole output period and pulses ahead of
 the restoring range push the ring further ahead. With the planted fault search_sense applied to
-a copy of the tree, `python3 -m ullic.bench_logic` gave 20 failing cases off the list. The fault
+a copy of the tree, `python3 -m ullic.bench_logic` gave 21 failing cases off the list. The fault
 was not run through `signoff run`.
 
 ## CI time
