@@ -5,7 +5,7 @@ import itertools
 import numpy as np
 import pytest
 
-from ullic.oscillator import band_overlap, ripple_sensitivity, supply_sensitivity, worst
+from ullic.oscillator import band_overlap, ripple_sensitivities, supply_sensitivity, worst
 
 
 def test_worst_both_orders():
@@ -78,55 +78,113 @@ def test_band_overlap_errors():
         band_overlap([(500.0, 600.0)])
 
 
-def modulated_edges(sensitivity, ripple_frequency, phase=0.0, drift=0.0, stop=1.2e-6):
-    # Integrate a frequency modulated by the ripple and read off each whole cycle
-    ring_frequency, relative_ripple = 800e6, 5e-3 / 1.8
-    time = np.linspace(0.0, stop, 400001)
-    angle = 2 * np.pi * ripple_frequency * time + phase
-    frequency = ring_frequency * (1 + sensitivity * relative_ripple * np.sin(angle)
-                                  + drift * time / stop)
+TONES = (1e6, 2e6, 5e6, 10e6, 15e6)
+RELATIVE = 1.3e-3 / 1.8
+
+
+def modulated_edges(tones, drift=0.0, stop=1.2e-6, settling=0.0, square=0.0, polarity=1):
+    # Integrate a frequency modulated by every tone and read off each whole cycle
+    # tones maps each ripple frequency to its (sensitivity, phase). settling adds a drift that
+    # decays over 400 ns, and square a term in the square of the ripple.
+    ring_frequency = 800e6
+    time = np.linspace(0.0, stop, 600001)
+    ripple = polarity * sum(np.sin(2 * np.pi * tone * time) for tone in tones) * RELATIVE
+    modulation = polarity * sum(sensitivity * RELATIVE * np.sin(2 * np.pi * tone * time + phase)
+                                for tone, (sensitivity, phase) in tones.items())
+    frequency = ring_frequency * (1 + modulation + drift * time / stop
+                                  - settling * np.exp(-time / 400e-9) + square * ripple ** 2)
     cycles = np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1])
                                               * np.diff(time))))
     count = np.arange(np.ceil(cycles[0] + 0.3), np.floor(cycles[-1]))
-    return np.interp(count + 0.3, cycles, time), relative_ripple
+    return np.interp(count + 0.3, cycles, time)
 
 
-def test_ripple_sensitivity_known_modulation():
-    for ripple_frequency, cycles in ((1e6, 1), (5e6, 2), (15e6, 3)):
-        for phase, part in ((0.0, "in_phase"), (np.pi / 2, "quadrature")):
-            edges, relative = modulated_edges(0.04, ripple_frequency, phase)
-            result = ripple_sensitivity(edges, ripple_frequency, relative, start=20e-9,
-                                        cycles=cycles)
-            print(f"{ripple_frequency / 1e6:.0f} MHz, phase {phase:.2f}: "
-                  f"{result.sensitivity:.5f} %/% ({part} {getattr(result, part):.5f})")
-            assert result.sensitivity == pytest.approx(0.04, rel=2e-3)
-            assert getattr(result, part) == pytest.approx(0.04, rel=2e-3)
+def amplitudes(tones):
+    return {tone: RELATIVE for tone in tones}
+
+
+def test_ripple_sensitivities_known_modulation():
+    # Give every tone its own sensitivity and phase
+    sensitivities = dict(zip(TONES, (0.072, 0.069, 0.063, 0.036, 0.027)))
+    for phase, part in ((0.0, "in_phase"), (np.pi / 2, "quadrature")):
+        tones = {tone: (value, phase) for tone, value in sensitivities.items()}
+        results = ripple_sensitivities(modulated_edges(tones), amplitudes(TONES),
+                                       start=30e-9, span=1e-6)
+        assert list(results) == list(TONES)
+        for tone, result in results.items():
+            print(f"{tone / 1e6:.0f} MHz, phase {phase:.2f}: {result.sensitivity:.5f} %/% "
+                  f"({part} {getattr(result, part):.5f})")
+            assert result.sensitivity == pytest.approx(sensitivities[tone], rel=2e-3)
+            assert getattr(result, part) == pytest.approx(sensitivities[tone], rel=2e-3)
             assert result.ring_frequency == pytest.approx(800e6, rel=1e-5)
 
 
-def test_ripple_sensitivity_tells_twice():
-    # Tell a doubled modulation apart, also with a slow drift underneath
-    edges, relative = modulated_edges(0.08, 2e6, phase=1.0, drift=1e-3)
-    result = ripple_sensitivity(edges, 2e6, relative, start=50e-9, cycles=2)
-    print(f"doubled modulation with drift: {result.sensitivity:.5f} %/%")
-    assert result.sensitivity == pytest.approx(0.08, rel=5e-3)
-    assert not result.sensitivity == pytest.approx(0.04, rel=0.5)
+def test_ripple_sensitivities_single_tone():
+    # Read one tone alone over two of its periods
+    edges = modulated_edges({5e6: (0.04, 0.7)})
+    result = ripple_sensitivities(edges, {5e6: RELATIVE}, start=100e-9, span=0.4e-6)[5e6]
+    print(f"5 MHz alone: {result.sensitivity:.5f} %/%")
+    assert result.sensitivity == pytest.approx(0.04, rel=1e-2)
 
 
-def test_ripple_sensitivity_errors():
-    edges, relative = modulated_edges(0.04, 10e6, stop=0.3e-6)
-    with pytest.raises(ValueError, match="non-empty"):
-        ripple_sensitivity([], 10e6, relative)
-    with pytest.raises(ValueError, match="finite"):
-        ripple_sensitivity(np.where(np.arange(edges.size) == 7, np.nan, edges), 10e6, relative)
-    with pytest.raises(ValueError, match="increasing"):
-        ripple_sensitivity(edges[::-1], 10e6, relative)
-    with pytest.raises(ValueError, match="short of the window"):
-        ripple_sensitivity(edges, 10e6, relative, start=20e-9, cycles=3)
+def test_ripple_sensitivities_tell_twice():
+    # Tell one doubled tone apart from its neighbours, also with a slow drift underneath
+    tones = {tone: (0.04, 1.0) for tone in TONES}
+    tones[5e6] = (0.08, 1.0)
+    results = ripple_sensitivities(modulated_edges(tones, drift=1e-3), amplitudes(TONES),
+                                   start=50e-9, span=1e-6)
+    for tone, result in results.items():
+        print(f"{tone / 1e6:.0f} MHz with drift: {result.sensitivity:.5f} %/%")
+        assert result.sensitivity == pytest.approx(tones[tone][0], rel=5e-3)
+    assert not results[5e6].sensitivity == pytest.approx(0.04, rel=0.5)
+
+
+def test_ripple_sensitivities_paired_runs():
+    # Settle by 0.13 % over the window and add a square term, as the bank units and supply do
+    sensitivities = dict(zip(TONES, (0.072, 0.069, 0.063, 0.036, 0.027)))
+    tones = {tone: (value, 0.4) for tone, value in sensitivities.items()}
+    shared = {"settling": 1.3e-3, "square": 20.0}
+    upright = modulated_edges(tones, **shared)
+    inverted = modulated_edges(tones, polarity=-1, **shared)
+    single = ripple_sensitivities(upright, amplitudes(TONES), start=30e-9, span=1e-6)
+    paired = ripple_sensitivities(upright, amplitudes(TONES), start=30e-9, span=1e-6,
+                                  opposite=inverted)
+    for tone in TONES:
+        print(f"{tone / 1e6:.0f} MHz: one run {single[tone].sensitivity:.5f}, "
+              f"both {paired[tone].sensitivity:.5f} %/%")
+        assert paired[tone].sensitivity == pytest.approx(sensitivities[tone], rel=5e-3)
+    assert not single[1e6].sensitivity == pytest.approx(sensitivities[1e6], rel=0.3)
+
+    # Refuse a garbled second run
     with pytest.raises(ValueError, match="missing or doubled"):
-        ripple_sensitivity(np.delete(edges, 90), 10e6, relative, start=20e-9, cycles=2)
+        ripple_sensitivities(upright, amplitudes(TONES), start=30e-9, span=1e-6,
+                             opposite=np.delete(inverted, 300))
+
+
+def test_ripple_sensitivities_errors():
+    tones = {tone: (0.04, 0.0) for tone in TONES}
+    edges = modulated_edges(tones)
+    window = {"start": 30e-9, "span": 1e-6}
+    with pytest.raises(ValueError, match="non-empty"):
+        ripple_sensitivities([], amplitudes(TONES), **window)
+    with pytest.raises(ValueError, match="finite"):
+        ripple_sensitivities(np.where(np.arange(edges.size) == 7, np.nan, edges),
+                             amplitudes(TONES), **window)
+    with pytest.raises(ValueError, match="increasing"):
+        ripple_sensitivities(edges[::-1], amplitudes(TONES), **window)
+    with pytest.raises(ValueError, match="short of the window"):
+        ripple_sensitivities(edges, amplitudes(TONES), start=300e-9, span=1e-6)
+    with pytest.raises(ValueError, match="missing or doubled"):
+        ripple_sensitivities(np.delete(edges, 400), amplitudes(TONES), **window)
+    with pytest.raises(ValueError, match="missing or doubled"):
+        ripple_sensitivities(np.sort(np.append(edges, edges[400] + 1e-12)),
+                             amplitudes(TONES), **window)
     with pytest.raises(ValueError, match="whole number"):
-        ripple_sensitivity(edges, 10e6, relative, cycles=1.5)
+        ripple_sensitivities(edges, amplitudes(TONES), start=30e-9, span=0.5e-6)
     with pytest.raises(ValueError, match="positive"):
-        ripple_sensitivity(edges, 10e6, 0.0)
-    print("empty, unfinished, reversed, short and gapped trains are refused")
+        ripple_sensitivities(edges, {1e6: 0.0}, **window)
+    with pytest.raises(ValueError, match="one or more"):
+        ripple_sensitivities(edges, {}, **window)
+    with pytest.raises(ValueError, match="edges in"):
+        ripple_sensitivities(edges[::40], amplitudes(TONES), **window)
+    print("empty, unfinished, reversed, short, gapped, doubled and sparse trains are refused")

@@ -23,7 +23,7 @@ def synthetic(settle, frequency=700e6, swing=1.2, stop=60 * T_REF):
     bias = 0.6 * (1 - 0.5 * np.exp(-after / 40e-9))
     return {
         "time": time, "v(vdd)": supply,
-        "v(xtop.op)": 1.2 + difference / 2, "v(xtop.on)": 1.2 - difference / 2,
+        "v(xtop.dp)": 1.2 + difference / 2, "v(xtop.dn)": 1.2 - difference / 2,
         "v(xtop.vbn)": bias, "v(xtop.xring.vpb)": supply - 1.5 * bias,
     }
 

@@ -17,14 +17,26 @@ CODE_LOW, CODE_MID, CODE_HIGH = 0, 32, 63
 # The open bank units float and pump up to their own level over the first 10 ns or so,
 # so the window starts late. Lower bands run longer to hold at least five periods.
 SETTLE = 12e-9
+
+# Band 7 takes a 12 ps step, about 1/75 of its fastest period at tt. Each band below is about
+# 12 % slower, so its step grows by that much to keep the same steps a period. The step's
+# error in frequency then falls alike on every band and cancels in the overlap.
 MAX_STEP = 12e-12
+BAND_STEP_RATIO = 1.12
 
 # Smallest swing of v(op) - v(on) that counts as a settled oscillation
 MIN_SWING = 1.0
 
-# Supply ripple, 10 mV peak to peak, and the ripple periods fitted at each frequency
-RIPPLE_AMPLITUDE = 5e-3
-RIPPLE_CYCLES = {1e6: 1, 2e6: 1, 5e6: 1, 10e6: 2, 15e6: 3}
+# Supply ripple, every tone in one transient
+# Each tone is 1.3 mV peak, so the five together, all starting at zero phase, peak at 5.0 mV,
+# no further than the single 10 mV pp tone of the row. Over the 1 us window every tone
+# has whole periods, and each is read by its own Fourier coefficient.
+# The open bank units of the ripple band keep pumping up for over a microsecond, and the ring
+# drifts by about 0.1 % meanwhile, far more than a 1 MHz tone moves it. A second transient with
+# every tone inverted is therefore run, and half the difference of the two fits is kept.
+RIPPLE_TONES = (1e6, 2e6, 5e6, 10e6, 15e6)
+RIPPLE_AMPLITUDE = 1.3e-3
+RIPPLE_SPAN = 1e-6
 RIPPLE_TARGET = 800e6
 RIPPLE_SETTLE = 30e-9
 # A 40 ps step is coarser than the usual fiftieth of a period. It moves the mean frequency
@@ -36,16 +48,19 @@ DECK = """\
 .include {header}
 .include {netlist}
 .param supply={vdd} band=0 code=0
+.option klu
 
 """ + ringdeck.CONTROLS + """\
 Vinj inj 0 0
 
 """ + ringdeck.RING
 
-# The ripple source sits in series with the supply source
+# The ripple sources sit in series with the supply source
 SUPPLY_LINE = "Vdd vdd 0 {{supply}}\n"
-RIPPLE_LINES = ("Vdd vsupply 0 {{supply}}\n"
-                f"Vripple vdd vsupply sin(0 {RIPPLE_AMPLITUDE} {{{{fripple}}}})\n")
+RIPPLE_LINES = "Vdd vsupply0 0 {{supply}}\n" + "".join(
+    f"Vripple{index} {'vdd' if index == len(RIPPLE_TONES) - 1 else f'vsupply{index + 1}'} "
+    f"vsupply{index} sin(0 {{{{{RIPPLE_AMPLITUDE}*polarity}}}} {tone:g})\n"
+    for index, tone in enumerate(RIPPLE_TONES))
 if SUPPLY_LINE not in ringdeck.CONTROLS:
     raise ImportError("bench_osc: the shared controls no longer hold the supply line")
 
@@ -53,7 +68,8 @@ RIPPLE_DECK = """\
 * ring_core and idac free-running with supply ripple
 .include {header}
 .include {netlist}
-.param supply={vdd} band={band} code={code} fripple=1e6
+.param supply={vdd} band={band} code={code} polarity=1
+.option klu
 
 """ + ringdeck.CONTROLS.replace(SUPPLY_LINE, RIPPLE_LINES) + """\
 Vinj inj 0 0
@@ -61,12 +77,13 @@ Vinj inj 0 0
 """ + ringdeck.RING
 
 RIPPLE_RUN = """\
-alterparam fripple={fripple}
+alterparam polarity={polarity}
 reset
 tran 10p {stop} 0 {step}
 write {raw} v(op) v(on)
-echo "ripple {index} done"
+echo "ripple with polarity {polarity} done"
 """
+POLARITIES = (1, -1)
 
 RUN = """\
 alterparam supply={vdd}
@@ -81,6 +98,10 @@ echo "case {index} done"
 
 def stop_time(band):
     return 20e-9 + 2e-9 * (7 - band)
+
+
+def max_step(band):
+    return MAX_STEP * BAND_STEP_RATIO ** (7 - band)
 
 
 def environment():
@@ -136,8 +157,8 @@ def frequency(path):
     return (rises.size - 1) / (rises[-1] - rises[0])
 
 
-def ripple_stop(fripple):
-    return RIPPLE_SETTLE + RIPPLE_CYCLES[fripple] / fripple + 2e-9
+def ripple_stop():
+    return RIPPLE_SETTLE + RIPPLE_SPAN + 2e-9
 
 
 def ripple_band(measured, vdd):
@@ -148,7 +169,7 @@ def ripple_band(measured, vdd):
     return min(BANDS, key=lambda band: abs(middle(band) - RIPPLE_TARGET))
 
 
-def ripple_sensitivities(path, fripple, vdd):
+def ripple_rises(path):
     plot = rawfile.read(path)
     time = plot["time"]
     difference = plot["v(op)"] - plot["v(on)"]
@@ -156,9 +177,14 @@ def ripple_sensitivities(path, fripple, vdd):
     swing = difference[late].max() - difference[late].min()
     if swing < MIN_SWING:
         raise ValueError(f"{path}: swing {swing:.3f} V, the ring is not oscillating")
-    rises = edges.crossings(time, difference, 0.0, "rise")
-    return oscillator.ripple_sensitivity(rises, fripple, RIPPLE_AMPLITUDE / vdd,
-                                         start=RIPPLE_SETTLE, cycles=RIPPLE_CYCLES[fripple])
+    return edges.crossings(time, difference, 0.0, "rise")
+
+
+def ripple_sensitivities(raws, vdd):
+    upright, inverted = (ripple_rises(raw) for raw in raws)
+    tones = {tone: RIPPLE_AMPLITUDE / vdd for tone in RIPPLE_TONES}
+    return oscillator.ripple_sensitivities(upright, tones, start=RIPPLE_SETTLE, span=RIPPLE_SPAN,
+                                           opposite=inverted)
 
 
 def run_deck(deck, log):
@@ -170,19 +196,19 @@ def run_deck(deck, log):
 
 
 def simulate_ripple(settings, vdd, band, folder):
-    runs = []
-    raws = {}
-    for index, fripple in enumerate(RIPPLE_CYCLES):
-        raws[fripple] = folder / f"ripple_{index}.raw"
-        if raws[fripple].exists():
-            raws[fripple].unlink()
-        runs.append(RIPPLE_RUN.format(fripple=fripple, stop=ripple_stop(fripple),
-                                      step=RIPPLE_STEP, raw=raws[fripple], index=index))
+    raws = [folder / f"ripple_{index}.raw" for index in range(len(POLARITIES))]
+    for raw in raws:
+        if raw.exists():
+            raw.unlink()
+    runs = "".join(RIPPLE_RUN.format(polarity=polarity, stop=ripple_stop(), step=RIPPLE_STEP,
+                                     raw=raw)
+                   for polarity, raw in zip(POLARITIES, raws))
     deck = folder / "ripple.sp"
-    deck.write_text(RIPPLE_DECK.format(header=settings["SIGNOFF_HEADER"],
-                                       netlist=settings["SIGNOFF_NETLIST"], vdd=vdd, band=band,
-                                       code=CODE_MID, runs="".join(runs)))
-    print(f"running {len(runs)} ripple transients in {deck}", flush=True)
+    deck.write_text(RIPPLE_DECK.format(
+        header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"], vdd=vdd,
+        band=band, code=CODE_MID, runs=runs))
+    print(f"running {len(RIPPLE_TONES)} ripple tones together, upright then inverted, in {deck}",
+          flush=True)
     run_deck(deck, folder / "ripple.log")
     return raws
 
@@ -193,7 +219,7 @@ def simulate(settings, listed, folder):
         raw = folder / f"osc_{index:02d}.raw"
         if raw.exists():
             raw.unlink()
-        runs.append(RUN.format(vdd=vdd, band=band, code=code, stop=stop_time(band), step=MAX_STEP,
+        runs.append(RUN.format(vdd=vdd, band=band, code=code, stop=stop_time(band), step=max_step(band),
                                raw=raw, index=index))
     deck = folder / "osc.sp"
     deck.write_text(DECK.format(header=settings["SIGNOFF_HEADER"],
@@ -249,29 +275,21 @@ def main():
     print(f"supply_sens = {sensitivity:.4f}")
     print(f"f_center_mhz = {measured[(vdd, 4, CODE_MID)] / 1e6:.2f}", flush=True)
 
-    # Ripple the supply at each frequency
+    # Ripple the supply with every tone at once, in both polarities
     band = ripple_band(measured, vdd)
-    print(f"ripple runs in band {band} at code {CODE_MID}", flush=True)
+    print(f"ripple run in band {band} at code {CODE_MID}", flush=True)
     raws = simulate_ripple(settings, vdd, band, folder)
-    dynamic = {}
-    for fripple, raw in raws.items():
-        try:
-            result = ripple_sensitivities(raw, fripple, vdd)
-        except (OSError, ValueError, KeyError, rawfile.RawfileError) as error:
-            failures.append(str(error))
-            continue
-        dynamic[fripple] = result.sensitivity
-        print(f"  {fripple / 1e6:4.0f} MHz ripple at {result.ring_frequency / 1e6:7.2f} MHz: "
+    try:
+        dynamic = ripple_sensitivities(raws, vdd)
+    except (OSError, ValueError, KeyError, rawfile.RawfileError) as error:
+        raise SystemExit(f"bench_osc: the ripple run could not be measured: {error}")
+    for tone, result in dynamic.items():
+        print(f"  {tone / 1e6:4.0f} MHz ripple at {result.ring_frequency / 1e6:7.2f} MHz: "
               f"{result.sensitivity:.4f} %/% (in phase {result.in_phase:+.4f}, "
               f"quadrature {result.quadrature:+.4f})", flush=True)
-    if failures:
-        for failure in failures:
-            print(f"failed: {failure}", file=sys.stderr)
-        raise SystemExit(f"bench_osc: {len(failures)} ripple runs could not be measured")
-    for fripple, value in dynamic.items():
-        print(f"dyn_supply_sens_{fripple / 1e6:.0f}mhz = {value:.4f}")
-    print(f"dyn_supply_sens = {max(dynamic.values()):.4f}")
-
+    for tone, result in dynamic.items():
+        print(f"dyn_supply_sens_{tone / 1e6:.0f}mhz = {result.sensitivity:.4f}")
+    print(f"dyn_supply_sens = {max(result.sensitivity for result in dynamic.values()):.4f}")
 
 if __name__ == "__main__":
     main()

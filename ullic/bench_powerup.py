@@ -51,6 +51,9 @@ SUPPLIES = ("vdd", "vss")
 PROBES = {"vbn": "v(xtop.vbn)", "vpb": "v(xtop.xring.vpb)"}
 FROM_SUPPLY = ("vpb",)
 
+# The ring is read on the shadow's outputs, which the divider converter takes
+RING_OUTPUTS = ("v(xtop.dp)", "v(xtop.dn)")
+
 
 def report(text):
     print(f"[powerup] {text}", flush=True)
@@ -149,7 +152,7 @@ def deck(settings, top):
         "* A 100 ps step reads the frequency 1.6 % low against a 20 ps step, but gives the same",
         "* settling time within two reference periods at a third of the cost.",
         ".option method=trap reltol=1e-3 klu",
-        f".save v(vdd) v(xtop.op) v(xtop.on) {' '.join(PROBES.values())}",
+        f".save v(vdd) {' '.join(RING_OUTPUTS)} {' '.join(PROBES.values())}",
         f".tran 100p {stop:.6e} 0 100p",
         ".end",
     ]
@@ -206,7 +209,7 @@ def analyse(raw, vdd):
                "after 90 % supply")
 
     # Ring frequency, averaged over four reference periods
-    difference = raw["v(xtop.op)"] - raw["v(xtop.on)"]
+    difference = raw[RING_OUTPUTS[0]] - raw[RING_OUTPUTS[1]]
     late = time >= final_start
     swing = difference[late].max() - difference[late].min()
     if swing < MIN_SWING:

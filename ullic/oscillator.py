@@ -77,11 +77,32 @@ class Ripple(NamedTuple):
     ring_frequency: float
 
 
-def ripple_sensitivity(edges, ripple_frequency, relative_ripple, start=None, cycles=1):
-    """Dynamic (df/f)/(dV/V) of an edge train under a supply ripple of sin(2 pi f t).
+def ripple_sensitivities(edges, tones, start, span, opposite=None):
+    """Dynamic (df/f)/(dV/V) of an edge train at each tone of a supply ripple.
 
-    in_phase lies along the ripple and quadrature a quarter period ahead of it.
+    tones maps each ripple frequency to its relative amplitude, the ripple being the sum of
+    amplitude * sin(2 pi f t). The window runs from start for span seconds, which must hold a
+    whole number of periods of every tone. in_phase lies along a tone and quadrature a quarter
+    period ahead of it.
+
+    opposite takes the edges of a second run from the same start with every tone inverted.
+    Half the difference of the two fits is then kept, which removes the drift that both runs
+    share and the even-order products of the tones.
     """
+    results = _tone_fit(edges, tones, start, span)
+    if opposite is None:
+        return results
+    inverted = _tone_fit(opposite, tones, start, span)
+    paired = {}
+    for frequency, result in results.items():
+        in_phase = 0.5 * (result.in_phase - inverted[frequency].in_phase)
+        quadrature = 0.5 * (result.quadrature - inverted[frequency].quadrature)
+        paired[frequency] = Ripple(float(np.hypot(in_phase, quadrature)), in_phase, quadrature,
+                                   0.5 * (result.ring_frequency + inverted[frequency].ring_frequency))
+    return paired
+
+
+def _tone_fit(edges, tones, start, span):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size == 0:
         raise ValueError("ripple sensitivity needs a non-empty list of edges")
@@ -89,33 +110,40 @@ def ripple_sensitivity(edges, ripple_frequency, relative_ripple, start=None, cyc
         raise ValueError("edges contain a value that is not finite")
     if np.any(np.diff(edges) <= 0):
         raise ValueError("edges are not strictly increasing")
-    if not ripple_frequency > 0 or not relative_ripple > 0:
-        raise ValueError("ripple frequency and amplitude must be positive")
-    if int(cycles) != cycles or cycles < 1:
-        raise ValueError(f"cycles must be a whole number of ripple periods, not {cycles!r}")
+    if not tones:
+        raise ValueError("ripple sensitivity needs one or more tones")
+    frequencies = np.array(sorted(tones), dtype=float)
+    amplitudes = np.array([tones[frequency] for frequency in sorted(tones)], dtype=float)
+    if not np.all(frequencies > 0) or not np.all(amplitudes > 0):
+        raise ValueError("ripple frequencies and amplitudes must be positive")
+    if not span > 0:
+        raise ValueError("the window must have a positive span")
 
-    # Cut whole ripple periods
-    if start is None:
-        start = edges[0]
-    stop = start + cycles / ripple_frequency
+    # Check the window holds whole periods of every tone
+    periods = frequencies * span
+    if np.any(np.abs(periods - np.round(periods)) > 1e-6) or np.any(np.round(periods) < 1):
+        raise ValueError(f"a span of {span:.4e} s is not a whole number of periods of every tone")
+
+    # Cut the window
+    stop = start + span
     if edges[0] > start or edges[-1] < stop:
         raise ValueError(
             f"edges span {edges[0]:.4e} to {edges[-1]:.4e} s, short of the window "
             f"{start:.4e} to {stop:.4e} s")
     window = edges[(edges >= start) & (edges <= stop)]
-    if window.size < 20 * cycles:
-        raise ValueError(f"only {window.size} edges in {cycles} ripple periods")
+    if window.size < 20 * np.round(periods).max():
+        raise ValueError(f"only {window.size} edges in {np.round(periods).max():.0f} periods "
+                         "of the fastest tone")
 
     # Fit the edge count against time
-    # The square term takes up what is left of the start-up drift. Over a single ripple
-    # period it trades some accuracy on the cosine for that, which simulated edges can afford.
+    # The square term takes up what is left of the start-up drift. Against the slowest tone's
+    # single period it trades some accuracy on the cosines for that, which simulated edges can afford.
     count = np.arange(window.size, dtype=float)
     middle = 0.5 * (start + stop)
-    scale = stop - start
-    relative = (window - middle) / scale
-    angle = 2 * np.pi * ripple_frequency * window
+    relative = (window - middle) / span
+    angles = 2 * np.pi * np.outer(window, frequencies)
     basis = np.column_stack((np.ones_like(window), relative, relative ** 2,
-                             np.sin(angle), np.cos(angle)))
+                             np.sin(angles), np.cos(angles)))
     solution, *_ = np.linalg.lstsq(basis, count, rcond=None)
     residual = count - basis @ solution
 
@@ -126,12 +154,18 @@ def ripple_sensitivity(edges, ripple_frequency, relative_ripple, start=None, cyc
             "an edge is missing or doubled")
 
     # Differentiate the phase into frequency
-    mean_frequency = solution[1] / scale
+    # Each tone's sine and cosine in the count become its Fourier coefficients in frequency.
+    mean_frequency = solution[1] / span
     if not mean_frequency > 0:
         raise ValueError("edges give no positive mean frequency")
-    omega = 2 * np.pi * ripple_frequency
-    sine, cosine = solution[3], solution[4]
-    in_phase = -omega * cosine / mean_frequency / relative_ripple
-    quadrature = omega * sine / mean_frequency / relative_ripple
-    return Ripple(float(np.hypot(in_phase, quadrature)), float(in_phase), float(quadrature),
-                  float(mean_frequency))
+    sines = solution[3:3 + frequencies.size]
+    cosines = solution[3 + frequencies.size:]
+    results = {}
+    for frequency, amplitude, sine, cosine in zip(frequencies, amplitudes, sines, cosines):
+        omega = 2 * np.pi * frequency
+        in_phase = -omega * cosine / mean_frequency / amplitude
+        quadrature = omega * sine / mean_frequency / amplitude
+        results[float(frequency)] = Ripple(float(np.hypot(in_phase, quadrature)),
+                                           float(in_phase), float(quadrature),
+                                           float(mean_frequency))
+    return results
