@@ -721,4 +721,56 @@ Detector and power-up benches
        ss, -40 C, and the cut-down deck 1300 ns and 554.5 MHz in 112 s (power-up bench,
        schematic). The six runs with the latch took 132 to 298 s each, 19.6 minutes in all, with
        three runs sharing the machine.
+   * - After the shadow of stage 4 was added, the power-up run at tt, -40 C stopped with
+       "'v(xtop.op)' is not in plot".
+     - The top now names the ring's divider outputs dp and dn, and ngspice drops a saved node
+       that does not exist without an error.
+     - The bench reads the ring on v(xtop.dp) and v(xtop.dn), the shadow's outputs, which the
+       divider converter takes. At ss, -40 C the ring then started in 1340 ns at 520.2 MHz, in
+       160 s of CPU (power-up bench, schematic).
+   * - The same ss, -40 C run, judged as if it had stopped at 240, 250, 270 and 290 reference
+       periods, gave start-up times of 1220, 1260, 1300 and 1340 ns against 1340 ns at 300.
+       With reltol=3e-3 in place of 1e-3 the run took 109 s of CPU against 160 s, but gave
+       1260 ns and 518.0 MHz against 1340 ns and 520.2 MHz (power-up bench's deck, schematic).
+     - The ring's frequency still creeps up after the start: 515.4 MHz at 2.22 us, 520.1 at
+       2.70 us and 520.4 at 2.86 us. A shorter run, or a looser tolerance, judges the start
+       against a lower final frequency and reads it early.
+     - Neither was kept. The run stays at 300 periods with reltol=1e-3. Over its last 160 ns the
+       frequency still moves by about 0.05 %, so the ss, -40 C figure may still read a little
+       early.
 
+Oscillator bench cost
+---------------------
+
+The osc bench was cut from 410 to 329 s of CPU a run at tt, 27 C and from 381 to 275 s at ss,
+27 C (``signoff sim signoff/ullic.toml osc --corner C --at temp=27``, schematic, with other runs on
+the machine). The single tones and ripple-free runs below came from decks with the bench's own
+ripple deck, band and code, which are not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - One transient with the five ripple tones together, 1.3 mV each, read 0.213, 0.088, 0.049,
+       0.025 and 0.029 %/% at 1, 2, 5, 10 and 15 MHz (tt, 27 C, band 6), where single 5 mV tones,
+       each less a ripple-free run, gave 0.039, 0.051, 0.052, 0.036 and 0.021. At ss, 27 C the
+       same transient read 0.222 at 1 MHz.
+     - The ring drifts by 0.13 % over the first microsecond (844.4 to 845.5 MHz), while the open
+       bank units of band 6 pump up from 25 to 118 mV. At ss the ripple band is band 7, which
+       leaves every unit open. The fit's square term takes up only part of the drift. A ripple-free run read through the same fit
+       gives 0.200 %/% at 1 MHz and 0.052 at 2 MHz (0.196 and 0.049 at ss), against a 1.3 mV tone
+       that moves the ring by about 0.005 %.
+     - The bench runs the transient a second time with every tone inverted and keeps half the
+       difference of the two fits, which removes the common drift and the tones' even-order
+       products. The pair agrees with the single tones within 0.003 %/% at tt and ss, 27 C, and
+       its worst frequency within 1.1 %.
+   * - The earlier bench, one 5 mV tone a transient over one to three of its periods, read 0.0717
+       %/% at 1 MHz at tt, 27 C, where the single tone less a ripple-free run gives 0.0394.
+     - The same drift. Through its one-period fit it adds about 0.05 %/% at 1 MHz for a 5 mV
+       tone. The row's figures of 0.064 to 0.139 %/% in the clean-clone CI come from that bench.
+     - Replaced by the paired run above. The worst frequency is now 0.0517 %/% at tt, 27 C
+       (5 MHz) and 0.0700 at ss, 27 C (15 MHz), against 0.0717 and 0.0723 from the earlier bench,
+       each at 1 MHz.

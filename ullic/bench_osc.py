@@ -14,8 +14,9 @@ BANDS = range(8)
 CODE_LOW, CODE_MID, CODE_HIGH = 0, 32, 63
 
 # Transient timing in seconds
-# The open bank units float and pump up to their own level over the first 10 ns or so,
-# so the window starts late. Lower bands run longer to hold at least five periods.
+# The open bank units float and pump up over the first 10 ns or so, so the window starts late.
+# They then creep on for over a microsecond, which leaves the frequency about 0.1 % below its
+# settled value (tt, band 6). Lower bands run longer to hold at least five periods.
 SETTLE = 12e-9
 
 # Band 7 takes a 12 ps step, about 1/75 of its fastest period at tt. Each band below is about
@@ -27,13 +28,12 @@ BAND_STEP_RATIO = 1.12
 # Smallest swing of v(op) - v(on) that counts as a settled oscillation
 MIN_SWING = 1.0
 
-# Supply ripple, every tone in one transient
+# Supply ripple, every tone in one transient of each polarity
 # Each tone is 1.3 mV peak, so the five together, all starting at zero phase, peak at 5.0 mV,
 # no further than the single 10 mV pp tone of the row. Over the 1 us window every tone
 # has whole periods, and each is read by its own Fourier coefficient.
-# The open bank units of the ripple band keep pumping up for over a microsecond, and the ring
-# drifts by about 0.1 % meanwhile, far more than a 1 MHz tone moves it. A second transient with
-# every tone inverted is therefore run, and half the difference of the two fits is kept.
+# The ring drifts by about 0.1 % over that window, far more than a 1 MHz tone moves it, so a
+# second transient with every tone inverted is run and half the difference of the two fits is kept.
 RIPPLE_TONES = (1e6, 2e6, 5e6, 10e6, 15e6)
 RIPPLE_AMPLITUDE = 1.3e-3
 RIPPLE_SPAN = 1e-6

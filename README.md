@@ -79,11 +79,56 @@ period. The power is that of every analog block, with the spine buffer driving 2
 | ff, 1.89 V | 27 | 535.3 | 1622.6 | 15.86 | 0.086 | 966.1 (missed) |
 | ff, 1.89 V | 105 | 512.7 | 1505.8 | 15.16 | 0.145 | 922.2 (missed) |
 
-The same runs (`signoff sim signoff/ullic.toml osc --corner C`) measure the dynamic supply
-sensitivity with 10 mV peak to peak of ripple at 1, 2, 5, 10 and 15 MHz. The worst is 0.064 to
-0.139 %/% over the nine points against the project's own row of 0.04 %/%, which is missed and
-listed in `signoff/pending`. The band step is about 18 % and the DAC spans about 33 %, so one
-DAC LSB is about 0.5 % of frequency.
+The band step is about 18 % and the DAC spans about 33 %, so one DAC LSB is about 0.5 % of
+frequency. Each band is stepped at about 1/75 of its fastest period at tt (12 ps in band 7, 12 %
+more for each band below). Against a 12 ps step in every band this moved the frequencies by at
+most 0.09 %, the overlap by 0.01 points and the static sensitivity by less than 0.0001 %/%
+(tt and ss at 27 C, runs below).
+
+The same runs (`signoff sim signoff/ullic.toml osc --corner C`) also measure the dynamic supply
+sensitivity, (df/f)/(dV/V) for 10 mV peak to peak of ripple at 1, 2, 5, 10 and 15 MHz, in the band
+nearest 800 MHz at code 32. The figure of the row is the worst frequency, against the project's
+own bound of 0.04 %/%. It is missed and listed in `signoff/pending`. In the CI run above it was
+0.064 to 0.139 %/% over the nine points, read with the earlier method described next.
+
+The five tones are applied together, each 1.3 mV peak, so the summed ripple peaks at 5.0 mV, as
+far as the single 10 mV peak-to-peak tone of the row. Each tone has whole periods in a 1 us window
+that starts 30 ns after the kick, and each is read by its own Fourier coefficient of the ring's
+instantaneous frequency, normalised by that tone's own amplitude. The bench runs this transient
+twice, the second time with every tone inverted, and keeps half the difference. The ring drifts by
+about 0.13 % over that microsecond (844.4 to 845.5 MHz at tt, 27 C, band 6, while the open bank
+units pump up from 25 to 118 mV, and about as much at ss in band 7, where every unit is open), and the pair removes that
+drift along with the even-order products of the tones. The earlier bench ran each tone at 5 mV in its own transient over one to
+three of its periods, and its 1 MHz figure carried the drift.
+
+The check below compares the paired run with single tones of 5 mV, each less a ripple-free run
+from the same start over the same window (same deck, band and code, schematic). At ss the ripple
+band is band 7.
+
+| Corner | Ripple (MHz) | Single tone, 5 mV (%/%) | Five tones, paired (%/%) | Ratio | Earlier bench (%/%) |
+|---|---|---|---|---|---|
+| tt, 27 C | 1 | 0.0394 | 0.0411 | 1.043 | 0.0717 |
+| tt, 27 C | 2 | 0.0511 | 0.0507 | 0.993 | 0.0688 |
+| tt, 27 C | 5 | 0.0523 | 0.0517 | 0.988 | 0.0626 |
+| tt, 27 C | 10 | 0.0361 | 0.0359 | 0.993 | 0.0359 |
+| tt, 27 C | 15 | 0.0209 | 0.0201 | 0.960 | 0.0273 |
+| ss, 1.71 V, 27 C | 1 | 0.0279 | 0.0249 | 0.892 | 0.0723 |
+| ss, 1.71 V, 27 C | 2 | 0.0191 | 0.0176 | 0.922 | 0.0431 |
+| ss, 1.71 V, 27 C | 5 | 0.0100 | 0.0108 | 1.085 | 0.0149 |
+| ss, 1.71 V, 27 C | 10 | 0.0318 | 0.0326 | 1.025 | 0.0302 |
+| ss, 1.71 V, 27 C | 15 | 0.0694 | 0.0700 | 1.008 | 0.0652 |
+
+The paired run agrees with the single tones within 0.003 %/% at every point, which is 4 % of the
+figure at tt and up to 11 % at ss, where the figures are smallest. The worst frequency agrees
+within 1.1 % at both corners (0.0517 against 0.0523 %/% at tt, 0.0700 against 0.0694 at ss). One
+transient with the five tones alone, with the drift taken up by a square term in the fit, read
+0.213 %/% at 1 MHz at tt, 27 C, where a ripple-free run through the same fit reads 0.200, so the
+single transient was not kept (see Oscillator bench cost in the design failures). The paired runs
+come from `signoff sim signoff/ullic.toml osc --corner C --at temp=27` on commit "Read the osc
+bench's ripple tones from one transient in each polarity". The single tones and the ripple-free
+runs came from decks that are not kept in the project. The earlier bench's figures come from the
+same command on commit "Clock the divider from a shadow of stage 4". The other seven points have
+not been run with the paired method.
 
 ### Injection (inject bench, schematic)
 
@@ -144,6 +189,15 @@ therefore holds them at their dividers' levels until vbn is up. At ss and -40 C 
 waits on idac's filter, whose nodes charge from 0 V, and 1260 ns is inside the 1.5 us settling
 wait of the sequencer.
 
+With the shadow of stage 4 the bench reads the ring on the shadow's outputs (dp, dn). It then gave
+900 ns at tt and 1340 ns at ss, both at -40 C (`signoff sim signoff/ullic.toml powerup --corner C
+--at temp=-40`, schematic). The 105 C and ff points have not been run on this version. The run
+stays at 300 reference periods, because the ring's frequency still creeps up after the start (at
+ss, -40 C from 515.4 MHz at 2.22 us to 520.4 MHz at 2.86 us). The same run judged at 240 periods
+read 1220 ns, and with a looser reltol it read 1260 ns, so neither cut was taken. The ss, -40 C
+figure may itself still read a little early, because the frequency moves by about 0.05 % over the
+last 160 ns of the run.
+
 ### Model (model bench, schematic blocks)
 
 `signoff sim signoff/ullic.toml model --corner C` measures the blocks at the corner, fits the
@@ -200,12 +254,34 @@ whole run must still be cut by at least a tenth.
 
 The benches' runs took, added up and longest (wall time, with the load above): loop 100.6
 minutes (23.7), osc 67.8 (10.5), model 44.7 (15.6), inject 20.7 (3.7) and power-up 18.0 (4.1).
-Each bench's time-out is at least twice its longest run: loop 50 minutes, model 35, osc 24,
+Each bench's time-out is at least twice its longest run: loop 50 minutes, model 35, osc 18,
 power-up 16, inject 16, logic 3 and bbpd 2. The osc time-out was raised from 18 to 24 minutes
-after this run, whose longest osc run took 10.5 minutes. The run before this one, of commit "Record the trial
+after this run, whose longest osc run took 10.5 minutes, and is back at 18 since the bench was
+cut (below). The run before this one, of commit "Record the trial
 starts at coarser steps", ended SIGNOFF FAIL because the inject bench at ss and 105 C passed its
 8-minute time-out while the same five development runs loaded the machine, and the inject and
 power-up time-outs were raised to 16 minutes.
+
+The osc bench has since been cut, and no whole CI run has been made with it yet. Its CPU time
+for one run (`/usr/bin/time` around `signoff sim signoff/ullic.toml osc --corner C --at temp=27`, with
+other runs on the machine) is in the table below. At the same share the earlier bench's longest CI
+run of 10.5 minutes would take about 8.5, so the osc time-out is now 18 minutes. The power-up
+bench's run was not cut (see Detector and power-up benches in the design failures), and its
+time-out stays at 16 minutes.
+
+| Bench and corner | Before, CPU (s) | Before, wall (min) | After, CPU (s) | After, wall (min) |
+|---|---|---|---|---|
+| osc, tt, 27 C | 410 | 7.5 | 329 | 6.0 |
+| osc, ss, 1.71 V, 27 C | 381 | 6.5 | 275 | 4.8 |
+| power-up, tt, -40 C | 226 | 4.3 | 214 | 4.1 |
+| power-up, ss, 1.71 V, -40 C | 160 | 2.9 | 171 | 3.5 |
+
+The power-up deck is the same before and after, apart from the names of the ring's probes. The
+tt run before stopped in its analysis after the whole transient, because it probed nets that the
+shadow had renamed (see the design failures).
+
+Scaled by these shares, the nine osc runs of the last clean-clone CI run would take about 52
+core-minutes in place of 67.8. That figure is added up and was not measured in a whole CI run.
 
 ## Running it
 
