@@ -774,3 +774,8 @@ ripple deck, band and code, which are not kept in the project.
      - Replaced by the paired run above. The worst frequency is now 0.0517 %/% at tt, 27 C
        (5 MHz) and 0.0700 at ss, 27 C (15 MHz), against 0.0717 and 0.0723 from the earlier bench,
        each at 1 MHz.
+   * - A 60 ps step in the paired ripple runs, in place of 40 ps, cut their CPU time from about
+       185 to 142 s, but moved the worst figure from 0.0517 to 0.0543 %/% at tt, 27 C (0.0700 to
+       0.0690 at ss, 27 C), with the ring's mean frequency read 0.65 % lower at tt.
+     - At 60 ps the step is about a twentieth of the ring's period near 800 MHz.
+     - Not kept. The ripple runs stay at 40 ps.
