@@ -127,8 +127,11 @@ single transient was not kept (see Oscillator bench cost in the design failures)
 come from `signoff sim signoff/ullic.toml osc --corner C --at temp=27` on commit "Read the osc
 bench's ripple tones from one transient in each polarity". The single tones and the ripple-free
 runs came from decks that are not kept in the project. The earlier bench's figures come from the
-same command on commit "Clock the divider from a shadow of stage 4". The other seven points have
-not been run with the paired method.
+same command on commit "Clock the divider from a shadow of stage 4". The paired bench also gave a
+worst figure of 0.1298 %/% at ff, 1.89 V, -40 C (5 MHz, band 3) and 0.1261 %/% at ss, 1.71 V,
+105 C (15 MHz, band 7). In the latter run f_high was 781.0 MHz, under the row's 800, on this
+version of ring_core with its shadow stage. The other five points have not been run with the
+paired method.
 
 ### Injection (inject bench, schematic)
 
@@ -264,7 +267,8 @@ power-up time-outs were raised to 16 minutes.
 
 The osc bench has since been cut, and no whole CI run has been made with it yet. Its CPU time
 for one run (`/usr/bin/time` around `signoff sim signoff/ullic.toml osc --corner C --at temp=27`, with
-other runs on the machine) is in the table below. At the same share the earlier bench's longest CI
+other runs on the machine) is in the table below. Runs at ff, -40 C and ss, 105 C took 324 and
+299 s of CPU and at most 6.5 minutes of wall time. At the same share the earlier bench's longest CI
 run of 10.5 minutes would take about 8.5, so the osc time-out is now 18 minutes. The power-up
 bench's run was not cut (see Detector and power-up benches in the design failures), and its
 time-out stays at 16 minutes.
