@@ -43,7 +43,7 @@ XM26 copy_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 p
 XM27 copy copy_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of M19
 XM28 copy copy_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of M20
 XC2 copy vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ copy of the pulse wire load
-XM29 vss copy vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the switch driver's inputs on inj, about 20 fF
+XM29 vss copy vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ with the driver copy's own input, the switch driver's inputs on inj, about 20 fF
 
 * trim refd
 * At mid code (t2 high) the switched capacitors add to the copied pulse load, so
@@ -55,28 +55,28 @@ XC4 trim_2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=4.85 $ 2 trim units
 XM32 trim_4 t2 copy vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ switch scaled with its capacitor
 XC5 trim_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=9.85 $ 4 trim units
 
-* add half the pulse width and the pulled crossing's delay
-* Two minimum-length stages ahead of the half-width chain stand for the later converter
-* edge that a pulse at the crossing leaves behind, so the detector's zero sits where the
-* injection corrects least.
-XM63 ahead_1 copy vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the pulled edge's share of refd
-XM64 ahead_1 copy vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x nmos for equal edges
-XM65 ahead_2 ahead_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XM63
-XM66 ahead_2 ahead_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as XM64
-XM33 half_1 ahead_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the width chain, L tunes refd
-XM34 half_1 ahead_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.31 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the width chain, L tunes refd
-XM35 half_2 half_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the width chain, L tunes refd
-XM36 half_2 half_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.31 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the width chain, L tunes refd
-XM37 half_3 half_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the width chain, L tunes refd
-XM38 half_3 half_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.31 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the width chain, L tunes refd
+* copy the switch driver
+* A quarter-size copy of ring_inject's two driver stages, loaded in proportion, so that
+* refd follows the switch's on-time over corners and not the pulse at inj.
+XM63 driver_b copy vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter of ring_inject XM1
+XM64 driver_b copy driver_stack vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ quarter of ring_inject XM4
+XM97 driver_stack vdd vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.15 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ quarter of the window device XM6, held on
+XC10 driver_b vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ about 14 fF, a quarter of the switch's pmos gate and the wire on injb
+XM65 driver_n driver_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ring_inject XM8 scaled, kit minimum
+XM66 driver_n driver_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos, as ring_inject XM7 to XM8
 
 * shift to the ring levels
-* Each divider swings from vdd down to vdd/4, so the d2c copy switches at the crossing
-* level of the ring (near 1.1 V) and not at a logic threshold.
-XR1 half_2 ring_p vss sky130_fd_pr__res_high_po_0p35 l=9.1 $ about 10 kohm, fast edge at 45 uA
-XR2 ring_p vdd vss sky130_fd_pr__res_high_po_0p35 l=29.4 $ 3x R1 for a low level of vdd/4
-XR3 half_3 ring_n vss sky130_fd_pr__res_high_po_0p35 l=9.1 $ same as R1
-XR4 ring_n vdd vss sky130_fd_pr__res_high_po_0p35 l=29.4 $ same as R2
+* Each divider swings from vdd down to vdd/2 with an RC edge like the ring's, so the d2c
+* copy sees about the ring's swing and slope, and its delay follows the converter on the
+* shadow over corners. The pair is taken from both driver copy stages, which places the
+* detector's zero 10 to 50 ps ahead of the pulse's centre, where the phase response of
+* the injection is zero with restoring slope.
+XR1 driver_n ring_p vss sky130_fd_pr__res_high_po_0p35 l=9.1 $ about 10 kohm
+XR2 ring_p vdd vss sky130_fd_pr__res_high_po_0p35 l=9.1 $ equal to R1 for a low level of vdd/2
+XR3 driver_b ring_n vss sky130_fd_pr__res_high_po_0p35 l=9.1 $ same as R1
+XR4 ring_n vdd vss sky130_fd_pr__res_high_po_0p35 l=9.1 $ same as R2
+XC11 ring_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 10 fF, with R1 and R2 a 50 ps edge like the ring's
+XC12 ring_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ same as XC11
 
 * copy the d2c gain stage
 XM39 copy_x ring_p copy_tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of d2c M1

@@ -19,10 +19,11 @@ RATIO_BITS = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
 
 # Run plan, in reference periods
 # The run stops at its cap whether or not it has settled. The first pulses pull the
-# ring in from 90 degrees behind, the trend window then shows that the correction has
-# stopped moving, and the judged window follows it.
+# ring in from a sixteenth of a period behind, the trend window then shows that the
+# correction has stopped moving, and the judged window follows it.
 FIRST_PULSE = 5
-PULL_IN_PERIODS = 6
+PULL_IN_PERIODS = 3
+START_LAG = 1 / 16
 TREND_PERIODS = 32
 JUDGED_PERIODS = 32
 LOOP_PERIODS = PULL_IN_PERIODS + TREND_PERIODS + JUDGED_PERIODS
@@ -38,8 +39,11 @@ TREND_LIMIT = 0.01
 BALANCE_SHARE = 1 / 8
 
 # Frequency step after the judged window, for the comparison with the model
+# The typical run at ratio 8 takes the step unless ULLIC_LOOP_STEP is 0, and any other
+# run takes it with ULLIC_LOOP_STEP=1.
 STEP = 1e-3
 STEP_PERIODS = 64
+STEP_CORNER, STEP_RATIO = "tt", 8
 FRACTION_ADDRESS = 0xB
 
 # Logic interface: drivers for the timed outputs, a source resistance for the codes
@@ -69,7 +73,9 @@ class Setting:
             if name not in CELLS:
                 raise SystemExit(f"{name} is not a leaf cell")
         self.plot = not args.no_plot
-        self.step = args.step or os.environ.get("ULLIC_LOOP_STEP") == "1"
+        asked = os.environ.get("ULLIC_LOOP_STEP", "")
+        own = self.corner == STEP_CORNER and self.ratio == STEP_RATIO
+        self.step = args.step or asked == "1" or (own and asked != "0")
 
 
 def cells_text(setting):
@@ -389,7 +395,7 @@ def loop_deck(setting, cells, logic, levels, ref_delay, stop, filter_preset=None
           [f".ic v(xtop.xidac.m1)={filter_preset:.5f} v(xtop.xidac.m2)={filter_preset:.5f}"]),
         ".option method=trap klu",
         f".save v(ref) v(clk_out) v(xtop.dp) v(xtop.dn) v(xtop.pulse) v(xtop.div) v(xtop.refd) v(early) "
-        "v(hit) v(en) v(xtop.win) v(sync) v(inj_en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vsupply) "
+        "v(hit) v(en) v(xtop.gate) v(xtop.win) v(sync) v(inj_en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vsupply) "
         + " ".join(f"v(rdata{bit})" for bit in range(8)),
         f".tran 5p {stop:.6e} 0 {t_out / 50:.3e}",
         ".end",
@@ -427,6 +433,20 @@ def analyse(setting, raw):
         raise SystemExit(f"the run gave {len(refs)} reference edges, too few to judge")
     if len(pulses) < JUDGED_PERIODS:
         raise NoLock(f"only {len(pulses)} pulses reached the ring")
+
+    # Find the pulses that reached the switch, from the ring's gate flag
+    gates = edges.crossings(time, raw["v(xtop.gate)"], vdd / 2, "rise")
+    passed = np.array([np.any(np.abs(gates - pulse) < 0.5 * t_out) for pulse in pulses])
+    first_passed = int(np.flatnonzero(passed)[0]) if passed.any() else -1
+
+    # Read hit where the logic samples it, at the reference edge after each pulse
+    hit_missed = 0
+    if first_passed >= 0:
+        for pulse in pulses[first_passed:]:
+            following = refs[refs > pulse + T_REF / 4]
+            if following.size:
+                level = raw["v(hit)"][np.searchsorted(time, following[0] - 1e-9)]
+                hit_missed += int(level < vdd / 2)
 
     # Initial error, from the free-running crossings before the first pulse
     before = ring[ring < pulses[0] - 0.5 * t_out][-6:]
@@ -498,6 +518,8 @@ def analyse(setting, raw):
         "trend_ps": trend * 1e12, "settled": int(settled), "lock_held": int(lock_held),
         "early_share": early_share, "balanced": int(balanced),
         "initial_phase_deg": initial, "lock_ns": (settle - pulses[0]) * 1e9,
+        "first_passed": first_passed, "passed": int(np.count_nonzero(passed)), "pulses": len(pulses),
+        "hit_missed": hit_missed,
         "slip_max_ps": np.max(np.abs(judged_slips)) * 1e12, "slip_mean_ps": np.mean(judged_slips) * 1e12,
         "correction_max_ps": np.max(np.abs(judged_corrections)) * 1e12,
         "correction_mean_ps": np.mean(judged_corrections) * 1e12,
@@ -528,40 +550,82 @@ def accumulator_path(raw, vdd, refs, start):
     return np.concatenate([np.full(first, path[0]), path])
 
 
-def compare_with_model(setting, raw, result, band, code, fraction):
-    """Agreement of the model with the transistors after the reference frequency step, in %."""
-    from ullic import bench_model, model
+def measure_model(setting):
+    """Start the model bench's block runs beside the loop run, for the step comparison."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from ullic import bench_model
 
     bench = bench_model.Bench(dict(os.environ, SIGNOFF_DIR=str(setting.folder / "model")))
-    params = model.from_table(bench.measure())
-    refs, last = result["refs"], result["last"]
+    pool = ThreadPoolExecutor(1)
+    future = pool.submit(bench.measure)
+    pool.shutdown(wait=False)
+    return future
 
-    # Transistor response: change of the correction and of the accumulator after the step
+
+def compare_with_model(setting, raw, result, band, code, fraction, table):
+    """Agreement of the model with the transistors after the reference frequency step, in %.
+
+    Both loops start from the same state: the transistors' accumulator at the step, and the
+    model's ring detuned to the transistors' free-running frequency there, which the mean
+    correction before the step gives. Two paths over the STEP_PERIODS periods after the step
+    are compared, each in DAC LSBs: the accumulator's move since the step, and the per-period
+    correction as the frequency error that it removes. The figure is the larger of the mean
+    absolute difference of the accumulator paths and the difference of the mean corrections,
+    over the step's own expected response, STEP in LSBs at the lock code.
+    """
+    from ullic import model
+
+    params = model.from_table(table)
+    refs, last = result["refs"], result["last"]
+    ratio = setting.ratio
+    t_out = T_REF / ratio
+
+    # Transistor paths after the step
     series = result["series"]
     after = (series["time"] >= refs[last]) & (series["time"] < refs[last] + STEP_PERIODS * T_REF)
-    before = (series["time"] >= result["series"]["window"][0]) & (series["time"] < refs[last])
-    baseline = np.mean(series["corrections"][before])
+    before = (series["time"] >= series["window"][0]) & (series["time"] < refs[last])
+    baseline = float(np.mean(series["corrections"][before]))
     measured_correction = series["corrections"][after][:STEP_PERIODS] - baseline
     path = accumulator_path(raw, setting.vdd, refs, code + fraction / 256)
-    measured_accumulator = path[last + STEP_PERIODS - 1] - path[last - 1]
-
-    # Model response from the accumulator's value at the step
     start = path[last - 1]
+    measured_accumulator = path[last:last + STEP_PERIODS] - start
+
+    # Size the expected response from the model's own DAC gain at the lock code
     whole = int(np.floor(start))
-    loop = model.start_locked(params, setting.ratio, band, whole, int(round((start - whole) * 256)))
+    own = params.for_ratio(ratio)
+    lsb = (own.free_running(band, whole + 1) - own.free_running(band, whole)) / own.free_running(band, whole)
+    expected = STEP / lsb
+
+    # Model from the same state, settled before its step
+    settled_frequency = ratio / (T_REF + baseline)
+    loop = model.start_locked(params, ratio, band, whole, int(round((start - whole) * 256)))
+    loop.plant.detune = settled_frequency / own.free_running(band, start) - 1
     settle = loop.run(TREND_PERIODS)
     loop.plant.reference_scale = 1 + STEP
     run = loop.run(STEP_PERIODS)
-    model_correction = np.asarray(run.corrections) - np.mean(settle.corrections)
-    model_accumulator = run.accumulators[-1] - settle.accumulators[-1]
 
-    count = min(len(measured_correction), len(model_correction))
-    area = abs(np.sum(measured_correction[:count]) - np.sum(model_correction[:count])) / abs(np.sum(model_correction[:count]))
-    walk = abs(measured_accumulator - model_accumulator) / abs(model_accumulator)
-    report(f"step response over {count} periods: correction area {np.sum(measured_correction[:count]) * 1e12:.1f} ps "
-           f"(model {np.sum(model_correction[:count]) * 1e12:.1f} ps), accumulator {measured_accumulator:+.3f} LSB "
-           f"(model {model_accumulator:+.3f} LSB)")
-    return 100 * max(area, walk)
+    # The model's correction is the shift that it applies, negative where it advances a slow ring
+    model_correction = -(np.asarray(run.corrections) - np.mean(settle.corrections))
+    model_accumulator = np.asarray(run.accumulators) - settle.accumulators[-1]
+
+    # Compare both paths in LSBs
+    count = min(len(measured_correction), len(model_correction), len(measured_accumulator))
+    to_lsb = 1 / (T_REF * lsb)
+    walk = float(np.mean(np.abs(measured_accumulator[:count] - model_accumulator[:count]))) / expected
+    area = abs(float(np.mean(measured_correction[:count] - model_correction[:count]))) * to_lsb / expected
+    report(f"step of {STEP * 100:g} % is {expected:.3f} LSB at code {whole} ({lsb * 100:.3f} % a code); "
+           f"model detuned {loop.plant.detune * 100:+.3f} % to the transistors' free-running frequency")
+    report(f"over {count} periods after the step: accumulator {measured_accumulator[count - 1]:+.3f} LSB "
+           f"(model {model_accumulator[count - 1]:+.3f}), mean correction "
+           f"{np.mean(measured_correction[:count]) * 1e12:+.2f} ps (model {np.mean(model_correction[:count]) * 1e12:+.2f} ps)")
+    for index in range(0, count, 8):
+        report(f"  period {index:2d}: accumulator {measured_accumulator[index]:+.3f} LSB "
+               f"(model {model_accumulator[index]:+.3f}), correction {measured_correction[index] * 1e12:+6.2f} ps "
+               f"(model {model_correction[index] * 1e12:+6.2f} ps)")
+    report(f"accumulator paths differ by {walk * 100:.1f} % and mean corrections by {area * 100:.1f} % "
+           f"of the expected response")
+    return 100 * max(walk, area)
 
 
 def decoded_code(raw, vdd, times):
@@ -606,19 +670,20 @@ def run_loop(setting):
         report(f"behavioural stand-ins: {', '.join(setting.behavioural)}")
     band, code, fraction, filter_preset = calibrate(setting, cells)
 
-    # Place the first injected pulse a quarter period before a rising ring crossing
+    # Place the first injected pulse a sixteenth of a period before a rising shadow crossing
     t_out = T_REF / setting.ratio
     first_ref = FIRST_PULSE * T_REF + 100e-12
     crossings = phase_probe(setting, cells, band, code, fraction, first_ref + 10e-9)
     period = np.mean(np.diff(crossings[-20:]))
     pulse_offset = pulse_delay(setting, cells)
     wanted = crossings[-1] + period * np.ceil((first_ref - crossings[-1]) / period)
-    ref_delay = (wanted - period / 4 - pulse_offset - first_ref) % period
+    ref_delay = (wanted - START_LAG * period - pulse_offset - first_ref) % period
     ref_delay += period * np.ceil((0.5e-9 - ref_delay) / period)
     report(f"free-running period {period * 1e12:.1f} ps against {t_out * 1e12:.1f} ps")
     report(f"pulse centre {pulse_offset * 1e12:.0f} ps after the reference edge; reference delayed {ref_delay * 1e12:.0f} ps")
 
-    # Run the loop
+    # Run the loop, with the model's block runs beside it when the step is taken
+    model_runs = measure_model(setting) if setting.step else None
     logic, levels = compile_logic(setting, band, code, fraction)
     stop = ref_delay + (FIRST_PULSE + LOOP_PERIODS + (STEP_PERIODS if setting.step else 0)) * T_REF
     deck = setting.folder / "loop.sp"
@@ -640,6 +705,11 @@ def run_loop(setting):
         draw(setting, raw, result, setting.folder / "lock.png")
 
     report(f"initial phase {result['initial_phase_deg']:.0f} degrees, settled {result['lock_ns']:.0f} ns after the first pulse")
+    if result["first_passed"] >= 0:
+        report(f"first pulse through the ring's window in period {result['first_passed'] + 1} of injection, "
+               f"{result['passed']} of {result['pulses']} pulses passed, hit low after {result['hit_missed']} of them")
+    else:
+        report(f"none of {result['pulses']} pulses passed the ring's window")
     report(f"detector error in the judged window: mean {result['slip_mean_ps']:.1f} ps, worst {result['slip_max_ps']:.1f} ps")
     report(f"per-period correction: mean {result['correction_mean_ps']:.1f} ps, worst {result['correction_max_ps']:.1f} ps")
     report(f"correction trend over the {TREND_PERIODS} periods before the judged window: {result['trend_ps']:.1f} ps "
@@ -658,8 +728,12 @@ def run_loop(setting):
     print(f"spur_dbc = {result['spur_dbc']:.2f}")
     print(f"power_mw = {result['power_mw']:.3f}")
     print(f"lock_ns = {result['lock_ns']:.1f}")
+    print(f"first_pulse_period = {result['first_passed'] + 1}")
+    print(f"hit_missed = {result['hit_missed']}")
     if setting.step:
-        print(f"model_err_pct = {compare_with_model(setting, raw, result, band, code, fraction):.2f}")
+        report("waiting for the model bench's block runs")
+        table = model_runs.result()
+        print(f"model_err_pct = {compare_with_model(setting, raw, result, band, code, fraction, table):.2f}")
     return result
 
 

@@ -17,8 +17,8 @@ XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 p
 XM6 tail vtn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 1:1 with the itune mirror
 
 * fixed load
-XC1 outp vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ about 5 fF, linear load that sets the top band
-XC2 outn vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ matches XC1
+XC1 outp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 3 fF, linear load that holds the supply sensitivity
+XC2 outn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ matches XC1
 
 * estimated wire loads
 XC3 outp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ estimated wire load, ring output
