@@ -525,7 +525,7 @@ def analyse(setting, raw):
         "correction_mean_ps": np.mean(judged_corrections) * 1e12,
         "refs": refs, "last": last,
         "series": {"time": starts, "corrections": corrections, "slip_time": refds, "slips": slips,
-                   "window": window, "trend_window": trend_window},
+                   "window": window, "trend_window": trend_window, "pulses": pulses, "crossings": ring},
     }
 
 
@@ -566,30 +566,36 @@ def measure_model(setting):
 def compare_with_model(setting, raw, result, band, code, fraction, table):
     """Agreement of the model with the transistors after the reference frequency step, in %.
 
-    Both loops start from the same state: the transistors' accumulator at the step, and the
-    model's ring detuned to the transistors' free-running frequency there, which the mean
-    correction before the step gives. Two paths over the STEP_PERIODS periods after the step
-    are compared, each in DAC LSBs: the accumulator's move since the step, and the per-period
-    correction as the frequency error that it removes. The figure is the larger of the mean
-    absolute difference of the accumulator paths and the difference of the mean corrections,
-    over the step's own expected response, STEP in LSBs at the lock code.
+    The model starts from the transistors' state at the first pulse after the step: the
+    accumulator, the shadow's phase against that pulse, and the ring's free-running frequency,
+    which the mean correction of the four periods before the step gives (the model's ring is
+    detuned to it). Both loops then run STEP_PERIODS periods, and two paths are compared in DAC
+    LSBs: the accumulator's move, and the per-period correction (N ring periods less the
+    reference period), read as the frequency error that the injection removes. The figure is
+    the larger of the mean absolute difference of the accumulator paths and the difference of
+    the mean corrections, over the step's own expected response, STEP in LSBs at the lock code.
     """
     from ullic import model
 
     params = model.from_table(table)
     refs, last = result["refs"], result["last"]
     ratio = setting.ratio
-    t_out = T_REF / ratio
-
-    # Transistor paths after the step
     series = result["series"]
-    after = (series["time"] >= refs[last]) & (series["time"] < refs[last] + STEP_PERIODS * T_REF)
-    before = (series["time"] >= series["window"][0]) & (series["time"] < refs[last])
-    baseline = float(np.mean(series["corrections"][before]))
-    measured_correction = series["corrections"][after][:STEP_PERIODS] - baseline
+    period_after = T_REF / (1 + STEP)
+
+    # Transistor paths from the first pulse after the step
+    after = (series["time"] >= refs[last]) & (series["time"] < refs[last] + STEP_PERIODS * period_after)
+    before = np.flatnonzero(series["time"] < refs[last])[-4:]
+    measured_correction = series["corrections"][after][:STEP_PERIODS]
     path = accumulator_path(raw, setting.vdd, refs, code + fraction / 256)
-    start = path[last - 1]
+    start = path[last]
     measured_accumulator = path[last:last + STEP_PERIODS] - start
+
+    # Shadow's lead on the first pulse after the step, and the ring's frequency before it
+    pulse = series["pulses"][series["pulses"] >= refs[last]][0]
+    crossings = series["crossings"]
+    lead = pulse - crossings[np.argmin(np.abs(crossings - pulse))]
+    free = ratio / (T_REF + float(np.mean(series["corrections"][before])))
 
     # Size the expected response from the model's own DAC gain at the lock code
     whole = int(np.floor(start))
@@ -597,25 +603,22 @@ def compare_with_model(setting, raw, result, band, code, fraction, table):
     lsb = (own.free_running(band, whole + 1) - own.free_running(band, whole)) / own.free_running(band, whole)
     expected = STEP / lsb
 
-    # Model from the same state, settled before its step
-    settled_frequency = ratio / (T_REF + baseline)
-    loop = model.start_locked(params, ratio, band, whole, int(round((start - whole) * 256)))
-    loop.plant.detune = settled_frequency / own.free_running(band, start) - 1
-    settle = loop.run(TREND_PERIODS)
+    # Run the model from the same state
+    loop = model.start_locked(params, ratio, band, whole, int(round((start - whole) * 256)), error=lead)
+    loop.plant.detune = free / own.free_running(band, start) - 1
     loop.plant.reference_scale = 1 + STEP
     run = loop.run(STEP_PERIODS)
-
-    # The model's correction is the shift that it applies, negative where it advances a slow ring
-    model_correction = -(np.asarray(run.corrections) - np.mean(settle.corrections))
-    model_accumulator = np.asarray(run.accumulators) - settle.accumulators[-1]
+    model_correction = ratio / np.asarray(run.frequencies) - period_after
+    model_accumulator = np.asarray(run.accumulators) - run.accumulators[0]
 
     # Compare both paths in LSBs
     count = min(len(measured_correction), len(model_correction), len(measured_accumulator))
     to_lsb = 1 / (T_REF * lsb)
     walk = float(np.mean(np.abs(measured_accumulator[:count] - model_accumulator[:count]))) / expected
     area = abs(float(np.mean(measured_correction[:count] - model_correction[:count]))) * to_lsb / expected
-    report(f"step of {STEP * 100:g} % is {expected:.3f} LSB at code {whole} ({lsb * 100:.3f} % a code); "
-           f"model detuned {loop.plant.detune * 100:+.3f} % to the transistors' free-running frequency")
+    report(f"step of {STEP * 100:g} % is {expected:.3f} LSB at code {whole} ({lsb * 100:.3f} % a code); model "
+           f"started {lead * 1e12:+.1f} ps ahead of the pulse and detuned {loop.plant.detune * 100:+.3f} % to the "
+           f"transistors' {free / 1e6:.2f} MHz")
     report(f"over {count} periods after the step: accumulator {measured_accumulator[count - 1]:+.3f} LSB "
            f"(model {model_accumulator[count - 1]:+.3f}), mean correction "
            f"{np.mean(measured_correction[:count]) * 1e12:+.2f} ps (model {np.mean(model_correction[:count]) * 1e12:+.2f} ps)")
