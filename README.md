@@ -244,9 +244,10 @@ ngspice's d_cosim. Every run takes its models and cells from the sign-off comman
    set from the slope towards the target, and the fraction is interpolated between the two codes
    around it. idac's filter level is read at both codes too.
 2. The delay from the reference edge to the pulse centre is measured, and a free-running run from
-   the same start gives the ring's crossings, interpolated between the two codes. The reference is
-   then delayed so that the first pulse arrives a quarter output period before a rising crossing,
-   so the ring starts 90 degrees behind the reference.
+   the same start gives the shadow's crossings (dp/dn, the ring's phase before injection),
+   interpolated between the two codes. The reference is then delayed so that the first pulse
+   arrives a sixteenth of an output period before a rising shadow crossing. The ring therefore
+   starts that far behind the reference, inside the range over which the injection restores.
 3. The logic is compiled with the locked preset: ratio, band, code and fraction, one divider sync,
    then lock at the fine step with inj_en and en high. The first missed hit, another count or a
    code at 0 or 63 still clears lock and closes en. idac's filter nodes start at the level that
@@ -254,22 +255,35 @@ ngspice's d_cosim. Every run takes its models and cells from the sign-off comman
 4. sync, inj_en and en reach the analog top through buffers of kit transistors, the codes through
    1 kohm, and early, cnt and hit are loaded by a kit inverter. The drivers have their own supply,
    so the power figure holds only the analog blocks.
-5. The loop runs for 75 reference periods: 5 before the first pulse, 6 to pull in, 32 in the trend
-   window and 32 judged. `locked` is 1 only if the correction's fitted drift across the trend
-   window is under 1 % of an output period, the detector called early in at least an eighth and
-   at most seven eighths of the judged periods (`balanced`, so the tracking loop is toggling
-   rather than walking), en stayed high from before the judged window to its end, every divided
-   edge in the judged window lies within a quarter output period of refd, and every per-period
-   correction stays within 3 % of an output period. The per-period correction is
-   N times the median ring period in that reference period less the reference period.
-6. `spur_dbc` comes from the rising edges of clk_out over the judged window (`ullic/spur.py`), and
+5. The loop runs for 72 reference periods: 5 before the first pulse, 3 to pull in, 32 in the
+   trend window and 32 judged. `locked` is 1 only if the correction's fitted drift across the
+   trend window is under 1 % of an output period, the detector called early in at least an
+   eighth and at most seven eighths of the judged periods (`balanced`, so the tracking loop is
+   toggling rather than walking), en stayed high from before the judged window to its end,
+   every divided edge in the judged window lies within a quarter output period of refd, and
+   every per-period correction stays within 3 % of an output period. The per-period correction
+   is N times the median ring period in that reference period less the reference period.
+6. The bench prints the period of injection in which the first pulse passed the ring's own
+   window (`first_pulse_period`, from ring_core's gate flag), and `hit_missed`, the number of
+   pulses from that one on after which hit was low at the next reference edge. A missed hit
+   also clears lock in the logic, so it shows in `lock_held`.
+7. `spur_dbc` comes from the rising edges of clk_out over the judged window (`ullic/spur.py`), and
    `power_mw` from the supply current over the same window.
 
-With `ULLIC_LOOP_STEP=1` (`make agreement`) the run goes on for 64 periods after a 0.1 % step of
-the reference frequency. The model, fitted from the blocks measured in the same run, is started
-from the accumulator's value at the step. `model_err_pct` is the larger of two relative errors
-over those 64 periods: the sum of the change in the per-period correction, and the change of the
-accumulator, each against the model's.
+The typical run at ratio 8 then goes on for 64 periods after a 0.1 % step of the reference
+frequency, and gives `model_err_pct` (row model_agreement). `ULLIC_LOOP_STEP=1` (`make
+agreement`) takes the step at another corner, and `ULLIC_LOOP_STEP=0` leaves it out. The
+model bench's block runs (`ullic/bench_model.py`, the same measurements as the model bench at
+that corner) start beside the transistor run, and the model is fitted from them. The model
+starts from the transistors' state at the first pulse after the step: the accumulator's value,
+the shadow's lead on that pulse, and the ring's free-running frequency, which the mean
+per-period correction of the four periods before the step gives. The model's ring is detuned
+to that frequency, and the bench prints the detune. Both loops then run 64 periods, and two
+paths are compared in DAC LSBs: the accumulator's move, and the per-period correction (N ring
+periods less the reference period) read as a frequency error. The expected response A is the
+step itself in LSBs at the lock code, about 0.2 LSB at tt. `model_err_pct` is 100/A times the
+larger of two differences over the 64 periods: the mean absolute difference between the two
+accumulators' moves, and the difference between the two mean corrections.
 
 ## Files
 
