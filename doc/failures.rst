@@ -722,3 +722,76 @@ Detector and power-up benches
        schematic). The six runs with the latch took 132 to 298 s each, 19.6 minutes in all, with
        three runs sharing the machine.
 
+
+Shadow stage and refd
+---------------------
+
+These were met after the divider was moved to the shadow of stage 4. Figures come from the
+schematic: osc and inject bench runs (``signoff sim signoff/ullic.toml osc --corner C`` and
+``inject``), loop bench runs (``signoff sim signoff/ullic.toml loop --corner C --at ratio=N``),
+and a placement deck run outside the project's benches, which holds refbuf, pulsegen, ring_core,
+idac, both converters, div678, div2 and bbpd with one pulse a reference period, and times the
+pulse, refd, the shadow's crossing, the divider's converter and div.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - With the shadow in, the top band at ss and 105 C reached only 781.0 MHz, against at
+       least 800 (832.2 MHz before the shadow).
+     - Every stage gained a second delay-cell input, stage 4 a converter dummy, and the shadow
+       its own bank, window load and switch copy, so the ring's fixed node load grew by a few
+       femtofarads a stage.
+     - The linear MIM load in ring_cell was cut from about 5 to about 3 fF. The osc bench then
+       gave 824.7 MHz at ss, 105 C and a supply sensitivity of 0.147 %/% at ff, 105 C. Leaving
+       the MIM out gave 885.4 MHz, but 0.152 %/% at ff, 105 C against 0.15, because the
+       remaining load is mostly gate and junction capacitance that moves with the supply.
+   * - In the placement deck (tt, band 4, code 32) the shadow crossed 6.1 ps ahead of stage 4.
+     - The divider's converter on the shadow loads it less than the 5 fF MIM dummy on stage 4.
+     - Not kept. A 3 fF dummy brought it to 2.8 ps, but the osc bench then gave 0.1503 %/% at ff,
+       105 C against 0.15, so the dummy stays at 5 fF. The tt, ss and ff loop runs at ratio 8
+       and the tt runs at ratios 6 and 7 were made with the 3 fF dummy.
+   * - With the two stand-in stages for the pulled converter edge taken out of refd and a
+       quarter-size copy of the switch driver put in, the detector's zero sat 13 ps before the
+       restoring zero of the inject bench's response at tt, 30 ps before it at ss and 39 ps
+       after it at ff (placement deck).
+     - refd's converter copy was fed from a CMOS edge shifted to vdd/4, whose delay (114, 149
+       and 88 ps at tt, ss and ff) did not follow the converter on the ring (149, 204 and 90 ps).
+     - The level shift now swings to vdd/2 through an RC edge of about 50 ps in kit poly and MIM,
+       taken from both driver copy stages. Against the inject bench's zeros the detector's zero
+       then sits -9, -34 and +37 ps off at tt, ss and ff. None of the eight forms tried put all
+       three within 25 ps, because the inject bench's zero moves from -15 ps at ss to -50 ps at
+       ff.
+   * - In the loop runs the injection corrected nothing with the shadow 38 ps ahead of the pulse
+       at tt, 67 ps at ss and 29 ps at ff, where the inject bench gives zeros at about 33, 15 and
+       50 ps ahead. The model bench's response at tt, taken with the real pulse generator, has its
+       zero 42.6 ps ahead.
+     - The inject bench drives inj with a 200 ps pulse from a source and an inverter, where the
+       pulse generator's pulse is 208, 273 and 160 ps wide at tt, ss and ff, so the kick and the
+       restoring zero differ from the loop's.
+     - Open. Referred to the loop's own zero, the detector's zero is 8 ps early at tt and 10 and
+       12 ps late at ss and ff (ratio 8), inside 25 ps. The inject bench is not changed here.
+   * - At ss, ratio 8, the loop did not balance: the detector said early in all 32 judged
+       periods, with div 11.1 ps ahead of refd. tt and ff balanced only after about 45 and 52
+       periods, and the tt trend was 12.2 ps against a bound of 12.5 ps.
+     - The preset puts the ring where the injection corrects nothing, about 10 ps of phase from
+       the detector's zero. At the fine step of 1/256 LSB a period the code needs 40 to 80 periods
+       to move the ring's equilibrium that far, and the run leaves 3 periods to pull in.
+     - Open. Rows lock and lock_typical stay listed.
+   * - At tt, ratio 6, div sat 28.1 ps behind refd and the detector said late in every judged
+       period, with the correction near zero (-1.6 ps).
+     - refd is one replica for every ratio, and at 600 MHz (band 2) the loop's restoring zero lies
+       about 28 ps from the detector's zero. The cause was not run down.
+     - Open.
+   * - The first step comparison at tt, ratio 8 gave 26.5 % against 20 %.
+     - The transistor loop was still walking when the step came, and its baseline was the mean
+       correction of the judged window (-3.8 ps), while the model started settled at its own lock
+       point.
+     - The model now starts from the transistors' state at the first pulse after the step and
+       both corrections are compared as they are, which gives 19.4 % from the same run's
+       waveforms (the bench's comparison repeated on that run's rawfile and model tables).
+   * - The typical run at ratio 8 with the step took 36 minutes with three other runs sharing
+       the machine, over half of the loop bench's 50-minute time-out.
+     - It runs 136 periods, and the model bench's block runs (16 minutes of two cores) run beside
+       it.
+     - The time-out is 75 minutes.
