@@ -778,10 +778,11 @@ pulse, refd, the shadow's crossing, the divider's converter and div.
        the detector's zero. At the fine step of 1/256 LSB a period the code needs 40 to 80 periods
        to move the ring's equilibrium that far, and the run leaves 3 periods to pull in.
      - Open. Rows lock and lock_typical stay listed.
-   * - At tt, ratio 6, div sat 28.1 ps behind refd and the detector said late in every judged
-       period, with the correction near zero (-1.6 ps).
-     - refd is one replica for every ratio, and at 600 MHz (band 2) the loop's restoring zero lies
-       about 28 ps from the detector's zero. The cause was not run down.
+   * - At tt, ratios 6 and 7, div sat 28.1 and 14.7 ps behind refd and the detector said late in
+       every judged period, with the mean correction near zero (-1.6 and -2.4 ps).
+     - refd is one replica for every ratio, and at 600 and 700 MHz (bands 2 and 4) the loop's
+       restoring zero lies that far from the detector's zero, where at 800 MHz it lies 8 ps on
+       the other side. The cause was not run down.
      - Open.
    * - The first step comparison at tt, ratio 8 gave 26.5 % against 20 %.
      - The transistor loop was still walking when the step came, and its baseline was the mean
