@@ -41,21 +41,19 @@ xdummy1 s1p s1n vss ring_dummy
 xdummy3 s3p s3n vss ring_dummy
 xdummy4 op on vss ring_dummy
 
-* open the injection window while on is above op
-* The comparator adds about a stage delay, so the window opens a little after the falling
-* crossing of op and closes an eighth of a period after its rising crossing. A ring that
-* lags the pulse by a third of a period is still pulled in, while the falling crossing and
-* the peak that follows the rising crossing are out of reach of the switch.
-xwindow4 on op vbn q4 vdd vss ring_window
+* pass pulses only round the shadow's crossing
+* The window opens on stage 1's crossing and closes midway between stage 3's and the
+* shadow's, so the comparator's own delay puts its edges about a sixth of a period before
+* and a twentieth after the shadow's crossing, where a pulse still moves the ring towards
+* its zero.
+xwindow s1p s1n s3p s3n dp dn vbn win vdd vss ring_window
 
 * load the other stages alike
-xwindowload1 s1p s1n vbn vdd vss ring_window_load
 xwindowload2 cp cn vbn vdd vss ring_window_load
-xwindowload3 s3p s3n vbn vdd vss ring_window_load
-xwindowload5 dp dn vbn vdd vss ring_window_load
+xwindowload4 op on vbn vdd vss ring_window_load
 
 * gate the injection switch
-xinject inj q4 op on gate vdd vss ring_inject
+xinject inj win op on gate vdd vss ring_inject
 
 * load the shadow with an open copy of the switch
 xinject5 vss vss dp dn gate5 vdd vss ring_inject
