@@ -42,15 +42,20 @@ xdummy3 s3p s3n vss ring_dummy
 xdummy4 op on vss ring_dummy
 
 * pass pulses only round the shadow's crossing
-* The window opens on stage 1's crossing and closes midway between stage 3's and the
-* shadow's, so the comparator's own delay puts its edges about a sixth of a period before
-* and a twentieth after the shadow's crossing, where a pulse still moves the ring towards
-* its zero.
-xwindow s1p s1n s3p s3n dp dn vbn win vdd vss ring_window
+* The window opens midway between stage 4's falling crossing and stage 1's rising one, and
+* closes two thirds of the way from the shadow's crossing back to stage 3's, so the
+* comparator's own delay puts both edges round the shadow's crossing, where a pulse still
+* moves the ring towards its zero.
+xwindow s1p s1n s3p s3n op on dp dn vbn win vdd vss ring_window
 
-* load the other stages alike
-xwindowload2 cp cn vbn vdd vss ring_window_load
+* load every stage with the gates that stage 3 carries
+* Stage 3 carries 2.4 um on each output, the other stages 1.2 um each in the window, so each
+* carries one or two loads to make it up.
+xwindowload1 s1p s1n vbn vdd vss ring_window_load
+xwindowload2a cp cn vbn vdd vss ring_window_load
+xwindowload2b cp cn vbn vdd vss ring_window_load
 xwindowload4 op on vbn vdd vss ring_window_load
+xwindowload5 dp dn vbn vdd vss ring_window_load
 
 * gate the injection switch
 xinject inj win op on gate vdd vss ring_inject

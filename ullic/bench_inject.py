@@ -46,6 +46,11 @@ JUNCTION = (f"{SWITCH}[ibd]", f"{SWITCH}[ibs]")
 WELL = ("v(xring.xinject.pw)", "v(xring.vlow)")
 WAVES = "v(op) v(on) v(inj) v(gate)"
 
+# Switch's gate, rebuilt from its gate-source and body-source voltages and its well
+# This follows SWITCH and WELL, so it stays on the switch when the switch changes.
+GATE = (f"{SWITCH}[vgs]", f"{SWITCH}[vbs]", WELL[0])
+GATE_WAVES = f"{WAVES} {' '.join(GATE)}"
+
 # Window net inside ring_core, held open by a source for the reference sweep
 WINDOW = "xring.win"
 
@@ -205,7 +210,7 @@ def measure_beta(header, netlist, folder, vdd=None):
         delay = target - error * period - PULSE_WIDTH / 2 - offset
         runs.append(RUN.format(band=band, delay=f"{delay:.6e}", stop=stop, step=SWEEP_STEP,
                                raw=folder / f"open_{index}.raw", name=f"open {error:+.4f} T",
-                               saves=WAVES))
+                               saves=GATE_WAVES))
     print(f"running {len(runs)} transients with the window held open", flush=True)
     run_deck(header, netlist, folder, vdd, runs, "inject_open",
              hold=f"Vhold {WINDOW} 0 {{supply}}")
@@ -214,7 +219,7 @@ def measure_beta(header, netlist, folder, vdd=None):
     delay = target - WINDOW_PULSE * period / 2 - offset
     run_deck(header, netlist, folder, vdd,
              [RUN.format(band=band, delay=f"{delay:.6e}", stop=stop, step=MAX_STEP,
-                         raw=folder / "window.raw", name="window", saves=WAVES)],
+                         raw=folder / "window.raw", name="window", saves=GATE_WAVES)],
              "inject_window", width=WINDOW_PULSE * period)
     window = window_edges(folder / "window.raw", vdd, period)
 
@@ -277,24 +282,33 @@ def pulse_shift(path, base, target, period, vdd):
         raise RuntimeError(f"{path.name}: {after.size} crossings after the pulse")
     nearest = base[np.abs(base[None, :] - after[:, None]).argmin(axis=1)]
 
-    # Time the pulse at the switch's gate, if the window passed it
+    # Time the pulse at the switch's gate where that was saved
     at_gate = float("nan")
-    if plot["v(gate)"].max() > vdd / 2:
-        gate = edges.crossings(plot["time"], plot["v(gate)"], vdd / 2, "both")
-        if gate.size >= 2:
-            at_gate = float(gate[:2].mean()) - target
+    if f"v({GATE[0]})" in plot.names:
+        edge = gate_edges(plot, "both")
+        if edge.size >= 2:
+            at_gate = float(edge[:2].mean()) - target
     return target - centre, float(np.mean(after - nearest)), at_gate
 
 
-def window_edges(path, vdd, period):
-    # Find the first window at gate and the shadow's crossing inside it
-    plot, rises = ring_crossings(path)
+def gate_edges(plot, direction):
+    # Cross the switch's gate halfway between its own low and high levels
     time = plot["time"]
-    opening = edges.crossings(time, plot["v(gate)"], vdd / 2, "rise")
+    gate = plot[f"v({GATE[0]})"] - plot[f"v({GATE[1]})"] + plot[GATE[2]]
+    keep = time > SETTLE
+    level = 0.5 * (gate[keep].max() + gate[keep].min())
+    found = edges.crossings(time[keep], gate[keep], level, direction)
+    return found
+
+
+def window_edges(path, vdd, period):
+    # Find the first window at the switch's gate and the shadow's crossing inside it
+    plot, rises = ring_crossings(path)
+    opening = gate_edges(plot, "rise")
     opening = opening[opening > INJECT_AFTER - period]
     if opening.size == 0:
-        raise RuntimeError("gate never opened with inj held high")
-    closing = edges.crossings(time, plot["v(gate)"], vdd / 2, "fall")
+        raise RuntimeError("the switch's gate never opened with inj held high")
+    closing = gate_edges(plot, "fall")
     closing = closing[closing > opening[0]]
     inside = rises[(rises > opening[0] - period / 2) & (rises < opening[0] + period)]
     if closing.size == 0 or inside.size == 0:
