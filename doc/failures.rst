@@ -495,6 +495,85 @@ another run, the figures come from the injection bench, run as
        that acts only up to the wanted crossing, or a refd that follows the point of least
        correction.
 
+Injection window over the restoring range
+-----------------------------------------
+
+The window must pass a pulse only while the shadow's crossing lies where a pulse moves the
+ring towards its zero. Bench figures come from ``signoff sim signoff/ullic.toml inject --corner
+C`` on the schematic, which runs -40 and 105 C. Figures marked as probe runs come from short
+free-running transients of ring_core and idac with the ring benches' converter loads, at the
+inject bench's band for 800 MHz (band 7 at ss, band 2 at ff, -40 C), each net timed at the
+middle of its own swing. Those scripts are not kept in the project. Times are against the
+shadow's crossing, negative before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the landed window (one comparator on stage 4, open for about half a period), a
+       ring that leads the pulse by 1/8 to 1/4 of a period was advanced by 6 to 232 ps, further
+       from its zero (-145 ps at 3/16 of a period, tt, -40 C). Read against the pulse's centre
+       at inj and interpolated between the 16 phases, the response restored only up to 92 to
+       128 ps after the shadow's crossing (0.073 to 0.097 of a period over the six points), and
+       on the other side up to the window's edge (inject bench, before any change).
+     - A pulse centred after the crossing shorts stage 4 while its outputs move apart, which
+       cuts their swing and brings the next crossing forward. Only a pulse that holds the
+       crossing and lets go soon after it retards the ring.
+     - The window must close at the switch's gate before the restoring range ends. The bench
+       now reads that range from a second sweep with the window net held open by a source.
+   * - A window opened by a comparator on stage 2 and closed by one on the shadow, each a pair
+       on the ring tail's bias with a pmos load and two inverters, closed 440 ps (0.35 of a
+       period) after the shadow's crossing at ss, -40 C and 314 ps (0.24) at ff, -40 C (probe
+       runs).
+     - The pairs' common node carried a 5 fF wire estimate and the inverters' gates, so about
+       70 uA of net current took 250 ps to pull it down, and the first inverter's pmos then took
+       another 200 ps to charge the second, which drives the 50 fF of the switch driver's
+       window gates. The comparator was far slower than a stage delay, and its delay moved by a
+       tenth of a period between ss and ff.
+     - Not kept (next entry).
+   * - With the closing pairs comparing each output of the shadow with the opposite output of
+       stage 3, no wire estimate on the comparator's inner nodes, and both inverters skewed
+       towards the closing edge, the window closed at +0.073 (ss, -40 C) and +0.053 (ff, -40 C)
+       of a period at the window net, but opened only 0.036 of a period before the crossing at
+       ss (probe runs).
+     - Each closing pair switches where its two inputs meet, midway between the crossings of
+       stage 3 and the shadow, half a stage delay before the shadow's. That takes up most of
+       the comparator's own delay, and only the remainder spreads over corners. The skewed
+       inverters slowed the opening edge, which still came from stage 2.
+     - The opening pair moved to stage 1, a stage earlier, and stage 2 and stage 4 took the
+       input loads.
+   * - With that window (commit "Build the injection window from stage 1 and the midpoint of
+       stage 3 and the shadow"), the bench read at ring_core's gate flag: the window closed 11.0,
+       4.7, 15.3, -14.5, 23.4 and 36.6 ps before the end of the restoring range (tt, ss, ff at
+       -40 and 105 C), so at ss, 105 C it closed after it. At ss it opened 81 ps after the
+       crossing (-40 C) and 11 ps before it (105 C), which cut the pulses short, and beta at
+       ss, -40 C fell to 0.345.
+     - One node served both edges. Its opening edge came from a weak pmos load and the skewed
+       inverters' weak devices, about 0.2 of a period slower at ss than at ff. The gate flag also
+       rises a few tens of picoseconds later than the switch's own gate.
+     - The two edges got their own nodes, each pulled down by its pair (next entry), and the
+       bench now reads the switch's own gate, rebuilt from the switch's gate-source and
+       body-source voltages and its well.
+   * - Final window (commit "Give each window edge its own node and weighted pair"). Not a
+       failure. At the switch's own gate the window opened 126.5, 154.9, 68.3, 124.0, 224.9
+       and 232.2 ps before the shadow's crossing and closed 141.9, 128.6, 179.9, 158.9, 93.9 and
+       89.6 ps after it (tt, ss, ff at -40 and 105 C). That is 246 to 385 ps after the restoring
+       range begins and 22.6 to 84.5 ps before it ends. beta was 0.772, 0.654, 0.549, 0.508,
+       0.824 and 0.643, and the wrong pull 0.24 to 0.84 ps (inject bench).
+     - wa is pulled down midway between stage 4's falling crossing and stage 1's rising one by
+       a pair with two gates on each side, one on each stage, with equal weight. wc is pulled
+       down a third of a stage delay after stage 3's crossing by a pair that weighs stage 3
+       twice as much as the shadow. Each edge then falls on its own node through its own
+       pair. The extra gates on stage 3 are matched by input loads on every other stage, 2.4 um
+       on each output.
+     - Kept. The closing margin is smallest at tt and ss at -40 C (22.6 and 24.8 ps). The
+       added gates slow the ring by about 3 % at code 32 (768.4 against 794.5 MHz at ss, -40 C,
+       and 685.8 against 708.0 MHz at ss, 105 C, both in band 7). The osc bench was not rerun. The window's two tails draw 127 and 254 uA at tt,
+       27 C (operating point), against 170 uA for the landed comparator.
+
 Loop model and its bench
 ------------------------
 

@@ -54,7 +54,7 @@ GATE_WAVES = f"{WAVES} {' '.join(GATE)}"
 # Window net inside ring_core, held open by a source for the reference sweep
 WINDOW = "xring.win"
 
-# Pulse long enough to span one whole window, which gate then shows at the switch
+# Length of the pulse that spans one whole window, in ring periods
 WINDOW_PULSE = 1.5
 
 DECK = """\
@@ -215,13 +215,14 @@ def measure_beta(header, netlist, folder, vdd=None):
     run_deck(header, netlist, folder, vdd, runs, "inject_open",
              hold=f"Vhold {WINDOW} 0 {{supply}}")
 
-    # Hold inj high across one window, so that gate shows the window at the switch
+    # Hold inj high across one window, so that the switch's gate shows the window
+    print("running the window transient", flush=True)
     delay = target - WINDOW_PULSE * period / 2 - offset
     run_deck(header, netlist, folder, vdd,
              [RUN.format(band=band, delay=f"{delay:.6e}", stop=stop, step=MAX_STEP,
                          raw=folder / "window.raw", name="window", saves=GATE_WAVES)],
              "inject_window", width=WINDOW_PULSE * period)
-    window = window_edges(folder / "window.raw", vdd, period)
+    window = window_edges(folder / "window.raw", period)
 
     # Compare each injected run with the free one
     measured = {}
@@ -297,11 +298,10 @@ def gate_edges(plot, direction):
     gate = plot[f"v({GATE[0]})"] - plot[f"v({GATE[1]})"] + plot[GATE[2]]
     keep = time > SETTLE
     level = 0.5 * (gate[keep].max() + gate[keep].min())
-    found = edges.crossings(time[keep], gate[keep], level, direction)
-    return found
+    return edges.crossings(time[keep], gate[keep], level, direction)
 
 
-def window_edges(path, vdd, period):
+def window_edges(path, period):
     # Find the first window at the switch's gate and the shadow's crossing inside it
     plot, rises = ring_crossings(path)
     opening = gate_edges(plot, "rise")
