@@ -557,22 +557,33 @@ shadow's crossing, negative before it.
      - The two edges got their own nodes, each pulled down by its pair (next entry), and the
        bench now reads the switch's own gate, rebuilt from the switch's gate-source and
        body-source voltages and its well.
-   * - Final window (commit "Give each window edge its own node and weighted pair"). Not a
-       failure. At the switch's own gate the window opened 126.5, 154.9, 68.3, 124.0, 224.9
-       and 232.2 ps before the shadow's crossing and closed 141.9, 128.6, 179.9, 158.9, 93.9 and
-       89.6 ps after it (tt, ss, ff at -40 and 105 C). That is 246 to 385 ps after the restoring
-       range begins and 22.6 to 84.5 ps before it ends. beta was 0.772, 0.654, 0.549, 0.508,
-       0.824 and 0.643, and the wrong pull 0.24 to 0.84 ps (inject bench).
+   * - With the two edges on their own nodes (commit "Give each window edge its own node and
+       weighted pair"), the window lay inside the restoring range at all six points, 22.6 to
+       84.5 ps before its end, but its 2.4 um of gates on each ring output slowed the ring by
+       about 3 % at code 32 (768.4 against 794.5 MHz at ss, -40 C, and 685.8 against 708.0 MHz
+       at ss, 105 C, band 7, inject bench). At band 7 and code 63, ss, 105 C, the ring fell from
+       784.3 to 760.2 MHz (free-running probe runs with the ring benches' deck).
+     - Each pair device was 1.2 um wide, twice that on stage 3, and every other stage carried
+       loads to match, about 2.6 fF more on each ring output than the landed comparator.
+     - The pair devices and the loads were halved to 0.6 um (1.2 um on stage 3). The smaller
+       drains also let wc fall sooner, so the window closes about 20 ps earlier (next entry).
+   * - Final window (commit "Halve the window's input pairs, and record the window's figures
+       at every corner"). Not a failure. At the switch's own gate the window opened 187.8,
+       139.0, 63.3, 110.6, 210.7 and 211.5 ps before the shadow's crossing and closed 109.5,
+       115.6, 153.3, 142.6, 81.3 and 82.3 ps after it (tt, ss, ff at -40 and 105 C). That is 249
+       to 374 ps after the restoring range begins and 49.8 to 94.1 ps before it ends. beta was
+       0.718, 0.654, 0.527, 0.506, 0.830 and 0.650, and the wrong pull 0.21 to 0.84 ps (inject
+       bench).
      - wa is pulled down midway between stage 4's falling crossing and stage 1's rising one by
        a pair with two gates on each side, one on each stage, with equal weight. wc is pulled
        down a third of a stage delay after stage 3's crossing by a pair that weighs stage 3
        twice as much as the shadow. Each edge then falls on its own node through its own
-       pair. The extra gates on stage 3 are matched by input loads on every other stage, 2.4 um
-       on each output.
-     - Kept. The closing margin is smallest at tt and ss at -40 C (22.6 and 24.8 ps). The
-       added gates slow the ring by about 3 % at code 32 (768.4 against 794.5 MHz at ss, -40 C,
-       and 685.8 against 708.0 MHz at ss, 105 C, both in band 7). The osc bench was not rerun. The window's two tails draw 127 and 254 uA at tt,
-       27 C (operating point), against 170 uA for the landed comparator.
+       pair, and only the comparator's delay beyond that spreads over corners.
+     - Kept. The ring is about 0.9 % slower at code 32 than before the window changed (787.0
+       against 794.5 MHz at ss, -40 C, 701.5 against 708.0 MHz at ss, 105 C), and 777.3 MHz at
+       band 7, code 63, ss, 105 C (probe run). The osc bench was not rerun. The window's two
+       tails draw 124 and 243 uA at tt, 27 C (operating point), against 170 uA for the landed
+       comparator.
 
 Loop model and its bench
 ------------------------

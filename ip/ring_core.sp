@@ -49,7 +49,7 @@ xdummy4 op on vss ring_dummy
 xwindow s1p s1n s3p s3n op on dp dn vbn win vdd vss ring_window
 
 * load every stage with the gates that stage 3 carries
-* Stage 3 carries 2.4 um on each output in the window, stages 1 and 4 and the shadow 1.2 um
+* Stage 3 carries 1.2 um on each output in the window, stages 1 and 4 and the shadow 0.6 um
 * and stage 2 none, so each carries one or two loads to make it up.
 xwindowload1 s1p s1n vbn vdd vss ring_window_load
 xwindowload2a cp cn vbn vdd vss ring_window_load

@@ -3,8 +3,8 @@
 .subckt ring_window_load inp inn vbn vdd vss
 
 * same input pair as the window
-XM1 vdd inp tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as the window's pairs
-XM2 vdd inn tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as the window's pairs
+XM1 vdd inp tail vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as the window's pairs
+XM2 vdd inn tail vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as the window's pairs
 
 * keep the pair conducting
 * A trickle of tail current holds the pair in inversion like the window's, so its

@@ -127,33 +127,33 @@ advances a ring that already leads, by up to 232 ps with the landed half-period 
 window in `ip/ring/ring_window.sp` takes each edge from the ring's own stages, early enough to
 cover the comparator's delay. It opens midway between stage 4's falling crossing and stage 1's
 rising one, and it closes a third of a stage delay after stage 3's crossing, through a pair
-that weighs stage 3 twice as much as the shadow. Every stage and the shadow carry 2.4 um of
+that weighs stage 3 twice as much as the shadow. Every stage and the shadow carry 1.2 um of
 comparator or load gates on each output.
 
 The inject bench holds inj high across one window and times the window at the switch's own
 gate. It also repeats the 16-phase sweep with the window net held open by a source and reads
 the restoring range from that response, as pulse centres at the switch's gate. Every time
 below is against the shadow's crossing, negative before it, from
-`signoff sim signoff/ullic.toml inject --corner C` on commit "Give each window edge its own
-node and weighted pair". beta and the wrong pull in this table come from the same runs, with
-the window in.
+`signoff sim signoff/ullic.toml inject --corner C` on commit "Halve the window's input pairs,
+and record the window's figures at every corner". beta and the wrong pull in this table come
+from the same runs, with the window in.
 
 | Corner | Temp (C) | Band, MHz at code 32 | Window opens (ps, period) | Window closes (ps, period) | Restoring from (ps) | Restoring to (ps) | Closing margin (ps) | beta | Wrong pull (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 6, 853.6 | -126.5, -0.108 | 141.9, 0.121 | -429.7 | 164.6 | 22.6 | 0.772 | 0.24 |
-| tt | 105 | 6, 774.0 | -154.9, -0.120 | 128.6, 0.100 | -454.1 | 199.9 | 71.3 | 0.654 | 0.61 |
-| ss, 1.71 V | -40 | 7, 768.4 | -68.3, -0.053 | 179.9, 0.138 | -452.9 | 204.7 | 24.8 | 0.549 | 0.39 |
-| ss, 1.71 V | 105 | 7, 685.8 | -124.0, -0.085 | 158.9, 0.109 | -495.7 | 240.6 | 81.8 | 0.508 | 0.28 |
-| ff, 1.89 V | -40 | 3, 819.2 | -224.9, -0.184 | 93.9, 0.077 | -471.1 | 145.5 | 51.6 | 0.824 | 0.25 |
-| ff, 1.89 V | 105 | 3, 762.0 | -232.2, -0.177 | 89.6, 0.068 | -487.0 | 174.2 | 84.5 | 0.643 | 0.84 |
+| tt | -40 | 5, 762.6 | -187.8, -0.143 | 109.5, 0.084 | -481.5 | 178.2 | 68.7 | 0.718 | 0.21 |
+| tt | 105 | 6, 792.4 | -139.0, -0.110 | 115.6, 0.092 | -440.5 | 195.8 | 80.1 | 0.654 | 0.58 |
+| ss, 1.71 V | -40 | 7, 787.0 | -63.3, -0.050 | 153.3, 0.121 | -437.0 | 203.1 | 49.8 | 0.527 | 0.38 |
+| ss, 1.71 V | 105 | 7, 701.5 | -110.6, -0.078 | 142.6, 0.100 | -480.8 | 236.7 | 94.1 | 0.506 | 0.29 |
+| ff, 1.89 V | -40 | 3, 836.2 | -210.7, -0.176 | 81.3, 0.068 | -459.3 | 142.6 | 61.3 | 0.830 | 0.21 |
+| ff, 1.89 V | 105 | 3, 777.4 | -211.5, -0.164 | 82.3, 0.064 | -477.8 | 168.3 | 85.9 | 0.650 | 0.84 |
 
 The bench prints these as `window_open_ps`, `window_close_ps`, `restoring_from_ps`,
 `restoring_to_ps` and their `_t` forms in periods, with `window_open_margin_ps` and
 `window_close_margin_ps`. Times at the switch's gate include its driver's delay, 55 to 104 ps
-from inj, which delays the pulse and the window alike. The window now cuts the pulses that start
+from inj, which delays the pulse and the window alike. The window cuts the pulses that start
 before it opens or end after it closes, which lowers beta at every point against the table
-above. The extra gates slow the ring by about 3 % at code 32 (ss, band 7), and the osc and loop
-benches were not rerun with this window.
+above. The window's gates slow the ring by about 0.9 % at code 32 (ss, band 7), and the osc
+and loop benches were not rerun with this window.
 
 ### Detector and power-up (schematic)
 
