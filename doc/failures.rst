@@ -495,6 +495,79 @@ another run, the figures come from the injection bench, run as
        that acts only up to the wanted crossing, or a refd that follows the point of least
        correction.
 
+nfet switch with a replica servo
+--------------------------------
+
+The switch across stage 4 was built once more as an nfet_01v8_lvt, this time with its gate's
+high level held by a replica servo. The switch sat in a deep n-well p-well at 1.6 times the
+swing controller's low-level reference, held by a ring_ota with a resistor divider. A
+cross-coupled doubler clocked from the window (q4) pumped a rail from the servo's output, and
+the gate was lifted to that rail through a capacitive level shift from injb. The servo buffered
+the crossing level, taken from op and on through two 200 kohm poly resistors, and compared the
+drop across two switch fingers in series with the drop across a res_high_po_0p69 resistor, each
+carrying 10 uA. A two-stage amplifier set the doubler's input through a follower. The first two
+attempts below were run outside the project, on copies of the inject bench's decks with an
+ideal source or amplifier for the gate rail, to find the target and to bound what any servo
+could give. The third was built from kit devices only and measured with
+``signoff sim signoff/ullic.toml inject --corner C``. None met beta at every point, so none of
+these cells was kept and the transmission gate stays. The lighter switch also loads stage 4
+less, so at tt the band nearest 800 MHz ran at 814 to 851 MHz, where the transmission gate
+gives 769 to 800 MHz. Every figure comes from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With a 2 um switch, its well at 0.4 vdd and its gate lifted to a fixed level from an
+       ideal source, beta was 0.354, 0.554 and 0.715 at 2.2, 2.3 and 2.4 V (tt, 27 C, band 5
+       at 785 MHz, ``measure_beta`` on the inject bench's decks). At 2.3 V a ring that leads
+       by 1/16 of a period was retarded 43 ps and one that lags by as much was advanced 40 ps,
+       with the zero between them. At 2.2 V the leading ring was retarded only 6 ps.
+     - The gate level sets the switch's resistance at the crossing. At 2.3 V the switch
+       measured 1.02 kohm there (1.29 V, 20 mV across it, operating point of the device
+       alone), and a lower level no longer retards a leading ring.
+     - That resistance was taken as the servo's target.
+   * - With an ideal servo holding the switch (four 0.5 um fingers) at that resistance
+       against a fixed 4.08 kohm, beta was 0.536 (ss, 105 C), 0.592 (tt, -40 C), 0.677 (tt,
+       105 C) and 0.659 (ff, -40 C), with kicks of 55.9, 19.6, 32.1 and -5.2 ps
+       (``measure_beta``, ss at -40 C and ff at 105 C not run). Against a res_high_po_0p69
+       resistor of the same value at tt, 27 C, as the servo would use, beta was 0.461 (ss,
+       105 C) and 0.733 (ff, -40 C).
+     - beta at a held resistance still moves with the ring's corner and with the gate's
+       timing. At zero error the ideal driver held the gate above mid-swing for 340 ps,
+       centred 115 ps after the pulse, at ss and 105 C, and for 250 ps, centred 53 ps after
+       it, at ff and -40 C. The poly then moves the wrong way: it is 16 % above its tt value
+       at ss and 105 C and 15 % below it at ff and -40 C, so the switch is weakest where beta
+       is already lowest.
+     - None at a fixed or poly-held resistance. A reference that is lower at ss than at ff, or
+       a gate whose timing holds over corners, would be needed first.
+   * - The transistor servo gave beta 0.374 (tt, -40 C), 0.575 (tt, 105 C), -0.169 (ss,
+       -40 C), 0.142 (ss, 105 C), 0.249 (ff, -40 C) and 0.740 (ff, 105 C), with kicks of 5.5,
+       26.0, 4.4, 14.9, 23.6 and 17.9 ps. The wrong pull was 0.15 to 0.20 ps, the well 244.6
+       to 273.3 mV above the low-level reference and the junction current 0 at 105 C
+       (inject bench, schematic).
+     - The servo does not settle before the bench's pulse, about 15 ns after the start. At DC
+       the doubler does not run, so the rail starts at vdd with the amplifier saturated. At
+       tt and 27 C the rail reached 2.44 V by 10 ns and settled near 2.31 V only after about
+       30 ns, and at tt and -40 C it still swung between 2.19 and 2.39 V at 60 ns. At ss and
+       -40 C the amplifier stayed at its limit, vin at 0.79 to 0.90 V, and the rail held 2.21
+       to 2.28 V, short of the target (transients of the same cells outside the project).
+     - Open. A wider switch would lower the rail the target needs at ss, and a faster loop
+       would settle sooner, but the second entry bounds what any poly-held servo gives, so
+       the attempt was stopped here.
+   * - While the servo was built, its crossing-level buffer sat 70 mV below the crossing, the
+       well amplifier sagged from 0.71 to 0.47 V, and the rail stopped at 2.17 V (DC operating
+       points and transients of the servo, tt, 27 C).
+     - The buffer sourced the whole bridge current from a five-transistor amplifier. The
+       follower that set vin drew its current from the well, which a ring_ota cannot source.
+       The second stage's standard-threshold pmos needed more than 1.2 V of gate drive.
+     - A pmos source fed the bridge, the follower drew from vdd, and the second stage took a
+       pfet_01v8_lvt. The follower from vdd no longer bounds the rail at one supply above the
+       well, and the device voltages of the third attempt were not checked at every corner.
+
 Loop model and its bench
 ------------------------
 
