@@ -536,14 +536,33 @@ gives 769 to 800 MHz. Every figure comes from the schematic.
        (``measure_beta``, ss at -40 C and ff at 105 C not run). Against a res_high_po_0p69
        resistor of the same value at tt, 27 C, as the servo would use, beta was 0.461 (ss,
        105 C) and 0.733 (ff, -40 C).
-     - beta at a held resistance still moves with the ring's corner and with the gate's
-       timing. At zero error the ideal driver held the gate above mid-swing for 340 ps,
-       centred 115 ps after the pulse, at ss and 105 C, and for 250 ps, centred 53 ps after
-       it, at ff and -40 C. The poly then moves the wrong way: it is 16 % above its tt value
+     - beta at a held resistance still moves with the gate's timing. At zero error the gate
+       driver (a kit pmos from the rail and a kit nmos to the well) held the gate above
+       mid-swing for 340 ps, centred 115 ps after the pulse, at ss and 105 C, and for 250 ps,
+       centred 53 ps after it, at ff and -40 C. The poly then moves the wrong way: it is 16 % above its tt value
        at ss and 105 C and 15 % below it at ff and -40 C, so the switch is weakest where beta
        is already lowest.
-     - None at a fixed or poly-held resistance. A reference that is lower at ss than at ff, or
-       a gate whose timing holds over corners, would be needed first.
+     - The next entry holds the gate's edges.
+   * - With the gate switched between the well and the rail by an ideal level shift of injb,
+       and the crossing level settled before the pulse, the held 1.02 kohm gave beta 0.749
+       (ss, 105 C), 0.739 (tt, -40 C), 0.829 (tt, 105 C) and 0.740 (ff, -40 C), and 1.28 kohm
+       gave 0.650 (ss, 105 C) and 0.730 (tt, 105 C). A res_high_po_0p69 resistor set for
+       1.75 kohm at tt, 27 C gave 0.341 (ss, -40 C), 0.429 (ss, 105 C), 0.514 (tt, -40 C),
+       0.564 (tt, 105 C), 0.596 (ff, -40 C) and 0.611 (ff, 105 C), and at -40 C a ring that
+       leads by 1/16 of a period was no longer retarded (-3 to -1 ps). A fixed 1.75 kohm gave
+       0.371 (ss, -40 C), 0.500 (ss, 105 C), 0.505 (tt, -40 C), 0.583 (tt, 105 C), 0.544 (ff,
+       -40 C) and 0.571 (ff, 105 C), again with no retarding at -40 C (-6 to 0 ps)
+       (``measure_beta``).
+     - Most of the spread in the entry above came from the driver's timing and from a
+       crossing-level filter that had not settled (its replica sat near 1.38 V at the pulse,
+       not 1.29 V). With held edges beta falls as about the 0.6th power of the resistance.
+       The replica holds the resistance only for 20 mV at the crossing level, while op and on
+       sweep the switch's bias during the pulse, and at ss and -40 C, where its overdrive is
+       smallest, the switch pulls least. The poly's own corner adds its 16 % at ss and 105 C
+       and -15 % at ff and -40 C. As with the transmission gate, the response restores on
+       both sides at every point only where beta is 0.65 or more.
+     - None. Neither a poly-held nor a fixed resistance gives beta 0.5 to 0.6 with a restoring
+       response at all six points, even with ideal edges and an ideal servo.
    * - The transistor servo gave beta 0.374 (tt, -40 C), 0.575 (tt, 105 C), -0.169 (ss,
        -40 C), 0.142 (ss, 105 C), 0.249 (ff, -40 C) and 0.740 (ff, 105 C), with kicks of 5.5,
        26.0, 4.4, 14.9, 23.6 and 17.9 ps. The wrong pull was 0.15 to 0.20 ps, the well 244.6
@@ -555,9 +574,9 @@ gives 769 to 800 MHz. Every figure comes from the schematic.
        30 ns, and at tt and -40 C it still swung between 2.19 and 2.39 V at 60 ns. At ss and
        -40 C the amplifier stayed at its limit, vin at 0.79 to 0.90 V, and the rail held 2.21
        to 2.28 V, short of the target (transients of the same cells outside the project).
-     - Open. A wider switch would lower the rail the target needs at ss, and a faster loop
-       would settle sooner, but the second entry bounds what any poly-held servo gives, so
-       the attempt was stopped here.
+     - Open. A wider switch would lower the rail that the target needs at ss, and a faster
+       loop would settle sooner, but the entry above bounds what any poly-held servo gives,
+       so the attempt was stopped here.
    * - While the servo was built, its crossing-level buffer sat 70 mV below the crossing, the
        well amplifier sagged from 0.71 to 0.47 V, and the rail stopped at 2.17 V (DC operating
        points and transients of the servo, tt, 27 C).
