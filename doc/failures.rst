@@ -539,9 +539,9 @@ gives 769 to 800 MHz. Every figure comes from the schematic.
      - beta at a held resistance still moves with the gate's timing. At zero error the gate
        driver (a kit pmos from the rail and a kit nmos to the well) held the gate above
        mid-swing for 340 ps, centred 115 ps after the pulse, at ss and 105 C, and for 250 ps,
-       centred 53 ps after it, at ff and -40 C. The poly then moves the wrong way: it is 16 % above its tt value
-       at ss and 105 C and 15 % below it at ff and -40 C, so the switch is weakest where beta
-       is already lowest.
+       centred 53 ps after it, at ff and -40 C. The poly then moves the wrong way: it is 16 %
+       above its tt value at ss and 105 C and 15 % below it at ff and -40 C, so the switch is
+       weakest where beta is already lowest.
      - The next entry holds the gate's edges.
    * - With the gate switched between the well and the rail by an ideal level shift of injb,
        and the crossing level settled before the pulse, the held 1.02 kohm gave beta 0.749
