@@ -777,7 +777,10 @@ pulse, refd, the shadow's crossing, the divider's converter and div.
      - The preset puts the ring where the injection corrects nothing, about 10 ps of phase from
        the detector's zero. At the fine step of 1/256 LSB a period the code needs 40 to 80 periods
        to move the ring's equilibrium that far, and the run leaves 3 periods to pull in.
-     - Open. Rows lock and lock_typical stay listed.
+     - Open. Rows lock and lock_typical stay listed. With the 5 fF dummy the tt run crossed the
+       detector's zero 34 periods after the first pulse, turned, and said early in all 32 judged
+       periods (div 6.7 ps ahead of refd on average, trend 10.8 ps), because the fine step's
+       swing about the zero outlasts the judged window.
    * - At tt, ratios 6 and 7, div sat 28.1 and 14.7 ps behind refd and the detector said late in
        every judged period, with the mean correction near zero (-1.6 and -2.4 ps).
      - refd is one replica for every ratio, and at 600 and 700 MHz (bands 2 and 4) the loop's
@@ -790,7 +793,11 @@ pulse, refd, the shadow's crossing, the divider's converter and div.
        point.
      - The model now starts from the transistors' state at the first pulse after the step and
        both corrections are compared as they are, which gives 19.4 % from the same run's
-       waveforms (the bench's comparison repeated on that run's rawfile and model tables).
+       waveforms (the bench's comparison repeated on that run's rawfile and model tables). The
+       run with the 5 fF dummy gave 22.2 %: the accumulators' paths differ by 5.4 % and the mean
+       corrections by 22.2 %, because the model's correction starts 3.9 ps above the
+       transistors' right after the step (10.75 against 6.84 ps) and stays above for about 40
+       periods. Open, row model_agreement stays listed.
    * - The typical run at ratio 8 with the step took 36 minutes with three other runs sharing
        the machine, over half of the loop bench's 50-minute time-out.
      - It runs 136 periods, and the model bench's block runs (16 minutes of two cores) run beside

@@ -285,6 +285,26 @@ step itself in LSBs at the lock code, about 0.2 LSB at tt. `model_err_pct` is 10
 larger of two differences over the 64 periods: the mean absolute difference between the two
 accumulators' moves, and the difference between the two mean corrections.
 
+The runs below start T/16 behind (`signoff sim signoff/ullic.toml loop --corner C --at
+ratio=N`, schematic). The first tt run at ratio 8 and the ss, ff and tt ratio 6 and 7 runs were
+made with a 3 fF converter dummy on stages 1, 3 and 4. The dummy went back to 5 fF afterwards,
+because the osc bench gave 0.1503 %/% at ff, 105 C with it, so only the second tt run at ratio 8
+is of this version. In every run the first pulse passed the ring's window in the first period of
+injection, hit was high after every pulse, and en held through the run.
+
+| Corner | Ratio | Dummy (fF) | Locked | Early (% of judged) | div - refd (ps) | Correction (ps) | Trend (ps) | Spur (dBc) | Power (mW) | model_err_pct | Wall (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 3 | 1 | 62 | -2.4 | -3.8 | 12.2 | -42.9 | 6.16 | 26.5 | 36.1 |
+| tt | 8 | 5 | 0 | 100 | -6.7 | -2.1 | 10.8 | -43.7 | 6.26 | 22.2 | 23.4 |
+| ss | 8 | 3 | 0 | 100 | -11.1 | 1.4 | 6.2 | -44.5 | 4.92 | | 14.8 |
+| ff | 8 | 3 | 1 | 59 | -1.2 | 7.4 | 3.1 | -46.7 | 8.05 | | 18.0 |
+| tt | 6 | 3 | 0 | 0 | 28.1 | -1.6 | 10.4 | -47.9 | 6.03 | | 9.7 |
+| tt | 7 | 3 | 0 | 0 | 14.7 | -2.4 | 10.3 | -43.3 | 5.97 | | 14.0 |
+
+div - refd and the correction are means over the judged window. The first run's model_err_pct
+came from the comparison's first form, and the present one gives 19.4 % on that run's own
+rawfile. Wall times are with three to five runs sharing the 8-core machine.
+
 ## Files
 
 | Folder | Contents |
