@@ -614,6 +614,77 @@ which measures the blocks on the schematic and runs the sampled model with those
        switch or in acquisition.
 
 
+Model on the shadow stage
+-------------------------
+
+These were met in the model bench (``signoff sim signoff/ullic.toml model --corner C``) after the
+divider was moved to the shadow of stage 4. The first run is of the bench as the shadow landed,
+at tt. The later ones are ``make model-tables`` runs of the reworked bench, which time the
+divider's converter edge, read ring_core's gate flag in every injected run and take the model's
+window from it. Every figure comes from the model fed with block figures measured on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model locked 0.033 to 0.048 of a period behind the pulse at tt, where the pulse
+       advances the ring by 74 to 97 ps every period, and 0.040 to 0.056 behind at ss and ff,
+       with 83 to 121 ps (first ``make model-tables`` run).
+     - The referred skew is -55 to -60 ps at tt, -70 to -88 ps at ss and -62 to -67 ps at ff,
+       while the phase response's restoring zero lies 29 to 43 ps ahead of the crossing at tt
+       and 37 to 51 ps at ss, so refd comes 83 to 103 ps too late at tt and 107 to 130 ps at ss.
+       pulsegen's refd still carries the two stages that stood for the pulled crossing's late
+       converter edge, and the shadow's converter edge moves by at most 1.5 ps at any pulse
+       phase. The zeros were read from the committed tables by a short script that is not kept.
+     - Open. refd must come about 100 ps earlier, within the 25 ps that the plan allows.
+   * - Pulses at the edges of the ring's window moved the ring by 11 to 224 ps while ring_core's
+       gate flag peaked at 0.01 to 0.89 V, below half supply, at every corner (first
+       ``make model-tables`` run). The largest were 155 ps at tt, ratio 8, and 164 and 224 ps
+       at ss, ratio 7.
+     - The flag is a minimum inverter on the switch driver's injb, which trips near half
+       supply, while the pmos of the switch conducts once injb has fallen part of the way.
+     - The model takes the shift from the measured response wherever the divider's win passes
+       the pulse, and hit from the flag alone, so such a pulse counts as a missed hit. The flag's
+       threshold is open in ring_inject.
+   * - In the first run of the reworked bench, refd came 9.3 ps earlier than in the run before
+       (333.9 against 343.2 ps after the pulse centre at tt), and the referred skew moved by as
+       much.
+     - The injected runs had left out the detector together with the divider and the spine,
+       and the detector's input is refd's load.
+     - The injected runs keep the detector with its div input held low. refd is again 343.1 ps
+       after the pulse centre.
+   * - At ss the model reached lock at ratio 8 from none of 16 start phases and missed 26 of 48
+       in all, the cold start locked at no ratio within 30 us, the deterministic jitter was
+       74.9 ps and the code margin 0 (first ``make model-tables`` run).
+     - The model's band 7 reached 800 MHz only near its top code, and the ring slipped. The
+       free-running runs load the shadow and stage 2 with stand-ins for the converters, which
+       load them more than the converters do: the injection deck settled 1.7 to 2.5 % faster
+       than the tables at tt and 3.8 % faster at ss, band 7.
+     - The bench scales each band of the tables by the nearest band in which a ratio's
+       injection deck has settled (+1.7 to +2.5 % at tt, +3.4 and +3.8 % at ss, +0.8 to +1.1 %
+       at ff). Ratio 8 then reaches 800 MHz at ss near code 57, and the ss figures come from the
+       switch's response (next entry).
+   * - With the scaled tables the model still misses lock at ss from 34 of 48 start phases (all
+       16 at ratio 8), its deterministic jitter there is 1918 ps and its code margin 0, and at
+       ratio 8 it holds the lock 0.33 of a period ahead of the crossing with 393 of 600 pulses
+       flagged (final ``make model-tables`` run).
+     - At ss, ratio 8 (band 7, code 57) the pulse advances the ring at every lag, by 2 to 258 ps,
+       so the response has no restoring zero, and the lock slides into the wrong-way lobe ahead
+       of the crossing. At ss ratios 6 and 7 a ring that leads by more than a tenth of a period
+       is advanced too, and the referred skew holds the lock 0.04 to 0.06 of a period behind
+       the pulse.
+     - Open, with the switch's strength at ss and refd. tests/test_capture.py lists the ss
+       cases as misses.
+   * - At tt the cold start at ratio 8 took 28.96 us (band 5, code 41.96), against 19.46 us
+       with the unscaled tables of the first ``make model-tables`` run. Ratios 6 and 7 took
+       18.84 and 19.52 us.
+     - Not analysed yet. The scaled tables move ratio 8's band search and DAC set at tt.
+     - Open.
+
 Detector and power-up benches
 -----------------------------
 

@@ -9,8 +9,12 @@ LIMIT = 3000
 
 # Listed misses with the committed tables (model bench, schematic blocks)
 MISSES = {
-    ("ss", 7): "lock from 7 of 16 start phases: the pulse advances a ring that leads by 0.2 to 0.33 of a period",
-    ("ss", 8): "no lock from any start phase: the pulse advances a ring that leads by 0.2 to 0.33 of a period",
+    ("ss", 6): "lock from 8 of 16 start phases: the pulse advances a ring that leads by more than a tenth "
+               "of a period, and the referred skew holds the lock 0.04 of a period behind the pulse",
+    ("ss", 7): "lock from 6 of 16 start phases: the pulse advances a ring that leads by more than a tenth "
+               "of a period, and the referred skew holds the lock 0.06 of a period behind the pulse",
+    ("ss", 8): "no lock from any start phase: the pulse advances the ring at every lag, so the lock slides "
+               "into the wrong-way lobe a third of a period ahead of the crossing",
 }
 
 

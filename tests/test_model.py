@@ -51,10 +51,30 @@ def test_no_injection_without_inj_en_or_outside_the_curve():
 def test_hit_follows_the_window_and_sync_realigns():
     params = flat_params()
     plant = model.Plant(params, RATIO, start_phase=1.3)
-    assert not plant.step(4, 32, False, False).hit
-    out = plant.step(4, 32, False, True)
+    assert not plant.step(4, 32, True, False).hit
+    out = plant.step(4, 32, True, True)
     assert out.hit
     assert out.error == pytest.approx(0.3 * T_OUT, rel=1e-6)
+    assert not plant.step(4, 32, False, False).hit
+
+
+def test_hit_follows_the_gate_flag_and_the_curve_the_shift():
+    print("flagging pulses only within an eighth of a period, with the curve reaching a quarter")
+    params = model.with_changes(flat_params(), window=((-0.125, 0.125),))
+    for start, flagged, moved in ((0.1, True, True), (-0.1, True, True), (0.2, False, True), (-0.4, False, False)):
+        plant = model.Plant(params, RATIO, start_phase=-start)
+        out = plant.step(4, 32, True, False)
+        assert out.hit is flagged
+        assert (out.correction != 0.0) is moved
+
+
+def test_window_spans_wrap_and_shut():
+    wrapped = model.with_changes(flat_params(), window=((0.3, 0.8),))
+    assert wrapped.reaches(0.4) and wrapped.reaches(-0.3) and not wrapped.reaches(0.0)
+    shut = model.with_changes(flat_params(), window=())
+    assert not shut.reaches(0.0)
+    open_all = flat_params()
+    assert open_all.reaches(0.49) and open_all.reaches(-0.5)
 
 
 def test_early_against_the_skew():
@@ -175,10 +195,22 @@ def test_tracking_follows_slow_modulation_and_not_fast():
     assert fast < 0.3
 
 
-def test_detector_sees_the_pulled_crossing_without_a_measured_curve():
+def test_detector_decides_on_the_phase_before_injection():
+    print("injecting into a ring that lags by 0.05 and 0.01 of a period")
     params = flat_params(beta=0.6)
-    assert params.seen_shift(0.1) == pytest.approx(params.shift(0.1))
-    assert params.seen_shift(-0.1) == 0.0
+    for start in (-0.05, -0.01):
+        out = model.Plant(params, RATIO, start_phase=start).step(4, 32, True, False)
+        assert out.correction != 0.0
+        assert out.early is False
+
+
+def test_window_loads_from_json_lists():
+    table = {key: value for key, value in vars(flat_params()).items() if key != "_curves"}
+    table["window"] = [[-0.1, 0.2]]
+    table["ratios"] = {"7": {"window": [[-0.05, 0.05], [0.3, 0.35]]}}
+    params = model.from_table(table)
+    assert params.window == ((-0.1, 0.2),)
+    assert params.for_ratio(7).window == ((-0.05, 0.05), (0.3, 0.35))
 
 
 def test_command_writes_edges_that_the_spur_code_reads(tmp_path, capsys):

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-from ullic import bench_inject, edges, jitter, model, rawfile, ringdeck
+from ullic import edges, jitter, model, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE_PROCESSES = 2
@@ -23,24 +23,36 @@ SPICE_PROCESSES = 2
 SETTLE = 12e-9
 MAX_STEP = 20e-12
 TABLE_CODES = (0, 32, 63)
+
+# Lowest frequency of a band's table runs against its own at code 32, with margin, the periods
+# timed at that frequency, and the fewest steps a period at code 32
+TABLE_LOW = 0.75
+TABLE_PERIODS = 5
+TABLE_POINTS = 60
 DRIFT_TEMPS = (-40.0, 105.0)
 SUPPLY_STEP = 0.05
 
+# Output path runs, after the settling time
+PATH_SPAN = 5e-9
+
 # Ripple and DAC step runs
-# Ripple runs: frequency and ripple periods, at 50 mV pp for a clear fit
-RIPPLE_RUNS = ((5e6, 1), (15e6, 2))
+# Ripple run: tones that fit whole periods into the span, each at 50 mV pp for a clear fit
+RIPPLE_TONES = (5e6, 15e6)
+RIPPLE_SPAN = 200e-9
 RIPPLE_VOLTS = 0.05
 DAC_STEP = (32, 40)
 DAC_STEP_AT = 15e-9
 DAC_STEP_SPAN = 200e-9
 
-# Injection runs: step, ring periods after the pulse, and pulse phases in output periods
+# Injection runs: step, ring periods after the pulse, periods left out after it, and pulse phases
+# in output periods
 # The phases are twice as dense from an eighth of a period ahead of the crossing to a
 # sixteenth behind it, where the detector's edge moves fastest and the loop sets its lock
 # point. A pulse half a period away lands on the falling crossing, where it moved the ring by
 # under a picosecond at every corner, so that phase is left out and the curve wraps across it.
 PRC_STEP = 20e-12
-PRC_PERIODS = 7
+PRC_PERIODS = 4
+PRC_RECOVERY = 2
 PRC_PHASES = tuple(step / 32 for step in (-12, -10, -8, -6, -4, -3, -2, -1, 0, 1, 2, 4, 6, 8, 10, 12))
 
 # Injection runs restart from a snapshot of the settled ring, taken this long after the kick
@@ -49,7 +61,12 @@ PRC_PHASES = tuple(step / 32 for step in (-12, -10, -8, -6, -4, -3, -2, -1, 0, 1
 SNAPSHOT_AT = 14e-9
 SNAPSHOT_SPAN = 6e-9
 RESTART_LEAD = 1.2e-9
-INJECTION_VECTORS = "v(op) v(on) v(source) v(ring_inj) v(refd) v(clk) v(div)"
+INJECTION_VECTORS = "v(op) v(on) v(source) v(ring_inj) v(gate) v(refd) v(clk)"
+
+# Blocks that only the free run times, left out of the injected runs
+# They load nothing but clk, clkb and refd, and they double an injected run's time. The
+# detector stays as refd's load, with its div input held low.
+TIMING_ONLY = ("xdetector", "xdivider", "xhalf", "xspine", "vr0", "vr1", "vsync", "ven_out")
 DIVIDER_BITS = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
 
 # Detector offset sweep, ps
@@ -107,8 +124,10 @@ class Bench:
         deck.write_text(text)
         log = self.folder / f"{name}.log"
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
+        began = time.time()
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True,
                               env=environment)
+        report(f"  {name}: {time.time() - began:.0f} s")
         log.write_text(done.stdout + done.stderr)
         output = done.stdout + done.stderr
 
@@ -148,7 +167,7 @@ class Bench:
             *[f"vb{bit} b{bit} vss {{supply*(floor({band_param}/{1 << bit})%2)}}" for bit in range(3)],
             *[f"vd{bit} d{bit} vss {{supply*(floor({code_param}/{1 << bit})%2)}}" for bit in range(6)],
             self.instance("ring_core", "ring", inj="ring_inj", b0="b0", b1="b1", b2="b2", itune="itune",
-                          vbn="vbn", dp="op", dn="on", cp="cp", cn="cn"),
+                          vbn="vbn", dp="op", dn="on", cp="cp", cn="cn", gate="gate"),
             self.instance("idac", "dac", **{f"d{bit}": f"d{bit}" for bit in range(6)}, vbn="vbn", itune="itune"),
         ]
         if not converters:
@@ -160,7 +179,8 @@ class Bench:
         if converters:
             # Hold clk low in the operating point: with clk high the divider's flops are
             # transparent round its Johnson loop, and the operating point may not converge.
-            lines.append(f".ic v(op)=0.45 v(on)={self.vdd}")
+            # op and on are the shadow's outputs here, and stage 4 starts where they do.
+            lines.append(f".ic v(op)=0.45 v(on)={self.vdd} v(xring.op)=0.45 v(xring.on)={self.vdd}")
         if kick:
             lines.append("ikick vss cp pulse(0 200u 0.1n 20p 20p 200p 1)")
         return lines
@@ -169,15 +189,23 @@ class Bench:
         """The stage that clk_out reads: cp/cn where the ring has them, else op/on."""
         return ("cp", "cn") if "cp" in self.ports["ring_core"] else ("op", "on")
 
-    def free_running(self, name, cases):
-        """Frequency at each (temp, supply, band, code) case, in one ngspice process."""
+    def free_running(self, name, cases, middle=None):
+        """Frequency at each (temp, supply, band, code) case, in one ngspice process.
+
+        middle gives each band's frequency at code 32 where it is known, which shortens its runs
+        and, in the lower bands, lengthens their steps to the top band's share of a period.
+        """
         lines = self.top("Free-running ring at the model's points")
         lines += [f".param supply={self.vdd} band=0 code=32", *self.ring_lines(),
                   ".option method=trap noinit", ".control"]
         for index, (temp, supply, band, code) in enumerate(cases):
-            stop = SETTLE + 7 / (300e6 if band < 3 else 450e6)
+            if middle:
+                stop = SETTLE + TABLE_PERIODS / (TABLE_LOW * middle[band])
+            else:
+                stop = SETTLE + 7 / (300e6 if band < 3 else 450e6)
+            step = max(MAX_STEP, 1 / (TABLE_POINTS * middle[band])) if middle else MAX_STEP
             lines += [f"alterparam supply={supply:.4f}", f"alterparam band={band}", f"alterparam code={code}",
-                      "reset", f"option temp={temp:g}", f"tran 10p {stop:.4e} 0 {MAX_STEP:.3e}",
+                      "reset", f"option temp={temp:g}", f"tran 10p {stop:.4e} 0 {step:.3e}",
                       f"write {name}_{index}.raw v(op) v(on)"]
         lines += ["quit", ".endc", ".end"]
         self.spice(name, "\n".join(lines) + "\n")
@@ -209,7 +237,7 @@ class Bench:
         second = cases_temps + cases_supply[len(cases_supply) // 2:]
         report(f"free-running ring: bands {near} at codes 0 and 63, at {DRIFT_TEMPS} C and at +-5 % supply")
         measured = {}
-        for group, found in zip((first, second), pool.map(lambda item: self.free_running(*item),
+        for group, found in zip((first, second), pool.map(lambda item: self.free_running(*item, middle),
                                                           (("codes", first), ("temps", second)))):
             measured.update(zip(group, found))
 
@@ -239,25 +267,36 @@ class Bench:
 
     # Supply ripple and DAC step
 
-    def ripple(self, band, frequency, periods):
-        """Ring frequency modulation under a sinusoidal supply ripple."""
-        stop = SETTLE + 3e-9 + periods / frequency
-        name = f"ripple_{frequency / 1e6:g}MHz"
+    def ripple(self, band):
+        """Ring frequency modulation under supply ripple, every tone in one run."""
+        begin = SETTLE + 3e-9
+        stop = begin + RIPPLE_SPAN
         lines = self.top("Ring under supply ripple")
         lines += [f".param supply={self.vdd} band={band} code=32", *self.ring_lines()]
-        lines[lines.index("vsupply vdd 0 {supply}")] = (
-            f"vsupply vdd 0 dc {self.vdd} sin({self.vdd} {RIPPLE_VOLTS / 2} {frequency:.4e} {SETTLE + 3e-9:.4e})")
+        tones = [f"vsupply vdd tone1 dc {self.vdd} sin({self.vdd} {RIPPLE_VOLTS / 2} {RIPPLE_TONES[0]:.4e} {begin:.4e})"]
+        for index, frequency in enumerate(RIPPLE_TONES[1:], start=1):
+            below = "0" if index == len(RIPPLE_TONES) - 1 else f"tone{index + 1}"
+            tones.append(f"vtone{index} tone{index} {below} sin(0 {RIPPLE_VOLTS / 2} {frequency:.4e} {begin:.4e})")
+        position = lines.index("vsupply vdd 0 {supply}")
+        lines[position:position + 1] = tones
         lines += [".option method=trap noinit", ".control", f"tran 10p {stop:.4e} 0 {MAX_STEP:.3e}",
-                  f"write {name}.raw v(op) v(on)", "quit", ".endc", ".end"]
-        self.spice(name, "\n".join(lines) + "\n")
-        omega = 2 * np.pi * frequency
-        times, frequency = instantaneous_frequency(self.folder / f"{name}.raw", SETTLE + 3e-9)
-        phase = omega * (times - SETTLE - 3e-9)
-        basis = np.column_stack([np.ones_like(times), times - times.mean(), np.sin(phase), np.cos(phase)])
-        coefficients, *_ = np.linalg.lstsq(basis, frequency, rcond=None)
+                  "write ripple.raw v(op) v(on)", "quit", ".endc", ".end"]
+        self.spice("ripple", "\n".join(lines) + "\n")
+
+        # Fit every tone at once, each by its own sine and cosine
+        times, frequency = instantaneous_frequency(self.folder / "ripple.raw", begin)
+        columns = [np.ones_like(times), times - times.mean()]
+        for tone in RIPPLE_TONES:
+            phase = 2 * np.pi * tone * (times - begin)
+            columns += [np.sin(phase), np.cos(phase)]
+        coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), frequency, rcond=None)
         centre = coefficients[0]
-        gain = complex(coefficients[2], coefficients[3]) / centre / (RIPPLE_VOLTS / 2 / self.vdd)
-        return abs(gain), math.degrees(math.atan2(gain.imag, gain.real))
+        found = {}
+        for index, tone in enumerate(RIPPLE_TONES):
+            gain = (complex(coefficients[2 + 2 * index], coefficients[3 + 2 * index]) / centre
+                    / (RIPPLE_VOLTS / 2 / self.vdd))
+            found[tone] = (abs(gain), math.degrees(math.atan2(gain.imag, gain.real)))
+        return found
 
     def dac_step(self, band):
         """idac's two poles from the ring's frequency after a code step."""
@@ -303,11 +342,12 @@ class Bench:
 
     # Injection
 
-    def injection_deck(self, settings, runs, state=None):
+    def injection_deck(self, settings, runs, state=None, timing=True):
         """Ring, DAC, reference buffer, pulse generator, converters and divider, one reference edge.
 
         settings gives band, code and ratio, and each run gives the reference edge's delay. With a
-        state, the runs start from those node voltages instead of the kick.
+        state, the runs start from those node voltages instead of the kick. Without timing, the
+        divider, detector and spine are left out.
         """
         positive, negative = self.output_pair()
         low, high = DIVIDER_BITS[settings["ratio"]]
@@ -323,7 +363,7 @@ class Bench:
             "vt2 t2 vss {supply}", "vt1 t1 vss 0", "vt0 t0 vss 0",
             self.instance("refbuf", "refbuf", ref_in="ref_in", ref="ref"),
             self.instance("pulsegen", "pulsegen", ref="ref", win="win_on", inj_en="inj_en", t0="t0", t1="t1",
-                          t2="t2", gate="vss", pulse="ring_inj", refd="refd"),
+                          t2="t2", gate="gate", pulse="ring_inj", refd="refd"),
             self.instance("bbpd", "detector", div="div", refd="refd"),
             "* converters, divider and the spine",
             f"vr0 r0 vss {self.vdd * low:g}", f"vr1 r1 vss {self.vdd * high:g}", "vsync sync vss 0",
@@ -338,10 +378,16 @@ class Bench:
             lines += [self.instance("d2c", "outconv", op=positive, on=negative, clk="clkb"),
                       self.instance("spine_buf", "spine", clk="clkb", en="en", clk_out="clk_out")]
         lines.append("xspine clk_out vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8")
+        if not timing:
+            lines = [line for line in lines if line.split()[0].lower() not in TIMING_ONLY]
+            lines.append(self.instance("bbpd", "detector", div="vss", refd="refd"))
         if state is not None:
             driven = {line.split()[1].lower() for line in lines if line[:1].lower() == "v"}
+            instances = {line.split()[0].lower() for line in lines if line[:1].lower() == "x"}
+            nets = {net.lower() for line in lines if line[:1].lower() == "x" for net in line.split()[1:]}
             lines = [line for line in lines if not line.startswith(".ic ")]
-            lines += [f".ic v({node})={value:.6g}" for node, value in sorted(state.items()) if node not in driven]
+            lines += [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())
+                      if node not in driven and (node in nets or node.split(".")[0] in instances)]
         lines += [".option method=trap noinit", ".control"]
 
         # Move the reference edge with alter, because reset parses the whole deck again
@@ -410,37 +456,41 @@ class Bench:
         if abs(own - code) > 1:
             code = own
             state, before = self.settled_state(ratio, band, code)
+            settled = 1 / float(np.mean(np.diff(before)))
 
         # Run on from the snapshot without a pulse, as the injected runs' reference
         period = float(np.mean(np.diff(before)))
         expected = before[-1] + period * np.arange(1, PRC_PERIODS + 8)
-        stop = float(expected[expected > RESTART_LEAD][0]) + (PRC_PERIODS + 2) * period
+        stop = float(expected[expected > RESTART_LEAD][0]) + (PRC_PERIODS + 2.5) * period
         positive, negative = self.output_pair()
         name = f"prc_{ratio}_free"
         self.spice(name, self.injection_deck({"band": band, "code": code, "ratio": ratio},
                                              [(1, stop, 0.0, f"{name}.raw",
-                                               f"{INJECTION_VECTORS} v({positive}) v({negative}) v(clk_out)")],
+                                               f"{INJECTION_VECTORS} v(div) v({positive}) v({negative}) v(clk_out)")],
                                              state))
         free = rawfile.read(self.folder / f"{name}.raw")
         base = edges.crossings(free["time"], free["v(op)"] - free["v(on)"], 0.0, "rise")
         target = float(base[base > RESTART_LEAD][0])
         return {"band": band, "code": code, "state": state, "target": target, "stop": stop,
-                "period": float(np.mean(np.diff(base)))}
+                "period": float(np.mean(np.diff(base))), "scale": settled / table_frequency(row, code)}
 
     def injection_runs(self, ratio, start, pulse_delay):
-        """Two decks of one pulse at each phase, restarted from the settled state."""
-        runs = []
+        """Two decks of one pulse at each phase, restarted from the settled state.
+
+        The first run passes no pulse, and its crossings are the ones that the others shift.
+        """
+        runs = [("1", start["stop"], 0.0, f"prc_{ratio}_base.raw", INJECTION_VECTORS)]
         for index, error in enumerate(PRC_PHASES):
             # The source reaches half supply half-way up its 200 ps edge
             delay = start["target"] - error * start["period"] - pulse_delay - 100e-12
             runs.append((f"{delay:.6e}", start["stop"], 0.0, f"prc_{ratio}_{index}.raw", INJECTION_VECTORS))
         settings = {"band": start["band"], "code": start["code"], "ratio": ratio}
         middle = len(runs) // 2
-        return [(f"prc_{ratio}_{half}", self.injection_deck(settings, part, start["state"]))
+        return [(f"prc_{ratio}_{half}", self.injection_deck(settings, part, start["state"], timing=False))
                 for half, part in (("a", runs[:middle]), ("b", runs[middle:]))]
 
     def phase_response(self, ratio, target):
-        """Crossing shift against pulse phase, the converter's edge, refd and the output path."""
+        """Crossing shift against pulse phase, the ring's window, refd and the output path."""
         supply = self.vdd
         positive, negative = self.output_pair()
         free_plot = rawfile.read(self.folder / f"prc_{ratio}_free.raw")
@@ -452,14 +502,21 @@ class Bench:
         # clk_out is timed from the output stage's own crossing, because the ring's crossing to
         # clk_out lies near a whole period at some corners.
         free_clock = edges.crossings(free_time, free_plot["v(clk)"], supply / 2, "rise")
-        own_edge = free_clock[free_clock > target][0]
+        converter = float(free_clock[free_clock > target][0] - target)
         flop = follow_delay(free_clock, edges.crossings(free_time, free_plot["v(div)"], supply / 2, "rise"),
                             fewest=1)
         output = edges.crossings(free_time, free_plot[f"v({positive})"] - free_plot[f"v({negative})"], 0.0, "rise")
         output_delay = (follow_delay(base, output)
                         + follow_delay(output, edges.crossings(free_time, free_plot["v(clk_out)"], supply / 2, "rise")))
 
-        errors, shifts, detector, delays, refds = [], [], [], [], []
+        # Shift the injected runs' crossings against the run without a pulse, from the same deck
+        base_plot = rawfile.read(self.folder / f"prc_{ratio}_base.raw")
+        base = edges.crossings(base_plot["time"], base_plot["v(op)"] - base_plot["v(on)"], 0.0, "rise")
+        target = float(base[np.argmin(np.abs(base - target))])
+        base_clock = edges.crossings(base_plot["time"], base_plot["v(clk)"], supply / 2, "rise")
+        own_edge = base_clock[base_clock > target][0]
+
+        errors, shifts, detector, reached, delays, refds = [], [], [], [], [], []
         for index, error in enumerate(PRC_PHASES):
             plot = rawfile.read(self.folder / f"prc_{ratio}_{index}.raw")
             time_axis = plot["time"]
@@ -473,20 +530,24 @@ class Bench:
             refd = edges.crossings(time_axis, plot["v(refd)"], supply / 2, "rise")
             delays.append(centre - source)
             refds.append(refd[refd > source][0] - centre)
-            after = rises[(rises > centre + bench_inject.RECOVERY * period) & (rises < base[-1])]
+            after = rises[(rises > centre + PRC_RECOVERY * period) & (rises < base[-1])]
             if after.size < 3:
                 raise Failure(f"ratio {ratio}, injected run {index}: {after.size} crossings after the pulse")
             nearest = base[np.abs(base[None, :] - after[:, None]).argmin(axis=1)]
             errors.append((target - centre) / period)
             shifts.append(float(np.mean(after - nearest)) / period)
+            reached.append(gate_pulse(time_axis, plot["v(gate)"], supply, pulse))
 
-            # Time the converter's edge for the wanted crossing against the free run
+            # Time the divider's converter edge for the wanted crossing against the run without a pulse
             clock = edges.crossings(time_axis, plot["v(clk)"], supply / 2, "rise")
             detector.append(float(clock[np.argmin(np.abs(clock - own_edge))] - own_edge) / period)
         order = np.argsort(errors)
-        return {"frequency": 1 / period, "errors": [float(errors[i]) for i in order],
-                "shifts": [float(shifts[i]) for i in order], "detector": [float(detector[i]) for i in order],
-                "converter": float(own_edge - target), "flop": flop, "pulse_delay": float(np.median(delays)),
+        errors = [float(errors[i]) for i in order]
+        reached = [reached[i] for i in order]
+        return {"frequency": 1 / period, "errors": errors, "shifts": [float(shifts[i]) for i in order],
+                "detector": [float(detector[i]) for i in order], "reached": reached,
+                "window": window_spans(errors, [peak for peak, _ in reached], supply / 2),
+                "converter": converter, "flop": flop, "pulse_delay": float(np.median(delays)),
                 "refd": float(np.median(refds)), "output_delay": output_delay}
 
     # Timing of the reference, divider and detector paths
@@ -532,43 +593,33 @@ class Bench:
         return found
 
     def path_timing(self, band, code):
-        """Converter to div, output stage crossing to clk_out, and ring crossing to the output stage's."""
-        stop = SETTLE + 22e-9
+        """Output stage crossing to clk_out at three supplies."""
+        stop = SETTLE + PATH_SPAN
         positive, negative = self.output_pair()
-        lines = self.top("Ring crossing to divider and output")
+        lines = self.top("Output stage to clk_out")
         lines += [f".param supply={self.vdd} band={band} code={code}", *self.ring_lines(converters=True)]
         lines += [
-            "vr0 r0 vss 0", "vr1 r1 vss {supply}", "vsync sync vss 0", "ven en vss {supply}",
+            "ven en vss {supply}",
             self.instance("d2c", "divconv", op="op", on="on", clk="clk"),
             self.instance("d2c", "outconv", op=positive, on=negative, clk="clkb"),
             self.instance("spine_buf", "spine", clk="clkb", en="en", clk_out="clk_out"),
             "* the 200 fF spine",
             "xspine clk_out vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8",
-            self.instance("div678", "divider", clk="clk", r0="r0", r1="r1", sync="sync", div="div", win="win"),
-            self.instance("div2", "half", div="div", cnt="cnt"),
-            self.instance("bbpd", "detector", div="div", refd="vss"),
             ".option method=trap noinit",
             ".control",
         ]
         for index, scale in enumerate((1 - SUPPLY_STEP, 1.0, 1 + SUPPLY_STEP)):
             lines += [f"alterparam supply={self.vdd * scale:.4f}", "reset", f"tran 10p {stop:.4e} 0 {MAX_STEP:.3e}",
-                      f"write path_{index}.raw v(op) v(on) v({positive}) v({negative}) v(clk) v(div) v(clk_out)"]
+                      f"write path_{index}.raw v({positive}) v({negative}) v(clk_out)"]
         lines += ["quit", ".endc", ".end"]
         self.spice("path", "\n".join(lines) + "\n")
         found = []
         for index, scale in enumerate((1 - SUPPLY_STEP, 1.0, 1 + SUPPLY_STEP)):
             plot = rawfile.read(self.folder / f"path_{index}.raw")
             time = plot["time"]
-            supply = self.vdd * scale
-            ring = edges.crossings(time, plot["v(op)"] - plot["v(on)"], 0.0, "rise")
-            ring = ring[ring > SETTLE]
             output = edges.crossings(time, plot[f"v({positive})"] - plot[f"v({negative})"], 0.0, "rise")
             output = output[output > SETTLE]
-            clock = edges.crossings(time, plot["v(clk)"], supply / 2, "rise")
-            clock = clock[clock > SETTLE]
-            found.append((follow_delay(clock, edges.crossings(time, plot["v(div)"], supply / 2, "rise")),
-                          follow_delay(output, edges.crossings(time, plot["v(clk_out)"], supply / 2, "rise")),
-                          follow_delay(ring, output)))
+            found.append(follow_delay(output, edges.crossings(time, plot["v(clk_out)"], self.vdd * scale / 2, "rise")))
         return found
 
     def detector_offset(self):
@@ -618,7 +669,7 @@ class Bench:
                    + ", ".join(f"band {chosen[ratio]} for ratio {ratio}" for ratio in model.RATIOS))
             rows = {ratio: frequency[self.temp][chosen[ratio]] for ratio in model.RATIOS}
             probe = pool.submit(self.converter_scale, band, rows[8])
-            ripples = [pool.submit(self.ripple, band, frequency, periods) for frequency, periods in RIPPLE_RUNS]
+            ripples = pool.submit(self.ripple, band)
             step = pool.submit(self.dac_step, band)
             timing = pool.submit(lambda: (self.pulse_timing(), self.detector_offset()))
             paths = pool.submit(self.path_timing, band, 32)
@@ -626,10 +677,24 @@ class Bench:
             starts = {ratio: pool.submit(self.injection_start, ratio, chosen[ratio], rows[ratio], scale,
                                          (code, settled) if ratio == 8 else None)
                       for ratio in model.RATIOS}
-            dynamic = {frequency: run.result() for (frequency, _), run in zip(RIPPLE_RUNS, ripples)}
+            dynamic = ripples.result()
             poles, dac_gain = step.result()
             (pulse, offset), path = timing.result(), paths.result()
             starts = {ratio: run.result() for ratio, run in starts.items()}
+
+            # Scale the tables to the ring with its converters, each band by the nearest settled one
+            # The stand-ins of the free-running runs load the ring more than the converters do,
+            # and at ss ratio 8 the unscaled table put 800 MHz beyond the top code.
+            measured = {}
+            for start in starts.values():
+                measured.setdefault(start["band"], []).append(start["scale"])
+            measured = {band: float(np.mean(values)) for band, values in measured.items()}
+            for scaled in range(8):
+                factor = measured[min(measured, key=lambda known: abs(known - scaled))]
+                for temp in frequency:
+                    frequency[temp][scaled] = [value * factor for value in frequency[temp][scaled]]
+            report("tables scaled to the ring with its converters: "
+                   + ", ".join(f"band {known} {(value - 1) * 100:+.2f} %" for known, value in sorted(measured.items())))
 
             # Inject at every phase for each ratio, two decks a ratio
             report(f"injection runs: {len(PRC_PHASES)} phases at each ratio, restarted from the settled ring")
@@ -638,21 +703,27 @@ class Bench:
         injections = {ratio: self.phase_response(ratio, starts[ratio]["target"]) for ratio in model.RATIOS}
 
         # Refer the detector's zero to the ring's phase before the pulse
-        # div follows the wanted crossing by the converter and the divider's flop, and moves by the
-        # converter edge's own shift where a pulse lands. early means div - refd below the
-        # detector's own zero. Pulse, refd and converter come from the same injected runs.
+        # div follows the shadow's crossing by the converter and the divider's flop, and early
+        # means div - refd below the detector's own zero. Pulse, refd and converter come from
+        # the same injected runs.
         ratios = {}
         for ratio, injection in injections.items():
             f_prc = injection["frequency"]
-            report(f"ratio {ratio}: phase response at {f_prc / 1e6:.1f} MHz (shift of later crossings, and of the "
-                   f"divider's converter edge for the wanted crossing):")
-            for error, shift, seen in zip(injection["errors"], injection["shifts"], injection["detector"]):
+            report(f"ratio {ratio}: phase response at {f_prc / 1e6:.1f} MHz (shift of later crossings, gate "
+                   f"flag's peak and time above half supply, and the divider's converter edge for the wanted "
+                   f"crossing):")
+            for error, shift, (peak, width), seen in zip(injection["errors"], injection["shifts"],
+                                                         injection["reached"], injection["detector"]):
                 report(f"  lag {error:+.4f} T: shift {shift:+.4f} T ({shift / f_prc * 1e12:+.1f} ps), "
-                       f"converter edge {seen / f_prc * 1e12:+.1f} ps")
+                       f"gate {peak:.2f} V for {width * 1e12:.0f} ps, converter edge {seen / f_prc * 1e12:+.1f} ps")
+            moved = max(abs(seen) for seen in injection["detector"])
+            report(f"ratio {ratio}: the gate flag rises for pulses at lags "
+                   + (", ".join(f"{low:+.4f} to {high:+.4f} T" for low, high in injection["window"]) or "none")
+                   + f"; the divider's converter edge moves by at most {moved / f_prc * 1e12:.1f} ps")
             converter, flop, refd = injection["converter"], injection["flop"], injection["refd"]
             ratios[ratio] = {
                 "prc_error": injection["errors"], "prc_shift": injection["shifts"],
-                "detector_shift": injection["detector"], "skew": converter + flop - refd - offset,
+                "window": injection["window"], "skew": converter + flop - refd - offset,
                 "pulse_delay": injection["pulse_delay"], "count_delay": converter + flop,
                 "output_delay": injection["output_delay"],
             }
@@ -674,14 +745,15 @@ class Bench:
             "dac_poles": list(poles),
             **ratios[8],
             "pulse_delay_supply": (pulse[2][0] - pulse[0][0]) / supply_span,
-            "output_delay_supply": (path[2][1] - path[0][1]) / supply_span,
+            "output_delay_supply": (path[2] - path[0]) / supply_span,
             "ratios": ratios,
         }
         for frequency, (gain, phase) in dynamic.items():
             report(f"dynamic supply sensitivity at {frequency / 1e6:g} MHz: {gain:.4f} %/% at {phase:.0f} degrees")
         report(f"DAC gain {dac_gain / 1e6:.3f} MHz a code in band {band}")
-        report(f"band {band} at code 32: crossing to output stage {path[1][2] * 1e12:.1f} ps, output stage to "
-               f"clk_out {path[1][1] * 1e12:.1f} ps, converter to div {path[1][0] * 1e12:.1f} ps")
+        report(f"band {band} at code 32: output stage to clk_out " + ", ".join(
+            f"{delay * 1e12:.1f} ps at {self.vdd * scale:.3f} V"
+            for delay, scale in zip(path, (1 - SUPPLY_STEP, 1.0, 1 + SUPPLY_STEP))))
         report(f"detector zero {offset * 1e12:+.1f} ps (div minus refd)")
         report(f"pulse delay {table['pulse_delay_supply'] * 1e12:+.1f} ps/V, clk_out delay "
                f"{table['output_delay_supply'] * 1e12:+.1f} ps/V")
@@ -703,6 +775,57 @@ def subcircuit_ports(text):
     for match in re.finditer(r"(?im)^\s*\.subckt\s+(\S+)\s+([^\n]*)", text):
         ports[match.group(1).lower()] = [port for port in match.group(2).split() if "=" not in port]
     return ports
+
+
+def gate_pulse(time, gate, supply, pulse):
+    """Peak of ring_core's gate flag around one pulse, and how long it stayed above half supply."""
+    near = (time > pulse[0] - 0.2e-9) & (time < pulse[1] + 1e-9)
+    peak = float(np.max(gate[near]))
+    if peak < supply / 2:
+        return peak, 0.0
+    high = np.where(near, gate, 0.0)
+    rises = edges.crossings(time, high, supply / 2, "rise")
+    falls = edges.crossings(time, high, supply / 2, "fall")
+    return peak, float(np.sum(falls - rises[:falls.size]))
+
+
+def window_spans(lags, peaks, level):
+    """Lag spans, in output periods, over which the gate flag rises past level.
+
+    lags are the sampled lags in rising order, taken round the period, and peaks the flag's
+    peak at each. Each span's edge lies where the peak, interpolated linearly between a sample
+    that reached level and the next that did not, crosses level. A span may wrap.
+    """
+    count = len(lags)
+    reached = [peak >= level for peak in peaks]
+    if not any(reached):
+        return []
+    if all(reached):
+        return [[-0.5, 0.5]]
+
+    # Start the round just after a missed sample, so that every span lies inside it
+    first = reached.index(False)
+    order = [(first + step) % count for step in range(count + 1)]
+    unwrapped = [lags[index] + (1.0 if step and index <= first else 0.0) for step, index in enumerate(order)]
+
+    def edge(inside, outside):
+        inner, outer = peaks[order[inside]], peaks[order[outside]]
+        share = (inner - level) / (inner - outer)
+        return unwrapped[inside] + share * (unwrapped[outside] - unwrapped[inside])
+
+    spans = []
+    step = 1
+    while step < count:
+        if not reached[order[step]]:
+            step += 1
+            continue
+        start = step
+        while reached[order[step]]:
+            step += 1
+        low, high = edge(start, start - 1), edge(step - 1, step)
+        shift = math.floor(low + 0.5)
+        spans.append([low - shift, high - shift])
+    return spans
 
 
 def nearest_band(middle, target):

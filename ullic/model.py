@@ -45,14 +45,12 @@ class Params:
     prc_error: tuple
     prc_shift: tuple
 
-    # Shift of the divider's edge for the wanted crossing, at the same lags, in output periods
-    detector_shift: tuple = ()
-
     # Detector zero referred to the ring's phase before injection, s (positive: ring leads)
     skew: float = 0.0
 
-    # Divider window, as the wanted crossing's lag behind the pulse in output periods
-    window: tuple = (-0.5, 0.5)
+    # Lags at which ring_core's gate flag rises, as (low, high) spans in output periods, taken
+    # modulo one period
+    window: tuple = ((-0.5, 0.5),)
 
     # Reference edge to pulse centre, and ring crossing to clk_out, s
     pulse_delay: float = 0.3e-9
@@ -78,25 +76,28 @@ class Params:
         """Free-running frequency at a band and a (possibly fractional) DAC code."""
         temp = self.temp if temp is None else temp
         vdd = self.vdd if vdd is None else vdd
-        key = (band, temp)
-        curve = self._curves.get(key)
-        if curve is None:
-            curve = self._curves[key] = self._curve(band, temp)
+        curve = self._curve(band, temp)
         sensitivity = self.supply_sensitivity
         if isinstance(sensitivity, dict):
             sensitivity = sensitivity[min(sensitivity, key=lambda measured: abs(measured - band))]
         return float(np.polyval(curve, code) * (1 + sensitivity * (vdd - self.vdd) / self.vdd))
 
     def _curve(self, band, temp):
-        # Fit a polynomial through the measured codes, interpolated between temperatures
-        temps = np.array(self.temperatures, dtype=float)
-        rows = np.array([self.frequency[t][band] for t in self.temperatures], dtype=float)
+        # Fit a polynomial through the measured codes at each measured temperature
+        # The fit is linear in the row, so interpolating its coefficients between temperatures
+        # equals fitting the interpolated row, and a ramp of temperature refits nothing.
+        fits = self._curves.get(band)
+        if fits is None:
+            temps = np.array(sorted(self.temperatures), dtype=float)
+            order = min(len(self.codes) - 1, 3)
+            coefficients = np.array([np.polyfit(np.array(self.codes, dtype=float),
+                                                np.array(self.frequency[t][band], dtype=float), order)
+                                     for t in sorted(self.temperatures)])
+            fits = self._curves[band] = (temps, coefficients)
+        temps, coefficients = fits
         if len(temps) == 1:
-            row = rows[0]
-        else:
-            order = np.argsort(temps)
-            row = np.array([np.interp(temp, temps[order], rows[order, index]) for index in range(rows.shape[1])])
-        return np.polyfit(np.array(self.codes, dtype=float), row, min(len(self.codes) - 1, 3))
+            return coefficients[0]
+        return np.array([np.interp(temp, temps, coefficients[:, index]) for index in range(coefficients.shape[1])])
 
     def dynamic(self, ripple_frequency):
         """Complex dynamic supply sensitivity at a ripple frequency, interpolated between the points."""
@@ -114,15 +115,12 @@ class Params:
         return float(np.interp(lag, np.concatenate((errors - 1, errors, errors + 1)),
                                np.concatenate((shifts, shifts, shifts))))
 
-    def seen_shift(self, lag):
-        """Shift of the divider's edge for a pulse at lag; without a measured curve, the pulled crossing."""
-        if not self.detector_shift:
-            return self.shift(lag) if lag > 0 else 0.0
-        lag = (lag + 0.5) % 1.0 - 0.5
-        errors = np.asarray(self.prc_error)
-        shifts = np.asarray(self.detector_shift)
-        return float(np.interp(lag, np.concatenate((errors - 1, errors, errors + 1)),
-                               np.concatenate((shifts, shifts, shifts))))
+    def reaches(self, lag):
+        """Whether the gate flag rises for a pulse at this lag."""
+        for low, high in self.window:
+            if high - low >= 1.0 or (lag - low) % 1.0 < high - low:
+                return True
+        return False
 
     def beta(self):
         """Share of a small error that one pulse removes, from the curve's central slope."""
@@ -151,13 +149,17 @@ def from_table(table):
     table["dynamic_sensitivity"] = {float(key): tuple(value) for key, value in table["dynamic_sensitivity"].items()}
     if isinstance(table["supply_sensitivity"], dict):
         table["supply_sensitivity"] = {int(key): float(value) for key, value in table["supply_sensitivity"].items()}
-    for key in ("dac_poles", "prc_error", "prc_shift", "detector_shift", "window"):
+    for key in ("dac_poles", "prc_error", "prc_shift", "window"):
         if key in table:
-            table[key] = tuple(table[key])
-    table["ratios"] = {int(ratio): {key: tuple(value) if isinstance(value, list) else value
-                                    for key, value in own.items()}
+            table[key] = frozen(table[key])
+    table["ratios"] = {int(ratio): {key: frozen(value) for key, value in own.items()}
                        for ratio, own in table.get("ratios", {}).items()}
     return Params(**table)
+
+
+def frozen(value):
+    """Lists from JSON as tuples, nested ones too."""
+    return tuple(frozen(item) for item in value) if isinstance(value, (list, tuple)) else value
 
 
 class Ripple(NamedTuple):
@@ -262,20 +264,20 @@ class Plant:
         if sync:
             self.offset += int(math.floor(phase_pulse - self.target() + 0.5))
 
-        # Take hit from the window before the pulse
+        # Pass the pulse through the divider's win
         error = (phase_pulse - self.target()) * output_period
         lag = -error / output_period
-        hit = bool(params.window[0] <= lag < params.window[1])
+        passed = bool(inj_en and -0.5 <= lag < 0.5)
 
-        # Inject through the phase response curve
-        correction = 0.0
-        if inj_en and hit:
-            correction = params.shift(lag) * output_period
+        # Inject through the phase response curve, which carries the ring's own window
+        # hit follows the gate flag, which misses the weak pulses at the window's edges that
+        # still move the ring, so the two are kept apart.
+        correction = params.shift(lag) * output_period if passed else 0.0
         jump = -correction / output_period
+        hit = passed and params.reaches(lag)
 
-        # Decide early on the divider's edge for the wanted crossing
-        seen = error - params.seen_shift(lag) * output_period if correction else error
-        lead = (seen + self.reference_period / 2) % self.reference_period - self.reference_period / 2
+        # Decide early on the phase before injection, which the shadow stage clocks into div
+        lead = (error + self.reference_period / 2) % self.reference_period - self.reference_period / 2
         early = bool(lead > params.skew)
 
         # Place the crossings before the pulse, at it, and after it

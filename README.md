@@ -148,33 +148,76 @@ wait of the sequencer.
 
 `signoff sim signoff/ullic.toml model --corner C` measures the blocks at the corner, fits the
 sampled loop model, and runs the logic's RTL around it in Icarus through cocotb for the cold start.
-The phase response, the divider converter's edge, the paths and refd are measured for each ratio
-in that ratio's own band and near its own frequency, and the model takes each ratio's figures.
+The phase response, ring_core's gate flag, the paths and refd are measured for each ratio in that
+ratio's own band and near its own frequency, and the model takes each ratio's figures. Every
+figure in this section is from the model fed with block figures measured on the schematic, in the
+`make model-tables` run that wrote the committed tables.
 
-| Corner | Deterministic jitter (ps), at most 12 | Cold start to lock (us), at most 20 | Code margin after a temperature or supply move (codes), at least 1 | Start phases that miss lock, of 48 |
-|---|---|---|---|---|
-| tt | 7.8 | 20.18 (missed) | 1 | 0 |
-| ss, 1.71 V, 105 C | 21.1 (missed) | 28.63 (missed) | 11 | 25 (missed) |
-| ff, 1.89 V, -40 C | 6.9 | 16.45 | 12 | 0 |
+The divider's converter reads the shadow of stage 4, so the model's detector decides on the
+ring's phase before injection against the referred skew. The bench still times the converter's
+edge in every injected run: it moved by at most 1.5 ps at any pulse phase, corner and ratio, so
+the model carries no curve for it. The model's window comes from the gate flag. Each injected
+run records the flag's peak, and each edge of the window lies where that peak, interpolated
+between the two phases around it, crosses half supply, which works for a window of any shape. A
+pulse moves the ring through the measured response wherever the divider's win passes it, and hit
+follows the flag alone.
+
+| Corner | Deterministic jitter (ps), at most 12 | Total bounded jitter (ps) | Cold start to lock at ratios 6, 7 and 8 (us), at most 20 | Code margin (codes), at least 1 | Start phases that miss lock, of 48 |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 5.99 | 80.9 | 18.84, 19.52, 28.96 (missed) | 6 | 0 |
+| ss, 1.71 V, 105 C | 1918 (missed) | 155513 | 20.87 (missed), 17.90, 15.82 | 0 (missed) | 34 (missed) |
+| ff, 1.89 V, -40 C | 5.37 | 76.8 | 16.11, 16.07, 17.53 | 8 | 0 |
+
+The free-running tables are scaled to the ring with its converters. The free-running runs load
+the shadow and stage 2 with stand-ins, and the injection deck with the real converters settled
+0.8 to 3.8 % faster. Each band is scaled by the nearest band in which a ratio's deck settled.
+
+The model's lock point is set by the referred skew, which is far from the response's restoring
+zero. The zeros below were read from the committed tables by a short script that is not kept.
+
+| Corner | Ratio | Referred skew (ps) | Restoring zero, ring ahead by (ps) | Lock, lag behind the pulse (periods) | Pulse's advance at lock (ps a period) | Gate flag rises at lags (periods) |
+|---|---|---|---|---|---|---|
+| tt | 6 | -54.7 | 28.5 | +0.033 | 74.4 | -0.213 to +0.320 |
+| tt | 7 | -58.3 | 38.2 | +0.041 | 86.2 | -0.226 to +0.288 |
+| tt | 8 | -59.9 | 43.2 | +0.048 | 97.3 | -0.261 to +0.260 |
+| ss | 6 | -70.0 | 36.6 | +0.042 | 103.2 | -0.271 to +0.257 |
+| ss | 7 | -79.4 | 50.5 | +0.056 | 120.7 | -0.291 to +0.228 |
+| ss | 8 | -87.8 | none | -0.325 | 197.9 | -0.327 to +0.196 |
+| ff | 6 | -66.9 | 27.0 | +0.040 | 82.6 | -0.160 to +0.355 |
+| ff | 7 | -66.5 | 32.4 | +0.047 | 88.9 | -0.180 to +0.331 |
+| ff | 8 | -62.4 | 36.7 | +0.050 | 92.7 | -0.212 to +0.320 |
+
+refd comes 83 to 130 ps too late, because pulsegen still adds the allowance for the pulled
+crossing's late converter edge. The plan allows 25 ps. At ss, ratio 8 the pulse advances the ring
+at every lag, so the lock slides a third of a period ahead of the crossing, which sets the ss
+jitter, capture and code margin. Pulses at the window's edges still move the ring by up to
+224 ps while the gate flag stays below half supply, and the model counts them as missed hits.
+`doc/failures.rst` (Model on the shadow stage) has each of these.
 
 ![Acquisition in the model](doc/model_acquisition.png)
 
 The plot shows the model's acquisition at tt and ratio 8 from divider sync to lock, with the ring
 a quarter period behind and the tables of an earlier version (`make doc-plots`). The full cold
-start from reset runs the RTL around the model in the model bench.
+start from reset runs the RTL around the model in the model bench. The step comparison with the
+transistors (`make agreement`, row model_agreement) was not rerun on this version.
 
-The worst jitter is at ratio 7 (tt) and ratio 6 (ss), both at 1 MHz ripple, where the ring's
-dynamic supply sensitivity sets it. The cold start is worst at ratio 8 at tt and ss, and the ss
-capture misses come from a pulse 0.2 to 0.33 of a period ahead of the crossing, which pushes the
-ring further ahead, as the switch's measured response does. With ratio 8's figures used at
-every ratio the same bench gave 46.3, 1257 and 9.7 ps of jitter and 46 misses at ss.
+The bench's cost was cut by leaving the divider and the spine out of the injected runs (the
+detector stays as refd's load), ending each injected run six periods after the crossing, running
+both ripple tones in one transient, timing only the clk_out path's supply coefficient in a short
+run, timing each table run by its band's own frequency, and refitting nothing during the model's
+temperature ramps. Table runs in the lower bands now step at a sixtieth of the band's period, as
+the top band already did. The two ripple tones read 0.0552 and 0.0258 %/% at tt, against 0.0609
+and 0.0288 %/% from the single-tone runs of the landed bench, a difference that is not resolved.
 
-Checked at the transistor loop's own phases by a comparison run outside the project (against
-the loop runs of the clean-clone CI run of an earlier version, tt at ratios 6, 7 and 8, ss and ff
-at ratio 8), the model's per-period correction now agrees with the
-loop's within 3.4 ps, where the model with ratio 8's figures was up to 24 ps off. The step
-comparison with the transistors (`make agreement`, row model_agreement) was not rerun on this
-version. It last gave 1550 % against 20 %, while the transistor loop was still walking.
+| Run (`/usr/bin/time`) | Corners | CPU (s) | Wall (min) | Machine load |
+|---|---|---|---|---|
+| Landed bench on the shadow, without its cold start | tt | 1091 | 11.2 | about 10 |
+| Interim, injected runs reduced | tt | 736 | 7.4 | about 10 |
+| `make model-tables` of the committed tables | tt, ss, ff | 1650 | 16.0 | 3 to 5 |
+
+The last clean-clone CI took 44.7 core-minutes for the three corners and 15.6 minutes for its
+longest run. The cut is about a third at equal load, which puts the three corners near 27 to 30
+core-minutes, short of the aim of well under 30. The time-out stays at 35 minutes.
 
 ### Logic (logic bench)
 
