@@ -669,7 +669,7 @@ schematic.
        at ff). Ratio 8 then reaches 800 MHz at ss near code 57, and the ss figures come from the
        switch's response (next entry).
    * - With the scaled tables the model still misses lock at ss from 34 of 48 start phases (all
-       16 at ratio 8), its deterministic jitter there is 1918 ps and its code margin 0, and at
+       16 at ratio 8), its deterministic jitter there is 1915 ps and its code margin 0, and at
        ratio 8 it holds the lock 0.33 of a period ahead of the crossing with 393 of 600 pulses
        flagged (final ``make model-tables`` run).
      - At ss, ratio 8 (band 7, code 57) the pulse advances the ring at every lag, by 2 to 258 ps,
@@ -679,7 +679,13 @@ schematic.
        the pulse.
      - Open, with the switch's strength at ss and refd. tests/test_capture.py lists the ss
        cases as misses.
-   * - At tt the cold start at ratio 8 took 28.96 us (band 5, code 41.96), against 19.46 us
+   * - With both ripple tones (5 and 15 MHz, 50 mV pp each) in one 200 ns run, the dynamic supply
+       sensitivity read 0.1217 %/% at 5 MHz at ff, against 0.1289 %/% from a 5 MHz run alone
+       over the same span (1 % low at 15 MHz). With 25 mV a tone it read 0.1245 %/%. The checks
+       ran the bench's own ripple run from a short script that is not kept, on the ff blocks.
+     - The tones interact in the ring's response, so the two-tone fit is not exact.
+     - Each tone keeps its own run, as before.
+   * - At tt the cold start at ratio 8 took 28.96 us (band 5, code 41.96), against 19.45 us
        with the unscaled tables of the first ``make model-tables`` run. Ratios 6 and 7 took
        18.84 and 19.52 us.
      - Not analysed yet. The scaled tables move ratio 8's band search and DAC set at tt.

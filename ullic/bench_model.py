@@ -36,9 +36,10 @@ SUPPLY_STEP = 0.05
 PATH_SPAN = 5e-9
 
 # Ripple and DAC step runs
-# Ripple run: tones that fit whole periods into the span, each at 50 mV pp for a clear fit
-RIPPLE_TONES = (5e6, 15e6)
-RIPPLE_SPAN = 200e-9
+# Ripple runs: frequency and ripple periods, at 50 mV pp for a clear fit
+# Each tone keeps its own run. Both tones in one run read 6 % low at 5 MHz at ff, against a
+# single-tone run over the same span.
+RIPPLE_RUNS = ((5e6, 1), (15e6, 2))
 RIPPLE_VOLTS = 0.05
 DAC_STEP = (32, 40)
 DAC_STEP_AT = 15e-9
@@ -267,36 +268,25 @@ class Bench:
 
     # Supply ripple and DAC step
 
-    def ripple(self, band):
-        """Ring frequency modulation under supply ripple, every tone in one run."""
-        begin = SETTLE + 3e-9
-        stop = begin + RIPPLE_SPAN
+    def ripple(self, band, frequency, periods):
+        """Ring frequency modulation under a sinusoidal supply ripple."""
+        stop = SETTLE + 3e-9 + periods / frequency
+        name = f"ripple_{frequency / 1e6:g}MHz"
         lines = self.top("Ring under supply ripple")
         lines += [f".param supply={self.vdd} band={band} code=32", *self.ring_lines()]
-        tones = [f"vsupply vdd tone1 dc {self.vdd} sin({self.vdd} {RIPPLE_VOLTS / 2} {RIPPLE_TONES[0]:.4e} {begin:.4e})"]
-        for index, frequency in enumerate(RIPPLE_TONES[1:], start=1):
-            below = "0" if index == len(RIPPLE_TONES) - 1 else f"tone{index + 1}"
-            tones.append(f"vtone{index} tone{index} {below} sin(0 {RIPPLE_VOLTS / 2} {frequency:.4e} {begin:.4e})")
-        position = lines.index("vsupply vdd 0 {supply}")
-        lines[position:position + 1] = tones
+        lines[lines.index("vsupply vdd 0 {supply}")] = (
+            f"vsupply vdd 0 dc {self.vdd} sin({self.vdd} {RIPPLE_VOLTS / 2} {frequency:.4e} {SETTLE + 3e-9:.4e})")
         lines += [".option method=trap noinit", ".control", f"tran 10p {stop:.4e} 0 {MAX_STEP:.3e}",
-                  "write ripple.raw v(op) v(on)", "quit", ".endc", ".end"]
-        self.spice("ripple", "\n".join(lines) + "\n")
-
-        # Fit every tone at once, each by its own sine and cosine
-        times, frequency = instantaneous_frequency(self.folder / "ripple.raw", begin)
-        columns = [np.ones_like(times), times - times.mean()]
-        for tone in RIPPLE_TONES:
-            phase = 2 * np.pi * tone * (times - begin)
-            columns += [np.sin(phase), np.cos(phase)]
-        coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), frequency, rcond=None)
+                  f"write {name}.raw v(op) v(on)", "quit", ".endc", ".end"]
+        self.spice(name, "\n".join(lines) + "\n")
+        omega = 2 * np.pi * frequency
+        times, frequency = instantaneous_frequency(self.folder / f"{name}.raw", SETTLE + 3e-9)
+        phase = omega * (times - SETTLE - 3e-9)
+        basis = np.column_stack([np.ones_like(times), times - times.mean(), np.sin(phase), np.cos(phase)])
+        coefficients, *_ = np.linalg.lstsq(basis, frequency, rcond=None)
         centre = coefficients[0]
-        found = {}
-        for index, tone in enumerate(RIPPLE_TONES):
-            gain = (complex(coefficients[2 + 2 * index], coefficients[3 + 2 * index]) / centre
-                    / (RIPPLE_VOLTS / 2 / self.vdd))
-            found[tone] = (abs(gain), math.degrees(math.atan2(gain.imag, gain.real)))
-        return found
+        gain = complex(coefficients[2], coefficients[3]) / centre / (RIPPLE_VOLTS / 2 / self.vdd)
+        return abs(gain), math.degrees(math.atan2(gain.imag, gain.real))
 
     def dac_step(self, band):
         """idac's two poles from the ring's frequency after a code step."""
@@ -669,7 +659,7 @@ class Bench:
                    + ", ".join(f"band {chosen[ratio]} for ratio {ratio}" for ratio in model.RATIOS))
             rows = {ratio: frequency[self.temp][chosen[ratio]] for ratio in model.RATIOS}
             probe = pool.submit(self.converter_scale, band, rows[8])
-            ripples = pool.submit(self.ripple, band)
+            ripples = [pool.submit(self.ripple, band, frequency, periods) for frequency, periods in RIPPLE_RUNS]
             step = pool.submit(self.dac_step, band)
             timing = pool.submit(lambda: (self.pulse_timing(), self.detector_offset()))
             paths = pool.submit(self.path_timing, band, 32)
@@ -677,7 +667,7 @@ class Bench:
             starts = {ratio: pool.submit(self.injection_start, ratio, chosen[ratio], rows[ratio], scale,
                                          (code, settled) if ratio == 8 else None)
                       for ratio in model.RATIOS}
-            dynamic = ripples.result()
+            dynamic = {frequency: run.result() for (frequency, _), run in zip(RIPPLE_RUNS, ripples)}
             poles, dac_gain = step.result()
             (pulse, offset), path = timing.result(), paths.result()
             starts = {ratio: run.result() for ratio, run in starts.items()}

@@ -164,9 +164,9 @@ follows the flag alone.
 
 | Corner | Deterministic jitter (ps), at most 12 | Total bounded jitter (ps) | Cold start to lock at ratios 6, 7 and 8 (us), at most 20 | Code margin (codes), at least 1 | Start phases that miss lock, of 48 |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 5.99 | 80.9 | 18.84, 19.52, 28.96 (missed) | 6 | 0 |
-| ss, 1.71 V, 105 C | 1918 (missed) | 155513 | 20.87 (missed), 17.90, 15.82 | 0 (missed) | 34 (missed) |
-| ff, 1.89 V, -40 C | 5.37 | 76.8 | 16.11, 16.07, 17.53 | 8 | 0 |
+| tt, 1.8 V, 27 C | 6.01 | 81.0 | 18.84, 19.52, 28.96 (missed) | 6 | 0 |
+| ss, 1.71 V, 105 C | 1915 (missed) | 155530 | 20.87 (missed), 17.90, 15.82 | 0 (missed) | 34 (missed) |
+| ff, 1.89 V, -40 C | 5.37 | 76.5 | 16.11, 16.07, 17.53 | 8 | 0 |
 
 The free-running tables are scaled to the ring with its converters. The free-running runs load
 the shadow and stage 2 with stand-ins, and the injection deck with the real converters settled
@@ -202,22 +202,24 @@ start from reset runs the RTL around the model in the model bench. The step comp
 transistors (`make agreement`, row model_agreement) was not rerun on this version.
 
 The bench's cost was cut by leaving the divider and the spine out of the injected runs (the
-detector stays as refd's load), ending each injected run six periods after the crossing, running
-both ripple tones in one transient, timing only the clk_out path's supply coefficient in a short
-run, timing each table run by its band's own frequency, and refitting nothing during the model's
-temperature ramps. Table runs in the lower bands now step at a sixtieth of the band's period, as
-the top band already did. The two ripple tones read 0.0552 and 0.0258 %/% at tt, against 0.0609
-and 0.0288 %/% from the single-tone runs of the landed bench, a difference that is not resolved.
+detector stays as refd's load), ending each injected run six periods after the crossing, timing
+only the clk_out path's supply coefficient in a short run, timing each table run by its band's
+own frequency, and refitting nothing during the model's temperature ramps. Table runs in the
+lower bands now step at a sixtieth of the band's period, as the top band already did. Both
+ripple tones in one run were tried and dropped, because they read the 5 MHz sensitivity 6 % low.
 
 | Run (`/usr/bin/time`) | Corners | CPU (s) | Wall (min) | Machine load |
 |---|---|---|---|---|
 | Landed bench on the shadow, without its cold start | tt | 1091 | 11.2 | about 10 |
 | Interim, injected runs reduced | tt | 736 | 7.4 | about 10 |
-| `make model-tables` of the committed tables | tt, ss, ff | 1650 | 16.0 | 3 to 5 |
+| `make model-tables`, both tones in one run | tt, ss, ff | 1650 | 16.0 | 3 to 5 |
+| `make model-tables` of the committed tables | tt, ss, ff | 1863 | 17.8 | 5 to 7 |
 
 The last clean-clone CI took 44.7 core-minutes for the three corners and 15.6 minutes for its
-longest run. The cut is about a third at equal load, which puts the three corners near 27 to 30
-core-minutes, short of the aim of well under 30. The time-out stays at 35 minutes.
+longest run. The committed tables' run averages 621 s a corner against 1091 s for the landed
+bench at tt, about 40 % less, though at a lighter load. Scaled from that CI, the three corners
+would take about 26 to 31 core-minutes, short of the aim of well under 30. The time-out stays at
+35 minutes, more than twice that CI's longest run.
 
 ### Logic (logic bench)
 
