@@ -41,24 +41,21 @@ xdummy1 s1p s1n vss ring_dummy
 xdummy3 s3p s3n vss ring_dummy
 xdummy4 op on vss ring_dummy
 
-* pass pulses only round the shadow's crossing
-* The window opens midway between stage 4's falling crossing and stage 1's rising one, and
-* closes two thirds of the way from the shadow's crossing back to stage 3's, so the
-* comparator's own delay puts both edges round the shadow's crossing, where a pulse still
-* moves the ring towards its zero.
-xwindow s1p s1n s3p s3n op on dp dn vbn win vdd vss ring_window
+* open the injection window while on is above op
+* The comparator adds about a stage delay, so the window opens a little after the falling
+* crossing of op and closes an eighth of a period after its rising crossing. A ring that
+* lags the pulse by a third of a period is still pulled in, while the falling crossing and
+* the peak that follows the rising crossing are out of reach of the switch.
+xwindow4 on op vbn q4 vdd vss ring_window
 
-* load every stage with the gates that stage 3 carries
-* Stage 3 carries 1.2 um on each output in the window, stages 1 and 4 and the shadow 0.6 um
-* and stage 2 none, so each carries one or two loads to make it up.
+* load the other stages alike
 xwindowload1 s1p s1n vbn vdd vss ring_window_load
-xwindowload2a cp cn vbn vdd vss ring_window_load
-xwindowload2b cp cn vbn vdd vss ring_window_load
-xwindowload4 op on vbn vdd vss ring_window_load
+xwindowload2 cp cn vbn vdd vss ring_window_load
+xwindowload3 s3p s3n vbn vdd vss ring_window_load
 xwindowload5 dp dn vbn vdd vss ring_window_load
 
 * gate the injection switch
-xinject inj win op on gate vdd vss ring_inject
+xinject inj q4 op on gate vdd vss ring_inject
 
 * load the shadow with an open copy of the switch
 xinject5 vss vss dp dn gate5 vdd vss ring_inject

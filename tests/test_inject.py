@@ -31,19 +31,3 @@ def test_response_plot(tmp_path):
     bench_inject.plot_response(result, path)
     print(f"plot written, {path.stat().st_size} bytes")
     assert path.stat().st_size > 1000
-
-
-def test_restoring_range_from_a_made_up_response():
-    # Build a response with its zero at -0.02 T and wrong-way lobes beyond -0.09 T and 0.41 T
-    period = 1250.0e-12
-    lag = 40.0
-    opened = {}
-    for error in bench_inject.SWEEP:
-        shift = -np.sin(2 * np.pi * (error + 0.02)) * 100e-12
-        if error < -0.09 or error > 0.41:
-            shift = abs(shift) * np.sign(error)
-        opened[error] = (error * period, shift, -error * period + lag * 1e-12)
-    earliest, latest = bench_inject.restoring_range(opened, period)
-    print(f"restoring range {earliest:.1f} to {latest:.1f} ps")
-    assert -0.45 * 1250 + lag < earliest < -0.37 * 1250 + lag
-    assert 0.0625 * 1250 + lag < latest < 0.125 * 1250 + lag

@@ -44,18 +44,7 @@ CALIBRATION_DELAY = 1e-9
 SWITCH = "@m.xring.xinject.xm9.msky130_fd_pr__nfet_01v8_lvt"
 JUNCTION = (f"{SWITCH}[ibd]", f"{SWITCH}[ibs]")
 WELL = ("v(xring.xinject.pw)", "v(xring.vlow)")
-WAVES = "v(op) v(on) v(inj) v(gate)"
-
-# Switch's gate, rebuilt from its gate-source and body-source voltages and its well
-# This follows SWITCH and WELL, so it stays on the switch when the switch changes.
-GATE = (f"{SWITCH}[vgs]", f"{SWITCH}[vbs]", WELL[0])
-GATE_WAVES = f"{WAVES} {' '.join(GATE)}"
-
-# Window net inside ring_core, held open by a source for the reference sweep
-WINDOW = "xring.win"
-
-# Length of the pulse that spans one whole window, in ring periods
-WINDOW_PULSE = 1.5
+WAVES = "v(op) v(on) v(inj)"
 
 DECK = """\
 * ring_core single injection
@@ -70,7 +59,7 @@ Vpulse src 0 pulse({{supply}} 0 {{delay}} {edge} {edge} {width} 1)
 Rsrc src drv 50
 XMp inj drv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMn inj drv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-{hold}
+
 """ + ringdeck.RING
 
 RUN = """\
@@ -100,10 +89,10 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run_deck(header, netlist, folder, vdd, runs, name, width=PULSE_WIDTH, hold=""):
+def run_deck(header, netlist, folder, vdd, runs, name):
     deck = Path(folder) / f"{name}.sp"
     text = DECK.format(header=header, netlist=netlist, vdd=vdd, code=CODE, edge=EDGE,
-                       width=width - EDGE, runs="".join(runs), hold=hold)
+                       width=PULSE_WIDTH - EDGE, runs="".join(runs))
     deck.write_text(text)
     log = Path(folder) / f"{name}.log"
     with open(log, "w") as handle:
@@ -202,37 +191,19 @@ def measure_beta(header, netlist, folder, vdd=None):
     print(f"running {len(runs)} injected transients", flush=True)
     run_deck(header, netlist, folder, vdd, runs, "inject_errors")
 
-    # Repeat the sweep with the window held open
-    # A source on the window net lets every pulse reach the switch, so these runs show the
-    # switch's own response, from which the restoring range is read.
-    runs = []
-    for index, error in enumerate(SWEEP):
-        delay = target - error * period - PULSE_WIDTH / 2 - offset
-        runs.append(RUN.format(band=band, delay=f"{delay:.6e}", stop=stop, step=SWEEP_STEP,
-                               raw=folder / f"open_{index}.raw", name=f"open {error:+.4f} T",
-                               saves=GATE_WAVES))
-    print(f"running {len(runs)} transients with the window held open", flush=True)
-    run_deck(header, netlist, folder, vdd, runs, "inject_open",
-             hold=f"Vhold {WINDOW} 0 {{supply}}")
-
-    # Hold inj high across one window, so that the switch's gate shows the window
-    print("running the window transient", flush=True)
-    delay = target - WINDOW_PULSE * period / 2 - offset
-    run_deck(header, netlist, folder, vdd,
-             [RUN.format(band=band, delay=f"{delay:.6e}", stop=stop, step=MAX_STEP,
-                         raw=folder / "window.raw", name="window", saves=GATE_WAVES)],
-             "inject_window", width=WINDOW_PULSE * period)
-    window = window_edges(folder / "window.raw", period)
-
     # Compare each injected run with the free one
     measured = {}
     for index, error in enumerate(listed):
-        measured[error] = pulse_shift(folder / f"inject_{index}.raw", bases[steps[error]],
-                                      target, period, vdd)[:2]
-    opened = {error: pulse_shift(folder / f"open_{index}.raw", bases[SWEEP_STEP], target,
-                                 period, vdd)
-              for index, error in enumerate(SWEEP)}
-    restoring = restoring_range(opened, period)
+        plot, rises = ring_crossings(folder / f"inject_{index}.raw")
+        centre = pulse_centre(plot, vdd)
+
+        # Pair each crossing well after the pulse with the nearest free one
+        base = bases[steps[error]]
+        after = rises[(rises > centre + RECOVERY * period) & (rises < base[-1])]
+        if after.size < 3:
+            raise RuntimeError(f"run {index}: {after.size} crossings after the pulse")
+        nearest = base[np.abs(base[None, :] - after[:, None]).argmin(axis=1)]
+        measured[error] = (target - centre, float(np.mean(after - nearest)))
 
     # Print the phase response over one period
     print("  error/T   error ps   shift ps", flush=True)
@@ -267,94 +238,7 @@ def measure_beta(header, netlist, folder, vdd=None):
         "junction_ua": junction_peak * 1e6,
         "junction_mean_ua": junction_mean * 1e6,
         "well_above_vlow_mv": well * 1e3,
-        "period_ps": period * 1e12,
-        "open_shifts_ps": [float(opened[error][1] * 1e12) for error in SWEEP],
-        "window_ps": window,
-        "restoring_ps": restoring,
     }
-
-
-def pulse_shift(path, base, target, period, vdd):
-    # Pair each crossing well after the pulse with the nearest free one
-    plot, rises = ring_crossings(path)
-    centre = pulse_centre(plot, vdd)
-    after = rises[(rises > centre + RECOVERY * period) & (rises < base[-1])]
-    if after.size < 3:
-        raise RuntimeError(f"{path.name}: {after.size} crossings after the pulse")
-    nearest = base[np.abs(base[None, :] - after[:, None]).argmin(axis=1)]
-
-    # Time the pulse at the switch's gate where that was saved
-    at_gate = float("nan")
-    if f"v({GATE[0]})" in plot.names:
-        edge = gate_edges(plot, "both")
-        if edge.size >= 2:
-            at_gate = float(edge[:2].mean()) - target
-    return target - centre, float(np.mean(after - nearest)), at_gate
-
-
-def gate_edges(plot, direction):
-    # Cross the switch's gate halfway between its own low and high levels
-    time = plot["time"]
-    gate = plot[f"v({GATE[0]})"] - plot[f"v({GATE[1]})"] + plot[GATE[2]]
-    keep = time > SETTLE
-    level = 0.5 * (gate[keep].max() + gate[keep].min())
-    return edges.crossings(time[keep], gate[keep], level, direction)
-
-
-def window_edges(path, period):
-    # Find the first window at the switch's gate and the shadow's crossing inside it
-    plot, rises = ring_crossings(path)
-    opening = gate_edges(plot, "rise")
-    opening = opening[opening > INJECT_AFTER - period]
-    if opening.size == 0:
-        raise RuntimeError("the switch's gate never opened with inj held high")
-    closing = gate_edges(plot, "fall")
-    closing = closing[closing > opening[0]]
-    inside = rises[(rises > opening[0] - period / 2) & (rises < opening[0] + period)]
-    if closing.size == 0 or inside.size == 0:
-        raise RuntimeError("no whole window around a crossing with inj held high")
-    crossing = inside[np.abs(inside - 0.5 * (opening[0] + closing[0])).argmin()]
-    return float((opening[0] - crossing) * 1e12), float((closing[0] - crossing) * 1e12)
-
-
-def restoring_range(opened, period):
-    # Find the zero with restoring slope nearest the wanted crossing
-    # A pulse restores where it moves the crossing towards that zero, so the range ends at
-    # the next sign change of the shift on either side. Times are the pulse's centre at the
-    # switch's gate against the shadow's crossing.
-    errors = np.array(sorted(opened))
-    shifts = np.array([opened[error][1] for error in errors])
-    at_gate = np.array([opened[error][2] for error in errors]) * 1e12
-    lag = np.nanmean(at_gate + np.array([opened[error][0] for error in errors]) * 1e12)
-    if not np.isfinite(lag):
-        raise RuntimeError("no pulse reached gate with the window held open")
-    count = errors.size
-    zeros = [index for index in range(count - 1) if shifts[index] > 0 >= shifts[index + 1]]
-    if not zeros:
-        raise RuntimeError("the open response has no restoring zero")
-    start = min(zeros, key=lambda index: abs(errors[index] + errors[index + 1]))
-
-    # Walk out from the zero to the first wrong-way shift on each side
-    # The response repeats every period, so the walk wraps round the sweep.
-    def edge(step):
-        index = start if step < 0 else start + 1
-        for _ in range(count):
-            following = (index + step) % count
-            if (shifts[following] > 0) if step > 0 else (shifts[following] < 0):
-                near, far = errors[index], errors[following]
-                if step > 0 and far < near:
-                    far += 1
-                if step < 0 and far > near:
-                    far -= 1
-                fraction = shifts[index] / (shifts[index] - shifts[following])
-                return near + fraction * (far - near)
-            index = following
-        raise RuntimeError("the open response restores at every phase")
-
-    # Turn errors, in periods of ring lag, into pulse times at the gate
-    latest = -edge(-1) * period * 1e12 + lag
-    earliest = -edge(+1) * period * 1e12 + lag
-    return float(earliest), float(latest)
 
 
 def junction_current(path):
@@ -422,23 +306,9 @@ def main():
     print(f"well_above_vlow_mv = {result['well_above_vlow_mv']:.1f}")
     print(f"frequency_mhz = {result['frequency_mhz']:.2f}")
 
-    # Print the window and the restoring range at the switch's gate
-    # Times are against the shadow's crossing, negative before it.
-    period = result["period_ps"]
-    opens, closes = result["window_ps"]
-    earliest, latest = result["restoring_ps"]
-    for name, value in (("window_open", opens), ("window_close", closes),
-                        ("restoring_from", earliest), ("restoring_to", latest)):
-        print(f"{name}_ps = {value:.1f}")
-        print(f"{name}_t = {value / period:.4f}")
-    print(f"window_open_margin_ps = {opens - earliest:.1f}")
-    print(f"window_close_margin_ps = {latest - closes:.1f}")
-
     # Print the phase response by phase index, k/16 of a period of lag
     for error, shift in sorted(zip(SWEEP, result["sweep_shifts_ps"]), key=lambda pair: phase_index(pair[0])):
         print(f"prc_{phase_index(error):02d}_ps = {shift:.2f}")
-    for error, shift in sorted(zip(SWEEP, result["open_shifts_ps"]), key=lambda pair: phase_index(pair[0])):
-        print(f"open_prc_{phase_index(error):02d}_ps = {shift:.2f}")
     plot_response(result, Path(settings["SIGNOFF_DIR"]) / "prc.png")
 
 
