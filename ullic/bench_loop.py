@@ -39,11 +39,11 @@ TREND_LIMIT = 0.01
 BALANCE_SHARE = 1 / 8
 
 # Frequency step after the judged window, for the comparison with the model
-# The typical run at ratio 8 takes the step unless ULLIC_LOOP_STEP is 0, and any other
-# run takes it with ULLIC_LOOP_STEP=1.
+# A run takes the step only with ULLIC_LOOP_STEP=1 (make agreement). The step's 64 periods and
+# the model's block runs beside them cost about 20 core-minutes, which CI's 2-core budget
+# can't take yet.
 STEP = 1e-3
 STEP_PERIODS = 64
-STEP_CORNER, STEP_RATIO = "tt", 8
 FRACTION_ADDRESS = 0xB
 
 # Logic interface: drivers for the timed outputs, a source resistance for the codes
@@ -73,9 +73,7 @@ class Setting:
             if name not in CELLS:
                 raise SystemExit(f"{name} is not a leaf cell")
         self.plot = not args.no_plot
-        asked = os.environ.get("ULLIC_LOOP_STEP", "")
-        own = self.corner == STEP_CORNER and self.ratio == STEP_RATIO
-        self.step = args.step or asked == "1" or (own and asked != "0")
+        self.step = args.step or os.environ.get("ULLIC_LOOP_STEP") == "1"
 
 
 def cells_text(setting):
