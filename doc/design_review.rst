@@ -284,3 +284,111 @@ by running CI on a clean clone. The figures in the last column come from the run
      - The whole CI run's time, recorded in the README. The last run used 217 CPU-minutes with
        development runs on the machine (195 on an unloaded machine before the per-ratio model
        bench), so the 2-core figure of about 109 minutes is over the 100-minute limit. Open.
+
+Review of the second landing
+----------------------------
+
+The second landing was reviewed by reading the ring's netlists, the loop bench's lock test, the
+lock transients and the phase response plots, by running CI on a clean clone, and by running
+cold starts of the logic around the model outside its bench. The figures in the last column
+come from the development runs named in ``doc/failures.rst`` (sections "Shadow stage and refd",
+"Injection window over the restoring range", "nfet switch with a replica servo", "Model on the
+shadow stage", "Logic bench cases" and "Oscillator bench cost"), all on the schematic or the
+model fed with schematic blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The divider takes the crossing that the pulse pulls, so the detector sees little of the
+       ring's phase and stays one-sided.
+     - High
+     - A shadow of stage 4 (a fifth delay cell driven by stage 3, loaded like stage 4, never
+       shorted) clocks the divider. refd copies the switch driver and is placed at the
+       loop's restoring zero.
+     - Rows lock, lock_typical, reference_spur and reference_spur_typical (loop bench). At
+       ratio 8 the detector balanced at ff and in one of two tt runs. At ss, and at tt ratios
+       6 and 7, the code was still walking 10 to 28 ps from the detector's zero when the run
+       ended. Listed.
+   * - R14
+     - The window passes pulses over half a period, where the phase response pushes the ring
+       the wrong way.
+     - High
+     - A window from stages 4, 1 and 3 and the shadow was built and kept inside the restoring
+       range at all six inject points, but it cut the locked pulse and the gate flag missed the
+       cut pulses, so the loop cleared lock in its first periods. It is not in this landing;
+       the stage 4 window stays.
+     - The inject bench on branch ``window`` printed both edges and the restoring range.
+       Row capture (model bench). Listed.
+   * - R15
+     - The switch is a transmission gate, not the specification's nfet_01v8_lvt.
+     - High
+     - Three attempts at an nfet with a replica servo (fixed gate level, ideal servo, transistor
+       servo) missed beta at some of the six points. The transmission gate stays.
+     - Rows injection_beta, injection_wrong_pull, injection_well and injection_junction
+       (inject bench), and the open item injection_switch_nfet. Listed.
+   * - R16
+     - model_agreement divides by the model's own move and is not run in CI.
+     - Medium
+     - The figure now compares the accumulator paths and the per-period corrections in DAC LSBs,
+       over the step's own expected response (0.1 % in LSBs, about 0.2 LSB), from the
+       transistors' state at the step.
+     - ``make agreement`` (tt, ratio 8): 22.2 %. The step costs about 20 core-minutes, which the
+       2-core budget can't take yet, so CI leaves it out. Listed.
+   * - R17
+     - CI took 217 core-minutes.
+     - Medium
+     - The osc bench's ripple tones share one transient, run in both polarities. The model
+       bench measures only what the model reads. Loop runs start a sixteenth behind with 3
+       pull-in periods.
+     - The whole CI run's CPU and wall time, recorded in the README.
+   * - R18
+     - The logic bench's mode-change cases never reach their own checks.
+     - High
+     - slip_relock, relock_search and ratio_change start from a preset lock, and the plant takes
+       the new ratio's figures on a ratio change.
+     - Row logic_bench, with each case's checks printed.
+   * - R19
+     - The narrow-switch fault has no row to fail.
+     - Low
+     - The patch is regenerated for the switch with its gate flag. It moved beta from 0.78 to
+       0.32 at tt, but beta already misses its row, so the fault stays out of the
+       configuration.
+     - The open item fault_narrow_switch. Listed.
+   * - R20
+     - Window comparators on stages 3 and 1 are a stage delay late.
+     - High
+     - Each window edge was taken from a weighted pair of two stages (branch ``window``).
+     - As R14.
+   * - R21
+     - hit samples div678's win, so a ring window that passes nothing still gives hit.
+     - High
+     - hit comes from ring_core's gate flag, latched in pulsegen while ref is high and sampled at
+       the falling edge.
+     - The logic bench's shut_window case (lock clears in the first judged period). Each loop
+       run prints the periods with a pulse and no hit.
+   * - R22
+     - The DAC set can leave the ring outside the narrowed pull-in.
+     - High
+     - The last count takes both edges of cnt (one count in 256), the DAC set carries a fraction
+       of an LSB, and a second count measures the DAC gain.
+     - The logic bench's dac_set_targets case and the cold starts: 0.002 to 0.364 % left after
+       the DAC set.
+   * - R23
+     - The switch paragraph asked for under 300 ohm and beta 0.5 to 0.6 together.
+     - High
+     - The servo's target was the resistance that gave beta near 0.55 with a restoring response
+       on both sides (1.02 kohm at tt). Held over corners it gave 0.46 to 0.73.
+     - As R15.
+   * - R24
+     - A loop started 90 degrees behind waits for the narrowed window.
+     - Medium
+     - Each loop run starts a sixteenth of a period behind and prints the period of its first
+       passed pulse.
+     - The loop bench: the first pulse passed in the first period of injection in every run.

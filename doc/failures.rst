@@ -635,6 +635,18 @@ shadow's crossing, negative before it.
        tails draw 124 and 243 uA at tt, 27 C (operating point), against 170 uA for the landed
        comparator.
 
+   * - With the window merged beside the shadow stage and refd, the loop runs at ss and ff,
+       ratio 8, cleared lock 101 and 92 ns into the run. The pulse reached the switch in every
+       period, but from the third pulse on the gate flag peaked at only 0.80 to 1.16 V at ss and
+       0.98 to 1.11 V at ff, so hit fell (loop bench, ``signoff sim signoff/ullic.toml loop
+       --corner C --at ratio=8`` on the merged tree, schematic).
+     - As the ring pulled in, the window's closing edge fell inside the pulse. The closing edge
+       was placed against pulse centres, so a pulse centred inside the restoring range still has
+       half its width after the window closes, and the flag's minimum inverter does not pass a
+       cut pulse.
+     - Not fixed in this landing: the stage 4 window stays. The closing edge must follow the
+       restoring range's end by about half a pulse width, and the flag must catch a cut pulse.
+
 nfet switch with a replica servo
 --------------------------------
 

@@ -10,21 +10,28 @@ between two corrections.
 
 ```
 ref_in --refbuf-- ref --+------------------------------------------------- logic clock (100 MHz)
-                        +--pulsegen-- pulse --> ring_core.inj
-                        |    ^ win ^ inj_en ^ trim[2:0]
+                        +--pulsegen-- pulse --> ring_core.inj (switch across stage 4)
+                        |    ^ win ^ inj_en ^ trim[2:0] ^ gate (ring_core)
                         |    +-- refd -------------------------------> bbpd.refd
-                        |    +-- hit (win sampled at each ref edge) --> logic
+                        |    +-- hit (a pulse reached the switch's gate) --> logic
  logic -- dac[5:0] -- idac -- itune --> ring_core <-- band[2:0] -- logic
-                                  op/on |   | cp/cn (stage 2, which the switch does not short)
-                          d2c (divider) |   d2c (output) -- clk -- spine_buf (en from lock) -- clk_out, 200 fF
+                                  dp/dn |   | cp/cn (stage 2, which no pulse shorts)
+          (shadow of stage 4, unpulled) |   d2c (output) -- clk -- spine_buf (en from lock) -- clk_out, 200 fF
+                          d2c (divider) |
                                   clkd -+
                                         +-- div678 -- div --+-- bbpd.div -- early --> logic
                                             ^ ratio, sync   +-- div2 -- cnt --> logic
 ```
 
-The divider takes stage 4, whose crossing the injection pulls, and the output clock takes
-stage 2 through its own converter. Stages 1 and 3 carry a dummy of the converter's input, so
-every stage is loaded alike.
+The divider takes the shadow of stage 4: a fifth delay cell of the same size, bank and bias,
+driven by stage 3 beside stage 4 and loaded like it, which the switch never shorts. Its crossing
+is the one that stage 4 would make without the pulse, so the detector sees the ring's phase
+before injection. The output clock takes stage 2 through its own converter. Every stage carries
+a second delay-cell input, a window comparator or its load, and a converter or its dummy, and the
+shadow carries an open copy of the switch, so every stage is loaded alike. ring_core's gate output
+is a buffered copy of the switch's gate after the ring's window. pulsegen latches it while ref is
+high and samples it at the falling edge, so hit tells the logic whether a pulse reached the
+switch in the period before.
 
 ## Results
 
@@ -166,19 +173,28 @@ which moved beta from 0.69 to 0.93 down to 0.62 to 0.83 and met the wrong pull a
 (beta 0.47 to 0.63) no longer retards a ring that leads the pulse, and the loop then did not
 lock. The attempts are listed under Injection switch in the design failures.
 
-### Injection window (inject bench, schematic)
+### Injection window over the restoring range (built and measured, not in this landing)
+
+This landing keeps the window of the second landing: one comparator on stage 4, open for about
+half a period. A window over the restoring range was built and measured, and is described below, but
+it was not taken, so its cell and the inject bench's window figures are not in the project. In the loop runs at ss and ff, ratio 8
+(`signoff sim signoff/ullic.toml loop --corner C --at ratio=8` on the merged tree), it cut the
+locked pulse short, the gate flag then rose to only 0.8 to 1.1 V, hit missed, and the logic
+cleared lock 92 to 101 ns into the run. The window must close later than the locked pulse's
+end, and the gate flag must catch a cut pulse, before it can land. `doc/failures.rst` records
+the attempts under Injection window over the restoring range.
 
 The ring passes a pulse to the switch only inside a window round the shadow's crossing, and
 the window must lie inside the restoring range, where a pulse moves the ring towards its zero.
 A pulse centred more than about a tenth of a period after the crossing cuts stage 4's swing and
 advances a ring that already leads, by up to 232 ps with the landed half-period window. The
-window in `ip/ring/ring_window.sp` takes each edge from the ring's own stages, early enough to
+window that was built takes each edge from the ring's own stages, early enough to
 cover the comparator's delay. It opens midway between stage 4's falling crossing and stage 1's
 rising one, and it closes a third of a stage delay after stage 3's crossing, through a pair
 that weighs stage 3 twice as much as the shadow. Every stage and the shadow carry 1.2 um of
 comparator or load gates on each output.
 
-The inject bench holds inj high across one window and times the window at the switch's own
+Its inject bench held inj high across one window and times the window at the switch's own
 gate. It also repeats the 16-phase sweep with the window net held open by a source and reads
 the restoring range from that response, as pulse centres at the switch's gate. Every time
 below is against the shadow's crossing, negative before it, from
