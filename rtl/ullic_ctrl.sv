@@ -12,7 +12,8 @@ module ullic_ctrl #(
   parameter bit         START_LOCKED    = 1'b0,
   parameter bit         EN_PRESET       = 1'b0,
   parameter int         SETTLE_PERIODS  = 150,
-  parameter logic [1:0] FIRST_GEAR      = 2'd1
+  parameter logic [1:0] FIRST_GEAR      = 2'd1,
+  parameter logic [1:0] LOCKED_GEAR     = 2'd3
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -666,7 +667,7 @@ module ullic_ctrl #(
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       tracked_last <= 1'b0;
-      gear         <= START_LOCKED ? 2'd3 : 2'd0;
+      gear         <= START_LOCKED ? LOCKED_GEAR : 2'd0;
       toggles      <= 2'd0;
       fine_toggled <= START_LOCKED;
       toggle_value <= {CODE_PRESET, FRACTION_PRESET};
@@ -677,7 +678,8 @@ module ullic_ctrl #(
       // The DAC set leaves the ring within about 0.4 %, and the 1/4 LSB step's limit cycle
       // would swing it by up to 3 %, past the pull-in, so that the ring slips.
       if (state == STATE_SYNC) begin
-        gear         <= ((START_FINE || START_LOCKED) && !retry && state_at_reset) ? 2'd3 : first_gear;
+        gear         <= (START_FINE && !retry && state_at_reset) ? 2'd3
+                        : (START_LOCKED && !retry && state_at_reset) ? LOCKED_GEAR : first_gear;
         toggles      <= 2'd0;
         fine_toggled <= 1'b0;
       end else if (toggled) begin

@@ -15,6 +15,7 @@ module ullic_ctrl_cosim #(
   parameter bit         EN_PRESET      = 1'b0,
   parameter int         SETTLE_PERIODS = 150,
   parameter logic [1:0] FIRST_GEAR     = 2'd1,
+  parameter logic [1:0] LOCKED_GEAR    = 2'd3,
   parameter logic [24:0] OUTPUT_INVERT = '0
 ) (
   input  logic [17:0] inputs,
@@ -48,7 +49,7 @@ module ullic_ctrl_cosim #(
     .START_LOCKED  (START_LOCKED),
     .EN_PRESET     (EN_PRESET),
     .SETTLE_PERIODS(SETTLE_PERIODS),
-    .FIRST_GEAR    (FIRST_GEAR)
+    .FIRST_GEAR(FIRST_GEAR), .LOCKED_GEAR(LOCKED_GEAR)
   ) control (
     .clk   (clk),
     .rst_n (rst_n),

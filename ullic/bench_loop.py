@@ -304,7 +304,7 @@ def compile_logic(setting, band, code, fraction):
     top = "ullic_ctrl_cosim"
     command = ["iverilog", "-g2012", "-o", str(target), "-s", top,
                f"-P{top}.RATIO_PRESET={r1 * 2 + r0}", f"-P{top}.BAND_PRESET={band}",
-               f"-P{top}.CODE_PRESET={code}", f"-P{top}.FRACTION_PRESET={fraction}", f"-P{top}.START_LOCKED=1",
+               f"-P{top}.CODE_PRESET={code}", f"-P{top}.FRACTION_PRESET={fraction}", f"-P{top}.START_LOCKED=1", f"-P{top}.LOCKED_GEAR=2",
                f"-P{top}.OUTPUT_INVERT={invert}",
                str(ROOT / "rtl" / "ullic_ctrl.sv"), str(ROOT / "rtl" / "ullic_ctrl_cosim.sv")]
     done = subprocess.run(command, capture_output=True, text=True)
