@@ -1140,8 +1140,22 @@ pulse, refd, the shadow's crossing, the divider's converter and div.
        the machine, over half of the loop bench's 50-minute time-out.
      - It runs 136 periods, and the model bench's block runs (16 minutes of two cores) run beside
        it.
-     - The time-out is 75 minutes.
+     - The time-out was raised to 75 minutes. The step was later taken out of CI (row
+       model_agreement listed), and the time-out set to 40 minutes.
 
+   * - On the merged tree (shadow stage, refd at the loop's zero, the stage 4 window, the
+       logic with its two-edge DAC set), the runs started at the 1/256 LSB gear stayed
+       one-sided at tt and ss, ratio 8: early in every judged period, div 6.5 and 18.9 ps ahead
+       of refd, correction -2.3 and 4.2 ps a period (loop bench, ``signoff sim
+       signoff/ullic.toml loop --corner C --at ratio=8``, schematic).
+     - The preset leaves the ring where the injection alone holds it, 10 to 20 ps from the
+       detector's zero. At 1/256 LSB a period the code needs 40 to 80 periods to move the ring's
+       frequency by the correction that puts it at that zero, longer than the run.
+     - The locked preset starts at the 1/64 LSB gear, as acquisition does, and shifts to 1/256
+       LSB after four toggles (logic parameter LOCKED_GEAR). ss then locked, with early in 56 %
+       of the judged periods and a -41.2 dBc spur. tt toggled (early in 78 %), but the
+       correction drifted 18.0 ps over the trend window against 12.5, so it is still counted
+       unlocked. ff and ratios 6 and 7 were not rerun with it before CI.
 
 Oscillator bench cost
 ---------------------

@@ -37,40 +37,38 @@ switch in the period before.
 
 Every figure below comes from the schematic with estimated wire loads, or from the model fed
 with block figures measured on that schematic. No block is drawn yet, so no figure comes from an
-extracted layout. Unless a table says otherwise, its figures come from the clean-clone CI run of
-commit "Give the inject and power-up benches time-outs that hold on an oversubscribed machine"
-(`signoff run signoff/ullic.toml`, recorded under CI time below). The loop, osc, inject, detector
-and power-up figures are the same as in the CI run of the earlier commit "Take the model tables
-from the bench after the gate and refd changes", because those blocks have not changed since.
-CI reruns every bench on each landing, and its log holds the figures of that landing.
+extracted layout. Each table names its runs. CI reruns every bench on each landing, and its log
+holds the figures of that landing.
 
 ### Closed loop (loop bench, schematic)
 
-| Corner | Ratio | Output (MHz) | Locked | Detector early (% of judged periods) | div - refd (ps) | Spur (dBc), at most -30 | Power (mW), at most 12 | Trend (ps) |
+The runs below are development runs of this landing's tree, at ratio 8
+(`signoff sim signoff/ullic.toml loop --corner C --at ratio=8`), each started a sixteenth of a
+period behind in the locked preset. The 1/64 LSB start is the one that CI runs. In every run the
+first pulse passed the ring's window in the first period of injection, hit was high after every
+pulse, and en held through the run.
+
+| Corner | Start gear (LSB) | Locked | Detector early (% of judged periods) | div - refd (ps) | Correction (ps) | Trend (ps), under 12.5 | Spur (dBc), at most -30 | Power (mW), at most 12 |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 6 | 600 | 0 (missed) | 0 | +17.0 | -44.1 | 4.98 | 13.2 |
-| tt, 1.8 V, 27 C | 7 | 700 | 1 | 22 | +3.2 | -42.5 | 5.27 | 10.1 |
-| tt, 1.8 V, 27 C | 8 | 800 | 0 (missed) | 100 | -3.8 | -46.0 | 5.46 | 11.0 |
-| ss, 1.71 V, 105 C | 8 | 800 | 0 (missed) | 100 | -9.5 | -45.7 | 4.42 | 3.0 |
-| ff, 1.89 V, -40 C | 8 | 800 | 0 (missed) | 100 | -6.7 | -45.4 | 7.05 | 0.4 |
+| tt, 1.8 V, 27 C | 1/64 | 0 (missed) | 78 | -10.6 | -2.2 | 18.0 | -43.5 | 6.26 |
+| ss, 1.71 V, 105 C | 1/64 | 1 | 56 | -1.3 | 11.6 | 4.1 | -41.2 | 5.04 |
+| tt, 1.8 V, 27 C | 1/256 | 0 (missed) | 100 | -6.5 | -2.3 | 10.6 | -43.7 | 6.26 |
+| ss, 1.71 V, 105 C | 1/256 | 0 (missed) | 100 | -18.9 | 4.2 | 7.5 | -44.1 | 5.04 |
 
 A run is locked only if the detector gives each decision in at least an eighth of the judged
-periods. Only ratio 7 does so. In the other runs div stays 3.8 to 17 ps from refd, and the code
-is still walking at the fine step when the 75-period run ends, because a step of the ring's phase
-moves the pulled crossing's divided edge by only about (1 - beta) of it. The spur is read while
-the code walks, so it is not yet the spur of the settled loop.
+periods and the correction's drift over the trend window is under 1 % of an output period. At
+the fine step the code needs 40 to 80 periods to walk the ring's frequency to the detector's
+zero, longer than the run. The 1/64 LSB start gets there, and ss locked, but at tt its limit
+cycle still moved the correction by 18 ps over the trend window. ff and the ratios 6 and 7 are
+in "How the loop bench works" below, from the 1/256 LSB start with a 3 fF converter dummy: ff
+locked, and ratios 6 and 7 stayed one-sided, because refd is one replica for every ratio.
 
 ![Lock transient](doc/lock_transient.png)
 
-The lock transient above is the tt, ratio 8 run: the detector error, the per-period correction and
-the DAC code, with the trend window shaded light and the judged window dark.
-
-Every row comes from the loop bench in the clean-clone CI run. The development runs at ratio 8
-(`signoff sim signoff/ullic.toml loop --corner C --at ratio=8`) on the same version gave the same
-figures. Each run starts in lock with
-the ring 90 to 96 degrees behind the reference. The trend is the fitted drift of the per-period
-correction over the 32 periods before the judged window, against a bound of 1 % of an output
-period. The power is that of every analog block, with the spine buffer driving 200 fF.
+The lock transient above is from an earlier version (tt, ratio 8, before the shadow stage): the
+detector error, the per-period correction and the DAC code, with the trend window shaded light
+and the judged window dark. The power is that of every analog block, with the spine buffer
+driving 200 fF.
 
 ### Free-running ring (osc bench, schematic)
 
@@ -272,37 +270,23 @@ between the two phases around it, crosses half supply, which works for a window 
 pulse moves the ring through the measured response wherever the divider's win passes it, and hit
 follows the flag alone.
 
-| Corner | Deterministic jitter (ps), at most 12 | Total bounded jitter (ps) | Cold start to lock at ratios 6, 7 and 8 (us), at most 20 | Code margin (codes), at least 1 | Start phases that miss lock, of 48 |
-|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 6.01 | 81.0 | 18.84, 19.52, 28.96 (missed) | 6 | 0 |
-| ss, 1.71 V, 105 C | 1915 (missed) | 155530 | 20.87 (missed), 17.90, 15.82 | 0 (missed) | 34 (missed) |
-| ff, 1.89 V, -40 C | 5.37 | 76.5 | 16.11, 16.07, 17.53 | 8 | 0 |
+The committed tables and the figures below come from the model bench on the merged tree (shadow
+stage, refd at the loop's zero), run as `signoff sim signoff/ullic.toml model --corner C` at each
+corner and written by `python3 -m ullic.tables`, as `make model-tables` does.
 
-The free-running tables are scaled to the ring with its converters. The free-running runs load
-the shadow and stage 2 with stand-ins, and the injection deck with the real converters settled
-0.8 to 3.8 % faster. Each band is scaled by the nearest band in which a ratio's deck settled.
-
-The model's lock point is set by the referred skew, which is far from the response's restoring
-zero. The zeros below were read from the committed tables by a short script that is not kept.
-
-| Corner | Ratio | Referred skew (ps) | Restoring zero, ring ahead by (ps) | Lock, lag behind the pulse (periods) | Pulse's advance at lock (ps a period) | Gate flag rises at lags (periods) |
+| Corner | Deterministic jitter (ps), at most 12 | Total bounded jitter (ps) | Cold start to lock at ratios 6, 7 and 8 (us), at most 20 | Code margin (codes), at least 1 | Start phases that miss lock, of 48 | Referred skew at ratios 6, 7 and 8 (ps) |
 |---|---|---|---|---|---|---|
-| tt | 6 | -54.7 | 28.5 | +0.033 | 74.4 | -0.213 to +0.320 |
-| tt | 7 | -58.3 | 38.2 | +0.041 | 86.2 | -0.226 to +0.288 |
-| tt | 8 | -59.9 | 43.2 | +0.048 | 97.3 | -0.261 to +0.260 |
-| ss | 6 | -70.0 | 36.6 | +0.042 | 103.2 | -0.271 to +0.257 |
-| ss | 7 | -79.4 | 50.5 | +0.056 | 120.7 | -0.291 to +0.228 |
-| ss | 8 | -87.8 | none | -0.325 | 197.9 | -0.327 to +0.196 |
-| ff | 6 | -66.9 | 27.0 | +0.040 | 82.6 | -0.160 to +0.355 |
-| ff | 7 | -66.5 | 32.4 | +0.047 | 88.9 | -0.180 to +0.331 |
-| ff | 8 | -62.4 | 36.7 | +0.050 | 92.7 | -0.212 to +0.320 |
+| tt, 1.8 V, 27 C | 7.44 | 23.3 | 17.87, 17.82, none in 30 (missed) | 2 | 0 | +53.4, +49.6, +47.4 |
+| ss, 1.71 V, 105 C | 43.6 (missed) | 57.7 | none in 30, 19.06, none in 30 (missed) | 0 (missed) | 40 (missed) | +71.4, +61.3, +53.1 |
+| ff, 1.89 V, -40 C | 11.19 | 19.0 | 17.96, 20.43, 21.55 (missed) | 13 | 0 | +18.8 to +21.5 |
 
-refd comes 83 to 130 ps too late, because pulsegen still adds the allowance for the pulled
-crossing's late converter edge. The plan allows 25 ps. At ss, ratio 8 the pulse advances the ring
-at every lag, so the lock slides a third of a period ahead of the crossing, which sets the ss
-jitter, capture and code margin. Pulses at the window's edges still move the ring by up to
-224 ps while the gate flag stays below half supply, and the model counts them as missed hits.
-`doc/failures.rst` (Model on the shadow stage) has each of these.
+The model refers the detector's zero 19 to 71 ps from the ring's phase before injection, while
+the transistor loop balances with div within about 10 ps of refd and a per-period correction of
+a few ps (loop bench). The model and the loop therefore still disagree on the lock point, and
+the cold-start, capture and logic-bench figures rest on the model's figure. Finding which of the
+bench's timing runs carries the difference is the next step. An earlier run of this bench, with
+refd still carrying the pulled crossing's allowance, gave a skew of -55 to -88 ps and 1915 ps of
+jitter at ss (`doc/failures.rst`, Model on the shadow stage).
 
 ![Acquisition in the model](doc/model_acquisition.png)
 
@@ -470,7 +454,8 @@ ngspice's d_cosim. Every run takes its models and cells from the sign-off comman
    arrives a sixteenth of an output period before a rising shadow crossing. The ring therefore
    starts that far behind the reference, inside the range over which the injection restores.
 3. The logic is compiled with the locked preset: ratio, band, code and fraction, one divider sync,
-   then lock at the fine step with inj_en and en high. The first missed hit, another count or a
+   then lock at the 1/64 LSB gear with inj_en and en high. As in acquisition, the gear shifts to
+   1/256 LSB after four toggles, loading the mean of the last two toggle values. The first missed hit, another count or a
    code at 0 or 63 still clears lock and closes en. idac's filter nodes start at the level that
    the dithered fraction holds.
 4. sync, inj_en and en reach the analog top through buffers of kit transistors, the codes through
@@ -491,9 +476,10 @@ ngspice's d_cosim. Every run takes its models and cells from the sign-off comman
 7. `spur_dbc` comes from the rising edges of clk_out over the judged window (`ullic/spur.py`), and
    `power_mw` from the supply current over the same window.
 
-The typical run at ratio 8 then goes on for 64 periods after a 0.1 % step of the reference
-frequency, and gives `model_err_pct` (row model_agreement). `ULLIC_LOOP_STEP=1` (`make
-agreement`) takes the step at another corner, and `ULLIC_LOOP_STEP=0` leaves it out. The
+With `ULLIC_LOOP_STEP=1` (`make agreement CORNER=tt`) the run goes on for 64 periods after a
+0.1 % step of the reference frequency, and gives `model_err_pct` (row model_agreement). CI
+leaves the step out, because its 64 periods and the model's block runs add about 20
+core-minutes, which the 2-core budget can't take yet, so the row stays listed. The
 model bench's block runs (`ullic/bench_model.py`, the same measurements as the model bench at
 that corner) start beside the transistor run, and the model is fitted from them. The model
 starts from the transistors' state at the first pulse after the step: the accumulator's value,
@@ -506,8 +492,9 @@ step itself in LSBs at the lock code, about 0.2 LSB at tt. `model_err_pct` is 10
 larger of two differences over the 64 periods: the mean absolute difference between the two
 accumulators' moves, and the difference between the two mean corrections.
 
-The runs below start T/16 behind (`signoff sim signoff/ullic.toml loop --corner C --at
-ratio=N`, schematic). The first tt run at ratio 8 and the ss, ff and tt ratio 6 and 7 runs were
+The runs below start T/16 behind at the 1/256 LSB gear, with the step at tt ratio 8
+(`signoff sim signoff/ullic.toml loop --corner C --at ratio=N`, schematic, development runs
+before the 1/64 LSB start and before the logic's two-edge DAC set). The first tt run at ratio 8 and the ss, ff and tt ratio 6 and 7 runs were
 made with a 3 fF converter dummy on stages 1, 3 and 4. The dummy went back to 5 fF afterwards,
 because the osc bench gave 0.1503 %/% at ff, 105 C with it, so only the second tt run at ratio 8
 is of this version. In every run the first pulse passed the ring's window in the first period of
