@@ -281,9 +281,8 @@ by running CI on a clean clone. The figures in the last column come from the run
      - Medium
      - Loop runs are 75 periods, and the narrow-switch fault stays out of the configuration while
        its row is unmet.
-     - The whole CI run's time, recorded in the README. The last run used 217 CPU-minutes with
-       development runs on the machine (195 on an unloaded machine before the per-ratio model
-       bench), so the 2-core figure of about 109 minutes is over the 100-minute limit. Open.
+     - The whole CI run's time, recorded in the README. The last run used 151 CPU-minutes, so
+       about 76 minutes on 2 cores, added up from its CPU time.
 
 Review of the second landing
 ----------------------------
@@ -312,10 +311,10 @@ model fed with schematic blocks.
      - A shadow of stage 4 (a fifth delay cell driven by stage 3, loaded like stage 4, never
        shorted) clocks the divider. refd copies the switch driver and is placed at the
        loop's restoring zero.
-     - Rows lock, lock_typical, reference_spur and reference_spur_typical (loop bench). At
-       ratio 8 the detector balanced at ff and in one of two tt runs. At ss, and at tt ratios
-       6 and 7, the code was still walking 10 to 28 ps from the detector's zero when the run
-       ended. Listed.
+     - Rows lock, lock_typical, reference_spur and reference_spur_typical (loop bench). In the
+       clean-clone CI run ss and ff locked at ratio 8 and tt at ratio 6; at tt ratio 8 the
+       correction still drifted 18 ps over the trend window, and at ratio 7 the detector stayed
+       early. Spurs -36.0 to -45.5 dBc. lock and lock_typical listed.
    * - R14
      - The window passes pulses over half a period, where the phase response pushes the ring
        the wrong way.
@@ -347,7 +346,8 @@ model fed with schematic blocks.
      - The osc bench's ripple tones share one transient, run in both polarities. The model
        bench measures only what the model reads. Loop runs start a sixteenth behind with 3
        pull-in periods.
-     - The whole CI run's CPU and wall time, recorded in the README.
+     - The whole CI run's CPU and wall time, recorded in the README: 151 CPU-minutes and 21
+       minutes on 8 cores, so about 76 minutes on 2 (added up from the CPU time).
    * - R18
      - The logic bench's mode-change cases never reach their own checks.
      - High

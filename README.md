@@ -37,52 +37,55 @@ switch in the period before.
 
 Every figure below comes from the schematic with estimated wire loads, or from the model fed
 with block figures measured on that schematic. No block is drawn yet, so no figure comes from an
-extracted layout. Each table names its runs. CI reruns every bench on each landing, and its log
-holds the figures of that landing.
+extracted layout. Unless a table says otherwise, its figures come from the clean-clone CI run of commit "Bring the pending rows, the loop and model results and the loop bench's description to the merged tree's development runs" (`signoff run signoff/ullic.toml`, recorded under CI time below). CI reruns every
+bench on each landing, and its log holds the figures of that landing.
 
 ### Closed loop (loop bench, schematic)
 
-The runs below are development runs of this landing's tree, at ratio 8
-(`signoff sim signoff/ullic.toml loop --corner C --at ratio=8`), each started a sixteenth of a
-period behind in the locked preset. The 1/64 LSB start is the one that CI runs. In every run the
-first pulse passed the ring's window in the first period of injection, hit was high after every
-pulse, and en held through the run.
+Each run starts a sixteenth of a period behind in the locked preset at the 1/64 LSB gear. In
+every run the first pulse passed the ring's window in the first period of injection, hit was high
+after every pulse, and en held through the run.
 
-| Corner | Start gear (LSB) | Locked | Detector early (% of judged periods) | div - refd (ps) | Correction (ps) | Trend (ps), under 12.5 | Spur (dBc), at most -30 | Power (mW), at most 12 |
+| Corner | Ratio | Locked | Detector early (% of judged periods) | div - refd (ps) | Correction (ps) | Trend (ps), under 1 % of Tout | Spur (dBc), at most -30 | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1/64 | 0 (missed) | 78 | -10.6 | -2.2 | 18.0 | -43.5 | 6.26 |
-| ss, 1.71 V, 105 C | 1/64 | 1 | 56 | -1.3 | 11.6 | 4.1 | -41.2 | 5.04 |
-| tt, 1.8 V, 27 C | 1/256 | 0 (missed) | 100 | -6.5 | -2.3 | 10.6 | -43.7 | 6.26 |
-| ss, 1.71 V, 105 C | 1/256 | 0 (missed) | 100 | -18.9 | 4.2 | 7.5 | -44.1 | 5.04 |
+| tt, 1.8 V, 27 C | 6 | 1 | 75 | -16.2 | -20.8 | 14.6 (bound 16.7) | -36.0 | 5.75 |
+| tt, 1.8 V, 27 C | 7 | 0 (missed) | 100 | -19.8 | -12.7 | 18.9 (bound 14.3) | -37.1 | 6.06 |
+| tt, 1.8 V, 27 C | 8 | 0 (missed) | 78 | -10.6 | -2.2 | 18.0 (bound 12.5) | -43.5 | 6.26, at most 12 |
+| ss, 1.71 V, 105 C | 8 | 1 | 56 | -1.3 | 11.6 | 4.1 (bound 12.5) | -41.2 | 5.04 |
+| ff, 1.89 V, -40 C | 8 | 1 | 88 | -3.4 | 7.3 | 0.4 (bound 12.5) | -45.5 | 8.14 |
 
-A run is locked only if the detector gives each decision in at least an eighth of the judged
-periods and the correction's drift over the trend window is under 1 % of an output period. At
-the fine step the code needs 40 to 80 periods to walk the ring's frequency to the detector's
-zero, longer than the run. The 1/64 LSB start gets there, and ss locked, but at tt its limit
-cycle still moved the correction by 18 ps over the trend window. ff and the ratios 6 and 7 are
-in "How the loop bench works" below, from the 1/256 LSB start with a 3 fF converter dummy: ff
-locked, and ratios 6 and 7 stayed one-sided, because refd is one replica for every ratio.
+div - refd and the correction are means over the 32 judged periods. A run is locked only if the
+detector gives each decision in at least an eighth of the judged periods and the correction's
+fitted drift over the 32 periods before them is under 1 % of an output period. At tt, ratio 8
+the detector toggled, but the 1/64 LSB gear's limit cycle still moved the correction by 18 ps
+over the trend window. At ratio 7 the detector stayed early, 20 ps from refd, because refd is one
+replica for every ratio while the loop's zero moves with the band. Started at the fine step
+instead, tt and ss at ratio 8 stayed one-sided: the code needs 40 to 80 periods at 1/256 LSB to
+reach the detector's zero (development runs, `doc/failures.rst`, Shadow stage and refd).
 
-![Lock transient](doc/lock_transient.png)
+![Lock transient at ss](doc/lock_transient_ss.png)
 
-The lock transient above is from an earlier version (tt, ratio 8, before the shadow stage): the
-detector error, the per-period correction and the DAC code, with the trend window shaded light
-and the judged window dark. The power is that of every analog block, with the spine buffer
-driving 200 fF.
+![Lock transient at tt](doc/lock_transient.png)
+
+The lock transients above are the ss and tt runs at ratio 8 of the CI run in the table, as the
+loop bench draws them (`lock.png` in each run folder): div - refd, the per-period correction and
+the DAC code, with the trend window shaded light and the judged window dark. At ss the
+correction still swings between 6 and 14 ps in a slow cycle while the detector toggles. The
+power is that of every analog block, with the spine buffer driving 200 fF.
 
 ### Free-running ring (osc bench, schematic)
 
-| Corner | Temp (C) | f_low (MHz), at most 600 | f_high (MHz), at least 800 | Band overlap (%), at least 3 | Static supply sensitivity (%/%), at most 0.15 | Band 4, code 32 (MHz), stretch 560 to 840 |
-|---|---|---|---|---|---|---|
-| tt | -40 | 395.4 | 1251.7 | 12.39 | 0.096 | 714.2 |
-| tt | 27 | 382.3 | 1189.5 | 13.32 | 0.053 | 693.7 |
-| tt | 105 | 362.8 | 1100.5 | 13.16 | 0.106 | 659.0 |
-| ss, 1.71 V | -40 | 298.5 | 944.9 | 8.72 | 0.133 | 536.1 (missed) |
-| ss, 1.71 V | 27 | 288.2 | 899.9 | 10.32 | 0.097 | 522.0 (missed) |
-| ss, 1.71 V | 105 | 272.4 | 832.2 | 10.67 | 0.083 | 495.7 (missed) |
-| ff, 1.89 V | -40 | 551.1 | 1710.6 | 15.69 | 0.057 | 994.8 (missed) |
-| ff, 1.89 V | 27 | 535.3 | 1622.6 | 15.86 | 0.086 | 966.1 (missed) |
-| ff, 1.89 V | 105 | 512.7 | 1505.8 | 15.16 | 0.145 | 922.2 (missed) |
+| Corner | Temp (C) | f_low (MHz), at most 600 | f_high (MHz), at least 800 | Band overlap (%), at least 3 | Static supply sensitivity (%/%), at most 0.15 | Band 4, code 32 (MHz), stretch 560 to 840 | Dynamic supply sensitivity (%/%), at most 0.04 |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 391.9 | 1228.4 | 12.53 | 0.093 | 704.9 | 0.124 (missed) |
+| tt | 27 | 378.6 | 1165.5 | 13.44 | 0.056 | 683.6 | 0.075 (missed) |
+| tt | 105 | 358.9 | 1076.5 | 13.29 | 0.108 | 648.4 | 0.065 (missed) |
+| ss, 1.71 V | -40 | 297.9 | 939.4 | 8.67 | 0.131 | 534.0 (missed) | 0.046 (missed) |
+| ss, 1.71 V | 27 | 287.3 | 893.3 | 10.29 | 0.094 | 519.3 (missed) | 0.072 (missed) |
+| ss, 1.71 V | 105 | 271.3 | 824.7 | 10.64 | 0.087 | 492.4 (missed) | 0.129 (missed) |
+| ff, 1.89 V | -40 | 541.7 | 1653.2 | 15.99 | 0.054 | 970.4 (missed) | 0.138 (missed) |
+| ff, 1.89 V | 27 | 525.7 | 1565.8 | 16.16 | 0.086 | 940.9 (missed) | 0.077 (missed) |
+| ff, 1.89 V | 105 | 502.9 | 1450.5 | 15.46 | 0.147 | 896.6 (missed) | 0.035 |
 
 The band step is about 18 % and the DAC spans about 33 %, so one DAC LSB is about 0.5 % of
 frequency. Each band is stepped at about 1/75 of its fastest period at tt (12 ps in band 7, 12 %
@@ -93,8 +96,8 @@ most 0.09 %, the overlap by 0.01 points and the static sensitivity by less than 
 The same runs (`signoff sim signoff/ullic.toml osc --corner C`) also measure the dynamic supply
 sensitivity, (df/f)/(dV/V) for 10 mV peak to peak of ripple at 1, 2, 5, 10 and 15 MHz, in the band
 nearest 800 MHz at code 32. The figure of the row is the worst frequency, against the project's
-own bound of 0.04 %/%. It is missed and listed in `signoff/pending`. In the CI run above it was
-0.064 to 0.139 %/% over the nine points, read with the earlier method described next.
+own bound of 0.04 %/%. It is missed and listed in `signoff/pending`: 0.035 to 0.138 %/% over the
+nine points in the table above, read with the method described next.
 
 The five tones are applied together, each 1.3 mV peak, so the summed ripple peaks at 5.0 mV, as
 far as the single 10 mV peak-to-peak tone of the row. Each tone has whole periods in a 1 us window
@@ -149,16 +152,17 @@ folder).
 
 | Corner | Temp (C) | beta, 0.5 to 0.6 | Kick (ps) | Wrong pull (ps), at most 10 | Well above the low-level reference (mV), at most 350 | Junction current at 105 C (uA) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 0.780 (missed) | 38.9 | 0.2 | 271 | |
-| tt | 105 | 0.737 (missed) | 27.5 | 0.7 | 271 | 0.000 |
-| ss, 1.71 V | -40 | 0.620 (missed) | 25.0 | 0.4 | 257 | |
-| ss, 1.71 V | 105 | 0.667 (missed) | 20.6 | 1.1 | 258 | 0.000 |
-| ff, 1.89 V | -40 | 0.826 (missed) | 46.2 | 0.6 | 284 | |
-| ff, 1.89 V | 105 | 0.741 (missed) | 30.3 | 0.9 | 285 | 0.000 |
+| tt | -40 | 0.796 (missed) | 39.2 | 0.29 | 270 |  |
+| tt | 105 | 0.772 (missed) | 30.8 | 1.13 | 271 | 0.000 |
+| ss, 1.71 V | -40 | 0.625 (missed) | 25.3 | 0.38 | 257 |  |
+| ss, 1.71 V | 105 | 0.660 (missed) | 21.1 | 0.92 | 258 | 0.000 |
+| ff, 1.89 V | -40 | 0.840 (missed) | 46.7 | 0.57 | 284 |  |
+| ff, 1.89 V | 105 | 0.761 (missed) | 30.4 | 0.89 | 285 | 0.000 |
 
 ![Phase response](doc/phase_response.png)
 
-`doc/phase_response.png` is drawn by `make doc-plots` from these runs.
+`doc/phase_response.png` is drawn by `make doc-plots` from the inject runs of an earlier version,
+before the shadow stage.
 
 The switch is still the landed transmission gate, in which a pfet_01v8_lvt carries the
 injection. An nfet_01v8_lvt switch with a boosted gate and a well derived from the swing
@@ -233,9 +237,9 @@ reference periods.
 
 | Corner | -40 C (ns) | 105 C (ns) |
 |---|---|---|
-| tt | 940 | 700 |
+| tt | 940 | 740 |
 | ss, 1.71 V | 1260 | 1020 |
-| ff, 1.89 V | 700 | 460 |
+| ff, 1.89 V | 660 | 460 |
 
 A supply ramp leaves the low-level reference near half the supply and the supply trim's copy
 short of its diode, and both would take about a microsecond to settle. The bias controller
@@ -243,14 +247,12 @@ therefore holds them at their dividers' levels until vbn is up. At ss and -40 C 
 waits on idac's filter, whose nodes charge from 0 V, and 1260 ns is inside the 1.5 us settling
 wait of the sequencer.
 
-With the shadow of stage 4 the bench reads the ring on the shadow's outputs (dp, dn). It then gave
-900 ns at tt and 1340 ns at ss, both at -40 C (`signoff sim signoff/ullic.toml powerup --corner C
---at temp=-40`, schematic). The 105 C and ff points have not been run on this version. The run
+With the shadow of stage 4 the bench reads the ring on the shadow's outputs (dp, dn). The run
 stays at 300 reference periods, because the ring's frequency still creeps up after the start (at
-ss, -40 C from 515.4 MHz at 2.22 us to 520.4 MHz at 2.86 us). The same run judged at 240 periods
-read 1220 ns, and with a looser reltol it read 1260 ns, so neither cut was taken. The ss, -40 C
-figure may itself still read a little early, because the frequency moves by about 0.05 % over the
-last 160 ns of the run.
+ss, -40 C from 515.4 MHz at 2.22 us to 520.4 MHz at 2.86 us in a development run). The same run
+judged at 240 periods read 1220 ns, and with a looser reltol it read 1260 ns against 1340 ns, so
+neither cut was taken. In that development run the ss, -40 C figure was 1340 ns, against 1260 ns
+in the CI run above, so the figure at that point moves by about 80 ns between runs.
 
 ### Model (model bench, schematic blocks)
 
@@ -348,8 +350,8 @@ settled.
 | ff | 7 | 17.58 | +0.258 | 0.75 | 48 |
 | ff | 8 | 18.55 | +0.252 | 0.67 | 48 |
 
-The figures above come from the logic bench on the committed per-ratio tables (model bench,
-schematic), which were made before the divider took the shadow stage. A gain of 48
+The figures above come from the logic bench on the per-ratio tables made before the divider
+took the shadow stage (model bench, schematic), in a development run. A gain of 48
 is the register's, used where the count moved by less than four. Over all 18 cold starts the
 residual lies between 0.002 and 0.364 %. The case dac_set_targets runs from reset to injection on
 at ratio 8 for rings 6 % slow to 6 % fast in steps of 2 %, at every corner, and its worst residual
@@ -358,8 +360,11 @@ the first period whose pulse is judged with the window shut. After a slip the lo
 the held band and code in 6.72 us, after the 25 % jump it retries, searches again and relocks
 in 23.82 us, and after the ratio change it relocks at ratio 6 in 17.97 us.
 
-Two cases fail and are on the bench's list of known misses, so the row logic_bench is met. The
-case that starts acquisition at the 1/4 LSB gear (tt, ratio 7) locks after 20.93 us, because
+On those tables two cases failed and were on the bench's list of known misses, so the row
+logic_bench was met. On the shadow stage's committed tables, in the clean-clone CI run, 13 cases
+off the list fail, each a lock after more than 20 us or no lock within 3000 periods, for the
+model's referred skew given in the Model section. The row and the fault search_sense are listed
+in `signoff/pending`. On the earlier tables the case that starts acquisition at the 1/4 LSB gear (tt, ratio 7) locked after 20.93 us, because
 that gear's limit cycle swings the ring past the pull-in and it slips. The target midway between
 bands 4 and 5 (tt, ratio 8) locks after 22.23 us, although the DAC set leaves it 0.002 % off,
 because the tables' window still passes pulses over the whole output period and pulses ahead of
@@ -370,33 +375,25 @@ was not run through `signoff run`.
 ## CI time
 
 CI runs every bench at every corner through `signoff run`. The last whole `.ci/run` on a clean
-clone with an empty HOME (commit "Give the inject and power-up benches time-outs that hold on an
-oversubscribed machine") ended SIGNOFF OPEN with exit 0 after 36 minutes 9 seconds on this 8-core
-machine, over the 30-minute aim. It used 217 minutes of CPU (12926 s user and 119 s system, from
-`/usr/bin/time`), so a 2-core machine needs at least 109 minutes, added up from that CPU time and
-not run under two cores. That is over the 100-minute limit, though under CI's 120. Five loop runs
-of a development branch shared the machine during the first and last quarter of an hour of that
-run, so its wall times, and to a smaller degree its CPU time, are inflated. The run before it, on
-an unloaded machine, used 195 minutes of CPU, and the per-ratio model bench adds about 6. The
-whole run must still be cut by at least a tenth.
+clone with an empty HOME (commit "Bring the pending rows, the loop and model results and the
+loop bench's description to the merged tree's development runs") ended SIGNOFF OPEN with exit 0
+after 21 minutes 4 seconds on this 8-core machine, inside the 30-minute aim, with nothing else
+running. It used 151 minutes of CPU (9002 s user and 52 s system, from `/usr/bin/time`), so a
+2-core machine needs about 76 minutes, added up from that CPU time and not run under two cores.
+That is under the 100-minute limit.
 
-The benches' runs took, added up and longest (wall time, with the load above): loop 100.6
-minutes (23.7), osc 67.8 (10.5), model 44.7 (15.6), inject 20.7 (3.7) and power-up 18.0 (4.1).
-Each bench's time-out is at least twice its longest run: loop 50 minutes, model 35, osc 18,
-power-up 16, inject 16, logic 3 and bbpd 2. The osc time-out was raised from 18 to 24 minutes
-after this run, whose longest osc run took 10.5 minutes, and is back at 18 since the bench was
-cut (below). The run before this one, of commit "Record the trial
-starts at coarser steps", ended SIGNOFF FAIL because the inject bench at ss and 105 C passed its
-8-minute time-out while the same five development runs loaded the machine, and the inject and
-power-up time-outs were raised to 16 minutes.
+The benches' runs took, added up and longest (wall time on the 8-core machine, from the run
+folders' first and last files): loop 57.9 minutes (13.6), osc 33.7 (5.0), model 19.5 (6.5),
+power-up 15.6 (3.6), inject 15.3 (2.7) and logic 0.6. The faults took 28 s. Each bench's time-out
+is at least twice its longest run: loop 40 minutes, model 35, osc 18, power-up 16, inject 16,
+logic 3 and bbpd 2. The whole run before it (217 minutes of CPU, 36 minutes of wall time) came
+down through the osc bench's ripple tones in one transient in both polarities, the model bench's
+shorter injected runs, and loop runs of 72 periods started a sixteenth behind with no frequency
+step. The step comparison (`make agreement`) would add about 20 core-minutes, so CI leaves it
+out and row model_agreement stays listed.
 
-The osc bench has since been cut, and no whole CI run has been made with it yet. Its CPU time
-for one run (`/usr/bin/time` around `signoff sim signoff/ullic.toml osc --corner C --at temp=27`, with
-other runs on the machine) is in the table below. Runs at ff, -40 C and ss, 105 C took 324 and
-299 s of CPU and at most 6.5 minutes of wall time. At the same share the earlier bench's longest CI
-run of 10.5 minutes would take about 8.5, so the osc time-out is now 18 minutes. The power-up
-bench's run was not cut (see Detector and power-up benches in the design failures), and its
-time-out stays at 16 minutes.
+The osc bench's cost for one run before and after its rework (`/usr/bin/time` around
+`signoff sim signoff/ullic.toml osc --corner C --at temp=27`, with other runs on the machine):
 
 | Bench and corner | Before, CPU (s) | Before, wall (min) | After, CPU (s) | After, wall (min) |
 |---|---|---|---|---|
@@ -405,12 +402,8 @@ time-out stays at 16 minutes.
 | power-up, tt, -40 C | 226 | 4.3 | 214 | 4.1 |
 | power-up, ss, 1.71 V, -40 C | 160 | 2.9 | 171 | 3.5 |
 
-The power-up deck is the same before and after, apart from the names of the ring's probes. The
-tt run before stopped in its analysis after the whole transient, because it probed nets that the
-shadow had renamed (see the design failures).
-
-Scaled by these shares, the nine osc runs of the last clean-clone CI run would take about 52
-core-minutes in place of 67.8. That figure is added up and was not measured in a whole CI run.
+The power-up deck is the same before and after, apart from the names of the ring's probes, and
+its run was not cut (see Detector and power-up benches in the design failures).
 
 ## Running it
 
@@ -436,7 +429,9 @@ Other targets: `make osc CORNER=ss` runs the oscillator bench at one corner, `ma
 the injection at tt, ss and ff at -40 and 105 C, `make agreement CORNER=tt` runs the loop with a
 0.1 % reference step after its judged window and compares it with the model, `make model-tables`
 regenerates the model's committed tables, `make tuning` redraws the tuning curves, and
-`make cosim` runs the logic alone in ngspice.
+`make cosim` runs the logic alone in ngspice. `make cosim` fails on this version: its checks
+still expect the first loop's logic (a 1/4 LSB first gear, 1/128 LSB after eight toggles, the
+old trim register), and were not brought to the present logic.
 
 ## How the loop bench works
 
