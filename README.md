@@ -295,7 +295,9 @@ jitter at ss (`doc/failures.rst`, Model on the shadow stage).
 The plot shows the model's acquisition at tt and ratio 8 from divider sync to lock, with the ring
 a quarter period behind and the tables of an earlier version (`make doc-plots`). The full cold
 start from reset runs the RTL around the model in the model bench. The step comparison with the
-transistors (`make agreement`, row model_agreement) was not rerun on this version.
+transistors (`make agreement`, row model_agreement) gave 22.2 % against 20 at tt, ratio 8, on the
+shadow stage before the loop's 1/64 LSB start, and was not rerun after it (see How the loop bench
+works).
 
 The bench's cost was cut by leaving the divider and the spine out of the injected runs (the
 detector stays as refd's load), ending each injected run six periods after the crossing, timing
