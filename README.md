@@ -376,19 +376,26 @@ was not run through `signoff run`.
 
 ## CI time
 
-CI runs every bench at every corner through `signoff run`. The last whole `.ci/run` on a clean
-clone with an empty HOME (commit "Bring the pending rows, the loop and model results and the
-loop bench's description to the merged tree's development runs") ended SIGNOFF OPEN with exit 0
-after 21 minutes 4 seconds on this 8-core machine, inside the 30-minute aim, with nothing else
-running. It used 151 minutes of CPU (9002 s user and 52 s system, from `/usr/bin/time`), so a
-2-core machine needs about 76 minutes, added up from that CPU time and not run under two cores.
-That is under the 100-minute limit.
+CI runs every bench at every corner through `signoff run`. A whole `.ci/run` on a clean clone
+with an empty HOME (commit "Bring the pending rows, the loop and model results and the loop
+bench's description to the merged tree's development runs") ended SIGNOFF OPEN with exit 0 after
+21 minutes 4 seconds on this 8-core machine, inside the 30-minute aim, with nothing else
+running. It used 151 minutes of CPU (9002 s user and 52 s system, from `/usr/bin/time`). A second
+whole run on a clean clone of the later commit "List the finds outside the worked blocks as open
+items", which changed only documents and open items, gave the same figures and ended SIGNOFF
+OPEN with exit 0 after 25 minutes 43 seconds, using 186 minutes of CPU (11056 s user and 75 s
+system), also with nothing else of this project running. A 2-core machine therefore needs about
+76 to 93 minutes, added up from the two runs' CPU time and not run under two cores. That is
+under the 100-minute limit, but the second figure leaves little room for the noise, flow and
+ring benches still to come.
 
-The benches' runs took, added up and longest (wall time on the 8-core machine, from the run
-folders' first and last files): loop 57.9 minutes (13.6), osc 33.7 (5.0), model 19.5 (6.5),
+The first run's benches took, added up and longest (wall time on the 8-core machine, from the
+run folders' first and last files): loop 57.9 minutes (13.6), osc 33.7 (5.0), model 19.5 (6.5),
 power-up 15.6 (3.6), inject 15.3 (2.7) and logic 0.6. The faults took 28 s. Each bench's time-out
 is at least twice its longest run: loop 40 minutes, model 35, osc 18, power-up 16, inject 16,
-logic 3 and bbpd 2. The whole run before it (217 minutes of CPU, 36 minutes of wall time) came
+logic 3 and bbpd 2. In the second run the longest runs took 17.6 (loop), 8.6 (model), 5.9 (osc),
+3.9 (power-up), 3.5 (inject), 0.7 (logic) and 0.3 minutes (bbpd), each under half its time-out.
+The whole run before these two (217 minutes of CPU, 36 minutes of wall time) came
 down through the osc bench's ripple tones in one transient in both polarities, the model bench's
 shorter injected runs, and loop runs of 72 periods started a sixteenth behind with no frequency
 step. The step comparison (`make agreement`) would add about 20 core-minutes, so CI leaves it
