@@ -168,7 +168,11 @@ The switch is still the landed transmission gate, in which a pfet_01v8_lvt carri
 injection. An nfet_01v8_lvt switch with a boosted gate and a well derived from the swing
 controller's reference was built and measured (beta 0.04 to 0.73, wrong pull under 0.3 ps, well
 198 to 241 mV above the reference), but in the loop it held the ring only loosely at ss, so it
-was not taken. `doc/failures.rst` records both.
+was not taken. `doc/failures.rst` records both. Three later attempts held the nfet's gate level with
+a replica servo (a fixed level, an ideal servo and a transistor servo, run on the inject bench's
+decks and the inject bench). None gave beta 0.5 to 0.6 at all six points (the transistor servo
+gave -0.169 to 0.740), so the transmission gate stays and the open item injection_switch_nfet is
+listed (nfet switch with a replica servo, in the design failures).
 
 The gate's driver and series poly have since been resized and its p-well is tapped at 0.4 vdd,
 which moved beta from 0.69 to 0.93 down to 0.62 to 0.83 and met the wrong pull and the well. A weaker gate
