@@ -923,6 +923,18 @@ schematic.
        the pulse.
      - Open, with the switch's strength at ss and refd. tests/test_capture.py lists the ss
        cases as misses.
+   * - The pending list and the README said that the model bench referred the detector's zero
+       19 to 71 ps from the ring's phase before injection, where the transistor loop balanced
+       within about 10 ps of it, and took that as the cause of the cold-start misses
+       (clean-clone CI run of commit "Bring the pending rows, the loop and model results and the
+       loop bench's description to the merged tree's development runs").
+     - The loop's figure was div - refd, which the loop holds near the detector's zero whatever
+       the lock point, not the shadow's lead over the pulse. Read from the same run's loop
+       rawfiles by a short script that is not kept, the lead at which div - refd crosses the
+       detector's zero is 54.4, 50.0 and 47.6 ps at tt ratios 6, 7 and 8, 55.9 ps at ss and
+       18.8 ps at ff, against the model bench's 53.4, 49.6, 47.4, 53.1 and 18.8 ps.
+     - The claim was withdrawn and the comparison is in the README's Model section. The misses
+       come from the phase response's weak delaying side and the DAC set.
    * - With both ripple tones (5 and 15 MHz, 50 mV pp each) in one 200 ns run, the dynamic supply
        sensitivity read 0.1217 %/% at 5 MHz at ff, against 0.1289 %/% from a 5 MHz run alone
        over the same span (1 % low at 15 MHz). With 25 mV a tone it read 0.1245 %/%. The checks

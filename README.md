@@ -286,13 +286,30 @@ corner and written by `python3 -m ullic.tables`, as `make model-tables` does.
 | ss, 1.71 V, 105 C | 43.6 (missed) | 57.7 | none in 30, 19.06, none in 30 (missed) | 0 (missed) | 40 (missed) | +71.4, +61.3, +53.1 |
 | ff, 1.89 V, -40 C | 11.19 | 19.0 | 17.96, 20.43, 21.55 (missed) | 13 | 0 | +18.8 to +21.5 |
 
-The model refers the detector's zero 19 to 71 ps from the ring's phase before injection, while
-the transistor loop balances with div within about 10 ps of refd and a per-period correction of
-a few ps (loop bench). The model and the loop therefore still disagree on the lock point, and
-the cold-start, capture and logic-bench figures rest on the model's figure. Finding which of the
-bench's timing runs carries the difference is the next step. An earlier run of this bench, with
-refd still carrying the pulled crossing's allowance, gave a skew of -55 to -88 ps and 1915 ps of
-jitter at ss (`doc/failures.rst`, Model on the shadow stage).
+The referred skew is the lead of the shadow's crossing over the pulse's centre at which the
+detector turns. The transistor loop agrees with it. In the rawfiles of the clean-clone CI run of
+commit "Bring the pending rows, the loop and model results and the loop bench's description to
+the merged tree's development runs" (loop bench, schematic), a straight fit of div - refd
+against that lead over each run's last 40 periods crosses the detector's zero (-1.5 ps) at the
+leads below, within 3 ps of the model bench's figure from the same run. The terms agree as well:
+crossing to div 280 to 287 ps in the loop against 282 to 288 ps in the model bench at tt, and
+refd 234.5 ps after the pulse's centre against 236.4 ps.
+
+| Point | Loop, lead at the detector's zero (ps) | Model bench, referred skew (ps) |
+|---|---|---|
+| tt, ratio 6 | 54.4 | 53.4 |
+| tt, ratio 7 | 50.0 | 49.6 |
+| tt, ratio 8 | 47.6 | 47.4 |
+| ss, ratio 8 | 55.9 | 53.1 |
+| ff, ratio 8 | 18.8 | 18.8 |
+
+The cold-start and capture misses therefore come from the phase response, not from the
+detector's zero. The injection advances the ring at almost every lag, and its delaying side
+reaches only about +8 ps a reference period at tt and +2 ps at ss (ratio 8). A ring that the DAC
+set leaves faster than that slides past the edge of the restoring range within a few periods.
+An earlier run of this bench, with refd still carrying the pulled crossing's allowance, gave a
+skew of -55 to -88 ps and 1915 ps of jitter at ss (`doc/failures.rst`, Model on the shadow
+stage).
 
 ![Acquisition in the model](doc/model_acquisition.png)
 
@@ -368,8 +385,9 @@ in 23.82 us, and after the ratio change it relocks at ratio 6 in 17.97 us.
 
 On those tables two cases failed and were on the bench's list of known misses, so the row
 logic_bench was met. On the shadow stage's committed tables, in the clean-clone CI run, 13 cases
-off the list fail, each a lock after more than 20 us or no lock within 3000 periods, for the
-model's referred skew given in the Model section. The row and the fault search_sense are listed
+off the list fail, each a lock after more than 20 us or no lock within 3000 periods, because
+the DAC set leaves the ring on the fast side of a phase response whose delaying side is weak
+(Model section). The row and the fault search_sense are listed
 in `signoff/pending`. On the earlier tables the case that starts acquisition at the 1/4 LSB gear (tt, ratio 7) locked after 20.93 us, because
 that gear's limit cycle swings the ring past the pull-in and it slips. The target midway between
 bands 4 and 5 (tt, ratio 8) locks after 22.23 us, although the DAC set leaves it 0.002 % off,
