@@ -12,7 +12,7 @@ module ullic_ctrl #(
   parameter bit         START_LOCKED    = 1'b0,
   parameter bit         EN_PRESET       = 1'b0,
   parameter int         SETTLE_PERIODS  = 150,
-  parameter logic [1:0] FIRST_GEAR      = 2'd1,
+  parameter logic [1:0] FIRST_GEAR      = 2'd3,
   parameter logic [1:0] LOCKED_GEAR     = 2'd3
 ) (
   input  logic       clk,
@@ -39,6 +39,7 @@ module ullic_ctrl #(
   localparam logic [3:0] ADDR_DAC      = 4'h2;
   localparam logic [3:0] ADDR_TRIM     = 4'h3;
   localparam logic [3:0] ADDR_GAIN     = 4'h4;
+  localparam logic [3:0] ADDR_MARGIN   = 4'h5;
   localparam logic [3:0] ADDR_STATUS   = 4'h8;
   localparam logic [3:0] ADDR_BAND_NOW = 4'h9;
   localparam logic [3:0] ADDR_CODE_NOW = 4'hA;
@@ -53,6 +54,9 @@ module ullic_ctrl #(
   // about 0.52 %, which makes typical 0.75 (48).
   localparam logic [7:0] DAC_GAIN_TYPICAL = 8'd48;
 
+  // Leave the ring half an LSB slow after the DAC set, in 1/64 LSB
+  localparam logic [7:0] MARGIN_RESET = 8'd32;
+
   // Bound the accumulator
   localparam logic [13:0] ACCUMULATOR_MAX = 14'h3FFF;
 
@@ -63,8 +67,10 @@ module ullic_ctrl #(
   localparam int DAC_PERIODS     = 256;
   localparam int LOCK_PERIODS    = 256;
   localparam int ACQUIRE_PERIODS = 2048;
-  localparam int REALIGN_PERIODS = 5;
-  localparam int REALIGN_LIMIT   = 64;
+  localparam int SEEK_SYNC       = 4;
+  localparam int SEEK_ARMED      = 4;
+  localparam int SEEK_PERIODS    = 256;
+  localparam int ATTEMPT_LIMIT   = 8;
 
   // Expected counts of cnt edges on target, one a period
   localparam int SEARCH_TARGET = SEARCH_PERIODS;
@@ -105,7 +111,7 @@ module ullic_ctrl #(
   logic       band_override, dac_override;
   logic [2:0] band_value;
   logic [5:0] dac_value;
-  logic [7:0] dac_gain;
+  logic [7:0] dac_gain, margin;
   logic       write_control, write_status;
   logic [1:0] ratio_written;
   logic       restart, stopping;
@@ -133,6 +139,7 @@ module ullic_ctrl #(
       dac_override  <= 1'b0;
       trim          <= 3'b100;
       dac_gain      <= DAC_GAIN_TYPICAL;
+      margin        <= MARGIN_RESET;
     end else if (we) begin
       case (addr)
         ADDR_CONTROL: begin
@@ -150,8 +157,9 @@ module ullic_ctrl #(
           dac_value     <= wdata[5:0];
           dac_override  <= wdata[7];
         end
-        ADDR_TRIM: trim     <= wdata[2:0];
-        ADDR_GAIN: dac_gain <= wdata;
+        ADDR_TRIM:   trim     <= wdata[2:0];
+        ADDR_GAIN:   dac_gain <= wdata;
+        ADDR_MARGIN: margin   <= wdata;
         default: ;
       endcase
     end
@@ -248,38 +256,73 @@ module ullic_ctrl #(
   logic        lock, lock_broken, at_rail;
   logic [9:0]  count_last;
 
-  // Realign the divider after a slip in acquisition
-  // A slipped ring leaves the divider's window off the pulse, so injection would
-  // stay off for good. The divider is synced again, and the integrator holds until
-  // decisions from the realigned divider reach it.
-  logic [2:0] realign_wait;
-  logic [6:0] realigns;
-  logic       realign, slipping;
-
-  assign realign  = state == STATE_ACQUIRE && missed && realign_wait == 3'd0;
-  assign slipping = realigns == 7'(REALIGN_LIMIT - 1) && realign;
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)                  realign_wait <= 3'd0;
-    else if (realign)              realign_wait <= 3'(REALIGN_PERIODS);
-    else if (realign_wait != 3'd0) realign_wait <= realign_wait - 3'd1;
-
-  // Count realigns, so that a ring that keeps slipping is searched again
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)                 realigns <= 7'd0;
-    else if (state == STATE_SYNC) realigns <= 7'd0;
-    else if (realign)             realigns <= realigns + 7'd1;
-
-  // Declare the integrator state
+  // Declare the acquisition and integrator state
+  logic        seeking, seek_found, seek_expired, seek_sync;
+  logic [8:0]  seek_timer;
+  logic        slipped, retreat, giving_up;
+  logic [3:0]  attempts;
+  logic        state_at_reset;
+  logic [13:0] margin_value, backed_off;
   logic [1:0]  gear, toggles;
   logic        fine, fine_toggled, toggled, tracking, tracked_last;
   logic [13:0] accumulator, accumulator_next, step, toggle_value;
   logic [14:0] toggle_sum;
   logic [13:0] toggle_mean;
 
+  // Remember the first acquisition after reset
+  // START_TRACKING and START_FINE apply to the acquisition that leaves reset only.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)                                state_at_reset <= 1'b1;
+    else if (state == STATE_ACQUIRE && !seeking) state_at_reset <= 1'b0;
+
+  // Seek a phase inside the restoring range before injecting
+  // A pulse that lands ahead of the restoring range advances a ring that already leads,
+  // so the ring is left slow and runs with injection off, the divider synced every few
+  // periods, until the detector turns from early to late. Its unpulled crossing has then
+  // just passed the detector's zero from ahead, inside the restoring range.
+  assign seek_found   = state == STATE_ACQUIRE && seeking && seek_timer >= 9'(SEEK_ARMED)
+                     && early_last && !early_sampled;
+  assign seek_expired = state == STATE_ACQUIRE && seeking && !seek_found
+                     && seek_timer == 9'(SEEK_PERIODS - 1);
+  assign seek_sync    = state == STATE_ACQUIRE && seeking && seek_timer % 9'(SEEK_SYNC) == 9'd0;
+
+  // Guard against slips
+  // A missed hit means that the pulse left the ring's window, and the detector's
+  // decisions no longer read the phase, so they neither step the code nor count as
+  // toggles. A ring that slips is faster than the pulse can hold: the value steps down
+  // by the margin and the seek starts again, as it does when a seek finds no edge.
+  assign slipped   = state == STATE_ACQUIRE && !seeking && missed;
+  assign retreat   = slipped || seek_expired;
+  assign giving_up = retreat && attempts == 4'(ATTEMPT_LIMIT - 1);
+
+  // Back the value off by the margin
+  assign margin_value = {4'd0, margin, 2'd0};
+  assign backed_off   = (accumulator > 14'(CODE_LOW * 256) + margin_value) ? accumulator - margin_value
+                                                                          : 14'(CODE_LOW * 256);
+
+  // Step the seek and count the attempts
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      seeking    <= 1'b0;
+      seek_timer <= 9'd0;
+      attempts   <= 4'd0;
+    end else if (state == STATE_SYNC) begin
+      seeking    <= !(START_TRACKING && !retry && state_at_reset);
+      seek_timer <= 9'd0;
+      attempts   <= 4'd0;
+    end else if (retreat) begin
+      seeking    <= 1'b1;
+      seek_timer <= 9'd0;
+      attempts   <= attempts + 4'd1;
+    end else if (seek_found) begin
+      seeking    <= 1'b0;
+    end else if (seeking) begin
+      seek_timer <= seek_timer + 9'd1;
+    end
+
   assign lock     = state == STATE_LOCK;
   assign fine     = gear == 2'd3;
-  assign tracking = (state == STATE_ACQUIRE || state == STATE_LOCK) && !hold && realign_wait == 3'd0;
+  assign tracking = ((state == STATE_ACQUIRE && !seeking) || state == STATE_LOCK) && !hold && !slipped;
   assign toggled  = tracking && tracked_last && early_sampled != early_last;
   assign at_rail  = code == 6'd0 || code == 6'd63;
 
@@ -540,7 +583,7 @@ module ullic_ctrl #(
                 DAC_LAST:
                   if (measure_end) begin
                     timer    <= 16'd0;
-                    code_set <= value_clamped(value_last);
+                    code_set <= value_clamped(value_last - $signed({10'd0, margin_value}));
                     dac_step <= DAC_SETTLE;
                   end
 
@@ -563,7 +606,7 @@ module ullic_ctrl #(
             if (window_passed) begin
               state <= STATE_LOCK;
               retry <= 1'b0;
-            end else if (timer >= 16'(ACQUIRE_PERIODS) || at_rail || slipping) begin
+            end else if (timer >= 16'(ACQUIRE_PERIODS) || at_rail || giving_up) begin
               // Search again when acquisition fails, whether cold or on a retry
               state       <= STATE_SEARCH;
               timer       <= 16'd0;
@@ -578,7 +621,7 @@ module ullic_ctrl #(
               // Retry from the held band and code before searching again
               lost        <= 1'b1;
               retry       <= 1'b1;
-              start_value <= accumulator;
+              start_value <= backed_off;
               state       <= STATE_SYNC;
             end
 
@@ -595,7 +638,8 @@ module ullic_ctrl #(
       window_clean   <= 1'b1;
       window_valid   <= 1'b0;
       window_periods <= 9'd0;
-    end else if (!(state == STATE_ACQUIRE || state == STATE_LOCK) || stopping || lock_broken) begin
+    end else if (!((state == STATE_ACQUIRE && !seeking) || state == STATE_LOCK) || stopping || lock_broken
+                 || retreat) begin
       window_open    <= 1'b0;
       window_clean   <= 1'b1;
       window_valid   <= 1'b0;
@@ -621,7 +665,7 @@ module ullic_ctrl #(
 
   assign measuring       = state == STATE_SEARCH
                         || (state == STATE_DAC_SET && (dac_step == DAC_SLOPE || dac_step == DAC_LAST));
-  assign window_starting = (state == STATE_ACQUIRE || state == STATE_LOCK)
+  assign window_starting = ((state == STATE_ACQUIRE && !seeking) || state == STATE_LOCK) && !retreat
                         && ((!window_open && fine && fine_toggled) || window_due);
 
   always_ff @(posedge clk or negedge reset_n)
@@ -647,14 +691,6 @@ module ullic_ctrl #(
              && timer > 16'(WAIT_PERIODS + 2 + SLOPE_PERIODS))
       gain_last <= gain_used;
 
-  // Remember the first sync after reset
-  // START_FINE applies to the sync that leaves reset only.
-  logic state_at_reset;
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)                    state_at_reset <= 1'b1;
-    else if (state == STATE_ACQUIRE) state_at_reset <= 1'b0;
-
   // Shift gears
   // At each shift the accumulator takes the mean of its values at the last two
   // toggles, because the coarse step limit-cycles by about 3 LSB around the target.
@@ -674,10 +710,13 @@ module ullic_ctrl #(
     end else begin
       tracked_last <= tracking;
 
-      // Start acquisition at the first gear, 1/16 LSB unless written
-      // The DAC set leaves the ring within about 0.4 %, and the 1/4 LSB step's limit cycle
-      // would swing it by up to 3 %, past the pull-in, so that the ring slips.
-      if (state == STATE_SYNC) begin
+      // Start each injection at the first gear, 1/256 LSB unless written
+      // The ring follows a code step 14 to 23 periods late through idac's poles, so the
+      // code runs on by that many steps after the detector turns. Near the lock point
+      // the pulse holds a ring at most 7 to 12 ps a period faster than there, about a
+      // quarter LSB, and only the 1/256 LSB step's overrun of 0.1 LSB stays inside it
+      // at every corner (1/64 LSB overruns by 0.35 LSB at ss).
+      if (state == STATE_SYNC || seek_found || retreat) begin
         gear         <= (START_FINE && !retry && state_at_reset) ? 2'd3
                         : (START_LOCKED && !retry && state_at_reset) ? LOCKED_GEAR : first_gear;
         toggles      <= 2'd0;
@@ -713,6 +752,8 @@ module ullic_ctrl #(
       accumulator_next = (dac_step == DAC_SLOPE && timer == 16'd0) ? value_clamped(value_first) : code_set;
     else if (state == STATE_SYNC)
       accumulator_next = start_value;
+    else if (retreat)
+      accumulator_next = backed_off;
     else if (shift_gear)
       accumulator_next = toggle_mean;
     else if (tracking && early_sampled)
@@ -774,8 +815,8 @@ module ullic_ctrl #(
       code   <= CODE_PRESET;
       en     <= 1'b0;
     end else begin
-      sync   <= state == STATE_SYNC || realign;
-      inj_en <= state == STATE_ACQUIRE || state == STATE_LOCK;
+      sync   <= state == STATE_SYNC || seek_sync;
+      inj_en <= (state == STATE_ACQUIRE && ((!seeking && !slipped) || seek_found)) || state == STATE_LOCK;
       if (state == STATE_RESET)
         ratio <= ratio_setting;
       if (band_override)
@@ -799,6 +840,7 @@ module ullic_ctrl #(
         ADDR_DAC:      rdata <= {dac_override, 1'b0, dac_value};
         ADDR_TRIM:     rdata <= {5'd0, trim};
         ADDR_GAIN:     rdata <= dac_gain;
+        ADDR_MARGIN:   rdata <= margin;
         ADDR_STATUS:   rdata <= {1'b0, state, retry, cal_fail, lost, lock};
         ADDR_BAND_NOW: rdata <= {5'd0, band};
         ADDR_CODE_NOW: rdata <= {2'b00, accumulator[13:8]};

@@ -9,6 +9,7 @@ module tb_ctrl;
   localparam logic [3:0] ADDR_DAC      = 4'h2;
   localparam logic [3:0] ADDR_TRIM     = 4'h3;
   localparam logic [3:0] ADDR_GAIN     = 4'h4;
+  localparam logic [3:0] ADDR_MARGIN   = 4'h5;
   localparam logic [3:0] ADDR_STATUS   = 4'h8;
   localparam logic [3:0] ADDR_BAND_NOW = 4'h9;
   localparam logic [3:0] ADDR_CODE_NOW = 4'hA;
@@ -170,6 +171,12 @@ module tb_ctrl;
       toggle_now    = dut_track.accumulator;
     end
 
+  // Keep the value held when lock broke
+  logic [13:0] broken_value;
+
+  always @(posedge clk)
+    if (rst_n === 1'b1 && dut_lock.lock_broken) broken_value <= dut_lock.accumulator;
+
   // Drive the bus between clock edges
   task automatic write_register(input bit cold, input logic [3:0] address, input logic [7:0] value);
     @(negedge clk);
@@ -248,7 +255,7 @@ module tb_ctrl;
     // Read the default build's registers while it settles
     $display("tb_ctrl: default build starts its sequence with its reset values");
     read_register(1'b1, ADDR_CONTROL, value);
-    check(value == 8'h45, "control register reset value");
+    check(value == 8'hC5, "control register reset value");
     read_register(1'b1, ADDR_BAND, value);
     check(value == 8'h04, "band register reset value");
     read_register(1'b1, ADDR_DAC, value);
@@ -257,6 +264,8 @@ module tb_ctrl;
     check(value == 8'h04, "trim register reset value");
     read_register(1'b1, ADDR_GAIN, value);
     check(value == 8'd48, "gain register reset value");
+    read_register(1'b1, ADDR_MARGIN, value);
+    check(value == 8'd32, "margin register reset value");
     read_register(1'b1, ADDR_STATUS, value);
     check((value[6:4] == STATE_SETTLE || value[6:4] == STATE_SEARCH) && value[3:0] == 4'd0,
           "status while settling or searching");
@@ -358,6 +367,7 @@ module tb_ctrl;
     $display("tb_ctrl: register writes and overrides");
     write_register(1'b1, ADDR_TRIM, 8'h03);
     write_register(1'b1, ADDR_GAIN, 8'h55);
+    write_register(1'b1, ADDR_MARGIN, 8'h11);
     write_register(1'b1, ADDR_BAND, 8'h83);
     write_register(1'b1, ADDR_DAC, 8'hBE);
     @(negedge clk);
@@ -366,6 +376,8 @@ module tb_ctrl;
     check(code_cold == 6'd62, "DAC override does not drive code");
     read_register(1'b1, ADDR_GAIN, value);
     check(value == 8'h55, "gain write");
+    read_register(1'b1, ADDR_MARGIN, value);
+    check(value == 8'h11, "margin write");
     read_register(1'b1, ADDR_BAND_NOW, value);
     check(value == 8'h03, "band now does not follow the override");
     read_register(1'b1, ADDR_TRACKING, value);
@@ -402,11 +414,56 @@ module tb_ctrl;
     @(negedge clk);
     hit_lock = 1'b1;
     repeat (3) @(negedge clk);
-    check(dut_lock.lost && !dut_lock.lock && !en_lock && inj_en_lock,
+    check(dut_lock.lost && !dut_lock.lock && !en_lock,
           "one missed hit did not clear lock, set lost and close en");
     repeat (20) @(negedge clk);
     check(!en_lock && dut_lock.lost, "en reopened or lost cleared after the miss");
-    check(sync_rises_lock == 2 && dut_lock.retry, "loss of lock did not retry from a sync");
+    check(sync_rises_lock >= 2 && dut_lock.retry, "loss of lock did not retry from a sync");
+
+    // Seek with injection off, a margin below the held value
+    $display("tb_ctrl: the retry seeks with injection off, half an LSB below the held value");
+    check(dut_lock.state == STATE_ACQUIRE && dut_lock.seeking && !inj_en_lock,
+          "retry does not seek with injection off");
+    check(dut_lock.accumulator == broken_value - 14'd128, "retry did not start half an LSB below the held value");
+    sync_rises_lock = 0;
+    repeat (40) @(negedge clk);
+    check(sync_rises_lock == 10 && !inj_en_lock, "seek does not sync every fourth period with injection off");
+
+    // Inject once early turns to late
+    $display("tb_ctrl: early turning to late ends the seek and injects at the first gear");
+    early_track = 1'b1;
+    repeat (6) @(negedge clk);
+    check(!inj_en_lock, "injection on while early");
+    early_track = 1'b0;
+    first_inj = -1;
+    for (int cycle = 1; cycle <= 6; cycle++) begin
+      @(negedge clk);
+      if (inj_en_lock && first_inj < 0) first_inj = cycle;
+    end
+    check(first_inj == 2, "injection does not follow the seek's late decision by two periods");
+    check(!dut_lock.seeking && dut_lock.gear == 2'd3 && !dut_lock.fine_toggled,
+          "injection does not start at the first gear");
+
+    // Slip once, and seek again a margin lower
+    $display("tb_ctrl: a missed hit in acquisition steps the value down and seeks again");
+    repeat (10) @(negedge clk);
+    previous = dut_lock.accumulator;
+    hit_lock = 1'b0;
+    @(negedge clk);
+    hit_lock = 1'b1;
+    @(negedge clk);
+    check(dut_lock.seeking && dut_lock.attempts == 4'd1, "missed hit does not restart the seek");
+    check(dut_lock.accumulator == previous + 14'd1 - 14'd128,
+          "missed hit does not step the value down by the margin instead of its own step");
+    @(negedge clk);
+    check(!inj_en_lock, "injection stays on after a missed hit");
+
+    // Step down again when a seek finds no edge
+    $display("tb_ctrl: a seek with no edge in 256 periods steps the value down once more");
+    previous = dut_lock.accumulator;
+    repeat (258) @(negedge clk);
+    check(dut_lock.seeking && dut_lock.attempts == 4'd2 && dut_lock.accumulator == previous - 14'd128,
+          "a seek with no edge did not step the value down");
 
     // Report
     $display("x_outputs = %0d", x_outputs);

@@ -4,8 +4,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 
@@ -68,23 +66,14 @@ def test_logic_harness_runs_cases(tmp_path):
     assert results == {"beyond_top": None}
 
 
-# Listed miss: the registers case ends by waiting for lock at tt, ratio 8
-REGISTERS_MISS = ("the model at tt, ratio 8 does not lock within 30 us on the shadow stage's tables "
-                  "(make model-tables), so the registers case's lock check fails")
-
-
 def test_logic_harness_registers_case(tmp_path):
     icarus()
     from ullic import logic_harness
 
     print("running the registers case around the model")
     runner = logic_harness.build(tmp_path)
-    try:
-        results = logic_harness.run(runner, tmp_path, "ullic.logic_cases", ["registers"],
-                                    log_file=tmp_path / "cases.log")
-    except SystemExit:
-        print((tmp_path / "cases.log").read_text())
-        pytest.xfail(REGISTERS_MISS)
+    results = logic_harness.run(runner, tmp_path, "ullic.logic_cases", ["registers"],
+                                log_file=tmp_path / "cases.log")
     print((tmp_path / "cases.log").read_text())
     assert results == {"registers": None}
 

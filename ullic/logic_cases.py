@@ -3,10 +3,11 @@
 import cocotb
 
 from ullic.logic_harness import (ADDR_BAND, ADDR_BAND_NOW, ADDR_CODE_NOW, ADDR_CONTROL, ADDR_COUNT,
-                                 ADDR_COUNT_HI, ADDR_DAC, ADDR_FRACTION, ADDR_GAIN, ADDR_GAIN_NOW, ADDR_STATUS,
-                                 ADDR_TRACKING, ADDR_TRIM, CODE_OF_RATIO, STATE_ACQUIRE, STATE_FAIL, STATE_LOCK,
-                                 STATE_NAMES, STATE_SEARCH, Harness, cold_start, control_word, locked_start)
-from ullic.model import Plant, calibrate, corner_params, typical_params
+                                 ADDR_COUNT_HI, ADDR_DAC, ADDR_FRACTION, ADDR_GAIN, ADDR_GAIN_NOW, ADDR_MARGIN,
+                                 ADDR_STATUS, ADDR_TRACKING, ADDR_TRIM, CODE_OF_RATIO, STATE_ACQUIRE, STATE_FAIL,
+                                 STATE_LOCK, STATE_NAMES, STATE_SEARCH, Harness, cold_start, control_word,
+                                 locked_start)
+from ullic.model import MARGIN, Plant, calibrate, corner_params, typical_params
 
 COLD_LIMIT = 3000
 RELOCK_LIMIT = 2000
@@ -17,8 +18,9 @@ SHUT_PERIODS = 1000
 PRESET_CASES = ("slip_relock", "relock_search", "ratio_change", "shut_window")
 PRESET_RATIO = 8
 
-# DAC gain register after reset, in 1/64 code per count
+# DAC gain and margin registers after reset, in 1/64 code per count and 1/64 LSB
 GAIN_RESET = 48
+MARGIN_RESET = 32
 
 # Lock may not rise with more than 3 % of an output period corrected each period
 CORRECTION_SHARE = 0.03
@@ -29,7 +31,7 @@ def report(dut, text):
     print(f"[logic] {text}", flush=True)
 
 
-async def run_cold_start(dut, params, ratio, detune=0.0, start_phase=0.25, label="", first_gear=1):
+async def run_cold_start(dut, params, ratio, detune=0.0, start_phase=0.25, label="", first_gear=3):
     """Cold start to lock, then hold lock for one more window."""
     plant = Plant(params, ratio=ratio, start_phase=start_phase, detune=detune)
     result, harness = await cold_start(dut, plant, limit=COLD_LIMIT, first_gear=first_gear)
@@ -43,22 +45,29 @@ async def run_cold_start(dut, params, ratio, detune=0.0, start_phase=0.25, label
                 f"{result.frequency_error_pct:+.3f} %")
     gain = await harness.read(ADDR_GAIN_NOW)
     report(dut, f"{label}: gain of the DAC set's corrections {gain}/64 code a count (register {GAIN_RESET}/64)")
-    report(dut, f"{label}: " + ", ".join(f"{STATE_NAMES[state]} {time:.2f}" for state, time in timeline(harness))
+    report(dut, f"{label}: " + ", ".join(f"{name} {time:.2f}" for name, time in timeline(harness))
            + " us")
 
     # Check that the DAC set left the ring within half the pull-in range
     # The pull-in is about beta/(8N) with the window over the restoring range. The DAC
-    # set's residual is read at the value it chose, with idac settled.
+    # set's residual is read at the value it chose, with idac settled, and again at that
+    # value less the margin, where acquisition starts.
     synced = next(period for period in harness.since_reset() if period.state == STATE_ACQUIRE)
-    settled = params.free_running(synced.band, synced.accumulator / 256) * (1 + detune)
-    residual = settled / (ratio * 100e6) - 1
-    at_injection = synced.frequency / (ratio * 100e6) - 1
+    start = synced.accumulator / 256
+    target = ratio * 100e6
+    counted = params.free_running(synced.band, start + MARGIN / 256) * (1 + detune) / target - 1
+    residual = params.free_running(synced.band, start) * (1 + detune) / target - 1
+    at_injection = synced.frequency / target - 1
     pull_in = params.for_ratio(ratio).beta() / (8 * ratio)
-    report(dut, f"{label}: DAC set left the ring {residual * 100:+.3f} % off at code "
-                f"{synced.accumulator / 256:.2f} ({at_injection * 100:+.3f} % at injection on, idac settling), "
+    report(dut, f"{label}: DAC set counted the ring {counted * 100:+.3f} % off, and left it {residual * 100:+.3f} % off "
+                f"at code {start:.2f}, a margin below ({at_injection * 100:+.3f} % at the sync, idac settling), "
                 f"half the pull-in {pull_in * 50:.2f} %")
     assert abs(residual) < pull_in / 2, \
         f"{label}: DAC set left the ring {residual * 100:+.3f} % off, over half the pull-in ({pull_in * 50:.2f} %)"
+    injected = [period for period in harness.since_reset() if period.state == STATE_ACQUIRE and not period.seeking]
+    attempts = sum(1 for before, after in zip(harness.since_reset(), harness.since_reset()[1:])
+                   if after.state == STATE_ACQUIRE and after.seeking and not before.seeking)
+    report(dut, f"{label}: {attempts} seeks before lock, {len(injected)} periods of acquisition with injection")
     assert not any(period.en for period in harness.since_reset()[:-2]), f"{label}: en rose before lock"
     assert result.lock_time_us <= 20, f"{label}: lock after {result.lock_time_us:.2f} us, over 20 us"
     assert result.correction_ps <= CORRECTION_SHARE * output_period_ps, \
@@ -76,12 +85,15 @@ async def run_cold_start(dut, params, ratio, detune=0.0, start_phase=0.25, label
 
 
 def timeline(harness):
-    """Entry time of each state after reset, in us."""
+    """Entry time of each state after reset, in us, with acquisition split into its seeks and injection."""
     entries, last = [], None
     for period in harness.since_reset():
-        if period.state != last:
-            entries.append((period.state, (period.time_ps - harness.reset_release_ps) / 1e6))
-            last = period.state
+        name = STATE_NAMES[period.state]
+        if period.state == STATE_ACQUIRE:
+            name = "seek" if period.seeking else "inject"
+        if name != last:
+            entries.append((name, (period.time_ps - harness.reset_release_ps) / 1e6))
+            last = name
     return entries
 
 
@@ -176,7 +188,7 @@ async def dac_set_targets(dut):
             case = f"{label}: {corner}, ring {detune * 100:+.0f} %"
             assert waited is not None and int(dut.state.value) == STATE_ACQUIRE, f"{case}: no injection on"
 
-            # Judge the value the DAC set chose
+            # Judge the value the DAC set chose, less the margin
             value = int(dut.accumulator.value) / 256
             residual = params.free_running(int(dut.band.value), value) * (1 + detune) / (ratio * 100e6) - 1
             assert abs(residual) < pull_in / 2, \
@@ -379,13 +391,14 @@ async def registers(dut):
     await harness.wait_periods(2)
 
     # Read reset values
-    resets = {ADDR_CONTROL: 0x45, ADDR_BAND: 0x04, ADDR_DAC: 0x20, ADDR_TRIM: 0x04, ADDR_GAIN: 48}
+    resets = {ADDR_CONTROL: 0xC5, ADDR_BAND: 0x04, ADDR_DAC: 0x20, ADDR_TRIM: 0x04, ADDR_GAIN: GAIN_RESET,
+              ADDR_MARGIN: MARGIN_RESET}
     for address, value in resets.items():
         read = await harness.read(address)
         assert read == value, f"{label}: register {address:#x} reads {read:#04x} after reset, not {value:#04x}"
 
     # Write and read back every writable register
-    written = {ADDR_BAND: 0x06, ADDR_DAC: 0x15, ADDR_TRIM: 0x02, ADDR_GAIN: 0x3C}
+    written = {ADDR_BAND: 0x06, ADDR_DAC: 0x15, ADDR_TRIM: 0x02, ADDR_GAIN: 0x3C, ADDR_MARGIN: 0x18}
     for address, value in written.items():
         await harness.write(address, value)
         read = await harness.read(address)
@@ -397,7 +410,7 @@ async def registers(dut):
     read = await harness.read(ADDR_CONTROL)
     assert read == 0x75, f"{label}: control reads {read:#04x} after writing 0x7d, not 0x75"
     assert int(dut.en.value) == 1, f"{label}: gate override does not open en"
-    await harness.write(ADDR_CONTROL, 0x45)
+    await harness.write(ADDR_CONTROL, 0xC5)
     await harness.wait_periods(2)
     assert int(dut.en.value) == 0, f"{label}: en stays high without lock or override"
 

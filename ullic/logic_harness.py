@@ -24,6 +24,7 @@ ADDR_BAND = 0x1
 ADDR_DAC = 0x2
 ADDR_TRIM = 0x3
 ADDR_GAIN = 0x4
+ADDR_MARGIN = 0x5
 ADDR_STATUS = 0x8
 ADDR_BAND_NOW = 0x9
 ADDR_CODE_NOW = 0xA
@@ -56,6 +57,7 @@ class Period:
     sync: int
     en: int
     state: int
+    seeking: int
     lock: int
     lost: int
     cal_fail: int
@@ -175,9 +177,9 @@ class Harness:
 
             self.periods.append(Period(
                 len(self.periods), edge_ps, now["band"], now["code"], now["ratio"], now["inj_en"], now["sync"],
-                now["en"], int(dut.state.value), int(dut.lock.value), int(dut.lost.value), int(dut.cal_fail.value),
-                out.early, out.hit, self._cnt_count, int(dut.accumulator.value), float(out.error),
-                float(out.correction), float(out.frequency)))
+                now["en"], int(dut.state.value), int(dut.seeking.value), int(dut.lock.value), int(dut.lost.value),
+                int(dut.cal_fail.value), out.early, out.hit, self._cnt_count, int(dut.accumulator.value),
+                float(out.error), float(out.correction), float(out.frequency)))
             previous = now
 
     def _cnt_levels(self, phase_before, out):
@@ -247,12 +249,12 @@ class Harness:
         return [period for period in self.periods if period.time_ps >= (self.reset_release_ps or 0)]
 
 
-def control_word(ratio, first_gear=1):
+def control_word(ratio, first_gear=3):
     """Control register value that enables the logic at a ratio and a first gear."""
     return 0x01 | CODE_OF_RATIO[ratio] << 1 | first_gear << 6
 
 
-async def cold_start(dut, plant, limit=4000, harness=None, first_gear=1):
+async def cold_start(dut, plant, limit=4000, harness=None, first_gear=3):
     """Reset the logic around plant and run it to lock; return a ColdStart and the harness."""
     ratio = plant.ratio
     harness = harness or Harness(dut, plant)

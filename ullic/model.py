@@ -14,9 +14,19 @@ FRACTION_BITS = 8
 
 # Integrator steps in 1/256 LSB, coarse to fine, and the logic's first gear of acquisition
 GEAR_STEPS = (64, 16, 4, 1)
-FIRST_GEAR = 1
+FIRST_GEAR = 3
 TOGGLES_PER_GEAR = 4
 LOCK_WINDOW = 256
+
+# Acquisition as the logic runs it: the margin below the DAC set's value in 1/256 LSB, and
+# the seek's sync interval, arming delay and length, and the attempts before a new search,
+# in reference periods
+MARGIN = 128
+SEEK_SYNC = 4
+SEEK_ARMED = 4
+SEEK_PERIODS = 256
+ATTEMPT_LIMIT = 8
+CODE_LOW = 2
 
 
 @dataclass
@@ -340,6 +350,15 @@ class Tracker:
     def step_size(self):
         return self.steps[self.gear]
 
+    def restart(self, accumulator, gear):
+        """Load a value and start again at a gear, with no toggles counted."""
+        self.accumulator = accumulator
+        self.gear = gear
+        self.toggles = 0
+        self.fine_toggles = 0
+        self.toggle_values = []
+        self.last = None
+
     def update(self, early):
         """Take one sampled decision and return the dithered code."""
         if self.last is not None and early != self.last:
@@ -450,13 +469,106 @@ def calibrate(params, ratio, temp=None, vdd=None):
     return band, exact
 
 
-def capture(params, ratio, start_phase, periods=3000, detune=0.0, code_error=0.0):
-    """Sync, injection on and acquisition from the coarse step, as after the DAC set."""
+class Acquisition:
+    """The logic's acquisition around a plant, period by period with the logic's registers.
+
+    The ring starts a margin slow with injection off, and the divider is synced every few
+    periods. Injection starts when the detector turns from early to late, and the integrator
+    then walks the code up from the first gear. A missed hit, or a seek that finds no edge,
+    steps the value down by the margin and starts the seek again.
+    """
+
+    def __init__(self, plant, band, value, first_gear=FIRST_GEAR, margin=MARGIN):
+        self.plant = plant
+        self.band = band
+        self.first_gear = first_gear
+        self.margin = margin
+        self.tracker = Tracker(gear=first_gear)
+        self.tracker.restart(int(round(value * self.tracker.scale)), first_gear)
+
+    def backed_off(self):
+        return max(self.tracker.accumulator - self.margin, CODE_LOW * self.tracker.scale)
+
+    def run(self, periods):
+        plant, tracker = self.plant, self.tracker
+        errors, corrections, codes, accumulators, hits, frequencies = [], [], [], [], [], []
+
+        # Registers as the sync state leaves them
+        code = tracker.dither()
+        inj_en, sync = False, True
+        early_sampled = early_last = False
+        hit_sampled, inj_en_last, inj_en_sampled = True, False, False
+        seeking, seek_timer, attempts, tracked_last = True, 0, 0, False
+        window_length = window_hits = window_count = 0
+        lock_period = -1
+
+        for period in range(periods):
+            out = plant.step(self.band, code, inj_en, sync)
+            errors.append(out.error)
+            corrections.append(out.correction)
+            codes.append(code)
+            accumulators.append(tracker.value)
+            hits.append(out.hit)
+            frequencies.append(out.frequency)
+
+            # Run the lock window once the fine step has toggled
+            if not seeking and tracker.fine_toggles > 0:
+                window_length += 1
+                window_hits += out.hit
+                window_count += out.cnt_edges.size
+                if window_length == LOCK_WINDOW:
+                    if window_hits == LOCK_WINDOW and window_count == LOCK_WINDOW // 2:
+                        lock_period = period
+                        break
+                    window_length = window_hits = window_count = 0
+
+            # Decide the next edge from the registers
+            missed = inj_en_sampled and not hit_sampled
+            found = seeking and seek_timer >= SEEK_ARMED and early_last and not early_sampled
+            expired = seeking and not found and seek_timer == SEEK_PERIODS - 1
+            slipped = not seeking and missed
+            retreat = slipped or expired
+            tracking = not seeking and not slipped
+            inj_en_next = (not seeking and not slipped) or found
+            sync_next = seeking and seek_timer % SEEK_SYNC == 0
+
+            # Step the value, the seek and the attempts
+            if retreat:
+                tracker.restart(self.backed_off(), self.first_gear)
+                seeking, seek_timer, attempts = True, 0, attempts + 1
+                window_length = window_hits = window_count = 0
+                if attempts == ATTEMPT_LIMIT:
+                    break
+                code_next = tracker.dither()
+            elif found:
+                tracker.restart(tracker.accumulator, self.first_gear)
+                seeking = False
+                code_next = tracker.dither()
+            elif tracking:
+                if not tracked_last:
+                    tracker.last = None
+                code_next = tracker.update(early_sampled)
+            else:
+                seek_timer += 1
+                code_next = tracker.dither()
+            tracked_last = tracking
+
+            # Clock the samples and the outputs
+            early_last, early_sampled, hit_sampled = early_sampled, out.early, out.hit
+            inj_en_sampled, inj_en_last = inj_en_last, inj_en
+            inj_en, sync, code = inj_en_next, sync_next, code_next
+
+        return Run(lock_period >= 0, lock_period, np.array(errors), np.array(corrections), np.array(codes),
+                   np.array(accumulators), np.array(hits), np.array([]), np.array(frequencies))
+
+
+def capture(params, ratio, start_phase, periods=3000, detune=0.0, code_error=0.0, margin=MARGIN,
+            first_gear=FIRST_GEAR):
+    """Acquisition from the divider's sync, with the ring a margin slow as the DAC set leaves it."""
     band, exact = calibrate(params, ratio)
-    code = int(round(min(max(exact + code_error, 0), CODES - 1)))
-    plant = Plant(params, ratio, start_phase=start_phase, detune=detune, initial_code=code)
-    loop = Loop(plant, Tracker(code=code, gear=FIRST_GEAR), band)
-    return loop.run(periods, inject_from=1, sync_at=0, stop_at_lock=True)
+    value = min(max(exact + code_error - margin / 256, CODE_LOW), CODES - 1)
+    plant = Plant(params, ratio, start_phase=start_phase, detune=detune, initial_code=value)
+    return Acquisition(plant, band, value, first_gear, margin).run(periods)
 
 
 def start_locked(params, ratio, band=None, code=None, fraction=None, error=0.0, temp=None, vdd=None,
