@@ -195,17 +195,26 @@ module ullic_ctrl #(
     if (!reset_n) fall_gray <= 10'd0;
     else          fall_gray <= binary_to_gray(gray_to_binary(fall_gray) + 10'd1);
 
-  always_ff @(posedge clk or negedge reset_n)
+  // Take the first flop on ref's falling edge
+  // In lock cnt's edges fall 0.2 to 0.4 ns after ref's rising edge, where a sample
+  // could take either side of an edge and leave a lock count one off. The falling
+  // edge lies half a period from them, and the second flop still has half a period.
+  always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
       rise_meta <= 10'd0;
-      rise_sync <= 10'd0;
       fall_meta <= 10'd0;
+    end else begin
+      rise_meta <= rise_gray;
+      fall_meta <= fall_gray;
+    end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      rise_sync <= 10'd0;
       fall_sync <= 10'd0;
       count_age <= 2'd0;
     end else begin
-      rise_meta <= rise_gray;
       rise_sync <= rise_meta;
-      fall_meta <= fall_gray;
       fall_sync <= fall_meta;
       if (!count_ready) count_age <= count_age + 2'd1;
     end

@@ -61,12 +61,34 @@ module tb_ctrl;
   logic [5:0] code_rail;
   logic [7:0] rdata_rail;
 
+  logic       inj_en_count, sync_count, en_count;
+  logic [1:0] ratio_count;
+  logic [2:0] band_count, trim_count;
+  logic [5:0] code_count;
+  logic [7:0] rdata_count;
+
   always #5 clk = ~clk;
 
   // Give cnt 50 MHz, its rate on target, with edges clear of the reference's
   initial begin
     #2;
     forever #10 cnt_on_target = ~cnt_on_target;
+  end
+
+  // Give a second cnt its rate with edges scattered round ref's rising edges
+  // The edges fall 0.1 to 0.4 ns either side of the edge, as the loop's cnt does in
+  // silicon, with a fixed seed.
+  // The sign comes from a high bit, because the low bits of $random repeat every few draws.
+  logic        cnt_near_edge = 1'b0;
+  int          cnt_seed = 11;
+  logic [31:0] cnt_draw;
+  real         cnt_offset;
+
+  always @(negedge clk) begin
+    cnt_draw   = $random(cnt_seed);
+    cnt_offset = 0.1 + 0.3 * real'(cnt_draw % 1000) / 1000.0;
+    if (cnt_draw[20]) cnt_offset = -cnt_offset;
+    cnt_near_edge <= #(5.0 + cnt_offset) ~cnt_near_edge;
   end
 
   // Preset run, leaving reset in tracking
@@ -120,6 +142,16 @@ module tb_ctrl;
     .code(code_rail), .en(en_rail), .trim(trim_rail), .rdata(rdata_rail)
   );
 
+  // Preset lock counting the scattered cnt
+  ullic_ctrl #(
+    .START_LOCKED(1'b1)
+  ) dut_count (
+    .clk(clk), .rst_n(rst_n), .early(early_track), .cnt(cnt_near_edge), .hit(1'b1),
+    .addr(addr), .wdata(wdata), .we(1'b0),
+    .inj_en(inj_en_count), .sync(sync_count), .ratio(ratio_count), .band(band_count),
+    .code(code_count), .en(en_count), .trim(trim_count), .rdata(rdata_count)
+  );
+
   // Count failures and unknown outputs
   int failures = 0;
   int x_outputs = 0;
@@ -128,6 +160,8 @@ module tb_ctrl;
   int sync_rises_lock = 0;
   int inj_drops_track = 0;
   int en_lock_drops = 0;
+  int en_count_drops = 0;
+  int windows_count = 0;
   int inj_rises_cold = 0;
   int en_rises_cold = 0;
 
@@ -145,7 +179,8 @@ module tb_ctrl;
            trim_track, rdata_track, inj_en_cold, sync_cold, ratio_cold, band_cold,
            code_cold, en_cold, trim_cold, rdata_cold, inj_en_lock, sync_lock, ratio_lock,
            band_lock, code_lock, en_lock, trim_lock, rdata_lock, inj_en_rail, sync_rail,
-           ratio_rail, band_rail, code_rail, en_rail, trim_rail, rdata_rail}) === 1'bx)
+           ratio_rail, band_rail, code_rail, en_rail, trim_rail, rdata_rail, inj_en_count, sync_count,
+           ratio_count, band_count, code_count, en_count, trim_count, rdata_count}) === 1'bx)
       x_outputs++;
 
   always @(posedge sync_track) sync_rises_track++;
@@ -153,6 +188,8 @@ module tb_ctrl;
   always @(posedge sync_lock) sync_rises_lock++;
   always @(negedge inj_en_track) if ($time > 2) inj_drops_track++;
   always @(negedge en_lock) if ($time > 2) en_lock_drops++;
+  always @(negedge en_count) if ($time > 2) en_count_drops++;
+  always @(posedge clk) if (rst_n === 1'b1 && dut_count.window_due) windows_count++;
   always @(posedge inj_en_cold) inj_rises_cold++;
   always @(posedge en_cold) en_rises_cold++;
 
@@ -403,6 +440,13 @@ module tb_ctrl;
     check(dut_cold.state == STATE_RESET && !inj_en_cold, "disable did not hold the sequencer in reset");
     read_register(1'b1, ADDR_CONTROL, value);
     check(value == 8'h04, "control register after disable, first gear written 0");
+
+    // Hold lock on exact counts of the scattered cnt
+    $display("tb_ctrl: lock windows count exactly 256 cnt edges that fall within 0.4 ns of ref's rising edge");
+    check(windows_count >= 4, "fewer than four lock windows judged");
+    check(en_count && en_count_drops == 0 && dut_count.state == STATE_LOCK && !dut_count.lost,
+          "a lock count of the scattered cnt was off by one");
+    check(dut_count.count_last == 10'd256, "last lock count of the scattered cnt is not 256");
 
     // Check the locked preset and its first miss
     $display("tb_ctrl: locked preset holds en through clean windows until the first missed hit");
