@@ -62,14 +62,14 @@ module ullic_ctrl #(
 
   // Time the sequence in reference periods
   localparam int WAIT_PERIODS    = 30;
-  localparam int SEARCH_PERIODS  = 128;
+  localparam int SEARCH_PERIODS  = 64;
   localparam int SLOPE_PERIODS   = 128;
   localparam int DAC_PERIODS     = 256;
   localparam int LOCK_PERIODS    = 256;
   localparam int ACQUIRE_PERIODS = 2048;
   localparam int SEEK_SYNC       = 4;
   localparam int SEEK_ARMED      = 4;
-  localparam int SEEK_PERIODS    = 256;
+  localparam int SEEK_PERIODS    = 192;
   localparam int ATTEMPT_LIMIT   = 8;
 
   // Expected counts of cnt edges on target, one a period
@@ -366,7 +366,8 @@ module ullic_ctrl #(
 
   // Convert a count error to a DAC value with its fraction
   // Values are in 1/256 LSB, like the accumulator. A count of a 128-period window
-  // weighs twice one of a 256-period window, so its product is shifted by 3, not 2.
+  // weighs twice one of a 256-period window, so its product is shifted by 3, not 2,
+  // and a count of the search's 64-period window by 4.
   // The step saturates far outside the DAC, so that the range check below still
   // sees which end the target lies beyond.
   function automatic logic signed [23:0] value_from(input logic signed [23:0] value_before,
@@ -391,9 +392,10 @@ module ullic_ctrl #(
 
   // Measure the DAC gain from the search count and the first DAC count
   // The register's typical gain is 0.6 to 1.2 times the true one over the corners, and
-  // one correction would leave that error in the ring. The slope between the two
-  // 128-period counts of the same band is used in its place when the count moved by
-  // four or more in the sense of the code, held within half and twice the register gain.
+  // one correction would leave that error in the ring. The slope between the search's
+  // count, doubled, and the first DAC count of 128 periods in the same band is used in its
+  // place when the count moved by four or more in the sense of the code, held within half
+  // and twice the register gain.
   localparam int SLOPE_MIN_COUNTS = 4;
 
   logic signed [23:0] value_first, value_second, value_last;
@@ -410,8 +412,8 @@ module ullic_ctrl #(
   logic [8:0]         gain_low, gain_high;
   logic [7:0]         gain_used;
 
-  assign value_first  = value_from(24'sd8192, count_previous, SEARCH_TARGET, 3, dac_gain);
-  assign slope_counts = $signed({1'b0, count_slope}) - $signed({1'b0, count_previous});
+  assign value_first  = value_from(24'sd8192, count_previous, SEARCH_TARGET, 4, dac_gain);
+  assign slope_counts = $signed({1'b0, count_slope}) - $signed({count_previous, 1'b0});
   assign slope_codes  = $signed({1'b0, code_set}) - 15'sd8192;
 
   assign slope_usable = (slope_counts >= 11'(SLOPE_MIN_COUNTS) && slope_codes > 15'sd0)

@@ -503,9 +503,9 @@ module tb_ctrl;
     check(!inj_en_lock, "injection stays on after a missed hit");
 
     // Step down again when a seek finds no edge
-    $display("tb_ctrl: a seek with no edge in 256 periods steps the value down once more");
+    $display("tb_ctrl: a seek with no edge in 192 periods steps the value down once more");
     previous = dut_lock.accumulator;
-    repeat (258) @(negedge clk);
+    repeat (194) @(negedge clk);
     check(dut_lock.seeking && dut_lock.attempts == 4'd2 && dut_lock.accumulator == previous - 14'd128,
           "a seek with no edge did not step the value down");
 

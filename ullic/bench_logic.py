@@ -13,14 +13,11 @@ ROOT = Path(__file__).resolve().parents[1]
 # Cases that fail and are not counted, with the reason, as (case, reason)
 KNOWN_MISSES = [
     ("cold_start_coarse_tt_ratio7",
-     "acquisition from the plan's 1/4 LSB step locks after 20.93 us: the step's limit cycle swings the ring by up "
-     "to 3 %, past the pull-in, and the ring slips until 3.6 us into acquisition; the logic starts at 1/16 LSB "
-     "instead"),
-    ("bracket_50pct",
-     "lock after 22.23 us, with the DAC set 0.002 % off: from the start a quarter period ahead, the current "
-     "tables' window passes pulses over the whole output period, the pulses ahead of the restoring range push the "
-     "ring further ahead, the 1/16 LSB gear walks the code 2 % low, and the ring slips until 4.1 us into "
-     "acquisition; the window narrowed to the restoring range (design review, R14) is not in the tables yet"),
+     "acquisition from the plan's 1/4 LSB step never locks within 3000 periods: after the detector turns, the "
+     "code runs on for the 14 to 23 periods that idac's poles take, several LSB past the quarter LSB that the "
+     "pulse can hold near the lock point, so every injection slips, the slip guard steps the value down eight "
+     "times and the logic searches again; the model's capture at tt ratio 7 locks from none of 8 phases at 1/4 "
+     "or 1/16 LSB and from all 8 at 1/64 LSB, and the logic starts at 1/256 LSB"),
 ]
 
 

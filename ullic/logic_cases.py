@@ -188,16 +188,20 @@ async def dac_set_targets(dut):
             case = f"{label}: {corner}, ring {detune * 100:+.0f} %"
             assert waited is not None and int(dut.state.value) == STATE_ACQUIRE, f"{case}: no injection on"
 
-            # Judge the value the DAC set chose, less the margin
+            # Judge the value the DAC set chose, less the margin, and the count's own value
             value = int(dut.accumulator.value) / 256
-            residual = params.free_running(int(dut.band.value), value) * (1 + detune) / (ratio * 100e6) - 1
+            band = int(dut.band.value)
+            residual = params.free_running(band, value) * (1 + detune) / (ratio * 100e6) - 1
+            counted = params.free_running(band, value + MARGIN / 256) * (1 + detune) / (ratio * 100e6) - 1
             assert abs(residual) < pull_in / 2, \
                 f"{case}: DAC set left the ring {residual * 100:+.3f} % off, over {pull_in * 50:.2f} %"
-            judged, largest = worst.get(corner, (0, 0.0))
-            worst[corner] = (judged + 1, residual if abs(residual) > abs(largest) else largest)
-    for corner, (judged, largest) in worst.items():
+            judged, largest, largest_counted = worst.get(corner, (0, 0.0, 0.0))
+            worst[corner] = (judged + 1, residual if abs(residual) > abs(largest) else largest,
+                             counted if abs(counted) > abs(largest_counted) else largest_counted)
+    for corner, (judged, largest, largest_counted) in worst.items():
         half = corner_params(corner).for_ratio(ratio).beta() / (16 * ratio)
-        report(dut, f"{label}: {corner}, {judged} targets in reach, worst residual {largest * 100:+.3f} %, "
+        report(dut, f"{label}: {corner}, {judged} targets in reach, worst residual {largest * 100:+.3f} % "
+                    f"a margin below the count's value, {largest_counted * 100:+.3f} % at it, "
                     f"half the pull-in {half * 100:.2f} %")
 
 
