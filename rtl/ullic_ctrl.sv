@@ -722,11 +722,11 @@ module ullic_ctrl #(
       tracked_last <= tracking;
 
       // Start each injection at the first gear, 1/256 LSB unless written
-      // The ring follows a code step 14 to 23 periods late through idac's poles, so the
-      // code runs on by that many steps after the detector turns. Near the lock point
-      // the pulse holds a ring at most 7 to 12 ps a period faster than there, about a
-      // quarter LSB, and only the 1/256 LSB step's overrun of 0.1 LSB stays inside it
-      // at every corner (1/64 LSB overruns by 0.35 LSB at ss).
+      // The ring follows a code step 12 to 23 periods late through idac's poles, so the
+      // code runs on by that many steps after the detector turns. Near the lock point the
+      // pulse holds a ring only 0.15 to 0.40 LSB faster than there. At 1/64 LSB the run-on
+      // reaches 0.35 LSB at ss, where ratio 6 slips from every start phase, and at 1/256
+      // LSB it stays under 0.09 LSB.
       if (state == STATE_SYNC || seek_found || retreat) begin
         gear         <= (START_FINE && !retry && state_at_reset) ? 2'd3
                         : (START_LOCKED && !retry && state_at_reset) ? LOCKED_GEAR : first_gear;
@@ -857,7 +857,7 @@ module ullic_ctrl #(
         ADDR_CODE_NOW: rdata <= {2'b00, accumulator[13:8]};
         ADDR_FRACTION: rdata <= accumulator[7:0];
         ADDR_COUNT:    rdata <= count_last[7:0];
-        ADDR_TRACKING: rdata <= {3'd0, fine_toggled, toggles, gear};
+        ADDR_TRACKING: rdata <= {2'd0, seeking, fine_toggled, toggles, gear};
         ADDR_GAIN_NOW: rdata <= gain_last;
         ADDR_COUNT_HI: rdata <= {6'd0, count_last[9:8]};
         default:       rdata <= 8'd0;

@@ -468,6 +468,9 @@ module tb_ctrl;
     $display("tb_ctrl: the retry seeks with injection off, half an LSB below the held value");
     check(dut_lock.state == STATE_ACQUIRE && dut_lock.seeking && !inj_en_lock,
           "retry does not seek with injection off");
+    addr = ADDR_TRACKING;
+    @(negedge clk);
+    check(rdata_lock[5], "tracking register does not show the seek");
     check(dut_lock.accumulator == broken_value - 14'd128, "retry did not start half an LSB below the held value");
     sync_rises_lock = 0;
     repeat (40) @(negedge clk);
