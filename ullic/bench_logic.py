@@ -14,10 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 KNOWN_MISSES = [
     ("cold_start_coarse_tt_ratio7",
      "acquisition from the plan's 1/4 LSB step never locks within 3000 periods: after the detector turns, the "
-     "code runs on for the 14 to 23 periods that idac's poles take, several LSB past the quarter LSB that the "
-     "pulse can hold near the lock point, so every injection slips, the slip guard steps the value down eight "
-     "times and the logic searches again; the model's capture at tt ratio 7 locks from none of 8 phases at 1/4 "
-     "or 1/16 LSB and from all 8 at 1/64 LSB, and the logic starts at 1/256 LSB"),
+     "code runs on for the 12 to 23 periods that idac's poles take, several LSB past the 0.15 to 0.40 LSB that "
+     "the pulse can hold near the lock point, so every injection slips, the slip guard steps the value down "
+     "eight times and the logic searches again; the model's capture at tt ratio 7 locks from none of 16 phases "
+     "at 1/4 or 1/16 LSB and from all 16 at 1/64 LSB, and the logic starts at 1/256 LSB"),
 ]
 
 
