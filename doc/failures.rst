@@ -251,6 +251,56 @@ model.
        the bench's list of known misses, as is the start from the 1/4 LSB gear (tt, ratio 7),
        which locks after 20.93 us.
 
+Acquisition on the shadow stage's tables
+----------------------------------------
+
+These were met in the model's capture (``model.capture`` from 8 or 16 start phases, as the model
+bench's capture row runs it) and in the logic bench (``signoff sim signoff/ullic.toml logic
+--corner tt``), both on the committed tables of the shadow stage. Every figure comes from the
+model fed with block figures measured on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ss the capture locked from 4 of 8 start phases at ratio 6 and from none at ratios 7 and
+       8, and the cold starts at tt, ratio 8, and ss, ratios 6 and 8, did not lock within 3000
+       periods (capture and logic bench on commit "Name the replica-servo attempts in the README's
+       injection section").
+     - At ss, ratio 8, the pulse delays the ring by at most 2 ps a period, at a lag of -0.074 of a
+       period, and the capture started at code 39 against the exact 38.64, 0.36 LSB fast. From the
+       start at phase 0 the ring passed that lag within 4 periods and fell ahead of the crossing,
+       where each pulse advanced it by up to 260 ps. The detector read early there, and the
+       integrator walked the code down to 30.5 before the ring slipped for good.
+     - The DAC set leaves the ring half an LSB slow (register 5), injection starts only once the
+       detector turns from early to late with injection off, and a missed hit steps the value down
+       by the margin and seeks again. The capture locks from every phase at every corner and ratio.
+   * - Started at 1/64 LSB after the seek, the capture at ss, ratio 6, missed all 16 start phases.
+       At 1/4 and 1/16 LSB it missed every phase at tt.
+     - idac's poles (two near 1.41 MHz at ss) delay a code step by about 23 periods, so the code
+       ran on 0.35 LSB after the detector turned, while the pulse holds a ring only 0.20 LSB faster
+       than the lock point there (0.15 to 0.40 LSB over the tables).
+     - The first gear is 1/256 LSB (control register, reset 0xC5), whose run-on stays under 0.09
+       LSB. The case that starts at 1/4 LSB stays in the bench as a listed miss.
+   * - The cold start at tt, ratio 7, locked after 20.38 us (logic bench, development run with
+       128-period search counts and seeks of 256 periods).
+     - The DAC set counted the ring 0.240 % fast, and the margin left it 0.003 % off, so the first
+       seek found no turn and stepped down only after 256 periods. The search took 6.4 us.
+     - The search counts over 64 periods (1.6 %, which still picks the nearer of two bands 18 %
+       apart), and a seek ends after 192 periods. The case locks after 17.21 us, and the nine
+       cold starts after 13.26 to 17.21 us.
+   * - With cnt's edges 0.1 to 0.4 ns either side of ref's rising edge, the locked preset counted
+       257 edges in its second lock window and cleared lock (``tests/tb_ctrl.sv`` with that check,
+       on the logic before the change).
+     - The Gray counters were sampled on ref's rising edge, next to cnt's edges, which fall 0.2 to
+       0.4 ns after it in the transistor loop, so an edge at either end of a window could fall on
+       either side of its sample.
+     - The first flop of the synchroniser samples on ref's falling edge, half a period from cnt's
+       edges, and the second on the rising edge. Every window in the check counts 256.
+
 Closed loop at every corner
 ---------------------------
 

@@ -18,9 +18,9 @@ FIRST_GEAR = 3
 TOGGLES_PER_GEAR = 4
 LOCK_WINDOW = 256
 
-# Acquisition as the logic runs it: the margin below the DAC set's value in 1/256 LSB, and
-# the seek's sync interval, arming delay and length, and the attempts before a new search,
-# in reference periods
+# Acquisition as the logic runs it: the margin below the DAC set's value (1/256 LSB), the
+# seek's sync interval, arming delay and length (reference periods), the attempts before a new
+# search, and the lowest value that a step down leaves (codes)
 MARGIN = 128
 SEEK_SYNC = 4
 SEEK_ARMED = 4
@@ -470,13 +470,7 @@ def calibrate(params, ratio, temp=None, vdd=None):
 
 
 class Acquisition:
-    """The logic's acquisition around a plant, period by period with the logic's registers.
-
-    The ring starts a margin slow with injection off, and the divider is synced every few
-    periods. Injection starts when the detector turns from early to late, and the integrator
-    then walks the code up from the first gear. A missed hit, or a seek that finds no edge,
-    steps the value down by the margin and starts the seek again.
-    """
+    """The logic's seek, integrator and slip guard around a plant, register by register."""
 
     def __init__(self, plant, band, value, first_gear=FIRST_GEAR, margin=MARGIN):
         self.plant = plant

@@ -286,6 +286,24 @@ corner and written by `python3 -m ullic.tables`, as `make model-tables` does.
 | ss, 1.71 V, 105 C | 43.6 (missed) | 57.7 | none in 30, 19.06, none in 30 (missed) | 0 (missed) | 40 (missed) | +71.4, +61.3, +53.1 |
 | ff, 1.89 V, -40 C | 11.19 | 19.0 | 17.96, 20.43, 21.55 (missed) | 13 | 0 | +18.8 to +21.5 |
 
+The cold-start and capture columns above are of the acquisition before the seek and the margin
+(Logic below). With them, the model bench at ss (`signoff sim signoff/ullic.toml model --corner
+ss` on commit "Give the 1/4 LSB case's listed reason with the run-on and hold figures of the
+tables") gave the figures below, and its fresh tables gave the same capture periods as the
+committed ones. tt and ff were not rerun through the model bench. Their row comes from the logic
+bench's cold-start cases and `tests/test_capture.py` on the committed tables, which run the same
+cold start and capture.
+
+| Corner | Cold start to lock at ratios 6, 7 and 8 (us), at most 20 | Start phases that miss lock, of 48 | Periods from sync to lock | Run |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 15.12, 17.21, 13.91 | 0 | 412 to 533 | logic bench and capture test, committed tables |
+| ss, 1.71 V, 105 C | 16.22, 15.91, 13.26 | 0 | 344 to 633 | model bench |
+| ff, 1.89 V, -40 C | 14.97, 14.44, 14.12 | 0 | 355 to 446 | logic bench and capture test, committed tables |
+
+The same model bench run at ss gave dj_ps = 43.628 (dj_total_ps = 57.692) and code_margin = 0, as
+before, because they come from locked runs that the acquisition does not enter. The code margin
+is 0 at ratio 8, where a lock in band 6 at -40 C runs the code to 63 on the way to 105 C.
+
 The model refers the detector's zero 19 to 71 ps from the ring's phase before injection, while
 the transistor loop balances with div within about 10 ps of refd and a per-period correction of
 a few ps (loop bench). The model and the loop therefore still disagree on the lock point, and
@@ -325,58 +343,113 @@ would take about 26 to 31 core-minutes, short of the aim of well under 30. The t
 
 ### Logic (logic bench)
 
-`signoff sim signoff/ullic.toml logic` runs the Icarus reset test (no unknown output after
-reset) and the cocotb cases around the model with its committed tables. Most cases run in the
-default build. The four cases that begin in lock (a slip of one output period, a 25 % jump of the
-ring's frequency, a ratio change from 8 to 6, and the ring's window held shut) run in a second
-build with the locked preset at the band, code and fraction that the model calibrates at tt and
-ratio 8, and each holds lock for 300 periods before its own checks. On a ratio change the model
-takes the new ratio's injection and path figures.
+`signoff sim signoff/ullic.toml logic` runs the Icarus testbench `tests/tb_ctrl.sv` (no unknown
+output after reset, and the logic's own checks) and the cocotb cases around the model with its
+committed tables. Most cases run in the default build. The four cases that begin in lock (a slip
+of one output period, a 25 % jump of the ring's frequency, a ratio change from 8 to 6, and the
+ring's window held shut) run in a second build with the locked preset at the band, code and
+fraction that the model calibrates at tt and ratio 8, and each holds lock for 300 periods before
+its own checks. On a ratio change the model takes the new ratio's injection and path figures.
 
-The DAC set counts both edges of cnt, so that a 256-period count resolves one part in 256
-(0.39 %), and its values carry a fraction of an LSB, which the sigma-delta dithers from the DAC
-set on. The first value comes from the kept band's search count and the gain register. A
-128-period count at that value gives the slope against the search count, which replaces the
-register's gain when the count has moved by four or more, because the typical gain is 0.6 to 1.2
-times the gain in the tables over the corners. A last count of 256 periods then sets the value
-that acquisition starts from. The DAC set takes 4.9 us, against 2.9 us in the plan's cold-start
-budget. A lock window counts the same edges, exactly 256 in its 256 periods. Each cold-start case checks that the DAC set leaves the ring within half the pull-in
-range, beta/(8N) with the tables' own beta, read at the value the DAC set chose with idac
-settled.
+The band search counts cnt over 64 periods per trial, which resolves 1.6 % and picks the nearer of
+two bands about 18 % apart. The DAC set counts both edges of cnt, and its values carry a fraction
+of an LSB, which the sigma-delta dithers from the DAC set on. Its first value comes from the kept
+band's search count and the gain register. A 128-period count at that value gives the slope
+against the search count, doubled, which replaces the register's gain when the count has moved by
+four or more, because the typical gain is 0.6 to 1.2 times the gain in the tables over the
+corners. A last count of 256 periods (one part in 256, 0.39 %) then sets the value, and the
+margin of register 5 (half an LSB after reset) is taken off it, so that the ring is left slow.
 
-| Corner | Ratio | Lock after reset (us), at most 20 | DAC set residual (%) | Half the pull-in (%) | Gain of the DAC set (1/64 code a count) |
-|---|---|---|---|---|---|
-| tt | 6 | 18.72 | +0.190 | 0.90 | 48 |
-| tt | 7 | 19.19 | -0.228 | 0.79 | 48 |
-| tt | 8 | 18.17 | +0.210 | 0.71 | 48 |
-| ss | 6 | 18.33 | +0.060 | 0.96 | 54 |
-| ss | 7 | 18.59 | -0.257 | 0.82 | 61 |
-| ss | 8 | 17.02 | +0.074 | 0.69 | 67 |
-| ff | 6 | 17.88 | -0.095 | 0.83 | 42 |
-| ff | 7 | 17.58 | +0.258 | 0.75 | 48 |
-| ff | 8 | 18.55 | +0.252 | 0.67 | 48 |
+The margin is there because the injection treats the two sides of the lock point unequally. A
+slow ring is pulled in over most of the restoring range, but a fast one is held back by only a
+few ps a period: at ss, ratio 8, the pulse delays the ring by at most 2 ps a period (at a lag of
+-0.074 of a period), and a ring that runs past that point falls into the range ahead of the
+crossing, where every pulse advances it further. Acquisition therefore approaches the lock point
+from the slow side, as follows.
 
-The figures above come from the logic bench on the per-ratio tables made before the divider
-took the shadow stage (model bench, schematic), in a development run. A gain of 48
-is the register's, used where the count moved by less than four. Over all 18 cold starts the
-residual lies between 0.002 and 0.364 %. The case dac_set_targets runs from reset to injection on
-at ratio 8 for rings 6 % slow to 6 % fast in steps of 2 %, at every corner, and its worst residual
-is -0.364, -0.200 and +0.252 % at tt, ss and ff over the 19 targets in the bank's reach. Lock is cleared, lost set and en closed at the end of
-the first period whose pulse is judged with the window shut. After a slip the logic relocks from
-the held band and code in 6.72 us, after the 25 % jump it retries, searches again and relocks
-in 23.82 us, and after the ratio change it relocks at ratio 6 in 17.97 us.
+1. The ring runs with injection off, and the divider is synced every fourth period, so that its
+   window follows the slipping ring to the nearest crossing. When the detector turns from early
+   to late, the ring's unpulled crossing has just passed the detector's zero from ahead, inside
+   the restoring range, and injection starts there.
+2. The integrator walks the code up from the first gear, 1/256 LSB after reset. The ring follows
+   a code step 12 to 23 periods late through idac's poles, and near the lock point the pulse holds
+   a ring only 0.15 to 0.40 LSB faster than there (committed tables), so a coarser step runs the
+   ring past what the pulse can hold. The gear scheme stays as planned, four toggles a gear and the
+   mean of the last two toggles loaded at each shift, and applies when a coarser first gear is
+   written.
+3. The lock window opens once the detector has toggled at 1/256 LSB, and lock rises after one
+   window with every hit and exactly 256 counted edges.
 
-On those tables two cases failed and were on the bench's list of known misses, so the row
-logic_bench was met. On the shadow stage's committed tables, in the clean-clone CI run, 13 cases
-off the list fail, each a lock after more than 20 us or no lock within 3000 periods, for the
-model's referred skew given in the Model section. The row and the fault search_sense are listed
-in `signoff/pending`. On the earlier tables the case that starts acquisition at the 1/4 LSB gear (tt, ratio 7) locked after 20.93 us, because
-that gear's limit cycle swings the ring past the pull-in and it slips. The target midway between
-bands 4 and 5 (tt, ratio 8) locks after 22.23 us, although the DAC set leaves it 0.002 % off,
-because the tables' window still passes pulses over the whole output period and pulses ahead of
-the restoring range push the ring further ahead. With the planted fault search_sense applied to
-a copy of the tree, `python3 -m ullic.bench_logic` gave 21 failing cases off the list. The fault
-was not run through `signoff run`.
+A missed hit during acquisition means that the pulse has left the ring's window, so the detector
+no longer reads the phase. Its decisions are then neither counted as toggles nor used to step the
+code. The value steps down by the margin, the gear returns to the first, and the seek starts
+again. A seek that finds no turn in 192 periods, which happens when the ring is within about
+0.2 LSB of N x fref, steps down in the same way. After eight such steps, a code at a rail or 2048
+periods of acquisition, the sequencer searches again. A retry after a loss of lock starts a
+margin below the held value.
+
+The count's Gray counters are sampled first on ref's falling edge and then on its rising edge. In
+lock, cnt's edges fall 0.2 to 0.4 ns after ref's rising edge in the transistor loop, where a
+sample on that edge could take either side of a cnt edge and leave an exact lock count one off.
+`tests/tb_ctrl.sv` drives a cnt whose edges fall 0.1 to 0.4 ns either side of ref's rising edge
+(fixed seed) and checks that four lock windows each count exactly 256. The logic that sampled on
+the rising edge counted 257 in its second window and cleared lock.
+
+The cold-start cases run from reset to lock at every corner and ratio, with the ring a quarter
+period behind at reset. The table below gives each step's start after reset, from the logic bench
+(`signoff sim signoff/ullic.toml logic --corner tt`) on commit "Show the seek in the tracking
+register, and give the first gear's reason with the run-on and hold figures of every corner". Every
+figure comes from the model with the committed tables. The DAC set's residual is given at its
+count's value and a margin below it, where acquisition starts, with idac settled. Each case checks
+that the start lies within half the pull-in, beta/(8N) with the tables' own beta.
+
+| Corner | Ratio | Search (us) | DAC set (us) | Sync (us) | Injection on (us) | Lock (us), at most 20 | Residual at the count (%) | Residual at the start (%) | Half the pull-in (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 1.53 | 5.38 | 10.28 | 11.55 | 15.12 | +0.234 | -0.030 | 0.91 |
+| tt | 7 | 1.53 | 5.38 | 10.28 | 12.78 | 17.21 | +0.240 | -0.003 | 0.79 |
+| tt | 8 | 1.52 | 5.37 | 10.27 | 10.46 | 13.91 | +0.113 | -0.124 | 0.71 |
+| ss | 6 | 1.53 | 5.38 | 10.28 | 11.09 | 16.22 | +0.049 | -0.146 | 0.96 |
+| ss | 7 | 1.53 | 5.38 | 10.28 | 11.19 | 15.91 | +0.025 | -0.151 | 0.84 |
+| ss | 8 | 1.52 | 4.41 | 9.30 | 10.16 | 13.26 | +0.040 | -0.140 | 0.67 |
+| ff | 6 | 1.53 | 5.38 | 10.28 | 10.38 | 14.97 | -0.157 | -0.458 | 0.85 |
+| ff | 7 | 1.53 | 5.38 | 10.28 | 10.56 | 14.44 | -0.027 | -0.300 | 0.76 |
+| ff | 8 | 1.52 | 5.37 | 10.27 | 10.39 | 14.12 | -0.038 | -0.295 | 0.69 |
+
+Reset and settling take 1.5 us, the search 3.9 us (four trials of 0.3 us settling and 0.64 us
+counting), the DAC set 4.9 us and acquisition 3.6 to 6.9 us, of which 2.56 us is the lock window.
+At ss, ratio 8, the search ends after three trials at band 7, the top band. At tt, ratio 7, the
+margin left the ring 0.003 % off, so the first seek found no turn and stepped down. The search
+took 6.4 us with 128-period counts, and with those counts and seeks of 256 periods the same cold
+start locked after 20.38 us (development run).
+
+The other cases, from the same run:
+
+| Case | Result |
+|---|---|
+| Ring 2 % fast, 4 % slow and 7 % fast (tt, ratio 8) | lock after 15.02, 16.79 and 14.44 us. The 2 % case slipped once with the ring 0.045 % fast and locked from its second seek |
+| Target at 0.1, 0.5 and 0.9 of the band 4 to 5 bracket (tt, ratio 8) | lock after 14.34, 14.39 and 14.38 us in the nearer band |
+| DAC set over targets from -6 to +6 % (ratio 8, 7 in reach at each corner) | worst residual at the count -0.390, -0.278 and +0.325 % at tt, ss and ff, and -0.608, -0.445 and -0.348 % a margin below |
+| Target beyond the top band, and the bottom | cal_fail after 6.07 and 7.04 us, with the end band counted and no injection |
+| Slip of one output period in lock | relock from the held band and code 4.71 us after the slip, without a search |
+| Ring 25 % faster in lock | the retry gives up after 0.77 us, and the logic searches again and relocks in band 3 13.86 us after the jump |
+| Ratio 8 to 6 in lock | en falls a period before the ratio moves and reopens at lock, 15.98 us after the write |
+| Ring window held shut in lock | lock cleared, lost set and en low at the end of the first period whose pulse is judged |
+
+Over 90 further cold starts around the RTL (every corner and ratio, the ring 0.3 % and 0.15 %
+slow, on target, and 0.15 % and 0.3 % fast, and started on and half a period from the crossing),
+lock came after 12.31 to 18.32 us, and two of them slipped once (a cocotb script around the
+harness in a development run, not kept in the project). The model's capture from 16 start phases
+locks from every phase at every corner and ratio on the committed tables, 344 to 633 periods
+after the sync (`tests/test_capture.py`), and so it does with the DAC set's value half an LSB
+either side at ratio 8. In the model, first gears of 1/4 and 1/16 LSB lock from no phase at tt,
+and 1/64 LSB misses every phase at ss, ratio 6. Starting the injection at the sync, without the
+seek, still locks from every phase through the slip guard, but after up to 713 periods at ss,
+ratio 6, against 633 (development runs of the model).
+
+The bench's one listed miss is the case that starts acquisition at the 1/4 LSB gear (tt, ratio 7).
+It never locks within 3000 periods, because the code runs several LSB past the lock point after
+each turn of the detector, so every injection slips and the logic searches again. The planted
+fault search_sense was not run on this version.
 
 ## CI time
 
@@ -537,21 +610,22 @@ rawfile. Wall times are with three to five runs sharing the 8-core machine.
 
 The logic has sixteen 8-bit registers on a synchronous bus. A write takes effect on the
 reference edge at which `we` is high, and `rdata` shows the register at `addr` from the edge
-after `addr` is set. Addresses 5 to 7 read 0.
+after `addr` is set. Addresses 6 and 7 read 0.
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0 | Control | read/write | 0 enable, 2:1 ratio (00 = 6, 01 = 7, 10 = 8, 11 is stored as 10), 3 restart (reads 0), 4 hold tracking, 5 gate override, 7:6 first gear of acquisition (00 = 1/4, 01 = 1/16, 10 = 1/64, 11 = 1/256 LSB) | 0x45 |
+| 0 | Control | read/write | 0 enable, 2:1 ratio (00 = 6, 01 = 7, 10 = 8, 11 is stored as 10), 3 restart (reads 0), 4 hold tracking, 5 gate override, 7:6 first gear of acquisition (00 = 1/4, 01 = 1/16, 10 = 1/64, 11 = 1/256 LSB) | 0xC5 |
 | 1 | Band | read/write | 2:0 band value, 7 override | 0x04 |
 | 2 | DAC | read/write | 5:0 code value, 7 override | 0x20 |
 | 3 | Trim | read/write | 2:0 detector skew trim | 0x04 |
 | 4 | DAC gain | read/write | DAC codes per count of cnt edges in a 256-period window, in units of 1/64 | 48 |
+| 5 | Margin | read/write | how far below its count's value the DAC set leaves the ring, and the step down after each slip or empty seek, in units of 1/64 LSB | 32 |
 | 8 | Status | read, write 1 to bit 1 to clear lost | 0 lock, 1 lost (sticky), 2 cal_fail, 3 retry, 6:4 state | 0x00 |
 | 9 | Band now | read | 2:0 band driven to the ring | 0x04 |
 | A | Code now | read | 5:0 integer part of the accumulator | 0x20 |
 | B | Fraction | read | 7:0 fraction of the accumulator, in 1/256 LSB | 0x00 |
 | C | Count | read | 7:0 of the last count of cnt edges, rising and falling, in a search, DAC set or lock window | 0x00 |
-| D | Tracking | read | 1:0 gear (0 is 1/4 LSB, 3 is 1/256 LSB), 3:2 toggles at this gear, 4 toggled at the fine step | 0x00 |
+| D | Tracking | read | 1:0 gear (0 is 1/4 LSB, 3 is 1/256 LSB), 3:2 toggles at this gear, 4 toggled at the fine step, 5 seeking with injection off | 0x00 |
 | E | Gain used | read | gain of the last DAC set's two corrections, measured from its slope or taken from register 4, in the same units | 0x00 |
 | F | Count high | read | 1:0 bits 9:8 of the last count | 0x00 |
 
@@ -561,8 +635,9 @@ acquisition, 6 lock and 7 calibration failed. Writing a new ratio, or a 1 to res
 output gate at once and starts the sequence again from reset. Clearing enable holds it in reset.
 A calibration failure holds the sequencer in state 7 with injection off until a restart.
 
-Acquisition starts at the first gear and moves to the next finer one after four toggles of the
-detector, down to 1/256 LSB. The first gear applies from the next divider sync.
+Each injection in acquisition starts at the first gear and moves to the next finer one after four
+toggles of the detector, down to 1/256 LSB. A written first gear or margin applies from the next
+seek.
 
 With the band override set, the search counts only the band value and keeps it. With the DAC
 override set, the code is the DAC value and the integrator holds it. The gate override opens
