@@ -9,6 +9,7 @@ module tb_ctrl;
   localparam logic [3:0] ADDR_DAC      = 4'h2;
   localparam logic [3:0] ADDR_TRIM     = 4'h3;
   localparam logic [3:0] ADDR_GAIN     = 4'h4;
+  localparam logic [3:0] ADDR_MARGIN   = 4'h5;
   localparam logic [3:0] ADDR_STATUS   = 4'h8;
   localparam logic [3:0] ADDR_BAND_NOW = 4'h9;
   localparam logic [3:0] ADDR_CODE_NOW = 4'hA;
@@ -60,12 +61,34 @@ module tb_ctrl;
   logic [5:0] code_rail;
   logic [7:0] rdata_rail;
 
+  logic       inj_en_count, sync_count, en_count;
+  logic [1:0] ratio_count;
+  logic [2:0] band_count, trim_count;
+  logic [5:0] code_count;
+  logic [7:0] rdata_count;
+
   always #5 clk = ~clk;
 
   // Give cnt 50 MHz, its rate on target, with edges clear of the reference's
   initial begin
     #2;
     forever #10 cnt_on_target = ~cnt_on_target;
+  end
+
+  // Give a second cnt its rate with edges scattered round ref's rising edges
+  // The edges fall 0.1 to 0.4 ns either side of the edge, as the loop's cnt does in
+  // silicon, with a fixed seed.
+  // The sign comes from a high bit, because the low bits of $random repeat every few draws.
+  logic        cnt_near_edge = 1'b0;
+  int          cnt_seed = 11;
+  logic [31:0] cnt_draw;
+  real         cnt_offset;
+
+  always @(negedge clk) begin
+    cnt_draw   = $random(cnt_seed);
+    cnt_offset = 0.1 + 0.3 * real'(cnt_draw % 1000) / 1000.0;
+    if (cnt_draw[20]) cnt_offset = -cnt_offset;
+    cnt_near_edge <= #(5.0 + cnt_offset) ~cnt_near_edge;
   end
 
   // Preset run, leaving reset in tracking
@@ -119,6 +142,16 @@ module tb_ctrl;
     .code(code_rail), .en(en_rail), .trim(trim_rail), .rdata(rdata_rail)
   );
 
+  // Preset lock counting the scattered cnt
+  ullic_ctrl #(
+    .START_LOCKED(1'b1)
+  ) dut_count (
+    .clk(clk), .rst_n(rst_n), .early(early_track), .cnt(cnt_near_edge), .hit(1'b1),
+    .addr(addr), .wdata(wdata), .we(1'b0),
+    .inj_en(inj_en_count), .sync(sync_count), .ratio(ratio_count), .band(band_count),
+    .code(code_count), .en(en_count), .trim(trim_count), .rdata(rdata_count)
+  );
+
   // Count failures and unknown outputs
   int failures = 0;
   int x_outputs = 0;
@@ -127,6 +160,8 @@ module tb_ctrl;
   int sync_rises_lock = 0;
   int inj_drops_track = 0;
   int en_lock_drops = 0;
+  int en_count_drops = 0;
+  int windows_count = 0;
   int inj_rises_cold = 0;
   int en_rises_cold = 0;
 
@@ -144,7 +179,8 @@ module tb_ctrl;
            trim_track, rdata_track, inj_en_cold, sync_cold, ratio_cold, band_cold,
            code_cold, en_cold, trim_cold, rdata_cold, inj_en_lock, sync_lock, ratio_lock,
            band_lock, code_lock, en_lock, trim_lock, rdata_lock, inj_en_rail, sync_rail,
-           ratio_rail, band_rail, code_rail, en_rail, trim_rail, rdata_rail}) === 1'bx)
+           ratio_rail, band_rail, code_rail, en_rail, trim_rail, rdata_rail, inj_en_count, sync_count,
+           ratio_count, band_count, code_count, en_count, trim_count, rdata_count}) === 1'bx)
       x_outputs++;
 
   always @(posedge sync_track) sync_rises_track++;
@@ -152,6 +188,8 @@ module tb_ctrl;
   always @(posedge sync_lock) sync_rises_lock++;
   always @(negedge inj_en_track) if ($time > 2) inj_drops_track++;
   always @(negedge en_lock) if ($time > 2) en_lock_drops++;
+  always @(negedge en_count) if ($time > 2) en_count_drops++;
+  always @(posedge clk) if (rst_n === 1'b1 && dut_count.window_due) windows_count++;
   always @(posedge inj_en_cold) inj_rises_cold++;
   always @(posedge en_cold) en_rises_cold++;
 
@@ -169,6 +207,12 @@ module tb_ctrl;
       toggle_before = toggle_now;
       toggle_now    = dut_track.accumulator;
     end
+
+  // Keep the value held when lock broke
+  logic [13:0] broken_value;
+
+  always @(posedge clk)
+    if (rst_n === 1'b1 && dut_lock.lock_broken) broken_value <= dut_lock.accumulator;
 
   // Drive the bus between clock edges
   task automatic write_register(input bit cold, input logic [3:0] address, input logic [7:0] value);
@@ -248,7 +292,7 @@ module tb_ctrl;
     // Read the default build's registers while it settles
     $display("tb_ctrl: default build starts its sequence with its reset values");
     read_register(1'b1, ADDR_CONTROL, value);
-    check(value == 8'h45, "control register reset value");
+    check(value == 8'hC5, "control register reset value");
     read_register(1'b1, ADDR_BAND, value);
     check(value == 8'h04, "band register reset value");
     read_register(1'b1, ADDR_DAC, value);
@@ -257,6 +301,8 @@ module tb_ctrl;
     check(value == 8'h04, "trim register reset value");
     read_register(1'b1, ADDR_GAIN, value);
     check(value == 8'd48, "gain register reset value");
+    read_register(1'b1, ADDR_MARGIN, value);
+    check(value == 8'd32, "margin register reset value");
     read_register(1'b1, ADDR_STATUS, value);
     check((value[6:4] == STATE_SETTLE || value[6:4] == STATE_SEARCH) && value[3:0] == 4'd0,
           "status while settling or searching");
@@ -358,6 +404,7 @@ module tb_ctrl;
     $display("tb_ctrl: register writes and overrides");
     write_register(1'b1, ADDR_TRIM, 8'h03);
     write_register(1'b1, ADDR_GAIN, 8'h55);
+    write_register(1'b1, ADDR_MARGIN, 8'h11);
     write_register(1'b1, ADDR_BAND, 8'h83);
     write_register(1'b1, ADDR_DAC, 8'hBE);
     @(negedge clk);
@@ -366,6 +413,8 @@ module tb_ctrl;
     check(code_cold == 6'd62, "DAC override does not drive code");
     read_register(1'b1, ADDR_GAIN, value);
     check(value == 8'h55, "gain write");
+    read_register(1'b1, ADDR_MARGIN, value);
+    check(value == 8'h11, "margin write");
     read_register(1'b1, ADDR_BAND_NOW, value);
     check(value == 8'h03, "band now does not follow the override");
     read_register(1'b1, ADDR_TRACKING, value);
@@ -392,6 +441,13 @@ module tb_ctrl;
     read_register(1'b1, ADDR_CONTROL, value);
     check(value == 8'h04, "control register after disable, first gear written 0");
 
+    // Hold lock on exact counts of the scattered cnt
+    $display("tb_ctrl: lock windows count exactly 256 cnt edges that fall within 0.4 ns of ref's rising edge");
+    check(windows_count >= 4, "fewer than four lock windows judged");
+    check(en_count && en_count_drops == 0 && dut_count.state == STATE_LOCK && !dut_count.lost,
+          "a lock count of the scattered cnt was off by one");
+    check(dut_count.count_last == 10'd256, "last lock count of the scattered cnt is not 256");
+
     // Check the locked preset and its first miss
     $display("tb_ctrl: locked preset holds en through clean windows until the first missed hit");
     check(en_lock && en_lock_drops == 0 && sync_rises_lock == 1, "locked preset did not sync once and hold en");
@@ -402,11 +458,59 @@ module tb_ctrl;
     @(negedge clk);
     hit_lock = 1'b1;
     repeat (3) @(negedge clk);
-    check(dut_lock.lost && !dut_lock.lock && !en_lock && inj_en_lock,
+    check(dut_lock.lost && !dut_lock.lock && !en_lock,
           "one missed hit did not clear lock, set lost and close en");
     repeat (20) @(negedge clk);
     check(!en_lock && dut_lock.lost, "en reopened or lost cleared after the miss");
-    check(sync_rises_lock == 2 && dut_lock.retry, "loss of lock did not retry from a sync");
+    check(sync_rises_lock >= 2 && dut_lock.retry, "loss of lock did not retry from a sync");
+
+    // Seek with injection off, a margin below the held value
+    $display("tb_ctrl: the retry seeks with injection off, half an LSB below the held value");
+    check(dut_lock.state == STATE_ACQUIRE && dut_lock.seeking && !inj_en_lock,
+          "retry does not seek with injection off");
+    addr = ADDR_TRACKING;
+    @(negedge clk);
+    check(rdata_lock[5], "tracking register does not show the seek");
+    check(dut_lock.accumulator == broken_value - 14'd128, "retry did not start half an LSB below the held value");
+    sync_rises_lock = 0;
+    repeat (40) @(negedge clk);
+    check(sync_rises_lock == 10 && !inj_en_lock, "seek does not sync every fourth period with injection off");
+
+    // Inject once early turns to late
+    $display("tb_ctrl: early turning to late ends the seek and injects at the first gear");
+    early_track = 1'b1;
+    repeat (6) @(negedge clk);
+    check(!inj_en_lock, "injection on while early");
+    early_track = 1'b0;
+    first_inj = -1;
+    for (int cycle = 1; cycle <= 6; cycle++) begin
+      @(negedge clk);
+      if (inj_en_lock && first_inj < 0) first_inj = cycle;
+    end
+    check(first_inj == 2, "injection does not follow the seek's late decision by two periods");
+    check(!dut_lock.seeking && dut_lock.gear == 2'd3 && !dut_lock.fine_toggled,
+          "injection does not start at the first gear");
+
+    // Slip once, and seek again a margin lower
+    $display("tb_ctrl: a missed hit in acquisition steps the value down and seeks again");
+    repeat (10) @(negedge clk);
+    previous = dut_lock.accumulator;
+    hit_lock = 1'b0;
+    @(negedge clk);
+    hit_lock = 1'b1;
+    @(negedge clk);
+    check(dut_lock.seeking && dut_lock.attempts == 4'd1, "missed hit does not restart the seek");
+    check(dut_lock.accumulator == previous + 14'd1 - 14'd128,
+          "missed hit does not step the value down by the margin instead of its own step");
+    @(negedge clk);
+    check(!inj_en_lock, "injection stays on after a missed hit");
+
+    // Step down again when a seek finds no edge
+    $display("tb_ctrl: a seek with no edge in 192 periods steps the value down once more");
+    previous = dut_lock.accumulator;
+    repeat (194) @(negedge clk);
+    check(dut_lock.seeking && dut_lock.attempts == 4'd2 && dut_lock.accumulator == previous - 14'd128,
+          "a seek with no edge did not step the value down");
 
     // Report
     $display("x_outputs = %0d", x_outputs);
