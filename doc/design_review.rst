@@ -260,8 +260,12 @@ by running CI on a clean clone. The figures in the last column come from the run
      - A hand-over to the fine step after eight toggles leaves a 7.7 us walk.
      - High
      - Gear shifts by four after four toggles, loading the mean of the last two toggle values.
-     - Row cold_start_lock (model bench with the RTL): 15.8 to 20.2 us at tt and ff, and up to
-       28.6 us at ss (ratio 8), with the per-ratio model tables. Listed.
+       Acquisition now starts at the fine step itself, because idac's latency lets a coarser
+       first step run the ring past what the pulse can hold; the gears apply when a coarser
+       first gear is written.
+     - Row cold_start_lock (model bench with the RTL) and the logic bench's cold starts: 13.26
+       to 17.21 us at every corner and ratio (logic bench on the committed tables, and the
+       model bench at ss). The case that starts at the 1/4 LSB gear is a listed miss.
    * - R10
      - The ring's dynamic supply sensitivity passes the deterministic-jitter budget.
      - High
@@ -324,7 +328,10 @@ model fed with schematic blocks.
        cut pulses, so the loop cleared lock in its first periods. It is not in this landing;
        the stage 4 window stays.
      - The inject bench on branch ``window`` printed both edges and the restoring range.
-       Row capture (model bench). Listed.
+       Row capture (model bench): with the acquisition from the slow side (the DAC set's margin,
+       the seek with injection off and the slip guard) the model locks from every start phase
+       at every corner and ratio on the committed tables, so the window's wrong-way range is
+       never entered during acquisition.
    * - R15
      - The switch is a transmission gate, not the specification's nfet_01v8_lvt.
      - High
@@ -378,8 +385,10 @@ model fed with schematic blocks.
      - High
      - The last count takes both edges of cnt (one count in 256), the DAC set carries a fraction
        of an LSB, and a second count measures the DAC gain.
-     - The logic bench's dac_set_targets case and the cold starts: 0.002 to 0.364 % left after
-       the DAC set.
+     - The logic bench's dac_set_targets case and the cold starts. The DAC set now leaves the
+       ring a margin (register 5, half an LSB) below the target, so acquisition starts on the
+       restoring side: -0.003 to -0.458 % at the start, against half pull-ins of 0.67 to
+       0.96 % (logic bench, committed tables).
    * - R23
      - The switch paragraph asked for under 300 ohm and beta 0.5 to 0.6 together.
      - High
