@@ -1197,3 +1197,27 @@ ripple deck, band and code, which are not kept in the project.
        0.0690 at ss, 27 C), with the ring's mean frequency read 0.65 % lower at tt.
      - At 60 ps the step is about a twentieth of the ring's period near 800 MHz.
      - Not kept. The ripple runs stay at 40 ps.
+
+Injection bench and co-simulation smoke test
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``make cosim`` passed 4 of its 9 checks (commit "Name the replica-servo attempts in the
+       README's injection section"): sync pulsed again after the first sync, the code did not
+       move by 1/4 LSB a period either way or by 1/128 LSB at the fine step, and the trim
+       register did not take the bus write.
+     - The deck drove 17 inputs into the wrapper's 18, because it had no hit, and ngspice only
+       warned of the mismatch. Every input after cnt reached the logic one bit off, so hit read
+       low, each missed hit synced the divider again, and the bus saw the wrong address. The
+       checks also still expected the first loop's logic, where the present one starts at
+       1/16 LSB and shifts by a factor of four after four toggles at each gear.
+     - The deck drives hit and cnt, reads every register through rdata, and checks the present
+       logic in 15 steps, up to lock after the 256-period window and its loss on a missed hit.
+       ``make cosim`` passes, and a build whose first gear is 1/4 LSB (FIRST_GEAR=0) fails five
+       of the checks. The wrapper needed no change.

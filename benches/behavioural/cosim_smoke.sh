@@ -15,6 +15,12 @@ iverilog -g2012 -s ullic_ctrl_cosim -P ullic_ctrl_cosim.START_TRACKING=1 \
 
 # Run the deck single-threaded
 echo "cosim_smoke: running ngspice"
-ngspice -b "$here/cosim_smoke.sp" > cosim_smoke.log 2>&1 || true
-grep '^smoke\|^cosim smoke' cosim_smoke.log
-grep -q '^cosim smoke PASS' cosim_smoke.log
+status=0
+ngspice -b "$here/cosim_smoke.sp" > cosim_smoke.log 2>&1 || status=$?
+grep '^smoke\|^cosim smoke\|^[a-z_]* = ' cosim_smoke.log || true
+
+# Pass only on the deck's own verdict and exit code
+if [ "$status" -ne 0 ] || ! grep -q '^cosim smoke PASS' cosim_smoke.log; then
+  echo "cosim_smoke: failed (ngspice exit $status), see $(pwd)/cosim_smoke.log"
+  exit 1
+fi

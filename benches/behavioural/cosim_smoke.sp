@@ -1,7 +1,7 @@
 Ullic control logic in d_cosim, smoke test
 
-* Compile rtl/ullic_ctrl_cosim.sv with START_TRACKING=1 into ullic_ctrl_cosim.vvp in
-* the folder that ngspice runs in (cosim_smoke.sh does both).
+* cosim_smoke.sh compiles rtl/ullic_ctrl_cosim.sv with START_TRACKING=1 into
+* ullic_ctrl_cosim.vvp in the folder that ngspice runs in.
 
 .param vdd=1.8
 
@@ -14,34 +14,50 @@ Vref ref 0 PULSE(0 {vdd} 4.9n 200p 200p 4.8n 10n)
 * Reset, released at 20 ns
 Vrst rst_n 0 PWL(0 0 20n 0 20.2n {vdd})
 
-* Detector output, changed between reference edges
-* High to 300 ns, low to 500 ns, toggling each period to 700 ns, then high
-Vearly early 0 PWL(
-+ 0n 1.8  300n 1.8  300.1n 0  500n 0  500.1n 1.8  510n 1.8
-+ 510.1n 0  520n 0  520.1n 1.8  530n 1.8  530.1n 0  540n 0
-+ 540.1n 1.8  550n 1.8  550.1n 0  560n 0  560.1n 1.8  570n 1.8
-+ 570.1n 0  580n 0  580.1n 1.8  590n 1.8  590.1n 0  600n 0
-+ 600.1n 1.8  610n 1.8  610.1n 0  620n 0  620.1n 1.8  630n 1.8
-+ 630.1n 0  640n 0  640.1n 1.8  650n 1.8  650.1n 0  660n 0
-+ 660.1n 1.8  670n 1.8  670.1n 0  680n 0  680.1n 1.8  690n 1.8
-+ 690.1n 0  700n 0  700.1n 1.8 )
+* Divided ring clock, one edge in every reference period
+Vcnt cnt 0 PULSE(0 {vdd} 9.9n 200p 200p 9.8n 20n)
 
-* Bus write of 3'b011 to the trim register (address 3) at the 905 ns edge
-Vwe we 0 PWL(0 0 900n 0 900.1n {vdd} 910n {vdd} 910.1n 0)
+* Window flag, low for the one reference edge at 3605 ns
+Vhit hit 0 PWL(0 {vdd} 3600n {vdd} 3600.1n 0 3610n 0 3610.1n {vdd})
+
+* Detector output, changed between reference edges
+* High to 500 ns, low to 800 ns, toggling each period to 1000 ns, then high
+Vearly early 0 PWL(
++ 0n 1.8  500n 1.8  500.1n 0  800n 0  800.1n 1.8  810n 1.8
++ 810.1n 0  820n 0  820.1n 1.8  830n 1.8  830.1n 0  840n 0
++ 840.1n 1.8  850n 1.8  850.1n 0  860n 0  860.1n 1.8  870n 1.8
++ 870.1n 0  880n 0  880.1n 1.8  890n 1.8  890.1n 0  900n 0
++ 900.1n 1.8  910n 1.8  910.1n 0  920n 0  920.1n 1.8  930n 1.8
++ 930.1n 0  940n 0  940.1n 1.8  950n 1.8  950.1n 0  960n 0
++ 960.1n 1.8  970n 1.8  970.1n 0  980n 0  980.1n 1.8  990n 1.8
++ 990.1n 0  1000n 0  1000.1n 1.8 )
+
+* Register address
+* Fraction (B) to 1040 ns, tracking (D) to 1080 ns, fraction to 1200 ns,
+* trim (3) to 1300 ns, then status (8)
+Va3 a3 0 PWL(0 {vdd} 1200n {vdd} 1200.1n 0 1300n 0 1300.1n {vdd})
+Va2 a2 0 PWL(0 0 1040n 0 1040.1n {vdd} 1080n {vdd} 1080.1n 0)
+Va1 a1 0 PWL(0 {vdd} 1040n {vdd} 1040.1n 0 1080n 0 1080.1n {vdd} 1300n {vdd} 1300.1n 0)
+Va0 a0 0 PWL(0 {vdd} 1300n {vdd} 1300.1n 0)
+
+* Bus write of 3'b011 to the trim register at the 1245 ns edge
+Vwe we 0 PWL(0 0 1240n 0 1240.1n {vdd} 1250n {vdd} 1250.1n 0)
 
 * Bring the inputs into the logic
 * A single threshold keeps the bridges from passing an unknown state, which
 * Icarus would take as an extra clock edge.
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-Ain [ref rst_n early 0 we] [clk_logic rst_n_logic early_logic cnt_logic we_logic] to_logic
-Aaddr [0 0 vdd vdd] [a3_logic a2_logic a1_logic a0_logic] to_logic
+Ain [ref rst_n early cnt hit we a3 a2 a1 a0]
++ [clk_logic rst_n_logic early_logic cnt_logic hit_logic we_logic
++  a3_logic a2_logic a1_logic a0_logic] to_logic
 Awdata [0 0 0 0 0 0 vdd vdd]
 + [w7_logic w6_logic w5_logic w4_logic w3_logic w2_logic w1_logic w0_logic] to_logic
 
 * Run the logic
+* The wrapper takes one vector each way, and its first node is the most significant bit.
 .model control d_cosim simulation="ivlng" sim_args=["ullic_ctrl_cosim.vvp"] delay=100p
 Acontrol
-+ [clk_logic rst_n_logic early_logic cnt_logic we_logic
++ [clk_logic rst_n_logic early_logic cnt_logic hit_logic we_logic
 +  a3_logic a2_logic a1_logic a0_logic
 +  w7_logic w6_logic w5_logic w4_logic w3_logic w2_logic w1_logic w0_logic]
 + [inj_en_logic sync_logic r1_logic r0_logic b2_logic b1_logic b0_logic
@@ -55,43 +71,64 @@ Acontrol
 Aout
 + [inj_en_logic sync_logic r1_logic r0_logic b2_logic b1_logic b0_logic
 +  d5_logic d4_logic d3_logic d2_logic d1_logic d0_logic
-+  en_logic t2_logic t1_logic t0_logic rd2_logic rd1_logic rd0_logic]
-+ [inj_en sync r1 r0 b2 b1 b0 d5 d4 d3 d2 d1 d0 en t2 t1 t0 rd2 rd1 rd0] to_analog
++  en_logic t2_logic t1_logic t0_logic
++  rd7_logic rd6_logic rd5_logic rd4_logic rd3_logic rd2_logic rd1_logic rd0_logic]
++ [inj_en sync r1 r0 b2 b1 b0 d5 d4 d3 d2 d1 d0 en t2 t1 t0
++  rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0] to_analog
 
-* Code as a number, for the measurements only
+* Code and read data as numbers, for the measurements only
 Bcode code 0 V = (32*v(d5) + 16*v(d4) + 8*v(d3) + 4*v(d2) + 2*v(d1) + v(d0)) / {vdd}
+Brdata rdata 0 V = (128*v(rd7) + 64*v(rd6) + 32*v(rd5) + 16*v(rd4)
++ + 8*v(rd3) + 4*v(rd2) + 2*v(rd1) + v(rd0)) / {vdd}
 
 .control
 set num_threads=1
 let passes = 0
 
-echo "smoke: running the transient to 2.5 us"
-tran 10p 2.5u 0 50p
+echo "smoke: running the transient to 3.8 us"
+tran 10p 3.8u 0 50p
 
 * Preset every measure, because a failed measure keeps its old value
 let sync_rise = -1
 let sync_fall = -1
-let sync_later = -1
+let sync_second = -1
 let inj_rise = -1
+let en_rise = -1
+let en_fall = -1
 
 * Count passes rather than failures, so a missing vector cannot pass
+echo "smoke: checking presets in reset"
+meas tran reset_b2 find v(b2) at=10n
+meas tran reset_b0 find v(b0) at=10n
+meas tran reset_d5 find v(d5) at=10n
+meas tran reset_d0 find v(d0) at=10n
+meas tran reset_t2 find v(t2) at=10n
+meas tran reset_r1 find v(r1) at=10n
+meas tran reset_r0 find v(r0) at=10n
+meas tran reset_en find v(en) at=10n
+meas tran reset_inj find v(inj_en) at=10n
+if reset_b2 gt 1.7 and reset_b0 lt 0.1 and reset_d5 gt 1.7 and reset_d0 lt 0.1
+  let passes = passes + 1
+else
+  echo "smoke FAIL: band or code is not at its preset in reset"
+end
+if reset_t2 gt 1.7 and reset_r1 gt 1.7 and reset_r0 lt 0.1 and reset_en lt 0.1 and reset_inj lt 0.1
+  let passes = passes + 1
+else
+  echo "smoke FAIL: trim, ratio, en or inj_en is not at its reset value"
+end
+
 echo "smoke: checking the sync pulse and inj_en"
 meas tran sync_rise when v(sync)=0.9 rise=1
 meas tran sync_fall when v(sync)=0.9 fall=1
-meas tran sync_later max v(sync) from=60n to=2.5u
 meas tran inj_rise when v(inj_en)=0.9 rise=1
 let sync_width = sync_fall - sync_rise
 let inj_lag = inj_rise - sync_fall
 print sync_rise sync_width inj_lag
-if sync_rise gt 0 and abs(sync_width - 10n) lt 0.2n
+if sync_rise gt 40n and sync_rise lt 50n and abs(sync_width - 10n) lt 0.2n
   let passes = passes + 1
 else
-  echo "smoke FAIL: sync is not high for exactly one period"
-end
-if sync_later ge 0 and sync_later lt 0.1
-  let passes = passes + 1
-else
-  echo "smoke FAIL: sync pulsed again"
+  echo "smoke FAIL: sync is not high for exactly one period after reset"
 end
 if inj_rise gt 0 and abs(inj_lag) lt 0.2n
   let passes = passes + 1
@@ -99,64 +136,123 @@ else
   echo "smoke FAIL: inj_en does not rise as sync falls"
 end
 
-* Average the code over windows of 10 and 80 periods
-echo "smoke: checking that code follows early"
-meas tran code_a avg v(code) from=110n to=210n
-meas tran code_b avg v(code) from=210n to=310n
-meas tran code_c avg v(code) from=310n to=410n
-meas tran code_d avg v(code) from=410n to=510n
-meas tran code_e avg v(code) from=900n to=1.7u
-meas tran code_f avg v(code) from=1.7u to=2.5u
-let fall_coarse = code_b - code_a
-let rise_coarse = code_d - code_c
-let fall_fine = code_f - code_e
-print fall_coarse rise_coarse fall_fine
-if abs(fall_coarse + 2.5) lt 0.3
-  let passes = passes + 1
-else
-  echo "smoke FAIL: code does not fall by 1/4 LSB a period while early is high"
+* The fraction register moves by 16 a period at the 1/16 LSB gear
+echo "smoke: checking the integrator at the first gear"
+meas tran fraction_a find v(rdata) at=150n
+meas tran fraction_b find v(rdata) at=250n
+meas tran fraction_c find v(rdata) at=600n
+meas tran fraction_d find v(rdata) at=700n
+let fall_first = fraction_a - fraction_b
+if fall_first lt 0
+  let fall_first = fall_first + 256
 end
-if abs(rise_coarse - 2.5) lt 0.3
-  let passes = passes + 1
-else
-  echo "smoke FAIL: code does not rise by 1/4 LSB a period while early is low"
+let rise_first = fraction_d - fraction_c
+if rise_first lt 0
+  let rise_first = rise_first + 256
 end
-if abs(fall_fine + 0.625) lt 0.1
+print fraction_a fraction_b fall_first fraction_c fraction_d rise_first
+if abs(fall_first - 160) lt 0.5
   let passes = passes + 1
 else
-  echo "smoke FAIL: code does not fall by 1/128 LSB a period after 8 toggles"
+  echo "smoke FAIL: the accumulator does not fall by 1/16 LSB a period while early is high"
+end
+if abs(rise_first - 160) lt 0.5
+  let passes = passes + 1
+else
+  echo "smoke FAIL: the accumulator does not rise by 1/16 LSB a period while early is low"
 end
 
-echo "smoke: checking presets in reset and a bus write"
-meas tran reset_b2 find v(b2) at=10n
-meas tran reset_d5 find v(d5) at=10n
-meas tran reset_t2 find v(t2) at=10n
-meas tran ratio_r1 find v(r1) at=800n
-meas tran ratio_r0 find v(r0) at=800n
-meas tran band_b0 find v(b0) at=800n
-meas tran gate_en find v(en) at=800n
-meas tran trim_before find v(t2) at=800n
-meas tran trim_after find v(t0) at=950n
-meas tran read_before find v(rd2) at=800n
-meas tran read_after find v(rd0) at=950n
-if reset_b2 gt 1.7 and reset_d5 gt 1.7 and reset_t2 gt 1.7
+* Average the dithered code over windows of 15 and 14 periods
+* The sigma-delta's end terms leave each average within 2/15 LSB of the ramp's.
+echo "smoke: checking that the code outputs follow early"
+meas tran code_a avg v(code) from=100n to=250n
+meas tran code_b avg v(code) from=350n to=500n
+meas tran code_c avg v(code) from=520n to=660n
+meas tran code_d avg v(code) from=660n to=800n
+let code_fall = code_b - code_a
+let code_rise = code_d - code_c
+print code_a code_b code_fall code_c code_d code_rise
+if abs(code_fall + 1.5625) lt 0.3
   let passes = passes + 1
 else
-  echo "smoke FAIL: band, code or trim is not at its preset during reset"
+  echo "smoke FAIL: the code does not fall by 1/16 LSB a period while early is high"
 end
-if ratio_r1 gt 1.7 and ratio_r0 lt 0.1 and band_b0 lt 0.1 and gate_en lt 0.1
+if abs(code_rise - 0.875) lt 0.3
   let passes = passes + 1
 else
-  echo "smoke FAIL: ratio, band or en is not at its preset"
+  echo "smoke FAIL: the code does not rise by 1/16 LSB a period while early is low"
 end
-if trim_before gt 1.7 and trim_after gt 1.7 and read_before gt 1.7 and read_after gt 1.7
+
+* Four toggles at each gear reach 1/256 LSB, and one more marks the fine toggle
+echo "smoke: checking the gear shifts"
+meas tran tracking find v(rdata) at=1070n
+meas tran fraction_e find v(rdata) at=1090n
+meas tran fraction_f find v(rdata) at=1190n
+let fall_fine = fraction_e - fraction_f
+if fall_fine lt 0
+  let fall_fine = fall_fine + 256
+end
+print tracking fraction_e fraction_f fall_fine
+if abs(tracking - 19) lt 0.5
+  let passes = passes + 1
+else
+  echo "smoke FAIL: the tracking register does not read gear 3 with the fine toggle"
+end
+if abs(fall_fine - 10) lt 0.5
+  let passes = passes + 1
+else
+  echo "smoke FAIL: the accumulator does not fall by 1/256 LSB a period at the fine gear"
+end
+
+echo "smoke: checking a bus write"
+meas tran trim_t2 find v(t2) at=1280n
+meas tran trim_t1 find v(t1) at=1280n
+meas tran trim_t0 find v(t0) at=1280n
+meas tran trim_read find v(rdata) at=1280n
+print trim_read
+if trim_t2 lt 0.1 and trim_t1 gt 1.7 and trim_t0 gt 1.7 and abs(trim_read - 3) lt 0.5
   let passes = passes + 1
 else
   echo "smoke FAIL: the trim register did not take the bus write"
 end
 
+* The lock window opens at the 895 ns edge and passes 256 periods later
+echo "smoke: checking lock and the output gate"
+meas tran status_acquire find v(rdata) at=1400n
+meas tran en_early max v(en) from=20n to=3400n
+meas tran en_rise when v(en)=0.9 rise=1
+meas tran status_lock find v(rdata) at=3550n
+print status_acquire en_early en_rise status_lock
+if abs(status_acquire - 80) lt 0.5 and en_early lt 0.1
+  let passes = passes + 1
+else
+  echo "smoke FAIL: the logic is not in acquisition with en low before its lock window ends"
+end
+if en_rise gt 3460n and en_rise lt 3470n and abs(status_lock - 97) lt 0.5
+  let passes = passes + 1
+else
+  echo "smoke FAIL: lock and en do not rise one period after the 256-period window"
+end
+
+* A missed hit clears lock at once and retries from the held codes
+echo "smoke: checking a missed hit"
+meas tran en_fall when v(en)=0.9 fall=1
+meas tran sync_second when v(sync)=0.9 rise=2
+meas tran status_lost find v(rdata) at=3700n
+print en_fall sync_second status_lost
+if en_fall gt 3610n and en_fall lt 3620n and sync_second gt 3620n and sync_second lt 3630n
+  let passes = passes + 1
+else
+  echo "smoke FAIL: en does not close and sync does not pulse after the missed hit"
+end
+if abs(status_lost - 90) lt 0.5
+  let passes = passes + 1
+else
+  echo "smoke FAIL: the status register does not read lost, retry and acquisition"
+end
+
 print passes
-if passes eq 9
+if passes eq 15
   echo "cosim smoke PASS"
   quit 0
 end

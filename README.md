@@ -442,9 +442,13 @@ Other targets: `make osc CORNER=ss` runs the oscillator bench at one corner, `ma
 the injection at tt, ss and ff at -40 and 105 C, `make agreement CORNER=tt` runs the loop with a
 0.1 % reference step after its judged window and compares it with the model, `make model-tables`
 regenerates the model's committed tables, `make tuning` redraws the tuning curves, and
-`make cosim` runs the logic alone in ngspice. `make cosim` fails on this version: its checks
-still expect the first loop's logic (a 1/4 LSB first gear, 1/128 LSB after eight toggles, the
-old trim register), and were not brought to the present logic.
+`make cosim` runs the logic alone in ngspice through d_cosim (Icarus), started in tracking at
+band 4, code 32. The deck drives the reference, reset, early, cnt, hit and the bus from sources
+and reads every output back through the bridges. It checks the reset presets, one sync period
+before inj_en, the accumulator's 1/16 LSB step both ways in the fraction register and the
+dithered code, the shifts to 1/256 LSB after four toggles at each gear, a write to the trim
+register, lock and en one period after the 256-period window, and a missed hit that closes en,
+syncs again and sets lost and retry. It ends `cosim smoke PASS` when all 15 checks pass.
 
 ## How the loop bench works
 
