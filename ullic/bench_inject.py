@@ -17,14 +17,15 @@ CODE = 32
 
 # Transient timing in seconds
 # The open bank units float and pump up to their own level over the first 10 ns or so.
+# Every run after the band's pick restarts from the free ring's state at SETTLE, and its
+# time counts from there.
 SETTLE = 12e-9
-INJECT_AFTER = 14e-9
+SNAPSHOT_SPAN = 0.5e-9
+INJECT_AFTER = 2e-9
 PERIODS_AFTER = 8
 MAX_STEP = 5e-12
 SWEEP_STEP = 15e-12
 PICK_STEP = 20e-12
-PULSE_WIDTH = 200e-12
-EDGE = 40e-12
 
 # Injection errors as fractions of the ring period, fitted for beta and the kick
 ERRORS = (-1 / 16, -1 / 32, 0.0, 1 / 32, 1 / 16)
@@ -33,10 +34,13 @@ ERRORS = (-1 / 16, -1 / 32, 0.0, 1 / 32, 1 / 16)
 # Runs only in the sweep take a coarser step to hold the bench near three minutes.
 SWEEP = tuple(step / 16 for step in range(-8, 8))
 
+# Restoring zeros are sought within an eighth of a period of the crossing
+RESTORING_REACH = 1 / 8
+
 # Crossings left out after the pulse while the swing recovers
 RECOVERY = 4
 
-# A pulse during start-up, long before any measurement, times the driver
+# A reference edge during start-up, long before any measurement, times the path to inj
 CALIBRATION_DELAY = 1e-9
 
 # Switch device whose junction current to its raised well is reported
@@ -46,28 +50,49 @@ JUNCTION = (f"{SWITCH}[ibd]", f"{SWITCH}[ibs]")
 WELL = ("v(xring.xinject.pw)", "v(xring.vlow)")
 WAVES = "v(op) v(on) v(inj)"
 
+# The pulse generator's gate input takes the place of the stand-in load on gate, and a
+# restarted run takes the snapshot's node voltages in place of the kick.
+GATE_LOAD = "XCgate gate 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43\n"
+KICK = "Ikick 0 cp pulse(0 200u 0.1n 20p 20p 200p 1)\n"
+for piece in (GATE_LOAD, KICK):
+    if piece not in ringdeck.RING:
+        raise RuntimeError(f"ringdeck.RING no longer holds {piece.strip()}")
+
+# Nodes that a source drives, which take no initial condition
+DRIVEN = ("0", "vdd", "b0", "b1", "b2", "d0", "d1", "d2", "d3", "d4", "d5", "source", "win", "inj_en",
+          "t0", "t1", "t2")
+
 DECK = """\
-* ring_core single injection
+* ring_core injected from the reference path
 .include {header}
 .include {netlist}
 .param supply={vdd} band=0 code={code} delay=1
 
 """ + ringdeck.CONTROLS + """\
 
-* active-low pulse with real edges into an inverter that drives inj
-Vpulse src 0 pulse({{supply}} 0 {{delay}} {edge} {edge} {width} 1)
-Rsrc src drv 50
-XMp inj drv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMn inj drv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one reference edge through 50 ohm, 200 ps edges
+Vref source 0 pulse(0 {{supply}} {{delay}} 200p 200p 4.8n 1)
+Rsource source ref_in 50
 
-""" + ringdeck.RING
+* window, injection enable and mid-code trim, held high as in the locked loop
+Vwin win 0 {{supply}}
+Ven inj_en 0 {{supply}}
+Vt2 t2 0 {{supply}}
+Vt1 t1 0 0
+Vt0 t0 0 0
+
+* reference buffer and pulse generator, which drives ring_core's inj
+xrefbuf ref_in ref vdd 0 refbuf
+xpulsegen ref win inj_en t0 t1 t2 gate inj refd hit vdd 0 pulsegen
+
+""" + ringdeck.RING.replace(GATE_LOAD, "").replace(KICK, "{start}")
 
 RUN = """\
 alterparam band={band}
 alterparam delay={delay}
 reset
 save {saves}
-tran 5p {stop} 0 {step}
+tran 5p {stop} {begin} {step}
 write {raw} {saves}
 echo "run {name} done"
 """
@@ -89,10 +114,17 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run_deck(header, netlist, folder, vdd, runs, name):
+def start_lines(state):
+    if state is None:
+        return KICK
+    return "".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(state.items())
+                   if node not in DRIVEN)
+
+
+def run_deck(header, netlist, folder, vdd, runs, name, state=None):
     deck = Path(folder) / f"{name}.sp"
-    text = DECK.format(header=header, netlist=netlist, vdd=vdd, code=CODE, edge=EDGE,
-                       width=PULSE_WIDTH - EDGE, runs="".join(runs))
+    text = DECK.format(header=header, netlist=netlist, vdd=vdd, code=CODE, runs="".join(runs),
+                       start=start_lines(state))
     deck.write_text(text)
     log = Path(folder) / f"{name}.log"
     with open(log, "w") as handle:
@@ -117,15 +149,17 @@ def pick_band(header, netlist, folder, vdd):
     runs = []
     for band in CANDIDATE_BANDS:
         raw = Path(folder) / f"free_{band}.raw"
-        runs.append(RUN.format(band=band, delay=CALIBRATION_DELAY, stop=stop, step=PICK_STEP,
+        runs.append(RUN.format(band=band, delay=CALIBRATION_DELAY, begin=0, stop=stop, step=PICK_STEP,
                                raw=raw, name=f"free band {band}", saves=WAVES))
     run_deck(header, netlist, folder, vdd, runs, "inject_bands")
 
     frequencies = {}
-    offsets = []
+    offsets, widths = [], []
     for band in CANDIDATE_BANDS:
         plot, rises = ring_crossings(Path(folder) / f"free_{band}.raw")
-        offsets.append(pulse_centre(plot, vdd) - CALIBRATION_DELAY - PULSE_WIDTH / 2)
+        start, end = pulse_edges(plot, vdd)
+        offsets.append((start + end) / 2 - CALIBRATION_DELAY)
+        widths.append(end - start)
         late = rises[rises > SETTLE]
         if late.size < 3:
             print(f"  band {band}: {late.size} crossings, too slow to measure", flush=True)
@@ -135,14 +169,35 @@ def pick_band(header, netlist, folder, vdd):
     if not frequencies:
         raise RuntimeError("no band oscillates fast enough to measure")
     band = min(frequencies, key=lambda key: abs(frequencies[key] - TARGET))
-    return band, frequencies[band], float(np.mean(offsets))
+    return band, frequencies[band], float(np.mean(offsets)), float(np.mean(widths))
 
 
-def pulse_centre(plot, vdd):
+def settle(header, netlist, folder, vdd, band):
+    # Take every node voltage of the free ring at SETTLE
+    raw = Path(folder) / "settle.raw"
+    run = RUN.format(band=band, delay=1, begin=SETTLE - SNAPSHOT_SPAN, stop=SETTLE, step=PICK_STEP, raw=raw,
+                     name="settle", saves="all")
+    run_deck(header, netlist, folder, vdd, [run], "inject_settle")
+    plot = rawfile.read(raw)
+    state = {}
+    for vector in plot.names:
+        match = re.fullmatch(r"v\(([^()#]+)\)|([^()#@\[\]]+)", vector.lower())
+        if match and vector.lower() != "time":
+            state[match.group(1) or match.group(2)] = float(plot[vector][-1])
+    if "op" not in state or "on" not in state:
+        raise RuntimeError(f"{raw} holds no ring outputs to restart from")
+    return state
+
+
+def pulse_edges(plot, vdd):
     pulse = edges.crossings(plot["time"], plot["v(inj)"], vdd / 2, "both")
     if pulse.size != 2:
         raise RuntimeError(f"inj crossed half supply {pulse.size} times")
-    return pulse.mean()
+    return float(pulse[0]), float(pulse[1])
+
+
+def pulse_centre(plot, vdd):
+    return sum(pulse_edges(plot, vdd)) / 2
 
 
 def measure_beta(header, netlist, folder, vdd=None):
@@ -152,28 +207,29 @@ def measure_beta(header, netlist, folder, vdd=None):
     if vdd is None:
         vdd = header_supply(header)
 
-    band, frequency, offset = pick_band(header, netlist, folder, vdd)
+    band, frequency, offset, width = pick_band(header, netlist, folder, vdd)
     period = 1 / frequency
-    print(f"band {band} code {CODE} runs at {frequency / 1e6:.1f} MHz, "
-          f"driver delay {offset * 1e12:.1f} ps", flush=True)
+    print(f"band {band} code {CODE} runs at {frequency / 1e6:.1f} MHz, reference edge to pulse "
+          f"centre {offset * 1e12:.1f} ps, pulse {width * 1e12:.1f} ps wide at inj", flush=True)
     stop = INJECT_AFTER + (PERIODS_AFTER + 2) * period
+    state = settle(header, netlist, folder, vdd, band)
 
     # Run the ring free once more with each step of the injected runs
     # A run is compared only with the free run of its own step, because the step alone
     # moves the period enough to show as a few picoseconds of shift.
     # The fine run also records the switch's junction currents.
-    runs = [RUN.format(band=band, delay=1, stop=stop, step=step, raw=folder / f"base_{name}.raw",
+    runs = [RUN.format(band=band, delay=1, begin=0, stop=stop, step=step, raw=folder / f"base_{name}.raw",
                        name=f"base {name}", saves=saves)
             for name, step, saves in (("fine", MAX_STEP, " ".join((WAVES,) + JUNCTION + WELL)),
                                       ("coarse", SWEEP_STEP, WAVES))]
-    run_deck(header, netlist, folder, vdd, runs, "inject_base")
+    run_deck(header, netlist, folder, vdd, runs, "inject_base", state)
     bases = {step: ring_crossings(folder / f"base_{name}.raw")[1]
              for name, step in (("fine", MAX_STEP), ("coarse", SWEEP_STEP))}
     base = bases[MAX_STEP]
     if np.count_nonzero(base > INJECT_AFTER) < PERIODS_AFTER:
         raise RuntimeError(f"band {band} stopped oscillating in the free run")
     target = base[base > INJECT_AFTER][0]
-    period = float(np.mean(np.diff(base[base > SETTLE])))
+    period = float(np.mean(np.diff(base)))
     frequency = 1 / period
     junction_peak, junction_mean, well = junction_current(folder / "base_fine.raw")
 
@@ -183,13 +239,13 @@ def measure_beta(header, netlist, folder, vdd=None):
     steps = {error: MAX_STEP if error in ERRORS else SWEEP_STEP for error in listed}
     runs = []
     for index, error in enumerate(listed):
-        delay = target - error * period - PULSE_WIDTH / 2 - offset
+        delay = target - error * period - offset
         step = steps[error]
-        runs.append(RUN.format(band=band, delay=f"{delay:.6e}", stop=stop, step=step,
+        runs.append(RUN.format(band=band, delay=f"{delay:.6e}", begin=0, stop=stop, step=step,
                                raw=folder / f"inject_{index}.raw", name=f"error {error:+.4f} T",
                                saves=WAVES))
     print(f"running {len(runs)} injected transients", flush=True)
-    run_deck(header, netlist, folder, vdd, runs, "inject_errors")
+    run_deck(header, netlist, folder, vdd, runs, "inject_errors", state)
 
     # Compare each injected run with the free one
     measured = {}
@@ -223,6 +279,8 @@ def measure_beta(header, netlist, folder, vdd=None):
     # A ring that lags by a quarter to three eighths of a period is meant to be pulled in
     # towards the wanted crossing, so only the neighbourhood of a wrong lock counts.
     wrong = [abs(measured[error][1]) for error in SWEEP if abs(error) > 0.375 - 1e-9]
+    zero = restoring_zero([measured[error][0] for error in listed], [measured[error][1] for error in listed],
+                          RESTORING_REACH * period)
     return {
         "beta": float(-slope),
         "kick_ps": float(intercept * 1e12),
@@ -238,13 +296,32 @@ def measure_beta(header, netlist, folder, vdd=None):
         "junction_ua": junction_peak * 1e6,
         "junction_mean_ua": junction_mean * 1e6,
         "well_above_vlow_mv": well * 1e3,
+        "pulse_width_ps": width * 1e12,
+        "pulse_delay_ps": offset * 1e12,
+        "restoring_zero_ps": None if zero is None else zero * 1e12,
     }
+
+
+def restoring_zero(errors, shifts, reach):
+    """Error within reach of zero at which the shift falls through zero, the one nearest zero."""
+    order = np.argsort(errors)
+    errors, shifts = np.asarray(errors, float)[order], np.asarray(shifts, float)[order]
+    zeros = []
+    for index in range(len(errors) - 1):
+        before, after = shifts[index], shifts[index + 1]
+        if before > 0 >= after:
+            share = before / (before - after)
+            zeros.append(errors[index] + share * (errors[index + 1] - errors[index]))
+    zeros = [zero for zero in zeros if abs(zero) <= reach]
+    if not zeros:
+        return None
+    return float(min(zeros, key=abs))
 
 
 def junction_current(path):
     # Sum the forward currents of the switch's drain and source junctions
     plot = rawfile.read(path)
-    keep = plot["time"] > SETTLE
+    keep = plot["time"] > 0
     total = plot[f"i({JUNCTION[0]})"][keep] + plot[f"i({JUNCTION[1]})"][keep]
 
     # Take the well's highest level above the swing reference
@@ -305,6 +382,12 @@ def main():
     print(f"junction_ua = {result['junction_ua']:.4f}")
     print(f"well_above_vlow_mv = {result['well_above_vlow_mv']:.1f}")
     print(f"frequency_mhz = {result['frequency_mhz']:.2f}")
+    print(f"pulse_width_ps = {result['pulse_width_ps']:.1f}")
+    print(f"pulse_delay_ps = {result['pulse_delay_ps']:.1f}")
+    if result["restoring_zero_ps"] is None:
+        print("no restoring zero: the shift does not fall through zero within an eighth of a period")
+    else:
+        print(f"restoring_zero_ps = {result['restoring_zero_ps']:.1f}")
 
     # Print the phase response by phase index, k/16 of a period of lag
     for error, shift in sorted(zip(SWEEP, result["sweep_shifts_ps"]), key=lambda pair: phase_index(pair[0])):
