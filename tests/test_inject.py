@@ -34,7 +34,7 @@ def test_response_plot(tmp_path):
 
 
 def test_restoring_zero_is_the_falling_crossing_nearest_zero():
-    # Place a made-up response's zero at -40 ps, with a rising crossing further out
+    # Place a made-up response's zero at -35 ps, with a rising crossing further out
     errors = [-300.0, -200.0, -80.0, -20.0, 40.0, 120.0]
     shifts = [-5.0, 20.0, 30.0, -10.0, -60.0, -150.0]
     zero = bench_inject.restoring_zero(errors, shifts, 156.0)
@@ -69,6 +69,6 @@ def test_restart_sets_every_free_node_and_drops_the_kick():
     state = {"op": 1.2, "on": 1.6, "xring.xinject.pw": 0.72, "vdd": 1.8, "t2": 1.8, "source": 0.0}
     lines = bench_inject.start_lines(state)
     print(lines)
-    assert lines.splitlines() == [".ic v(on)=1.6", ".ic v(op)=1.2", ".ic v(xring.xinject.pw)=0.72"]
+    assert lines.splitlines()[1:] == [".ic v(on)=1.6", ".ic v(op)=1.2", ".ic v(xring.xinject.pw)=0.72"]
     deck = bench_inject.DECK.format(header="h", netlist="n", vdd=1.8, code=32, runs="", start=lines)
-    assert "Ikick" not in deck and ".ic v(op)=1.2" in deck
+    assert "Ikick" not in deck and "kick the ring" not in deck and ".ic v(op)=1.2" in deck

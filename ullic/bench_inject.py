@@ -53,10 +53,10 @@ WAVES = "v(op) v(on) v(inj)"
 # The pulse generator's gate input takes the place of the stand-in load on gate, and a
 # restarted run takes the snapshot's node voltages in place of the kick.
 GATE_LOAD = "XCgate gate 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43\n"
-KICK = "Ikick 0 cp pulse(0 200u 0.1n 20p 20p 200p 1)\n"
+KICK = "* kick the ring out of its balanced operating point\nIkick 0 cp pulse(0 200u 0.1n 20p 20p 200p 1)\n"
 for piece in (GATE_LOAD, KICK):
     if piece not in ringdeck.RING:
-        raise RuntimeError(f"ringdeck.RING no longer holds {piece.strip()}")
+        raise RuntimeError(f"ringdeck.RING no longer holds {piece.strip().splitlines()[-1]}")
 
 # Nodes that a source drives, which take no initial condition
 DRIVEN = ("0", "vdd", "b0", "b1", "b2", "d0", "d1", "d2", "d3", "d4", "d5", "source", "win", "inj_en",
@@ -117,8 +117,8 @@ def environment():
 def start_lines(state):
     if state is None:
         return KICK
-    return "".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(state.items())
-                   if node not in DRIVEN)
+    return "* restart from the settled ring\n" + "".join(
+        f".ic v({node})={value:.6g}\n" for node, value in sorted(state.items()) if node not in DRIVEN)
 
 
 def run_deck(header, netlist, folder, vdd, runs, name, state=None):
