@@ -1221,3 +1221,44 @@ Injection bench and co-simulation smoke test
        logic in 15 steps, up to lock after the 256-period window and its loss on a missed hit.
        ``make cosim`` passes, and a build whose first gear is 1/4 LSB (FIRST_GEAR=0) fails five
        of the checks. The wrapper needed no change.
+   * - The inject bench's restoring zeros lay 33, 15 and 50 ps ahead of the crossing at tt (the
+       mean of -40 and 105 C), ss (105 C) and ff (-40 C), where the loop runs settled with the injection correcting nothing
+       38, 67 and 29 ps ahead (inject bench, ``signoff sim signoff/ullic.toml inject --corner C``
+       on commit "Name the replica-servo attempts in the README's injection section",
+       schematic).
+     - The bench drove inj with a 200 ps pulse from a source through an inverter at every
+       corner. pulsegen's own pulse is 203 and 219 ps wide at inj at tt (-40 and 105 C), 271
+       and 279 ps at ss and 158 and 176 ps at ff, and its edges and delay follow the corner.
+     - The bench drives inj from one reference edge through refbuf and pulsegen, with win and
+       inj_en high, the trim at mid code and pulsegen's gate on ring_core's gate. The zeros moved
+       to 59.0 ps ahead at ss, 105 C and 32.4 ps at ff, -40 C, within 8 and 4 ps of the loop's.
+       At tt they are 50.8 and 39.2 ps at -40 and 105 C, against 38 ps in the loop at 27 C
+       (same command on commit "Drive the inject bench's switch from refbuf and pulsegen,
+       restart its runs from the settled ring, and print the pulse and the restoring zero").
+   * - With refbuf and pulsegen in its decks, the inject bench took 4 minutes 52 s for the two
+       tt points, against 3 minutes 7 s before (wall time of ``signoff sim signoff/ullic.toml
+       inject --corner tt`` with other runs on the machine). Two runs of the tt, -40 C deck with
+       and without the two cells took 1797 and 1799 timesteps and 37.8 and 24.5 s of CPU, so
+       their 95 transistors cost about 54 % more a step.
+     - Every run carried the ring's 12 ns start-up before its pulse.
+     - The free ring runs once to 12 ns, and the free and injected runs restart from its node
+       voltages. At tt this changed beta and the restoring zero by less than 0.0003 and 0.1 ps,
+       the kick by 0.01 ps and the wrong pull by 0.31 ps, and moved the steep points of the
+       response at the window's edges by up to 22.6 ps (15 ps step). The corner took 3 minutes
+       0 s (development runs).
+   * - With pulsegen's pulse, at ss, 1.71 V and 105 C a pulse centred an eighth of a period
+       before the falling crossing advanced the ring by 12.21 ps, against at most 10 (row
+       injection_wrong_pull). The earlier 200 ps drive gave 0.92 ps there.
+     - Not run down. The pulse is 279 ps wide there, so for the same centre it starts about
+       40 ps earlier against the crossing than the 200 ps drive did.
+     - Open, listed in ``signoff/pending``. The pulse's width at ss or the window's close is to
+       be changed in pulsegen or ring_core.
+   * - With pulsegen's pulse, at ss, 1.71 V and -40 C the response has no restoring zero: every
+       pulse from an eighth of a period ahead of the crossing to a quarter behind it advanced the
+       ring, by 6.1 to 146.4 ps. The bench's first form of the zero reported -442 ps, a sign
+       change of 0.13 ps at the window's edge.
+     - The kick at zero error is 61.8 ps there, against 25.3 ps with the 200 ps drive, and it
+       outweighs the restoring part of the response on both sides of the crossing. The first
+       form took any falling sign change of the response.
+     - The bench looks for the zero within an eighth of a period of the crossing and prints
+       none where there is none. The design point stays open with row injection_beta.

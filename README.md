@@ -143,26 +143,63 @@ paired method.
 
 ### Injection (inject bench, schematic)
 
-beta is the share of a small phase error that one pulse removes, fitted over errors of plus and
-minus 1/16 and 1/32 of a period. The kick is the shift at zero error. The wrong pull is the
-largest shift within an eighth of a period of the falling crossing. Each run holds the band
-nearest 800 MHz at code 32 (`signoff sim signoff/ullic.toml inject`, every corner at -40 and
-105 C). Each run also prints the phase response at 16 phases and draws it (`prc.png` in its run
-folder).
+The inject bench drives ring_core's inj through the product's own path. One reference edge,
+driven through 50 ohm with 200 ps edges, passes refbuf and pulsegen, with win and inj_en held
+high, the trim at mid code and pulsegen's gate input on ring_core's gate, as in the locked loop.
+The pulse's width, edges and delay are therefore those of the corner. Each run holds the band
+nearest 800 MHz at code 32. The free ring runs once to 12 ns, and every later run restarts from
+its node voltages there. A corner's two points then took 2.7 to 3.5 minutes side by side, against
+3.1 to 3.3 minutes for the earlier bench (development runs with other runs on the machine).
 
-| Corner | Temp (C) | beta, 0.5 to 0.6 | Kick (ps) | Wrong pull (ps), at most 10 | Well above the low-level reference (mV), at most 350 | Junction current at 105 C (uA) |
-|---|---|---|---|---|---|---|
-| tt | -40 | 0.796 (missed) | 39.2 | 0.29 | 270 |  |
-| tt | 105 | 0.772 (missed) | 30.8 | 1.13 | 271 | 0.000 |
-| ss, 1.71 V | -40 | 0.625 (missed) | 25.3 | 0.38 | 257 |  |
-| ss, 1.71 V | 105 | 0.660 (missed) | 21.1 | 0.92 | 258 | 0.000 |
-| ff, 1.89 V | -40 | 0.840 (missed) | 46.7 | 0.57 | 284 |  |
-| ff, 1.89 V | 105 | 0.761 (missed) | 30.4 | 0.89 | 285 | 0.000 |
+beta is the share of a small phase error that one pulse removes, fitted over errors of plus and
+minus 1/16 and 1/32 of a period, and beta early and late are the fits of each side alone. The
+kick is the shift at zero error. The wrong pull is the largest shift within an eighth of a
+period of the falling crossing. The restoring zero is the error within an eighth of a period at
+which the shift falls through zero, interpolated between the runs. A negative error means that
+the shadow's crossing leads the pulse's centre. Each run also prints the phase response at 16
+phases and draws it (`prc.png` in its run folder). The figures come from
+`signoff sim signoff/ullic.toml inject --corner C` at tt, ss and ff on commit "Drive the inject
+bench's switch from refbuf and pulsegen, restart its runs from the settled ring, and print the
+pulse and the restoring zero" (schematic).
+
+| Corner | Temp (C) | Band, MHz | Pulse at inj (ps) | beta, 0.5 to 0.6 | beta early, late | Kick (ps) | Restoring zero (ps) | Wrong pull (ps), at most 10 | Well above the low-level reference (mV), at most 350 | Junction current at 105 C (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 5, 803.0 | 203.2 | 0.828 (missed) | 0.506, 1.106 | 44.1 | -50.8 | 0.38 | 271 |  |
+| tt | 105 | 6, 838.4 | 218.9 | 0.816 (missed) | 0.352, 1.032 | 37.4 | -39.2 | 1.12 | 271 | 0.000 |
+| ss, 1.71 V | -40 | 7, 842.0 | 270.8 | 0.717 (missed) | 0.393, 0.786 | 61.8 | none | 0.29 | 257 |  |
+| ss, 1.71 V | 105 | 7, 748.3 | 278.8 | 0.797 (missed) | 0.405, 0.962 | 46.9 | -59.0 | 12.21 (missed) | 258 | 0.000 |
+| ff, 1.89 V | -40 | 2, 788.1 | 157.9 | 0.750 (missed) | 0.366, 1.094 | 35.5 | -32.4 | 0.17 | 284 |  |
+| ff, 1.89 V | 105 | 3, 809.0 | 175.9 | 0.705 (missed) | 0.374, 1.007 | 24.2 | -19.7 | 0.75 | 285 | 0.000 |
+
+The bench drove inj before with a 200 ps pulse from a source through an inverter at every
+corner. Against that drive (same command on commit "Name the replica-servo attempts in the
+README's injection section", whose bench and cells are those of main) beta rose by 0.03 to 0.14
+at tt and ss and fell by 0.06 to 0.09 at ff, and the kick moved with the pulse's width. The
+restoring zero moved to where the loop runs settle with the injection correcting nothing:
+-59.0 ps at ss, 105 C and -32.4 ps at ff, -40 C, against -67 and -29 ps in the loop and -15.2
+and -50.1 ps with the earlier drive. At ss, -40 C every pulse from an eighth of a period ahead
+of the crossing to a quarter behind it advances the ring, by 6.1 to 146.4 ps, so the response
+has no restoring zero there. At ss, 105 C a pulse centred an eighth of a period before
+the falling crossing advances the ring by 12.21 ps, over the row's 10 ps, where the 200 ps
+drive gave 0.92 ps. Both are listed in `signoff/pending` and recorded in the design failures
+(Injection bench and co-simulation smoke test).
+
+| Corner | Temp (C) | beta, 200 ps drive | Kick (ps), 200 ps drive | Restoring zero (ps), 200 ps drive | Wrong pull (ps), 200 ps drive |
+|---|---|---|---|---|---|
+| tt | -40 | 0.796 | 39.2 | -36.5 | 0.29 |
+| tt | 105 | 0.772 | 30.8 | -29.5 | 1.13 |
+| ss, 1.71 V | -40 | 0.625 | 25.3 | -24.2 | 0.38 |
+| ss, 1.71 V | 105 | 0.660 | 21.1 | -15.2 | 0.92 |
+| ff, 1.89 V | -40 | 0.840 | 46.7 | -50.1 | 0.57 |
+| ff, 1.89 V | 105 | 0.761 | 30.4 | -28.3 | 0.89 |
+
+The earlier drive's zeros are interpolated from its printed responses in the same way. Its
+well and junction figures equal those above.
 
 ![Phase response](doc/phase_response.png)
 
-`doc/phase_response.png` is drawn by `make doc-plots` from the inject runs of an earlier version,
-before the shadow stage.
+`doc/phase_response.png` shows the six responses of the runs in the first table (schematic),
+drawn from their logs by `python3 -m ullic.plots`, as `make doc-plots` does.
 
 The switch is still the landed transmission gate, in which a pfet_01v8_lvt carries the
 injection. An nfet_01v8_lvt switch with a boosted gate and a well derived from the swing
@@ -175,7 +212,8 @@ gave -0.169 to 0.740), so the transmission gate stays and the open item injectio
 listed (nfet switch with a replica servo, in the design failures).
 
 The gate's driver and series poly have since been resized and its p-well is tapped at 0.4 vdd,
-which moved beta from 0.69 to 0.93 down to 0.62 to 0.83 and met the wrong pull and the well. A weaker gate
+which moved beta from 0.69 to 0.93 down to 0.62 to 0.83 and met the wrong pull and the well
+with the bench's earlier drive. A weaker gate
 (beta 0.47 to 0.63) no longer retards a ring that leads the pulse, and the loop then did not
 lock. The attempts are listed under Injection switch in the design failures.
 
