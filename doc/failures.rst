@@ -1259,3 +1259,68 @@ ripple deck, band and code, which are not kept in the project.
        0.0690 at ss, 27 C), with the ring's mean frequency read 0.65 % lower at tt.
      - At 60 ps the step is about a twentieth of the ring's period near 800 MHz.
      - Not kept. The ripple runs stay at 40 ps.
+
+Injection bench and co-simulation smoke test
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``make cosim`` passed 4 of its 9 checks (commit "Name the replica-servo attempts in the
+       README's injection section"): sync pulsed again after the first sync, the code did not
+       move by 1/4 LSB a period either way or by 1/128 LSB at the fine step, and the trim
+       register did not take the bus write.
+     - The deck drove 17 inputs into the wrapper's 18, because it had no hit, and ngspice only
+       warned of the mismatch. Every input after cnt reached the logic one bit off, so hit read
+       low, each missed hit synced the divider again, and the bus saw the wrong address. The
+       checks also still expected the first loop's logic, where the present one starts at
+       1/16 LSB and shifts by a factor of four after four toggles at each gear.
+     - The deck drives hit and cnt, reads every register through rdata, and checks the present
+       logic in 15 steps, up to lock after the 256-period window and its loss on a missed hit.
+       ``make cosim`` passes, and a build whose first gear is 1/4 LSB (FIRST_GEAR=0) fails five
+       of the checks. The wrapper needed no change.
+   * - The inject bench's restoring zeros lay 33, 15 and 50 ps ahead of the crossing at tt (the
+       mean of -40 and 105 C), ss (105 C) and ff (-40 C), where the loop runs settled with the injection correcting nothing
+       38, 67 and 29 ps ahead (inject bench, ``signoff sim signoff/ullic.toml inject --corner C``
+       on commit "Name the replica-servo attempts in the README's injection section",
+       schematic).
+     - The bench drove inj with a 200 ps pulse from a source through an inverter at every
+       corner. pulsegen's own pulse is 203 and 219 ps wide at inj at tt (-40 and 105 C), 271
+       and 279 ps at ss and 158 and 176 ps at ff, and its edges and delay follow the corner.
+     - The bench drives inj from one reference edge through refbuf and pulsegen, with win and
+       inj_en high, the trim at mid code and pulsegen's gate on ring_core's gate. The zeros moved
+       to 59.0 ps ahead at ss, 105 C and 32.4 ps at ff, -40 C, within 8 and 4 ps of the loop's.
+       At tt they are 50.8 and 39.2 ps at -40 and 105 C, against 38 ps in the loop at 27 C
+       (same command on commit "Drive the inject bench's switch from refbuf and pulsegen,
+       restart its runs from the settled ring, and print the pulse and the restoring zero").
+   * - With refbuf and pulsegen in its decks, the inject bench took 4 minutes 52 s for the two
+       tt points, against 3 minutes 7 s before (wall time of ``signoff sim signoff/ullic.toml
+       inject --corner tt`` with other runs on the machine). Two runs of the tt, -40 C deck with
+       and without the two cells took 1797 and 1799 timesteps and 37.8 and 24.5 s of CPU, so
+       their 95 transistors cost about 54 % more a step.
+     - Every run carried the ring's 12 ns start-up before its pulse.
+     - The free ring runs once to 12 ns, and the free and injected runs restart from its node
+       voltages. At tt this changed beta and the restoring zero by less than 0.0003 and 0.1 ps,
+       the kick by 0.01 ps and the wrong pull by 0.31 ps, and moved the steep points of the
+       response at the window's edges by up to 22.6 ps (15 ps step). The corner took 3 minutes
+       0 s (development runs).
+   * - With pulsegen's pulse, at ss, 1.71 V and 105 C a pulse centred an eighth of a period
+       before the falling crossing advanced the ring by 12.21 ps, against at most 10 (row
+       injection_wrong_pull). The earlier 200 ps drive gave 0.92 ps there.
+     - Not run down. The pulse is 279 ps wide there, so for the same centre it starts about
+       40 ps earlier against the crossing than the 200 ps drive did.
+     - Open, listed in ``signoff/pending``. The pulse's width at ss or the window's close is to
+       be changed in pulsegen or ring_core.
+   * - With pulsegen's pulse, at ss, 1.71 V and -40 C the response has no restoring zero: every
+       pulse from an eighth of a period ahead of the crossing to a quarter behind it advanced the
+       ring, by 6.1 to 146.4 ps. The bench's first form of the zero reported -442 ps, a sign
+       change of 0.13 ps at the window's edge.
+     - The kick at zero error is 61.8 ps there, against 25.3 ps with the 200 ps drive, and it
+       outweighs the restoring part of the response on both sides of the crossing. The first
+       form took any falling sign change of the response.
+     - The bench looks for the zero within an eighth of a period of the crossing and prints
+       none where there is none. The design point stays open with row injection_beta.
