@@ -14,7 +14,7 @@ module ullic_ctrl_cosim #(
   parameter bit         START_LOCKED   = 1'b0,
   parameter bit         EN_PRESET      = 1'b0,
   parameter int         SETTLE_PERIODS = 150,
-  parameter logic [1:0] FIRST_GEAR     = 2'd1,
+  parameter logic [1:0] FIRST_GEAR     = 2'd3,
   parameter logic [1:0] LOCKED_GEAR    = 2'd3,
   parameter logic [24:0] OUTPUT_INVERT = '0
 ) (

@@ -7,10 +7,11 @@ rtl="$here/../../rtl"
 run="${1:-.}"
 
 # Compile the logic into the run folder
+# The smoke test starts at the 1/16 LSB gear, so that it sees the gears shift down.
 mkdir -p "$run"
 cd "$run"
 echo "cosim_smoke: compiling ullic_ctrl_cosim.vvp in $(pwd)"
-iverilog -g2012 -s ullic_ctrl_cosim -P ullic_ctrl_cosim.START_TRACKING=1 \
+iverilog -g2012 -s ullic_ctrl_cosim -P ullic_ctrl_cosim.START_TRACKING=1 -P ullic_ctrl_cosim.FIRST_GEAR=1 \
   -o ullic_ctrl_cosim.vvp "$rtl/ullic_ctrl_cosim.sv" "$rtl/ullic_ctrl.sv"
 
 # Run the deck single-threaded
