@@ -1,7 +1,7 @@
 Ullic control logic in d_cosim, smoke test
 
-* cosim_smoke.sh compiles rtl/ullic_ctrl_cosim.sv with START_TRACKING=1 into
-* ullic_ctrl_cosim.vvp in the folder that ngspice runs in.
+* cosim_smoke.sh compiles rtl/ullic_ctrl_cosim.sv with START_TRACKING=1 and
+* FIRST_GEAR=1 into ullic_ctrl_cosim.vvp in the folder that ngspice runs in.
 
 .param vdd=1.8
 
@@ -15,13 +15,19 @@ Vref ref 0 PULSE(0 {vdd} 4.9n 200p 200p 4.8n 10n)
 Vrst rst_n 0 PWL(0 0 20n 0 20.2n {vdd})
 
 * Divided ring clock, one edge in every reference period
-Vcnt cnt 0 PULSE(0 {vdd} 9.9n 200p 200p 9.8n 20n)
+* Put cnt's edges 0.3 ns after ref's rising edges, where the transistor loop has them.
+* The logic samples its count on ref's falling edge, and an edge placed on that edge
+* races the sample and leaves the lock count one off.
+Vcnt cnt 0 PULSE(0 {vdd} 5.2n 200p 200p 9.8n 20n)
 
-* Window flag, low for the one reference edge at 3605 ns
-Vhit hit 0 PWL(0 {vdd} 3600n {vdd} 3600.1n 0 3610n 0 3610.1n {vdd})
+* Window flag, high after each period that injects
+* Low before the first pulse and through the retry's seek, when no pulse is passed,
+* with the edge at 3605 ns as the missed hit in lock
+Vhit hit 0 PWL(0 0 70n 0 70.1n {vdd} 3600n {vdd} 3600.1n 0 3720n 0 3720.1n {vdd})
 
 * Detector output, changed between reference edges
-* High to 500 ns, low to 800 ns, toggling each period to 1000 ns, then high
+* High to 500 ns, low to 800 ns, toggling each period to 1000 ns, high to 3690 ns,
+* then low, so that the retry's seek finds its turn from early to late
 Vearly early 0 PWL(
 + 0n 1.8  500n 1.8  500.1n 0  800n 0  800.1n 1.8  810n 1.8
 + 810.1n 0  820n 0  820.1n 1.8  830n 1.8  830.1n 0  840n 0
@@ -30,15 +36,16 @@ Vearly early 0 PWL(
 + 900.1n 1.8  910n 1.8  910.1n 0  920n 0  920.1n 1.8  930n 1.8
 + 930.1n 0  940n 0  940.1n 1.8  950n 1.8  950.1n 0  960n 0
 + 960.1n 1.8  970n 1.8  970.1n 0  980n 0  980.1n 1.8  990n 1.8
-+ 990.1n 0  1000n 0  1000.1n 1.8 )
++ 990.1n 0  1000n 0  1000.1n 1.8  3690n 1.8  3690.1n 0 )
 
 * Register address
 * Fraction (B) to 1040 ns, tracking (D) to 1080 ns, fraction to 1200 ns,
-* trim (3) to 1300 ns, then status (8)
+* trim (3) to 1300 ns, status (8) to 3560 ns, fraction to 3720 ns, then status
 Va3 a3 0 PWL(0 {vdd} 1200n {vdd} 1200.1n 0 1300n 0 1300.1n {vdd})
 Va2 a2 0 PWL(0 0 1040n 0 1040.1n {vdd} 1080n {vdd} 1080.1n 0)
-Va1 a1 0 PWL(0 {vdd} 1040n {vdd} 1040.1n 0 1080n 0 1080.1n {vdd} 1300n {vdd} 1300.1n 0)
-Va0 a0 0 PWL(0 {vdd} 1300n {vdd} 1300.1n 0)
+Va1 a1 0 PWL(0 {vdd} 1040n {vdd} 1040.1n 0 1080n 0 1080.1n {vdd} 1300n {vdd} 1300.1n 0
++ 3560n 0 3560.1n {vdd} 3720n {vdd} 3720.1n 0)
+Va0 a0 0 PWL(0 {vdd} 1300n {vdd} 1300.1n 0 3560n 0 3560.1n {vdd} 3720n {vdd} 3720.1n 0)
 
 * Bus write of 3'b011 to the trim register at the 1245 ns edge
 Vwe we 0 PWL(0 0 1240n 0 1240.1n {vdd} 1250n {vdd} 1250.1n 0)
@@ -95,6 +102,12 @@ let sync_second = -1
 let inj_rise = -1
 let en_rise = -1
 let en_fall = -1
+let inj_fall = -1
+let sync_third = -1
+let inj_found = -1
+let sync_quiet = 1.8
+let inj_seek = 1.8
+let sync_after = 1.8
 
 * Count passes rather than failures, so a missing vector cannot pass
 echo "smoke: checking presets in reset"
@@ -235,20 +248,42 @@ else
 end
 
 * A missed hit clears lock at once and retries from the held codes
+* The retry seeks with injection off, syncing at once and every fourth period, and
+* injects again one period after it samples the detector's turn to late.
 echo "smoke: checking a missed hit"
 meas tran en_fall when v(en)=0.9 fall=1
+meas tran inj_fall when v(inj_en)=0.9 fall=1
 meas tran sync_second when v(sync)=0.9 rise=2
-meas tran status_lost find v(rdata) at=3700n
-print en_fall sync_second status_lost
-if en_fall gt 3610n and en_fall lt 3620n and sync_second gt 3620n and sync_second lt 3630n
+meas tran sync_third when v(sync)=0.9 rise=3
+meas tran sync_quiet max v(sync) from=3650n to=3670n
+meas tran inj_seek max v(inj_en) from=3630n to=3700n
+meas tran inj_found when v(inj_en)=0.9 rise=2
+meas tran sync_after max v(sync) from=3690n to=3800n
+print en_fall inj_fall sync_second sync_third sync_quiet inj_seek inj_found sync_after
+let gate_closed = en_fall gt 3610n and en_fall lt 3620n and inj_fall gt 3620n and inj_fall lt 3630n
+let seek_synced = sync_second gt 3620n and sync_second lt 3630n and sync_third gt 3670n and sync_third lt 3680n and sync_quiet lt 0.1 and sync_after lt 0.1
+let seek_injected = inj_seek lt 0.1 and inj_found gt 3700n and inj_found lt 3710n
+if gate_closed and seek_synced and seek_injected
   let passes = passes + 1
 else
-  echo "smoke FAIL: en does not close and sync does not pulse after the missed hit"
+  echo "smoke FAIL: en does not close, or the retry does not seek with inj_en low and sync every fourth period until the turn"
 end
-if abs(status_lost - 90) lt 0.5
+
+* The value falls by 1/256 LSB a period in lock, so the retry holds it the margin
+* (128) and two steps below the one read at 3600 ns.
+meas tran fraction_lock find v(rdata) at=3600n
+meas tran fraction_seek find v(rdata) at=3650n
+meas tran fraction_held find v(rdata) at=3700n
+meas tran status_lost find v(rdata) at=3750n
+let retreat = fraction_lock - fraction_seek
+if retreat lt 0
+  let retreat = retreat + 256
+end
+print fraction_lock fraction_seek fraction_held retreat status_lost
+if abs(status_lost - 90) lt 0.5 and abs(retreat - 130) lt 0.5 and abs(fraction_held - fraction_seek) lt 0.5
   let passes = passes + 1
 else
-  echo "smoke FAIL: the status register does not read lost, retry and acquisition"
+  echo "smoke FAIL: the status does not read lost, retry and acquisition, or the retry does not hold the value a margin below"
 end
 
 print passes
