@@ -1324,3 +1324,11 @@ Injection bench and co-simulation smoke test
        form took any falling sign change of the response.
      - The bench looks for the zero within an eighth of a period of the crossing and prints
        none where there is none. The design point stays open with row injection_beta.
+   * - After the merge of the slow-side acquisition, ``make cosim`` passed 12 of its 15 checks:
+       lock and en never rose after the 256-period window, and the status stayed 0x50.
+     - The deck's cnt switched at the instant of ref's falling edge, where the logic now takes
+       the first sample of its Gray counters, so each sample raced an edge and the window that
+       opened at the 895 ns edge counted 255.
+     - cnt's edges now sit 0.3 ns after ref's rising edges, as in the transistor loop. hit is low
+       while no pulse is passed, and the missed-hit checks test the retry's seek and its margin.
+       ``make cosim`` passes 15 of 15.
