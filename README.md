@@ -575,8 +575,11 @@ band 4, code 32. The deck drives the reference, reset, early, cnt, hit and the b
 and reads every output back through the bridges. It checks the reset presets, one sync period
 before inj_en, the accumulator's 1/16 LSB step both ways in the fraction register and the
 dithered code, the shifts to 1/256 LSB after four toggles at each gear, a write to the trim
-register, lock and en one period after the 256-period window, and a missed hit that closes en,
-syncs again and sets lost and retry. It ends `cosim smoke PASS` when all 15 checks pass.
+register, lock and en one period after the 256-period window, and a missed hit that closes en
+and sets lost and retry, after which the retry seeks with injection off (a sync every fourth
+period) from a margin below the held value. The smoke test is built at the 1/16 LSB first gear
+so that it sees the gears shift, and its cnt edges fall 0.3 ns after ref's rising edges, as in
+the transistor loop. It ends `cosim smoke PASS` when all 15 checks pass.
 
 ## How the loop bench works
 
