@@ -49,17 +49,21 @@ XM30 vss d5 u5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 XM31 db5 d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small inverter
 XM32 db5 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small inverter
 
-* sum, two poles near 4 MHz, output mirror
+* sum, two-pole filter, output mirror
+* The diode's 1/gm (about 20 kohm at code 32, 27 kohm at ss) adds to XR1, and XM34's gate is
+* most of the second capacitor. Both poles stay at or above 4 MHz at every corner and code.
 XM33 sum sum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, matches the output
-XR1 sum m1 vss sky130_fd_pr__res_xhigh_po_0p35 l=13 $ about 80 kohm
-XC1 m1 vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ about 0.5 pF, first pole
-XR2 m1 m2 vss sky130_fd_pr__res_xhigh_po_0p35 l=13 $ about 80 kohm
-XC2 m2 vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ about 0.5 pF, second pole
+XR1 sum m1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4 $ about 29 kohm, near the diode's own 1/gm
+XC1 m1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF, first pole near 5.7 MHz at tt, 4.5 at ss
+XR2 m1 m2 vss sky130_fd_pr__res_xhigh_po_0p35 l=60 $ about 440 kohm, six times the first section, so it loads XC1 little
+XC2 m2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, with XM34's gate the second pole near 13 MHz at tt
 XM34 itune m2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 $ gain of 6 to the ring
 
 * estimated wire loads
 XC3 pb vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
 XC4 sum vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
 XC5 itune vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
+XC6 m1 vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
+XC7 m2 vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
 
 .ends idac
