@@ -38,6 +38,12 @@ TREND_LIMIT = 0.01
 # grows at about 10 ps a period every 64 periods while the trend test passes.
 BALANCE_SHARE = 1 / 8
 
+# Gear of the locked preset: 2 is 1/64 LSB a period, shifted to 1/256 LSB after four toggles
+LOCKED_GEAR = 2
+
+# Reference periods in each step of the printed code trajectory
+TRAJECTORY_PERIODS = 8
+
 # Frequency step after the judged window, for the comparison with the model
 # A run takes the step only with ULLIC_LOOP_STEP=1 (make agreement). The step's 64 periods and
 # the model's block runs beside them cost about 20 core-minutes, which CI's 2-core budget
@@ -304,7 +310,7 @@ def compile_logic(setting, band, code, fraction):
     top = "ullic_ctrl_cosim"
     command = ["iverilog", "-g2012", "-o", str(target), "-s", top,
                f"-P{top}.RATIO_PRESET={r1 * 2 + r0}", f"-P{top}.BAND_PRESET={band}",
-               f"-P{top}.CODE_PRESET={code}", f"-P{top}.FRACTION_PRESET={fraction}", f"-P{top}.START_LOCKED=1", f"-P{top}.LOCKED_GEAR=2",
+               f"-P{top}.CODE_PRESET={code}", f"-P{top}.FRACTION_PRESET={fraction}", f"-P{top}.START_LOCKED=1", f"-P{top}.LOCKED_GEAR={LOCKED_GEAR}",
                f"-P{top}.OUTPUT_INVERT={invert}",
                str(ROOT / "rtl" / "ullic_ctrl.sv"), str(ROOT / "rtl" / "ullic_ctrl_cosim.sv")]
     done = subprocess.run(command, capture_output=True, text=True)
@@ -357,9 +363,10 @@ def loop_deck(setting, cells, logic, levels, ref_delay, stop, filter_preset=None
         "",
         "* reset, released between reference edges",
         f"vreset rst_n vss pwl(0 0 {ref_delay + 5e-9:.6e} 0 {ref_delay + 5.2e-9:.6e} {vdd})",
+        "",
+        "* register bus, reading the accumulator's fraction throughout",
         "vwe we vss 0",
-        *[f"vaddr{bit} addr{bit} vss {vdd if setting.step and FRACTION_ADDRESS >> bit & 1 else 0}"
-          for bit in range(4)],
+        *[f"vaddr{bit} addr{bit} vss {vdd if FRACTION_ADDRESS >> bit & 1 else 0}" for bit in range(4)],
         *[f"vwdata{bit} wdata{bit} vss 0" for bit in range(8)],
         "",
         "* analog top and spine load",
@@ -636,6 +643,23 @@ def decoded_code(raw, vdd, times):
     return sum((raw[f"v(d{bit})"][index] > vdd / 2).astype(int) << bit for bit in range(6))
 
 
+def trajectory(raw, vdd, result, start):
+    """Accumulator, mean DAC code, early share and correction over each group of reference periods."""
+    refs, corrections = result["refs"], result["series"]["corrections"]
+    path = accumulator_path(raw, vdd, refs, start)
+    rows = []
+    for first in range(FIRST_PULSE, len(refs) - 1, TRAJECTORY_PERIODS):
+        last = min(first + TRAJECTORY_PERIODS, len(refs) - 1)
+        middles = refs[first:last]
+        codes = decoded_code(raw, vdd, middles)
+        index = np.searchsorted(raw["time"], middles + T_REF / 2)
+        early = raw["v(early)"][index[index < len(raw["time"])]] > vdd / 2
+        shares = corrections[first - FIRST_PULSE:last - FIRST_PULSE]
+        rows.append((first - FIRST_PULSE + 1, last - FIRST_PULSE, float(path[last - 1]), float(np.mean(codes)),
+                     float(np.mean(early)), float(np.mean(shares)) if len(shares) else np.nan))
+    return rows
+
+
 def draw(setting, raw, result, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -718,6 +742,13 @@ def run_loop(setting):
     report(f"detector early in {result['early_share'] * 100:.0f} % of the judged periods "
            f"(both decisions in at least {BALANCE_SHARE * 100:.1f} %: {'yes' if result['balanced'] else 'no'})")
     report(f"lock from the logic held through the run: {'yes' if result['lock_held'] else 'no'}")
+
+    # Print the loop's path from the first pulse
+    report(f"path from the first pulse, {TRAJECTORY_PERIODS} periods a line, preset at gear {LOCKED_GEAR}:")
+    for first, last, accumulator, mean_code, early, correction in trajectory(raw, setting.vdd, result,
+                                                                            code + fraction / 256):
+        report(f"  periods {first:2d} to {last:2d}: accumulator {accumulator:7.3f} LSB, mean code {mean_code:6.3f}, "
+               f"early {early * 100:3.0f} %, correction {correction * 1e12:+6.1f} ps")
     print(f"band = {band}")
     print(f"preset_code = {code}")
     print(f"preset_fraction = {fraction}")
