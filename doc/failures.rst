@@ -1157,6 +1157,66 @@ pulse, refd, the shadow's crossing, the divider's converter and div.
        correction drifted 18.0 ps over the trend window against 12.5, so it is still counted
        unlocked. ff and ratios 6 and 7 were not rerun with it before CI.
 
+Fine-tuning DAC's filter
+------------------------
+
+These were met while idac's output filter was resized. Figures come from the schematic: the model
+bench (``signoff sim signoff/ullic.toml model --corner tt``), the loop bench (``signoff sim
+signoff/ullic.toml loop --corner C --at ratio=N``), and AC, noise and step runs of idac with
+ring_tune (the step with ring_core, through the model bench's own step measurement), which are not
+kept in the project. Every loop run starts a sixteenth of a period behind in the locked preset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model bench's DAC step fit gave poles of 2.24 and 2.24 MHz at tt, 1.41 and 1.41 MHz at
+       ss and 1.76 and 5.52 MHz at ff, where idac's comment gave two poles near 4 MHz. A code
+       step moved the ring only after 14 to 22 reference periods. In the clean-clone CI run at tt,
+       ratio 8 the detector said late for about 24 periods and early for about 40 while the code
+       walked from 34.75 to 35.0 and back, and at ratio 7 it said early in every judged period.
+     - The two equal ladder sections split their poles to about 0.38 and 2.6 times 1/RC. The
+       xhigh_po resistors are 95.7 kohm at tt and 110 kohm at ss, not 80, and the diode XM33's
+       1/gm (about 20 kohm at tt, code 32, and 27 kohm at ss) adds to the first section. An AC
+       run of idac alone gave 1.07 and 8.15 MHz at tt, 0.81 and 6.22 at ss and 1.44 and 10.97 at
+       ff (code 32). The step fit takes the pair as one double pole.
+     - The first section is now 29 kohm and 0.3 pF, and the second 440 kohm with 9 fF and XM34's
+       gate, so that it loads the first one little. The AC run gives 5.67 and 13.2 MHz at tt, 4.54
+       and 9.80 at ss (4.19 and 8.92 at code 16) and 7.15 and 18.4 at ff. The model bench's
+       step fit gives 6.47 MHz at tt, and its step run alone gives 4.68 at ss and 8.78 at ff.
+   * - XM33 and XM34 made four times wider, to lower the diode's 1/gm, slowed the filter to 0.99
+       and 7.92 MHz at tt (AC run).
+     - The 96 kohm resistors, not the diode, set the time constants, and XM34's gate grew to about
+       130 fF on the second section.
+     - Not kept. Both stay at w=1, l=1.
+   * - With the faster filter and the preset at the 1/64 LSB gear, tt missed lock at ratio 7
+       (trend 25.3 ps against 14.3) and at ratio 6 (trend 24.5 ps against 16.7, mean correction
+       -17.0 ps). tt and ss at ratio 8 locked (trend 12.4 and 8.1 ps).
+     - At ratio 7 the 1/64 LSB gear walked past the detector's zero before its fourth toggle, and
+       the correction fell from +5 to -14 ps across the trend window. At ratio 6 the detector said
+       late for the first 32 periods while the accumulator rose from 26.27 to 26.64 LSB, and the
+       loop settled where the injection corrects 17 ps a period, because refd is one replica for
+       every ratio.
+     - Open. The preset was also run at the 1/256 LSB gear (below).
+   * - With the preset at the 1/256 LSB gear, tt locked at ratios 7 and 8 and ff at ratio 8, but
+       ss at ratio 8 said early in every judged period with div 17.2 ps ahead of refd, and tt at
+       ratio 6 said late in every one with div 19.1 ps behind it.
+     - The fine step walks 0.0039 LSB a period. At ss the accumulator fell from 41.94 to 41.74
+       LSB over the run and at tt, ratio 6 it rose from 26.20 to 26.42 LSB, still walking
+       towards the detector's zero at the end.
+     - Not kept. Neither gear gives lock at all five points. The preset stays at the 1/64 LSB
+       gear, which locks tt and ss at ratio 8, so that row lock can pass at every corner.
+   * - At tt, ratio 8 the trend passed by only 0.1 to 0.3 ps (12.4 and 12.2 ps against 12.5 at
+       the two gears), while the correction in the judged window stayed within 6 ps.
+     - The trend window begins at the fourth period of injection, and the pull-in is not over
+       there: the per-period correction reads 27, 24, 16, 14 and 10 ps in the first five
+       periods, and the shadow's lead on the pulse rises from 20 to 46 ps over the first 16
+       periods. Fitted without the window's first five periods, the trend would be 2.0 and 5.4 ps.
+     - Open. The run plan and the bound are unchanged.
+
 Oscillator bench cost
 ---------------------
 

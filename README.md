@@ -44,34 +44,98 @@ bench on each landing, and its log holds the figures of that landing.
 
 Each run starts a sixteenth of a period behind in the locked preset at the 1/64 LSB gear. In
 every run the first pulse passed the ring's window in the first period of injection, hit was high
-after every pulse, and en held through the run.
+after every pulse, and en held through the run. The runs below are development runs with idac's
+faster filter (`signoff sim signoff/ullic.toml loop --corner C --at ratio=N`): tt at ratios 7 and
+8 and ss on commit "Speed up idac's filter: both poles at or above 4 MHz at every corner", tt at
+ratio 6 and ff on the next one, which only adds the path printout and reads the fraction register
+throughout the run.
 
-| Corner | Ratio | Locked | Detector early (% of judged periods) | div - refd (ps) | Correction (ps) | Trend (ps), under 1 % of Tout | Spur (dBc), at most -30 | Power (mW) |
-|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 6 | 1 | 75 | -16.2 | -20.8 | 14.6 (bound 16.7) | -36.0 | 5.75 |
-| tt, 1.8 V, 27 C | 7 | 0 (missed) | 100 | -19.8 | -12.7 | 18.9 (bound 14.3) | -37.1 | 6.06 |
-| tt, 1.8 V, 27 C | 8 | 0 (missed) | 78 | -10.6 | -2.2 | 18.0 (bound 12.5) | -43.5 | 6.26, at most 12 |
-| ss, 1.71 V, 105 C | 8 | 1 | 56 | -1.3 | 11.6 | 4.1 (bound 12.5) | -41.2 | 5.04 |
-| ff, 1.89 V, -40 C | 8 | 1 | 88 | -3.4 | 7.3 | 0.4 (bound 12.5) | -45.5 | 8.14 |
+| Corner | Ratio | Locked | Detector early (% of judged periods) | div - refd (ps) | Correction (ps) | Trend (ps), under 1 % of Tout | Spur (dBc), at most -30 | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 6 | 0 (missed) | 72 | -5.8 | -17.0 | 24.5 (bound 16.7) | -36.9 | 5.75 | 930 |
+| tt, 1.8 V, 27 C | 7 | 0 (missed) | 59 | -0.1 | -6.5 | 25.3 (bound 14.3) | -40.5 | 6.06 | 877 |
+| tt, 1.8 V, 27 C | 8 | 1 | 69 | -1.5 | -0.5 | 12.4 (bound 12.5) | -46.0 | 6.26, at most 12 | 953 |
+| ss, 1.71 V, 105 C | 8 | 1 | 75 | -4.3 | 9.6 | 8.1 (bound 12.5) | -42.1 | 5.04 | 898 |
+| ff, 1.89 V, -40 C | 8 | 1 | 69 | -1.3 | 8.5 | 1.2 (bound 12.5) | -44.0 | 8.14 | 788 |
 
 div - refd and the correction are means over the 32 judged periods. A run is locked only if the
 detector gives each decision in at least an eighth of the judged periods and the correction's
-fitted drift over the 32 periods before them is under 1 % of an output period. At tt, ratio 8
-the detector toggled, but the 1/64 LSB gear's limit cycle still moved the correction by 18 ps
-over the trend window. At ratio 7 the detector stayed early, 20 ps from refd, because refd is one
-replica for every ratio while the loop's zero moves with the band. Started at the fine step
-instead, tt and ss at ratio 8 stayed one-sided: the code needs 40 to 80 periods at 1/256 LSB to
-reach the detector's zero (development runs, `doc/failures.rst`, Shadow stage and refd).
+fitted drift over the 32 periods before them is under 1 % of an output period. CPU is the user
+time of each whole command, with three to six runs sharing the machine. In the clean-clone CI run
+with the earlier filter, tt at ratio 8 missed on its trend (18.0 ps), tt at ratio 7 stayed early
+in every judged period, and tt at ratio 6, ss and ff locked (trend 14.6, 4.1 and 0.4 ps).
+
+With the faster filter, tt at ratio 8 locks, but only by 0.1 ps of trend. Its trend window begins
+at the fourth period of injection, while the pull-in is still ending: the correction reads 27,
+24, 16, 14 and 10 ps in the first five periods, and without those five the fitted trend is 2.0
+ps. At ratio 7 the loop toggles, but the 1/64 LSB gear walks past the detector's zero before its
+fourth toggle, so the correction falls from +5 to -14 ps across the trend window. At ratio 6 the
+detector says late for the first 32 periods while the accumulator rises from 26.27 to 26.64 LSB,
+and the loop settles where the injection corrects 17 ps a period, because refd is one replica for
+every ratio while the loop's zero moves with the band.
+
+The same points with the preset at the 1/256 LSB gear (`LOCKED_GEAR = 3`, development runs of the
+second commit with that one change):
+
+| Corner | Ratio | Locked | Detector early (%) | div - refd (ps) | Correction (ps) | Trend (ps) | Spur (dBc) | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 0 (one-sided) | 0 | 19.1 | -6.5 | 7.5 | -43.0 | 5.75 | 817 |
+| tt | 7 | 1 | 25 | 4.6 | -4.9 | 11.6 | -41.5 | 6.06 | 928 |
+| tt | 8 | 1 | 75 | -1.9 | -0.7 | 12.2 | -45.5 | 6.26 | 1005 |
+| ss | 8 | 0 (one-sided) | 100 | -17.2 | 4.8 | 12.2 | -44.0 | 5.04 | 846 |
+| ff | 8 | 1 | 62 | -2.0 | 8.1 | 2.4 | -44.6 | 8.13 | 962 |
+
+At the fine step the accumulator moves 0.0039 LSB a period. At ss it fell from 41.94 to 41.74 LSB
+and at tt, ratio 6 it rose from 26.20 to 26.42 LSB, each still walking towards the detector's zero
+at the end of the run. Neither gear locks all five points, and the run's cost does not depend on
+the gear. The preset stays at the 1/64 LSB gear, which locks every corner at ratio 8, so that row
+lock is met in these runs while lock_typical is missed at ratios 6 and 7.
+
+The bench prints the loop's path from the first pulse, eight periods a line. Read from the tt,
+ratio 8 run's rawfile (1/64 LSB gear) with the bench's own path function, the mean correction over
+each group of eight periods runs +13.7, -0.7, -5.4, -2.3, +2.3, -0.7, -2.0 and -2.1 ps, with the
+detector early in 0, 25, 100, 100, 38, 38, 100 and 100 % of the periods.
 
 ![Lock transient at ss](doc/lock_transient_ss.png)
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock transients above are the ss and tt runs at ratio 8 of the CI run in the table, as the
-loop bench draws them (`lock.png` in each run folder): div - refd, the per-period correction and
-the DAC code, with the trend window shaded light and the judged window dark. At ss the
-correction still swings between 6 and 14 ps in a slow cycle while the detector toggles. The
-power is that of every analog block, with the spine buffer driving 200 fF.
+The lock transients above are the ss and tt runs at ratio 8 of the first table, as the loop bench
+draws them (`lock.png` in each run folder): div - refd, the per-period correction and the DAC
+code, with the trend window shaded light and the judged window dark. The power is that of every
+analog block, with the spine buffer driving 200 fF.
+
+### Fine-tuning DAC (schematic)
+
+idac's output filter is a ladder of two RC sections between the summing diode XM33 and the output
+mirror XM34. The first section is 29 kohm and 0.3 pF, and the diode's own 1/gm adds about 20 kohm
+at code 32. The second is 440 kohm into 9 fF and XM34's gate, about six times the first section's
+impedance, so it loads the first one little and the two poles stay close.
+
+| Corner | Code | Poles, AC (MHz) | Step fit (MHz) | At 50 MHz (dB) | Earlier filter: poles, AC (MHz) | Earlier: step fit (MHz) | Earlier: at 50 MHz (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 32 | 5.67, 13.2 | 6.47 | -30.8 | 1.07, 8.15 | 2.24 | -49.3 |
+| ss | 16 | 4.19, 8.92 | | -36.7 | 0.76, 6.08 | | -55.0 |
+| ss | 32 | 4.54, 9.80 | 4.68 | -35.2 | 0.81, 6.22 | 1.41 | -54.0 |
+| ff | 32 | 7.15, 18.4 | 8.78 | -26.2 | 1.44, 10.97 | 1.76, 5.52 | -44.2 |
+
+The AC poles and the attenuation at 50 MHz come from a small-signal run of idac with ring_tune as
+its load, vbn held at the ring's operating point and a test current into the summing node, in a
+deck that is not kept in the project. The step fit is the model bench's: the ring's frequency
+after a code step from 32 to 40, fitted with two poles, which the fit returns as one double pole.
+Its figures come from `signoff sim signoff/ullic.toml model --corner C` at tt and ss, and from the
+bench's step run alone at ff (band 3). The earlier filter's step fits are those of the clean-clone
+CI run.
+
+The faster filter passes more of the sigma-delta's dither, which lies mostly near 50 MHz, and more
+of the DAC's own current noise. The current noise at itune from 10 kHz to 50 MHz rose from 71.5 to
+88.0 nA at tt, code 32 (a .noise run of the same deck). In exchange the tuned current now follows
+vbn through most of the ripple band. The osc bench at tt, 27 C (`signoff sim signoff/ullic.toml
+osc --corner tt --at temp=27`) reads the dynamic supply sensitivity as 0.0095, 0.018, 0.0355,
+0.033 and 0.0411 %/% at 1, 2, 5, 10 and 15 MHz, against 0.0411, 0.0507, 0.0517, 0.0359 and 0.0201
+in the paired run with the earlier filter (next section). The worst frequency moves from 5 to 15
+MHz, and the row is still missed by 0.0011 %/%. The static figures did not move (f_low 378.61 MHz,
+f_high 1165.5 MHz, overlap 13.45 %, 0.0556 %/%). The other eight osc points were not rerun.
 
 ### Free-running ring (osc bench, schematic)
 
@@ -241,15 +305,19 @@ reference periods.
 
 | Corner | -40 C (ns) | 105 C (ns) |
 |---|---|---|
-| tt | 940 | 740 |
+| tt | 340 | 180 |
 | ss, 1.71 V | 1260 | 1020 |
 | ff, 1.89 V | 660 | 460 |
 
+The tt row comes from `signoff sim signoff/ullic.toml powerup --corner tt` with idac's faster
+filter (940 and 740 ns with the earlier one). The ss and ff rows come from the clean-clone CI run,
+with the earlier filter, and were not rerun.
+
 A supply ramp leaves the low-level reference near half the supply and the supply trim's copy
 short of its diode, and both would take about a microsecond to settle. The bias controller
-therefore holds them at their dividers' levels until vbn is up. At ss and -40 C the start then
-waits on idac's filter, whose nodes charge from 0 V, and 1260 ns is inside the 1.5 us settling
-wait of the sequencer.
+therefore holds them at their dividers' levels until vbn is up. The start then waits on idac's
+filter, whose nodes charge from 0 V. With the earlier filter that took 1260 ns at ss and -40 C,
+inside the 1.5 us settling wait of the sequencer.
 
 With the shadow of stage 4 the bench reads the ring on the shadow's outputs (dp, dn). The run
 stays at 300 reference periods, because the ring's frequency still creeps up after the start (at
@@ -293,6 +361,24 @@ the cold-start, capture and logic-bench figures rest on the model's figure. Find
 bench's timing runs carries the difference is the next step. An earlier run of this bench, with
 refd still carrying the pulled crossing's allowance, gave a skew of -55 to -88 ps and 1915 ps of
 jitter at ss (`doc/failures.rst`, Model on the shadow stage).
+
+The table and the committed tables still carry idac's earlier filter. With the faster filter
+the model bench gave the figures below (`signoff sim signoff/ullic.toml model --corner C`,
+development runs). The tt run was repeated on the same tree with the earlier idac.sp, and matched
+the committed tables.
+
+| Corner | DAC step fit (MHz) | DAC gain (MHz a code) | Deterministic jitter (ps) | Total bounded jitter (ps) | Cold start at ratios 6, 7 and 8 (us) | Code margin | Start phases that miss lock, of 48 |
+|---|---|---|---|---|---|---|---|
+| tt, earlier filter | 2.24 | 3.203 | 7.44 | 23.30 | 17.87, 17.82, none in 30 | 2 | 0 |
+| tt | 6.47 | 3.689 | 8.42 | 24.79 | 16.61, 19.52, 16.34 | 2 | 0 |
+| ss | 4.68 | 2.944 | 37.9 (missed) | 55.9 | none in 30, none in 30, 15.30 (missed) | 0 (missed) | 25 (missed) |
+
+The DAC gain rises because the earlier step had not settled within the fit's 200 ns, so the fit
+read its final value low. At tt the deterministic jitter's worst point moved from ratio 6 at 1 MHz
+(7.44 ps) to ratio 6 at 2 MHz (8.42 ps, against 2.55 there before). The cause was not run
+down. The bench's own ripple runs at tt read 0.0406 and 0.0437 %/% at 5 and 15
+MHz, against 0.0838 and 0.0496 with the earlier filter. The ss figures still rest on the model's
+referred skew of +53 to +71 ps. ff was not run with the new filter.
 
 ![Acquisition in the model](doc/model_acquisition.png)
 
@@ -462,10 +548,11 @@ ngspice's d_cosim. Every run takes its models and cells from the sign-off comman
    arrives a sixteenth of an output period before a rising shadow crossing. The ring therefore
    starts that far behind the reference, inside the range over which the injection restores.
 3. The logic is compiled with the locked preset: ratio, band, code and fraction, one divider sync,
-   then lock at the 1/64 LSB gear with inj_en and en high. As in acquisition, the gear shifts to
-   1/256 LSB after four toggles, loading the mean of the last two toggle values. The first missed hit, another count or a
-   code at 0 or 63 still clears lock and closes en. idac's filter nodes start at the level that
-   the dithered fraction holds.
+   then lock at the 1/64 LSB gear (`LOCKED_GEAR` in `ullic/bench_loop.py`) with inj_en and en
+   high. As in acquisition, the gear shifts to 1/256 LSB after four toggles, loading the mean of
+   the last two toggle values. The first missed hit, another count or a code at 0 or 63 still
+   clears lock and closes en. idac's filter nodes start at the level that the dithered fraction
+   holds, and the register bus reads the fraction register throughout the run.
 4. sync, inj_en and en reach the analog top through buffers of kit transistors, the codes through
    1 kohm, and early, cnt and hit are loaded by a kit inverter. The drivers have their own supply,
    so the power figure holds only the analog blocks.
@@ -483,6 +570,9 @@ ngspice's d_cosim. Every run takes its models and cells from the sign-off comman
    also clears lock in the logic, so it shows in `lock_held`.
 7. `spur_dbc` comes from the rising edges of clk_out over the judged window (`ullic/spur.py`), and
    `power_mw` from the supply current over the same window.
+8. The bench then prints the loop's path from the first pulse, eight periods a line: the
+   accumulator in LSB at the end of the group (read from the fraction register), the mean of the
+   dithered code, the share of early decisions and the mean per-period correction.
 
 With `ULLIC_LOOP_STEP=1` (`make agreement CORNER=tt`) the run goes on for 64 periods after a
 0.1 % step of the reference frequency, and gives `model_err_pct` (row model_agreement). CI
