@@ -51,7 +51,9 @@ XM32 db5 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 
 * sum, two-pole filter, output mirror
 * The diode's 1/gm (about 20 kohm at code 32, 27 kohm at ss) adds to XR1, and XM34's gate is
-* most of the second capacitor. Both poles stay at or above 4 MHz at every corner and code.
+* most of the second capacitor. Both poles stay at or above 4 MHz at every corner from code 12 up.
+* Below it the diode's current is small, so the first pole falls (3.5 MHz at code 8 and 1 MHz at
+* code 1, ss).
 XM33 sum sum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, matches the output
 XR1 sum m1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4 $ about 29 kohm, near the diode's own 1/gm
 XC1 m1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF, first pole near 5.7 MHz at tt, 4.5 at ss

@@ -110,7 +110,9 @@ analog block, with the spine buffer driving 200 fF.
 idac's output filter is a ladder of two RC sections between the summing diode XM33 and the output
 mirror XM34. The first section is 29 kohm and 0.3 pF, and the diode's own 1/gm adds about 20 kohm
 at code 32. The second is 440 kohm into 9 fF and XM34's gate, about six times the first section's
-impedance, so it loads the first one little and the two poles stay close.
+impedance, so it loads the first one little and the two poles stay close. Because the diode's
+1/gm grows as its current falls, the first pole drops below 4 MHz under code 12 at ss (3.53 MHz at
+code 8, 1.0 MHz at code 1) and under about code 6 at tt (3.72 MHz at code 4).
 
 | Corner | Code | Poles, AC (MHz) | Step fit (MHz) | At 50 MHz (dB) | Earlier filter: poles, AC (MHz) | Earlier: step fit (MHz) | Earlier: at 50 MHz (dB) |
 |---|---|---|---|---|---|---|---|
