@@ -385,23 +385,32 @@ pulse moves the ring through the measured response wherever the divider's win pa
 follows the flag alone.
 
 The committed tables and the figures below come from the model bench on the merged tree (shadow
-stage, refd at the loop's zero), run as `signoff sim signoff/ullic.toml model --corner C` at each
-corner and written by `python3 -m ullic.tables`, as `make model-tables` does.
+stage, idac's faster filter, the slow-side acquisition), run as `signoff sim signoff/ullic.toml
+model --corner C` at each corner on commit "Merge idac's faster filter and the loop bench's path
+printout" and written by `python3 -m ullic.tables`, as `make model-tables` does.
 
-| Corner | Deterministic jitter (ps), at most 12 | Total bounded jitter (ps) | Cold start to lock at ratios 6, 7 and 8 (us), at most 20 | Code margin (codes), at least 1 | Start phases that miss lock, of 48 | Referred skew at ratios 6, 7 and 8 (ps) |
-|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 7.44 | 23.3 | 17.87, 17.82, none in 30 (missed) | 2 | 0 | +53.4, +49.6, +47.4 |
-| ss, 1.71 V, 105 C | 43.6 (missed) | 57.7 | none in 30, 19.06, none in 30 (missed) | 0 (missed) | 40 (missed) | +71.4, +61.3, +53.1 |
-| ff, 1.89 V, -40 C | 11.19 | 19.0 | 17.96, 20.43, 21.55 (missed) | 13 | 0 | +18.8 to +21.5 |
+| Corner | Deterministic jitter (ps), at most 12 | Total bounded jitter (ps) | Cold start to lock at ratios 6, 7 and 8 (us), at most 20 | Code margin (codes), at least 1 | Start phases that miss lock, of 48 | Referred skew at ratios 6, 7 and 8 (ps) | DAC step fit (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 8.42 | 24.8 | 14.29, 15.39, 14.42 | 2 | 0 | +53.4, +49.7, +47.4 | 6.47 |
+| ss, 1.71 V, 105 C | 37.9 (missed) | 55.9 | 15.92, 15.34, 12.52 | 0 (missed) | 0 | +71.4, +61.3, +53.1 | 4.68 |
+| ff, 1.89 V, -40 C | 7.93 | 24.8 | 13.32, 14.12, 14.03 | 13 | 0 | +21.5, +20.7, +18.1 | 8.79 |
+
+Before the slow-side acquisition and the faster filter, the same bench gave cold starts of 17.87
+and 17.82 us at tt ratios 6 and 7 and none within 30 us at tt ratio 8 and ss ratios 6 and 8,
+missed lock from 40 of 48 start phases at ss, and gave 7.44, 43.6 and 11.19 ps of deterministic
+jitter at tt, ss and ff (clean-clone CI run of commit "Bring the pending rows, the loop and model
+results and the loop bench's description to the merged tree's development runs"). The
+deterministic jitter's worst point at tt moved from ratio 6 at 1 MHz to ratio 6 at 2 MHz with the
+faster filter, and the cause was not run down. The code margin is 0 at ss, ratio 8, where a lock
+in band 6 at -40 C runs the code to 63 on the way to 105 C (see `signoff/pending`).
 
 The referred skew is the lead of the shadow's crossing over the pulse's centre at which the
-detector turns. The transistor loop agrees with it. In the rawfiles of the clean-clone CI run of
-commit "Bring the pending rows, the loop and model results and the loop bench's description to
-the merged tree's development runs" (loop bench, schematic), a straight fit of div - refd
-against that lead over each run's last 40 periods crosses the detector's zero (-1.5 ps) at the
-leads below, within 3 ps of the model bench's figure from the same run. The terms agree as well:
-crossing to div 280 to 287 ps in the loop against 282 to 288 ps in the model bench at tt, and
-refd 234.5 ps after the pulse's centre against 236.4 ps.
+detector turns. The transistor loop agrees with it. In the rawfiles of the clean-clone CI run
+named above (loop bench, schematic), a straight fit of div - refd against that lead over each
+run's last 40 periods crosses the detector's zero (-1.5 ps) at the leads below, within 3 ps of
+the model bench's figure from the same run. The terms agree as well: crossing to div 280 to
+287 ps in the loop against 282 to 288 ps in the model bench at tt, and refd 234.5 ps after the
+pulse's centre against 236.4 ps.
 
 | Point | Loop, lead at the detector's zero (ps) | Model bench, referred skew (ps) |
 |---|---|---|
@@ -411,49 +420,13 @@ refd 234.5 ps after the pulse's centre against 236.4 ps.
 | ss, ratio 8 | 55.9 | 53.1 |
 | ff, ratio 8 | 18.8 | 18.8 |
 
-The cold-start and capture misses in the table above therefore came from the phase response,
-not from the detector's zero. The injection advances the ring at almost every lag, and its delaying side
-reaches only about +8 ps a reference period at tt and +2 ps at ss (ratio 8). A ring that the DAC
-set leaves faster than that slides past the edge of the restoring range within a few periods.
-An earlier run of this bench, with refd still carrying the pulled crossing's allowance, gave a
-skew of -55 to -88 ps and 1915 ps of jitter at ss (`doc/failures.rst`, Model on the shadow
-stage).
-
-The cold-start and capture columns above are of the acquisition before the seek and the margin
-(Logic below). With them, the model bench at ss (`signoff sim signoff/ullic.toml model --corner
-ss` on commit "Give the 1/4 LSB case's listed reason with the run-on and hold figures of the
-tables") gave the figures below, and its fresh tables gave the same capture periods as the
-committed ones. tt and ff were not rerun through the model bench. Their row comes from the logic
-bench's cold-start cases and `tests/test_capture.py` on the committed tables, which run the same
-cold start and capture.
-
-| Corner | Cold start to lock at ratios 6, 7 and 8 (us), at most 20 | Start phases that miss lock, of 48 | Periods from sync to lock | Run |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 15.12, 17.21, 13.91 | 0 | 412 to 533 | logic bench and capture test, committed tables |
-| ss, 1.71 V, 105 C | 16.22, 15.91, 13.26 | 0 | 344 to 633 | model bench |
-| ff, 1.89 V, -40 C | 14.97, 14.44, 14.12 | 0 | 355 to 446 | logic bench and capture test, committed tables |
-
-The same model bench run at ss gave dj_ps = 43.628 (dj_total_ps = 57.692) and code_margin = 0, as
-before, because they come from locked runs that the acquisition does not enter. The code margin
-is 0 at ratio 8, where a lock in band 6 at -40 C runs the code to 63 on the way to 105 C.
-
-The table and the committed tables still carry idac's earlier filter. With the faster filter
-the model bench gave the figures below (`signoff sim signoff/ullic.toml model --corner C`,
-development runs). The tt run was repeated on the same tree with the earlier idac.sp, and matched
-the committed tables.
-
-| Corner | DAC step fit (MHz) | DAC gain (MHz a code) | Deterministic jitter (ps) | Total bounded jitter (ps) | Cold start at ratios 6, 7 and 8 (us) | Code margin | Start phases that miss lock, of 48 |
-|---|---|---|---|---|---|---|---|
-| tt, earlier filter | 2.24 | 3.203 | 7.44 | 23.30 | 17.87, 17.82, none in 30 | 2 | 0 |
-| tt | 6.47 | 3.689 | 8.42 | 24.79 | 16.61, 19.52, 16.34 | 2 | 0 |
-| ss | 4.68 | 2.944 | 37.9 (missed) | 55.9 | none in 30, none in 30, 15.30 (missed) | 0 (missed) | 25 (missed) |
-
-The DAC gain rises because the earlier step had not settled within the fit's 200 ns, so the fit
-read its final value low. At tt the deterministic jitter's worst point moved from ratio 6 at 1 MHz
-(7.44 ps) to ratio 6 at 2 MHz (8.42 ps, against 2.55 there before). The cause was not run
-down. The bench's own ripple runs at tt read 0.0406 and 0.0437 %/% at 5 and 15
-MHz, against 0.0838 and 0.0496 with the earlier filter. The ss figures still rest on the model's
-referred skew of +53 to +71 ps. ff was not run with the new filter.
+The earlier cold-start and capture misses therefore came from the phase response, not from the
+detector's zero. The injection advances the ring at almost every lag, and its delaying side
+reaches only about +8 ps a reference period at tt and +2 ps at ss (ratio 8), so a ring that the
+DAC set leaves faster than that slides past the edge of the restoring range within a few
+periods. The acquisition now approaches the lock point from the slow side (Logic below). The same
+weak delaying side holds the lock at ss close to that edge, which is why the ripple's
+deterministic jitter stays high there.
 
 ![Acquisition in the model](doc/model_acquisition.png)
 
