@@ -453,13 +453,17 @@ module ullic_ctrl #(
                    : gain_high > 9'd255                  ? 8'd255
                    :                                       gain_high[7:0];
 
-  logic beyond, code_reachable;
+  // Judge the reach of an end band from the last count
+  // The second value rests on a slope of only four to six counts near the top of a band, so
+  // its gain can be 20 % high and put a reachable target past the range (62 against 58.6 at
+  // ss, ratio 8, band 7). The last count is made at that value clamped into the range, and
+  // cal_fail is set only if the value it gives still lies beyond the end band's range.
+  logic beyond;
 
-  assign value_second   = value_from($signed({10'd0, code_set}), count_slope, SLOPE_TARGET, 3, gain_used);
-  assign value_last     = value_from($signed({10'd0, code_set}), count_value, DAC_TARGET, 2, gain_used);
-  assign beyond         = (band_held == 3'd7 && count_slope < 10'(SLOPE_TARGET))
-                       || (band_held == 3'd0 && count_slope > 10'(SLOPE_TARGET));
-  assign code_reachable = value_second >= 24'(CODE_LOW * 256) && value_second <= 24'(CODE_HIGH * 256);
+  assign value_second = value_from($signed({10'd0, code_set}), count_slope, SLOPE_TARGET, 3, gain_used);
+  assign value_last   = value_from($signed({10'd0, code_set}), count_value, DAC_TARGET, 2, gain_used);
+  assign beyond       = (band_held == 3'd7 && value_last > 24'(CODE_HIGH * 256))
+                     || (band_held == 3'd0 && value_last < 24'(CODE_LOW * 256));
 
   // Judge lock windows
   logic window_passed, window_failed, window_due;
@@ -581,21 +585,21 @@ module ullic_ctrl #(
 
                 DAC_DIVIDE:
                   if (!dividing && timer > 16'(WAIT_PERIODS + 2 + SLOPE_PERIODS)) begin
-                    timer <= 16'd0;
-                    if (beyond && !code_reachable) begin
-                      cal_fail <= 1'b1;
-                      state    <= STATE_FAIL;
-                    end else begin
-                      code_set <= value_clamped(value_second);
-                      dac_step <= DAC_LAST;
-                    end
+                    timer    <= 16'd0;
+                    code_set <= value_clamped(value_second);
+                    dac_step <= DAC_LAST;
                   end
 
                 DAC_LAST:
                   if (measure_end) begin
-                    timer    <= 16'd0;
-                    code_set <= value_clamped(value_last - $signed({10'd0, margin_value}));
-                    dac_step <= DAC_SETTLE;
+                    timer <= 16'd0;
+                    if (beyond) begin
+                      cal_fail <= 1'b1;
+                      state    <= STATE_FAIL;
+                    end else begin
+                      code_set <= value_clamped(value_last - $signed({10'd0, margin_value}));
+                      dac_step <= DAC_SETTLE;
+                    end
                   end
 
                 default:

@@ -1,6 +1,7 @@
 """Logic bench cases"""
 
 import cocotb
+import numpy as np
 
 from ullic.logic_harness import (ADDR_BAND, ADDR_BAND_NOW, ADDR_CODE_NOW, ADDR_CONTROL, ADDR_COUNT,
                                  ADDR_COUNT_HI, ADDR_DAC, ADDR_FRACTION, ADDR_GAIN, ADDR_GAIN_NOW, ADDR_MARGIN,
@@ -186,7 +187,9 @@ async def dac_set_targets(dut):
             waited = await harness.wait_until(lambda: int(dut.state.value) in (STATE_ACQUIRE, STATE_FAIL), COLD_LIMIT)
             harness.stop()
             case = f"{label}: {corner}, ring {detune * 100:+.0f} %"
-            assert waited is not None and int(dut.state.value) == STATE_ACQUIRE, f"{case}: no injection on"
+            assert waited is not None and int(dut.state.value) == STATE_ACQUIRE, \
+                f"{case}: no injection on (state {STATE_NAMES[int(dut.state.value)]}, " \
+                f"{'cal_fail' if int(dut.cal_fail.value) else 'no cal_fail'} after {len(harness.since_reset())} periods)"
 
             # Judge the value the DAC set chose, less the margin, and the count's own value
             value = int(dut.accumulator.value) / 256
@@ -203,6 +206,22 @@ async def dac_set_targets(dut):
         report(dut, f"{label}: {corner}, {judged} targets in reach, worst residual {largest * 100:+.3f} % "
                     f"a margin below the count's value, {largest_counted * 100:+.3f} % at it, "
                     f"half the pull-in {half * 100:.2f} %")
+
+
+# Target near the top of the top band
+
+@cocotb.test()
+async def band_top_ss_ratio8(dut):
+    params = corner_params("ss")
+    detune = -0.06
+    target = 8 * 100e6 / (1 + detune)
+    codes = np.arange(0, 63.01, 0.05)
+    position = float(np.interp(target, [params.free_running(7, code) for code in codes], codes))
+    label = f"target at code {position:.2f} of band 7 (ring {detune * 100:+.0f} %), ss ratio 8"
+    assert 58 <= position <= 60, f"{label}: the tables no longer put the target near the top of band 7"
+    result, harness = await run_cold_start(dut, params, 8, detune=detune, label=label)
+    harness.stop()
+    assert result.band == 7, f"{label}: locked in band {result.band}, not band 7"
 
 
 # Target beyond the bank
