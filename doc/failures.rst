@@ -1392,3 +1392,12 @@ Injection bench and co-simulation smoke test
      - cnt's edges now sit 0.3 ns after ref's rising edges, as in the transistor loop. hit is low
        while no pulse is passed, and the missed-hit checks test the retry's seek and its margin.
        ``make cosim`` passes 15 of 15.
+   * - At ss, ratio 8, with the ring 6 % slow, the logic set cal_fail although band 7 reaches
+       the target at code 58.67 (logic bench, dac_set_targets, on the regenerated tables).
+     - Near the top of a band the DAC set's slope count moved only 5 counts, so the measured
+       gain was 96/64 against about 80/64. The second value came out at 62.0, and the reach test,
+       made on that value, rejected the end band before any count near the target.
+     - The second value is clamped into codes 2 to 60, and reach is judged from the 256-period
+       last count made there. That count left the ring 0.175 % slow at code 58.00, and the new
+       case band_top_ss_ratio8 locks after 13.11 us. cal_fail for a target beyond the bank comes
+       about 2.9 us later (8.95 and 9.92 us).
