@@ -1324,3 +1324,61 @@ Injection bench and co-simulation smoke test
        form took any falling sign change of the response.
      - The bench looks for the zero within an eighth of a period of the crossing and prints
        none where there is none. The design point stays open with row injection_beta.
+
+Pulse width
+-----------
+
+These were met while pulsegen's delay chain (XM7 to XM12) was resized to bring beta into 0.5 to
+0.6. Each sizing ran in the inject bench (``signoff sim signoff/ullic.toml inject --corner C``)
+at ss first and then at tt and ff, each at -40 and 105 C, on the schematic. The widths are those
+of the pulse at inj. The runs were development runs of the sizings described, and the chain before
+them had three stages at L 0.23 with a pulse of 158 to 279 ps. The kept sizing also ran in the
+model bench (``signoff sim signoff/ullic.toml model --corner ss``), where the deterministic jitter
+fell from 43.6 to 23.2 ps and the code margin stayed 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the three stages at minimum length (L 0.15, widths kept), the pulse was 196 ps wide
+       at ss, 142 to 145 ps at tt and 107 to 111 ps at ff, and beta was 0.634 and 0.662 at ss,
+       0.670 and 0.627 at tt, and 0.566 and 0.507 at ff (-40 and 105 C). The wrong pull fell
+       to at most 0.73 ps and every point had a restoring zero (-30.2 to +3.7 ps), but four
+       points stayed over 0.6.
+     - The chain's delay follows the MOS corner, so the pulse at ss stayed 1.8 times as wide as
+       at ff, where 111 ps already gave beta 0.507 at 105 C.
+     - Part of the delay was moved into a poly resistor (next entry).
+   * - With the first stage at twice minimum width, a 6 um res_high_po_0p35 (about 6.6 kohm)
+       into a second stage of twice minimum width, and a third stage of three times minimum
+       width, the pulse was 157 to 177 ps wide at ss, 129 to 137 ps at tt and 109 to 110 ps at
+       ff. beta was 0.607 and 0.572 at ss, 0.640 and 0.588 at tt, and 0.574 and 0.499 at ff.
+       tt and ss at -40 C stayed over 0.6, and ff at 105 C fell under 0.5.
+     - The resistor's share brought the pulse at ss to 1.6 times its width at ff, but at tt
+       and ss the pulse was 8 and 20 ps wider at -40 C than at 105 C, and at tt the same width
+       gives a higher beta at -40 C.
+     - The resistor was shortened to 5 um (next entry).
+   * - With the resistor at 5 um (about 5.5 kohm), the pulse was 149 to 169 ps wide at ss, 124
+       to 132 ps at tt and 104 to 107 ps at ff. beta was 0.585 and 0.550 at ss, 0.624 and
+       0.571 at tt, and 0.561 and 0.483 at ff. The wrong pull is at most 0.49 ps and every
+       point has a restoring zero (-16.3 to +4.3 ps). tt at -40 C stays over 0.6 and ff at
+       105 C under 0.5.
+     - Read from the slopes of these runs, beta at tt, -40 C needs a pulse of about 125 ps and
+       beta at ff, 105 C one of about 109 ps, a ratio of about 1.14. The chains at minimum
+       length that were run, with or without the resistor, gave 1.19 to 1.33 between those
+       two points (these runs and probe runs of refbuf and pulsegen alone, whose decks are not
+       kept). The chains at L 0.23 gave about 1.16, but at 190 ps or more at tt.
+     - Kept, as the best of the three. tt at -40 C and ff at 105 C stay open with row
+       injection_beta.
+   * - With each narrower pulse the one-sided fit of the early side fell from 0.35 to 0.51
+       (chain at L 0.23) to -0.04 to 0.14 at all six points, although the response still
+       delays a leading ring by 8.9 to 19.6 ps at its largest, a sixteenth or a thirty-second
+       of a period ahead of the crossing (resistor at 5 um).
+     - The kick at zero error fell with the pulse, to 10.9 to 22.7 ps, so the restoring zero
+       moved to within 17 ps of the pulse's centre. The response is flat from a sixteenth to
+       a thirty-second of a period ahead, and a line through those errors and zero is not a
+       measure of the delaying side.
+     - Not changed in the cell. The delaying side is read from the printed response and from
+       the model's lock, not from the early-side fit.

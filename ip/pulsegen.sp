@@ -11,12 +11,16 @@ XM5 enable enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XM6 enable enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fast rise of enable, so a window that opens late still passes the pulse
 
 * delay ref by one pulse width
-XM7 late_1 ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three stages at L 0.23 set the 200 ps width
-XM8 late_1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.23 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for equal edges
-XM9 late_2 late_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three stages at L 0.23 set the 200 ps width
-XM10 late_2 late_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.23 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for equal edges
-XM11 late_n late_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three stages at L 0.23 set the 200 ps width
-XM12 late_n late_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.23 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for equal edges
+* Part of the delay is taken from a poly resistor, whose value does not follow the MOS
+* corner, because three plain stages give a pulse at ss too wide for a beta under 0.6
+* once ff is narrow enough.
+XM7 late_1 ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x minimum width, so that R5 and not this stage sets the first delay
+XM8 late_1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x nmos for equal edges
+XR5 late_1 slow_1 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 5.5 kohm into M9 and M10, sets the pulse near 125 ps at tt, 150 to 170 ps at ss
+XM9 late_2 slow_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ its gate is R5's only load
+XM10 late_2 slow_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x nmos for equal edges
+XM11 late_n late_2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3x minimum, drives the 5.5 um of M14 and M17 with a short delay
+XM12 late_n late_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 2x nmos for equal edges
 
 * cut the pulse
 * ref sits at the top of the stack, next to the output, because it is the input that
