@@ -309,6 +309,15 @@ model fed with block figures measured on the schematic.
        last count made there. That count left the ring 0.175 % slow at code 58.00, and the new
        case band_top_ss_ratio8 locks after 13.11 us. cal_fail for a target beyond the bank comes
        about 2.9 us later (8.95 and 9.92 us).
+   * - With pulsegen's narrower pulse, beta fell to about 0.55 and half the pull-in to 0.52 to
+       0.54 % at ratio 8, and the DAC set with its margin of half an LSB left the ring 0.596 and
+       0.620 % slow in two cases (bracket_50pct at tt, dac_set_targets at ff with the ring 6 %
+       fast; logic bench on the tables regenerated with the narrower pulse).
+     - The last count resolves 0.39 %, and the margin of half an LSB added about 0.23 % to its
+       error on the slow side.
+     - The margin is now a quarter LSB (register 5 resets to 16). The worst start is -0.497 %
+       against 0.54 %, the capture still locks from every phase at every corner and ratio, and
+       every cold start locks within 16.6 us (logic bench).
 
 
 Closed loop at every corner

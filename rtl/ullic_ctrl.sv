@@ -54,8 +54,8 @@ module ullic_ctrl #(
   // about 0.52 %, which makes typical 0.75 (48).
   localparam logic [7:0] DAC_GAIN_TYPICAL = 8'd48;
 
-  // Leave the ring half an LSB slow after the DAC set, in 1/64 LSB
-  localparam logic [7:0] MARGIN_RESET = 8'd32;
+  // Leave the ring a quarter LSB slow after the DAC set, in 1/64 LSB
+  localparam logic [7:0] MARGIN_RESET = 8'd16;
 
   // Bound the accumulator
   localparam logic [13:0] ACCUMULATOR_MAX = 14'h3FFF;

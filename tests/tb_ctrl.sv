@@ -302,7 +302,7 @@ module tb_ctrl;
     read_register(1'b1, ADDR_GAIN, value);
     check(value == 8'd48, "gain register reset value");
     read_register(1'b1, ADDR_MARGIN, value);
-    check(value == 8'd32, "margin register reset value");
+    check(value == 8'd16, "margin register reset value");
     read_register(1'b1, ADDR_STATUS, value);
     check((value[6:4] == STATE_SETTLE || value[6:4] == STATE_SEARCH) && value[3:0] == 4'd0,
           "status while settling or searching");
@@ -465,13 +465,13 @@ module tb_ctrl;
     check(sync_rises_lock >= 2 && dut_lock.retry, "loss of lock did not retry from a sync");
 
     // Seek with injection off, a margin below the held value
-    $display("tb_ctrl: the retry seeks with injection off, half an LSB below the held value");
+    $display("tb_ctrl: the retry seeks with injection off, a quarter LSB below the held value");
     check(dut_lock.state == STATE_ACQUIRE && dut_lock.seeking && !inj_en_lock,
           "retry does not seek with injection off");
     addr = ADDR_TRACKING;
     @(negedge clk);
     check(rdata_lock[5], "tracking register does not show the seek");
-    check(dut_lock.accumulator == broken_value - 14'd128, "retry did not start half an LSB below the held value");
+    check(dut_lock.accumulator == broken_value - 14'd64, "retry did not start a quarter LSB below the held value");
     sync_rises_lock = 0;
     repeat (40) @(negedge clk);
     check(sync_rises_lock == 10 && !inj_en_lock, "seek does not sync every fourth period with injection off");
@@ -500,7 +500,7 @@ module tb_ctrl;
     hit_lock = 1'b1;
     @(negedge clk);
     check(dut_lock.seeking && dut_lock.attempts == 4'd1, "missed hit does not restart the seek");
-    check(dut_lock.accumulator == previous + 14'd1 - 14'd128,
+    check(dut_lock.accumulator == previous + 14'd1 - 14'd64,
           "missed hit does not step the value down by the margin instead of its own step");
     @(negedge clk);
     check(!inj_en_lock, "injection stays on after a missed hit");
@@ -509,7 +509,7 @@ module tb_ctrl;
     $display("tb_ctrl: a seek with no edge in 192 periods steps the value down once more");
     previous = dut_lock.accumulator;
     repeat (194) @(negedge clk);
-    check(dut_lock.seeking && dut_lock.attempts == 4'd2 && dut_lock.accumulator == previous - 14'd128,
+    check(dut_lock.seeking && dut_lock.attempts == 4'd2 && dut_lock.accumulator == previous - 14'd64,
           "a seek with no edge did not step the value down");
 
     // Report

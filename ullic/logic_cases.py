@@ -21,7 +21,7 @@ PRESET_RATIO = 8
 
 # DAC gain and margin registers after reset, in 1/64 code per count and 1/64 LSB
 GAIN_RESET = 48
-MARGIN_RESET = 32
+MARGIN_RESET = 16
 
 # Lock may not rise with more than 3 % of an output period corrected each period
 CORRECTION_SHARE = 0.03

@@ -21,7 +21,7 @@ LOCK_WINDOW = 256
 # Acquisition as the logic runs it: the margin below the DAC set's value (1/256 LSB), the
 # seek's sync interval, arming delay and length (reference periods), the attempts before a new
 # search, and the lowest value that a step down leaves (codes)
-MARGIN = 128
+MARGIN = 64
 SEEK_SYNC = 4
 SEEK_ARMED = 4
 SEEK_PERIODS = 192

@@ -270,7 +270,7 @@ else
 end
 
 * The value falls by 1/256 LSB a period in lock, so the retry holds it the margin
-* (128) and two steps below the one read at 3600 ns.
+* (64, a quarter LSB) and two steps below the one read at 3600 ns.
 meas tran fraction_lock find v(rdata) at=3600n
 meas tran fraction_seek find v(rdata) at=3650n
 meas tran fraction_held find v(rdata) at=3700n
@@ -280,7 +280,7 @@ if retreat lt 0
   let retreat = retreat + 256
 end
 print fraction_lock fraction_seek fraction_held retreat status_lost
-if abs(status_lost - 90) lt 0.5 and abs(retreat - 130) lt 0.5 and abs(fraction_held - fraction_seek) lt 0.5
+if abs(status_lost - 90) lt 0.5 and abs(retreat - 66) lt 0.5 and abs(fraction_held - fraction_seek) lt 0.5
   let passes = passes + 1
 else
   echo "smoke FAIL: the status does not read lost, retry and acquisition, or the retry does not hold the value a margin below"

@@ -474,7 +474,7 @@ band's search count and the gain register. A 128-period count at that value give
 against the search count, doubled, which replaces the register's gain when the count has moved by
 four or more, because the typical gain is 0.6 to 1.2 times the gain in the tables over the
 corners. A last count of 256 periods (one part in 256, 0.39 %) then sets the value, and the
-margin of register 5 (half an LSB after reset) is taken off it, so that the ring is left slow.
+margin of register 5 (a quarter LSB after reset) is taken off it, so that the ring is left slow.
 
 The margin is there because the injection treats the two sides of the lock point unequally. A
 slow ring is pulled in over most of the restoring range, but a fast one is held back by only a
@@ -513,59 +513,66 @@ the rising edge counted 257 in its second window and cleared lock.
 
 The cold-start cases run from reset to lock at every corner and ratio, with the ring a quarter
 period behind at reset. The table below gives each step's start after reset, from the logic bench
-(`signoff sim signoff/ullic.toml logic --corner tt`) on commit "Show the seek in the tracking
-register, and give the first gear's reason with the run-on and hold figures of every corner". Every
-figure comes from the model with the committed tables. The DAC set's residual is given at its
-count's value and a margin below it, where acquisition starts, with idac settled. Each case checks
-that the start lies within half the pull-in, beta/(8N) with the tables' own beta.
+(`signoff sim signoff/ullic.toml logic --corner tt`) on commit "Leave the ring a quarter LSB slow
+after the DAC set, within half the narrower pull-in". Every figure comes from the model with the
+committed tables (pulsegen's narrower pulse, idac's faster filter). The DAC set's residual is
+given at its count's value and a margin below it, where acquisition starts. Each case checks that
+the start lies within half the pull-in, beta/(8N) with the tables' own beta.
 
 | Corner | Ratio | Search (us) | DAC set (us) | Sync (us) | Injection on (us) | Lock (us), at most 20 | Residual at the count (%) | Residual at the start (%) | Half the pull-in (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6 | 1.53 | 5.38 | 10.28 | 11.55 | 15.12 | +0.234 | -0.030 | 0.91 |
-| tt | 7 | 1.53 | 5.38 | 10.28 | 12.78 | 17.21 | +0.240 | -0.003 | 0.79 |
-| tt | 8 | 1.52 | 5.37 | 10.27 | 10.46 | 13.91 | +0.113 | -0.124 | 0.71 |
-| ss | 6 | 1.53 | 5.38 | 10.28 | 11.09 | 16.22 | +0.049 | -0.146 | 0.96 |
-| ss | 7 | 1.53 | 5.38 | 10.28 | 11.19 | 15.91 | +0.025 | -0.151 | 0.84 |
-| ss | 8 | 1.52 | 4.41 | 9.30 | 10.16 | 13.26 | +0.040 | -0.140 | 0.67 |
-| ff | 6 | 1.53 | 5.38 | 10.28 | 10.38 | 14.97 | -0.157 | -0.458 | 0.85 |
-| ff | 7 | 1.53 | 5.38 | 10.28 | 10.56 | 14.44 | -0.027 | -0.300 | 0.76 |
-| ff | 8 | 1.52 | 5.37 | 10.27 | 10.39 | 14.12 | -0.038 | -0.295 | 0.69 |
+| tt | 6 | 1.53 | 5.38 | 10.28 | 10.56 | 16.49 | +0.235 | +0.103 | 0.67 |
+| tt | 7 | 1.53 | 5.38 | 10.28 | 10.68 | 14.62 | -0.125 | -0.247 | 0.59 |
+| tt | 8 | 1.52 | 5.37 | 10.27 | 12.31 | 15.48 | +0.113 | -0.005 | 0.53 |
+| ss | 6 | 1.53 | 5.38 | 10.28 | 12.48 | 16.56 | +0.049 | -0.048 | 0.68 |
+| ss | 7 | 1.53 | 5.38 | 10.28 | 13.69 | 16.57 | +0.091 | +0.003 | 0.63 |
+| ss | 8 | 1.52 | 4.41 | 9.30 | 10.51 | 13.12 | +0.040 | -0.050 | 0.52 |
+| ff | 6 | 1.53 | 5.38 | 10.28 | 10.64 | 14.61 | +0.221 | +0.070 | 0.67 |
+| ff | 7 | 1.53 | 5.38 | 10.28 | 10.66 | 13.37 | -0.024 | -0.161 | 0.60 |
+| ff | 8 | 1.52 | 5.37 | 10.27 | 10.84 | 13.49 | -0.035 | -0.163 | 0.54 |
 
 Reset and settling take 1.5 us, the search 3.9 us (four trials of 0.3 us settling and 0.64 us
-counting), the DAC set 4.9 us and acquisition 3.6 to 6.9 us, of which 2.56 us is the lock window.
-At ss, ratio 8, the search ends after three trials at band 7, the top band. At tt, ratio 7, the
-margin left the ring 0.003 % off, so the first seek found no turn and stepped down. The search
-took 6.4 us with 128-period counts, and with those counts and seeks of 256 periods the same cold
-start locked after 20.38 us (development run).
+counting), the DAC set 4.9 us and acquisition 2.6 to 6.3 us, of which 2.56 us is the lock window.
+At ss, ratio 8, the search ends after three trials at band 7, the top band. Where the margin
+leaves the ring fast (tt and ff, ratio 6), the first injection slips and the seek steps the value
+down once more. The search took 6.4 us with 128-period counts, and with those counts and seeks
+of 256 periods a cold start at tt, ratio 7 locked after 20.38 us (development run on earlier
+tables).
 
 The other cases, from the same run:
 
 | Case | Result |
 |---|---|
-| Ring 2 % fast, 4 % slow and 7 % fast (tt, ratio 8) | lock after 15.02, 16.79 and 14.44 us. The 2 % case slipped once with the ring 0.045 % fast and locked from its second seek |
-| Target at 0.1, 0.5 and 0.9 of the band 4 to 5 bracket (tt, ratio 8) | lock after 14.34, 14.39 and 14.38 us in the nearer band |
-| DAC set over targets from -6 to +6 % (ratio 8, 7 in reach at each corner) | worst residual at the count -0.390, -0.278 and +0.325 % at tt, ss and ff, and -0.608, -0.445 and -0.348 % a margin below |
-| Target beyond the top band, and the bottom | cal_fail after 6.07 and 7.04 us, with the end band counted and no injection |
-| Slip of one output period in lock | relock from the held band and code 4.71 us after the slip, without a search |
-| Ring 25 % faster in lock | the retry gives up after 0.77 us, and the logic searches again and relocks in band 3 13.86 us after the jump |
-| Ratio 8 to 6 in lock | en falls a period before the ratio moves and reopens at lock, 15.98 us after the write |
+| Ring 2 % fast, 4 % slow and 7 % fast (tt, ratio 8) | lock after 13.90, 18.85 and 13.92 us. The 4 % case seeks three times |
+| Target at 0.1, 0.5 and 0.9 of the band 4 to 5 bracket (tt, ratio 8) | lock after 14.05, 14.96 and 16.16 us in the nearer band |
+| DAC set over targets from -6 to +6 % (ratio 8, 7 in reach at each corner) | worst residual at the count +0.363, +0.185 and -0.373 % at tt, ss and ff, and -0.333, -0.215 and -0.497 % a margin below |
+| Target at code 58.67 of band 7 (ss, ratio 8, ring 6 % slow) | lock after 12.83 us in band 7 |
+| Target beyond the top band, and the bottom | cal_fail after 8.95 and 9.92 us, with the end band counted at its clamped value and no injection |
+| Slip of one output period in lock | relock from the held band and code 4.21 us after the slip, without a search |
+| Ring 25 % faster in lock | the retry gives up, and the logic searches again and relocks in band 3 14.79 us after the jump |
+| Ratio 8 to 6 in lock | en falls a period before the ratio moves and reopens at lock, 14.78 us after the write |
 | Ring window held shut in lock | lock cleared, lost set and en low at the end of the first period whose pulse is judged |
 
-Over 90 further cold starts around the RTL (every corner and ratio, the ring 0.3 % and 0.15 %
-slow, on target, and 0.15 % and 0.3 % fast, and started on and half a period from the crossing),
-lock came after 12.31 to 18.32 us, and two of them slipped once (a cocotb script around the
-harness in a development run, not kept in the project). The model's capture from 16 start phases
-locks from every phase at every corner and ratio on the committed tables, 344 to 633 periods
-after the sync (`tests/test_capture.py`), and so it does with the DAC set's value half an LSB
-either side at ratio 8. In the model, first gears of 1/4 and 1/16 LSB lock from no phase at tt,
-and 1/64 LSB misses every phase at ss, ratio 6. Starting the injection at the sync, without the
-seek, still locks from every phase through the slip guard, but after up to 713 periods at ss,
-ratio 6, against 633 (development runs of the model).
+The DAC set clamps its second value into codes 2 to 60 and judges an end band's reach from the
+last count made there, because near the top of a band the slope count moves by only a few counts
+and its gain can be 20 % high.
+
+On an earlier version (the tables before pulsegen's narrower pulse and a margin of half an LSB),
+90 further cold starts around the RTL (every corner and ratio, the ring 0.3 % and 0.15 % slow,
+on target, and 0.15 % and 0.3 % fast, and started on and half a period from the crossing) locked
+after 12.31 to 18.32 us, and two of them slipped once (a cocotb script around the harness in a
+development run, not kept in the project). These were not repeated on this version. On the
+committed tables, the model's capture locks from every start phase at every corner and ratio
+(`tests/test_capture.py`, 16 phases), in 273 to 539 periods after the sync over 8 phases in a
+development run of `model.capture`. In the model, first gears of 1/4 and 1/16 LSB locked from no
+phase at tt, and 1/64 LSB missed every phase at ss, ratio 6, on the earlier tables.
 
 The bench's one listed miss is the case that starts acquisition at the 1/4 LSB gear (tt, ratio 7).
 It never locks within 3000 periods, because the code runs several LSB past the lock point after
-each turn of the detector, so every injection slips and the logic searches again. The planted
-fault search_sense was not run on this version.
+each turn of the detector, so every injection slips and the logic searches again. With the
+planted fault search_sense applied to a copy of the tree, the logic bench failed 23 cases off the
+list (`signoff sim signoff/ullic.toml logic --corner tt` on the copy, with the regenerated tables
+and the margin of half an LSB).
 
 ## CI time
 
@@ -638,7 +645,7 @@ before inj_en, the accumulator's 1/16 LSB step both ways in the fraction registe
 dithered code, the shifts to 1/256 LSB after four toggles at each gear, a write to the trim
 register, lock and en one period after the 256-period window, and a missed hit that closes en
 and sets lost and retry, after which the retry seeks with injection off (a sync every fourth
-period) from a margin below the held value. The smoke test is built at the 1/16 LSB first gear
+period) from a margin below the held value (a quarter LSB). The smoke test is built at the 1/16 LSB first gear
 so that it sees the gears shift, and its cnt edges fall 0.3 ns after ref's rising edges, as in
 the transistor loop. It ends `cosim smoke PASS` when all 15 checks pass.
 
@@ -746,7 +753,7 @@ after `addr` is set. Addresses 6 and 7 read 0.
 | 2 | DAC | read/write | 5:0 code value, 7 override | 0x20 |
 | 3 | Trim | read/write | 2:0 detector skew trim | 0x04 |
 | 4 | DAC gain | read/write | DAC codes per count of cnt edges in a 256-period window, in units of 1/64 | 48 |
-| 5 | Margin | read/write | how far below its count's value the DAC set leaves the ring, and the step down after each slip or empty seek, in units of 1/64 LSB | 32 |
+| 5 | Margin | read/write | how far below its count's value the DAC set leaves the ring, and the step down after each slip or empty seek, in units of 1/64 LSB | 16 |
 | 8 | Status | read, write 1 to bit 1 to clear lost | 0 lock, 1 lost (sticky), 2 cal_fail, 3 retry, 6:4 state | 0x00 |
 | 9 | Band now | read | 2:0 band driven to the ring | 0x04 |
 | A | Code now | read | 5:0 integer part of the accumulator | 0x20 |
