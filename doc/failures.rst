@@ -1469,3 +1469,15 @@ fell from 43.6 to 23.2 ps and the code margin stayed 0.
        measure of the delaying side.
      - Not changed in the cell. The delaying side is read from the printed response and from
        the model's lock, not from the early-side fit.
+   * - With the narrower pulse the loop at ss, ratio 8, never set hit: the logic saw a missed hit
+       after the pull-in, sought again with injection off, and only 10 pulses reached the ring
+       in 72 periods (``signoff sim signoff/ullic.toml loop --corner ss --at ratio=8``,
+       development run). At tt, ratio 8, hit held, but the detector said early in 94 % of the
+       judged periods.
+     - ring_core's gate output was a minimum inverter on injb loaded by about 10 fF of wire and
+       pulsegen's flag device. In a gate pulse of about 110 ps it peaked at 1.04 V, and the
+       flag device (1 um) did not pull flag_n down against its keeper.
+     - The gate inverter is four times minimum (1.68 and 3.36 um) and the flag device 2 um. The
+       loop then locked at ratio 8 at tt, ss and ff (trend 4.1, 8.2 and 2.7 ps, early in both
+       decisions, spur -54.6, -44.5 and -42.7 dBc, every pulse flagged), and beta at ss moved
+       to 0.566 and 0.533 (inject bench). The pending find gate_flag_delay is mended with it.

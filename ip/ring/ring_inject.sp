@@ -40,8 +40,8 @@ XM10 a injb b nw sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.5
 XR12 b on vss sky130_fd_pr__res_high_po_5p73 l=5.5 $ matches XR11
 
 * flag the pulses that reach the switch
-XM11 gate injb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the switch gate
-XM12 gate injb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos for equal edges
+XM11 gate injb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x minimum, so gate swings fully within the narrow pulse at ss, a small load beside XM10's gate on injb
+XM12 gate injb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.06 ps=7.06 $ 2x nmos for equal edges
 
 * estimated wire loads
 XC6 gate vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load to pulsegen
