@@ -317,7 +317,7 @@ model fed with block figures measured on the schematic.
        error on the slow side.
      - The margin is now a quarter LSB (register 5 resets to 16). The worst start is -0.497 %
        against 0.54 %, the capture still locks from every phase at every corner and ratio, and
-       every cold start locks within 16.6 us (logic bench).
+       every cold start locks within 16.7 us (logic bench).
 
 
 Closed loop at every corner

@@ -37,70 +37,48 @@ switch in the period before.
 
 Every figure below comes from the schematic with estimated wire loads, or from the model fed
 with block figures measured on that schematic. No block is drawn yet, so no figure comes from an
-extracted layout. Unless a table says otherwise, its figures come from the clean-clone CI run of commit "Bring the pending rows, the loop and model results and the loop bench's description to the merged tree's development runs" (`signoff run signoff/ullic.toml`, recorded under CI time below). CI reruns every
-bench on each landing, and its log holds the figures of that landing.
+extracted layout. Unless a table says otherwise, its figures come from the clean-clone CI run of
+commit "Give beta's figures with the harder-driven gate flag" (`signoff run signoff/ullic.toml`, recorded under CI time below). CI reruns every bench on
+each landing, and its log holds the figures of that landing.
 
 ### Closed loop (loop bench, schematic)
 
 Each run starts a sixteenth of a period behind in the locked preset at the 1/64 LSB gear. In
 every run the first pulse passed the ring's window in the first period of injection, hit was high
-after every pulse, and en held through the run. The runs below are development runs with idac's
-faster filter (`signoff sim signoff/ullic.toml loop --corner C --at ratio=N`): tt at ratios 7 and
-8 and ss on commit "Speed up idac's filter: both poles at or above 4 MHz at every corner", tt at
-ratio 6 and ff on the next one, which only adds the path printout and reads the fraction register
-throughout the run.
+after every pulse, and en held through the run.
 
-| Corner | Ratio | Locked | Detector early (% of judged periods) | div - refd (ps) | Correction (ps) | Trend (ps), under 1 % of Tout | Spur (dBc), at most -30 | Power (mW) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 6 | 0 (missed) | 72 | -5.8 | -17.0 | 24.5 (bound 16.7) | -36.9 | 5.75 | 930 |
-| tt, 1.8 V, 27 C | 7 | 0 (missed) | 59 | -0.1 | -6.5 | 25.3 (bound 14.3) | -40.5 | 6.06 | 877 |
-| tt, 1.8 V, 27 C | 8 | 1 | 69 | -1.5 | -0.5 | 12.4 (bound 12.5) | -46.0 | 6.26, at most 12 | 953 |
-| ss, 1.71 V, 105 C | 8 | 1 | 75 | -4.3 | 9.6 | 8.1 (bound 12.5) | -42.1 | 5.04 | 898 |
-| ff, 1.89 V, -40 C | 8 | 1 | 69 | -1.3 | 8.5 | 1.2 (bound 12.5) | -44.0 | 8.14 | 788 |
+| Corner | Ratio | Locked | Detector early (% of judged periods) | div - refd (ps) | Correction (ps) | Trend (ps), under 1 % of Tout | Spur (dBc), at most -30 | Power (mW), at most 12 |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 6 | 1 | 62 | -0.2 | -4.2 | 15.8 (bound 16.7) | -46.4 | 5.75 |
+| tt, 1.8 V, 27 C | 7 | 1 | 69 | -0.8 | 0.1 | 11.2 (bound 14.3) | -49.1 | 6.06 |
+| tt, 1.8 V, 27 C | 8 | 1 | 81 | -2.7 | 1.4 | 4.1 (bound 12.5) | -54.6 | 6.26 |
+| ss, 1.71 V, 105 C | 8 | 1 | 88 | -3.0 | 8.3 | 8.2 (bound 12.5) | -44.5 | 5.04 |
+| ff, 1.89 V, -40 C | 8 | 1 | 88 | -5.2 | 10.1 | 2.7 (bound 12.5) | -42.7 | 8.14 |
 
 div - refd and the correction are means over the 32 judged periods. A run is locked only if the
 detector gives each decision in at least an eighth of the judged periods and the correction's
-fitted drift over the 32 periods before them is under 1 % of an output period. CPU is the user
-time of each whole command, with three to six runs sharing the machine. In the clean-clone CI run
-with the earlier filter, tt at ratio 8 missed on its trend (18.0 ps), tt at ratio 7 stayed early
-in every judged period, and tt at ratio 6, ss and ff locked (trend 14.6, 4.1 and 0.4 ps).
+fitted drift over the 32 periods before them is under 1 % of an output period. Every row of the
+specification that the loop bench carries (lock, lock_typical, reference_spur,
+reference_spur_typical and power) is met in this run. The trend at tt, ratio 6 is within 1 ps of
+its bound.
 
-With the faster filter, tt at ratio 8 locks, but only by 0.1 ps of trend. Its trend window begins
-at the fourth period of injection, while the pull-in is still ending: the correction reads 27,
-24, 16, 14 and 10 ps in the first five periods, and without those five the fitted trend is 2.0
-ps. At ratio 7 the loop toggles, but the 1/64 LSB gear walks past the detector's zero before its
-fourth toggle, so the correction falls from +5 to -14 ps across the trend window. At ratio 6 the
-detector says late for the first 32 periods while the accumulator rises from 26.27 to 26.64 LSB,
-and the loop settles where the injection corrects 17 ps a period, because refd is one replica for
-every ratio while the loop's zero moves with the band.
+Three changes brought the loop here from the previous clean-clone CI run, where tt at ratio 8
+missed on its trend (18.0 ps) and tt at ratio 7 stayed early in every judged period. idac's
+filter is several times faster (Fine-tuning DAC below), pulsegen's pulse is narrower (Injection
+below), and ring_core's gate flag is driven hard enough for hit to follow the narrower pulse.
+With the faster filter alone, ratio 8 locked at every corner but tt ratios 6 and 7 missed on
+their trends, and at the 1/256 LSB gear ss and tt ratio 6 stayed one-sided (development runs,
+in the design failures under Fine-tuning DAC's filter). The spur at tt fell from -43.5 to -54.6
+dBc with the narrower pulse.
 
-The same points with the preset at the 1/256 LSB gear (`LOCKED_GEAR = 3`, development runs of the
-second commit with that one change):
-
-| Corner | Ratio | Locked | Detector early (%) | div - refd (ps) | Correction (ps) | Trend (ps) | Spur (dBc) | Power (mW) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 6 | 0 (one-sided) | 0 | 19.1 | -6.5 | 7.5 | -43.0 | 5.75 | 817 |
-| tt | 7 | 1 | 25 | 4.6 | -4.9 | 11.6 | -41.5 | 6.06 | 928 |
-| tt | 8 | 1 | 75 | -1.9 | -0.7 | 12.2 | -45.5 | 6.26 | 1005 |
-| ss | 8 | 0 (one-sided) | 100 | -17.2 | 4.8 | 12.2 | -44.0 | 5.04 | 846 |
-| ff | 8 | 1 | 62 | -2.0 | 8.1 | 2.4 | -44.6 | 8.13 | 962 |
-
-At the fine step the accumulator moves 0.0039 LSB a period. At ss it fell from 41.94 to 41.74 LSB
-and at tt, ratio 6 it rose from 26.20 to 26.42 LSB, each still walking towards the detector's zero
-at the end of the run. Neither gear locks all five points, and the run's cost does not depend on
-the gear. The preset stays at the 1/64 LSB gear, which locks every corner at ratio 8, so that row
-lock is met in these runs while lock_typical is missed at ratios 6 and 7.
-
-The bench prints the loop's path from the first pulse, eight periods a line. Read from the tt,
-ratio 8 run's rawfile (1/64 LSB gear) with the bench's own path function, the mean correction over
-each group of eight periods runs +13.7, -0.7, -5.4, -2.3, +2.3, -0.7, -2.0 and -2.1 ps, with the
-detector early in 0, 25, 100, 100, 38, 38, 100 and 100 % of the periods.
+The bench prints the loop's path from the first pulse, eight periods a line: the accumulator,
+the mean code, the early share and the mean correction.
 
 ![Lock transient at ss](doc/lock_transient_ss.png)
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock transients above are the ss and tt runs at ratio 8 of the first table, as the loop bench
+The lock transients above are the ss and tt runs at ratio 8 of the table, as the loop bench
 draws them (`lock.png` in each run folder): div - refd, the per-period correction and the DAC
 code, with the trend window shaded light and the judged window dark. The power is that of every
 analog block, with the spine buffer driving 200 fF.
@@ -137,21 +115,22 @@ osc --corner tt --at temp=27`) reads the dynamic supply sensitivity as 0.0095, 0
 0.033 and 0.0411 %/% at 1, 2, 5, 10 and 15 MHz, against 0.0411, 0.0507, 0.0517, 0.0359 and 0.0201
 in the paired run with the earlier filter (next section). The worst frequency moves from 5 to 15
 MHz, and the row is still missed by 0.0011 %/%. The static figures did not move (f_low 378.61 MHz,
-f_high 1165.5 MHz, overlap 13.45 %, 0.0556 %/%). The other eight osc points were not rerun.
+f_high 1165.5 MHz, overlap 13.45 %, 0.0556 %/%). Over all nine points of the CI run the worst
+figure rose from 0.138 to 0.158 %/% (ss, 105 C, at 15 MHz), and that rise was not run down.
 
 ### Free-running ring (osc bench, schematic)
 
 | Corner | Temp (C) | f_low (MHz), at most 600 | f_high (MHz), at least 800 | Band overlap (%), at least 3 | Static supply sensitivity (%/%), at most 0.15 | Band 4, code 32 (MHz), stretch 560 to 840 | Dynamic supply sensitivity (%/%), at most 0.04 |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 391.9 | 1228.4 | 12.53 | 0.093 | 704.9 | 0.124 (missed) |
-| tt | 27 | 378.6 | 1165.5 | 13.44 | 0.056 | 683.6 | 0.075 (missed) |
-| tt | 105 | 358.9 | 1076.5 | 13.29 | 0.108 | 648.4 | 0.065 (missed) |
-| ss, 1.71 V | -40 | 297.9 | 939.4 | 8.67 | 0.131 | 534.0 (missed) | 0.046 (missed) |
-| ss, 1.71 V | 27 | 287.3 | 893.3 | 10.29 | 0.094 | 519.3 (missed) | 0.072 (missed) |
-| ss, 1.71 V | 105 | 271.3 | 824.7 | 10.64 | 0.087 | 492.4 (missed) | 0.129 (missed) |
-| ff, 1.89 V | -40 | 541.7 | 1653.2 | 15.99 | 0.054 | 970.4 (missed) | 0.138 (missed) |
-| ff, 1.89 V | 27 | 525.7 | 1565.8 | 16.16 | 0.086 | 940.9 (missed) | 0.077 (missed) |
-| ff, 1.89 V | 105 | 502.9 | 1450.5 | 15.46 | 0.147 | 896.6 (missed) | 0.035 |
+| tt | -40 | 391.9 | 1228.4 | 12.53 | 0.093 | 704.9 | 0.066 (missed) |
+| tt | 27 | 378.6 | 1165.5 | 13.45 | 0.056 | 683.6 | 0.041 (missed) |
+| tt | 105 | 358.9 | 1076.5 | 13.30 | 0.108 | 648.4 | 0.100 (missed) |
+| ss, 1.71 V | -40 | 297.9 | 939.4 | 8.67 | 0.131 | 534.0 (missed) | 0.076 (missed) |
+| ss, 1.71 V | 27 | 287.3 | 893.3 | 10.29 | 0.094 | 519.3 (missed) | 0.108 (missed) |
+| ss, 1.71 V | 105 | 271.3 | 824.7 | 10.64 | 0.087 | 492.4 (missed) | 0.158 (missed) |
+| ff, 1.89 V | -40 | 541.7 | 1653.2 | 15.99 | 0.054 | 970.4 (missed) | 0.071 (missed) |
+| ff, 1.89 V | 27 | 525.7 | 1565.8 | 16.16 | 0.086 | 940.9 (missed) | 0.029 |
+| ff, 1.89 V | 105 | 502.9 | 1450.5 | 15.46 | 0.147 | 896.6 (missed) | 0.075 (missed) |
 
 The band step is about 18 % and the DAC spans about 33 %, so one DAC LSB is about 0.5 % of
 frequency. Each band is stepped at about 1/75 of its fastest period at tt (12 ps in band 7, 12 %
@@ -162,8 +141,9 @@ most 0.09 %, the overlap by 0.01 points and the static sensitivity by less than 
 The same runs (`signoff sim signoff/ullic.toml osc --corner C`) also measure the dynamic supply
 sensitivity, (df/f)/(dV/V) for 10 mV peak to peak of ripple at 1, 2, 5, 10 and 15 MHz, in the band
 nearest 800 MHz at code 32. The figure of the row is the worst frequency, against the project's
-own bound of 0.04 %/%. It is missed and listed in `signoff/pending`: 0.035 to 0.138 %/% over the
-nine points in the table above, read with the method described next.
+own bound of 0.04 %/%. It is missed and listed in `signoff/pending`: 0.029 to 0.158 %/% over the
+nine points in the table above (CI run with idac's faster filter, against 0.035 to 0.138 %/% with
+the earlier filter), read with the method described next.
 
 The five tones are applied together, each 1.3 mV peak, so the summed ripple peaks at 5.0 mV, as
 far as the single 10 mV peak-to-peak tone of the row. Each tone has whole periods in a 1 us window
@@ -224,43 +204,29 @@ period of the falling crossing. The restoring zero is the error within an eighth
 which the shift falls through zero, interpolated between the runs. A negative error means that
 the shadow's crossing leads the pulse's centre. Each run also prints the phase response at 16
 phases and draws it (`prc.png` in its run folder). The figures come from
-`signoff sim signoff/ullic.toml inject --corner C` at tt, ss and ff on commit "Drive the inject
-bench's switch from refbuf and pulsegen, restart its runs from the settled ring, and print the
-pulse and the restoring zero" (schematic).
+`signoff sim signoff/ullic.toml inject --corner C` at tt, ss and ff in the clean-clone CI run
+(schematic).
 
 | Corner | Temp (C) | Band, MHz | Pulse at inj (ps) | beta, 0.5 to 0.6 | beta early, late | Kick (ps) | Restoring zero (ps) | Wrong pull (ps), at most 10 | Well above the low-level reference (mV), at most 350 | Junction current at 105 C (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 5, 803.0 | 203.2 | 0.828 (missed) | 0.506, 1.106 | 44.1 | -50.8 | 0.38 | 271 |  |
-| tt | 105 | 6, 838.4 | 218.9 | 0.816 (missed) | 0.352, 1.032 | 37.4 | -39.2 | 1.12 | 271 | 0.000 |
-| ss, 1.71 V | -40 | 7, 842.0 | 270.8 | 0.717 (missed) | 0.393, 0.786 | 61.8 | none | 0.29 | 257 |  |
-| ss, 1.71 V | 105 | 7, 748.3 | 278.8 | 0.797 (missed) | 0.405, 0.962 | 46.9 | -59.0 | 12.21 (missed) | 258 | 0.000 |
-| ff, 1.89 V | -40 | 2, 788.1 | 157.9 | 0.750 (missed) | 0.366, 1.094 | 35.5 | -32.4 | 0.17 | 284 |  |
-| ff, 1.89 V | 105 | 3, 809.0 | 175.9 | 0.705 (missed) | 0.374, 1.007 | 24.2 | -19.7 | 0.75 | 285 | 0.000 |
+| tt | -40 | 5, 803.0 | 132.2 | 0.609 (missed) | -0.043, 0.986 | 21.9 | -14.9 | 0.19 | 271 |  |
+| tt | 105 | 6, 838.4 | 123.8 | 0.554 | 0.023, 0.879 | 12.1 | -0.0 | 0.42 | 271 | 0.000 |
+| ss, 1.71 V | -40 | 7, 842.0 | 168.4 | 0.566 | -0.063, 0.898 | 19.4 | -14.0 | 0.28 | 257 |  |
+| ss, 1.71 V | 105 | 7, 748.3 | 148.7 | 0.533 | 0.011, 0.841 | 10.7 | +4.3 | 0.23 | 258 | 0.000 |
+| ff, 1.89 V | -40 | 2, 788.1 | 106.6 | 0.549 | 0.128, 0.951 | 22.2 | -15.1 | 0.13 | 284 |  |
+| ff, 1.89 V | 105 | 3, 809.0 | 104.2 | 0.467 (missed) | 0.109, 0.818 | 10.3 | +5.4 | 0.47 | 285 | 0.000 |
 
-The bench drove inj before with a 200 ps pulse from a source through an inverter at every
-corner. Against that drive (same command on commit "Name the replica-servo attempts in the
-README's injection section", whose bench and cells are those of main) beta rose by 0.03 to 0.14
-at tt and ss and fell by 0.06 to 0.09 at ff, and the kick moved with the pulse's width. The
-restoring zero moved to where the loop runs settle with the injection correcting nothing:
--59.0 ps at ss, 105 C and -32.4 ps at ff, -40 C, against -67 and -29 ps in the loop and -15.2
-and -50.1 ps with the earlier drive. At ss, -40 C every pulse from an eighth of a period ahead
-of the crossing to a quarter behind it advances the ring, by 6.1 to 146.4 ps, so the response
-has no restoring zero there. At ss, 105 C a pulse centred an eighth of a period before
-the falling crossing advances the ring by 12.21 ps, over the row's 10 ps, where the 200 ps
-drive gave 0.92 ps. Both are listed in `signoff/pending` and recorded in the design failures
-(Injection bench and co-simulation smoke test).
-
-| Corner | Temp (C) | beta, 200 ps drive | Kick (ps), 200 ps drive | Restoring zero (ps), 200 ps drive | Wrong pull (ps), 200 ps drive |
-|---|---|---|---|---|---|
-| tt | -40 | 0.796 | 39.2 | -36.5 | 0.29 |
-| tt | 105 | 0.772 | 30.8 | -29.5 | 1.13 |
-| ss, 1.71 V | -40 | 0.625 | 25.3 | -24.2 | 0.38 |
-| ss, 1.71 V | 105 | 0.660 | 21.1 | -15.2 | 0.92 |
-| ff, 1.89 V | -40 | 0.840 | 46.7 | -50.1 | 0.57 |
-| ff, 1.89 V | 105 | 0.761 | 30.4 | -28.3 | 0.89 |
-
-The earlier drive's zeros are interpolated from its printed responses in the same way. Its
-well and junction figures equal those above.
+pulsegen's delay chain now runs at minimum length with part of its delay in a poly resistor, so
+the pulse is 104 to 168 ps wide instead of 158 to 279 ps, and ss is 1.6 times ff instead of 1.8.
+beta lies in 0.5 to 0.6 at four of the six points, the wrong pull at ss, 105 C fell from 12.21
+to 0.23 ps, and every point has a restoring zero within 16 ps of the pulse's centre. tt at -40 C
+and ff at 105 C stay outside, because they need pulses about 14 % apart in width, which none of
+the three chains tried gives (Pulse width, in the design failures). The one-sided fit of the
+early side is near zero now, because the response is flat between a sixteenth and a
+thirty-second of a period ahead of the crossing. The response still delays a leading ring there,
+by 9 to 20 ps at its largest. With the earlier chain (203 to 279 ps), the same bench gave beta
+0.705 to 0.828 and a wrong pull of 12.21 ps at ss, 105 C, and with the bench's former 200 ps
+source pulse 0.625 to 0.840.
 
 ![Phase response](doc/phase_response.png)
 
@@ -346,18 +312,17 @@ reference periods.
 | Corner | -40 C (ns) | 105 C (ns) |
 |---|---|---|
 | tt | 340 | 180 |
-| ss, 1.71 V | 1260 | 1020 |
-| ff, 1.89 V | 660 | 460 |
+| ss, 1.71 V | 500 | 300 |
+| ff, 1.89 V | 220 | 100 |
 
-The tt row comes from `signoff sim signoff/ullic.toml powerup --corner tt` with idac's faster
-filter (940 and 740 ns with the earlier one). The ss and ff rows come from the clean-clone CI run,
-with the earlier filter, and were not rerun.
+With idac's earlier, slower filter the same bench gave 940 and 740 ns at tt, 1260 and 1020 ns at
+ss and 660 and 460 ns at ff (the previous clean-clone CI run).
 
 A supply ramp leaves the low-level reference near half the supply and the supply trim's copy
 short of its diode, and both would take about a microsecond to settle. The bias controller
 therefore holds them at their dividers' levels until vbn is up. The start then waits on idac's
-filter, whose nodes charge from 0 V. With the earlier filter that took 1260 ns at ss and -40 C,
-inside the 1.5 us settling wait of the sequencer.
+filter, whose nodes charge from 0 V. With the faster filter that takes at most 500 ns (ss,
+-40 C), well inside the 1.5 us settling wait of the sequencer.
 
 With the shadow of stage 4 the bench reads the ring on the shadow's outputs (dp, dn). The run
 stays at 300 reference periods, because the ring's frequency still creeps up after the start (at
@@ -384,29 +349,34 @@ between the two phases around it, crosses half supply, which works for a window 
 pulse moves the ring through the measured response wherever the divider's win passes it, and hit
 follows the flag alone.
 
-The committed tables and the figures below come from the model bench on the merged tree (shadow
-stage, idac's faster filter, the slow-side acquisition), run as `signoff sim signoff/ullic.toml
-model --corner C` at each corner on commit "Merge idac's faster filter and the loop bench's path
-printout" and written by `python3 -m ullic.tables`, as `make model-tables` does.
+The committed tables come from the model bench on the merged tree, run as `signoff sim
+signoff/ullic.toml model --corner C` at each corner on commit "Drive ring_core's gate flag and
+pulsegen's flag device harder, so that hit follows the narrower pulse at ss" and written by
+`python3 -m ullic.tables`, as `make model-tables` does. The clean-clone CI run, whose figures are
+below, gave the same figures from the same blocks.
 
 | Corner | Deterministic jitter (ps), at most 12 | Total bounded jitter (ps) | Cold start to lock at ratios 6, 7 and 8 (us), at most 20 | Code margin (codes), at least 1 | Start phases that miss lock, of 48 | Referred skew at ratios 6, 7 and 8 (ps) | DAC step fit (MHz) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 8.42 | 24.8 | 14.29, 15.39, 14.42 | 2 | 0 | +53.4, +49.7, +47.4 | 6.47 |
-| ss, 1.71 V, 105 C | 37.9 (missed) | 55.9 | 15.92, 15.34, 12.52 | 0 (missed) | 0 | +71.4, +61.3, +53.1 | 4.68 |
-| ff, 1.89 V, -40 C | 7.93 | 24.8 | 13.32, 14.12, 14.03 | 13 | 0 | +21.5, +20.7, +18.1 | 8.79 |
+| tt, 1.8 V, 27 C | 8.64 | 20.0 | 16.55, 14.69, 15.50 | 2 | 0 | +11.6, +7.8, +5.4 | 6.47 |
+| ss, 1.71 V, 105 C | 19.4 (missed) | 26.7 | 16.57, 16.66, 13.12 | 0 (missed) | 0 | +6.8, -3.3, -11.5 | 4.68 |
+| ff, 1.89 V, -40 C | 5.07 | 23.4 | 14.62, 13.42, 13.52 | 13 | 0 | -5.8, -6.0, -8.5 | 8.79 |
 
-Before the slow-side acquisition and the faster filter, the same bench gave cold starts of 17.87
-and 17.82 us at tt ratios 6 and 7 and none within 30 us at tt ratio 8 and ss ratios 6 and 8,
-missed lock from 40 of 48 start phases at ss, and gave 7.44, 43.6 and 11.19 ps of deterministic
-jitter at tt, ss and ff (clean-clone CI run of commit "Bring the pending rows, the loop and model
-results and the loop bench's description to the merged tree's development runs"). The
-deterministic jitter's worst point at tt moved from ratio 6 at 1 MHz to ratio 6 at 2 MHz with the
-faster filter, and the cause was not run down. The code margin is 0 at ss, ratio 8, where a lock
-in band 6 at -40 C runs the code to 63 on the way to 105 C (see `signoff/pending`).
+The narrower pulse moved its centre about 63 ps earlier against refd, whose edge starts with the
+pulse, so the referred skew fell by about as much. At ss it now lies 7 to 18 ps from the phase
+response's restoring zero at the three ratios, against 15 to 34 ps before (development runs of
+the model bench, read from its printed responses); tt and ff were not read this way. Before the slow-side acquisition, the faster filter and the narrower pulse, the same bench gave
+cold starts of 17.87 and 17.82 us at tt ratios 6 and 7 and none within 30 us at tt ratio 8 and ss
+ratios 6 and 8, missed lock from 40 of 48 start phases at ss, and gave 7.44, 43.6 and 11.19 ps of
+deterministic jitter at tt, ss and ff (clean-clone CI run of commit "Bring the pending rows, the
+loop and model results and the loop bench's description to the merged tree's development runs").
+With the faster filter alone the jitter was 8.42 and 37.9 ps at tt and ss, and with the earlier
+279 ps pulse the jitter at ss stays near 38 ps (development runs). The code margin is 0 at ss,
+ratio 8, where a lock in band 6 at -40 C runs the code to 63 on the way to 105 C (see
+`signoff/pending`).
 
 The referred skew is the lead of the shadow's crossing over the pulse's centre at which the
-detector turns. The transistor loop agrees with it. In the rawfiles of the clean-clone CI run
-named above (loop bench, schematic), a straight fit of div - refd against that lead over each
+detector turns. The transistor loop agrees with it. In the rawfiles of the earlier clean-clone
+CI run named above, with the 203 to 279 ps pulse (loop bench, schematic), a straight fit of div - refd against that lead over each
 run's last 40 periods crosses the detector's zero (-1.5 ps) at the leads below, within 3 ps of
 the model bench's figure from the same run. The terms agree as well: crossing to div 280 to
 287 ps in the loop against 282 to 288 ps in the model bench at tt, and refd 234.5 ps after the
@@ -424,14 +394,13 @@ The earlier cold-start and capture misses therefore came from the phase response
 detector's zero. The injection advances the ring at almost every lag, and its delaying side
 reaches only about +8 ps a reference period at tt and +2 ps at ss (ratio 8), so a ring that the
 DAC set leaves faster than that slides past the edge of the restoring range within a few
-periods. The acquisition now approaches the lock point from the slow side (Logic below). The same
-weak delaying side holds the lock at ss close to that edge, which is why the ripple's
-deterministic jitter stays high there.
+periods. The acquisition now approaches the lock point from the slow side (Logic below), and the
+narrower pulse gives the delaying side 9 to 20 ps (Injection above).
 
 ![Acquisition in the model](doc/model_acquisition.png)
 
 The plot shows the model's acquisition at tt and ratio 8 from divider sync to lock, with the ring
-a quarter period behind and the tables of an earlier version (`make doc-plots`). The full cold
+a quarter period behind and the committed tables (`make doc-plots`). The full cold
 start from reset runs the RTL around the model in the model bench. The step comparison with the
 transistors (`make agreement`, row model_agreement) gave 22.2 % against 20 at tt, ratio 8, on the
 shadow stage before the loop's 1/64 LSB start, and was not rerun after it (see How the loop bench
@@ -513,26 +482,25 @@ the rising edge counted 257 in its second window and cleared lock.
 
 The cold-start cases run from reset to lock at every corner and ratio, with the ring a quarter
 period behind at reset. The table below gives each step's start after reset, from the logic bench
-(`signoff sim signoff/ullic.toml logic --corner tt`) on commit "Leave the ring a quarter LSB slow
-after the DAC set, within half the narrower pull-in". Every figure comes from the model with the
-committed tables (pulsegen's narrower pulse, idac's faster filter). The DAC set's residual is
+(`signoff sim signoff/ullic.toml logic --corner tt`) in the clean-clone CI run. Every figure comes
+from the model with the committed tables (pulsegen's narrower pulse, idac's faster filter). The DAC set's residual is
 given at its count's value and a margin below it, where acquisition starts. Each case checks that
 the start lies within half the pull-in, beta/(8N) with the tables' own beta.
 
 | Corner | Ratio | Search (us) | DAC set (us) | Sync (us) | Injection on (us) | Lock (us), at most 20 | Residual at the count (%) | Residual at the start (%) | Half the pull-in (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6 | 1.53 | 5.38 | 10.28 | 10.56 | 16.49 | +0.235 | +0.103 | 0.67 |
-| tt | 7 | 1.53 | 5.38 | 10.28 | 10.68 | 14.62 | -0.125 | -0.247 | 0.59 |
-| tt | 8 | 1.52 | 5.37 | 10.27 | 12.31 | 15.48 | +0.113 | -0.005 | 0.53 |
-| ss | 6 | 1.53 | 5.38 | 10.28 | 12.48 | 16.56 | +0.049 | -0.048 | 0.68 |
-| ss | 7 | 1.53 | 5.38 | 10.28 | 13.69 | 16.57 | +0.091 | +0.003 | 0.63 |
-| ss | 8 | 1.52 | 4.41 | 9.30 | 10.51 | 13.12 | +0.040 | -0.050 | 0.52 |
-| ff | 6 | 1.53 | 5.38 | 10.28 | 10.64 | 14.61 | +0.221 | +0.070 | 0.67 |
-| ff | 7 | 1.53 | 5.38 | 10.28 | 10.66 | 13.37 | -0.024 | -0.161 | 0.60 |
-| ff | 8 | 1.52 | 5.37 | 10.27 | 10.84 | 13.49 | -0.035 | -0.163 | 0.54 |
+| tt | 6 | 1.53 | 5.38 | 10.28 | 10.56 | 16.55 | +0.235 | +0.103 | 0.66 |
+| tt | 7 | 1.53 | 5.38 | 10.28 | 10.68 | 14.69 | -0.125 | -0.247 | 0.57 |
+| tt | 8 | 1.52 | 5.37 | 10.27 | 12.31 | 15.50 | +0.113 | -0.005 | 0.51 |
+| ss | 6 | 1.53 | 5.38 | 10.28 | 12.48 | 16.57 | +0.049 | -0.048 | 0.67 |
+| ss | 7 | 1.53 | 5.38 | 10.28 | 13.69 | 16.66 | +0.091 | +0.003 | 0.62 |
+| ss | 8 | 1.52 | 4.41 | 9.30 | 10.51 | 13.12 | +0.040 | -0.050 | 0.50 |
+| ff | 6 | 1.53 | 5.38 | 10.28 | 10.64 | 14.62 | +0.221 | +0.070 | 0.67 |
+| ff | 7 | 1.53 | 5.38 | 10.28 | 10.66 | 13.42 | -0.024 | -0.161 | 0.59 |
+| ff | 8 | 1.52 | 5.37 | 10.27 | 10.84 | 13.52 | -0.035 | -0.163 | 0.53 |
 
 Reset and settling take 1.5 us, the search 3.9 us (four trials of 0.3 us settling and 0.64 us
-counting), the DAC set 4.9 us and acquisition 2.6 to 6.3 us, of which 2.56 us is the lock window.
+counting), the DAC set 4.9 us and acquisition 2.6 to 6.4 us, of which 2.56 us is the lock window.
 At ss, ratio 8, the search ends after three trials at band 7, the top band. Where the margin
 leaves the ring fast (tt and ff, ratio 6), the first injection slips and the seek steps the value
 down once more. The search took 6.4 us with 128-period counts, and with those counts and seeks
@@ -543,14 +511,14 @@ The other cases, from the same run:
 
 | Case | Result |
 |---|---|
-| Ring 2 % fast, 4 % slow and 7 % fast (tt, ratio 8) | lock after 13.90, 18.85 and 13.92 us. The 4 % case seeks three times |
-| Target at 0.1, 0.5 and 0.9 of the band 4 to 5 bracket (tt, ratio 8) | lock after 14.05, 14.96 and 16.16 us in the nearer band |
+| Ring 2 % fast, 4 % slow and 7 % fast (tt, ratio 8) | lock after 13.97, 18.94 and 14.01 us. The 4 % case seeks three times |
+| Target at 0.1, 0.5 and 0.9 of the band 4 to 5 bracket (tt, ratio 8) | lock after 14.06, 15.00 and 16.34 us in the nearer band |
 | DAC set over targets from -6 to +6 % (ratio 8, 7 in reach at each corner) | worst residual at the count +0.363, +0.185 and -0.373 % at tt, ss and ff, and -0.333, -0.215 and -0.497 % a margin below |
-| Target at code 58.67 of band 7 (ss, ratio 8, ring 6 % slow) | lock after 12.83 us in band 7 |
+| Target at code 58.67 of band 7 (ss, ratio 8, ring 6 % slow) | lock after 12.84 us in band 7 |
 | Target beyond the top band, and the bottom | cal_fail after 8.95 and 9.92 us, with the end band counted at its clamped value and no injection |
-| Slip of one output period in lock | relock from the held band and code 4.21 us after the slip, without a search |
-| Ring 25 % faster in lock | the retry gives up, and the logic searches again and relocks in band 3 14.79 us after the jump |
-| Ratio 8 to 6 in lock | en falls a period before the ratio moves and reopens at lock, 14.78 us after the write |
+| Slip of one output period in lock | relock from the held band and code 4.23 us after the slip, without a search |
+| Ring 25 % faster in lock | the retry gives up, and the logic searches again and relocks in band 3 14.86 us after the jump |
+| Ratio 8 to 6 in lock | en falls a period before the ratio moves and reopens at lock, 14.84 us after the write |
 | Ring window held shut in lock | lock cleared, lost set and en low at the end of the first period whose pulse is judged |
 
 The DAC set clamps its second value into codes 2 to 60 and judges an end band's reach from the
@@ -577,29 +545,23 @@ and the margin of half an LSB).
 ## CI time
 
 CI runs every bench at every corner through `signoff run`. A whole `.ci/run` on a clean clone
-with an empty HOME (commit "Bring the pending rows, the loop and model results and the loop
-bench's description to the merged tree's development runs") ended SIGNOFF OPEN with exit 0 after
-21 minutes 4 seconds on this 8-core machine, inside the 30-minute aim, with nothing else
-running. It used 151 minutes of CPU (9002 s user and 52 s system, from `/usr/bin/time`). A second
-whole run on a clean clone of the later commit "List the finds outside the worked blocks as open
-items", which changed only documents and open items, gave the same figures and ended SIGNOFF
-OPEN with exit 0 after 25 minutes 43 seconds, using 186 minutes of CPU (11056 s user and 75 s
-system), also with nothing else of this project running. A 2-core machine therefore needs about
-76 to 93 minutes, added up from the two runs' CPU time and not run under two cores. That is
-under the 100-minute limit, but the second figure leaves little room for the noise, flow and
-ring benches still to come.
+with an empty HOME (commit "Give beta's figures with the harder-driven gate flag") ended SIGNOFF
+OPEN with exit 0 after 29 minutes 23 seconds on this 8-core machine, just inside the 30-minute
+aim, with nothing else running. It used 210 minutes of CPU (12535 s user and 84 s system, from
+`/usr/bin/time`). A 2-core machine therefore needs about 105 minutes, added up from the CPU time
+and not run under two cores. That is over the 100-minute aim, though inside CI's 120-minute
+limit. The same tree's CPU time has moved by a fifth between two whole runs before (151 and 186
+minutes for identical figures), so the figure carries that uncertainty too.
 
-The first run's benches took, added up and longest (wall time on the 8-core machine, from the
-run folders' first and last files): loop 57.9 minutes (13.6), osc 33.7 (5.0), model 19.5 (6.5),
-power-up 15.6 (3.6), inject 15.3 (2.7) and logic 0.6. The faults took 28 s. Each bench's time-out
-is at least twice its longest run: loop 40 minutes, model 35, osc 18, power-up 16, inject 16,
-logic 3 and bbpd 2. In the second run the longest runs took 17.6 (loop), 8.6 (model), 5.9 (osc),
-3.9 (power-up), 3.5 (inject), 0.7 (logic) and 0.3 minutes (bbpd), each under half its time-out.
-The whole run before these two (217 minutes of CPU, 36 minutes of wall time) came
-down through the osc bench's ripple tones in one transient in both polarities, the model bench's
-shorter injected runs, and loop runs of 72 periods started a sixteenth behind with no frequency
-step. The step comparison (`make agreement`) would add about 20 core-minutes, so CI leaves it
-out and row model_agreement stays listed.
+The benches took, added up and longest (wall time on the 8-core machine, from the run folders'
+first and last files): loop 88.0 minutes (20.9), osc 45.5 (6.5), model 27.1 (9.2), power-up 20.2
+(4.6), inject 18.5 (3.4) and logic 0.6. The faults took 38 s. Each bench's time-out is at least
+twice its longest run: loop 45 minutes, model 35, osc 18, power-up 16, inject 16, logic 3 and
+bbpd 2. The loop runs grew most: the closed loop at tt, ratio 8 took 950 s of ngspice against
+606 s in the previous run, with pulsegen's narrower pulse, the faster idac filter and the
+harder-driven gate flag, and which of them costs the time was not run down. The previous run took
+186 minutes of CPU and 25.7 minutes of wall time. The step comparison (`make agreement`) would
+add about 20 core-minutes, so CI leaves it out and row model_agreement stays listed.
 
 The osc bench's cost for one run before and after its rework (`/usr/bin/time` around
 `signoff sim signoff/ullic.toml osc --corner C --at temp=27`, with other runs on the machine):
