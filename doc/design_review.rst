@@ -316,9 +316,10 @@ model fed with schematic blocks.
        shorted) clocks the divider. refd copies the switch driver and is placed at the
        loop's restoring zero.
      - Rows lock, lock_typical, reference_spur and reference_spur_typical (loop bench). In the
-       clean-clone CI run ss and ff locked at ratio 8 and tt at ratio 6; at tt ratio 8 the
-       correction still drifted 18 ps over the trend window, and at ratio 7 the detector stayed
-       early. Spurs -36.0 to -45.5 dBc. lock and lock_typical listed.
+       clean-clone CI run of commit "Give beta's figures with the harder-driven gate flag" every
+       point locked (tt at ratios 6, 7 and 8, ss and ff at ratio 8), with idac's faster filter,
+       pulsegen's narrower pulse and the harder-driven gate flag. Spurs -42.7 to -54.6 dBc.
+       Met.
    * - R14
      - The window passes pulses over half a period, where the phase response pushes the ring
        the wrong way.
@@ -338,7 +339,9 @@ model fed with schematic blocks.
      - Three attempts at an nfet with a replica servo (fixed gate level, ideal servo, transistor
        servo) missed beta at some of the six points. The transmission gate stays.
      - Rows injection_beta, injection_wrong_pull, injection_well and injection_junction
-       (inject bench), and the open item injection_switch_nfet. Listed.
+       (inject bench), and the open item injection_switch_nfet. With pulsegen's narrower pulse
+       beta is 0.533 to 0.566 at four points and 0.609 and 0.467 at tt, -40 C and ff, 105 C
+       (clean-clone CI run); the wrong pull, well and junction rows are met. beta listed.
    * - R16
      - model_agreement divides by the model's own move and is not run in CI.
      - Medium
@@ -353,8 +356,9 @@ model fed with schematic blocks.
      - The osc bench's ripple tones share one transient, run in both polarities. The model
        bench measures only what the model reads. Loop runs start a sixteenth behind with 3
        pull-in periods.
-     - The whole CI run's CPU and wall time, recorded in the README: 151 CPU-minutes and 21
-       minutes on 8 cores, so about 76 minutes on 2 (added up from the CPU time).
+     - The whole CI run's CPU and wall time, recorded in the README. The latest run took 210
+       CPU-minutes and 29.4 minutes on 8 cores, so about 105 minutes on 2 (added up from the
+       CPU time), over the 100-minute aim, because the loop runs grew by about half.
    * - R18
      - The logic bench's mode-change cases never reach their own checks.
      - High
@@ -365,8 +369,8 @@ model fed with schematic blocks.
      - The narrow-switch fault has no row to fail.
      - Low
      - The patch is regenerated for the switch with its gate flag. It moved beta from 0.78 to
-       0.32 at tt, but beta already misses its row, so the fault stays out of the
-       configuration.
+       0.32 at tt with the bench's former drive, but beta still misses its row at two of six
+       points, so the fault stays out of the configuration.
      - The open item fault_narrow_switch. Listed.
    * - R20
      - Window comparators on stages 3 and 1 are a stage delay late.
