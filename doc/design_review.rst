@@ -263,9 +263,9 @@ by running CI on a clean clone. The figures in the last column come from the run
        Acquisition now starts at the fine step itself, because idac's latency lets a coarser
        first step run the ring past what the pulse can hold; the gears apply when a coarser
        first gear is written.
-     - Row cold_start_lock (model bench with the RTL) and the logic bench's cold starts: 13.26
-       to 17.21 us at every corner and ratio (logic bench on the committed tables, and the
-       model bench at ss). The case that starts at the 1/4 LSB gear is a listed miss.
+     - Row cold_start_lock (model bench with the RTL) and the logic bench's cold starts: 13.12
+       to 16.66 us at every corner and ratio in the clean-clone CI run. The case that starts at
+       the 1/4 LSB gear is a listed miss.
    * - R10
      - The ring's dynamic supply sensitivity passes the deterministic-jitter budget.
      - High
@@ -285,8 +285,8 @@ by running CI on a clean clone. The figures in the last column come from the run
      - Medium
      - Loop runs are 75 periods, and the narrow-switch fault stays out of the configuration while
        its row is unmet.
-     - The whole CI run's time, recorded in the README. The last run used 151 CPU-minutes, so
-       about 76 minutes on 2 cores, added up from its CPU time.
+     - The whole CI run's time, recorded in the README. The last run used 210 CPU-minutes, so
+       about 105 minutes on 2 cores, added up from its CPU time.
 
 Review of the second landing
 ----------------------------
@@ -390,9 +390,9 @@ model fed with schematic blocks.
      - The last count takes both edges of cnt (one count in 256), the DAC set carries a fraction
        of an LSB, and a second count measures the DAC gain.
      - The logic bench's dac_set_targets case and the cold starts. The DAC set now leaves the
-       ring a margin (register 5, half an LSB) below the target, so acquisition starts on the
-       restoring side: -0.003 to -0.458 % at the start, against half pull-ins of 0.67 to
-       0.96 % (logic bench, committed tables).
+       ring a margin (register 5, a quarter LSB) below the count's value, and the seek starts
+       injection only on the restoring side: -0.247 to +0.103 % at the start, against half
+       pull-ins of 0.50 to 0.67 % (logic bench in the clean-clone CI run).
    * - R23
      - The switch paragraph asked for under 300 ohm and beta 0.5 to 0.6 together.
      - High
