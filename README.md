@@ -557,10 +557,16 @@ The benches took, added up and longest (wall time on the 8-core machine, from th
 first and last files): loop 88.0 minutes (20.9), osc 45.5 (6.5), model 27.1 (9.2), power-up 20.2
 (4.6), inject 18.5 (3.4) and logic 0.6. The faults took 38 s. Each bench's time-out is at least
 twice its longest run: loop 45 minutes, model 35, osc 18, power-up 16, inject 16, logic 3 and
-bbpd 2. The loop runs grew most: the closed loop at tt, ratio 8 took 950 s of ngspice against
-606 s in the previous run, with pulsegen's narrower pulse, the faster idac filter and the
-harder-driven gate flag, and which of them costs the time was not run down. The previous run took
-186 minutes of CPU and 25.7 minutes of wall time. The step comparison (`make agreement`) would
+bbpd 2. The loop runs grew most: the closed loop at tt, ratio 8 took 950 s of ngspice elapsed
+time against 606 s in the previous run. The same deck, copied from that run's folder and run
+alone afterwards on the otherwise idle machine, took 293 s (578 s of CPU, because the
+co-simulated logic runs in a second thread), and three copies run side by side, each with one of
+the last three block changes taken back (idac's filter, pulsegen's chain, the gate-flag
+inverter), took 353 to 372 s each. None of the three changes explains the rise, and most of it
+comes from the load of a whole CI run on this machine, where every loop run also carries the
+logic's thread. The CPU time of a fully loaded run therefore overstates what two cores need, but
+no run held to two cores was made, so the 105-minute figure stands as the estimate. The previous
+run took 186 minutes of CPU and 25.7 minutes of wall time. The step comparison (`make agreement`) would
 add about 20 core-minutes, so CI leaves it out and row model_agreement stays listed.
 
 The osc bench's cost for one run before and after its rework (`/usr/bin/time` around
