@@ -409,6 +409,27 @@ class Run(NamedTuple):
     frequencies: np.ndarray
 
 
+class LockWindow:
+    """The logic's lock window: every pulse flagged and exactly one cnt edge a period."""
+
+    def __init__(self):
+        self.clear()
+
+    def clear(self):
+        self.length = self.hits = self.count = 0
+
+    def passes(self, out):
+        """Count one period, and say whether it closed a clean window."""
+        self.length += 1
+        self.hits += out.hit
+        self.count += out.cnt_edges.size
+        if self.length < LOCK_WINDOW:
+            return False
+        clean = self.hits == LOCK_WINDOW and self.count == LOCK_WINDOW // 2
+        self.clear()
+        return clean
+
+
 class Loop:
     """Plant and tracker closed with the logic's two periods of delay."""
 
@@ -421,7 +442,7 @@ class Loop:
 
     def run(self, periods, inject_from=0, sync_at=None, stop_at_lock=False, keep_edges=False, modulation=None):
         errors, corrections, codes, accumulators, hits, edges, frequencies = [], [], [], [], [], [], []
-        window_hits = window_count = window_length = 0
+        window = LockWindow()
         lock_period = -1
         for period in range(periods):
             sync = sync_at is not None and period == sync_at
@@ -438,16 +459,10 @@ class Loop:
                 edges.append(out.out_edges + self.plant.time - self.plant.reference_period)
 
             # Run the lock window once the fine step has toggled
-            if lock_period < 0 and self.tracker.fine_toggles > 0:
-                window_length += 1
-                window_hits += out.hit
-                window_count += out.cnt_edges.size
-                if window_length == LOCK_WINDOW:
-                    if window_hits == LOCK_WINDOW and window_count == LOCK_WINDOW // 2:
-                        lock_period = period
-                        if stop_at_lock:
-                            break
-                    window_hits = window_count = window_length = 0
+            if lock_period < 0 and self.tracker.fine_toggles > 0 and window.passes(out):
+                lock_period = period
+                if stop_at_lock:
+                    break
 
             # Sample early, then step the integrator one period later
             if self.sampled is not None and period >= inject_from:
@@ -493,7 +508,7 @@ class Acquisition:
         early_sampled = early_last = False
         hit_sampled, inj_en_last, inj_en_sampled = True, False, False
         seeking, seek_timer, attempts, tracked_last = True, 0, 0, False
-        window_length = window_hits = window_count = 0
+        window = LockWindow()
         lock_period = -1
 
         for period in range(periods):
@@ -506,15 +521,9 @@ class Acquisition:
             frequencies.append(out.frequency)
 
             # Run the lock window once the fine step has toggled
-            if not seeking and tracker.fine_toggles > 0:
-                window_length += 1
-                window_hits += out.hit
-                window_count += out.cnt_edges.size
-                if window_length == LOCK_WINDOW:
-                    if window_hits == LOCK_WINDOW and window_count == LOCK_WINDOW // 2:
-                        lock_period = period
-                        break
-                    window_length = window_hits = window_count = 0
+            if not seeking and tracker.fine_toggles > 0 and window.passes(out):
+                lock_period = period
+                break
 
             # Decide the next edge from the registers
             missed = inj_en_sampled and not hit_sampled
@@ -530,7 +539,7 @@ class Acquisition:
             if retreat:
                 tracker.restart(self.backed_off(), self.first_gear)
                 seeking, seek_timer, attempts = True, 0, attempts + 1
-                window_length = window_hits = window_count = 0
+                window.clear()
                 if attempts == ATTEMPT_LIMIT:
                     break
                 code_next = tracker.dither()
