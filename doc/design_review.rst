@@ -285,8 +285,8 @@ by running CI on a clean clone. The figures in the last column come from the run
      - Medium
      - Loop runs are 75 periods, and the narrow-switch fault stays out of the configuration while
        its row is unmet.
-     - The whole CI run's time, recorded in the README. The last run used 210 CPU-minutes, so
-       about 105 minutes on 2 cores, added up from its CPU time.
+     - The whole CI run's time, recorded in the README. The last run used 125 CPU-minutes, so
+       about 63 minutes on 2 cores, added up from its CPU time (210 and 105 in the run before).
 
 Review of the second landing
 ----------------------------
@@ -356,9 +356,9 @@ model fed with schematic blocks.
      - The osc bench's ripple tones share one transient, run in both polarities. The model
        bench measures only what the model reads. Loop runs start a sixteenth behind with 3
        pull-in periods.
-     - The whole CI run's CPU and wall time, recorded in the README. The latest run took 210
-       CPU-minutes and 29.4 minutes on 8 cores, so about 105 minutes on 2 (added up from the
-       CPU time), over the 100-minute aim, because the loop runs grew by about half.
+     - The whole CI run's CPU and wall time, recorded in the README. The latest run took 125
+       CPU-minutes and 17.8 minutes on 8 cores, so about 63 minutes on 2 (added up from the CPU
+       time); the run before it, of the same benches, took 210 CPU-minutes (about 105 on 2).
    * - R18
      - The logic bench's mode-change cases never reach their own checks.
      - High
