@@ -1481,3 +1481,190 @@ fell from 43.6 to 23.2 ps and the code margin stayed 0.
        loop then locked at ratio 8 at tt, ss and ff (trend 4.1, 8.2 and 2.7 ps, early in both
        decisions, spur -54.6, -44.5 and -42.7 dBc, every pulse flagged), and beta at ss moved
        to 0.566 and 0.533 (inject bench). The pending find gate_flag_delay is mended with it.
+
+Drawing and extracting the ring (not landed)
+--------------------------------------------
+
+The sections below were met while ring_core was drawn in Magic Tcl and put back into the
+benches, on the branch ``fast`` (commit "Give the dynamic supply sensitivity's pending row its
+separating space"). That work is not on main: a whole ``.ci/run`` of it on a clean clone with an
+empty HOME ended with exit 0 apart from one pending row's typing (mended on the branch), but took
+67 minutes on 8 cores and 472 CPU-minutes (28194 s user and 121 s system, from
+``/usr/bin/time``), which a 2-core machine cannot run within CI's 120 minutes. Main keeps the
+schematic ring with its estimated wire loads until the benches fit that budget.
+
+Drawing the ring's leaf cells
+-----------------------------
+
+These were met while each leaf of ring_core was drawn by its script under ``layout/``, in
+development runs of ``signoff run`` on a scratch configuration that held that leaf alone
+(``--only drc,lvs,pex``, tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Devices landed at twice their coordinates (ring_window_load).
+     - ``getcell`` and ``box`` read bare numbers in lambda, while ``box values`` reports
+       internal units.
+     - Every coordinate is passed with a ``um`` suffix.
+   * - The first device of a session was missing from the extraction (a probe of ring_cell).
+     - Without a layout window, the kit's ``magic::gencell`` put its first device in the wrong
+       cell ("Box tool must be present").
+     - The stage cells call the kit's draw procedures directly, inside device cells of their
+       own.
+   * - A rerun in a folder that already held the cell rotated or kept old instances
+       (ring_input_load, ring_inject).
+     - ``load`` read the old .mag, and ``erase`` left its instances.
+     - Each script clears its cell with ``select area``, ``delete`` and ``erase labels`` first.
+   * - Metal1 minimum-area errors on unused gate contacts (39 in ring_inject) and notches at
+       resistor heads (13 in ring_ota).
+     - The generated gate pads and the wires narrower than the heads they joined.
+     - Pads enlarged or joined by a bar, and wires drawn at the head's width.
+   * - capm.11 errors (222 in ring_bias, 8 in ring_swing, 5 in ring_dummy).
+     - Metal3 of a neighbouring cap or a top-plate take-off stood under 1.34 um from a MIM
+       plate.
+     - Caps and take-offs moved apart.
+   * - The MIM caps' top plates extracted as isolated nets in ring_inject, with nw and pw shorted
+       to the rails.
+     - The via2 landed on the generator's metal4 column of the bottom plate, not on the top
+       plate. The kit's MIM cell reaches metal3 only from its bottom plate.
+     - The top plate leaves on metal4 to a metal3 island at least 1.34 um from both caps.
+   * - The well of a pfet came out as its own net (ring_bias, ring_bandinv).
+     - An n-tap with no metal1 over its contacts, and a generated well that reached past the
+       drawn one.
+     - Metal1 over the tap, and the drawn well moved to cover the generated one.
+   * - rpm.2 in the kit's KLayout deck between ring_cell's two poly loads.
+     - The loads' implant layers stood 2.5 um apart, under the 0.84 um space that the deck
+       asks between them once drawn at that pitch.
+     - A 3.3 um pitch, which widened ring_cell to 22.8 um.
+   * - Poly resistors 0.35 to 0.39 um from diffusion or a tap (poly.9 in ring_ota, ring_cell).
+     - The resistors were placed at the generator's own margin.
+     - Moved to 0.48 um or more.
+   * - LVS size mismatches on folded resistors (ring_bias XR6 and XR8 to XR11, 10.49 and 5.19
+       against 9.4 and 4.1 um).
+     - Magic counts the bends of a folded resistor, 1.33 um for a two-fold res_xhigh_po_0p35 and
+       about 0.24 um a bend with twelve folds.
+     - Each fold length set from an extraction of that fold, within 0.25 % of the schematic's l.
+   * - LVS counted more MIM caps in the schematic than in the layout for every leaf.
+     - The estimated wire loads were still in the schematic.
+     - Taken out on the branch, because the extraction brings the real wires (the branch's
+       README lists them).
+
+Top level of the drawn ring
+---------------------------
+
+These were met while ``layout/ring_core.tcl`` placed and wired the leaves (``make layout``, then
+``signoff run signoff/ring_core.toml --only drc,lvs,pex``, development runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Two halves of a ring output swapped places in a channel, so their drops crossed.
+     - A bank's outp pad lined up with the first track of the gap, where the track order put
+       outn first.
+     - The bank's outp pad lines up with the delay cell's outp track.
+   * - capm.11 in Magic and capm.2b_a in the kit's KLayout deck next to the switch's and the
+       code trunks' climbs.
+     - Unrelated metal3 ran 0.65 to 1.3 um from a MIM plate.
+     - The script's own clearance check keeps unrelated metal3 1.34 um off every plate that a
+       leaf lists, and stops before saving when it finds one.
+   * - m3.2 notches where 0.4 um wires met 0.5 um via landings.
+     - The wires were narrower than the landings.
+     - Wires as wide as the landings.
+   * - The placement never settled ("the bank rows do not fit") once the real ring_bias
+       replaced its stand-in.
+     - A column's push was compared without a tolerance, so rounding left it 1e-15 um short on
+       every pass.
+     - Positions are compared with a 1e-6 um tolerance.
+   * - Leaves drawn over their own old cells failed DRC in 18 rule groups and LVS (53 pfets
+       against 33).
+     - The leaf scripts were sourced a second time into a folder that held their .mag files.
+     - ``make layout`` draws into an empty folder.
+
+Speed of the extracted ring
+---------------------------
+
+The schematic ring carried an estimated wire load of a 3 x 3 um MIM (about 20 fF) on each output.
+Each entry ran ``signoff run signoff/ring_core.toml --only spec`` (row ring_top, highest band at
+the DAC's full scale, extracted layout, nine points) on the layout described.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first drawn ring (two rows, channel routing, 186 x 279 um) ran at 443.1 (ss, 105 C)
+       to 716.3 MHz (ff, -40 C), 563.7 MHz at tt, 27 C, against 824.7 to 1653.2 and 1165.5 MHz
+       on the schematic (0.43 to 0.54 of it).
+     - Each output carried 40 to 62 fF of wiring, 23 to 27 fF of it inside the leaves, and 12 to
+       19 fF between its two halves, which counts about twice because they swing apart. A fit
+       of the two frequencies puts the node's own device capacitance near 37 fF.
+     - Attempts 2 and 3 below.
+   * - Attempt 2: the ring stacked in one column, each output in a short lane to its loads and
+       a spine of at most two slices (162 x 287 um), gave 506.5 to 826.8 MHz, 14 to 15 % more at
+       every point.
+     - The outputs fell to 35.5 to 52.2 fF with 9.1 to 13.4 fF between halves, but the part
+       inside the leaves stays.
+     - Kept, with attempt 3.
+   * - Attempt 3: the delay cell doubled (m=8 in place of m=4, poly loads at half the replica
+       unit's resistance, l=8.79), its input-load copies doubled, and the switch doubled (XM9
+       3 um, XM10 32 um, XR11 and XR12 at 2.1 um) to keep beta, on the two-row top level, gave
+       705.9 (ss, 105 C) to 1127.8 MHz. The replicas were left as they were, so they are now
+       eighth-size copies.
+     - The tail current doubles, but the doubled pairs' gates and drains add to the node.
+       At 2.5 times (not kept) ss, 105 C reached 793.6 MHz, and the ring's supply current at
+       ff, -40 C rose from 2.75 to 5.68 mA (ring bench deck with a current measure), which
+       would take the product over its 12 mW at ff.
+     - Kept at twice. Poly loads at l=9.35 (half the length) gave 3.3 % less, because the
+       heads' resistance does not scale.
+   * - Attempts 2 and 3 together gave 780.3 MHz at ss, 105 C, 846.1 at ss, 27 C, 892.2 at ss,
+       -40 C, 917.5 to 1045.8 at tt and 1109.1 to 1256.7 at ff.
+     - ss, 105 C stays 2.5 % short, and the power row at ff leaves no room for a stronger
+       cell (the doubled ring draws 4.71 mA at ff, -40 C against 2.75 before).
+     - Open. Row ring_top is listed with this figure.
+
+The product's benches on the extracted ring
+-------------------------------------------
+
+These were met when signoff/ullic.toml first ran every bench that holds ring_core on its
+extraction (``signoff run signoff/ullic.toml`` and ``signoff sim signoff/ullic.toml inject
+--corner tt``, development runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The osc bench could not measure the slower bands ("only 3 rising crossings in the
+       window"), and the ripple run at ss, 105 C stopped short of its window.
+     - The windows were sized for the schematic ring, which ran about twice as fast.
+     - Each band runs 30 ns plus 3.5 ns a band below band 7, the step starts at 20 ps, the
+       ripple run goes on 6 ns past its window, and its step is 50 ps.
+   * - The inject bench stopped on a missing junction-current vector.
+     - It probed the switch by its schematic name, and the extraction renames the devices and
+       draws the switch in fingers.
+     - The bench finds every nfet_01v8_lvt whose body is the live switch's well in the
+       netlist and sums their junction currents.
+   * - The osc bench's dynamic supply sensitivity rose to 0.27 to 0.63 %/% from 0.03 to 0.16
+       on the schematic ring.
+     - Not run down. Each output now runs in a lane with a vdd track between its halves and
+       carries 50 to 64 fF of wiring, which the controllers' replicas do not see.
+     - Open, with row dynamic_supply_sensitivity.
+   * - ss, ratio 8 could not lock, and ff, ratio 6 had no band (f_low 632 MHz at ff, -40 C).
+     - The doubled cell lifts every band alike, while the extracted ring still tops out at
+       780 MHz at ss, 105 C, so the bank's eight bands no longer cover 600 to 800 MHz at both
+       extremes.
+     - Open, with rows f_low, f_high, lock, capture and cold_start_lock. The bank was not
+       resized.
