@@ -1488,8 +1488,8 @@ Drawing and extracting the ring (not landed)
 The sections below were met while ring_core was drawn in Magic Tcl and put back into the
 benches, on the branch ``fast`` (commit "Give the dynamic supply sensitivity's pending row its
 separating space"). That work is not on main: a whole ``.ci/run`` of it on a clean clone with an
-empty HOME ended with exit 0 apart from one pending row's typing (mended on the branch), but took
-67 minutes on 8 cores and 472 CPU-minutes (28194 s user and 121 s system, from
+empty HOME ended SIGNOFF FAIL only because one pending row's key lacked its separating space
+(mended on the branch afterwards, not rerun), and took 67 minutes on 8 cores and 472 CPU-minutes (28194 s user and 121 s system, from
 ``/usr/bin/time``), which a 2-core machine cannot run within CI's 120 minutes. Main keeps the
 schematic ring with its estimated wire loads until the benches fit that budget.
 
@@ -1538,8 +1538,8 @@ development runs of ``signoff run`` on a scratch configuration that held that le
        drawn one.
      - Metal1 over the tap, and the drawn well moved to cover the generated one.
    * - rpm.2 in the kit's KLayout deck between ring_cell's two poly loads.
-     - The loads' implant layers stood 2.5 um apart, under the 0.84 um space that the deck
-       asks between them once drawn at that pitch.
+     - The loads were drawn at a 2.5 um pitch, which left their implant layers closer than
+       the 0.84 um that the rule asks.
      - A 3.3 um pitch, which widened ring_cell to 22.8 um.
    * - Poly resistors 0.35 to 0.39 um from diffusion or a tap (poly.9 in ring_ota, ring_cell).
      - The resistors were placed at the generator's own margin.

@@ -546,7 +546,8 @@ and the margin of half an LSB).
 
 The newest whole `.ci/run` on a clean clone with an empty HOME, of commit "Record the ring
 layout's design failures and where the drawn ring stands, on the branch that holds it" (the
-benches of the run below, unchanged), ended SIGNOFF OPEN with exit 0 and the same figures, after
+benches of the run below, unchanged), ended SIGNOFF OPEN with exit 0 and 20 of 29 spec items met,
+as the run below did (its other figures were not compared one by one), after
 27 minutes 45 seconds on this 8-core machine and 195 minutes of CPU (11642 s user and 71 s system,
 from `/usr/bin/time`). That is about 98 minutes on 2 cores, added up from the CPU time and not run
 under two cores, so the run is at the edge of the 100-minute aim.
