@@ -65,7 +65,7 @@ XC5 trim_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=9.85 $ 4 trim units
 XM63 driver_b copy vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter of ring_inject XM1
 XM64 driver_b copy driver_stack vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ quarter of ring_inject XM4
 XM97 driver_stack vdd vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.15 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ quarter of the window device XM6, held on
-XC10 driver_b vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ about 14 fF, a quarter of the switch's pmos gate and the wire on injb
+XC10 driver_b vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ about 26 fF, a quarter of the doubled switch pmos gate and the wire on injb
 XM65 driver_n driver_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ring_inject XM8 scaled, kit minimum
 XM66 driver_n driver_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos, as ring_inject XM7 to XM8
 

@@ -10,9 +10,4 @@ XM4 n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 XM5 n2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM1
 XM6 n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM2
 
-* estimated wire loads
-XC1 n0 vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
-XC2 n1 vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
-XC3 n2 vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
-
 .ends ring_bandinv

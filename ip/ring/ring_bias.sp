@@ -18,8 +18,8 @@ XC6 vlow vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about 0.6 pF
 
 * replica of one conducting half cell with a resistor load
 XR5 vdd x vss sky130_fd_pr__res_high_po_0p69 l=40.7 $ sets Ibias/Vswing, low tempco poly
-XM1 x vdd s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the cell pair device
-XM2 s vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the cell tail
+XM1 x vdd s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eighth of the cell pair device
+XM2 s vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eighth of the cell tail
 
 * supply trim
 * The sink takes a current that grows faster than vdd out of the replica, so the tails
@@ -59,10 +59,5 @@ XM11 ndf startb nd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 * hold x at vlow
 Xamp x vlow vbn vdd vss ring_ota
 XC1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, dominant pole of the loop
-
-* estimated wire loads
-XC2 x vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
-XC3 s vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
-XC4 vlow vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
 
 .ends ring_bias

@@ -34,19 +34,13 @@ XM8 injn injb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * The poly tracks the stage's own poly loads, so a longer poly lowers beta by about the
 * same share at every corner. Keep it near this length. A weaker switch no longer retards
 * a ring that leads the pulse, and the loop then slides to the edge of the window.
-XR11 op a vss sky130_fd_pr__res_high_po_5p73 l=5.5 $ about 380 ohm at tt, half the series resistance, sets beta
-XM9 a injn b pw sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ deep n-well p-well at pw, cancels the pmos feedthrough
-XM10 a injb b nw sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt minimum L, n-well at nw, wide so the poly dominates
-XR12 b on vss sky130_fd_pr__res_high_po_5p73 l=5.5 $ matches XR11
+XR11 op a vss sky130_fd_pr__res_high_po_5p73 l=2.1 $ about 190 ohm at tt, half the series resistance of the doubled switch, sets beta
+XM9 a injn b pw sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ deep n-well p-well at pw, cancels the pmos feedthrough
+XM10 a injb b nw sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ lvt minimum L, n-well at nw, wide so the poly dominates
+XR12 b on vss sky130_fd_pr__res_high_po_5p73 l=2.1 $ matches XR11
 
 * flag the pulses that reach the switch
 XM11 gate injb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x minimum, so gate swings fully within the narrow pulse at ss, a small load beside XM10's gate on injb
 XM12 gate injb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.06 ps=7.06 $ 2x nmos for equal edges
-
-* estimated wire loads
-XC6 gate vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load to pulsegen
-XC3 injb vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
-XC4 inj vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
-XC5 injn vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
 
 .ends ring_inject

@@ -17,10 +17,4 @@ XM6 out inn tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 XM7 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vdsat so out reaches 0.15 V
 XM8 out da vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XM7
 
-* estimated wire loads
-XC1 tail vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
-XC2 da vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
-XC3 nb vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
-XC4 pb vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
-
 .ends ring_ota

@@ -15,8 +15,4 @@ XM5 y x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 XM6 q y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives one gate input and its wire
 XM7 q y vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 2x nmos for equal edges
 
-* estimated wire loads
-XC1 y vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
-XC2 q vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ estimated wire load
-
 .ends ring_window
