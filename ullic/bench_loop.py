@@ -434,6 +434,7 @@ def analyse(setting, raw):
     refds = edges.crossings(time, raw["v(xtop.refd)"], vdd / 2, "rise")
     divs = edges.crossings(time, raw["v(xtop.div)"], vdd / 2, "rise")
     outs = edges.crossings(time, raw["v(clk_out)"], vdd / 2, "rise")
+    out_falls = edges.crossings(time, raw["v(clk_out)"], vdd / 2, "fall")
     if len(refs) < JUDGED_PERIODS + 2:
         raise SystemExit(f"the run gave {len(refs)} reference edges, too few to judge")
     if len(pulses) < JUDGED_PERIODS:
@@ -514,12 +515,21 @@ def analyse(setting, raw):
     if len(judged_outs) < JUDGED_PERIODS * ratio // 2:
         raise NoLock(f"clk_out gave {len(judged_outs)} edges in the judged window, "
                      f"because the logic cleared lock {(opened_last_fall(time, en_high) or 0) * 1e9:.0f} ns into the run")
-    spur_dbc = spur.reference_spur_dbc(judged_outs, F_REF, ratio)
+    spur_dbc = spur.waveform_spur_dbc(outs, out_falls, window, F_REF, ratio)
+    rising_ps, falling_ps = spur.edge_displacements_ps(outs, out_falls, window, F_REF, ratio)
+
+    # Read the rising edges alone for the side figure
+    # The rising-edge reading needs the edge that closes the window's last output period.
+    closing = outs[outs >= window[1]]
+    if not closing.size:
+        raise NoLock("clk_out gave no rising edge after the judged window")
+    spur_rising_dbc = spur.reference_spur_dbc(np.append(judged_outs, closing[0]), F_REF, ratio)
     inside = (time >= window[0]) & (time <= window[1])
     power = -np.trapezoid(raw["i(vsupply)"][inside], time[inside]) / (window[1] - window[0]) * vdd
 
     return {
         "locked": int(locked), "spur_dbc": spur_dbc, "power_mw": power * 1e3,
+        "spur_rising_dbc": spur_rising_dbc, "rising_ps": rising_ps, "falling_ps": falling_ps,
         "trend_ps": trend * 1e12, "settled": int(settled), "lock_held": int(lock_held),
         "early_share": early_share, "balanced": int(balanced),
         "initial_phase_deg": initial, "lock_ns": (settle - pulses[0]) * 1e9,
@@ -743,6 +753,12 @@ def run_loop(setting):
            f"(both decisions in at least {BALANCE_SHARE * 100:.1f} %: {'yes' if result['balanced'] else 'no'})")
     report(f"lock from the logic held through the run: {'yes' if result['lock_held'] else 'no'}")
 
+    # Print clk_out's edges against an ideal clock, by position after the reference edge
+    for kind in ("rising", "falling"):
+        shifts = " ".join(f"{value:+.1f}" for value in result[f"{kind}_ps"])
+        report(f"clk_out {kind} edges from an ideal clock over the judged window, "
+               f"positions 0 to {setting.ratio - 1} after the reference edge: {shifts} ps")
+
     # Print the loop's path from the first pulse
     report(f"path from the first pulse, {TRAJECTORY_PERIODS} periods a line, preset at gear {LOCKED_GEAR}:")
     for first, last, accumulator, mean_code, early, correction in trajectory(raw, setting.vdd, result,
@@ -758,6 +774,7 @@ def run_loop(setting):
     print(f"lock_held = {result['lock_held']}")
     print(f"locked = {result['locked']}")
     print(f"spur_dbc = {result['spur_dbc']:.2f}")
+    print(f"spur_rising_dbc = {result['spur_rising_dbc']:.2f}")
     print(f"power_mw = {result['power_mw']:.3f}")
     print(f"lock_ns = {result['lock_ns']:.1f}")
     print(f"first_pulse_period = {result['first_passed'] + 1}")

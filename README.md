@@ -665,8 +665,14 @@ ngspice's d_cosim. Every run takes its models and cells from the sign-off comman
    window (`first_pulse_period`, from ring_core's gate flag), and `hit_missed`, the number of
    pulses from that one on after which hit was low at the next reference edge. A missed hit
    also clears lock in the logic, so it shows in `lock_held`.
-7. `spur_dbc` comes from the rising edges of clk_out over the judged window (`ullic/spur.py`), and
-   `power_mw` from the supply current over the same window.
+7. `spur_dbc` is the worse of clk_out's two sidebands at f_out +- f_ref against its carrier, as a
+   spectrum analyser on clk_out shows them (`ullic/spur.py`). The rising and falling crossings at
+   mid-supply over the judged window, whose ends are reference edges, define a two-level waveform,
+   and its Fourier sums at the carrier and both sidebands are taken in closed form. The bench also
+   prints `spur_rising_dbc`, the same sideband read from the rising edges alone, which misses a late
+   falling edge, and the mean displacement of the rising and of the falling edge at each position
+   after the reference edge from an ideal clock fitted to the window. `power_mw` comes from the
+   supply current over the same window.
 8. The bench then prints the loop's path from the first pulse, eight periods a line: the
    accumulator in LSB at the end of the group (read from the fraction register), the mean of the
    dithered code, the share of early decisions and the mean per-period correction.
