@@ -85,7 +85,6 @@ proc draw_ring_ota {} {
     set npad_y2 2.69
     set ppad_y1 5.315
     set ppad_y2 5.545
-    set pdiff_y 5.75
 
     # Place the devices
     foreach x [list $x1 $x2 $x7 $x8] {
@@ -128,6 +127,8 @@ proc draw_ring_ota {} {
     ring_ota::rect metal1 [expr {$x4 - 0.76}] 9.6 [expr {$x4 - 0.53}] 10.4
 
     # Join the resistor pieces in series
+    # XR1 is drawn as three straight pieces of 4.665 um, which LVS merges, so the
+    # resistor fits the height of the two device rows without bends.
     set head 0.125
     set bottom [expr {$resistor_y - 4.385}]
     set top [expr {$resistor_y + 4.385}]
