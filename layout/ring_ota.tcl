@@ -51,6 +51,7 @@ proc ring_ota::pin {name layer x1 y1 x2 y2} {
 }
 
 proc draw_ring_ota {} {
+    puts "Drawing ring_ota"
     # Draw the device cells
     set mos {nf 1 guard 0 polycov 50}
     ring_ota::device ring_ota_nfet nfet_01v8 [dict merge $mos {w 1 l 1 topc 1 botc 0}]
@@ -196,4 +197,5 @@ proc draw_ring_ota {} {
     set ::leaf_size(ring_ota) [list $width $height]
     set ::leaf_pins(ring_ota) $pins
     set ::leaf_mim(ring_ota) [list]
+    puts "Saved ring_ota, $width x $height um"
 }

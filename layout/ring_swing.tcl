@@ -68,6 +68,7 @@ proc ring_swing::pin {name layer x1 y1 x2 y2} {
 }
 
 proc draw_ring_swing {} {
+    puts "Drawing ring_swing"
     draw_ring_ota
 
     # Draw the device cells
@@ -246,4 +247,5 @@ proc draw_ring_swing {} {
     set ::leaf_size(ring_swing) [list $width $height]
     set ::leaf_pins(ring_swing) $pins
     set ::leaf_mim(ring_swing) [list [list [expr {$cap_x - 7.73}] [expr {$cap_y - 7.0}] [expr {$cap_x + 6.27}] [expr {$cap_y + 7.0}]]]
+    puts "Saved ring_swing, $width x $height um"
 }

@@ -49,6 +49,7 @@ proc ring_tune::pin {name layer x1 y1 x2 y2} {
 }
 
 proc draw_ring_tune {} {
+    puts "Drawing ring_tune"
     # Draw the device cells
     # Each m=8 pfet is one eight-finger device and the m=4 nfet one four-finger
     # device, and LVS merges the fingers back into the schematic's multipliers.
@@ -167,4 +168,5 @@ proc draw_ring_tune {} {
     set ::leaf_size(ring_tune) [list $width $height]
     set ::leaf_pins(ring_tune) $pins
     set ::leaf_mim(ring_tune) [list]
+    puts "Saved ring_tune, $width x $height um"
 }
