@@ -242,7 +242,7 @@ proc draw_ring_cell {} {
     set y_outp 5.89
 
     # Supply rails and taps
-    ring_signal::tap p 0.4 0.06 17.2 0.42 {0 0 17.6 0.48}
+    ring_signal::tap p 0.4 0.13 17.2 0.45 {0 0 17.6 0.48}
     ring_signal::tap n 0.6 [expr {$height - 0.58}] 17.0 [expr {$height - 0.22}] [list 0 $y_rail $width $height]
     ring_signal::rect nwell 0.3 [expr {$y_load - 1.25}] 17.3 [expr {$height - 0.04}]
 
