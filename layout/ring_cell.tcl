@@ -274,8 +274,9 @@ proc draw_ring_cell {} {
     ring_signal::bar [ring_signal::alternate $strips 1] $x_tail6 $y_tail6 "" ""
 
     # Tail up to the pair sources
-    ring_signal::rect metal2 6.115 3.47 6.435 7.03
-    ring_signal::rect metal2 11.5 1.22 11.76 7.03
+    set y_source [expr {$y_pair - 0.33}]
+    ring_signal::rect metal2 6.115 3.47 6.435 [expr {$y_source + 0.13}]
+    ring_signal::rect metal2 11.5 1.22 11.76 [expr {$y_source + 0.13}]
 
     # Bias gates out to the left edge
     set vbn [ring_signal::strap [dict get $tail top] $x_tail5 $o_tail5 0.1]
@@ -291,8 +292,8 @@ proc draw_ring_cell {} {
     set strips [dict get $pair strips]
     set sources [ring_signal::alternate $strips 0]
     set drains [ring_signal::alternate $strips 1]
-    set y_source [expr {$y_pair - 0.25}]
-    set y_drain [expr {$y_pair + 0.25}]
+    set y_source [expr {$y_pair - 0.33}]
+    set y_drain [expr {$y_pair + 0.33}]
     ring_signal::bar $sources $x_left $y_source "" ""
     ring_signal::bar $sources $x_right $y_source [expr {$x_left + 1.8}] ""
     ring_signal::bar $drains $x_left $y_drain $x_outp ""
@@ -337,7 +338,7 @@ proc draw_ring_cell {} {
     ring_signal::rect metal2 [expr {$x_outp - 0.13}] [expr {$y_outp - 0.13}] [expr {$x_outp + 0.13}] [expr {$y_load_drain + 0.13}]
     ring_signal::via1 $x_outp $y_res_p
     ring_signal::via1 $x_outp $y_outp
-    ring_signal::rect metal1 [expr {$x_outp - 0.13}] [expr {$y_outp - 0.1}] [expr {$width - 0.14}] [expr {$y_outp + 0.1}]
+    ring_signal::rect metal1 [expr {$x_outp - 0.13}] [expr {$y_outp - 0.07}] [expr {$width - 0.14}] [expr {$y_outp + 0.07}]
     ring_signal::via1 [expr {$width - 0.27}] $y_outp
     ring_signal::rect metal2 [expr {$width - 0.4}] [expr {$y_outp - 0.13}] $width [expr {$y_outp + 0.13}]
 
