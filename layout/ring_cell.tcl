@@ -357,7 +357,8 @@ proc draw_ring_cell {} {
     # Fixed loads: bottom plates to vss, top plates up to the outputs
     set plate [ring_signal::bounds [dict get $cap shapes metal3]]
     set top_plate [ring_signal::bounds [dict get $cap shapes mimcapcontact]]
-    foreach {x_cap x_island y_island} [list $x_cap_p 8.77 $y_outp $x_cap_n $x_outn $y_drain] {
+    set x_top [expr {([lindex $top_plate 0] + [lindex $top_plate 2]) / 2.0}]
+    foreach {x_cap x_island y_island} [list $x_cap_p 8.77 $y_outp $x_cap_n [expr {$x_cap_n + $x_top}] $y_drain] {
         set px2 [expr {$x_cap + [lindex $plate 2]}]
         ring_signal::rect metal3 [expr {$px2 - 0.5}] 0.0 $px2 [expr {$y_cap + [lindex $plate 1]}]
         set x_via [expr {$px2 - 0.25}]
@@ -368,7 +369,7 @@ proc draw_ring_cell {} {
         ring_signal::rect metal4 [expr {$tx - 0.15}] $y_cap [expr {$tx + 0.15}] [expr {$y_island + 0.16}]
         ring_signal::rect metal4 [expr {min($tx, $x_island) - 0.16}] [expr {$y_island - 0.16}] \
             [expr {max($tx, $x_island) + 0.16}] [expr {$y_island + 0.16}]
-        if {$x_island == $x_outn} {
+        if {$y_island == $y_drain} {
             ring_signal::via2 $x_island $y_island
             ring_signal::rect metal3 [expr {$x_island - 0.3}] [expr {$y_island - 0.3}] [expr {$x_island + 0.3}] [expr {$y_island + 0.3}]
             ring_signal::via3 $x_island $y_island
