@@ -202,7 +202,7 @@ proc ring_signal::pin {cell name layer x1 y1 x2 y2} {
 proc draw_ring_cell {} {
     set cell ring_cell
 
-    # Device cells
+    # Draw the device cells
     set pload [ring_signal::device ring_cell_load sky130_fd_pr__pfet_01v8 \
         {w 1 l 0.3 nf 8 guard 0 topc 0 botc 1}]
     set pair [ring_signal::device ring_cell_pair sky130_fd_pr__nfet_01v8_lvt \
@@ -219,7 +219,7 @@ proc draw_ring_cell {} {
     ring_signal::open_cell $cell
     set ::leaf_pins($cell) [dict create]
 
-    # Floorplan
+    # Set the floorplan
     set width 17.6
     set y_tail5 2.85
     set y_tail6 1.35
@@ -240,13 +240,15 @@ proc draw_ring_cell {} {
     set x_outp 5.13
     set x_outn 16.98
     set y_outp 5.89
+    set y_source [expr {$y_pair - 0.33}]
+    set y_drain [expr {$y_pair + 0.33}]
 
-    # Supply rails and taps
+    # Draw rails and taps
     ring_signal::tap p 0.4 0.13 17.2 0.45 {0 0 17.6 0.48}
     ring_signal::tap n 0.6 [expr {$height - 0.58}] 17.0 [expr {$height - 0.22}] [list 0 $y_rail $width $height]
     ring_signal::rect nwell 0.3 [expr {$y_load - 1.25}] 17.3 [expr {$height - 0.04}]
 
-    # Place devices
+    # Place the devices
     set o_tail5 [ring_signal::origin $tail $y_tail5]
     set o_tail6 [ring_signal::origin $trim $y_tail6]
     set o_pair [ring_signal::origin $pair $y_pair]
@@ -265,7 +267,7 @@ proc draw_ring_cell {} {
     ring_signal::place ring_cell_cap $x_cap_p $y_cap
     ring_signal::place ring_cell_cap $x_cap_n $y_cap
 
-    # Tail sources to the vss rail, drains to the tail bar
+    # Tie tail sources to vss and join the drains
     set strips [dict get $tail strips]
     ring_signal::extend [ring_signal::alternate $strips 0] $x_tail5 $y_tail5 2.0 0.4
     ring_signal::bar [ring_signal::alternate $strips 1] $x_tail5 3.6 "" 6.435
@@ -273,12 +275,11 @@ proc draw_ring_cell {} {
     ring_signal::extend [ring_signal::alternate $strips 0] $x_tail6 $y_tail6 0.5 0.4
     ring_signal::bar [ring_signal::alternate $strips 1] $x_tail6 $y_tail6 "" ""
 
-    # Tail up to the pair sources
-    set y_source [expr {$y_pair - 0.33}]
+    # Run the tail up to the pair sources
     ring_signal::rect metal2 6.115 3.47 6.435 [expr {$y_source + 0.13}]
     ring_signal::rect metal2 11.5 1.22 11.76 [expr {$y_source + 0.13}]
 
-    # Bias gates out to the left edge
+    # Bring the bias gates out to the left edge
     set vbn [ring_signal::strap [dict get $tail top] $x_tail5 $o_tail5 0.1]
     set y_vbn [expr {([lindex $vbn 1] + [lindex $vbn 3]) / 2.0}]
     ring_signal::via1 0.23 $y_vbn
@@ -288,12 +289,10 @@ proc draw_ring_cell {} {
     ring_signal::via1 6.21 $y_vtn
     ring_signal::rect metal2 0 [expr {$y_vtn - 0.13}] 6.37 [expr {$y_vtn + 0.13}]
 
-    # Input pair: sources and drains on metal2, gates strapped on both sides
+    # Strap the pair gates on both sides and collect sources and drains on metal2
     set strips [dict get $pair strips]
     set sources [ring_signal::alternate $strips 0]
     set drains [ring_signal::alternate $strips 1]
-    set y_source [expr {$y_pair - 0.33}]
-    set y_drain [expr {$y_pair + 0.33}]
     ring_signal::bar $sources $x_left $y_source "" ""
     ring_signal::bar $sources $x_right $y_source [expr {$x_left + 1.8}] ""
     ring_signal::bar $drains $x_left $y_drain $x_outp ""
@@ -306,13 +305,13 @@ proc draw_ring_cell {} {
         set y_gate [expr {([lindex $top 1] + [lindex $top 3]) / 2.0}]
     }
 
-    # Inputs up to the top edge
+    # Run the inputs up to the top edge
     ring_signal::via1 $x_inn $y_gate
     ring_signal::rect metal2 [expr {$x_inn - 0.13}] [expr {$y_gate - 0.13}] [expr {$x_inn + 0.13}] $height
     ring_signal::via1 $x_inp $y_gate
     ring_signal::rect metal2 [expr {$x_inp - 0.13}] [expr {$y_gate - 0.13}] [expr {$x_inp + 0.13}] $height
 
-    # Loads: sources up to vdd, drains on metal2, gates to the left edge
+    # Wire the loads to vdd, their drains and vpb
     set strips [dict get $pload strips]
     set y_load_drain [expr {$y_load + 0.25}]
     foreach x [list $x_left $x_right] {
@@ -326,7 +325,7 @@ proc draw_ring_cell {} {
     ring_signal::via1 0.23 $y_vpb
     ring_signal::rect metal2 0 [expr {$y_vpb - 0.13}] 0.45 [expr {$y_vpb + 0.13}]
 
-    # Resistor heads
+    # Find the resistor heads
     set heads [dict get $res shapes metal1]
     set top {}
     foreach r $heads {if {[lindex $r 1] > 0} {lappend top $r}}
@@ -334,7 +333,7 @@ proc draw_ring_cell {} {
     set head_far [expr {$x_res + $hy2}]
     set head_half [expr {($hx2 - $hx1) / 2.0}]
 
-    # outp: load and pair drains, resistor head, out along the bottom
+    # Join outp and take it out under the pair
     ring_signal::rect metal2 [expr {$x_outp - 0.13}] [expr {$y_outp - 0.13}] [expr {$x_outp + 0.13}] [expr {$y_load_drain + 0.13}]
     ring_signal::via1 $x_outp $y_res_p
     ring_signal::via1 $x_outp $y_outp
@@ -342,19 +341,19 @@ proc draw_ring_cell {} {
     ring_signal::via1 [expr {$width - 0.27}] $y_outp
     ring_signal::rect metal2 [expr {$width - 0.4}] [expr {$y_outp - 0.13}] $width [expr {$y_outp + 0.13}]
 
-    # outn: load and pair drains, resistor head, out at the right edge
+    # Join outn and take it out to the right edge
     ring_signal::rect metal2 [expr {$x_outn - 0.13}] [expr {$y_drain - 0.13}] [expr {$x_outn + 0.13}] [expr {$y_load_drain + 0.13}]
     ring_signal::via1 $x_outn $y_res_n
     ring_signal::rect metal2 $x_outn [expr {$y_res_n - 0.13}] $width [expr {$y_res_n + 0.13}]
 
-    # Resistor vdd heads
+    # Tie the resistor heads to vdd
     ring_signal::via1 $x_vdd $y_res_n
     ring_signal::rect metal2 [expr {$x_vdd - 0.13}] [expr {$y_res_n - 0.13}] [expr {$x_vdd + 0.13}] [expr {$height - 0.1}]
     ring_signal::via1 $x_vdd [expr {$height - 0.35}]
     ring_signal::rect metal1 [expr {$head_far - 0.2}] [expr {$y_res_p - $head_half}] $width [expr {$y_res_p + $head_half}]
     ring_signal::rect metal1 [expr {$width - 0.28}] [expr {$y_res_p - $head_half}] $width [expr {$y_rail + 0.1}]
 
-    # Fixed loads: bottom plates to vss, top plates up to the outputs
+    # Tie the fixed loads to vss and the outputs
     set plate [ring_signal::bounds [dict get $cap shapes metal3]]
     set top_plate [ring_signal::bounds [dict get $cap shapes mimcapcontact]]
     set x_top [expr {([lindex $top_plate 0] + [lindex $top_plate 2]) / 2.0}]
@@ -378,7 +377,7 @@ proc draw_ring_cell {} {
         }
     }
 
-    # Ports
+    # Label the ports
     ring_signal::pin $cell inp metal2 [expr {$x_inp - 0.13}] [expr {$height - 0.4}] [expr {$x_inp + 0.13}] $height
     ring_signal::pin $cell inn metal2 [expr {$x_inn - 0.13}] [expr {$height - 0.4}] [expr {$x_inn + 0.13}] $height
     ring_signal::pin $cell outp metal2 [expr {$width - 0.4}] [expr {$y_outp - 0.13}] $width [expr {$y_outp + 0.13}]

@@ -1,5 +1,6 @@
 # Ring dummy output load
 
+# Source the delay cell's script for the shared ring_signal helpers. It only defines procs.
 source [file join [file dirname [info script]] ring_cell.tcl]
 
 proc draw_ring_dummy {} {
@@ -9,19 +10,19 @@ proc draw_ring_dummy {} {
     set ::leaf_pins($cell) [dict create]
     set ::leaf_mim($cell) {}
 
-    # Outline, with the pins at the delay cell's output heights
+    # Set the outline, with the pins at the delay cell's output heights
     set capm [ring_signal::bounds [dict get $cap shapes mimcap]]
     set plate [ring_signal::bounds [dict get $cap shapes metal3]]
     set top_plate [ring_signal::bounds [dict get $cap shapes mimcapcontact]]
     set x_cap [expr {2.0 - [lindex $capm 0]}]
     set width [expr {$x_cap + [lindex $plate 2] + 0.2}]
     set pins {outp 5.89 outn 9.0}
-    set height [expr {ceil((9.0 + [lindex $plate 3] + 0.1) * 10) / 10.0}]
+    set height [expr {round((9.0 + [lindex $plate 3]) * 1000) / 1000.0}]
 
-    # Substrate tap under the vss rail
+    # Draw the substrate tap under the vss rail
     ring_signal::tap p 0.3 0.13 [expr {$width - 0.3}] 0.45 [list 0 0 $width 0.48]
 
-    # Each plate reaches its pin through a metal3 island kept clear of both plates
+    # Reach each top plate from its pin through a metal3 island kept 1.34 um clear of the plates
     foreach {net y} $pins {
         ring_signal::place ring_dummy_cap $x_cap $y
         set outline {}
@@ -37,14 +38,14 @@ proc draw_ring_dummy {} {
         ring_signal::rect metal4 0.3 [expr {$y - 0.15}] $tx [expr {$y + 0.15}]
     }
 
-    # Bottom plates down to the vss rail
+    # Tie the bottom plates to the vss rail
     set px2 [expr {$x_cap + [lindex $plate 2]}]
     ring_signal::rect metal3 [expr {$px2 - 0.5}] 0.0 $px2 [expr {9.0 + [lindex $plate 1] + 0.5}]
     set x_via [expr {$px2 - 0.25}]
     ring_signal::via1 $x_via 0.24
     ring_signal::via2 $x_via 0.24
 
-    # Ports
+    # Label the ports
     foreach {net y} $pins {
         ring_signal::pin $cell $net metal2 0 [expr {$y - 0.13}] 0.45 [expr {$y + 0.13}]
     }

@@ -1,5 +1,6 @@
 # Ring delay cell input load
 
+# Source the delay cell's script for the shared ring_signal helpers. It only defines procs.
 source [file join [file dirname [info script]] ring_cell.tcl]
 
 proc draw_ring_input_load {} {
@@ -11,7 +12,7 @@ proc draw_ring_input_load {} {
     ring_signal::open_cell $cell
     set ::leaf_pins($cell) [dict create]
 
-    # Floorplan, with the pins at the delay cell's output heights
+    # Set the floorplan, with the pins at the delay cell's output heights
     set width 6.2
     set height 14.7
     set y_rail [expr {$height - 0.7}]
@@ -20,11 +21,11 @@ proc draw_ring_input_load {} {
     set x_tail 5.65
     set pins {inp 5.89 inn 9.0}
 
-    # Rails
+    # Draw the rails
     ring_signal::tap p 0.3 0.13 [expr {$width - 0.3}] 0.45 [list 0 0 $width 0.48]
     ring_signal::rect metal1 0 $y_rail $width $height
 
-    # Pair halves, each with its gate strap at the pin height
+    # Place the pair halves with their gate straps at the pin heights
     set top [ring_signal::bounds [dict get $pair top]]
     set y_gate [expr {([lindex $top 1] + [lindex $top 3]) / 2.0}]
     set strips [dict get $pair strips]
@@ -42,11 +43,11 @@ proc draw_ring_input_load {} {
         lappend centres $y
     }
 
-    # Drains up to the vdd rail
+    # Run the drains up to the vdd rail
     ring_signal::rect metal1 [expr {$x_vdd - 0.13}] [expr {[lindex $centres 0] + 0.09}] \
         [expr {$x_vdd + 0.13}] [expr {$y_rail + 0.1}]
 
-    # Diode: source to vss, gate and drain to the tail
+    # Tie the diode's source to vss and its gate and drain to the tail
     set strips [dict get $diode strips]
     set x_diode [expr {$x_tail - [lindex $strips 1]}]
     set y_diode 1.1
@@ -59,7 +60,7 @@ proc draw_ring_input_load {} {
     ring_signal::via1 $x_tail $y_via
     ring_signal::rect metal2 [expr {$x_tail - 0.16}] $y_via [expr {$x_tail + 0.16}] [expr {[lindex $centres 1] - 0.09}]
 
-    # Ports
+    # Label the ports
     foreach {net y} $pins {
         ring_signal::pin $cell $net metal2 0 [expr {$y - 0.13}] 0.45 [expr {$y + 0.13}]
     }

@@ -1,5 +1,6 @@
 # Ring injection window comparator
 
+# Source the delay cell's script for the shared ring_signal helpers. It only defines procs.
 source [file join [file dirname [info script]] ring_cell.tcl]
 
 proc draw_ring_window {} {
@@ -15,7 +16,7 @@ proc draw_ring_window {} {
     ring_signal::open_cell $cell
     set ::leaf_pins($cell) [dict create]
 
-    # Floorplan; inp and inn take the heights of the delay cell's outn and outp
+    # Set the floorplan, with inp and inn at the heights of the delay cell's outn and outp
     set width 6.4
     set height 14.7
     set y_rail [expr {$height - 0.7}]
@@ -33,13 +34,13 @@ proc draw_ring_window {} {
     set y_q 7.0
     set pins {inn 5.89 inp 9.0}
 
-    # Rails, taps and the pmos well
+    # Draw rails, taps and the pmos well
     ring_signal::tap p 0.3 0.13 [expr {$width - 0.3}] 0.45 [list 0 0 $width 0.48]
     ring_signal::tap n 2.5 [expr {$height - 0.65}] [expr {$width - 0.5}] [expr {$height - 0.29}] \
         [list 0 $y_rail $width $height]
     ring_signal::rect nwell 2.2 [expr {$y_load - 1.45}] [expr {$width - 0.2}] [expr {$height - 0.11}]
 
-    # Input pair, each gate strap at its pin height
+    # Place the input pair with its gate straps at the pin heights
     set top [ring_signal::bounds [dict get $input top]]
     set y_gate [expr {([lindex $top 1] + [lindex $top 3]) / 2.0}]
     set middle [dict get $input middle]
@@ -58,7 +59,7 @@ proc draw_ring_window {} {
         lappend centres $y
     }
 
-    # Tail: sources to vss, drains up to the pair, gate out to the right edge
+    # Wire the tail and bring vbn out to the right edge
     set strips [dict get $tail strips]
     set x_sink [expr {$x_tail - 0.15}]
     set o_tail [ring_signal::origin $tail $y_tail]
@@ -71,7 +72,7 @@ proc draw_ring_window {} {
     set y_vbn [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}]
     ring_signal::via1 [expr {$width - 0.3}] $y_vbn
 
-    # Mirror and output pmos: sources up to vdd, drains through via1
+    # Place the mirror and the output pmos and tie their sources to vdd
     set o_load [ring_signal::origin $mirror $y_load]
     set o_drive [ring_signal::origin $driver $y_load]
     ring_signal::place ring_window_mirror $x_mirror $o_load
@@ -86,8 +87,8 @@ proc draw_ring_window {} {
     ring_signal::via1 $x_y $y_load
     ring_signal::via1 $x_q $y_load
 
-    # Mirror gates on x, driver gate on y
-    set mirror_gate [ring_signal::strap [concat [dict get $mirror bottom]] $x_mirror $o_load [expr {$x_x - 0.16}] \
+    # Strap the mirror gates to x and the driver gate to y
+    set mirror_gate [ring_signal::strap [dict get $mirror bottom] $x_mirror $o_load [expr {$x_x - 0.16}] \
         [expr {$x_copy + [lindex [ring_signal::bounds [dict get $mirror bottom]] 2] + 0.06}]]
     set y_mirror [expr {([lindex $mirror_gate 1] + [lindex $mirror_gate 3]) / 2.0}]
     ring_signal::via1 $x_x $y_mirror
@@ -97,11 +98,11 @@ proc draw_ring_window {} {
     ring_signal::via1 $x_via $y_driver
     ring_signal::rect metal2 $x_y [expr {$y_driver - 0.13}] $x_via [expr {$y_driver + 0.13}]
 
-    # x and y up from the pair drains
+    # Run x and y up from the pair drains
     ring_signal::rect metal2 [expr {$x_x - 0.13}] [lindex $drains 0] [expr {$x_x + 0.13}] $y_load
     ring_signal::rect metal2 [expr {$x_y - 0.13}] [expr {$y_sink + 0.7}] [expr {$x_y + 0.13}] $y_load
 
-    # Output nmos: source to vss, gate on y, drain up to q
+    # Wire the output nmos to y and q
     lassign [dict get $input strips] left right
     set x_sink [expr {$x_q - $right}]
     set o_sink [ring_signal::origin $input $y_sink]
@@ -113,7 +114,7 @@ proc draw_ring_window {} {
     ring_signal::rect metal2 [expr {$x_q - 0.13}] $y_sink [expr {$x_q + 0.13}] $y_load
     ring_signal::rect metal2 $x_q [expr {$y_q - 0.13}] $width [expr {$y_q + 0.13}]
 
-    # Ports
+    # Label the ports
     foreach {net y} $pins {
         ring_signal::pin $cell $net metal2 0 [expr {$y - 0.13}] 0.45 [expr {$y + 0.13}]
     }

@@ -1,5 +1,6 @@
 # Ring window comparator input load
 
+# Source the delay cell's script for the shared ring_signal helpers. It only defines procs.
 source [file join [file dirname [info script]] ring_cell.tcl]
 
 proc draw_ring_window_load {} {
@@ -11,7 +12,7 @@ proc draw_ring_window_load {} {
     ring_signal::open_cell $cell
     set ::leaf_pins($cell) [dict create]
 
-    # Floorplan, with the pins at the delay cell's output heights
+    # Set the floorplan, with the pins at the delay cell's output heights
     set width 3.9
     set height 14.7
     set y_rail [expr {$height - 0.7}]
@@ -20,11 +21,11 @@ proc draw_ring_window_load {} {
     set x_tail 2.9
     set pins {inp 5.89 inn 9.0}
 
-    # Rails
+    # Draw the rails
     ring_signal::tap p 0.3 0.13 [expr {$width - 0.3}] 0.45 [list 0 0 $width 0.48]
     ring_signal::rect metal1 0 $y_rail $width $height
 
-    # Input devices, each with its gate strap at the pin height
+    # Place the input devices with their gate straps at the pin heights
     set top [ring_signal::bounds [dict get $input top]]
     set y_gate [expr {([lindex $top 1] + [lindex $top 3]) / 2.0}]
     set middle [dict get $input middle]
@@ -41,11 +42,11 @@ proc draw_ring_window_load {} {
         lappend centres $y
     }
 
-    # Drains up to the vdd rail
+    # Run the drains up to the vdd rail
     ring_signal::rect metal1 [expr {$x_vdd - 0.13}] [expr {[lindex $centres 0] + 0.1}] \
         [expr {$x_vdd + 0.13}] [expr {$y_rail + 0.1}]
 
-    # Bleed device: source to vss, drain to the tail, gate out to the right edge
+    # Wire the bleed device and bring vbn out to the right edge
     lassign [dict get $bleed strips] source drain
     set x_bleed [expr {$x_tail - $drain}]
     set y_bleed 1.1
@@ -58,7 +59,7 @@ proc draw_ring_window_load {} {
     set y_vbn [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}]
     ring_signal::via1 [expr {$width - 0.3}] $y_vbn
 
-    # Ports
+    # Label the ports
     foreach {net y} $pins {
         ring_signal::pin $cell $net metal2 0 [expr {$y - 0.13}] 0.45 [expr {$y + 0.13}]
     }
