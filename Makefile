@@ -5,12 +5,25 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUNS := build/signoff/ullic.sim.loop/spec/loop
 OSC_RUNS := build/signoff/ullic.sim.osc/spec/osc
 
-.PHONY: all test pytest signoff loop agreement osc beta tuning lock-plot doc-plots cosim model-tables clean
+.PHONY: all test layout extract pytest signoff loop agreement osc beta tuning lock-plot doc-plots cosim model-tables clean
 
 all: test
 
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 # Check everything, as CI does
-test: pytest signoff
+test: layout extract pytest signoff
+
+# Draw ring_core into an empty build/layout
+layout:
+	rm -rf build/layout
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/draw.tcl </dev/null
+	test -f build/layout/ring_core.mag
+
+# Extract the drawn ring and merge its parallel fingers
+extract:
+	signoff extract signoff/ring_core.toml ring_core -D merged=
+	$(PYTHON) layout/merge.py build/extracted/ring_core.spice build/extracted/ring_core_merged.spice
 
 pytest:
 	$(PYTHON) -m pytest -q
