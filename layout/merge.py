@@ -37,7 +37,7 @@ def join_continuations(lines):
 
 def parse_device(line):
     """Split an X line of a kit transistor into nets, model and parameters."""
-    fields = line.split()
+    fields = line.split("$", 1)[0].split()
     if len(fields) < 6:
         raise NetlistError(f"device line has too few fields: {line}")
     name, drain, gate, source, body, model = fields[:6]
@@ -54,8 +54,8 @@ def parse_device(line):
 
 
 def is_transistor(line):
-    fields = line.split()
-    return (line[:1] in "Xx" and len(fields) >= 6
+    fields = line.split("$", 1)[0].split()
+    return (line[:1].lower() == "x" and len(fields) >= 6
             and re.search(r"__[np]fet_", fields[5]) is not None)
 
 

@@ -66,9 +66,9 @@ def test_deck_drives_inj_from_the_pulse_generator():
 
 def test_restart_sets_every_free_node_and_drops_the_kick():
     # Restart from a made-up state that holds driven and free nodes
-    state = {"op": 1.2, "on": 1.6, "xring.xinject.pw": 0.72, "vdd": 1.8, "t2": 1.8, "source": 0.0}
+    state = {"op": 1.2, "on": 1.6, "xring.xinject_pw": 0.72, "vdd": 1.8, "t2": 1.8, "source": 0.0}
     lines = bench_inject.start_lines(state)
     print(lines)
-    assert lines.splitlines()[1:] == [".ic v(on)=1.6", ".ic v(op)=1.2", ".ic v(xring.xinject.pw)=0.72"]
+    assert lines.splitlines()[1:] == [".ic v(on)=1.6", ".ic v(op)=1.2", ".ic v(xring.xinject_pw)=0.72"]
     deck = bench_inject.DECK.format(header="h", netlist="n", vdd=1.8, code=32, runs="", start=lines)
     assert "Ikick" not in deck and "kick the ring" not in deck and ".ic v(op)=1.2" in deck

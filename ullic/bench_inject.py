@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ullic import edges, rawfile, ringdeck
+from ullic import edges, extracted, rawfile, ringdeck
 
 # Ring setting: the band nearest 800 MHz at DAC code 32
 TARGET = 800e6
@@ -43,11 +43,13 @@ RECOVERY = 4
 # A reference edge during start-up, long before any measurement, times the path to inj
 CALIBRATION_DELAY = 1e-9
 
-# Switch device whose junction current to its raised well is reported
-# The nfet_01v8_lvt half of the transmission gate sits in the p-well at pw.
-SWITCH = "@m.xring.xinject.xm9.msky130_fd_pr__nfet_01v8_lvt"
-JUNCTION = (f"{SWITCH}[ibd]", f"{SWITCH}[ibs]")
-WELL = ("v(xring.xinject.pw)", "v(xring.vlow)")
+# Switch devices whose junction current to their raised well is reported
+# The nfet_01v8_lvt half of the transmission gate sits in the p-well at pw. The extraction
+# names its devices afresh, so they are found by model and body. The shadow's open copy has
+# its own well, xinject5_pw.
+SWITCH_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+SWITCH_WELL = "xinject_pw"
+WELL = (f"v(xring.{SWITCH_WELL})", "v(xring.vlow)")
 WAVES = "v(op) v(on) v(inj)"
 
 # The pulse generator's gate input takes the place of the stand-in load on gate, and a
@@ -119,6 +121,16 @@ def start_lines(state):
         return KICK
     return "* restart from the settled ring\n" + "".join(
         f".ic v({node})={value:.6g}\n" for node, value in sorted(state.items()) if node not in DRIVEN)
+
+
+def junction_probes(netlist):
+    """Drain and source junction currents of every switch device in the netlist."""
+    names = extracted.ring_devices(netlist, SWITCH_MODEL, SWITCH_WELL)
+    if not names:
+        raise RuntimeError(f"{netlist} holds no {SWITCH_MODEL} in ring_core with its body "
+                           f"on {SWITCH_WELL}")
+    probes = [f"@m.xring.{name}.m{SWITCH_MODEL}" for name in names]
+    return tuple(f"{probe}[{current}]" for probe in probes for current in ("ibd", "ibs"))
 
 
 def run_deck(header, netlist, folder, vdd, runs, name, state=None):
@@ -218,9 +230,10 @@ def measure_beta(header, netlist, folder, vdd=None):
     # A run is compared only with the free run of its own step, because the step alone
     # moves the period enough to show as a few picoseconds of shift.
     # The fine run also records the switch's junction currents.
+    junction = junction_probes(netlist)
     runs = [RUN.format(band=band, delay=1, begin=0, stop=stop, step=step, raw=folder / f"base_{name}.raw",
                        name=f"base {name}", saves=saves)
-            for name, step, saves in (("fine", MAX_STEP, " ".join((WAVES,) + JUNCTION + WELL)),
+            for name, step, saves in (("fine", MAX_STEP, " ".join((WAVES,) + junction + WELL)),
                                       ("coarse", SWEEP_STEP, WAVES))]
     run_deck(header, netlist, folder, vdd, runs, "inject_base", state)
     bases = {step: ring_crossings(folder / f"base_{name}.raw")[1]
@@ -231,7 +244,7 @@ def measure_beta(header, netlist, folder, vdd=None):
     target = base[base > INJECT_AFTER][0]
     period = float(np.mean(np.diff(base)))
     frequency = 1 / period
-    junction_peak, junction_mean, well = junction_current(folder / "base_fine.raw")
+    junction_peak, junction_mean, well = junction_current(folder / "base_fine.raw", junction)
 
     # Centre one pulse at each error from the chosen crossing
     # The fitted errors and the sweep share their runs where they coincide.
@@ -318,11 +331,12 @@ def restoring_zero(errors, shifts, reach):
     return float(min(zeros, key=abs))
 
 
-def junction_current(path):
-    # Sum the forward currents of the switch's drain and source junctions
+def junction_current(path, junction):
+    # Sum the forward currents of every switch device's drain and source junctions
+    # ngspice reports a device's junction current with its m already applied.
     plot = rawfile.read(path)
     keep = plot["time"] > 0
-    total = plot[f"i({JUNCTION[0]})"][keep] + plot[f"i({JUNCTION[1]})"][keep]
+    total = sum(plot[f"i({probe})"][keep] for probe in junction)
 
     # Take the well's highest level above the swing reference
     well = np.max(plot[WELL[0]][keep] - plot[WELL[1]][keep])
@@ -361,6 +375,7 @@ def plot_response(result, path):
 
 
 def main():
+    extracted.require_merged("bench_inject")
     settings = environment()
     print(f"injection bench at {os.environ.get('SIGNOFF_CORNER', '?')}, "
           f"{os.environ.get('SIGNOFF_TEMP', '?')} C", flush=True)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ullic import edges, rawfile, spur
+from ullic import edges, extracted, rawfile, spur
 from ullic.spice import run_spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -778,6 +778,10 @@ def main(argv=None):
     parser.add_argument("--step", action="store_true",
                         help="step the reference frequency after the judged window and compare with the model")
     args = parser.parse_args(argv)
+
+    # Check the drawn ring unless its behavioural stand-in takes its place
+    if "ring_core" not in (args.behavioural or "").split(","):
+        extracted.require_merged("bench_loop")
     setting = Setting(args)
     run_loop(setting)
 

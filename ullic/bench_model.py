@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-from ullic import edges, jitter, model, rawfile
+from ullic import edges, extracted, jitter, model, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE_PROCESSES = 2
@@ -987,6 +987,7 @@ def main(argv=None):
             table = json.loads(Path(args.params).read_text())
             folder = Path(args.params).resolve().parent
         else:
+            extracted.require_merged("bench_model")
             bench = Bench(environment())
             report(f"model bench at {bench.corner}, {bench.vdd} V, {bench.temp:g} C")
             table = bench.measure()

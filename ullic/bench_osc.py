@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ullic import edges, oscillator, rawfile, ringdeck
+from ullic import edges, extracted, oscillator, rawfile, ringdeck
 
 SUPPLIES = (1.71, 1.80, 1.89)
 BANDS = range(8)
@@ -233,6 +233,7 @@ def simulate(settings, listed, folder):
 
 
 def main():
+    extracted.require_merged("bench_osc")
     settings = environment()
     folder = Path(settings["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)

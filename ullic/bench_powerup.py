@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ullic import edges, rawfile
+from ullic import edges, extracted, rawfile
 from ullic.spice import run_spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -241,6 +241,7 @@ def analyse(raw, vdd):
 
 
 def main():
+    extracted.require_merged("bench_powerup")
     settings = environment()
     folder = Path(settings["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
