@@ -3,12 +3,13 @@
 set folder [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 set here [file dirname [file normalize [info script]]]
 file mkdir $folder
-cd $folder
-puts "drawing ring_core into [pwd]"
 
-# Magic goes on after a failed command, so stop with an exit code instead
+# Source from the root, draw in the folder
+# Magic goes on after a failed command, so stop with an exit code instead.
 if {[catch {
     source [file join $here ring_core.tcl]
+    cd $folder
+    puts "drawing ring_core into [pwd]"
     draw_ring_core
     load ring_core
     writeall force
