@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Merge parallel fingers of an extracted netlist"""
 
 import argparse

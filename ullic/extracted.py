@@ -68,8 +68,8 @@ def require_merged(bench, path=None):
                 if line[:1].lower() == "x" and subcircuit(line).lower().startswith("ring_")]
     if children:
         raise SystemExit(f"{bench}: ring_core in {path} is the schematic (it instantiates "
-                         f"{', '.join(children[:3])}), not the merged extraction of the layout; "
-                         "run make layout extract")
+                         f"{', '.join(children[:3])}), not the merged extraction of the layout. Give the "
+                         "cell its layout and extracted keys, and run make layout extract")
 
     if not any(line[:1].lower() == "c" for line in body):
         raise SystemExit(f"{bench}: ring_core in {path} holds no wiring capacitor, so it is "
