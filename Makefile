@@ -12,7 +12,12 @@ all: test
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Check everything, as CI does
-test: layout extract pytest signoff
+# The steps run in order even under make -j, because each needs the one before
+test:
+	$(MAKE) layout
+	$(MAKE) extract
+	$(MAKE) pytest
+	$(MAKE) signoff
 
 # Draw ring_core into an empty build/layout
 layout:
