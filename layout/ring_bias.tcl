@@ -1,0 +1,524 @@
+# Ring bias controller
+
+source [file join [file dirname [info script]] ring_ota.tcl]
+
+# Read the rectangles of one layer from a saved cell, in um
+proc ring_bias_rects {cell layer} {
+    set handle [open $cell.mag r]
+    set text [read $handle]
+    close $handle
+    set unit 0.01
+    if {[regexp {magscale 1 2} $text]} {set unit 0.005}
+    set rects {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        if {[string match "<< * >>" $line]} {
+            set inside [expr {[lindex $line 1] eq $layer}]
+        } elseif {$inside && [lindex $line 0] eq "rect"} {
+            lappend rects [lmap value [lrange $line 1 4] {expr {$value * $unit}}]
+        }
+    }
+    return $rects
+}
+
+proc ring_bias_round {values} {
+    return [lmap value $values {expr {round($value * 1000) / 1000.0}}]
+}
+
+proc ring_bias_paint {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc ring_bias_clear {cell} {
+    load $cell
+    box values -200000 -200000 200000 200000
+    select area
+    delete
+    erase *
+    erase labels
+}
+
+# Draw one kit device into a cell of its own and return its bounding box
+proc ring_bias_device {cell device params} {
+    ring_bias_clear $cell
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]
+    save $cell
+    select top cell
+    set bbox [lmap value [box values] {expr {$value * 0.005}}]
+    set anchor [lrange $bbox 0 1]
+    set fixed [property FIXED_BBOX]
+    if {$fixed ne ""} {
+        set anchor [lmap value [lrange $fixed 0 1] {expr {$value * 0.005}}]
+    }
+    return [concat $bbox $anchor]
+}
+
+# Place a device cell with its origin at (x, y)
+# getcell aligns a cell's fixed bounding box, not its drawn one, to the box corner.
+proc ring_bias_place {cell bbox x y} {
+    lassign $bbox x1 y1 x2 y2 anchor_x anchor_y
+    set left [format %.3fum [expr {$x + $anchor_x}]]
+    set bottom [format %.3fum [expr {$y + $anchor_y}]]
+    box $left $bottom $left $bottom
+    getcell $cell
+}
+
+proc ring_bias_via1 {x y} {
+    ring_bias_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    ring_bias_paint metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc ring_bias_via2 {x y} {
+    ring_bias_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    ring_bias_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc ring_bias_via3 {x y} {
+    ring_bias_paint via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    ring_bias_paint metal3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    ring_bias_paint metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# Vertical metal1 stub from a device terminal to a track, with its via
+proc ring_bias_stub {x y_from y_track} {
+    set low [expr {min($y_from, $y_track) - 0.16}]
+    set high [expr {max($y_from, $y_track) + 0.16}]
+    ring_bias_paint metal1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+    ring_bias_via1 $x $y_track
+}
+
+# Pack net spans onto as few tracks as possible
+proc ring_bias_tracks {spans} {
+    set order [lsort -real -index 1 $spans]
+    set ends {}
+    set result [dict create]
+    foreach span $order {
+        lassign $span net left right
+        set chosen -1
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] + 1.0 < $left} {
+                set chosen $t
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $ends]
+            lappend ends $right
+        } else {
+            lset ends $chosen $right
+        }
+        dict set result $net $chosen
+    }
+    return [list [llength $ends] $result]
+}
+
+proc ring_bias_spans {pins} {
+    set spans [dict create]
+    foreach pin $pins {
+        lassign $pin net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] left right
+            dict set spans $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    set result {}
+    dict for {net span} $spans {
+        lappend result [list $net {*}$span]
+    }
+    return $result
+}
+
+proc draw_ring_bias {} {
+    set pitch 0.7
+
+    # Resistors, snaked with both heads at the bottom
+    # Fold lengths are set so that Magic's extracted l, which counts each bend, matches the schematic.
+    set xhigh sky130_fd_pr__res_xhigh_po_0p35
+    set resistors {
+        xr5  sky130_fd_pr__res_high_po_0p69 19.86 2 {vdd x}
+        xr1  xhigh 20.611 8 {vdd r1}
+        xr2  xhigh 20.611 8 {r1 r2}
+        xr3  xhigh 20.611 8 {r2 vlow}
+        xr4  xhigh 20.611 8 {vlow vss}
+        xr7  xhigh 20.611 8 {nd ndf}
+        xr6  xhigh 4.03 2 {vdd nd}
+        xr8  xhigh 1.39 2 {vdd f1}
+        xr9  xhigh 1.39 2 {f1 f2}
+        xr10 xhigh 1.39 2 {f2 ftap}
+        xr11 xhigh 1.39 2 {ftap fb}
+    }
+
+    # Transistors, gate contacts at the bottom only
+    set transistors {
+        xm1  sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.15 nf 1} vdd {s x}
+        xm2  sky130_fd_pr__nfet_01v8 {w 4 l 0.3 nf 1} vbn {vss s}
+        xm4  sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 2} ndf {vss x vss}
+        xm3  sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 2} nd {vss nd vss}
+        xm10 sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.15 nf 1} start {nd ndf}
+        xm11 sky130_fd_pr__pfet_01v8_lvt {w 1 l 0.35 nf 1} startb {nd ndf}
+        xm9  sky130_fd_pr__nfet_01v8_lvt {w 2 l 0.15 nf 1} start {ftap vlow}
+        xm8  sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1} start {vss fb}
+        xm5  sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1} vbn {vss start}
+        xm12 sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1} startb {vss start}
+        xm7  sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1} start {vss startb}
+        xm6  sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1} start {vdd startb}
+    }
+
+    # Capacitors, top plate net first
+    set capacitors {
+        xc1 22 22 vbn vss
+        xc6 17 17 vlow vss
+        xc5 17 17 vlow vdd
+        xc9 10 10 start vdd
+        xc7 19 22 ndf nd
+        xc8 3 22 ndf vss
+    }
+
+    # Draw device cells
+    puts "ring_bias: drawing device cells"
+    set bboxes [dict create]
+    foreach {name device fold folds nets} $resistors {
+        if {$device eq "xhigh"} {set device $xhigh}
+        dict set bboxes $name [ring_bias_device ring_bias_$name $device \
+            [list l $fold nx $folds snake 1 guard 0]]
+    }
+    foreach {name device params gate strips} $transistors {
+        set guard [string match *pfet* $device]
+        dict set bboxes $name [ring_bias_device ring_bias_$name $device \
+            [dict merge $params [list guard $guard topc 0 botc 1]]]
+    }
+    foreach {name cap_width cap_length top bottom} $capacitors {
+        dict set bboxes $name [ring_bias_device ring_bias_$name sky130_fd_pr__cap_mim_m3_1 \
+            [list w $cap_width l $cap_length]]
+    }
+
+    puts "ring_bias: drawing the amplifier"
+    draw_ring_ota
+    lassign $::leaf_size(ring_ota) ota_width ota_height
+    set ota_base 0.4
+
+    ring_bias_clear ring_bias
+    puts "ring_bias: placing devices"
+
+    # Place resistors in a row, heads down
+    set resistor_pins {}
+    set resistor_x {}
+    set resistor_origin {}
+    set x 3.2
+    foreach {name device fold folds nets} $resistors {
+        lassign [dict get $bboxes $name] x1 y1 x2 y2
+        set origin [expr {$x - $x1}]
+        dict set resistor_origin $name $origin
+        set heads [lsort -real -index 0 [ring_bias_rects ring_bias_$name xpolycontact]]
+        foreach head $heads net $nets {
+            lassign $head hx1 hy1 hx2 hy2
+            set center [expr {$origin + ($hx1 + $hx2) / 2.0}]
+            lappend resistor_x $center
+            lappend resistor_pins [list $net $center $name [expr {$hy1 - $y1}]]
+        }
+        set x [expr {$x + $x2 - $x1 + 1.4}]
+    }
+    set right_edge [expr {$x - 1.4}]
+
+    # Place transistors clear of the resistor stubs above them
+    set strip_pins {}
+    set gate_pins {}
+    set transistor_origin {}
+    set row_height 0
+    set x [expr {$ota_width + 3.0}]
+    foreach {name device params gate strips} $transistors {
+        lassign [dict get $bboxes $name] x1 y1 x2 y2
+        set row_height [expr {max($row_height, $y2 - $y1)}]
+        set layer [expr {[string match *pfet* $device] ? "pdiffc" : "ndiffc"}]
+        set contacts [lsort -real -index 0 [ring_bias_rects ring_bias_$name $layer]]
+        set locals {}
+        foreach contact $contacts net $strips {
+            lassign $contact cx1 cy1 cx2 cy2
+            lappend locals [list $net [expr {($cx1 + $cx2) / 2.0}] [expr {$cy2 - $y1}]]
+        }
+        if {[string match *pfet* $device]} {
+            lassign [lindex [lsort -real -index 0 [ring_bias_rects ring_bias_$name nsubdiffcont]] 0] rx1 ry1 rx2 ry2
+            lappend locals [list vdd [expr {$rx1 - 0.3}] [expr {($ry1 + $ry2) / 2.0 - $y1}] $rx1]
+        }
+        for {set step 0} {$step < 400} {incr step} {
+            set origin [expr {$x - $x1}]
+            set clear 1
+            foreach local $locals {
+                foreach other $resistor_x {
+                    if {abs($origin + [lindex $local 1] - $other) < 0.75} {set clear 0}
+                }
+            }
+            if {$clear} break
+            set x [expr {$x + 0.1}]
+        }
+        dict set transistor_origin $name $origin
+        foreach local $locals {
+            lassign $local net local_x local_y ring_edge
+            set pin [list $net [expr {$origin + $local_x}] $name $local_y]
+            if {$ring_edge ne ""} {lappend pin [expr {$origin + $ring_edge}]}
+            lappend strip_pins $pin
+        }
+        set gates [ring_bias_rects ring_bias_$name polycont]
+        set low [tcl::mathfunc::min {*}[lmap g $gates {lindex $g 0}]]
+        set high [tcl::mathfunc::max {*}[lmap g $gates {lindex $g 2}]]
+        lassign [lindex $gates 0] gx1 gy1 gx2 gy2
+        lappend gate_pins [list $gate [expr {$origin + ($low + $high) / 2.0}] $name \
+            [expr {($gy1 + $gy2) / 2.0 - $y1}] [expr {$origin + $low}] [expr {$origin + $high}]]
+        set x [expr {$x + $x2 - $x1 + 1.2}]
+    }
+
+    # Find the nets that need both channels and give each a column
+    set upper_nets [lmap pin [concat $resistor_pins $strip_pins] {lindex $pin 0}]
+    foreach {name cap_width cap_length top bottom} $capacitors {lappend upper_nets $top $bottom}
+    set upper_nets [lsort -unique [concat $upper_nets vdd vbn vlow]]
+    set lower_nets [lsort -unique [lmap pin $gate_pins {lindex $pin 0}]]
+    set column_pins {}
+    foreach net $lower_nets {
+        if {$net ni $upper_nets} continue
+        for {set step 0} {$step < 400} {incr step} {
+            set clear 1
+            foreach other $resistor_x {
+                if {abs($x - $other) < 0.75} {set clear 0}
+            }
+            if {$clear} break
+            set x [expr {$x + 0.1}]
+        }
+        lappend column_pins [list $net $x]
+        set x [expr {$x + 0.8}]
+    }
+    for {set step 0} {$step < 400} {incr step} {
+        set clear 1
+        foreach other $resistor_x {
+            if {abs($x - $other) < 0.75} {set clear 0}
+        }
+        if {$clear} break
+        set x [expr {$x + 0.1}]
+    }
+    set vss_column $x
+    set right_edge [expr {max($right_edge, $x + 0.5)}]
+
+    # Place capacitors in a row above
+    set cap_drops {}
+    set cap_origin {}
+    set x 0.5
+    foreach {name cap_width cap_length top bottom} $capacitors {
+        lassign [dict get $bboxes $name] x1 y1 x2 y2
+        set origin [expr {$x - $x1}]
+        dict set cap_origin $name $origin
+        lappend cap_drops [list $bottom [expr {$x + 0.5}] $name plate]
+        lappend cap_drops [list $top [expr {$x + 0.2 + $cap_width / 2.0}] $name top]
+        set x [expr {$x + $x2 - $x1 + 1.5}]
+    }
+    set right_edge [expr {max($right_edge, $x - 1.5)}]
+    set width [expr {ceil(($right_edge + 0.5) * 10) / 10.0}]
+
+    # Risers to the top edge
+    set risers {vdd 0.6 vbn 1.4 vlow 2.2}
+
+    # Take the amplifier's pins up from beside its right edge, the lowest one farthest out
+    set ota_nets {inp x inn vlow out vbn}
+    set ota_order [lsort -real -decreasing -index 1 [lmap {port net} $ota_nets {
+        list $port [lindex [dict get $::leaf_pins(ring_ota) $port] 2]}]]
+    set ota_pins {}
+    set offset 0.6
+    foreach entry $ota_order {
+        set port [lindex $entry 0]
+        lassign [dict get $::leaf_pins(ring_ota) $port] layer px1 py1 px2 py2
+        lappend ota_pins [list [dict get $ota_nets $port] [expr {$ota_width + $offset}] \
+            [expr {$ota_base + $py1}] [expr {$ota_base + $py2}]]
+        set offset [expr {$offset + 0.8}]
+    }
+
+    # Assign tracks
+    set upper_list {}
+    foreach pin [concat $resistor_pins $strip_pins] {lappend upper_list [lrange $pin 0 1]}
+    foreach pin $column_pins {lappend upper_list $pin}
+    foreach pin $cap_drops {
+        lassign $pin net drop_x name kind
+        if {$kind eq "top"} {set drop_x [expr {$drop_x + 0.6}]}
+        lappend upper_list [list $net $drop_x]
+    }
+    foreach {net riser_x} $risers {lappend upper_list [list $net $riser_x]}
+    foreach pin $ota_pins {lappend upper_list [lrange $pin 0 1]}
+    lappend upper_list [list vss $vss_column]
+    set lower_list {}
+    foreach pin [concat $gate_pins $column_pins] {lappend lower_list [lrange $pin 0 1]}
+    lassign [ring_bias_tracks [ring_bias_spans $upper_list]] upper_count upper_track
+    lassign [ring_bias_tracks [ring_bias_spans $lower_list]] lower_count lower_track
+    puts "ring_bias: $upper_count upper and $lower_count lower tracks"
+
+    # Set the heights of rows and channels
+    set lower_base 1.7
+    set device_base [expr {$lower_base + ($lower_count - 1) * $pitch + 1.0}]
+    set upper_base [expr {max($device_base + $row_height, $ota_base + $ota_height) + 1.0}]
+    set upper_top [expr {$upper_base + ($upper_count - 1) * $pitch}]
+    set resistor_base [expr {$upper_top + 1.2}]
+    set cap_base [expr {$upper_top + 1.8}]
+    set top_edge 0
+    foreach {name device fold folds nets} $resistors {
+        lassign [dict get $bboxes $name] x1 y1 x2 y2
+        set top_edge [expr {max($top_edge, $resistor_base + $y2 - $y1)}]
+    }
+    foreach {name cap_width cap_length top bottom} $capacitors {
+        lassign [dict get $bboxes $name] x1 y1 x2 y2
+        set top_edge [expr {max($top_edge, $cap_base + $y2 - $y1)}]
+    }
+    set height [expr {ceil(($top_edge + 1.8) * 10) / 10.0}]
+    set lower_y [dict create]
+    dict for {net track} $lower_track {
+        dict set lower_y $net [expr {$lower_base + $track * $pitch}]
+    }
+    set upper_y [dict create]
+    dict for {net track} $upper_track {
+        dict set upper_y $net [expr {$upper_top - $track * $pitch}]
+    }
+
+    # Place the device cells
+    foreach {name device fold folds nets} $resistors {
+        lassign [dict get $bboxes $name] x1 y1 x2 y2
+        ring_bias_place ring_bias_$name [dict get $bboxes $name] \
+            [dict get $resistor_origin $name] [expr {$resistor_base - $y1}]
+    }
+    foreach {name device params gate strips} $transistors {
+        lassign [dict get $bboxes $name] x1 y1 x2 y2
+        ring_bias_place ring_bias_$name [dict get $bboxes $name] \
+            [dict get $transistor_origin $name] [expr {$device_base - $y1}]
+    }
+    foreach {name cap_width cap_length top bottom} $capacitors {
+        lassign [dict get $bboxes $name] x1 y1 x2 y2
+        ring_bias_place ring_bias_$name [dict get $bboxes $name] \
+            [dict get $cap_origin $name] [expr {$cap_base - $y1}]
+    }
+    box 0um [format %.3fum $ota_base] 0um [format %.3fum $ota_base]
+    getcell ring_ota child 0 0
+    puts "ring_bias: wiring"
+
+    # Draw the upper tracks
+    foreach span [ring_bias_spans $upper_list] {
+        lassign $span net left right
+        set y [dict get $upper_y $net]
+        ring_bias_paint metal2 [expr {$left - 0.2}] [expr {$y - 0.15}] [expr {$right + 0.2}] [expr {$y + 0.15}]
+    }
+    foreach span [ring_bias_spans $lower_list] {
+        lassign $span net left right
+        set y [dict get $lower_y $net]
+        ring_bias_paint metal2 [expr {$left - 0.2}] [expr {$y - 0.15}] [expr {$right + 0.2}] [expr {$y + 0.15}]
+    }
+
+    # Connect resistor heads through a local interconnect tail
+    foreach pin $resistor_pins {
+        lassign $pin net x name local_y
+        set y [expr {$resistor_base + $local_y}]
+        ring_bias_paint locali [expr {$x - 0.175}] [expr {$y - 0.55}] [expr {$x + 0.175}] $y
+        ring_bias_paint viali [expr {$x - 0.085}] [expr {$y - 0.4}] [expr {$x + 0.085}] [expr {$y - 0.23}]
+        ring_bias_stub $x [expr {$y - 0.3}] [dict get $upper_y $net]
+    }
+
+    # Connect drains and sources upwards
+    foreach pin $strip_pins {
+        lassign $pin net x name local_y ring_edge
+        set y [expr {$device_base + $local_y}]
+        if {$ring_edge ne ""} {
+            ring_bias_paint locali [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$ring_edge + 0.05}] [expr {$y + 0.17}]
+            ring_bias_paint viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+        ring_bias_stub $x [expr {$y - 0.1}] [dict get $upper_y $net]
+    }
+
+    # Connect gates downwards
+    foreach pin $gate_pins {
+        lassign $pin net x name local_y low high
+        set y [expr {$device_base + $local_y}]
+        ring_bias_paint metal1 [expr {$low - 0.13}] [expr {$y - 0.13}] [expr {$high + 0.13}] [expr {$y + 0.13}]
+        ring_bias_stub $x [expr {$y - 0.03}] [dict get $lower_y $net]
+    }
+
+    # Join the channels
+    foreach pin $column_pins {
+        lassign $pin net x
+        ring_bias_stub $x [dict get $lower_y $net] [dict get $upper_y $net]
+        ring_bias_via1 $x [dict get $lower_y $net]
+    }
+    ring_bias_stub $vss_column 0.5 [dict get $upper_y vss]
+
+    # Connect the amplifier
+    foreach pin $ota_pins {
+        lassign $pin net x y1 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        ring_bias_paint metal2 [expr {$ota_width - 0.2}] $y1 [expr {$x + 0.25}] $y2
+        ring_bias_via1 $x $y
+        ring_bias_stub $x $y [dict get $upper_y $net]
+    }
+    lassign [dict get $::leaf_pins(ring_ota) vdd] layer px1 py1 px2 py2
+    ring_bias_stub 0.6 [expr {$ota_base + ($py1 + $py2) / 2.0}] [dict get $upper_y vdd]
+
+    # Drop capacitor plates to their tracks
+    foreach pin $cap_drops {
+        lassign $pin net x name kind
+        set y [dict get $upper_y $net]
+        if {$kind eq "plate"} {
+            ring_bias_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$cap_base + 0.5}]
+            ring_bias_via2 $x $y
+        } else {
+            ring_bias_paint metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$cap_base + 1.0}]
+            ring_bias_via3 $x $y
+            ring_bias_paint metal3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.82}] [expr {$y + 0.22}]
+            ring_bias_via2 [expr {$x + 0.6}] $y
+        }
+    }
+
+    # Supply rails, the ground rail over a substrate tap
+    ring_bias_paint metal1 0 0 $width 1.0
+    set tap_left [expr {$ota_width + 0.3}]
+    ring_bias_paint psubdiff $tap_left 0.2 [expr {$width - 0.3}] 0.8
+    ring_bias_paint psubdiffcont [expr {$tap_left + 0.15}] 0.415 [expr {$width - 0.45}] 0.585
+    ring_bias_paint locali [expr {$tap_left + 0.1}] 0.33 [expr {$width - 0.4}] 0.67
+    ring_bias_paint viali [expr {$tap_left + 0.2}] 0.415 [expr {$width - 0.5}] 0.585
+    ring_bias_paint metal1 0 [expr {$height - 1.0}] $width $height
+
+    # Run the risers up, vbn and vlow onto metal2 across the supply rail
+    set pins [dict create]
+    foreach {net x} $risers {
+        set y [dict get $upper_y $net]
+        if {$net eq "vdd"} {
+            ring_bias_stub $x [expr {$height - 0.5}] $y
+        } else {
+            set turn [expr {$height - 1.6}]
+            ring_bias_stub $x $turn $y
+            ring_bias_via1 $x $turn
+            ring_bias_paint metal2 [expr {$x - 0.15}] [expr {$turn - 0.2}] [expr {$x + 0.15}] $height
+            dict set pins $net [concat metal2 [ring_bias_round [list [expr {$x - 0.15}] [expr {$height - 0.5}] [expr {$x + 0.15}] $height]]]
+        }
+    }
+    dict set pins vdd [list metal1 0 [expr {$height - 1.0}] $width $height]
+    dict set pins vss [list metal1 0 0 $width 1.0]
+
+    # Label the ports in schematic order
+    set index 1
+    foreach net {vbn vlow vdd vss} {
+        lassign [dict get $pins $net] layer x1 y1 x2 y2
+        box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+        label $net c $layer
+        port make $index
+        incr index
+    }
+
+    select clear
+    save ring_bias
+    puts "ring_bias: $width x $height um"
+
+    set ::leaf_size(ring_bias) [list $width $height]
+    set ::leaf_pins(ring_bias) $pins
+    set mims {}
+    foreach {name cap_width cap_length top bottom} $capacitors {
+        lassign [dict get $bboxes $name] x1 y1 x2 y2
+        set ox [dict get $cap_origin $name]
+        set oy [expr {$cap_base - $y1}]
+        lappend mims [ring_bias_round [list [expr {$ox + $x1 + 0.2}] [expr {$oy + $y1 + 0.2}] \
+            [expr {$ox + $x1 + 0.2 + $cap_width}] [expr {$oy + $y1 + 0.2 + $cap_length}]]]
+    }
+    set ::leaf_mim(ring_bias) $mims
+}
