@@ -88,12 +88,17 @@ proc ring_bias_stub {x y_from y_track} {
     ring_bias_via1 $x $y_track
 }
 
-# Pack net spans onto as few tracks as possible
-proc ring_bias_tracks {spans} {
-    set order [lsort -real -index 1 $spans]
+# Pack net spans onto as few tracks as possible, the first nets on tracks of their own
+proc ring_bias_tracks {spans {first {}}} {
     set ends {}
     set result [dict create]
+    foreach net $first {
+        dict set result $net [llength $ends]
+        lappend ends 1e9
+    }
+    set order [lsort -real -index 1 $spans]
     foreach span $order {
+        if {[lindex $span 0] in $first} continue
         lassign $span net left right
         set chosen -1
         for {set t 0} {$t < [llength $ends]} {incr t} {
@@ -151,7 +156,7 @@ proc draw_ring_bias {} {
         xr11 xhigh 1.39 2 {ftap fb}
     }
 
-    # Transistors, gate contacts at the bottom only
+    # Transistors, gate contacts at the top only
     set transistors {
         xm1  sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.15 nf 1} vdd {s x}
         xm2  sky130_fd_pr__nfet_01v8 {w 4 l 0.3 nf 1} vbn {vss s}
@@ -188,7 +193,7 @@ proc draw_ring_bias {} {
     foreach {name device params gate strips} $transistors {
         set guard [string match *pfet* $device]
         dict set bboxes $name [ring_bias_device ring_bias_$name $device \
-            [dict merge $params [list guard $guard topc 0 botc 1]]]
+            [dict merge $params [list guard $guard topc 1 botc 0]]]
     }
     foreach {name cap_width cap_length top bottom} $capacitors {
         dict set bboxes $name [ring_bias_device ring_bias_$name sky130_fd_pr__cap_mim_m3_1 \
@@ -198,14 +203,12 @@ proc draw_ring_bias {} {
     puts "ring_bias: drawing the amplifier"
     draw_ring_ota
     lassign $::leaf_size(ring_ota) ota_width ota_height
-    set ota_base 0.4
 
     ring_bias_clear ring_bias
     puts "ring_bias: placing devices"
 
     # Place resistors in a row, heads down
-    set resistor_pins {}
-    set resistor_x {}
+    set main_pins {}
     set resistor_origin {}
     set x 3.2
     foreach {name device fold folds nets} $resistors {
@@ -215,51 +218,37 @@ proc draw_ring_bias {} {
         set heads [lsort -real -index 0 [ring_bias_rects ring_bias_$name xpolycontact]]
         foreach head $heads net $nets {
             lassign $head hx1 hy1 hx2 hy2
-            set center [expr {$origin + ($hx1 + $hx2) / 2.0}]
-            lappend resistor_x $center
-            lappend resistor_pins [list $net $center $name [expr {$hy1 - $y1}]]
+            lappend main_pins [list $net [expr {$origin + ($hx1 + $hx2) / 2.0}] resistor [expr {$hy1 - $y1}]]
         }
         set x [expr {$x + $x2 - $x1 + 1.4}]
     }
-    set right_edge [expr {$x - 1.4}]
+    set resistor_height 0
+    foreach {name device fold folds nets} $resistors {
+        lassign [dict get $bboxes $name] x1 y1 x2 y2
+        set resistor_height [expr {max($resistor_height, $y2 - $y1)}]
+    }
 
-    # Place transistors clear of the resistor stubs above them
-    set strip_pins {}
+    # Place transistors in a row beside them, sources and drains down, gates up
+    set x [expr {$x + 0.2}]
+    set group_left $x
     set gate_pins {}
     set transistor_origin {}
     set row_height 0
-    set x [expr {$ota_width + 3.0}]
     foreach {name device params gate strips} $transistors {
         lassign [dict get $bboxes $name] x1 y1 x2 y2
         set row_height [expr {max($row_height, $y2 - $y1)}]
+        set origin [expr {$x - $x1}]
+        dict set transistor_origin $name $origin
         set layer [expr {[string match *pfet* $device] ? "pdiffc" : "ndiffc"}]
         set contacts [lsort -real -index 0 [ring_bias_rects ring_bias_$name $layer]]
-        set locals {}
         foreach contact $contacts net $strips {
             lassign $contact cx1 cy1 cx2 cy2
-            lappend locals [list $net [expr {($cx1 + $cx2) / 2.0}] [expr {$cy2 - $y1}]]
+            lappend main_pins [list $net [expr {$origin + ($cx1 + $cx2) / 2.0}] strip [expr {$cy1 - $y1}]]
         }
         if {[string match *pfet* $device]} {
             lassign [lindex [lsort -real -index 0 [ring_bias_rects ring_bias_$name nsubdiffcont]] 0] rx1 ry1 rx2 ry2
-            lappend locals [list vdd [expr {$rx1 - 0.3}] [expr {($ry1 + $ry2) / 2.0 - $y1}] $rx1]
-        }
-        for {set step 0} {$step < 400} {incr step} {
-            set origin [expr {$x - $x1}]
-            set clear 1
-            foreach local $locals {
-                foreach other $resistor_x {
-                    if {abs($origin + [lindex $local 1] - $other) < 0.75} {set clear 0}
-                }
-            }
-            if {$clear} break
-            set x [expr {$x + 0.1}]
-        }
-        dict set transistor_origin $name $origin
-        foreach local $locals {
-            lassign $local net local_x local_y ring_edge
-            set pin [list $net [expr {$origin + $local_x}] $name $local_y]
-            if {$ring_edge ne ""} {lappend pin [expr {$origin + $ring_edge}]}
-            lappend strip_pins $pin
+            lappend main_pins [list vdd [expr {$origin + $rx1 - 0.3}] ring \
+                [expr {($ry1 + $ry2) / 2.0 - $y1}] [expr {$origin + $rx1}]]
         }
         set gates [ring_bias_rects ring_bias_$name polycont]
         set low [tcl::mathfunc::min {*}[lmap g $gates {lindex $g 0}]]
@@ -270,35 +259,36 @@ proc draw_ring_bias {} {
         set x [expr {$x + $x2 - $x1 + 1.2}]
     }
 
-    # Find the nets that need both channels and give each a column
-    set upper_nets [lmap pin [concat $resistor_pins $strip_pins] {lindex $pin 0}]
-    foreach {name cap_width cap_length top bottom} $capacitors {lappend upper_nets $top $bottom}
-    set upper_nets [lsort -unique [concat $upper_nets vdd vbn vlow]]
-    set lower_nets [lsort -unique [lmap pin $gate_pins {lindex $pin 0}]]
+    # Give each gate net that also needs the main channel a column
+    set main_nets [lmap pin $main_pins {lindex $pin 0}]
+    foreach {name cap_width cap_length top bottom} $capacitors {lappend main_nets $top $bottom}
+    set main_nets [lsort -unique [concat $main_nets vdd vbn vlow]]
+    set gate_nets [lsort -unique [lmap pin $gate_pins {lindex $pin 0}]]
     set column_pins {}
-    foreach net $lower_nets {
-        if {$net ni $upper_nets} continue
-        for {set step 0} {$step < 400} {incr step} {
-            set clear 1
-            foreach other $resistor_x {
-                if {abs($x - $other) < 0.75} {set clear 0}
-            }
-            if {$clear} break
-            set x [expr {$x + 0.1}]
-        }
+    foreach net $gate_nets {
+        if {$net ni $main_nets} continue
         lappend column_pins [list $net $x]
         set x [expr {$x + 0.8}]
     }
-    for {set step 0} {$step < 400} {incr step} {
-        set clear 1
-        foreach other $resistor_x {
-            if {abs($x - $other) < 0.75} {set clear 0}
-        }
-        if {$clear} break
-        set x [expr {$x + 0.1}]
+
+    # Keep a column for the amplifier's ground and leave room for its pins
+    set ota_ground $x
+    set ota_left [expr {$x + 0.6 - $ota_width}]
+    set ota_right [expr {$ota_left + $ota_width}]
+    set right_edge [expr {$ota_right + 3.0}]
+
+    # Take the amplifier's pins down beside its right edge, the highest one farthest out
+    set ota_nets {inp x inn vlow out vbn}
+    set ota_order [lsort -real -index 1 [lmap {port net} $ota_nets {
+        list $port [lindex [dict get $::leaf_pins(ring_ota) $port] 2]}]]
+    set ota_pins {}
+    set offset 0.6
+    foreach entry $ota_order {
+        set port [lindex $entry 0]
+        lassign [dict get $::leaf_pins(ring_ota) $port] layer px1 py1 px2 py2
+        lappend ota_pins [list [dict get $ota_nets $port] [expr {$ota_right + $offset}] $py1 $py2]
+        set offset [expr {$offset + 0.8}]
     }
-    set vss_column $x
-    set right_edge [expr {max($right_edge, $x + 0.5)}]
 
     # Place capacitors in a row above
     set cap_drops {}
@@ -318,65 +308,48 @@ proc draw_ring_bias {} {
     # Risers to the top edge
     set risers {vdd 0.6 vbn 1.4 vlow 2.2}
 
-    # Take the amplifier's pins up from beside its right edge, the lowest one farthest out
-    set ota_nets {inp x inn vlow out vbn}
-    set ota_order [lsort -real -decreasing -index 1 [lmap {port net} $ota_nets {
-        list $port [lindex [dict get $::leaf_pins(ring_ota) $port] 2]}]]
-    set ota_pins {}
-    set offset 0.6
-    foreach entry $ota_order {
-        set port [lindex $entry 0]
-        lassign [dict get $::leaf_pins(ring_ota) $port] layer px1 py1 px2 py2
-        lappend ota_pins [list [dict get $ota_nets $port] [expr {$ota_width + $offset}] \
-            [expr {$ota_base + $py1}] [expr {$ota_base + $py2}]]
-        set offset [expr {$offset + 0.8}]
-    }
-
-    # Assign tracks
-    set upper_list {}
-    foreach pin [concat $resistor_pins $strip_pins] {lappend upper_list [lrange $pin 0 1]}
-    foreach pin $column_pins {lappend upper_list $pin}
+    # Assign tracks, vss and vbn nearest the ground rail
+    set main_list {}
+    foreach pin [concat $main_pins $column_pins] {lappend main_list [lrange $pin 0 1]}
     foreach pin $cap_drops {
         lassign $pin net drop_x name kind
         if {$kind eq "top"} {set drop_x [expr {$drop_x + 0.6}]}
-        lappend upper_list [list $net $drop_x]
+        lappend main_list [list $net $drop_x]
     }
-    foreach {net riser_x} $risers {lappend upper_list [list $net $riser_x]}
-    foreach pin $ota_pins {lappend upper_list [lrange $pin 0 1]}
-    lappend upper_list [list vss $vss_column]
-    set lower_list {}
-    foreach pin [concat $gate_pins $column_pins] {lappend lower_list [lrange $pin 0 1]}
-    lassign [ring_bias_tracks [ring_bias_spans $upper_list]] upper_count upper_track
-    lassign [ring_bias_tracks [ring_bias_spans $lower_list]] lower_count lower_track
-    puts "ring_bias: $upper_count upper and $lower_count lower tracks"
+    foreach {net riser_x} $risers {lappend main_list [list $net $riser_x]}
+    foreach pin $ota_pins {lappend main_list [lrange $pin 0 1]}
+    lappend main_list [list vss $ota_ground]
+    set gate_list {}
+    foreach pin [concat $gate_pins $column_pins] {lappend gate_list [lrange $pin 0 1]}
+    lassign [ring_bias_tracks [ring_bias_spans $main_list] {vss vbn}] main_count main_track
+    lassign [ring_bias_tracks [ring_bias_spans $gate_list]] gate_count gate_track
+    puts "ring_bias: $main_count main and $gate_count gate tracks"
 
     # Set the heights of rows and channels
-    set lower_base 1.7
-    set device_base [expr {$lower_base + ($lower_count - 1) * $pitch + 1.0}]
-    set upper_base [expr {max($device_base + $row_height, $ota_base + $ota_height) + 1.0}]
-    set upper_top [expr {$upper_base + ($upper_count - 1) * $pitch}]
-    set resistor_base [expr {$upper_top + 1.2}]
-    set cap_base [expr {$upper_top + 1.8}]
-    set top_edge 0
-    foreach {name device fold folds nets} $resistors {
-        lassign [dict get $bboxes $name] x1 y1 x2 y2
-        set top_edge [expr {max($top_edge, $resistor_base + $y2 - $y1)}]
-    }
+    set main_base 1.7
+    set main_top [expr {$main_base + ($main_count - 1) * $pitch}]
+    set resistor_base [expr {$main_top + 1.2}]
+    set cap_base [expr {$main_top + 1.8}]
+    set device_base [expr {$main_top + 1.0}]
+    set gate_base [expr {$device_base + $row_height + 1.0}]
+    set gate_top [expr {$gate_base + ($gate_count - 1) * $pitch}]
+    set ota_base [expr {$gate_top + 1.0}]
+    set top_edge [expr {max($resistor_base + $resistor_height, $ota_base + $ota_height)}]
     foreach {name cap_width cap_length top bottom} $capacitors {
         lassign [dict get $bboxes $name] x1 y1 x2 y2
         set top_edge [expr {max($top_edge, $cap_base + $y2 - $y1)}]
     }
     set height [expr {ceil(($top_edge + 1.8) * 10) / 10.0}]
-    set lower_y [dict create]
-    dict for {net track} $lower_track {
-        dict set lower_y $net [expr {$lower_base + $track * $pitch}]
+    set main_y [dict create]
+    dict for {net track} $main_track {
+        dict set main_y $net [expr {$main_base + $track * $pitch}]
     }
-    set upper_y [dict create]
-    dict for {net track} $upper_track {
-        dict set upper_y $net [expr {$upper_top - $track * $pitch}]
+    set gate_y [dict create]
+    dict for {net track} $gate_track {
+        dict set gate_y $net [expr {$gate_base + $track * $pitch}]
     }
 
-    # Place the device cells
+    # Place the cells
     foreach {name device fold folds nets} $resistors {
         lassign [dict get $bboxes $name] x1 y1 x2 y2
         ring_bias_place ring_bias_$name [dict get $bboxes $name] \
@@ -392,76 +365,83 @@ proc draw_ring_bias {} {
         ring_bias_place ring_bias_$name [dict get $bboxes $name] \
             [dict get $cap_origin $name] [expr {$cap_base - $y1}]
     }
-    box 0um [format %.3fum $ota_base] 0um [format %.3fum $ota_base]
+    box [format %.3fum $ota_left] [format %.3fum $ota_base] [format %.3fum $ota_left] [format %.3fum $ota_base]
     getcell ring_ota child 0 0
     puts "ring_bias: wiring"
 
-    # Draw the upper tracks
-    foreach span [ring_bias_spans $upper_list] {
+    # Draw the tracks
+    foreach span [ring_bias_spans $main_list] {
         lassign $span net left right
-        set y [dict get $upper_y $net]
+        set y [dict get $main_y $net]
         ring_bias_paint metal2 [expr {$left - 0.2}] [expr {$y - 0.15}] [expr {$right + 0.2}] [expr {$y + 0.15}]
     }
-    foreach span [ring_bias_spans $lower_list] {
+    foreach span [ring_bias_spans $gate_list] {
         lassign $span net left right
-        set y [dict get $lower_y $net]
+        set y [dict get $gate_y $net]
         ring_bias_paint metal2 [expr {$left - 0.2}] [expr {$y - 0.15}] [expr {$right + 0.2}] [expr {$y + 0.15}]
     }
 
-    # Connect resistor heads through a local interconnect tail
-    foreach pin $resistor_pins {
-        lassign $pin net x name local_y
-        set y [expr {$resistor_base + $local_y}]
-        ring_bias_paint locali [expr {$x - 0.175}] [expr {$y - 0.55}] [expr {$x + 0.175}] $y
-        ring_bias_paint viali [expr {$x - 0.085}] [expr {$y - 0.4}] [expr {$x + 0.085}] [expr {$y - 0.23}]
-        ring_bias_stub $x [expr {$y - 0.3}] [dict get $upper_y $net]
-    }
-
-    # Connect drains and sources upwards
-    foreach pin $strip_pins {
-        lassign $pin net x name local_y ring_edge
-        set y [expr {$device_base + $local_y}]
-        if {$ring_edge ne ""} {
+    # Connect resistor heads, drains, sources and the pfet wells down
+    foreach pin $main_pins {
+        lassign $pin net x kind local_y ring_edge
+        set track [dict get $main_y $net]
+        if {$kind eq "resistor"} {
+            set y [expr {$resistor_base + $local_y}]
+            ring_bias_paint locali [expr {$x - 0.175}] [expr {$y - 0.55}] [expr {$x + 0.175}] $y
+            ring_bias_paint viali [expr {$x - 0.085}] [expr {$y - 0.4}] [expr {$x + 0.085}] [expr {$y - 0.23}]
+            set y [expr {$y - 0.3}]
+        } elseif {$kind eq "ring"} {
+            set y [expr {$device_base + $local_y}]
             ring_bias_paint locali [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$ring_edge + 0.05}] [expr {$y + 0.17}]
             ring_bias_paint viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        } else {
+            set y [expr {$device_base + $local_y + 0.1}]
         }
-        ring_bias_stub $x [expr {$y - 0.1}] [dict get $upper_y $net]
+        ring_bias_stub $x $y $track
+        if {$net eq "vss"} {ring_bias_stub $x 0.5 $track}
     }
 
-    # Connect gates downwards
+    # Connect gates up
     foreach pin $gate_pins {
         lassign $pin net x name local_y low high
         set y [expr {$device_base + $local_y}]
         ring_bias_paint metal1 [expr {$low - 0.13}] [expr {$y - 0.13}] [expr {$high + 0.13}] [expr {$y + 0.13}]
-        ring_bias_stub $x [expr {$y - 0.03}] [dict get $lower_y $net]
+        ring_bias_stub $x [expr {$y + 0.03}] [dict get $gate_y $net]
     }
 
     # Join the channels
     foreach pin $column_pins {
         lassign $pin net x
-        ring_bias_stub $x [dict get $lower_y $net] [dict get $upper_y $net]
-        ring_bias_via1 $x [dict get $lower_y $net]
+        ring_bias_stub $x [dict get $gate_y $net] [dict get $main_y $net]
+        ring_bias_via1 $x [dict get $gate_y $net]
     }
-    ring_bias_stub $vss_column 0.5 [dict get $upper_y vss]
 
     # Connect the amplifier
     foreach pin $ota_pins {
         lassign $pin net x y1 y2
+        set y1 [expr {$ota_base + $y1}]
+        set y2 [expr {$ota_base + $y2}]
         set y [expr {($y1 + $y2) / 2.0}]
-        ring_bias_paint metal2 [expr {$ota_width - 0.2}] $y1 [expr {$x + 0.25}] $y2
+        ring_bias_paint metal2 [expr {$ota_right - 0.2}] $y1 [expr {$x + 0.25}] $y2
         ring_bias_via1 $x $y
-        ring_bias_stub $x $y [dict get $upper_y $net]
+        ring_bias_stub $x $y [dict get $main_y $net]
     }
+    lassign [dict get $::leaf_pins(ring_ota) vss] layer px1 py1 px2 py2
+    ring_bias_stub $ota_ground [expr {$ota_base + ($py1 + $py2) / 2.0}] [dict get $main_y vss]
+    ring_bias_stub $ota_ground 0.5 [dict get $main_y vss]
     lassign [dict get $::leaf_pins(ring_ota) vdd] layer px1 py1 px2 py2
-    ring_bias_stub 0.6 [expr {$ota_base + ($py1 + $py2) / 2.0}] [dict get $upper_y vdd]
+    set ota_supply [expr {$ota_left + 1.0}]
+    ring_bias_paint metal1 [expr {$ota_supply - 0.13}] [expr {$ota_base + $py1}] \
+        [expr {$ota_supply + 0.13}] [expr {$height - 0.5}]
 
     # Drop capacitor plates to their tracks
     foreach pin $cap_drops {
         lassign $pin net x name kind
-        set y [dict get $upper_y $net]
+        set y [dict get $main_y $net]
         if {$kind eq "plate"} {
             ring_bias_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$cap_base + 0.5}]
             ring_bias_via2 $x $y
+            if {$net eq "vss"} {ring_bias_stub $x 0.5 $y}
         } else {
             ring_bias_paint metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$cap_base + 1.0}]
             ring_bias_via3 $x $y
@@ -472,17 +452,16 @@ proc draw_ring_bias {} {
 
     # Supply rails, the ground rail over a substrate tap
     ring_bias_paint metal1 0 0 $width 1.0
-    set tap_left [expr {$ota_width + 0.3}]
-    ring_bias_paint psubdiff $tap_left 0.2 [expr {$width - 0.3}] 0.8
-    ring_bias_paint psubdiffcont [expr {$tap_left + 0.15}] 0.415 [expr {$width - 0.45}] 0.585
-    ring_bias_paint locali [expr {$tap_left + 0.1}] 0.33 [expr {$width - 0.4}] 0.67
-    ring_bias_paint viali [expr {$tap_left + 0.2}] 0.415 [expr {$width - 0.5}] 0.585
+    ring_bias_paint psubdiff 0.3 0.2 [expr {$width - 0.3}] 0.8
+    ring_bias_paint psubdiffcont 0.45 0.415 [expr {$width - 0.45}] 0.585
+    ring_bias_paint locali 0.4 0.33 [expr {$width - 0.4}] 0.67
+    ring_bias_paint viali 0.5 0.415 [expr {$width - 0.5}] 0.585
     ring_bias_paint metal1 0 [expr {$height - 1.0}] $width $height
 
     # Run the risers up, vbn and vlow onto metal2 across the supply rail
     set pins [dict create]
     foreach {net x} $risers {
-        set y [dict get $upper_y $net]
+        set y [dict get $main_y $net]
         if {$net eq "vdd"} {
             ring_bias_stub $x [expr {$height - 0.5}] $y
         } else {
