@@ -158,18 +158,18 @@ proc draw_ring_bias {} {
 
     # Transistors, gate contacts at the top only
     set transistors {
-        xm1  sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.15 nf 1} vdd {s x}
         xm2  sky130_fd_pr__nfet_01v8 {w 4 l 0.3 nf 1} vbn {vss s}
-        xm4  sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 2} ndf {vss x vss}
-        xm3  sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 2} nd {vss nd vss}
-        xm10 sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.15 nf 1} start {nd ndf}
-        xm11 sky130_fd_pr__pfet_01v8_lvt {w 1 l 0.35 nf 1} startb {nd ndf}
-        xm9  sky130_fd_pr__nfet_01v8_lvt {w 2 l 0.15 nf 1} start {ftap vlow}
-        xm8  sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1} start {vss fb}
         xm5  sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1} vbn {vss start}
+        xm1  sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.15 nf 1} vdd {s x}
         xm12 sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1} startb {vss start}
         xm7  sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1} start {vss startb}
         xm6  sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1} start {vdd startb}
+        xm8  sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1} start {vss fb}
+        xm9  sky130_fd_pr__nfet_01v8_lvt {w 2 l 0.15 nf 1} start {ftap vlow}
+        xm10 sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.15 nf 1} start {nd ndf}
+        xm11 sky130_fd_pr__pfet_01v8_lvt {w 1 l 0.35 nf 1} startb {nd ndf}
+        xm3  sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 2} nd {vss nd vss}
+        xm4  sky130_fd_pr__nfet_01v8 {w 0.42 l 1 nf 2} ndf {vss x vss}
     }
 
     # Capacitors, top plate net first
@@ -207,30 +207,26 @@ proc draw_ring_bias {} {
     ring_bias_clear ring_bias
     puts "ring_bias: placing devices"
 
-    # Place resistors in a row, heads down
-    set main_pins {}
-    set resistor_origin {}
-    set x 3.2
-    foreach {name device fold folds nets} $resistors {
-        lassign [dict get $bboxes $name] x1 y1 x2 y2
-        set origin [expr {$x - $x1}]
-        dict set resistor_origin $name $origin
-        set heads [lsort -real -index 0 [ring_bias_rects ring_bias_$name xpolycontact]]
-        foreach head $heads net $nets {
-            lassign $head hx1 hy1 hx2 hy2
-            lappend main_pins [list $net [expr {$origin + ($hx1 + $hx2) / 2.0}] resistor [expr {$hy1 - $y1}]]
-        }
-        set x [expr {$x + $x2 - $x1 + 1.4}]
+    # Give each gate net that also needs the main channel a column, vbn first and vdd last
+    set main_nets {vdd vbn vlow}
+    foreach {name device fold folds nets} $resistors {lappend main_nets {*}$nets}
+    foreach {name device params gate strips} $transistors {lappend main_nets {*}$strips}
+    foreach {name cap_width cap_length top bottom} $capacitors {lappend main_nets $top $bottom}
+    set gate_nets {vbn}
+    foreach {name device params gate strips} $transistors {
+        if {$gate ni $gate_nets && $gate in $main_nets} {lappend gate_nets $gate}
     }
-    set resistor_height 0
-    foreach {name device fold folds nets} $resistors {
-        lassign [dict get $bboxes $name] x1 y1 x2 y2
-        set resistor_height [expr {max($resistor_height, $y2 - $y1)}]
+    set gate_nets [concat [lsearch -all -inline -not $gate_nets vdd] vdd]
+    set main_pins {}
+    set column_pins {}
+    set x 3.6
+    foreach net $gate_nets {
+        lappend column_pins [list $net $x]
+        set x [expr {$x + 0.8}]
     }
 
-    # Place transistors in a row beside them, sources and drains down, gates up
-    set x [expr {$x + 0.2}]
-    set group_left $x
+    # Place transistors in a row, sources and drains down, gates up
+    set x [expr {$x + 0.4}]
     set gate_pins {}
     set transistor_origin {}
     set row_height 0
@@ -259,23 +255,10 @@ proc draw_ring_bias {} {
         set x [expr {$x + $x2 - $x1 + 1.2}]
     }
 
-    # Give each gate net that also needs the main channel a column
-    set main_nets [lmap pin $main_pins {lindex $pin 0}]
-    foreach {name cap_width cap_length top bottom} $capacitors {lappend main_nets $top $bottom}
-    set main_nets [lsort -unique [concat $main_nets vdd vbn vlow]]
-    set gate_nets [lsort -unique [lmap pin $gate_pins {lindex $pin 0}]]
-    set column_pins {}
-    foreach net $gate_nets {
-        if {$net ni $main_nets} continue
-        lappend column_pins [list $net $x]
-        set x [expr {$x + 0.8}]
-    }
-
     # Keep a column for the amplifier's ground and leave room for its pins
     set ota_ground $x
     set ota_left [expr {$x + 0.6 - $ota_width}]
     set ota_right [expr {$ota_left + $ota_width}]
-    set right_edge [expr {$ota_right + 3.0}]
 
     # Take the amplifier's pins down beside its right edge, the highest one farthest out
     set ota_nets {inp x inn vlow out vbn}
@@ -288,6 +271,27 @@ proc draw_ring_bias {} {
         lassign [dict get $::leaf_pins(ring_ota) $port] layer px1 py1 px2 py2
         lappend ota_pins [list [dict get $ota_nets $port] [expr {$ota_right + $offset}] $py1 $py2]
         set offset [expr {$offset + 0.8}]
+    }
+
+    # Place resistors in a row, heads down
+    set resistor_origin {}
+    set x [expr {$ota_right + 3.2}]
+    foreach {name device fold folds nets} $resistors {
+        lassign [dict get $bboxes $name] x1 y1 x2 y2
+        set origin [expr {$x - $x1}]
+        dict set resistor_origin $name $origin
+        set heads [lsort -real -index 0 [ring_bias_rects ring_bias_$name xpolycontact]]
+        foreach head $heads net $nets {
+            lassign $head hx1 hy1 hx2 hy2
+            lappend main_pins [list $net [expr {$origin + ($hx1 + $hx2) / 2.0}] resistor [expr {$hy1 - $y1}]]
+        }
+        set x [expr {$x + $x2 - $x1 + 1.4}]
+    }
+    set right_edge [expr {$x - 1.4}]
+    set resistor_height 0
+    foreach {name device fold folds nets} $resistors {
+        lassign [dict get $bboxes $name] x1 y1 x2 y2
+        set resistor_height [expr {max($resistor_height, $y2 - $y1)}]
     }
 
     # Place capacitors in a row above
@@ -306,9 +310,9 @@ proc draw_ring_bias {} {
     set width [expr {ceil(($right_edge + 0.5) * 10) / 10.0}]
 
     # Risers to the top edge
-    set risers {vdd 0.6 vbn 1.4 vlow 2.2}
+    set risers {vbn 0.6 vlow 1.6 vdd 2.6}
 
-    # Assign tracks, vss and vbn nearest the ground rail
+    # Assign tracks, vbn between the ground rail and the vss track
     set main_list {}
     foreach pin [concat $main_pins $column_pins] {lappend main_list [lrange $pin 0 1]}
     foreach pin $cap_drops {
@@ -321,8 +325,8 @@ proc draw_ring_bias {} {
     lappend main_list [list vss $ota_ground]
     set gate_list {}
     foreach pin [concat $gate_pins $column_pins] {lappend gate_list [lrange $pin 0 1]}
-    lassign [ring_bias_tracks [ring_bias_spans $main_list] {vss vbn}] main_count main_track
-    lassign [ring_bias_tracks [ring_bias_spans $gate_list]] gate_count gate_track
+    lassign [ring_bias_tracks [ring_bias_spans $main_list] {vbn vss}] main_count main_track
+    lassign [ring_bias_tracks [ring_bias_spans $gate_list] {vbn}] gate_count gate_track
     puts "ring_bias: $main_count main and $gate_count gate tracks"
 
     # Set the heights of rows and channels
