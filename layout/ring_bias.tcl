@@ -25,8 +25,13 @@ proc ring_bias_round {values} {
     return [lmap value $values {expr {round($value * 1000) / 1000.0}}]
 }
 
+# Snap a coordinate to the 5 nm grid
+proc ring_bias_um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
 proc ring_bias_paint {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    box [ring_bias_um $x1] [ring_bias_um $y1] [ring_bias_um $x2] [ring_bias_um $y2]
     paint $layer
 }
 
@@ -47,9 +52,12 @@ proc ring_bias_device {cell device params} {
     select top cell
     set bbox [lmap value [box values] {expr {$value * 0.005}}]
     set anchor [lrange $bbox 0 1]
-    set fixed [property FIXED_BBOX]
-    if {$fixed ne ""} {
-        set anchor [lmap value [lrange $fixed 0 1] {expr {$value * 0.005}}]
+    set handle [open $cell.mag r]
+    set text [read $handle]
+    close $handle
+    if {[regexp {FIXED_BBOX (-?\d+) (-?\d+)} $text match fixed_x fixed_y]} {
+        set unit [expr {[regexp {magscale 1 2} $text] ? 0.005 : 0.01}]
+        set anchor [list [expr {$fixed_x * $unit}] [expr {$fixed_y * $unit}]]
     }
     return [concat $bbox $anchor]
 }
@@ -58,8 +66,8 @@ proc ring_bias_device {cell device params} {
 # getcell aligns a cell's fixed bounding box, not its drawn one, to the box corner.
 proc ring_bias_place {cell bbox x y} {
     lassign $bbox x1 y1 x2 y2 anchor_x anchor_y
-    set left [format %.3fum [expr {$x + $anchor_x}]]
-    set bottom [format %.3fum [expr {$y + $anchor_y}]]
+    set left [ring_bias_um [expr {$x + $anchor_x}]]
+    set bottom [ring_bias_um [expr {$y + $anchor_y}]]
     box $left $bottom $left $bottom
     getcell $cell
 }
@@ -140,7 +148,9 @@ proc draw_ring_bias {} {
     set pitch 0.7
 
     # Resistors, snaked with both heads at the bottom
-    # Fold lengths are set so that Magic's extracted l, which counts each bend, matches the schematic.
+    # Fold lengths are set so that the l Magic extracts from the flattened GDS, which counts the bends,
+    # is within 0.25 % of the schematic. The two-fold units come out 0.24 % long, the nearest a 10 nm
+    # step allows, because fold lengths off that step extract several percent wrong.
     set xhigh sky130_fd_pr__res_xhigh_po_0p35
     set resistors {
         xr5  sky130_fd_pr__res_high_po_0p69 19.86 2 {vdd x}
@@ -190,6 +200,7 @@ proc draw_ring_bias {} {
         dict set bboxes $name [ring_bias_device ring_bias_$name $device \
             [list l $fold nx $folds snake 1 guard 0]]
     }
+    # Give each pfet an n-tap ring of its own, and leave the nfets to the tap under the ground rail
     foreach {name device params gate strips} $transistors {
         set guard [string match *pfet* $device]
         dict set bboxes $name [ring_bias_device ring_bias_$name $device \
@@ -369,7 +380,7 @@ proc draw_ring_bias {} {
         ring_bias_place ring_bias_$name [dict get $bboxes $name] \
             [dict get $cap_origin $name] [expr {$cap_base - $y1}]
     }
-    box [format %.3fum $ota_left] [format %.3fum $ota_base] [format %.3fum $ota_left] [format %.3fum $ota_base]
+    box [ring_bias_um $ota_left] [ring_bias_um $ota_base] [ring_bias_um $ota_left] [ring_bias_um $ota_base]
     getcell ring_ota child 0 0
     puts "ring_bias: wiring"
 
@@ -483,7 +494,7 @@ proc draw_ring_bias {} {
     set index 1
     foreach net {vbn vlow vdd vss} {
         lassign [dict get $pins $net] layer x1 y1 x2 y2
-        box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+        box [ring_bias_um $x1] [ring_bias_um $y1] [ring_bias_um $x2] [ring_bias_um $y2]
         label $net c $layer
         port make $index
         incr index
