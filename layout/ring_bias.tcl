@@ -349,12 +349,13 @@ proc draw_ring_bias {} {
     set gate_base [expr {$device_base + $row_height + 1.0}]
     set gate_top [expr {$gate_base + ($gate_count - 1) * $pitch}]
     set ota_base [expr {$gate_top + 1.0}]
-    set top_edge [expr {max($resistor_base + $resistor_height, $ota_base + $ota_height)}]
+    # Let the supply rail run over the capacitors and resistors, clear of the amplifier's own metal1
+    set top_edge [expr {max($resistor_base + $resistor_height, $ota_base + $ota_height + 2.2)}]
     foreach {name cap_width cap_length top bottom} $capacitors {
         lassign [dict get $bboxes $name] x1 y1 x2 y2
         set top_edge [expr {max($top_edge, $cap_base + $y2 - $y1)}]
     }
-    set height [expr {ceil(($top_edge + 1.8) * 10) / 10.0}]
+    set height [expr {ceil(($top_edge + 0.2) * 10) / 10.0}]
     set main_y [dict create]
     dict for {net track} $main_track {
         dict set main_y $net [expr {$main_base + $track * $pitch}]
@@ -487,7 +488,7 @@ proc draw_ring_bias {} {
             dict set pins $net [concat metal2 [ring_bias_round [list [expr {$x - 0.15}] [expr {$height - 0.5}] [expr {$x + 0.15}] $height]]]
         }
     }
-    dict set pins vdd [list metal1 0 [expr {$height - 1.0}] $width $height]
+    dict set pins vdd [concat metal1 [ring_bias_round [list 0 [expr {$height - 1.0}] $width $height]]]
     dict set pins vss [list metal1 0 0 $width 1.0]
 
     # Label the ports in schematic order
