@@ -349,6 +349,7 @@ proc draw_ring_bias {} {
     set gate_base [expr {$device_base + $row_height + 1.0}]
     set gate_top [expr {$gate_base + ($gate_count - 1) * $pitch}]
     set ota_base [expr {$gate_top + 1.0}]
+
     # Let the supply rail run over the capacitors and resistors, clear of the amplifier's own metal1
     set top_edge [expr {max($resistor_base + $resistor_height, $ota_base + $ota_height + 2.2)}]
     foreach {name cap_width cap_length top bottom} $capacitors {
