@@ -115,10 +115,17 @@ proc ring_inject::place {cell x y {orientation ""}} {
     }
 }
 
-# Drop a via1 with its metal1 landing
-proc ring_inject::via1 {x y} {
-    paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    paint_box metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+# Drop a via1 with its landings, stretched along a vertical or horizontal wire
+proc ring_inject::via1 {x y {along vertical}} {
+    if {$along eq "vertical"} {
+        set half_x 0.13
+        set half_y 0.16
+    } else {
+        set half_x 0.16
+        set half_y 0.13
+    }
+    paint_box metal1 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    paint_box metal2 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
     paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -231,7 +238,7 @@ proc draw_ring_inject {} {
     ring_inject::make_device ring_inject_series sky130_fd_pr__res_high_po_5p73 {l 2.1 nx 1 guard 0}
     ring_inject::make_device ring_inject_divider sky130_fd_pr__res_high_po_0p35 {l 7.5 nx 10 guard 0}
     ring_inject::make_device ring_inject_cap sky130_fd_pr__cap_mim_m3_1 {w 5 l 5}
-    ring_inject::make_device ring_inject_xm10 sky130_fd_pr__pfet_01v8_lvt {w 8 l 0.35 nf 4 guard 1 topc 1 botc 0}
+    ring_inject::make_device ring_inject_xm10 sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 nf 8 guard 1 topc 1 botc 0}
     ring_inject::make_device ring_inject_xm9 sky130_fd_pr__nfet_01v8_lvt {w 3 l 0.15 nf 1 guard 1 topc 1 botc 0}
     ring_inject::make_device ring_inject_xm6 sky130_fd_pr__nfet_01v8 {w 3.5 l 0.15 nf 6 guard 1}
     ring_inject::make_device ring_inject_xm4 sky130_fd_pr__nfet_01v8 {w 3.5 l 0.15 nf 4 guard 1}
@@ -250,54 +257,69 @@ proc draw_ring_inject {} {
     ring_inject::clear_cell
     puts "ring_inject: placing devices"
 
-    # Floorplan positions
-    set height 27.4
-    set rail 0.5
-    set switch_y 10.0
-    set series_x 3.8
-    set upper_series_y 13.7
-    set lower_series_y 6.3
-    set switch_p_x 10.2
-    set switch_n_x 13.75
-    set divider_x 10.4
-    set divider_y 21.9
-    set cap_y 23.9
-    set nw_cap_x 4.6
-    set pw_cap_x 12.7
+    # Take op and on at the delay cell's output heights
+    set op_y 5.89
+    set on_y 9.0
+    if {[info exists ::leaf_pins(ring_cell)]} {
+        lassign [dict get $::leaf_pins(ring_cell) outp] layer x1 y1 x2 y2
+        set op_y [ring_inject::snap [expr {($y1 + $y2) / 2.0}]]
+        lassign [dict get $::leaf_pins(ring_cell) outn] layer x1 y1 x2 y2
+        set on_y [ring_inject::snap [expr {($y1 + $y2) / 2.0}]]
+    }
+    if {$op_y < 1.2 || $op_y > 6.4 || $on_y < 8.6 || $on_y > 13.8} {
+        error "ring_inject: output heights $op_y and $on_y miss the series poly heads"
+    }
+    puts "ring_inject: op at $op_y um, on at $on_y um"
 
-    # Place the series poly and the switch
-    ring_inject::place ring_inject_series $series_x $upper_series_y 90
+    # Floorplan positions
+    set height 15.0
+    set rail 0.5
+    set series_x 3.8
+    set lower_series_y 3.8
+    set upper_series_y 11.2
+    set switch_y 7.5
+    set switch_p_x 11.4
+    set switch_n_x 17.5
+    set divider_x 27.95
+    set divider_y 7.5
+    set nw_cap_x 26.95
+    set nw_cap_y 11.7
+    set pw_cap_x 29.3
+    set pw_cap_y 3.3
+    set nmos_y 3.4
+    set pmos_y 11.5
+    set nw_track_y 12.5
+    set pw_track_y 3.0
+    set injn_y $switch_y
+    set driver_injb_y 8.2
+
+    # Place the series poly, op side below, and the switch
     ring_inject::place ring_inject_series $series_x $lower_series_y 90
+    ring_inject::place ring_inject_series $series_x $upper_series_y 90
     ring_inject::place ring_inject_xm10 $switch_p_x $switch_y
-    ring_inject::place ring_inject_xm9 $switch_n_x $switch_y
+    ring_inject::place ring_inject_xm9 $switch_n_x $switch_y 90
 
     # Paint the deep n-well, its n-well ring and the isolated p-well
-    # The deep n-well stays at least 4.5 um inside the left, top and bottom edges, so that
-    # a neighbour's n-well (nwell.7) and the second copy of this cell (dnwell.3) keep clear.
+    # The deep n-well stays 4.5 um inside the left, top and bottom edges, so that a
+    # neighbour's n-well (nwell.7) and the second copy of this cell (dnwell.3) keep clear.
     set deep_left 8.0
-    set deep_right 16.13
-    set deep_bottom 5.0
-    set deep_top 15.0
-    set hole_left [expr {$switch_p_x + 2.2}]
-    set hole_right [expr {$deep_right - 1.03}]
-    set hole_bottom [expr {$deep_bottom + 1.03}]
-    set hole_top [expr {$deep_top - 1.03}]
+    set deep_right 21.18
+    set deep_bottom 4.5
+    set deep_top 10.5
     ring_inject::paint_box dnwell $deep_left $deep_bottom $deep_right $deep_top
     ring_inject::paint_box nwell [expr {$deep_left - 0.4}] [expr {$deep_bottom - 0.4}] \
         [expr {$deep_right + 0.4}] [expr {$deep_top + 0.4}]
-    ring_inject::paint_box pwell $hole_left $hole_bottom $hole_right $hole_top
+    ring_inject::paint_box pwell [expr {$switch_p_x + 3.45}] [expr {$deep_bottom + 1.03}] \
+        [expr {$deep_right - 1.03}] [expr {$deep_top - 1.03}]
 
     # Place the divider and the two well caps
+    # The nw cap is mirrored so that its top plate leaves towards the divider's nw end.
     ring_inject::place ring_inject_divider $divider_x $divider_y 90
-    ring_inject::place ring_inject_cap $nw_cap_x $cap_y
-    ring_inject::place ring_inject_cap $pw_cap_x $cap_y
+    ring_inject::place ring_inject_cap $nw_cap_x $nw_cap_y h
+    ring_inject::place ring_inject_cap $pw_cap_x $pw_cap_y
 
     # Place the driver columns, left to right XM7/XM8, XM12/XM11, XM1/XM4 and XM3/XM6
-    # The first column starts 4.5 um right of the deep n-well, the spacing that an n-well
-    # on another net needs from it (nwell.7).
-    set nmos_y 3.5
-    set pmos_y 23.8
-    set column_x 20.9
+    set column_x 35.0
     set column_pairs {{xm7 xm8 center} {xm12 xm11 center} {xm1 xm4 last} {xm3 xm6 last}}
     foreach pair $column_pairs {
         lassign $pair upper lower align
@@ -322,10 +344,6 @@ proc draw_ring_inject {} {
         set column_x [ring_inject::snap [expr {$anchor + $right_extent}]]
     }
     set width [ring_inject::snap [expr {$column_x + 0.6}]]
-    set place_x(xm10) $switch_p_x
-    set place_y(xm10) $switch_y
-    set place_x(xm9) $switch_n_x
-    set place_y(xm9) $switch_y
 
     # Cover the driver p-channel devices with one n-well
     set well_bottom 1e9
@@ -337,7 +355,7 @@ proc draw_ring_inject {} {
         }
     }
     set driver_left [expr {$place_x(xm7) + [lindex [dict get $shape(xm7) well] 0]}]
-    ring_inject::paint_box nwell $driver_left $well_bottom [expr {$column_x}] $well_top
+    ring_inject::paint_box nwell $driver_left $well_bottom $column_x $well_top
 
     puts "ring_inject: wiring supplies"
 
@@ -345,7 +363,7 @@ proc draw_ring_inject {} {
     ring_inject::paint_box metal1 0 0 $width $rail
     ring_inject::paint_box metal1 0 [expr {$height - $rail}] $width $height
 
-    # Tie every guard ring to its supply
+    # Tie every driver guard ring to its supply
     foreach name {xm8 xm11 xm4 xm6} {
         ring_inject::tie_guard $shape($name) $place_x($name) $place_y($name) bottom 0.25
     }
@@ -353,7 +371,7 @@ proc draw_ring_inject {} {
         ring_inject::tie_guard $shape($name) $place_x($name) $place_y($name) top [expr {$height - 0.25}]
     }
 
-    # Strap the driver columns
+    # Strap the driver sources to the rails
     foreach name {xm8 xm11 xm4 xm6 xm7 xm12 xm1 xm3} {
         set strap($name) [ring_inject::strap_columns $shape($name) $place_x($name) $place_y($name)]
     }
@@ -433,7 +451,7 @@ proc draw_ring_inject {} {
     }
 
     # Close the gates of the multi-finger pairs with a bar on their right
-    foreach pair {{xm4 xm1 inj 12.0} {xm6 xm3 q4 10.0}} {
+    foreach pair {{xm4 xm1 inj 7.0} {xm6 xm3 q4 7.8}} {
         lassign $pair lower upper net pin_y
         set bar_x [expr {[lindex [dict get $strap($lower) positions] end] + 0.39}]
         set lower_straps [ring_inject::gate_straps $shape($lower) $place_x($lower) $nmos_y $bar_x]
@@ -453,52 +471,65 @@ proc draw_ring_inject {} {
     puts "ring_inject: wiring the switch"
 
     # Strap a on the even switch columns and b on the odd ones
-    set a_y 11.1
-    set b_y 8.8
+    set a_y [expr {$switch_y - 1.5}]
+    set b_y [expr {$switch_y + 1.5}]
     set switch_columns {}
     foreach column [dict get $shape(xm10) columns] {
         lappend switch_columns [expr {$switch_p_x + [lindex $column 0]}]
     }
-    set xm9_columns {}
-    foreach column [dict get $shape(xm9) columns] {
-        lappend xm9_columns [expr {$switch_n_x + [lindex $column 0]}]
-    }
+    set a_drop_x [expr {$switch_n_x - 1.1}]
+    set b_drop_x [expr {$switch_n_x + 0.5}]
     set series_inner_x [expr {$series_x + 2.9}]
     set series_outer_x [expr {$series_x - 2.7}]
-    ring_inject::column_line $switch_columns 0 $a_y $series_inner_x [lindex $xm9_columns 0]
-    ring_inject::column_line $switch_columns 1 $b_y $series_inner_x [lindex $xm9_columns 1]
-    ring_inject::via1 [lindex $xm9_columns 0] $a_y
-    ring_inject::via1 [lindex $xm9_columns 1] $b_y
+    ring_inject::column_line $switch_columns 0 $a_y $series_inner_x $a_drop_x
+    ring_inject::column_line $switch_columns 1 $b_y $series_inner_x $b_drop_x
     ring_inject::via1 $series_inner_x $a_y
     ring_inject::via1 $series_inner_x $b_y
 
+    # Drop a and b onto the bars of the turned XM9
+    set xm9_columns [dict get $shape(xm9) columns]
+    set b_bar_y [expr {$switch_y - [lindex $xm9_columns 0 0]}]
+    set a_bar_y [expr {$switch_y - [lindex $xm9_columns 1 0]}]
+    ring_inject::paint_box metal2 [expr {$a_drop_x - 0.13}] [expr {$a_y - 0.13}] \
+        [expr {$a_drop_x + 0.13}] [expr {$a_bar_y + 0.13}]
+    ring_inject::via1 $a_drop_x $a_bar_y horizontal
+    ring_inject::paint_box metal2 [expr {$b_drop_x - 0.13}] [expr {$b_bar_y - 0.13}] \
+        [expr {$b_drop_x + 0.13}] [expr {$b_y + 0.13}]
+    ring_inject::via1 $b_drop_x $b_bar_y horizontal
+
     # Bring op and on to the left edge
-    ring_inject::via1 $series_outer_x $upper_series_y
-    ring_inject::via1 $series_outer_x $lower_series_y
-    ring_inject::paint_box metal2 0 [expr {$upper_series_y - 0.13}] $series_outer_x [expr {$upper_series_y + 0.13}]
-    ring_inject::paint_box metal2 0 [expr {$lower_series_y - 0.13}] $series_outer_x [expr {$lower_series_y + 0.13}]
-    set pin(op) [list metal2 0 [expr {$upper_series_y - 0.13}] 0.4 [expr {$upper_series_y + 0.13}]]
-    set pin(on) [list metal2 0 [expr {$lower_series_y - 0.13}] 0.4 [expr {$lower_series_y + 0.13}]]
+    ring_inject::via1 $series_outer_x $op_y
+    ring_inject::via1 $series_outer_x $on_y
+    ring_inject::paint_box metal2 0 [expr {$op_y - 0.13}] $series_outer_x [expr {$op_y + 0.13}]
+    ring_inject::paint_box metal2 0 [expr {$on_y - 0.13}] $series_outer_x [expr {$on_y + 0.13}]
+    set pin(op) [list metal2 0 [expr {$op_y - 0.13}] 0.4 [expr {$op_y + 0.13}]]
+    set pin(on) [list metal2 0 [expr {$on_y - 0.13}] 0.4 [expr {$on_y + 0.13}]]
 
     # Strap the switch gate and run injb to the driver
     set gate_pads [lsort -real -index 0 [dict get $shape(xm10) top_pads]]
     set injb_low [expr {$switch_y + [lindex $gate_pads 0 1] - 0.03}]
     set injb_high [expr {$switch_y + [lindex $gate_pads 0 3] + 0.03}]
     set injb_y [expr {($injb_low + $injb_high) / 2.0}]
+    set injb_via_x 20.9
+    set injb_jog_x 34.6
     ring_inject::paint_box metal1 [expr {$switch_p_x + [lindex $gate_pads 0 0] - 0.06}] $injb_low \
-        [expr {$injb_link_x + 0.13}] $injb_high
-    ring_inject::via1 $injb_link_x $injb_y
+        [expr {$injb_via_x + 0.13}] $injb_high
+    ring_inject::via1 $injb_via_x $injb_y horizontal
+    ring_inject::paint_box metal2 $injb_via_x [expr {$injb_y - 0.13}] [expr {$injb_jog_x + 0.13}] [expr {$injb_y + 0.13}]
+    ring_inject::paint_box metal2 [expr {$injb_jog_x - 0.13}] [expr {$driver_injb_y - 0.13}] \
+        [expr {$injb_jog_x + 0.13}] [expr {$injb_y + 0.13}]
+    ring_inject::via1 $injb_jog_x $driver_injb_y
+    ring_inject::paint_box metal1 $injb_jog_x [expr {$driver_injb_y - 0.115}] \
+        [expr {$injb_link_x + 0.13}] [expr {$driver_injb_y + 0.115}]
+    ring_inject::via1 $injb_link_x $driver_injb_y
 
-    # Run injn from the driver down to the n-channel switch gate
-    set xm9_pad [lindex [dict get $shape(xm9) top_pads] 0]
-    set injn_drop_y 12.5
-    ring_inject::paint_box metal2 [expr {$switch_n_x - 0.13}] [expr {$injb_y - 0.13}] \
-        $injn_link_x [expr {$injb_y + 0.13}]
-    ring_inject::paint_box metal2 [expr {$switch_n_x - 0.13}] [expr {$injn_drop_y - 0.13}] \
-        [expr {$switch_n_x + 0.13}] [expr {$injb_y + 0.13}]
-    ring_inject::via1 $switch_n_x $injn_drop_y
-    ring_inject::paint_box metal1 [expr {$switch_n_x - 0.07}] [expr {$switch_y + [lindex $xm9_pad 1]}] \
-        [expr {$switch_n_x + 0.07}] $injn_drop_y
+    # Run injn from the n-channel switch gate to the driver
+    lassign [lindex [dict get $shape(xm9) top_pads] 0] pad_left pad_bottom pad_right pad_top
+    set injn_via_x 20.6
+    ring_inject::paint_box metal1 [expr {$switch_n_x + $pad_bottom}] [expr {$injn_y - 0.1}] \
+        [expr {$injn_via_x + 0.16}] [expr {$injn_y + 0.1}]
+    ring_inject::via1 $injn_via_x $injn_y horizontal
+    ring_inject::paint_box metal2 $injn_via_x [expr {$injn_y - 0.13}] $injn_link_x [expr {$injn_y + 0.13}]
 
     puts "ring_inject: wiring the well bias"
 
@@ -511,14 +542,20 @@ proc draw_ring_inject {} {
     for {set tap_y [expr {$tap_low + 0.1}]} {$tap_y + 0.17 < $tap_high - 0.1} {set tap_y [expr {$tap_y + 0.36}]} {
         ring_inject::paint_box mcon [expr {$nw_x - 0.085}] $tap_y [expr {$nw_x + 0.085}] [expr {$tap_y + 0.17}]
     }
+    ring_inject::paint_box metal1 [expr {$nw_x - 0.115}] $tap_low [expr {$nw_x + 0.115}] $nw_track_y
+    ring_inject::via1 $nw_x $nw_track_y
 
-    # Tie the isolated p-well through the XM9 guard ring
+    # Tie the isolated p-well through the lower side of the turned XM9 guard ring
     lassign [dict get $shape(xm9) guard] guard_left guard_bottom guard_right guard_top
-    set pw_x [expr {$switch_n_x + $guard_left + 0.24}]
-    set pw_tap_y [expr {$switch_y + $guard_top - 0.085}]
-    ring_inject::paint_box mcon [expr {$pw_x - 0.085}] [expr {$pw_tap_y - 0.085}] [expr {$pw_x + 0.085}] [expr {$pw_tap_y + 0.085}]
-    ring_inject::paint_box metal1 [expr {$pw_x - 0.21}] [expr {$pw_tap_y - 0.145}] [expr {$pw_x + 0.21}] [expr {$pw_tap_y + 0.145}]
-    ring_inject::via1 $pw_x $pw_tap_y
+    set pw_x [expr {$switch_n_x + 1.0}]
+    set pw_tap_low [expr {$switch_y - $guard_right}]
+    set pw_tap_high [expr {$pw_tap_low + 0.17}]
+    ring_inject::paint_box locali [expr {$pw_x - 0.2}] $pw_tap_low [expr {$pw_x + 0.2}] $pw_tap_high
+    ring_inject::paint_box mcon [expr {$pw_x - 0.085}] $pw_tap_low [expr {$pw_x + 0.085}] $pw_tap_high
+    ring_inject::paint_box metal1 [expr {$pw_x - 0.2}] [expr {$pw_tap_low - 0.06}] \
+        [expr {$pw_x + 0.2}] [expr {$pw_tap_high + 0.06}]
+    ring_inject::paint_box metal1 [expr {$pw_x - 0.115}] $pw_track_y [expr {$pw_x + 0.115}] $pw_tap_high
+    ring_inject::via1 $pw_x $pw_track_y
 
     # Join the divider rows in a snake
     set row_pitch 0.83
@@ -539,60 +576,66 @@ proc draw_ring_inject {} {
     }
 
     # Connect the divider ends to the rails
+    set bottom_row_y [expr {$row_top - 9 * $row_pitch}]
     ring_inject::paint_box metal1 [expr {$head_right_outer - 0.5}] [expr {$row_top - 0.125}] \
         $head_right_outer [expr {$height - $rail}]
-    set bottom_row_y [expr {$row_top - 9 * $row_pitch}]
-    set strap_left 16.0
-    set strap_right 16.6
-    ring_inject::paint_box metal1 [expr {$head_right_outer - 0.5}] [expr {$bottom_row_y - 0.125}] \
-        17.25 [expr {$bottom_row_y + 0.125}]
-    ring_inject::via1 17.05 $bottom_row_y
-    ring_inject::via2 16.3 $bottom_row_y
-    ring_inject::paint_box metal2 16.3 [expr {$bottom_row_y - 0.16}] 17.05 [expr {$bottom_row_y + 0.16}]
+    ring_inject::paint_box metal1 [expr {$head_right_outer - 0.5}] $rail \
+        $head_right_outer [expr {$bottom_row_y + 0.125}]
 
-    # Take the pw cap's bottom plate down to vss in metal3
-    set cap_bottom [expr {$cap_y - 2.7}]
-    ring_inject::paint_box metal3 $strap_left 0 $strap_right [expr {$cap_bottom + 0.5}]
-    ring_inject::via2 16.3 0.25
-    ring_inject::via1 16.8 0.25
-    ring_inject::paint_box metal2 16.3 0.09 16.8 0.41
+    # Connect the cap bottom plates to the rails
+    ring_inject::paint_box metal3 [expr {$nw_cap_x + 0.05}] [expr {$nw_cap_y + 2.6}] \
+        [expr {$nw_cap_x + 0.65}] [expr {$height - 0.05}]
+    ring_inject::via2 [expr {$nw_cap_x + 0.35}] [expr {$height - 0.3}]
+    ring_inject::via1 [expr {$nw_cap_x + 0.95}] [expr {$height - 0.25}]
+    ring_inject::paint_box metal2 [expr {$nw_cap_x + 0.35}] [expr {$height - 0.41}] \
+        [expr {$nw_cap_x + 0.95}] [expr {$height - 0.11}]
+    ring_inject::paint_box metal3 [expr {$pw_cap_x - 2.3}] 0.05 [expr {$pw_cap_x - 1.7}] [expr {$pw_cap_y - 2.6}]
+    ring_inject::via2 [expr {$pw_cap_x - 2.0}] 0.3
+    ring_inject::via1 [expr {$pw_cap_x - 1.4}] 0.25
+    ring_inject::paint_box metal2 [expr {$pw_cap_x - 2.0}] 0.11 [expr {$pw_cap_x - 1.4}] 0.41
 
-    # Take the nw cap's bottom plate up to vdd
-    set cap_top [expr {$cap_y + 2.7}]
-    ring_inject::paint_box metal3 2.0 [expr {$cap_top - 0.1}] 2.6 [expr {$height - 0.05}]
-    ring_inject::via2 2.3 [expr {$height - 0.25}]
-    ring_inject::via1 2.9 [expr {$height - 0.25}]
-    ring_inject::paint_box metal2 2.3 [expr {$height - 0.41}] 2.9 [expr {$height - 0.09}]
+    # Bring nw from the switch and the cap top plate to the divider
+    # Each top plate leaves on metal4 around the cap's own bottom-plate strip, and its metal3
+    # island stays 0.42 um off the plates and 1.34 um off every cap (capm.11).
+    set nw_link_x [expr {$head_left_outer - 0.3}]
+    set nw_island_y 8.3
+    ring_inject::paint_box metal2 $nw_x [expr {$nw_track_y - 0.13}] $nw_link_x [expr {$nw_track_y + 0.13}]
+    ring_inject::via1 $nw_link_x $nw_track_y
+    ring_inject::paint_box metal1 [expr {$nw_link_x - 0.115}] $nw_island_y [expr {$nw_link_x + 0.115}] $nw_track_y
+    ring_inject::paint_box metal1 $nw_link_x [expr {$joint_y(2) - 0.07}] [expr {$head_left_outer + 0.4}] \
+        [expr {$joint_y(2) + 0.07}]
+    ring_inject::paint_box metal4 [expr {$nw_cap_x - 1.55}] [expr {$nw_island_y - 0.3}] \
+        [expr {$nw_cap_x - 0.95}] [expr {$nw_cap_y - 2.1}]
+    ring_inject::paint_box metal4 [expr {$nw_link_x + 0.75}] [expr {$nw_island_y - 0.3}] \
+        [expr {$nw_cap_x - 0.95}] [expr {$nw_island_y + 0.3}]
+    ring_inject::paint_box metal3 [expr {$nw_link_x + 0.1}] [expr {$nw_island_y - 0.35}] \
+        [expr {$nw_link_x + 1.2}] [expr {$nw_island_y + 0.35}]
+    ring_inject::via3 [expr {$nw_link_x + 0.95}] $nw_island_y
+    ring_inject::via2 [expr {$nw_link_x + 0.4}] $nw_island_y
+    ring_inject::via1 $nw_link_x $nw_island_y
+    ring_inject::paint_box metal2 [expr {$nw_link_x - 0.13}] [expr {$nw_island_y - 0.19}] \
+        [expr {$nw_link_x + 0.59}] [expr {$nw_island_y + 0.19}]
 
-    # Bring nw from the cap top plate and the divider to the XM10 guard ring
-    # The top plate leaves on metal4. Its metal3 island sits below the caps because
-    # unrelated metal3 must stay 1.34 um from every cap (capm.11).
-    set island_y 19.4
-    set plate_bottom [expr {$cap_y - 2.305}]
-    ring_inject::paint_box metal4 5.6 [expr {$island_y - 0.3}] 6.1 [expr {$plate_bottom + 0.2}]
-    ring_inject::via3 5.85 [expr {$island_y - 0.1}]
-    ring_inject::paint_box metal3 5.6 [expr {$island_y - 0.35}] 6.4 [expr {$island_y + 0.45}]
-    ring_inject::via2 6.1 [expr {$island_y + 0.2}]
-    ring_inject::paint_box metal2 6.1 [expr {$island_y + 0.07}] $nw_x [expr {$island_y + 0.33}]
-    ring_inject::via1 $nw_x [expr {$island_y + 0.2}]
-    ring_inject::paint_box metal1 [expr {$nw_x - 0.115}] $tap_low [expr {$nw_x + 0.115}] [expr {$joint_y(2) + 0.07}]
-    ring_inject::paint_box metal1 [expr {$head_left_outer + 0.4}] [expr {$joint_y(2) - 0.07}] \
-        [expr {$nw_x + 0.115}] [expr {$joint_y(2) + 0.07}]
-
-    # Bring pw from the cap top plate and the divider to the XM9 guard ring
-    set pw_island_x 13.15
-    ring_inject::paint_box metal4 [expr {$pw_island_x - 0.3}] [expr {$island_y - 0.3}] \
-        [expr {$pw_island_x + 0.2}] [expr {$plate_bottom + 0.2}]
-    ring_inject::via3 [expr {$pw_island_x - 0.05}] [expr {$island_y - 0.1}]
-    ring_inject::paint_box metal3 [expr {$pw_island_x - 0.3}] [expr {$island_y - 0.35}] \
-        [expr {$pw_island_x + 0.5}] [expr {$island_y + 0.45}]
-    ring_inject::via2 [expr {$pw_island_x + 0.2}] [expr {$island_y + 0.2}]
-    ring_inject::paint_box metal2 [expr {$pw_x - 0.13}] $pw_tap_y [expr {$pw_x + 0.13}] [expr {$island_y + 0.33}]
-    ring_inject::paint_box metal2 [expr {$pw_x - 0.13}] [expr {$island_y + 0.07}] \
-        [expr {$head_right_outer - 0.12}] [expr {$island_y + 0.33}]
-    ring_inject::paint_box metal2 [expr {$head_right_outer - 0.38}] [expr {$island_y + 0.07}] \
-        [expr {$head_right_outer - 0.12}] $joint_y(5)
-    ring_inject::via1 [expr {$head_right_outer - 0.25}] $joint_y(5)
+    # Bring pw from the switch and the cap top plate to the divider
+    set pw_link_x [expr {$head_right_outer + 0.3}]
+    set pw_island_y 6.6
+    ring_inject::paint_box metal2 $pw_x [expr {$pw_track_y - 0.13}] $pw_link_x [expr {$pw_track_y + 0.13}]
+    ring_inject::via1 $pw_link_x $pw_track_y
+    ring_inject::paint_box metal1 [expr {$pw_link_x - 0.115}] $pw_track_y [expr {$pw_link_x + 0.115}] \
+        [expr {$joint_y(5) + 0.07}]
+    ring_inject::paint_box metal1 [expr {$head_right_outer - 0.4}] [expr {$joint_y(5) - 0.07}] \
+        $pw_link_x [expr {$joint_y(5) + 0.07}]
+    ring_inject::paint_box metal4 [expr {$pw_cap_x + 0.9}] [expr {$pw_cap_y + 2.1}] \
+        [expr {$pw_cap_x + 1.5}] [expr {$pw_island_y + 0.3}]
+    ring_inject::paint_box metal4 [expr {$pw_cap_x + 0.9}] [expr {$pw_island_y - 0.3}] \
+        [expr {$pw_link_x - 0.45}] [expr {$pw_island_y + 0.3}]
+    ring_inject::paint_box metal3 [expr {$pw_link_x - 0.9}] [expr {$pw_island_y - 0.35}] \
+        [expr {$pw_link_x - 0.1}] [expr {$pw_island_y + 0.35}]
+    ring_inject::via3 [expr {$pw_link_x - 0.65}] $pw_island_y
+    ring_inject::via2 [expr {$pw_link_x - 0.3}] $pw_island_y
+    ring_inject::via1 $pw_link_x $pw_island_y
+    ring_inject::paint_box metal2 [expr {$pw_link_x - 0.49}] [expr {$pw_island_y - 0.19}] \
+        [expr {$pw_link_x + 0.13}] [expr {$pw_island_y + 0.19}]
 
     puts "ring_inject: labelling ports"
 
@@ -619,7 +662,8 @@ proc draw_ring_inject {} {
     save $cell
     set ::leaf_size(ring_inject) [list [expr {double([ring_inject::micron $width])}] $height]
     set ::leaf_mim(ring_inject) {}
-    foreach cap_x [list $nw_cap_x $pw_cap_x] {
+    foreach center [list [list $nw_cap_x $nw_cap_y] [list $pw_cap_x $pw_cap_y]] {
+        lassign $center cap_x cap_y
         set plate {}
         foreach value [list [expr {$cap_x - 3.43}] [expr {$cap_y - 2.7}] [expr {$cap_x + 3.43}] [expr {$cap_y + 2.7}]] {
             lappend plate [expr {double([ring_inject::micron $value])}]
