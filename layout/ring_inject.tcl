@@ -31,7 +31,7 @@ proc ring_inject::clear_cell {} {
     select clear
 }
 
-# Read the rectangles of one layer from a saved cell, in um
+# Read the rectangles of one layer from a saved cell, from 5 nm units to um
 proc ring_inject::cell_rects {cell layer} {
     set handle [open [file join [pwd] $cell.mag] r]
     set text [read $handle]
@@ -166,7 +166,8 @@ proc ring_inject::tie_guard {shape x y corner rail_y} {
 # Find the strap heights and column positions of a placed transistor
 proc ring_inject::strap_columns {shape x y} {
     set columns [dict get $shape columns]
-    lassign [lindex $columns 0] first_x column_low column_high
+    set column_low [lindex $columns 0 1]
+    set column_high [lindex $columns 0 2]
     set middle [expr {$y + ($column_low + $column_high) / 2.0}]
     set reach [expr {min(0.9, ($column_high - $column_low) / 2.0 - 0.2)}]
     set low [expr {$middle - $reach}]
@@ -198,7 +199,6 @@ proc ring_inject::column_line {positions parity line_y {extend_left {}} {extend_
         set right [expr {max($right, $extend_right + 0.13)}]
     }
     paint_box metal2 $left [expr {$line_y - 0.13}] $right [expr {$line_y + 0.13}]
-    return $used
 }
 
 # Strap the gate pads of a placed transistor
@@ -212,19 +212,13 @@ proc ring_inject::gate_straps {shape x y bar_x} {
             continue
         }
         set left 1e9
-        set right -1e9
         foreach pad $pads {
             lassign $pad x1 y1 x2 y2
             set left [expr {min($left, $x1)}]
-            set right [expr {max($right, $x2)}]
         }
         set low [expr {$y + $y1 - 0.03}]
         set high [expr {$y + $y2 + 0.03}]
-        set strap_right [expr {$x + $right + 0.06}]
-        if {$bar_x ne ""} {
-            set strap_right [expr {$bar_x + 0.1}]
-        }
-        paint_box metal1 [expr {$x + $left - 0.06}] $low $strap_right $high
+        paint_box metal1 [expr {$x + $left - 0.06}] $low [expr {$bar_x + 0.1}] $high
         lappend straps [list $low $high]
     }
     return $straps
