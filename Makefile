@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUNS := build/signoff/ullic.sim.loop/spec/loop
 OSC_RUNS := build/signoff/ullic.sim.osc/spec/osc
 
-.PHONY: all test layout extract pytest signoff loop agreement osc beta tuning lock-plot doc-plots cosim model-tables clean
+.PHONY: all test layout layout-plot extract pytest signoff loop agreement osc beta tuning lock-plot doc-plots cosim model-tables clean
 
 all: test
 
@@ -24,6 +24,11 @@ layout:
 	rm -rf build/layout
 	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/draw.tcl </dev/null
 	test -f build/layout/ring_core.mag
+
+# Draw the extracted ring's GDS into doc/ with KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-plot:
+	$(KLAYOUT_PYTHON) layout/plot.py build/extracted/ring_core.gds doc/ring_core_layout.png
 
 # Extract the drawn ring and merge its parallel fingers
 extract:
