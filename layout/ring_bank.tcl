@@ -1,0 +1,274 @@
+# Ring band bank
+
+namespace eval ring_bank {
+    # unit grid, capacitor lower-left corners in um
+    variable columns {0.8 5.09 9.58 13.87}
+    variable rows {14.86 10.36 5.86 1.36}
+    variable width 17.36
+    variable height 18.4
+    variable plate 2.69
+
+    # code trunks, left edge of each line
+    variable trunks {n0 8.05 n1 8.55 n2 9.05}
+    variable trunk_width 0.26
+
+    # gate of each slot, row by row from the top, and the pin slots
+    variable codes {
+        {n2 n2 n2 n2}
+        {- n0 n1 n1}
+        {- n0 n1 n1}
+        {n2 n2 n2 n2}
+    }
+    variable pin_rows {outp 1 outn 2}
+
+    # switch origin inside the unit
+    variable switch_x 0.75
+    variable switch_y 0.725
+}
+
+proc ring_bank::um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc ring_bank::rounded {values} {
+    set result {}
+    foreach value $values {
+        if {[string is double -strict $value]} {
+            set value [expr {round($value * 1000) / 1000.0}]
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+proc ring_bank::paint_box {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc ring_bank::clear_cell {name} {
+    load $name
+    box -200um -200um 200um 200um
+    select area
+    delete
+    erase labels
+    select clear
+}
+
+proc ring_bank::place {cell x y {child_x 0} {child_y 0}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child [um $child_x] [um $child_y] parent [um $x] [um $y]
+}
+
+proc ring_bank::pin {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+    return [rounded [list $layer $x1 $y1 $x2 $y2]]
+}
+
+# Capacitor with its bottom plate trimmed to the plate outline.
+# The generator adds a metal4 take-off for the bottom plate; it is erased because the unit
+# reaches its bottom plate from below through via2, and the take-off would add to the node.
+proc ring_bank::draw_capacitor {} {
+    variable plate
+    clear_cell ring_bank_cap
+    box 0um 0um 0um 0um
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $plate l $plate]]
+
+    # locate the bottom plate
+    set outline [property FIXED_BBOX]
+    set left [expr {[lindex $outline 0] * 0.005}]
+    set bottom [expr {[lindex $outline 1] * 0.005}]
+    set right [expr {[lindex $outline 2] * 0.005}]
+
+    # erase the take-off
+    box [um $right] -10um 10um 10um
+    erase via3
+    erase metal3
+    erase metal4
+    save ring_bank_cap
+    return [list [expr {$left + 0.2}] [expr {$bottom + 0.2}]]
+}
+
+proc ring_bank::draw_switch {} {
+    clear_cell ring_bank_switch
+    box 0um 0um 0um 0um
+    sky130::sky130_fd_pr__nfet_01v8_draw [dict merge \
+        [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+        {w 0.84 l 0.15 nf 1 guard 0 topc 1 botc 0}]
+    save ring_bank_switch
+}
+
+# One capacitor and its switch, origin at the capacitor's lower-left corner
+proc ring_bank::draw_unit {corner} {
+    variable switch_x
+    variable switch_y
+    clear_cell ring_bank_unit
+    place ring_bank_cap 0 0 {*}$corner
+    place ring_bank_switch $switch_x $switch_y
+
+    # drain down to the via stack
+    set drain [expr {$switch_x - 0.22}]
+    paint_box metal1 [expr {$drain - 0.115}] -0.1 [expr {$drain + 0.115}] [expr {$switch_y - 0.5}]
+    paint_box metal1 [expr {$drain - 0.16}] -0.4 [expr {$drain + 0.16}] -0.08
+    paint_box metal2 [expr {$drain - 0.19}] -0.38 [expr {$drain + 0.19}] -0.1
+
+    # climb to the bottom plate beside the capacitor
+    paint_box metal3 [expr {$drain - 0.2}] -0.44 [expr {$drain + 0.2}] -0.2
+    paint_box via1 [expr {$drain - 0.13}] -0.37 [expr {$drain + 0.13}] -0.11
+    paint_box via2 [expr {$drain - 0.14}] -0.38 [expr {$drain + 0.14}] -0.1
+
+    # source down to the row's ground line
+    set source [expr {$switch_x + 0.22}]
+    paint_box metal1 [expr {$source - 0.115}] -0.94 [expr {$source + 0.115}] [expr {$switch_y - 0.5}]
+    save ring_bank_unit
+}
+
+# Ground line over a substrate tap, centred on y
+proc ring_bank::ground_line {x1 x2 y {bottom ""}} {
+    if {$bottom eq ""} {set bottom [expr {$y - 0.16}]}
+    paint_box psubdiff [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    paint_box locali [expr {$x1 + 0.15}] [expr {$y - 0.085}] [expr {$x2 - 0.15}] [expr {$y + 0.085}]
+    paint_box psubdiffcont [expr {$x1 + 0.23}] [expr {$y - 0.085}] [expr {$x2 - 0.23}] [expr {$y + 0.085}]
+    paint_box viali [expr {$x1 + 0.23}] [expr {$y - 0.085}] [expr {$x2 - 0.23}] [expr {$y + 0.085}]
+    paint_box metal1 $x1 $bottom $x2 [expr {$y + 0.16}]
+}
+
+proc ring_bank::trunk_edge {name} {
+    variable trunks
+    return [dict get $trunks $name]
+}
+
+# Gate line from a unit to its trunk, on the unit's own track or one track higher
+proc ring_bank::gate_line {x y code column} {
+    variable switch_x
+    variable trunk_width
+    set pad_left [expr {$x + $switch_x - 0.145}]
+    set pad_right [expr {$x + $switch_x + 0.145}]
+    set low [expr {$y + 1.135}]
+    if {$column == 0 || $column == 3} {
+        # climb over the neighbour's gate line
+        paint_box metal1 $pad_left $low $pad_right [expr {$y + 1.845}]
+        set low [expr {$y + 1.585}]
+    }
+    set high [expr {$low + 0.26}]
+    set trunk_left [trunk_edge $code]
+    set trunk_right [expr {$trunk_left + $trunk_width}]
+    if {$column < 2} {
+        paint_box metal1 $pad_left $low [expr {$trunk_right + 0.03}] $high
+    } else {
+        paint_box metal1 [expr {$trunk_left - 0.03}] $low $pad_right $high
+    }
+    paint_box via1 $trunk_left $low $trunk_right $high
+}
+
+proc draw_ring_bank {} {
+    namespace upvar ring_bank columns columns rows rows width width height height \
+        plate plate trunks trunks trunk_width trunk_width codes codes pin_rows pin_rows
+    set mims {}
+
+    # put outn on top if the delay cell has it there
+    if {[info exists ::leaf_pins(ring_cell)]} {
+        set cell_pins $::leaf_pins(ring_cell)
+        if {[lindex [dict get $cell_pins outn] 2] > [lindex [dict get $cell_pins outp] 2]} {
+            set pin_rows {outn 1 outp 2}
+        }
+    }
+
+    # draw the device cells
+    puts "ring_bank: device cells"
+    set corner [ring_bank::draw_capacitor]
+    ring_bank::draw_switch
+    ring_bank::draw_unit $corner
+
+    puts "ring_bank: placing units"
+    ring_bank::clear_cell ring_bank
+    set units 0
+    for {set row 0} {$row < 4} {incr row} {
+        set y [lindex $rows $row]
+        for {set column 0} {$column < 4} {incr column} {
+            set code [lindex $codes $row $column]
+            if {$code eq "-"} continue
+            set x [lindex $columns $column]
+            ring_bank::place ring_bank_unit $x $y
+            lappend mims [ring_bank::rounded [list $x $y [expr {$x + $plate}] [expr {$y + $plate}]]]
+            ring_bank::gate_line $x $y $code $column
+            incr units
+        }
+    }
+    puts "ring_bank: $units units placed"
+
+    # ground lines, one under each row, the lowest being the rail
+    puts "ring_bank: ground"
+    set left [lindex $columns 0]
+    foreach y [lrange $rows 0 2] {
+        ring_bank::ground_line $left $width [expr {$y - 1.1}]
+    }
+    ring_bank::ground_line 0 $width [expr {[lindex $rows 3] - 1.1}] 0
+    set riser [expr {$width - 0.15}]
+    ring_bank::paint_box metal1 [expr {$riser - 0.4}] 0 $riser [expr {[lindex $rows 0] - 0.94}]
+    set rail_top [expr {[lindex $rows 3] - 0.94}]
+
+    # code trunks through the whole height
+    puts "ring_bank: code trunks"
+    foreach {name x} $trunks {
+        ring_bank::paint_box metal2 $x 0 [expr {$x + $trunk_width}] $height
+    }
+
+    # join the top plates of each half on metal4
+    puts "ring_bank: output plates"
+    set top_plate_low 0.195
+    set top_plate_high 2.495
+    for {set row 0} {$row < 4} {incr row} {
+        set y [lindex $rows $row]
+        set bar_low [expr {$y + 1.195}]
+        set bar_high [expr {$y + 1.495}]
+        set first [expr {[lindex $codes $row 0] eq "-" ? 1 : 0}]
+        set start [expr {[lindex $columns $first] + $top_plate_high}]
+        set stop [expr {[lindex $columns 3] + $top_plate_low}]
+        ring_bank::paint_box metal4 $start $bar_low $stop $bar_high
+    }
+    foreach {upper lower} {0 1 2 3} {
+        set x [lindex $columns 1]
+        ring_bank::paint_box metal4 [expr {$x + 1.195}] [expr {[lindex $rows $lower] + $top_plate_high}] \
+            [expr {$x + 1.495}] [expr {[lindex $rows $upper] + $top_plate_low}]
+    }
+
+    # take each half to its pin through a metal3 island in the free slot
+    set pins [dict create]
+    foreach {name row} $pin_rows {
+        set y [expr {[lindex $rows $row] + $plate / 2.0}]
+        set island 1.65
+        ring_bank::paint_box metal4 $island [expr {$y - 0.15}] \
+            [expr {[lindex $columns 1] + $top_plate_low}] [expr {$y + 0.15}]
+        ring_bank::paint_box metal4 [expr {$island - 0.25}] [expr {$y - 0.25}] [expr {$island + 0.25}] [expr {$y + 0.25}]
+        ring_bank::paint_box metal4 [expr {[lindex $columns 3] + $top_plate_high}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+        ring_bank::paint_box metal3 [expr {$island - 0.25}] [expr {$y - 0.25}] [expr {$island + 0.25}] [expr {$y + 0.25}]
+        ring_bank::paint_box via3 [expr {$island - 0.16}] [expr {$y - 0.16}] [expr {$island + 0.16}] [expr {$y + 0.16}]
+        ring_bank::paint_box via2 [expr {$island - 0.14}] [expr {$y - 0.14}] [expr {$island + 0.14}] [expr {$y + 0.14}]
+        ring_bank::paint_box metal2 0 [expr {$y - 0.14}] [expr {$island + 0.2}] [expr {$y + 0.14}]
+        dict set pins $name [ring_bank::rounded [list metal2 0 [expr {$y - 0.14}] [expr {$island + 0.2}] [expr {$y + 0.14}]]]
+    }
+
+    # label the ports
+    puts "ring_bank: ports"
+    foreach name {outp outn} {
+        ring_bank::pin $name {*}[dict get $pins $name]
+    }
+    foreach {name x} $trunks {
+        dict set pins $name [ring_bank::pin $name metal2 $x 0 [expr {$x + $trunk_width}] $height]
+    }
+    dict set pins vss [ring_bank::pin vss metal1 0 0 $width $rail_top]
+
+    # fix the outline
+    box 0um 0um [ring_bank::um $width] [ring_bank::um $height]
+    property FIXED_BBOX [box values]
+    save ring_bank
+    puts "ring_bank: saved, $width x $height um"
+
+    set ::leaf_size(ring_bank) [list $width $height]
+    set ::leaf_pins(ring_bank) $pins
+    set ::leaf_mim(ring_bank) $mims
+}
