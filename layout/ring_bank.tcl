@@ -3,10 +3,13 @@
 namespace eval ring_bank {
     # unit grid, capacitor lower-left corners in um
     variable columns {0.8 5.09 9.58 13.87}
-    variable rows {14.86 10.36 5.86 1.36}
+    variable rows {14.49 9.99 5.3 0.8}
     variable width 17.36
-    variable height 18.4
+    variable height 18.0
     variable plate 2.69
+
+    # rows drawn upside down, so that each pair of rows shares one ground line
+    variable flipped {0 1 0 1}
 
     # code trunks, left edge of each line
     variable trunks {n0 8.05 n1 8.55 n2 9.05}
@@ -55,9 +58,18 @@ proc ring_bank::clear_cell {name} {
     select clear
 }
 
-proc ring_bank::place {cell x y {child_x 0} {child_y 0}} {
+proc ring_bank::place {cell x y {child_x 0} {child_y 0} {orientation 0}} {
     box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child [um $child_x] [um $child_y] parent [um $x] [um $y]
+    getcell $cell $orientation child [um $child_x] [um $child_y] parent [um $x] [um $y]
+}
+
+# Box given in unit coordinates, for a unit at x y that may be upside down
+proc ring_bank::paint_unit_box {layer x y flip x1 y1 x2 y2} {
+    variable plate
+    if {$flip} {
+        lassign [list [expr {$plate - $y2}] [expr {$plate - $y1}]] y1 y2
+    }
+    paint_box $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
 }
 
 proc ring_bank::pin {name layer x1 y1 x2 y2} {
@@ -120,7 +132,7 @@ proc ring_bank::draw_unit {corner} {
     paint_box via1 [expr {$drain - 0.13}] -0.37 [expr {$drain + 0.13}] -0.11
     paint_box via2 [expr {$drain - 0.14}] -0.38 [expr {$drain + 0.14}] -0.1
 
-    # source down to the row's ground line
+    # source down to the ground line
     set source [expr {$switch_x + 0.22}]
     paint_box metal1 [expr {$source - 0.115}] -0.94 [expr {$source + 0.115}] [expr {$switch_y - 0.5}]
     save ring_bank_unit
@@ -141,32 +153,33 @@ proc ring_bank::trunk_edge {name} {
     return [dict get $trunks $name]
 }
 
-# Gate line from a unit to its trunk, on the unit's own track or one track higher
-proc ring_bank::gate_line {x y code column} {
+# Gate line from a unit to its trunk, on the unit's own track or one track further in
+proc ring_bank::gate_line {x y flip code column} {
     variable switch_x
     variable trunk_width
-    set pad_left [expr {$x + $switch_x - 0.145}]
-    set pad_right [expr {$x + $switch_x + 0.145}]
-    set low [expr {$y + 1.135}]
+    set pad_left [expr {$switch_x - 0.145}]
+    set pad_right [expr {$switch_x + 0.145}]
+    set low 1.135
     if {$column == 0 || $column == 3} {
-        # climb over the neighbour's gate line
-        paint_box metal1 $pad_left $low $pad_right [expr {$y + 1.845}]
-        set low [expr {$y + 1.585}]
+        # step over the neighbour's gate line
+        paint_unit_box metal1 $x $y $flip $pad_left $low $pad_right 1.845
+        set low 1.585
     }
     set high [expr {$low + 0.26}]
-    set trunk_left [trunk_edge $code]
+    set trunk_left [expr {[trunk_edge $code] - $x}]
     set trunk_right [expr {$trunk_left + $trunk_width}]
     if {$column < 2} {
-        paint_box metal1 $pad_left $low [expr {$trunk_right + 0.03}] $high
+        paint_unit_box metal1 $x $y $flip $pad_left $low [expr {$trunk_right + 0.03}] $high
     } else {
-        paint_box metal1 [expr {$trunk_left - 0.03}] $low $pad_right $high
+        paint_unit_box metal1 $x $y $flip [expr {$trunk_left - 0.03}] $low $pad_right $high
     }
-    paint_box via1 $trunk_left $low $trunk_right $high
+    paint_unit_box via1 $x $y $flip $trunk_left $low $trunk_right $high
 }
 
 proc draw_ring_bank {} {
-    namespace upvar ring_bank columns columns rows rows width width height height \
-        plate plate trunks trunks trunk_width trunk_width codes codes pin_rows pin_rows
+    namespace upvar ring_bank columns columns rows rows flipped flipped width width \
+        height height plate plate trunks trunks trunk_width trunk_width codes codes \
+        pin_rows pin_rows
     set mims {}
 
     # put outn on top if the delay cell has it there
@@ -188,28 +201,35 @@ proc draw_ring_bank {} {
     set units 0
     for {set row 0} {$row < 4} {incr row} {
         set y [lindex $rows $row]
+        set flip [lindex $flipped $row]
         for {set column 0} {$column < 4} {incr column} {
             set code [lindex $codes $row $column]
             if {$code eq "-"} continue
             set x [lindex $columns $column]
-            ring_bank::place ring_bank_unit $x $y
+            if {$flip} {
+                ring_bank::place ring_bank_unit $x [expr {$y + $plate}] 0 0 v
+            } else {
+                ring_bank::place ring_bank_unit $x $y
+            }
             lappend mims [ring_bank::rounded [list $x $y [expr {$x + $plate}] [expr {$y + $plate}]]]
-            ring_bank::gate_line $x $y $code $column
+            ring_bank::gate_line $x $y $flip $code $column
             incr units
         }
     }
     puts "ring_bank: $units units placed"
 
-    # ground lines, one under each row, the lowest being the rail
+    # ground lines between the rows of each half, and the rail
     puts "ring_bank: ground"
     set left [lindex $columns 0]
-    foreach y [lrange $rows 0 2] {
-        ring_bank::ground_line $left $width [expr {$y - 1.1}]
+    foreach {upper lower} {0 1 2 3} {
+        set middle [expr {([lindex $rows $upper] + [lindex $rows $lower] + $plate) / 2.0}]
+        ring_bank::ground_line $left $width $middle
     }
-    ring_bank::ground_line 0 $width [expr {[lindex $rows 3] - 1.1}] 0
+    set rail_top 0.42
+    ring_bank::ground_line 0 $width 0.21 0
     set riser [expr {$width - 0.15}]
-    ring_bank::paint_box metal1 [expr {$riser - 0.4}] 0 $riser [expr {[lindex $rows 0] - 0.94}]
-    set rail_top [expr {[lindex $rows 3] - 0.94}]
+    set top_line [expr {([lindex $rows 0] + [lindex $rows 1] + $plate) / 2.0 + 0.16}]
+    ring_bank::paint_box metal1 [expr {$riser - 0.4}] 0 $riser $top_line
 
     # code trunks through the whole height
     puts "ring_bank: code trunks"
