@@ -257,19 +257,23 @@ proc draw_ring_bank {} {
     }
 
     # take each half to its pin through a metal3 island in the free slot
+    # The island sits 1.4 um in from the left edge so that it also clears a neighbour's plates
+    # by the 1.34 um of capm.11.
     set pins [dict create]
+    set island 1.65
     foreach {name row} $pin_rows {
         set y [expr {[lindex $rows $row] + $plate / 2.0}]
-        set island 1.65
         ring_bank::paint_box metal4 $island [expr {$y - 0.15}] \
             [expr {[lindex $columns 1] + $top_plate_low}] [expr {$y + 0.15}]
         ring_bank::paint_box metal4 [expr {$island - 0.25}] [expr {$y - 0.25}] [expr {$island + 0.25}] [expr {$y + 0.25}]
-        ring_bank::paint_box metal4 [expr {[lindex $columns 3] + $top_plate_high}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
         ring_bank::paint_box metal3 [expr {$island - 0.25}] [expr {$y - 0.25}] [expr {$island + 0.25}] [expr {$y + 0.25}]
         ring_bank::paint_box via3 [expr {$island - 0.16}] [expr {$y - 0.16}] [expr {$island + 0.16}] [expr {$y + 0.16}]
         ring_bank::paint_box via2 [expr {$island - 0.14}] [expr {$y - 0.14}] [expr {$island + 0.14}] [expr {$y + 0.14}]
         ring_bank::paint_box metal2 0 [expr {$y - 0.14}] [expr {$island + 0.2}] [expr {$y + 0.14}]
         dict set pins $name [ring_bank::rounded [list metal2 0 [expr {$y - 0.14}] [expr {$island + 0.2}] [expr {$y + 0.14}]]]
+
+        # The bar runs on to the right edge, where the row's loads can take the output on metal4.
+        ring_bank::paint_box metal4 [expr {[lindex $columns 3] + $top_plate_high}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
     }
 
     # label the ports
