@@ -24,6 +24,11 @@ namespace eval ring_bank {
     }
     variable pin_rows {outp 1 outn 2}
 
+    # pin heights that keep the pin islands 1.34 um off the corner plates
+    variable pin_low 5.08
+    variable pin_high 12.9
+    variable pin_spacing 1.3
+
     # switch origin inside the unit
     variable switch_x 0.75
     variable switch_y 0.725
@@ -42,6 +47,22 @@ proc ring_bank::rounded {values} {
         lappend result $value
     }
     return $result
+}
+
+# Pin heights within the free slots, kept apart by the pin spacing and on the 5 nm grid
+proc ring_bank::pin_heights {upper lower} {
+    variable pin_low
+    variable pin_high
+    variable pin_spacing
+    set upper [expr {min(max($upper, $pin_low + $pin_spacing), $pin_high)}]
+    set lower [expr {min(max($lower, $pin_low), $pin_high - $pin_spacing)}]
+    if {$upper - $lower < $pin_spacing} {
+        set middle [expr {($upper + $lower) / 2.0}]
+        set middle [expr {min(max($middle, $pin_low + $pin_spacing / 2.0), $pin_high - $pin_spacing / 2.0)}]
+        set upper [expr {$middle + $pin_spacing / 2.0}]
+        set lower [expr {$middle - $pin_spacing / 2.0}]
+    }
+    return [list [expr {round($upper * 200) / 200.0}] [expr {round($lower * 200) / 200.0}]]
 }
 
 proc ring_bank::paint_box {layer x1 y1 x2 y2} {
@@ -178,16 +199,29 @@ proc ring_bank::gate_line {x y flip code column} {
 
 proc draw_ring_bank {} {
     namespace upvar ring_bank columns columns rows rows flipped flipped width width \
-        height height plate plate trunks trunks trunk_width trunk_width codes codes \
-        pin_rows pin_rows
+        height height plate plate trunks trunks trunk_width trunk_width codes codes
     set mims {}
+    set order $ring_bank::pin_rows
 
-    # put outn on top if the delay cell has it there
+    # place the pins level with the delay cell's outputs when they are known
+    # Both cells are taken to share their bottom edge, where each has its vss rail.
+    set heights [dict create]
+    foreach {name row} $order {
+        dict set heights $name [expr {[lindex $rows $row] + $plate / 2.0}]
+    }
     if {[info exists ::leaf_pins(ring_cell)]} {
-        set cell_pins $::leaf_pins(ring_cell)
-        if {[lindex [dict get $cell_pins outn] 2] > [lindex [dict get $cell_pins outp] 2]} {
-            set pin_rows {outn 1 outp 2}
+        foreach name {outp outn} {
+            set rectangle [dict get $::leaf_pins(ring_cell) $name]
+            dict set heights $name [expr {([lindex $rectangle 2] + [lindex $rectangle 4]) / 2.0}]
         }
+        if {[dict get $heights outn] > [dict get $heights outp]} {
+            set order {outn 1 outp 2}
+        }
+        set upper [lindex $order 0]
+        set lower [lindex $order 2]
+        lassign [ring_bank::pin_heights [dict get $heights $upper] [dict get $heights $lower]] high low
+        dict set heights $upper $high
+        dict set heights $lower $low
     }
 
     # draw the device cells
@@ -261,10 +295,13 @@ proc draw_ring_bank {} {
     # by the 1.34 um of capm.11.
     set pins [dict create]
     set island 1.65
-    foreach {name row} $pin_rows {
-        set y [expr {[lindex $rows $row] + $plate / 2.0}]
-        ring_bank::paint_box metal4 $island [expr {$y - 0.15}] \
-            [expr {[lindex $columns 1] + $top_plate_low}] [expr {$y + 0.15}]
+    foreach {name row} $order {
+        set bar [expr {[lindex $rows $row] + $plate / 2.0}]
+        set y [dict get $heights $name]
+        ring_bank::paint_box metal4 [expr {$island - 0.15}] [expr {$bar - 0.15}] \
+            [expr {[lindex $columns 1] + $top_plate_low}] [expr {$bar + 0.15}]
+        ring_bank::paint_box metal4 [expr {$island - 0.15}] [expr {min($y, $bar)}] \
+            [expr {$island + 0.15}] [expr {max($y, $bar)}]
         ring_bank::paint_box metal4 [expr {$island - 0.25}] [expr {$y - 0.25}] [expr {$island + 0.25}] [expr {$y + 0.25}]
         ring_bank::paint_box metal3 [expr {$island - 0.25}] [expr {$y - 0.25}] [expr {$island + 0.25}] [expr {$y + 0.25}]
         ring_bank::paint_box via3 [expr {$island - 0.16}] [expr {$y - 0.16}] [expr {$island + 0.16}] [expr {$y + 0.16}]
@@ -273,7 +310,7 @@ proc draw_ring_bank {} {
         dict set pins $name [ring_bank::rounded [list metal2 0 [expr {$y - 0.14}] [expr {$island + 0.2}] [expr {$y + 0.14}]]]
 
         # The bar runs on to the right edge, where the row's loads can take the output on metal4.
-        ring_bank::paint_box metal4 [expr {[lindex $columns 3] + $top_plate_high}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+        ring_bank::paint_box metal4 [expr {[lindex $columns 3] + $top_plate_high}] [expr {$bar - 0.15}] $width [expr {$bar + 0.15}]
     }
 
     # label the ports
