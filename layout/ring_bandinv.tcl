@@ -79,7 +79,7 @@ proc ring_bandinv::draw_devices {} {
     save ring_bandinv_nmos
 }
 
-# One inverter around gate x; returns the input and output line edges
+# One inverter around gate x, returning its input and output lines
 proc ring_bandinv::inverter {x} {
     variable nmos_y
     variable pmos_y

@@ -100,9 +100,9 @@ proc ring_bank::pin {name layer x1 y1 x2 y2} {
     return [rounded [list $layer $x1 $y1 $x2 $y2]]
 }
 
-# Capacitor with its bottom plate trimmed to the plate outline.
-# The generator adds a metal4 take-off for the bottom plate; it is erased because the unit
-# reaches its bottom plate from below through via2, and the take-off would add to the node.
+# Capacitor with its bottom plate trimmed to the plate outline
+# Erase the generator's metal4 take-off of the bottom plate. The unit reaches that plate from
+# below through via2, and the take-off would only add to the switch node.
 proc ring_bank::draw_capacitor {} {
     variable plate
     clear_cell ring_bank_cap
