@@ -57,10 +57,10 @@ proc ring_bandinv::pin {name layer x1 y1 x2 y2} {
 
 # Tap strip under a rail, centred on y
 proc ring_bandinv::tap {diffusion contact x1 x2 y} {
-    paint_box $diffusion [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    paint_box locali [expr {$x1 + 0.15}] [expr {$y - 0.085}] [expr {$x2 - 0.15}] [expr {$y + 0.085}]
-    paint_box $contact [expr {$x1 + 0.23}] [expr {$y - 0.085}] [expr {$x2 - 0.23}] [expr {$y + 0.085}]
-    paint_box viali [expr {$x1 + 0.23}] [expr {$y - 0.085}] [expr {$x2 - 0.23}] [expr {$y + 0.085}]
+    paint_box $diffusion [expr {$x1 + 0.15}] [expr {$y - 0.085}] [expr {$x2 - 0.15}] [expr {$y + 0.085}]
+    paint_box locali [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    paint_box $contact [expr {$x1 + 0.28}] [expr {$y - 0.085}] [expr {$x2 - 0.28}] [expr {$y + 0.085}]
+    paint_box viali [expr {$x1 + 0.28}] [expr {$y - 0.085}] [expr {$x2 - 0.28}] [expr {$y + 0.085}]
 }
 
 proc ring_bandinv::draw_devices {} {

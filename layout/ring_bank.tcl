@@ -162,10 +162,10 @@ proc ring_bank::draw_unit {corner} {
 # Ground line over a substrate tap, centred on y
 proc ring_bank::ground_line {x1 x2 y {bottom ""}} {
     if {$bottom eq ""} {set bottom [expr {$y - 0.16}]}
-    paint_box psubdiff [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    paint_box locali [expr {$x1 + 0.15}] [expr {$y - 0.085}] [expr {$x2 - 0.15}] [expr {$y + 0.085}]
-    paint_box psubdiffcont [expr {$x1 + 0.23}] [expr {$y - 0.085}] [expr {$x2 - 0.23}] [expr {$y + 0.085}]
-    paint_box viali [expr {$x1 + 0.23}] [expr {$y - 0.085}] [expr {$x2 - 0.23}] [expr {$y + 0.085}]
+    paint_box psubdiff [expr {$x1 + 0.15}] [expr {$y - 0.085}] [expr {$x2 - 0.15}] [expr {$y + 0.085}]
+    paint_box locali [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    paint_box psubdiffcont [expr {$x1 + 0.28}] [expr {$y - 0.085}] [expr {$x2 - 0.28}] [expr {$y + 0.085}]
+    paint_box viali [expr {$x1 + 0.28}] [expr {$y - 0.085}] [expr {$x2 - 0.28}] [expr {$y + 0.085}]
     paint_box metal1 $x1 $bottom $x2 [expr {$y + 0.16}]
 }
 
