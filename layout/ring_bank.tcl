@@ -2,9 +2,9 @@
 
 namespace eval ring_bank {
     # unit grid, capacitor lower-left corners in um
-    variable columns {0.8 5.09 9.58 13.87}
+    variable columns {0.8 5.09 10.18 14.47}
     variable rows {14.49 9.99 5.3 0.8}
-    variable width 17.36
+    variable width 17.96
     variable height 18.0
     variable plate 2.69
 
@@ -12,7 +12,7 @@ namespace eval ring_bank {
     variable flipped {0 1 0 1}
 
     # code trunks, left edge of each line
-    variable trunks {n0 8.05 n1 8.55 n2 9.05}
+    variable trunks {n0 8.35 n1 8.85 n2 9.35}
     variable trunk_width 0.26
 
     # gate of each slot, row by row from the top, and the pin slots
@@ -153,9 +153,12 @@ proc ring_bank::draw_unit {corner} {
     paint_box via1 [expr {$drain - 0.13}] -0.37 [expr {$drain + 0.13}] -0.11
     paint_box via2 [expr {$drain - 0.14}] -0.38 [expr {$drain + 0.14}] -0.1
 
-    # source down to the ground line
+    # source out sideways, then down to the ground line
+    # The sideways step keeps the ground path 0.8 um off the drain's, which would otherwise
+    # add about 0.2 fF to the switch node.
     set source [expr {$switch_x + 0.22}]
-    paint_box metal1 [expr {$source - 0.115}] -0.94 [expr {$source + 0.115}] [expr {$switch_y - 0.5}]
+    paint_box metal1 [expr {$source - 0.115}] -0.08 1.73 [expr {$switch_y - 0.525}]
+    paint_box metal1 1.5 -0.94 1.73 -0.08
     save ring_bank_unit
 }
 
