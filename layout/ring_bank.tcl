@@ -154,8 +154,7 @@ proc ring_bank::draw_unit {corner} {
     paint_box via2 [expr {$drain - 0.14}] -0.38 [expr {$drain + 0.14}] -0.1
 
     # source out sideways, then down to the ground line
-    # The sideways step keeps the ground path 0.8 um off the drain's, which would otherwise
-    # add about 0.2 fF to the switch node.
+    # The step keeps the ground path 0.8 um from the drain's, so that it loads the switch node less.
     set source [expr {$switch_x + 0.22}]
     paint_box metal1 [expr {$source - 0.115}] -0.08 1.73 [expr {$switch_y - 0.525}]
     paint_box metal1 1.5 -0.94 1.73 -0.08
