@@ -1,0 +1,609 @@
+# Ring oscillator core
+
+foreach leaf {ring_cell ring_bank ring_input_load ring_window_load ring_window ring_dummy
+              ring_inject ring_bias ring_swing ring_tune ring_bandinv} {
+    source [file join [file dirname [info script]] $leaf.tcl]
+}
+
+namespace eval ring_core {
+    # left channel, trunks from left to right
+    variable vss_right 2.0
+    variable vtn_x 1.0
+    variable vbn_x 2.6
+    variable vlow_x 3.5
+    variable vdd_left 4.2
+    variable vdd_right 6.2
+    variable vpb_x 6.75
+    variable column_x 7.4
+
+    # gap between delay cell and bank, offsets of its vertical lines from the cell's right edge
+    variable drop_p 0.5
+    variable drop_n 1.9
+    variable return_p 3.3
+    variable return_n 4.7
+    variable bank_offset 5.5
+
+    # input tracks above each delay cell, and the channel between rows
+    variable track_p 15.4
+    variable track_n 16.9
+    variable strap_height 0.6
+    variable vbn_line_gap 0.45
+
+    # metal widths
+    variable m2_width 0.28
+    variable m3_width 0.4
+    variable m4_width 0.3
+
+    # placed leaves: name -> list of {x y}
+    variable placed
+}
+
+# Snap a length to the 5 nm grid and give it Magic's unit
+proc ring_core::um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc ring_core::rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc ring_core::hline {layer x1 x2 y width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc ring_core::vline {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc ring_core::square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc ring_core::via1 {x y} {
+    square metal1 $x $y 0.16
+    square metal2 $x $y 0.16
+    square via1 $x $y 0.13
+}
+
+proc ring_core::via2 {x y} {
+    square metal2 $x $y 0.19
+    square metal3 $x $y 0.2
+    square via2 $x $y 0.14
+}
+
+proc ring_core::via3 {x y} {
+    square metal3 $x $y 0.2
+    square metal4 $x $y 0.2
+    square via3 $x $y 0.16
+}
+
+# Stack from a metal2 pin up to metal4 through a metal3 island large enough for its area rule
+proc ring_core::stack {x y} {
+    via2 $x $y
+    square metal3 $x $y 0.25
+    via3 $x $y
+}
+
+# Tie a metal1 rail to a metal3 trunk over a span of x
+proc ring_core::supply_stack {x1 x2 y1 y2} {
+    rect metal2 $x1 $y1 $x2 $y2
+    rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+proc ring_core::place {cell x y {orientation ""}} {
+    variable placed
+    lassign $::leaf_size($cell) width height
+    if {$orientation eq "v"} {
+        getcell $cell v child 0 0 parent [um $x] [um [expr {$y + $height}]]
+    } else {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    }
+    lappend placed($cell) [list $x $y $orientation]
+    return [list $x $y]
+}
+
+# Rectangle of a leaf's port once the leaf is placed at x y
+proc ring_core::pin {cell x y port {orientation ""}} {
+    lassign [dict get $::leaf_pins($cell) $port] layer x1 y1 x2 y2
+    if {$orientation eq "v"} {
+        set height [lindex $::leaf_size($cell) 1]
+        lassign [list [expr {$height - $y2}] [expr {$height - $y1}]] y1 y2
+    }
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+proc ring_core::pin_x {cell x y port {orientation ""}} {
+    lassign [pin $cell $x $y $port $orientation] x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+proc ring_core::pin_y {cell x y port {orientation ""}} {
+    lassign [pin $cell $x $y $port $orientation] x1 y1 x2 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+proc ring_core::width {cell} {
+    return [lindex $::leaf_size($cell) 0]
+}
+
+proc ring_core::height {cell} {
+    return [lindex $::leaf_size($cell) 1]
+}
+
+# Heights of the metal4 bars that a saved cell brings out to its right edge, bottom first
+# Magic splits a painted area into tiles, so touching tiles are merged first.
+proc ring_core::right_edge_bars {cell layer} {
+    set handle [open $cell.mag r]
+    set text [read $handle]
+    close $handle
+    set scale [expr {[regexp {magscale 1 2} $text] ? 0.005 : 0.01}]
+    set edge [expr {round([width $cell] / $scale)}]
+    set inside 0
+    set spans {}
+    foreach line [split $text "\n"] {
+        if {[string match "<< * >>" $line]} {
+            set inside [expr {[lindex $line 1] eq $layer}]
+        } elseif {$inside && [lindex $line 0] eq "rect" && [lindex $line 3] == $edge} {
+            lappend spans [list [lindex $line 2] [lindex $line 4]]
+        }
+    }
+    set bars {}
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span low high
+        if {[llength $bars] && $low <= [lindex $bars end 1]} {
+            lset bars end 1 [expr {max($high, [lindex $bars end 1])}]
+        } else {
+            lappend bars [list $low $high]
+        }
+    }
+    return [lmap bar $bars {expr {([lindex $bar 0] + [lindex $bar 1]) * $scale / 2.0}}]
+}
+
+proc ring_core::label_port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+# Place one delay stage with its bank, loads and switch, and wire what stays inside the row
+# Returns the row's geometry for the wiring between rows.
+proc ring_core::draw_row {y loads inject} {
+    namespace upvar ::ring_core vtn_x vtn_x vbn_x vbn_x vdd_left vdd_left vdd_right vdd_right \
+        vpb_x vpb_x column_x column_x bank_offset bank_offset strap_height strap_height \
+        m2_width m2_width m3_width m3_width m4_width m4_width
+    set row [dict create y $y]
+
+    # Place the delay cell and its bank
+    set cell_x $column_x
+    set right [expr {$cell_x + [width ring_cell]}]
+    set bank_x [expr {$right + $bank_offset}]
+    place ring_cell $cell_x $y
+    place ring_bank $bank_x $y
+    dict set row right $right
+    dict set row bank_x $bank_x
+
+    # Bridge the outputs from the cell to the bank
+    foreach port {outp outn} {
+        lassign [pin ring_cell $cell_x $y $port] x1 y1 x2 y2
+        rect metal2 $x1 $y1 [expr {$bank_x + 0.1}] $y2
+        dict set row $port [expr {($y1 + $y2) / 2.0}]
+    }
+    set high_p [dict get $row outp]
+    set high_n [dict get $row outn]
+
+    # Place the loads clear of the bank's plates
+    set plate_right 0
+    foreach plate $::leaf_mim(ring_bank) {
+        set plate_right [expr {max($plate_right, [lindex $plate 2])}]
+    }
+    set bank_right [expr {$bank_x + [width ring_bank]}]
+    set x [expr {max($bank_right + 0.3, $bank_x + $plate_right + 1.3)}]
+    set placed_loads {}
+    foreach load $loads {
+        if {$load eq "gap"} {
+            set x [expr {$x + 0.6}]
+            continue
+        }
+        place $load $x $y
+        lappend placed_loads [list $load $x]
+        set x [expr {$x + [width $load]}]
+    }
+    set end $x
+
+    # Take both outputs off the bank's metal4 bars and down to the pin heights
+    set bars [right_edge_bars ring_bank metal4]
+    if {$high_p < $high_n} {
+        lassign [list [lindex $bars 0] [lindex $bars end]] bar_p bar_n
+    } else {
+        lassign [list [lindex $bars end] [lindex $bars 0]] bar_p bar_n
+    }
+    set trunk_x [expr {[lindex $placed_loads 0 1] + 0.3}]
+    foreach bar [list $bar_p $bar_n] high [list $high_p $high_n] {
+        hline metal4 [expr {$bank_right - 0.1}] [expr {$trunk_x + 0.15}] [expr {$y + $bar}] $m4_width
+        vline metal4 $trunk_x [expr {$y + $bar}] $high $m4_width
+    }
+
+    # Run the outputs over the loads, dropping onto every load's pins
+    # A dummy load takes its bottom plates up to metal4 beside its caps, so the outputs pass
+    # under and over a dummy that does not end the row.
+    foreach entry $placed_loads {
+        lassign $entry load x
+        set via_x [expr {$x + 0.3}]
+        foreach high [list $high_p $high_n] {
+            hline metal4 [expr {$trunk_x - 0.15}] [expr {$via_x + 0.15}] $high $m4_width
+        }
+        set trunk_x $via_x
+        if {$load ne "ring_dummy"} {
+            set ports [expr {$load eq "ring_window" ? {inn inp} : {inp inn}}]
+            foreach port $ports {
+                stack $via_x [pin_y $load $x $y $port]
+            }
+        } elseif {$entry ne [lindex $placed_loads end]} {
+            set low_plate 1e9
+            set high_plate -1e9
+            foreach plate $::leaf_mim(ring_dummy) {
+                set low_plate [expr {min($low_plate, [lindex $plate 1])}]
+                set high_plate [expr {max($high_plate, [lindex $plate 3])}]
+            }
+            set next [lindex $placed_loads [expr {[lsearch -exact $placed_loads $entry] + 1}]]
+            set next_x [expr {[lindex $next 1] + 0.3}]
+            foreach high [list $high_p $high_n] pass [list [expr {$y + $low_plate - 0.75}] [expr {$y + $high_plate + 0.75}]] {
+                vline metal4 $via_x $high $pass $m4_width
+                hline metal4 [expr {$via_x - 0.15}] [expr {$next_x + 0.15}] $pass $m4_width
+                vline metal4 $next_x $pass $high $m4_width
+            }
+            set trunk_x $next_x
+        }
+    }
+    lassign [lindex $placed_loads end] last_load last_x
+    set last_right [expr {$last_x + [width $last_load]}]
+    dict set row trunk_x $trunk_x
+
+    # Feed vbn to the window comparator or its load from a line under the row
+    foreach entry $placed_loads {
+        lassign $entry load x
+        if {$load ni {ring_window ring_window_load}} continue
+        lassign [pin $load $x $y vbn] x1 y1 x2 y2
+        set drop_x [expr {$x2 + 0.25}]
+        set line_y [expr {$y - 0.6}]
+        hline metal1 [expr {$vbn_x - 0.16}] [expr {$drop_x + 0.16}] $line_y 0.3
+        via2 $vbn_x $line_y
+        via1 $vbn_x $line_y
+        via1 $drop_x $line_y
+        vline metal2 $drop_x $line_y [expr {$y2 + 0.01}] $m2_width
+        rect metal2 $x1 $y1 $drop_x $y2
+    }
+
+    if {$inject ne ""} {
+        # Place the switch after a channel where the outputs change sides
+        set cross_p [expr {$last_right + 1.9}]
+        set cross_n [expr {$cross_p + 1.4}]
+        set inject_x [expr {$cross_n + 0.8}]
+        place ring_inject $inject_x $y
+        set end [expr {$inject_x + [width ring_inject]}]
+        dict set row inject_x $inject_x
+
+        # Cross the outputs, the switch's op pin being above its on pin
+        # op climbs on metal3 and on passes over it on metal4, so the halves meet only at one crossing.
+        foreach high [list $high_p $high_n] cross [list $cross_p $cross_n] port {op on} {
+            hline metal4 [expr {$trunk_x - 0.15}] $cross $high $m4_width
+            via3 $cross $high
+            lassign [pin ring_inject $inject_x $y $port] x1 y1 x2 y2
+            set port_y [expr {($y1 + $y2) / 2.0}]
+            vline metal3 $cross $high $port_y $m3_width
+            via2 $cross $port_y
+            rect metal2 $cross $y1 $x2 $y2
+        }
+        dict set row cross_p $cross_p
+        dict set row cross_n $cross_n
+
+        if {$inject eq "switch"} {
+            # Carry the window output over the switch to its q4 pin
+            lassign [pin ring_window $last_x $y q] x1 y1 x2 y2
+            set q_y [expr {($y1 + $y2) / 2.0}]
+            set q_x [expr {$x2 + 0.75}]
+            rect metal2 $x1 $y1 $q_x $y2
+            stack $q_x $q_y
+            set turn_x [expr {$end - 0.25}]
+            set q4_y [pin_y ring_inject $inject_x $y q4]
+            hline metal4 $q_x [expr {$turn_x + 0.15}] $q_y $m4_width
+            vline metal4 $turn_x [expr {$q_y - 0.15}] $q4_y $m4_width
+            stack $turn_x $q4_y
+        } else {
+            # Tie the copy's inputs to vss beside it
+            set tie_x [expr {$end + 0.5}]
+            set top $y
+            foreach port {inj q4} {
+                lassign [pin ring_inject $inject_x $y $port] x1 y1 x2 y2
+                rect metal2 $x1 $y1 [expr {$tie_x + 0.14}] $y2
+                set top [expr {max($top, $y2)}]
+            }
+            vline metal2 $tie_x [expr {$y + 0.21}] $top $m2_width
+            via1 $tie_x [expr {$y + 0.21}]
+            set end [expr {$tie_x + 0.5}]
+        }
+    }
+
+    # Draw the vss rail along the row
+    rect metal1 0 $y $end [expr {$y + 0.42}]
+
+    # Bring the bias nets across the left channel to the delay cell
+    foreach port {vtn vbn vpb} trunk [list $vtn_x $vbn_x $vpb_x] {
+        lassign [pin ring_cell $cell_x $y $port] x1 y1 x2 y2
+        rect metal2 $trunk $y1 [expr {$x1 + 0.1}] $y2
+        via2 $trunk [expr {($y1 + $y2) / 2.0}]
+    }
+
+    # Extend the cell's vdd rail onto the vdd trunk
+    lassign [pin ring_cell $cell_x $y vdd] x1 y1 x2 y2
+    rect metal1 $vdd_left $y1 $x1 $y2
+    supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] [expr {$y1 + 0.05}] [expr {$y2 - 0.05}]
+
+    # Draw the row's vdd strap, over the switch's rail where there is one, and the loads' risers
+    set strap [expr {$y + [height ring_bank] + 0.1}]
+    if {$inject ne ""} {
+        set strap [expr {$y + [height ring_inject] - 0.5}]
+    }
+    set strap_top [expr {$strap + $strap_height}]
+    rect metal1 $vdd_left $strap $end $strap_top
+    supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] [expr {$strap + 0.05}] [expr {$strap_top - 0.05}]
+    foreach entry $placed_loads {
+        lassign $entry load x
+        if {![dict exists $::leaf_pins($load) vdd]} continue
+        lassign [pin $load $x $y vdd] x1 y1 x2 y2
+        set middle [expr {($x1 + $x2) / 2.0}]
+        rect metal1 [expr {$middle - 0.5}] $y1 [expr {$middle + 0.5}] [expr {$strap + 0.01}]
+    }
+
+    dict set row strap_top $strap_top
+    dict set row end $end
+    dict set row last_x $last_x
+    dict set row last_right $last_right
+    return $row
+}
+
+proc draw_ring_core {} {
+    namespace upvar ::ring_core vss_right vss_right vtn_x vtn_x vbn_x vbn_x vlow_x vlow_x \
+        vdd_left vdd_left vdd_right vdd_right vpb_x vpb_x column_x column_x \
+        drop_p drop_p drop_n drop_n return_p return_p return_n return_n \
+        track_p track_p track_n track_n strap_height strap_height vbn_line_gap vbn_line_gap \
+        m2_width m2_width m3_width m3_width m4_width m4_width placed placed
+
+    # Draw every leaf, the delay cell first because the bank reads its pins
+    foreach leaf {ring_cell ring_bank ring_input_load ring_window_load ring_window ring_dummy
+                  ring_inject ring_bias ring_swing ring_tune ring_bandinv} {
+        draw_$leaf
+    }
+
+    puts "Drawing ring_core"
+    load ring_core
+    box -1000um -1000um 1000um 1000um
+    select area
+    delete
+    erase labels
+    select clear
+    array unset placed
+
+    # Place the bias controller at the bottom, right of the vss trunk
+    puts "ring_core: controllers"
+    set bias_x [expr {$vss_right + 0.3}]
+    ring_core::place ring_bias $bias_x 0
+    set bias_top [ring_core::height ring_bias]
+    set right_edge [expr {$bias_x + [ring_core::width ring_bias]}]
+
+    # Place the swing controller and the tuning input in a row above it
+    set controls_y [expr {$bias_top + 1.9}]
+    set swing_x $column_x
+    set tune_x [expr {$swing_x + [ring_core::width ring_swing]}]
+    ring_core::place ring_swing $swing_x $controls_y
+    ring_core::place ring_tune $tune_x $controls_y
+    set channel_y [expr {$controls_y + [ring_core::height ring_swing]}]
+
+    # Stack the five rows from the shadow up to stage 1
+    set rows {
+        stage1 {ring_input_load ring_window_load gap ring_dummy} ""
+        stage2 {ring_input_load ring_window_load} ""
+        stage3 {ring_window_load gap ring_dummy} ""
+        stage4 {ring_input_load ring_dummy gap ring_window} switch
+        shadow {ring_input_load ring_input_load ring_window_load} shadow
+    }
+    set y [expr {$channel_y + 3.6}]
+    set stages {}
+    foreach {name loads inject} $rows {
+        lappend stages $name
+        set row_loads($name) $loads
+        set row_inject($name) $inject
+    }
+    foreach name [lreverse $stages] {
+        puts "ring_core: row $name at [format %.2f $y] um"
+        set row($name) [ring_core::draw_row $y $row_loads($name) $row_inject($name)]
+        set y [expr {[dict get $row($name) strap_top] + 0.3 + 0.3 + $vbn_line_gap}]
+        set right_edge [expr {max($right_edge, [dict get $row($name) end] + 0.5)}]
+    }
+
+    # Drop each stage's outputs to the next stage's inputs, stage 3's to stage 4 and the shadow
+    puts "ring_core: ring wiring between rows"
+    set right [dict get $row(stage1) right]
+    foreach {from targets} {stage1 stage2 stage2 stage3 stage3 {stage4 shadow}} {
+        foreach offset [list $drop_p $drop_n] output {outp outn} input {inp inn} \
+            track [list $track_p $track_n] {
+            set x [expr {$right + $offset}]
+            set top [dict get $row($from) $output]
+            ring_core::via2 $x $top
+            set bottom $top
+            foreach target $targets {
+                set target_y [dict get $row($target) y]
+                set bottom [expr {$target_y + $track}]
+                ring_core::input_track $x $bottom $target_y $input
+            }
+            ring_core::vline metal3 $x $bottom $top $m3_width
+        }
+    }
+
+    # Return stage 4's outputs to stage 1, crossed
+    set first_y [dict get $row(stage1) y]
+    foreach offset [list $return_p $return_n] output {outp outn} input {inn inp} \
+        track [list $track_n $track_p] {
+        set x [expr {$right + $offset}]
+        set bottom [dict get $row(stage4) $output]
+        set top [expr {$first_y + $track}]
+        ring_core::via2 $x $bottom
+        ring_core::vline metal3 $x $bottom $top $m3_width
+        ring_core::input_track $x $top $first_y $input
+    }
+
+    # Join the bank code trunks from row to row
+    foreach {upper lower} {stage1 stage2 stage2 stage3 stage3 stage4 stage4 shadow} {
+        foreach code {n0 n1 n2} {
+            lassign [ring_core::pin ring_bank [dict get $row($lower) bank_x] [dict get $row($lower) y] $code] x1 y1 x2 y2
+            ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {[dict get $row($upper) y] + 0.1}]
+        }
+    }
+
+    # Put the band code inverters upside down over the top bank, feeding the trunks from above
+    puts "ring_core: band code inverters"
+    set bank_x [dict get $row(stage1) bank_x]
+    set inverter_x [expr {$bank_x + [lindex [dict get $::leaf_pins(ring_bank) n1] 1] \
+        - [lindex [dict get $::leaf_pins(ring_bandinv) n1] 1]}]
+    set strap_top [dict get $row(stage1) strap_top]
+    set inverter_y [expr {$strap_top + 0.7}]
+    ring_core::place ring_bandinv $inverter_x $inverter_y v
+    set inverter_right [expr {$inverter_x + [ring_core::width ring_bandinv]}]
+    set top_edge [expr {$inverter_y + [ring_core::height ring_bandinv]}]
+    set bank_top [expr {$first_y + [ring_core::height ring_bank]}]
+    set jog_y [expr {$inverter_y - 0.4}]
+    foreach code {n0 n1 n2} {
+        lassign [ring_core::pin ring_bank $bank_x $first_y $code] bx1 by1 bx2 by2
+        lassign [ring_core::pin ring_bandinv $inverter_x $inverter_y $code v] ix1 iy1 ix2 iy2
+        ring_core::rect metal2 $bx1 [expr {$bank_top - 0.1}] $bx2 [expr {$jog_y + 0.13}]
+        ring_core::rect metal2 [expr {min($bx1, $ix1)}] [expr {$jog_y - 0.13}] [expr {max($bx2, $ix2)}] [expr {$jog_y + 0.13}]
+        ring_core::rect metal2 $ix1 [expr {$jog_y - 0.13}] $ix2 [expr {$iy1 + 0.1}]
+    }
+    foreach bit {0 1 2} {
+        set x [ring_core::pin_x ring_bandinv $inverter_x $inverter_y b$bit v]
+        ring_core::via2 $x [expr {$inverter_y + 1.0}]
+        ring_core::vline metal3 $x [expr {$inverter_y + 0.8}] $top_edge $m3_width
+        ring_core::label_port b$bit metal3 [expr {$x - 0.2}] [expr {$top_edge - 0.4}] [expr {$x + 0.2}] $top_edge
+    }
+
+    # Tie the inverters' vdd to the top row's strap and their vss to a strap along the top
+    ring_core::rect metal1 $inverter_x [expr {$strap_top - 0.01}] $inverter_right [expr {$inverter_y + 0.42}]
+    ring_core::rect metal1 0 [expr {$top_edge - 0.42}] $inverter_right $top_edge
+
+    # Run the supply trunks up the left channel
+    puts "ring_core: trunks and controller wiring"
+    ring_core::rect metal1 0 0 $vss_right $top_edge
+    ring_core::rect metal1 0 0 [expr {$bias_x + 0.1}] 1.0
+    set vdd_bottom [expr {$bias_top - 0.85}]
+    ring_core::rect metal3 $vdd_left $vdd_bottom $vdd_right $top_edge
+    ring_core::supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] $vdd_bottom [expr {$bias_top - 0.15}]
+
+    # Run the bias trunks up the left channel
+    set track_vlow [expr {$channel_y + 0.5}]
+    set track_vpb [expr {$channel_y + 1.1}]
+    set track_vbn [expr {$channel_y + 1.7}]
+    set track_vtn [expr {$channel_y + 2.3}]
+    set jog_vbn [expr {$bias_top + 0.5}]
+    set jog_vlow [expr {$bias_top + 1.1}]
+    ring_core::vline metal3 $vtn_x $track_vtn [ring_core::pin_y ring_cell $column_x $first_y vtn] $m3_width
+    ring_core::vline metal3 $vbn_x $jog_vbn [ring_core::pin_y ring_cell $column_x $first_y vbn] $m3_width
+    ring_core::vline metal3 $vpb_x $track_vpb [ring_core::pin_y ring_cell $column_x $first_y vpb] $m3_width
+    ring_core::vline metal3 $vlow_x $jog_vlow $track_vlow $m3_width
+
+    # Bring vbn and vlow down to the bias controller's pins
+    foreach port {vbn vlow} trunk [list $vbn_x $vlow_x] jog [list $jog_vbn $jog_vlow] {
+        lassign [ring_core::pin ring_bias $bias_x 0 $port] x1 y1 x2 y2
+        ring_core::via2 $trunk $jog
+        ring_core::hline metal2 [expr {$trunk - 0.19}] $x2 $jog 0.38
+        ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 $jog
+    }
+
+    # Tie the swing controller's rails and the tuning input's vdd
+    ring_core::rect metal1 0 $controls_y $swing_x [expr {$controls_y + 0.6}]
+    lassign [ring_core::pin ring_swing $swing_x $controls_y vdd] x1 y1 x2 y2
+    ring_core::rect metal1 $vdd_left $y1 $x1 $y2
+    ring_core::supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] [expr {$y1 + 0.05}] [expr {$y2 - 0.05}]
+    lassign [ring_core::pin ring_tune $tune_x $controls_y vdd] x1 y1 x2 y2
+    ring_core::rect metal1 $x1 $y1 $x2 $channel_y
+
+    # Run the controllers' tracks from the trunks to their pins
+    foreach {trunk track targets} [list \
+        $vlow_x $track_vlow {ring_swing vlow} \
+        $vpb_x $track_vpb {ring_swing vpb} \
+        $vbn_x $track_vbn {ring_swing vbn} \
+        $vtn_x $track_vtn {ring_swing vtn ring_tune vtn}] {
+        ring_core::via2 $trunk $track
+        set far $trunk
+        foreach {cell port} $targets {
+            set x0 [expr {$cell eq "ring_swing" ? $swing_x : $tune_x}]
+            lassign [ring_core::pin $cell $x0 $controls_y $port] x1 y1 x2 y2
+            ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$track + $m2_width / 2.0}]
+            set far [expr {max($far, $x2)}]
+        }
+        ring_core::hline metal2 [expr {$trunk - 0.19}] $far $track $m2_width
+    }
+
+    # Take itune to the right edge under the vtn track
+    lassign [ring_core::pin ring_tune $tune_x $controls_y itune] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$track_vpb + 0.19}]
+    ring_core::via2 $x $track_vpb
+    ring_core::hline metal3 [expr {$x - 0.2}] $right_edge $track_vpb $m3_width
+    ring_core::label_port itune metal3 [expr {$right_edge - 0.4}] [expr {$track_vpb - 0.2}] $right_edge [expr {$track_vpb + 0.2}]
+
+    # Bring vbn out to the left edge
+    set port_y [expr {$controls_y + 8.0}]
+    ring_core::via2 $vbn_x $port_y
+    ring_core::hline metal2 0 [expr {$vbn_x + 0.19}] $port_y $m2_width
+    ring_core::label_port vbn metal2 0 [expr {$port_y - 0.14}] 0.4 [expr {$port_y + 0.14}]
+
+    # Take the switch's inj and gate to the right edge
+    set inject_x [dict get $row(stage4) inject_x]
+    set stage4_y [dict get $row(stage4) y]
+    lassign [ring_core::pin ring_inject $inject_x $stage4_y inj] x1 y1 x2 y2
+    ring_core::rect metal2 $x1 $y1 $right_edge $y2
+    ring_core::label_port inj metal2 [expr {$right_edge - 0.4}] $y1 $right_edge $y2
+    lassign [ring_core::pin ring_inject $inject_x $stage4_y gate] x1 y1 x2 y2
+    set gate_y [expr {[dict get $row(stage4) strap_top] + 0.45}]
+    ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$gate_y + $m2_width / 2.0}]
+    ring_core::hline metal2 $x1 $right_edge $gate_y $m2_width
+    ring_core::label_port gate metal2 [expr {$right_edge - 0.4}] [expr {$gate_y - 0.14}] $right_edge [expr {$gate_y + 0.14}]
+
+    # Label the ring outputs that leave the block where their rows end
+    set trunk_x [dict get $row(stage2) trunk_x]
+    foreach name {cp cn} output {outp outn} {
+        set high [dict get $row(stage2) $output]
+        ring_core::label_port $name metal4 [expr {$trunk_x - 0.15}] [expr {$high - 0.15}] [expr {$trunk_x + 0.15}] [expr {$high + 0.15}]
+    }
+    set shadow_y [dict get $row(shadow) y]
+    foreach name {dp dn} cross {cross_p cross_n} output {outp outn} {
+        set x [dict get $row(shadow) $cross]
+        set high [dict get $row(shadow) $output]
+        set low [expr {$name eq "dp" ? $high + 0.6 : $high - 1.0}]
+        ring_core::label_port $name metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] [expr {$low + 0.4}]
+    }
+
+    # Label the supplies
+    ring_core::label_port vdd metal3 $vdd_left [expr {$top_edge - 0.4}] $vdd_right $top_edge
+    ring_core::label_port vss metal1 0 0 $vss_right 0.4
+
+    # Fix the outline and save
+    box 0um 0um [ring_core::um $right_edge] [ring_core::um $top_edge]
+    property FIXED_BBOX [box values]
+    save ring_core
+    puts "Saved ring_core, [format %.2f $right_edge] x [format %.2f $top_edge] um"
+}
+
+# Run one input track from a vertical line to a delay cell's input pin on its top edge
+proc ring_core::input_track {x track_y cell_y port} {
+    variable column_x
+    variable m2_width
+    via2 $x $track_y
+    lassign [pin ring_cell $column_x $cell_y $port] x1 y1 x2 y2
+    hline metal2 $x1 $x $track_y $m2_width
+    rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$track_y + $m2_width / 2.0}]
+}
