@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ullic import edges, extracted, oscillator, rawfile, ringdeck
+from ullic import edges, extracted, loopgain, oscillator, rawfile, ringdeck
 
 SUPPLIES = (1.71, 1.80, 1.89)
 BANDS = range(8)
@@ -84,6 +84,60 @@ write {raw} v(op) v(on)
 echo "ripple with polarity {polarity} done"
 """
 POLARITIES = (1, -1)
+
+# Controller loops, each opened at its amplifier's input pfet
+# The ring stays at its balanced operating point, where every tail and load carries its bias
+# current as it does on average while oscillating. The controllers see the ring only through the
+# gates on vbn and vpb, and a small signal on either moves the stages in common mode, which
+# does not excite the ring's own unstable differential mode.
+LOOP_NETS = ("xbias_x", "xswing_y")
+LOOP_BAND, LOOP_CODE = 4, CODE_MID
+LOOP_HOLD = 0.05
+LOOP_PROBES = ("vprobe_bias", "iprobe_bias", "vprobe_swing", "iprobe_swing")
+RING_LINE = "xring inj b0 b1 b2 itune vbn op on cp cn gate vdd 0 ring_core\n"
+LOOP_RING_LINE = ("xring inj b0 b1 b2 itune vbn op on cp cn gate vdd 0 "
+                  "bias_x bias_gate swing_y swing_gate ring_core_open\n")
+if RING_LINE not in ringdeck.RING:
+    raise ImportError("bench_osc: the shared ring no longer holds the ring_core line")
+
+# Drive one probe in each sweep, the others at rest, so both loops stay closed throughout
+LOOP_RUN = """\
+op
+write {raw_op} v(bias_x) v(swing_y) v(xring.vlow)
+alter @vprobe_bias[acmag]=1
+ac dec 20 100 10g
+write {raw_vprobe_bias} v(bias_x) v(bias_gate) i(vprobe_bias)
+alter @vprobe_bias[acmag]=0
+alter @iprobe_bias[acmag]=1
+ac dec 20 100 10g
+write {raw_iprobe_bias} v(bias_x) v(bias_gate) i(vprobe_bias)
+alter @iprobe_bias[acmag]=0
+alter @vprobe_swing[acmag]=1
+ac dec 20 100 10g
+write {raw_vprobe_swing} v(swing_y) v(swing_gate) i(vprobe_swing)
+alter @vprobe_swing[acmag]=0
+alter @iprobe_swing[acmag]=1
+ac dec 20 100 10g
+write {raw_iprobe_swing} v(swing_y) v(swing_gate) i(vprobe_swing)
+echo "controller loops done"
+"""
+
+# Use the default solver here: with KLU, a trial operating point of this deck put vlow at
+# -0.87 V, where the same deck without it gave 0.45 V.
+LOOP_DECK = """\
+* ring_core and idac at their operating point, both controller loops opened
+.include {header}
+.include {netlist}
+.include {opened}
+.param supply={vdd} band=%d code=%d
+
+""" % (LOOP_BAND, LOOP_CODE) + ringdeck.CONTROLS + """\
+Vinj inj 0 0
+
+* probes closing both loops
+""" + loopgain.probe_elements("bias", "bias_x", "bias_gate") \
+    + loopgain.probe_elements("swing", "swing_y", "swing_gate") + "\n" \
+    + ringdeck.RING.replace(RING_LINE, LOOP_RING_LINE).replace("{runs}", LOOP_RUN)
 
 RUN = """\
 alterparam supply={vdd}
@@ -232,6 +286,51 @@ def simulate(settings, listed, folder):
     return [folder / f"osc_{index:02d}.raw" for index in range(len(listed))]
 
 
+def simulate_loops(settings, vdd, folder):
+    netlist = Path(settings["SIGNOFF_NETLIST"])
+    try:
+        opened = loopgain.open_subcircuit(netlist.read_text(), LOOP_NETS)
+    except loopgain.LoopError as error:
+        raise SystemExit(f"bench_osc: cannot open the controller loops in {netlist}: {error}")
+    (folder / "ring_core_open.spice").write_text(opened)
+    raws = {name: folder / f"loop_{name}.raw" for name in ("op",) + LOOP_PROBES}
+    for raw in raws.values():
+        if raw.exists():
+            raw.unlink()
+    deck = folder / "loops.sp"
+    deck.write_text(LOOP_DECK.format(header=settings["SIGNOFF_HEADER"], netlist=netlist,
+                                     opened=folder / "ring_core_open.spice", vdd=vdd,
+                                     **{f"raw_{name}": raw for name, raw in raws.items()}))
+    print(f"running both controller loops, opened, in {deck}", flush=True)
+    run_deck(deck, folder / "loops.log")
+    return raws
+
+
+def loop_margins(raws):
+    """Margins of the bias and swing loops, after checking each held its node at vlow."""
+    held = rawfile.read(raws["op"])
+    vlow = float(np.real(held["v(xring.vlow)"][0]))
+    for node in ("bias_x", "swing_y"):
+        level = float(np.real(held[f"v({node})"][0]))
+        print(f"  {node} at {level:.4f} V against vlow {vlow:.4f} V", flush=True)
+        if abs(level - vlow) > LOOP_HOLD:
+            raise ValueError(f"{node} sits {level - vlow:+.4f} V from vlow, so its loop does not "
+                             "hold it at the operating point")
+    found = {}
+    for label, returned, driven in (("bias", "bias_x", "bias_gate"),
+                                    ("swing", "swing_y", "swing_gate")):
+        voltage = rawfile.read(raws[f"vprobe_{label}"])
+        current = rawfile.read(raws[f"iprobe_{label}"])
+        frequency = np.real(voltage["frequency"])
+        if not np.array_equal(frequency, np.real(current["frequency"])):
+            raise ValueError(f"the two {label} injections were swept over different frequencies")
+        gain = loopgain.loop_gain(
+            loopgain.voltage_ratio(voltage[f"v({returned})"], voltage[f"v({driven})"]),
+            loopgain.current_ratio(current[f"i(vprobe_{label})"]))
+        found[label] = loopgain.margins(frequency, gain)
+    return found
+
+
 def main():
     extracted.require_merged("bench_osc")
     settings = environment()
@@ -275,6 +374,17 @@ def main():
     print(f"overlap_min_pct = {overlap:.2f}")
     print(f"supply_sens = {sensitivity:.4f}")
     print(f"f_center_mhz = {measured[(vdd, 4, CODE_MID)] / 1e6:.2f}", flush=True)
+
+    # Open each controller loop at its amplifier's input
+    raws = simulate_loops(settings, vdd, folder)
+    try:
+        loops = loop_margins(raws)
+    except (OSError, ValueError, KeyError, rawfile.RawfileError, loopgain.LoopError) as error:
+        raise SystemExit(f"bench_osc: the controller loops could not be measured: {error}")
+    for name, found in loops.items():
+        print(f"{name}_loop_gain_db = {found.dc_gain_db:.2f}")
+        print(f"{name}_crossover_mhz = {found.crossover_hz / 1e6:.3f}")
+        print(f"{name}_phase_margin_deg = {found.phase_margin_deg:.2f}", flush=True)
 
     # Ripple the supply with every tone at once, in both polarities
     band = ripple_band(measured, vdd)
