@@ -25,7 +25,7 @@ def joined_lines(text):
             if not lines:
                 raise LoopError("the netlist begins with a continuation line")
             lines[-1] += " " + line[1:].strip()
-        elif line.strip():
+        elif line.strip() and not line.startswith("*"):
             lines.append(line.strip())
     return lines
 

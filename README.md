@@ -187,6 +187,50 @@ worst figure of 0.1298 %/% at ff, 1.89 V, -40 C (5 MHz, band 3) and 0.1261 %/% a
 version of ring_core with its shadow stage. The other five points have not been run with the
 paired method.
 
+### Replica controllers (osc bench, flat schematic copy)
+
+Each run of the osc bench also measures the loop gain of the ring's two replica controllers:
+the bias loop (ring_bias's amplifier holds x at vlow by driving vbn) and the swing loop (ring_swing's
+amplifier holds y at vlow by driving vpb). Sign-off hands the bench a flat ring_core, so the bench
+opens both loops in a copy of that netlist text (`ullic/loopgain.py`). It finds the pfet whose gate
+is the replica net, xbias_x or xswing_y, moves that gate to a new net, and leaves every other line,
+wiring capacitors included, where it was. At the top level a zero-volt probe joins the two nets
+again and a current source hangs on the replica side, both at rest. One operating point and four
+AC sweeps follow, each driving one probe, and Middlebrook's combination of the voltage and the
+current ratio gives the loop gain. A break through a 1 GH inductor, with the test source on the
+gate through 1 F, cannot see the input pfet's gate load on the replica net, and read the phase
+margin 7.5 degrees (bias) and 7.6 degrees (swing) higher than the double injection at tt, 27 C. The pytest case gives the replica net a gate load of a fifth of its capacitance, where the
+double injection matches the formula and the voltage ratio alone does not.
+
+The ring stays at its balanced operating point, with each tail and load at its bias current as on
+average in the oscillation, and the controllers reach the ring only through the gates on vbn and
+vpb. Holding stage 2's outputs apart with sources (cp at 1.75 V, cn at 0.45 V) instead moved the
+crossovers by 7 % (bias) and 1 % (swing) and the margins by at most 1.2 degrees at tt, 27 C.
+
+The bench prints `bias_loop_gain_db`, `bias_crossover_mhz`, `bias_phase_margin_deg` and the three
+`swing_` figures, and fails when either replica node sits more than 50 mV from vlow at the
+operating point. signoff runs the bench once for each temperature, so each run prints one
+temperature's figures. The extracted ring has not been drawn yet, so the figures below come from a
+flat copy of the schematic ring_core (a script outside the project, net names as the extraction
+gives them, 2 fF of wiring on x and y and 5 fF on vbn), run through the bench's own deck and
+functions, band 4, code 32. They are not sign-off figures.
+
+| Corner | Temp (C) | Bias gain (dB) | Bias crossover (MHz) | Bias margin (deg) | Swing gain (dB) | Swing crossover (MHz) | Swing margin (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 55.7 | 62.4 | 73.9 | 39.1 | 39.7 | 76.4 |
+| tt | 27 | 53.1 | 53.9 | 76.5 | 37.5 | 35.2 | 78.7 |
+| tt | 105 | 50.4 | 44.5 | 78.7 | 36.4 | 29.8 | 80.6 |
+| ss, 1.71 V | -40 | 56.4 | 42.7 | 76.1 | 36.7 | 26.4 | 79.0 |
+| ss, 1.71 V | 27 | 53.8 | 40.1 | 78.1 | 35.5 | 25.5 | 80.5 |
+| ss, 1.71 V | 105 | 50.9 | 34.2 | 80.0 | 35.3 | 22.5 | 82.0 |
+| ff, 1.89 V | -40 | 54.7 | 82.8 | 72.4 | 39.6 | 53.9 | 74.8 |
+| ff, 1.89 V | 27 | 52.2 | 68.5 | 75.4 | 37.9 | 45.6 | 77.5 |
+| ff, 1.89 V | 105 | 49.5 | 55.6 | 77.8 | 36.4 | 37.6 | 79.8 |
+
+The swing amplifier's finite gain leaves y 6 to 10 mV below vlow. The loop deck uses ngspice's
+default solver, because with KLU one trial operating point of the same deck put vlow at -0.87 V.
+The loops add 3 to 6 s of one core to each run.
+
 ### Injection (inject bench, schematic)
 
 The inject bench drives ring_core's inj through the product's own path. One reference edge,
