@@ -16,16 +16,16 @@ namespace eval ring_core {
     variable vpb_x 6.75
     variable column_x 7.4
 
-    # gap between delay cell and bank, offsets of its vertical lines from the cell's right edge
+    # gap between delay cell and bank, offsets of its metal4 lines from the cell's right edge
     variable drop_p 0.5
-    variable drop_n 1.9
-    variable return_p 3.3
-    variable return_n 4.7
-    variable bank_offset 5.5
+    variable drop_n 2.9
+    variable return_p 5.3
+    variable return_n 7.7
+    variable bank_offset 8.5
 
     # input tracks above each delay cell, and the channel between rows
-    variable track_p 15.4
-    variable track_n 16.9
+    variable track_p 15.2
+    variable track_n 17.4
     variable strap_height 0.6
     variable vbn_line_gap 0.45
 
@@ -433,14 +433,14 @@ proc draw_ring_core {} {
             track [list $track_p $track_n] {
             set x [expr {$right + $offset}]
             set top [dict get $row($from) $output]
-            ring_core::via2 $x $top
+            ring_core::stack $x $top
             set bottom $top
             foreach target $targets {
                 set target_y [dict get $row($target) y]
                 set bottom [expr {$target_y + $track}]
                 ring_core::input_track $x $bottom $target_y $input
             }
-            ring_core::vline metal3 $x $bottom $top $m3_width
+            ring_core::vline metal4 $x $bottom $top $m4_width
         }
     }
 
@@ -451,8 +451,8 @@ proc draw_ring_core {} {
         set x [expr {$right + $offset}]
         set bottom [dict get $row(stage4) $output]
         set top [expr {$first_y + $track}]
-        ring_core::via2 $x $bottom
-        ring_core::vline metal3 $x $bottom $top $m3_width
+        ring_core::stack $x $bottom
+        ring_core::vline metal4 $x $bottom $top $m4_width
         ring_core::input_track $x $top $first_y $input
     }
 
@@ -602,7 +602,7 @@ proc draw_ring_core {} {
 proc ring_core::input_track {x track_y cell_y port} {
     variable column_x
     variable m2_width
-    via2 $x $track_y
+    stack $x $track_y
     lassign [pin ring_cell $column_x $cell_y $port] x1 y1 x2 y2
     hline metal2 $x1 $x $track_y $m2_width
     rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$track_y + $m2_width / 2.0}]
