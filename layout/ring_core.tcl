@@ -170,25 +170,45 @@ proc ring_core::label_port {name layer x1 y1 x2 y2} {
 }
 
 # Place one delay stage with its bank, loads and switch, and wire what stays inside the row
+# A flipped row hangs its leaves upside down from its top edge, so its outputs sit near the top.
 # Returns the row's geometry for the wiring between rows.
-proc ring_core::draw_row {y loads inject} {
+proc ring_core::draw_row {y loads inject flip} {
     namespace upvar ::ring_core vtn_x vtn_x vbn_x vbn_x vdd_left vdd_left vdd_right vdd_right \
         vpb_x vpb_x column_x column_x bank_offset bank_offset strap_height strap_height \
-        m2_width m2_width m3_width m3_width m4_width m4_width
-    set row [dict create y $y]
+        track_p track_p track_n track_n m2_width m2_width m3_width m3_width m4_width m4_width
+    set orient [expr {$flip ? "v" : ""}]
+    set band [height ring_bank]
+    if {$inject ne ""} {
+        set band [height ring_inject]
+    }
+    set top [expr {$y + $band}]
+    set row [dict create y $y top $top flip $flip]
 
     # Place the delay cell and its bank
-    set cell_x $column_x
-    set right [expr {$cell_x + [width ring_cell]}]
+    set right [expr {$column_x + [width ring_cell]}]
     set bank_x [expr {$right + $bank_offset}]
-    place ring_cell $cell_x $y
-    place ring_bank $bank_x $y
+    set cell_y [base $y $top ring_cell $flip]
+    set bank_y [base $y $top ring_bank $flip]
+    place ring_cell $column_x $cell_y $orient
+    place ring_bank $bank_x $bank_y $orient
     dict set row right $right
     dict set row bank_x $bank_x
+    dict set row bank_y $bank_y
+    dict set row cell_y $cell_y
+
+    # Set the input tracks beside the cell's top edge, its lower edge when flipped
+    lassign [pin ring_cell $column_x $cell_y inp $orient] x1 y1 x2 y2
+    if {$flip} {
+        dict set row track_inp [expr {$y1 - 1.1}]
+        dict set row track_inn [expr {$y1 - 1.1 - ($track_n - $track_p)}]
+    } else {
+        dict set row track_inp [expr {$y + $track_p}]
+        dict set row track_inn [expr {$y + $track_n}]
+    }
 
     # Bridge the outputs from the cell to the bank
     foreach port {outp outn} {
-        lassign [pin ring_cell $cell_x $y $port] x1 y1 x2 y2
+        lassign [pin ring_cell $column_x $cell_y $port $orient] x1 y1 x2 y2
         rect metal2 $x1 $y1 [expr {$bank_x + 0.1}] $y2
         dict set row $port [expr {($y1 + $y2) / 2.0}]
     }
@@ -208,14 +228,19 @@ proc ring_core::draw_row {y loads inject} {
             set x [expr {$x + 0.6}]
             continue
         }
-        place $load $x $y
-        lappend placed_loads [list $load $x]
+        set load_y [base $y $top $load $flip]
+        place $load $x $load_y $orient
+        lappend placed_loads [list $load $x $load_y]
         set x [expr {$x + [width $load]}]
     }
     set end $x
 
-    # Take both outputs off the bank's metal4 bars and down to the pin heights
-    set bars [right_edge_bars ring_bank metal4]
+    # Take both outputs off the bank's metal4 bars and over to the pin heights
+    set bars {}
+    foreach bar [right_edge_bars ring_bank metal4] {
+        lappend bars [expr {$flip ? $bank_y + [height ring_bank] - $bar : $bank_y + $bar}]
+    }
+    set bars [lsort -real $bars]
     if {$high_p < $high_n} {
         lassign [list [lindex $bars 0] [lindex $bars end]] bar_p bar_n
     } else {
@@ -223,15 +248,15 @@ proc ring_core::draw_row {y loads inject} {
     }
     set trunk_x [expr {[lindex $placed_loads 0 1] + 0.3}]
     foreach bar [list $bar_p $bar_n] high [list $high_p $high_n] {
-        hline metal4 [expr {$bank_right - 0.1}] [expr {$trunk_x + 0.15}] [expr {$y + $bar}] $m4_width
-        vline metal4 $trunk_x [expr {$y + $bar}] $high $m4_width
+        hline metal4 [expr {$bank_right - 0.1}] [expr {$trunk_x + 0.15}] $bar $m4_width
+        vline metal4 $trunk_x $bar $high $m4_width
     }
 
     # Run the outputs over the loads, dropping onto every load's pins
     # A dummy load takes its bottom plates up to metal4 beside its caps, so the outputs pass
     # under and over a dummy that does not end the row.
     foreach entry $placed_loads {
-        lassign $entry load x
+        lassign $entry load x load_y
         set via_x [expr {$x + 0.3}]
         foreach high [list $high_p $high_n] {
             hline metal4 [expr {$trunk_x - 0.15}] [expr {$via_x + 0.15}] $high $m4_width
@@ -240,18 +265,23 @@ proc ring_core::draw_row {y loads inject} {
         if {$load ne "ring_dummy"} {
             set ports [expr {$load eq "ring_window" ? {inn inp} : {inp inn}}]
             foreach port $ports {
-                stack $via_x [pin_y $load $x $y $port]
+                stack $via_x [pin_y $load $x $load_y $port $orient]
             }
         } elseif {$entry ne [lindex $placed_loads end]} {
             set low_plate 1e9
             set high_plate -1e9
             foreach plate $::leaf_mim(ring_dummy) {
-                set low_plate [expr {min($low_plate, [lindex $plate 1])}]
-                set high_plate [expr {max($high_plate, [lindex $plate 3])}]
+                foreach value [list [lindex $plate 1] [lindex $plate 3]] {
+                    set value [expr {$flip ? $load_y + [height ring_dummy] - $value : $load_y + $value}]
+                    set low_plate [expr {min($low_plate, $value)}]
+                    set high_plate [expr {max($high_plate, $value)}]
+                }
             }
             set next [lindex $placed_loads [expr {[lsearch -exact $placed_loads $entry] + 1}]]
             set next_x [expr {[lindex $next 1] + 0.3}]
-            foreach high [list $high_p $high_n] pass [list [expr {$y + $low_plate - 0.75}] [expr {$y + $high_plate + 0.75}]] {
+            set lower [expr {min($high_p, $high_n)}]
+            foreach high [list $high_p $high_n] {
+                set pass [expr {$high == $lower ? $low_plate - 0.75 : $high_plate + 0.75}]
                 vline metal4 $via_x $high $pass $m4_width
                 hline metal4 [expr {$via_x - 0.15}] [expr {$next_x + 0.15}] $pass $m4_width
                 vline metal4 $next_x $pass $high $m4_width
@@ -259,22 +289,22 @@ proc ring_core::draw_row {y loads inject} {
             set trunk_x $next_x
         }
     }
-    lassign [lindex $placed_loads end] last_load last_x
+    lassign [lindex $placed_loads end] last_load last_x last_y
     set last_right [expr {$last_x + [width $last_load]}]
     dict set row trunk_x $trunk_x
 
-    # Feed vbn to the window comparator or its load from a line under the row
+    # Feed vbn to the window comparator or its load from a line beside the row's vss edge
+    set line_y [expr {$flip ? $top + 0.6 : $y - 0.6}]
     foreach entry $placed_loads {
-        lassign $entry load x
+        lassign $entry load x load_y
         if {$load ni {ring_window ring_window_load}} continue
-        lassign [pin $load $x $y vbn] x1 y1 x2 y2
+        lassign [pin $load $x $load_y vbn $orient] x1 y1 x2 y2
         set drop_x [expr {$x2 + 0.25}]
-        set line_y [expr {$y - 0.6}]
         hline metal1 [expr {$vbn_x - 0.16}] [expr {$drop_x + 0.16}] $line_y 0.3
         via2 $vbn_x $line_y
         via1 $vbn_x $line_y
         via1 $drop_x $line_y
-        vline metal2 $drop_x $line_y [expr {$y2 + 0.01}] $m2_width
+        vline metal2 $drop_x $line_y [expr {$flip ? $y1 - 0.01 : $y2 + 0.01}] $m2_width
         rect metal2 $x1 $y1 $drop_x $y2
     }
 
@@ -283,16 +313,17 @@ proc ring_core::draw_row {y loads inject} {
         set cross_p [expr {$last_right + 1.9}]
         set cross_n [expr {$cross_p + 1.4}]
         set inject_x [expr {$cross_n + 0.8}]
-        place ring_inject $inject_x $y
+        place ring_inject $inject_x $y $orient
         set end [expr {$inject_x + [width ring_inject]}]
         dict set row inject_x $inject_x
 
-        # Cross the outputs, the switch's op pin being above its on pin
-        # op climbs on metal3 and on passes over it on metal4, so the halves meet only at one crossing.
+        # Cross the outputs over to the switch's pins, whose order is the opposite of the cell's
+        # One half changes height on metal3 and the other passes over it on metal4, so the
+        # halves meet only at one crossing.
         foreach high [list $high_p $high_n] cross [list $cross_p $cross_n] port {op on} {
             hline metal4 [expr {$trunk_x - 0.15}] $cross $high $m4_width
             via3 $cross $high
-            lassign [pin ring_inject $inject_x $y $port] x1 y1 x2 y2
+            lassign [pin ring_inject $inject_x $y $port $orient] x1 y1 x2 y2
             set port_y [expr {($y1 + $y2) / 2.0}]
             vline metal3 $cross $high $port_y $m3_width
             via2 $cross $port_y
@@ -303,67 +334,92 @@ proc ring_core::draw_row {y loads inject} {
 
         if {$inject eq "switch"} {
             # Carry the window output over the switch to its q4 pin
-            lassign [pin ring_window $last_x $y q] x1 y1 x2 y2
+            lassign [pin ring_window $last_x $last_y q $orient] x1 y1 x2 y2
             set q_y [expr {($y1 + $y2) / 2.0}]
             set q_x [expr {$x2 + 0.75}]
             rect metal2 $x1 $y1 $q_x $y2
             stack $q_x $q_y
             set turn_x [expr {$end - 0.25}]
-            set q4_y [pin_y ring_inject $inject_x $y q4]
+            set q4_y [pin_y ring_inject $inject_x $y q4 $orient]
             hline metal4 $q_x [expr {$turn_x + 0.15}] $q_y $m4_width
-            vline metal4 $turn_x [expr {$q_y - 0.15}] $q4_y $m4_width
+            vline metal4 $turn_x [expr {$q_y > $q4_y ? $q_y + 0.15 : $q_y - 0.15}] $q4_y $m4_width
             stack $turn_x $q4_y
         } else {
             # Tie the copy's inputs to vss beside it
             set tie_x [expr {$end + 0.5}]
-            set top $y
+            set far $y
             foreach port {inj q4} {
-                lassign [pin ring_inject $inject_x $y $port] x1 y1 x2 y2
+                lassign [pin ring_inject $inject_x $y $port $orient] x1 y1 x2 y2
                 rect metal2 $x1 $y1 [expr {$tie_x + 0.14}] $y2
-                set top [expr {max($top, $y2)}]
+                set far [expr {max($far, $y2)}]
             }
-            vline metal2 $tie_x [expr {$y + 0.21}] $top $m2_width
+            vline metal2 $tie_x [expr {$y + 0.21}] $far $m2_width
             via1 $tie_x [expr {$y + 0.21}]
             set end [expr {$tie_x + 0.5}]
         }
     }
 
-    # Draw the vss rail along the row
-    rect metal1 0 $y $end [expr {$y + 0.42}]
+    # Draw the vss rail along the row's vss edge
+    if {$flip} {
+        rect metal1 0 [expr {$top - 0.42}] $end $top
+    } else {
+        rect metal1 0 $y $end [expr {$y + 0.42}]
+    }
 
     # Bring the bias nets across the left channel to the delay cell
     foreach port {vtn vbn vpb} trunk [list $vtn_x $vbn_x $vpb_x] {
-        lassign [pin ring_cell $cell_x $y $port] x1 y1 x2 y2
+        lassign [pin ring_cell $column_x $cell_y $port $orient] x1 y1 x2 y2
         rect metal2 $trunk $y1 [expr {$x1 + 0.1}] $y2
         via2 $trunk [expr {($y1 + $y2) / 2.0}]
     }
 
     # Extend the cell's vdd rail onto the vdd trunk
-    lassign [pin ring_cell $cell_x $y vdd] x1 y1 x2 y2
+    lassign [pin ring_cell $column_x $cell_y vdd $orient] x1 y1 x2 y2
     rect metal1 $vdd_left $y1 $x1 $y2
     supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] [expr {$y1 + 0.05}] [expr {$y2 - 0.05}]
 
-    # Draw the row's vdd strap, over the switch's rail where there is one, and the loads' risers
-    set strap [expr {$y + [height ring_bank] + 0.1}]
-    if {$inject ne ""} {
-        set strap [expr {$y + [height ring_inject] - 0.5}]
+    # Draw the row's vdd strap clear of the bank, and the loads' risers to it
+    # A flipped row's strap runs under its bank and reaches the switch's vdd rail along the
+    # switch's left side.
+    if {$flip} {
+        set strap [expr {$bank_y - 0.2 - $strap_height}]
+    } elseif {$inject ne ""} {
+        set strap [expr {$top - 0.5}]
+    } else {
+        set strap [expr {$top + 0.1}]
     }
     set strap_top [expr {$strap + $strap_height}]
-    rect metal1 $vdd_left $strap $end $strap_top
+    set strap_end $end
+    if {$flip && $inject ne ""} {
+        set strap_end [expr {$inject_x - 0.1}]
+    }
+    rect metal1 $vdd_left $strap $strap_end $strap_top
     supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] [expr {$strap + 0.05}] [expr {$strap_top - 0.05}]
     foreach entry $placed_loads {
-        lassign $entry load x
+        lassign $entry load x load_y
         if {![dict exists $::leaf_pins($load) vdd]} continue
-        lassign [pin $load $x $y vdd] x1 y1 x2 y2
+        lassign [pin $load $x $load_y vdd $orient] x1 y1 x2 y2
         set middle [expr {($x1 + $x2) / 2.0}]
-        rect metal1 [expr {$middle - 0.5}] $y1 [expr {$middle + 0.5}] [expr {$strap + 0.01}]
+        if {$flip} {
+            rect metal1 [expr {$middle - 0.5}] [expr {$strap_top - 0.01}] [expr {$middle + 0.5}] $y2
+        } else {
+            rect metal1 [expr {$middle - 0.5}] $y1 [expr {$middle + 0.5}] [expr {$strap + 0.01}]
+        }
+    }
+    if {$flip && $inject ne ""} {
+        lassign [pin ring_inject $inject_x $y vdd $orient] x1 y1 x2 y2
+        rect metal1 [expr {$x1 - 0.6}] $y1 [expr {$x1 - 0.1}] $strap_top
+        rect metal1 [expr {$x1 - 0.6}] $y1 [expr {$x1 + 0.3}] $y2
     }
 
     dict set row strap_top $strap_top
     dict set row end $end
-    dict set row last_x $last_x
-    dict set row last_right $last_right
     return $row
+}
+
+# Lower edge of a leaf in a row, at the row's bottom or hung from its top when flipped
+proc ring_core::base {y top cell flip} {
+    return [expr {$flip ? $top - [height $cell] : $y}]
 }
 
 proc draw_ring_core {} {
@@ -404,24 +460,38 @@ proc draw_ring_core {} {
     set channel_y [expr {$controls_y + [ring_core::height ring_swing]}]
 
     # Stack the five rows from the shadow up to stage 1
+    # Stage 4 hangs upside down, so that its outputs start their way back to stage 1 near its top.
     set rows {
-        stage1 {ring_input_load ring_window_load gap ring_dummy} ""
-        stage2 {ring_input_load ring_window_load} ""
-        stage3 {ring_window_load gap ring_dummy} ""
-        stage4 {ring_input_load ring_dummy gap ring_window} switch
-        shadow {ring_input_load ring_input_load ring_window_load} shadow
+        stage1 {ring_input_load ring_window_load gap ring_dummy} "" 0
+        stage2 {ring_input_load ring_window_load} "" 0
+        stage3 {ring_window_load gap ring_dummy} "" 0
+        stage4 {ring_input_load ring_dummy gap ring_window} switch 1
+        shadow {ring_input_load ring_input_load ring_window_load} shadow 0
     }
     set y [expr {$channel_y + 3.6}]
     set stages {}
-    foreach {name loads inject} $rows {
+    foreach {name loads inject flip} $rows {
         lappend stages $name
         set row_loads($name) $loads
         set row_inject($name) $inject
+        set row_flip($name) $flip
     }
+    set previous_flip 0
     foreach name [lreverse $stages] {
+        set flip $row_flip($name)
+
+        # Leave room under a flipped row for the gate line
+        if {$flip && !$previous_flip} {
+            set y [expr {$y - 0.3 - $vbn_line_gap + 0.6}]
+        }
         puts "ring_core: row $name at [format %.2f $y] um"
-        set row($name) [ring_core::draw_row $y $row_loads($name) $row_inject($name)]
-        set y [expr {[dict get $row($name) strap_top] + 0.3 + 0.3 + $vbn_line_gap}]
+        set row($name) [ring_core::draw_row $y $row_loads($name) $row_inject($name) $flip]
+        if {$flip} {
+            set y [expr {[dict get $row($name) top] + 0.6 + 0.15 + $vbn_line_gap}]
+        } else {
+            set y [expr {[dict get $row($name) strap_top] + 0.3 + 0.3 + $vbn_line_gap}]
+        }
+        set previous_flip $flip
         set right_edge [expr {max($right_edge, [dict get $row($name) end] + 0.5)}]
     }
 
@@ -429,16 +499,14 @@ proc draw_ring_core {} {
     puts "ring_core: ring wiring between rows"
     set right [dict get $row(stage1) right]
     foreach {from targets} {stage1 stage2 stage2 stage3 stage3 {stage4 shadow}} {
-        foreach offset [list $drop_p $drop_n] output {outp outn} input {inp inn} \
-            track [list $track_p $track_n] {
+        foreach offset [list $drop_p $drop_n] output {outp outn} input {inp inn} {
             set x [expr {$right + $offset}]
             set top [dict get $row($from) $output]
             ring_core::stack $x $top
             set bottom $top
             foreach target $targets {
-                set target_y [dict get $row($target) y]
-                set bottom [expr {$target_y + $track}]
-                ring_core::input_track $x $bottom $target_y $input
+                set bottom [dict get $row($target) track_$input]
+                ring_core::input_track $x $row($target) $input
             }
             ring_core::vline metal4 $x $bottom $top $m4_width
         }
@@ -446,21 +514,21 @@ proc draw_ring_core {} {
 
     # Return stage 4's outputs to stage 1, crossed
     set first_y [dict get $row(stage1) y]
-    foreach offset [list $return_p $return_n] output {outp outn} input {inn inp} \
-        track [list $track_n $track_p] {
+    foreach offset [list $return_p $return_n] output {outp outn} input {inn inp} {
         set x [expr {$right + $offset}]
         set bottom [dict get $row(stage4) $output]
-        set top [expr {$first_y + $track}]
+        set top [dict get $row(stage1) track_$input]
         ring_core::stack $x $bottom
         ring_core::vline metal4 $x $bottom $top $m4_width
-        ring_core::input_track $x $top $first_y $input
+        ring_core::input_track $x $row(stage1) $input
     }
 
     # Join the bank code trunks from row to row
     foreach {upper lower} {stage1 stage2 stage2 stage3 stage3 stage4 stage4 shadow} {
         foreach code {n0 n1 n2} {
-            lassign [ring_core::pin ring_bank [dict get $row($lower) bank_x] [dict get $row($lower) y] $code] x1 y1 x2 y2
-            ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {[dict get $row($upper) y] + 0.1}]
+            set lower_top [expr {[dict get $row($lower) bank_y] + [ring_core::height ring_bank]}]
+            lassign [ring_core::pin ring_bank [dict get $row($lower) bank_x] [dict get $row($lower) bank_y] $code] x1 y1 x2 y2
+            ring_core::rect metal2 $x1 [expr {$lower_top - 0.1}] $x2 [expr {[dict get $row($upper) bank_y] + 0.1}]
         }
     }
 
@@ -564,12 +632,18 @@ proc draw_ring_core {} {
     # Take the switch's inj and gate to the right edge
     set inject_x [dict get $row(stage4) inject_x]
     set stage4_y [dict get $row(stage4) y]
-    lassign [ring_core::pin ring_inject $inject_x $stage4_y inj] x1 y1 x2 y2
+    set orient [expr {$row_flip(stage4) ? "v" : ""}]
+    lassign [ring_core::pin ring_inject $inject_x $stage4_y inj $orient] x1 y1 x2 y2
     ring_core::rect metal2 $x1 $y1 $right_edge $y2
     ring_core::label_port inj metal2 [expr {$right_edge - 0.4}] $y1 $right_edge $y2
-    lassign [ring_core::pin ring_inject $inject_x $stage4_y gate] x1 y1 x2 y2
-    set gate_y [expr {[dict get $row(stage4) strap_top] + 0.45}]
-    ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$gate_y + $m2_width / 2.0}]
+    lassign [ring_core::pin ring_inject $inject_x $stage4_y gate $orient] x1 y1 x2 y2
+    if {$row_flip(stage4)} {
+        set gate_y [expr {$stage4_y - 0.45}]
+        ring_core::rect metal2 $x1 [expr {$gate_y - $m2_width / 2.0}] $x2 [expr {$y1 + 0.1}]
+    } else {
+        set gate_y [expr {[dict get $row(stage4) strap_top] + 0.45}]
+        ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$gate_y + $m2_width / 2.0}]
+    }
     ring_core::hline metal2 $x1 $right_edge $gate_y $m2_width
     ring_core::label_port gate metal2 [expr {$right_edge - 0.4}] [expr {$gate_y - 0.14}] $right_edge [expr {$gate_y + 0.14}]
 
@@ -598,12 +672,19 @@ proc draw_ring_core {} {
     puts "Saved ring_core, [format %.2f $right_edge] x [format %.2f $top_edge] um"
 }
 
-# Run one input track from a vertical line to a delay cell's input pin on its top edge
-proc ring_core::input_track {x track_y cell_y port} {
+# Run one input track from a vertical line to a delay cell's input pin on its top edge,
+# or on its lower edge in a flipped row
+proc ring_core::input_track {x row port} {
     variable column_x
     variable m2_width
+    set track_y [dict get $row track_$port]
+    set flip [dict get $row flip]
     stack $x $track_y
-    lassign [pin ring_cell $column_x $cell_y $port] x1 y1 x2 y2
+    lassign [pin ring_cell $column_x [dict get $row cell_y] $port [expr {$flip ? "v" : ""}]] x1 y1 x2 y2
     hline metal2 $x1 $x $track_y $m2_width
-    rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$track_y + $m2_width / 2.0}]
+    if {$flip} {
+        rect metal2 $x1 [expr {$track_y - $m2_width / 2.0}] $x2 [expr {$y1 + 0.1}]
+    } else {
+        rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$track_y + $m2_width / 2.0}]
+    }
 }
