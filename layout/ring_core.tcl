@@ -16,12 +16,13 @@ namespace eval ring_core {
     variable vpb_x 6.75
     variable column_x 7.4
 
-    # gap between delay cell and bank, offsets of its metal4 lines from the cell's right edge
+    # gap between delay cell and bank, offsets of its vertical lines from the cell's right edge
+    # The halves of a pair run on metal3 and metal4 in turn, which keeps their coupling small.
     variable drop_p 0.5
-    variable drop_n 2.9
-    variable return_p 5.3
-    variable return_n 7.7
-    variable bank_offset 8.5
+    variable drop_n 2.4
+    variable return_p 4.3
+    variable return_n 6.2
+    variable bank_offset 7.0
 
     # input tracks above each delay cell, and the channel between rows
     variable track_p 15.2
@@ -84,6 +85,19 @@ proc ring_core::stack {x y} {
     via2 $x $y
     square metal3 $x $y 0.25
     via3 $x $y
+}
+
+# Vertical ring line from a metal2 point to a metal2 point, on metal3 or metal4
+proc ring_core::ring_line {layer x y1 y2} {
+    variable m4_width
+    foreach y [list $y1 $y2] {
+        if {$layer eq "metal3"} {
+            via2 $x $y
+        } else {
+            stack $x $y
+        }
+    }
+    vline $layer $x $y1 $y2 $m4_width
 }
 
 # Tie a metal1 rail to a metal3 trunk over a span of x
@@ -499,27 +513,23 @@ proc draw_ring_core {} {
     puts "ring_core: ring wiring between rows"
     set right [dict get $row(stage1) right]
     foreach {from targets} {stage1 stage2 stage2 stage3 stage3 {stage4 shadow}} {
-        foreach offset [list $drop_p $drop_n] output {outp outn} input {inp inn} {
+        foreach offset [list $drop_p $drop_n] output {outp outn} input {inp inn} layer {metal3 metal4} {
             set x [expr {$right + $offset}]
             set top [dict get $row($from) $output]
-            ring_core::stack $x $top
-            set bottom $top
             foreach target $targets {
                 set bottom [dict get $row($target) track_$input]
+                ring_core::ring_line $layer $x $bottom $top
                 ring_core::input_track $x $row($target) $input
             }
-            ring_core::vline metal4 $x $bottom $top $m4_width
         }
     }
 
     # Return stage 4's outputs to stage 1, crossed
     set first_y [dict get $row(stage1) y]
-    foreach offset [list $return_p $return_n] output {outp outn} input {inn inp} {
+    foreach offset [list $return_p $return_n] output {outp outn} input {inn inp} layer {metal3 metal4} {
         set x [expr {$right + $offset}]
         set bottom [dict get $row(stage4) $output]
-        set top [dict get $row(stage1) track_$input]
-        ring_core::stack $x $bottom
-        ring_core::vline metal4 $x $bottom $top $m4_width
+        ring_core::ring_line $layer $x $bottom [dict get $row(stage1) track_$input]
         ring_core::input_track $x $row(stage1) $input
     }
 
@@ -679,7 +689,6 @@ proc ring_core::input_track {x row port} {
     variable m2_width
     set track_y [dict get $row track_$port]
     set flip [dict get $row flip]
-    stack $x $track_y
     lassign [pin ring_cell $column_x [dict get $row cell_y] $port [expr {$flip ? "v" : ""}]] x1 y1 x2 y2
     hline metal2 $x1 $x $track_y $m2_width
     if {$flip} {
