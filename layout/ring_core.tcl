@@ -20,8 +20,8 @@ namespace eval ring_core {
     # The halves of a pair run on metal3 and metal4 in turn, which keeps their coupling small.
     variable drop_p 0.5
     variable drop_n 2.4
-    variable return_p 4.3
-    variable return_n 6.2
+    variable return_n 4.3
+    variable return_p 6.2
     variable bank_offset 7.0
 
     # input tracks above each delay cell, and the channel between rows
@@ -87,17 +87,21 @@ proc ring_core::stack {x y} {
     via3 $x $y
 }
 
-# Vertical ring line from a metal2 point to a metal2 point, on metal3 or metal4
-proc ring_core::ring_line {layer x y1 y2} {
-    variable m4_width
-    foreach y [list $y1 $y2] {
-        if {$layer eq "metal3"} {
-            via2 $x $y
-        } else {
-            stack $x $y
-        }
+# Drop from metal2 to metal3, or on up to metal4
+proc ring_core::landing {layer x y} {
+    if {$layer eq "metal3"} {
+        via2 $x $y
+    } else {
+        stack $x $y
     }
-    vline $layer $x $y1 $y2 $m4_width
+}
+
+# Vertical ring line on metal3 or metal4 from a metal2 bridge to the height of an input track
+proc ring_core::ring_line {layer x from to} {
+    variable m4_width
+    landing $layer $x $from
+    set end [expr {$to > $from ? $to + $m4_width / 2.0 : $to - $m4_width / 2.0}]
+    vline $layer $x $from $end $m4_width
 }
 
 # Tie a metal1 rail to a metal3 trunk over a span of x
@@ -518,19 +522,19 @@ proc draw_ring_core {} {
             set top [dict get $row($from) $output]
             foreach target $targets {
                 set bottom [dict get $row($target) track_$input]
-                ring_core::ring_line $layer $x $bottom $top
-                ring_core::input_track $x $row($target) $input
+                ring_core::ring_line $layer $x $top $bottom
+                ring_core::input_track $layer $x $row($target) $input
             }
         }
     }
 
     # Return stage 4's outputs to stage 1, crossed
     set first_y [dict get $row(stage1) y]
-    foreach offset [list $return_p $return_n] output {outp outn} input {inn inp} layer {metal3 metal4} {
+    foreach offset [list $return_p $return_n] output {outp outn} input {inn inp} layer {metal4 metal3} {
         set x [expr {$right + $offset}]
         set bottom [dict get $row(stage4) $output]
         ring_core::ring_line $layer $x $bottom [dict get $row(stage1) track_$input]
-        ring_core::input_track $x $row(stage1) $input
+        ring_core::input_track $layer $x $row(stage1) $input
     }
 
     # Join the bank code trunks from row to row
@@ -684,13 +688,16 @@ proc draw_ring_core {} {
 
 # Run one input track from a vertical line to a delay cell's input pin on its top edge,
 # or on its lower edge in a flipped row
-proc ring_core::input_track {x row port} {
+proc ring_core::input_track {layer x row port} {
     variable column_x
     variable m2_width
+    variable m4_width
     set track_y [dict get $row track_$port]
     set flip [dict get $row flip]
     lassign [pin ring_cell $column_x [dict get $row cell_y] $port [expr {$flip ? "v" : ""}]] x1 y1 x2 y2
-    hline metal2 $x1 $x $track_y $m2_width
+    set pin_x [expr {($x1 + $x2) / 2.0}]
+    hline $layer $pin_x [expr {$x + $m4_width / 2.0}] $track_y $m4_width
+    landing $layer $pin_x $track_y
     if {$flip} {
         rect metal2 $x1 [expr {$track_y - $m2_width / 2.0}] $x2 [expr {$y1 + 0.1}]
     } else {
