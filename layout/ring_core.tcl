@@ -217,8 +217,8 @@ proc ring_core::draw_row {y loads inject flip} {
     # Set the input tracks beside the cell's top edge, its lower edge when flipped
     lassign [pin ring_cell $column_x $cell_y inp $orient] x1 y1 x2 y2
     if {$flip} {
-        dict set row track_inp [expr {$y1 - 1.1}]
-        dict set row track_inn [expr {$y1 - 1.1 - ($track_n - $track_p)}]
+        dict set row track_inp [expr {$y1 - 0.8}]
+        dict set row track_inn [expr {$y1 - 2.3}]
     } else {
         dict set row track_inp [expr {$y + $track_p}]
         dict set row track_inn [expr {$y + $track_n}]
@@ -478,9 +478,10 @@ proc draw_ring_core {} {
     set channel_y [expr {$controls_y + [ring_core::height ring_swing]}]
 
     # Stack the five rows from the shadow up to stage 1
-    # Stage 4 hangs upside down, so that its outputs start their way back to stage 1 near its top.
+    # Stages 1 and 4 hang upside down, so that the return from stage 4 starts near the top of its
+    # row and ends under stage 1.
     set rows {
-        stage1 {ring_input_load ring_window_load gap ring_dummy} "" 0
+        stage1 {ring_input_load ring_window_load gap ring_dummy} "" 1
         stage2 {ring_input_load ring_window_load} "" 0
         stage3 {ring_window_load gap ring_dummy} "" 0
         stage4 {ring_input_load ring_dummy gap ring_window} switch 1
@@ -498,9 +499,9 @@ proc draw_ring_core {} {
     foreach name [lreverse $stages] {
         set flip $row_flip($name)
 
-        # Leave room under a flipped row for the gate line
+        # Share the strap under a flipped row with the row below, or leave room for the gate line
         if {$flip && !$previous_flip} {
-            set y [expr {$y - 0.3 - $vbn_line_gap + 0.6}]
+            set y [expr {$y - 0.6 - $vbn_line_gap + ($row_inject($name) eq "" ? -0.1 : 0.6)}]
         }
         puts "ring_core: row $name at [format %.2f $y] um"
         set row($name) [ring_core::draw_row $y $row_loads($name) $row_inject($name) $flip]
@@ -534,7 +535,7 @@ proc draw_ring_core {} {
         set x [expr {$right + $offset}]
         set bottom [dict get $row(stage4) $output]
         ring_core::ring_line $layer $x $bottom [dict get $row(stage1) track_$input]
-        ring_core::input_track $layer $x $row(stage1) $input
+        ring_core::input_track $layer $x $row(stage1) $input metal2
     }
 
     # Join the bank code trunks from row to row
@@ -551,15 +552,14 @@ proc draw_ring_core {} {
     set bank_x [dict get $row(stage1) bank_x]
     set inverter_x [expr {$bank_x + [lindex [dict get $::leaf_pins(ring_bank) n1] 1] \
         - [lindex [dict get $::leaf_pins(ring_bandinv) n1] 1]}]
-    set strap_top [dict get $row(stage1) strap_top]
-    set inverter_y [expr {$strap_top + 0.7}]
+    set inverter_y [expr {[dict get $row(stage1) top] + 1.6}]
     ring_core::place ring_bandinv $inverter_x $inverter_y v
     set inverter_right [expr {$inverter_x + [ring_core::width ring_bandinv]}]
     set top_edge [expr {$inverter_y + [ring_core::height ring_bandinv]}]
-    set bank_top [expr {$first_y + [ring_core::height ring_bank]}]
+    set bank_top [expr {[dict get $row(stage1) bank_y] + [ring_core::height ring_bank]}]
     set jog_y [expr {$inverter_y - 0.4}]
     foreach code {n0 n1 n2} {
-        lassign [ring_core::pin ring_bank $bank_x $first_y $code] bx1 by1 bx2 by2
+        lassign [ring_core::pin ring_bank $bank_x [dict get $row(stage1) bank_y] $code] bx1 by1 bx2 by2
         lassign [ring_core::pin ring_bandinv $inverter_x $inverter_y $code v] ix1 iy1 ix2 iy2
         ring_core::rect metal2 $bx1 [expr {$bank_top - 0.1}] $bx2 [expr {$jog_y + 0.13}]
         ring_core::rect metal2 [expr {min($bx1, $ix1)}] [expr {$jog_y - 0.13}] [expr {max($bx2, $ix2)}] [expr {$jog_y + 0.13}]
@@ -572,8 +572,9 @@ proc draw_ring_core {} {
         ring_core::label_port b$bit metal3 [expr {$x - 0.2}] [expr {$top_edge - 0.4}] [expr {$x + 0.2}] $top_edge
     }
 
-    # Tie the inverters' vdd to the top row's strap and their vss to a strap along the top
-    ring_core::rect metal1 $inverter_x [expr {$strap_top - 0.01}] $inverter_right [expr {$inverter_y + 0.42}]
+    # Tie the inverters' vdd to the vdd trunk and their vss to a strap along the top
+    ring_core::rect metal1 $vdd_left [expr {$inverter_y - 0.3}] $inverter_right [expr {$inverter_y + 0.42}]
+    ring_core::supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] [expr {$inverter_y - 0.25}] [expr {$inverter_y + 0.37}]
     ring_core::rect metal1 0 [expr {$top_edge - 0.42}] $inverter_right $top_edge
 
     # Run the supply trunks up the left channel
@@ -591,9 +592,15 @@ proc draw_ring_core {} {
     set track_vtn [expr {$channel_y + 2.3}]
     set jog_vbn [expr {$bias_top + 0.5}]
     set jog_vlow [expr {$bias_top + 1.1}]
-    ring_core::vline metal3 $vtn_x $track_vtn [ring_core::pin_y ring_cell $column_x $first_y vtn] $m3_width
-    ring_core::vline metal3 $vbn_x $jog_vbn [ring_core::pin_y ring_cell $column_x $first_y vbn] $m3_width
-    ring_core::vline metal3 $vpb_x $track_vpb [ring_core::pin_y ring_cell $column_x $first_y vpb] $m3_width
+    set orient [expr {$row_flip(stage1) ? "v" : ""}]
+    set cell_y [dict get $row(stage1) cell_y]
+    set vbn_top [ring_core::pin_y ring_cell $column_x $cell_y vbn $orient]
+    if {$row_flip(stage1)} {
+        set vbn_top [expr {max($vbn_top, [dict get $row(stage1) top] + 0.6)}]
+    }
+    ring_core::vline metal3 $vtn_x $track_vtn [ring_core::pin_y ring_cell $column_x $cell_y vtn $orient] $m3_width
+    ring_core::vline metal3 $vbn_x $jog_vbn $vbn_top $m3_width
+    ring_core::vline metal3 $vpb_x $track_vpb [ring_core::pin_y ring_cell $column_x $cell_y vpb $orient] $m3_width
     ring_core::vline metal3 $vlow_x $jog_vlow $track_vlow $m3_width
 
     # Bring vbn and vlow down to the bias controller's pins
@@ -688,7 +695,8 @@ proc draw_ring_core {} {
 
 # Run one input track from a vertical line to a delay cell's input pin on its top edge,
 # or on its lower edge in a flipped row
-proc ring_core::input_track {layer x row port} {
+# A track that crosses other vertical lines runs on metal2 instead of the line's own metal.
+proc ring_core::input_track {layer x row port {track_layer ""}} {
     variable column_x
     variable m2_width
     variable m4_width
@@ -696,8 +704,13 @@ proc ring_core::input_track {layer x row port} {
     set flip [dict get $row flip]
     lassign [pin ring_cell $column_x [dict get $row cell_y] $port [expr {$flip ? "v" : ""}]] x1 y1 x2 y2
     set pin_x [expr {($x1 + $x2) / 2.0}]
-    hline $layer $pin_x [expr {$x + $m4_width / 2.0}] $track_y $m4_width
-    landing $layer $pin_x $track_y
+    if {$track_layer eq "metal2"} {
+        landing $layer $x $track_y
+        hline metal2 $x1 $x $track_y $m2_width
+    } else {
+        hline $layer $pin_x [expr {$x + $m4_width / 2.0}] $track_y $m4_width
+        landing $layer $pin_x $track_y
+    }
     if {$flip} {
         rect metal2 $x1 [expr {$track_y - $m2_width / 2.0}] $x2 [expr {$y1 + 0.1}]
     } else {
