@@ -197,7 +197,7 @@ proc ring_core::draw_row {y loads inject flip} {
     set orient [expr {$flip ? "v" : ""}]
     set band [height ring_bank]
     if {$inject ne ""} {
-        set band [height ring_inject]
+        set band [expr {max($band, [height ring_inject])}]
     }
     set top [expr {$y + $band}]
     set row [dict create y $y top $top flip $flip]
@@ -242,8 +242,8 @@ proc ring_core::draw_row {y loads inject flip} {
     set x [expr {max($bank_right + 0.3, $bank_x + $plate_right + 1.3)}]
     set placed_loads {}
     foreach load $loads {
-        if {$load eq "gap"} {
-            set x [expr {$x + 0.6}]
+        if {[string is double -strict $load]} {
+            set x [expr {$x + $load}]
             continue
         }
         set load_y [base $y $top $load $flip]
@@ -281,7 +281,11 @@ proc ring_core::draw_row {y loads inject flip} {
         }
         set trunk_x $via_x
         if {$load ne "ring_dummy"} {
-            set ports [expr {$load eq "ring_window" ? {inn inp} : {inp inn}}]
+            switch $load {
+                ring_window {set ports {inn inp}}
+                ring_inject {set ports {op on}}
+                default {set ports {inp inn}}
+            }
             foreach port $ports {
                 stack $via_x [pin_y $load $x $load_y $port $orient]
             }
@@ -307,7 +311,18 @@ proc ring_core::draw_row {y loads inject flip} {
             set trunk_x $next_x
         }
     }
-    lassign [lindex $placed_loads end] last_load last_x last_y
+    # Find the last load before the switch, and the switch itself
+    set inject_entry {}
+    set last_entry {}
+    foreach entry $placed_loads {
+        lassign $entry load x load_y
+        if {$load eq "ring_inject"} {
+            set inject_entry [dict create x $x y $load_y]
+        } else {
+            set last_entry $entry
+        }
+    }
+    lassign $last_entry last_load last_x last_y
     set last_right [expr {$last_x + [width $last_load]}]
     dict set row trunk_x $trunk_x
 
@@ -326,55 +341,42 @@ proc ring_core::draw_row {y loads inject flip} {
         rect metal2 $x1 $y1 $drop_x $y2
     }
 
+    if {$inject eq "switch"} {
+        # Carry the window output around the switch to its q4 pin on metal3
+        # The switch's caps take their plates up to metal4 between them, and metal3 must keep
+        # clear of the plates, so the line passes beside the switch in the row's free band.
+        lassign [pin ring_window $last_x $last_y q $orient] x1 y1 x2 y2
+        set q_y [expr {($y1 + $y2) / 2.0}]
+        set q_x [expr {$x2 + 0.75}]
+        rect metal2 $x1 $y1 $q_x $y2
+        set inject_y [dict get $inject_entry y]
+        set inject_x [dict get $inject_entry x]
+        set pass [expr {$flip ? $inject_y - 1.3 : $inject_y + [height ring_inject] + 1.3}]
+        set turn_x [expr {$inject_x + [width ring_inject] - 0.25}]
+        set q4_y [pin_y ring_inject $inject_x $inject_y q4 $orient]
+        via2 $q_x $q_y
+        vline metal3 $q_x $q_y $pass $m4_width
+        hline metal3 [expr {$q_x - 0.15}] [expr {$turn_x + 0.15}] $pass $m4_width
+        vline metal3 $turn_x $pass $q4_y $m4_width
+        via2 $turn_x $q4_y
+    } elseif {$inject eq "shadow"} {
+        # Tie the copy's inputs to vss beside it
+        set inject_y [dict get $inject_entry y]
+        set inject_x [dict get $inject_entry x]
+        set tie_x [expr {$end + 0.5}]
+        set far $inject_y
+        foreach port {inj q4} {
+            lassign [pin ring_inject $inject_x $inject_y $port $orient] x1 y1 x2 y2
+            rect metal2 $x1 $y1 [expr {$tie_x + 0.14}] $y2
+            set far [expr {max($far, $y2)}]
+        }
+        vline metal2 $tie_x [expr {$y + 0.21}] $far $m2_width
+        via1 $tie_x [expr {$y + 0.21}]
+        set end [expr {$tie_x + 0.5}]
+    }
     if {$inject ne ""} {
-        # Place the switch after a channel where the outputs change sides
-        set cross_p [expr {$last_right + 1.9}]
-        set cross_n [expr {$cross_p + 1.4}]
-        set inject_x [expr {$cross_n + 0.8}]
-        place ring_inject $inject_x $y $orient
-        set end [expr {$inject_x + [width ring_inject]}]
-        dict set row inject_x $inject_x
-
-        # Cross the outputs over to the switch's pins, whose order is the opposite of the cell's
-        # One half changes height on metal3 and the other passes over it on metal4, so the
-        # halves meet only at one crossing.
-        foreach high [list $high_p $high_n] cross [list $cross_p $cross_n] port {op on} {
-            hline metal4 [expr {$trunk_x - 0.15}] $cross $high $m4_width
-            via3 $cross $high
-            lassign [pin ring_inject $inject_x $y $port $orient] x1 y1 x2 y2
-            set port_y [expr {($y1 + $y2) / 2.0}]
-            vline metal3 $cross $high $port_y $m3_width
-            via2 $cross $port_y
-            rect metal2 $cross $y1 $x2 $y2
-        }
-        dict set row cross_p $cross_p
-        dict set row cross_n $cross_n
-
-        if {$inject eq "switch"} {
-            # Carry the window output over the switch to its q4 pin
-            lassign [pin ring_window $last_x $last_y q $orient] x1 y1 x2 y2
-            set q_y [expr {($y1 + $y2) / 2.0}]
-            set q_x [expr {$x2 + 0.75}]
-            rect metal2 $x1 $y1 $q_x $y2
-            stack $q_x $q_y
-            set turn_x [expr {$end - 0.25}]
-            set q4_y [pin_y ring_inject $inject_x $y q4 $orient]
-            hline metal4 $q_x [expr {$turn_x + 0.15}] $q_y $m4_width
-            vline metal4 $turn_x [expr {$q_y > $q4_y ? $q_y + 0.15 : $q_y - 0.15}] $q4_y $m4_width
-            stack $turn_x $q4_y
-        } else {
-            # Tie the copy's inputs to vss beside it
-            set tie_x [expr {$end + 0.5}]
-            set far $y
-            foreach port {inj q4} {
-                lassign [pin ring_inject $inject_x $y $port $orient] x1 y1 x2 y2
-                rect metal2 $x1 $y1 [expr {$tie_x + 0.14}] $y2
-                set far [expr {max($far, $y2)}]
-            }
-            vline metal2 $tie_x [expr {$y + 0.21}] $far $m2_width
-            via1 $tie_x [expr {$y + 0.21}]
-            set end [expr {$tie_x + 0.5}]
-        }
+        dict set row inject_x [dict get $inject_entry x]
+        dict set row inject_y [dict get $inject_entry y]
     }
 
     # Draw the vss rail along the row's vss edge
@@ -397,21 +399,13 @@ proc ring_core::draw_row {y loads inject flip} {
     supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] [expr {$y1 + 0.05}] [expr {$y2 - 0.05}]
 
     # Draw the row's vdd strap clear of the bank, and the loads' risers to it
-    # A flipped row's strap runs under its bank and reaches the switch's vdd rail along the
-    # switch's left side.
     if {$flip} {
-        set strap [expr {$bank_y - 0.2 - $strap_height}]
-    } elseif {$inject ne ""} {
-        set strap [expr {$top - 0.5}]
+        set strap [expr {$y - 0.2 - $strap_height}]
     } else {
         set strap [expr {$top + 0.1}]
     }
     set strap_top [expr {$strap + $strap_height}]
-    set strap_end $end
-    if {$flip && $inject ne ""} {
-        set strap_end [expr {$inject_x - 0.1}]
-    }
-    rect metal1 $vdd_left $strap $strap_end $strap_top
+    rect metal1 $vdd_left $strap $end $strap_top
     supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] [expr {$strap + 0.05}] [expr {$strap_top - 0.05}]
     foreach entry $placed_loads {
         lassign $entry load x load_y
@@ -423,11 +417,6 @@ proc ring_core::draw_row {y loads inject flip} {
         } else {
             rect metal1 [expr {$middle - 0.5}] $y1 [expr {$middle + 0.5}] [expr {$strap + 0.01}]
         }
-    }
-    if {$flip && $inject ne ""} {
-        lassign [pin ring_inject $inject_x $y vdd $orient] x1 y1 x2 y2
-        rect metal1 [expr {$x1 - 0.6}] $y1 [expr {$x1 - 0.1}] $strap_top
-        rect metal1 [expr {$x1 - 0.6}] $y1 [expr {$x1 + 0.3}] $y2
     }
 
     dict set row strap_top $strap_top
@@ -469,8 +458,18 @@ proc draw_ring_core {} {
     set bias_top [ring_core::height ring_bias]
     set right_edge [expr {$bias_x + [ring_core::width ring_bias]}]
 
+    # Keep the channel's metal3 clear of the bias controller's plates
+    # Its vdd rail runs over its caps, so the metal3 above starts 1.6 um over the plates.
+    set plate_top 0
+    foreach plate $::leaf_mim(ring_bias) {
+        set plate_top [expr {max($plate_top, [lindex $plate 3])}]
+    }
+    set clear_top [expr {max($bias_top, $plate_top + 1.6)}]
+    set jog_vbn [expr {$clear_top + 0.25}]
+    set jog_vlow [expr {$jog_vbn + 0.6}]
+
     # Place the swing controller and the tuning input in a row above it
-    set controls_y [expr {$bias_top + 1.9}]
+    set controls_y [expr {$jog_vlow + 0.8}]
     set swing_x $column_x
     set tune_x [expr {$swing_x + [ring_core::width ring_swing]}]
     ring_core::place ring_swing $swing_x $controls_y
@@ -481,11 +480,11 @@ proc draw_ring_core {} {
     # Stages 1 and 4 hang upside down, so that the return from stage 4 starts near the top of its
     # row and ends under stage 1.
     set rows {
-        stage1 {ring_input_load ring_window_load gap ring_dummy} "" 1
+        stage1 {ring_input_load ring_window_load 0.6 ring_dummy} "" 1
         stage2 {ring_input_load ring_window_load} "" 0
-        stage3 {ring_window_load gap ring_dummy} "" 0
-        stage4 {ring_input_load ring_dummy gap ring_window} switch 1
-        shadow {ring_input_load ring_input_load ring_window_load} shadow 0
+        stage3 {ring_window_load 0.6 ring_dummy} "" 0
+        stage4 {ring_input_load ring_dummy 0.6 ring_window 1.4 ring_inject} switch 1
+        shadow {ring_input_load ring_input_load ring_window_load 1.4 ring_inject} shadow 0
     }
     set y [expr {$channel_y + 3.6}]
     set stages {}
@@ -499,9 +498,9 @@ proc draw_ring_core {} {
     foreach name [lreverse $stages] {
         set flip $row_flip($name)
 
-        # Share the strap under a flipped row with the row below, or leave room for the gate line
+        # Share the strap under a flipped row with the row below
         if {$flip && !$previous_flip} {
-            set y [expr {$y - 0.6 - $vbn_line_gap + ($row_inject($name) eq "" ? -0.1 : 0.6)}]
+            set y [expr {$y - 0.7 - $vbn_line_gap}]
         }
         puts "ring_core: row $name at [format %.2f $y] um"
         set row($name) [ring_core::draw_row $y $row_loads($name) $row_inject($name) $flip]
@@ -581,17 +580,16 @@ proc draw_ring_core {} {
     puts "ring_core: trunks and controller wiring"
     ring_core::rect metal1 0 0 $vss_right $top_edge
     ring_core::rect metal1 0 0 [expr {$bias_x + 0.1}] 1.0
-    set vdd_bottom [expr {$bias_top - 0.85}]
-    ring_core::rect metal3 $vdd_left $vdd_bottom $vdd_right $top_edge
-    ring_core::supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] $vdd_bottom [expr {$bias_top - 0.15}]
+    set vdd_top [expr {$clear_top + 0.6}]
+    ring_core::rect metal1 $vdd_left [expr {$bias_top - 0.5}] $vdd_right $vdd_top
+    ring_core::rect metal3 $vdd_left $clear_top $vdd_right $top_edge
+    ring_core::supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] $clear_top $vdd_top
 
     # Run the bias trunks up the left channel
     set track_vlow [expr {$channel_y + 0.5}]
     set track_vpb [expr {$channel_y + 1.1}]
     set track_vbn [expr {$channel_y + 1.7}]
     set track_vtn [expr {$channel_y + 2.3}]
-    set jog_vbn [expr {$bias_top + 0.5}]
-    set jog_vlow [expr {$bias_top + 1.1}]
     set orient [expr {$row_flip(stage1) ? "v" : ""}]
     set cell_y [dict get $row(stage1) cell_y]
     set vbn_top [ring_core::pin_y ring_cell $column_x $cell_y vbn $orient]
@@ -652,17 +650,17 @@ proc draw_ring_core {} {
 
     # Take the switch's inj and gate to the right edge
     set inject_x [dict get $row(stage4) inject_x]
-    set stage4_y [dict get $row(stage4) y]
+    set inject_y [dict get $row(stage4) inject_y]
     set orient [expr {$row_flip(stage4) ? "v" : ""}]
-    lassign [ring_core::pin ring_inject $inject_x $stage4_y inj $orient] x1 y1 x2 y2
+    lassign [ring_core::pin ring_inject $inject_x $inject_y inj $orient] x1 y1 x2 y2
     ring_core::rect metal2 $x1 $y1 $right_edge $y2
     ring_core::label_port inj metal2 [expr {$right_edge - 0.4}] $y1 $right_edge $y2
-    lassign [ring_core::pin ring_inject $inject_x $stage4_y gate $orient] x1 y1 x2 y2
+    lassign [ring_core::pin ring_inject $inject_x $inject_y gate $orient] x1 y1 x2 y2
     if {$row_flip(stage4)} {
-        set gate_y [expr {$stage4_y - 0.45}]
+        set gate_y [expr {$y1 - 2.0}]
         ring_core::rect metal2 $x1 [expr {$gate_y - $m2_width / 2.0}] $x2 [expr {$y1 + 0.1}]
     } else {
-        set gate_y [expr {[dict get $row(stage4) strap_top] + 0.45}]
+        set gate_y [expr {$y2 + 0.7}]
         ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$gate_y + $m2_width / 2.0}]
     }
     ring_core::hline metal2 $x1 $right_edge $gate_y $m2_width
@@ -675,11 +673,10 @@ proc draw_ring_core {} {
         ring_core::label_port $name metal4 [expr {$trunk_x - 0.15}] [expr {$high - 0.15}] [expr {$trunk_x + 0.15}] [expr {$high + 0.15}]
     }
     set shadow_y [dict get $row(shadow) y]
-    foreach name {dp dn} cross {cross_p cross_n} output {outp outn} {
-        set x [dict get $row(shadow) $cross]
+    set x [expr {[dict get $row(shadow) inject_x] + 0.3}]
+    foreach name {dp dn} output {outp outn} {
         set high [dict get $row(shadow) $output]
-        set low [expr {$name eq "dp" ? $high + 0.6 : $high - 1.0}]
-        ring_core::label_port $name metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] [expr {$low + 0.4}]
+        ring_core::label_port $name metal4 [expr {$x - 0.15}] [expr {$high - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
     }
 
     # Label the supplies
