@@ -19,10 +19,10 @@ namespace eval ring_core {
     # gap between delay cell and bank, offsets of its vertical lines from the cell's right edge
     # The halves of a pair run on metal3 and metal4 in turn, which keeps their coupling small.
     variable drop_p 0.5
-    variable drop_n 2.4
-    variable return_n 4.3
-    variable return_p 6.2
-    variable bank_offset 7.0
+    variable drop_n 2.0
+    variable return_n 3.5
+    variable return_p 5.0
+    variable bank_offset 5.8
 
     # input tracks above each delay cell, and the channel between rows
     variable track_p 15.2
