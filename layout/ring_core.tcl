@@ -24,19 +24,20 @@ namespace eval ring_core {
     variable return_p 5.0
     variable bank_offset 5.8
 
-    # input tracks above each delay cell, and the channel between rows
+    # input tracks over a delay cell's top edge, or under its lower edge when flipped
     variable track_p 15.2
     variable track_n 17.4
+    variable track_under_p 0.8
+    variable track_under_n 2.3
+
+    # vdd strap, and the vbn line's centre outside a row's vss edge
     variable strap_height 0.6
-    variable vbn_line_gap 0.45
+    variable vbn_line 0.6
 
     # metal widths
     variable m2_width 0.28
-    variable m3_width 0.4
-    variable m4_width 0.3
-
-    # placed leaves: name -> list of {x y}
-    variable placed
+    variable ring_width 0.3
+    variable trunk_width 0.4
 }
 
 # Snap a length to the 5 nm grid and give it Magic's unit
@@ -98,10 +99,10 @@ proc ring_core::landing {layer x y} {
 
 # Vertical ring line on metal3 or metal4 from a metal2 bridge to the height of an input track
 proc ring_core::ring_line {layer x from to} {
-    variable m4_width
+    variable ring_width
     landing $layer $x $from
-    set end [expr {$to > $from ? $to + $m4_width / 2.0 : $to - $m4_width / 2.0}]
-    vline $layer $x $from $end $m4_width
+    set end [expr {$to > $from ? $to + $ring_width / 2.0 : $to - $ring_width / 2.0}]
+    vline $layer $x $from $end $ring_width
 }
 
 # Tie a metal1 rail to a metal3 trunk over a span of x
@@ -111,16 +112,13 @@ proc ring_core::supply_stack {x1 x2 y1 y2} {
     rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
+# Place a leaf by its lower-left corner, upside down for orientation v
 proc ring_core::place {cell x y {orientation ""}} {
-    variable placed
-    lassign $::leaf_size($cell) width height
     if {$orientation eq "v"} {
-        getcell $cell v child 0 0 parent [um $x] [um [expr {$y + $height}]]
+        getcell $cell v child 0 0 parent [um $x] [um [expr {$y + [height $cell]}]]
     } else {
         getcell $cell child 0 0 parent [um $x] [um $y]
     }
-    lappend placed($cell) [list $x $y $orientation]
-    return [list $x $y]
 }
 
 # Rectangle of a leaf's port once the leaf is placed at x y
@@ -193,7 +191,8 @@ proc ring_core::label_port {name layer x1 y1 x2 y2} {
 proc ring_core::draw_row {y loads inject flip} {
     namespace upvar ::ring_core vtn_x vtn_x vbn_x vbn_x vdd_left vdd_left vdd_right vdd_right \
         vpb_x vpb_x column_x column_x bank_offset bank_offset strap_height strap_height \
-        track_p track_p track_n track_n m2_width m2_width m3_width m3_width m4_width m4_width
+        track_p track_p track_n track_n track_under_p track_under_p track_under_n track_under_n \
+        vbn_line vbn_line m2_width m2_width ring_width ring_width
     set orient [expr {$flip ? "v" : ""}]
     set band [height ring_bank]
     if {$inject ne ""} {
@@ -217,8 +216,8 @@ proc ring_core::draw_row {y loads inject flip} {
     # Set the input tracks beside the cell's top edge, its lower edge when flipped
     lassign [pin ring_cell $column_x $cell_y inp $orient] x1 y1 x2 y2
     if {$flip} {
-        dict set row track_inp [expr {$y1 - 0.8}]
-        dict set row track_inn [expr {$y1 - 2.3}]
+        dict set row track_inp [expr {$y1 - $track_under_p}]
+        dict set row track_inn [expr {$y1 - $track_under_n}]
     } else {
         dict set row track_inp [expr {$y + $track_p}]
         dict set row track_inn [expr {$y + $track_n}]
@@ -266,8 +265,8 @@ proc ring_core::draw_row {y loads inject flip} {
     }
     set trunk_x [expr {[lindex $placed_loads 0 1] + 0.3}]
     foreach bar [list $bar_p $bar_n] high [list $high_p $high_n] {
-        hline metal4 [expr {$bank_right - 0.1}] [expr {$trunk_x + 0.15}] $bar $m4_width
-        vline metal4 $trunk_x $bar $high $m4_width
+        hline metal4 [expr {$bank_right - 0.1}] [expr {$trunk_x + 0.15}] $bar $ring_width
+        vline metal4 $trunk_x $bar $high $ring_width
     }
 
     # Run the outputs over the loads, dropping onto every load's pins
@@ -277,7 +276,7 @@ proc ring_core::draw_row {y loads inject flip} {
         lassign $entry load x load_y
         set via_x [expr {$x + 0.3}]
         foreach high [list $high_p $high_n] {
-            hline metal4 [expr {$trunk_x - 0.15}] [expr {$via_x + 0.15}] $high $m4_width
+            hline metal4 [expr {$trunk_x - 0.15}] [expr {$via_x + 0.15}] $high $ring_width
         }
         set trunk_x $via_x
         if {$load ne "ring_dummy"} {
@@ -304,13 +303,14 @@ proc ring_core::draw_row {y loads inject flip} {
             set lower [expr {min($high_p, $high_n)}]
             foreach high [list $high_p $high_n] {
                 set pass [expr {$high == $lower ? $low_plate - 0.75 : $high_plate + 0.75}]
-                vline metal4 $via_x $high $pass $m4_width
-                hline metal4 [expr {$via_x - 0.15}] [expr {$next_x + 0.15}] $pass $m4_width
-                vline metal4 $next_x $pass $high $m4_width
+                vline metal4 $via_x $high $pass $ring_width
+                hline metal4 [expr {$via_x - 0.15}] [expr {$next_x + 0.15}] $pass $ring_width
+                vline metal4 $next_x $pass $high $ring_width
             }
             set trunk_x $next_x
         }
     }
+
     # Find the last load before the switch, and the switch itself
     set inject_entry {}
     set last_entry {}
@@ -327,7 +327,7 @@ proc ring_core::draw_row {y loads inject flip} {
     dict set row trunk_x $trunk_x
 
     # Feed vbn to the window comparator or its load from a line beside the row's vss edge
-    set line_y [expr {$flip ? $top + 0.6 : $y - 0.6}]
+    set line_y [expr {$flip ? $top + $vbn_line : $y - $vbn_line}]
     foreach entry $placed_loads {
         lassign $entry load x load_y
         if {$load ni {ring_window ring_window_load}} continue
@@ -355,9 +355,9 @@ proc ring_core::draw_row {y loads inject flip} {
         set turn_x [expr {$inject_x + [width ring_inject] - 0.25}]
         set q4_y [pin_y ring_inject $inject_x $inject_y q4 $orient]
         via2 $q_x $q_y
-        vline metal3 $q_x $q_y $pass $m4_width
-        hline metal3 [expr {$q_x - 0.15}] [expr {$turn_x + 0.15}] $pass $m4_width
-        vline metal3 $turn_x $pass $q4_y $m4_width
+        vline metal3 $q_x $q_y $pass $ring_width
+        hline metal3 [expr {$q_x - 0.15}] [expr {$turn_x + 0.15}] $pass $ring_width
+        vline metal3 $turn_x $pass $q4_y $ring_width
         via2 $turn_x $q4_y
     } elseif {$inject eq "shadow"} {
         # Tie the copy's inputs to vss beside it
@@ -370,8 +370,9 @@ proc ring_core::draw_row {y loads inject flip} {
             rect metal2 $x1 $y1 [expr {$tie_x + 0.14}] $y2
             set far [expr {max($far, $y2)}]
         }
-        vline metal2 $tie_x [expr {$y + 0.21}] $far $m2_width
-        via1 $tie_x [expr {$y + 0.21}]
+        set rail_y [expr {$flip ? $top - 0.21 : $y + 0.21}]
+        vline metal2 $tie_x $rail_y $far $m2_width
+        via1 $tie_x $rail_y
         set end [expr {$tie_x + 0.5}]
     }
     if {$inject ne ""} {
@@ -433,8 +434,7 @@ proc draw_ring_core {} {
     namespace upvar ::ring_core vss_right vss_right vtn_x vtn_x vbn_x vbn_x vlow_x vlow_x \
         vdd_left vdd_left vdd_right vdd_right vpb_x vpb_x column_x column_x \
         drop_p drop_p drop_n drop_n return_p return_p return_n return_n \
-        track_p track_p track_n track_n strap_height strap_height vbn_line_gap vbn_line_gap \
-        m2_width m2_width m3_width m3_width m4_width m4_width placed placed
+        strap_height strap_height vbn_line vbn_line m2_width m2_width trunk_width trunk_width
 
     # Draw every leaf, the delay cell first because the bank reads its pins
     foreach leaf {ring_cell ring_bank ring_input_load ring_window_load ring_window ring_dummy
@@ -449,7 +449,6 @@ proc draw_ring_core {} {
     delete
     erase labels
     select clear
-    array unset placed
 
     # Place the bias controller at the bottom, right of the vss trunk
     puts "ring_core: controllers"
@@ -475,10 +474,15 @@ proc draw_ring_core {} {
     ring_core::place ring_swing $swing_x $controls_y
     ring_core::place ring_tune $tune_x $controls_y
     set channel_y [expr {$controls_y + [ring_core::height ring_swing]}]
+    set track_vlow [expr {$channel_y + 0.5}]
+    set track_vpb [expr {$channel_y + 1.1}]
+    set track_vbn [expr {$channel_y + 1.7}]
+    set track_vtn [expr {$channel_y + 2.3}]
 
     # Stack the five rows from the shadow up to stage 1
     # Stages 1 and 4 hang upside down, so that the return from stage 4 starts near the top of its
     # row and ends under stage 1.
+    # A row lists its loads from left to right, with the gaps between them in um.
     set rows {
         stage1 {ring_input_load ring_window_load 0.6 ring_dummy} "" 1
         stage2 {ring_input_load ring_window_load} "" 0
@@ -486,7 +490,7 @@ proc draw_ring_core {} {
         stage4 {ring_input_load ring_dummy 0.6 ring_window 1.4 ring_inject} switch 1
         shadow {ring_input_load ring_input_load ring_window_load 1.4 ring_inject} shadow 0
     }
-    set y [expr {$channel_y + 3.6}]
+    set y [expr {$track_vtn + 1.3}]
     set stages {}
     foreach {name loads inject flip} $rows {
         lappend stages $name
@@ -498,16 +502,19 @@ proc draw_ring_core {} {
     foreach name [lreverse $stages] {
         set flip $row_flip($name)
 
-        # Share the strap under a flipped row with the row below
+        # Share the strap under a flipped row, which lies 0.2 um below it, with the row below
         if {$flip && !$previous_flip} {
-            set y [expr {$y - 0.7 - $vbn_line_gap}]
+            set y [expr {$strap_top + 0.2}]
         }
         puts "ring_core: row $name at [format %.2f $y] um"
         set row($name) [ring_core::draw_row $y $row_loads($name) $row_inject($name) $flip]
+
+        # Leave room for the next row's vbn line, shared with this row's when this one is flipped
+        set strap_top [dict get $row($name) strap_top]
         if {$flip} {
-            set y [expr {[dict get $row($name) top] + 0.6 + 0.15 + $vbn_line_gap}]
+            set y [expr {[dict get $row($name) top] + 2 * $vbn_line}]
         } else {
-            set y [expr {[dict get $row($name) strap_top] + 0.3 + 0.3 + $vbn_line_gap}]
+            set y [expr {$strap_top + 0.3 + $vbn_line + 0.15}]
         }
         set previous_flip $flip
         set right_edge [expr {max($right_edge, [dict get $row($name) end] + 0.5)}]
@@ -529,7 +536,6 @@ proc draw_ring_core {} {
     }
 
     # Return stage 4's outputs to stage 1, crossed
-    set first_y [dict get $row(stage1) y]
     foreach offset [list $return_p $return_n] output {outp outn} input {inn inp} layer {metal4 metal3} {
         set x [expr {$right + $offset}]
         set bottom [dict get $row(stage4) $output]
@@ -567,7 +573,7 @@ proc draw_ring_core {} {
     foreach bit {0 1 2} {
         set x [ring_core::pin_x ring_bandinv $inverter_x $inverter_y b$bit v]
         ring_core::via2 $x [expr {$inverter_y + 1.0}]
-        ring_core::vline metal3 $x [expr {$inverter_y + 0.8}] $top_edge $m3_width
+        ring_core::vline metal3 $x [expr {$inverter_y + 0.8}] $top_edge $trunk_width
         ring_core::label_port b$bit metal3 [expr {$x - 0.2}] [expr {$top_edge - 0.4}] [expr {$x + 0.2}] $top_edge
     }
 
@@ -586,20 +592,16 @@ proc draw_ring_core {} {
     ring_core::supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] $clear_top $vdd_top
 
     # Run the bias trunks up the left channel
-    set track_vlow [expr {$channel_y + 0.5}]
-    set track_vpb [expr {$channel_y + 1.1}]
-    set track_vbn [expr {$channel_y + 1.7}]
-    set track_vtn [expr {$channel_y + 2.3}]
     set orient [expr {$row_flip(stage1) ? "v" : ""}]
     set cell_y [dict get $row(stage1) cell_y]
     set vbn_top [ring_core::pin_y ring_cell $column_x $cell_y vbn $orient]
     if {$row_flip(stage1)} {
-        set vbn_top [expr {max($vbn_top, [dict get $row(stage1) top] + 0.6)}]
+        set vbn_top [expr {max($vbn_top, [dict get $row(stage1) top] + $vbn_line)}]
     }
-    ring_core::vline metal3 $vtn_x $track_vtn [ring_core::pin_y ring_cell $column_x $cell_y vtn $orient] $m3_width
-    ring_core::vline metal3 $vbn_x $jog_vbn $vbn_top $m3_width
-    ring_core::vline metal3 $vpb_x $track_vpb [ring_core::pin_y ring_cell $column_x $cell_y vpb $orient] $m3_width
-    ring_core::vline metal3 $vlow_x $jog_vlow $track_vlow $m3_width
+    ring_core::vline metal3 $vtn_x $track_vtn [ring_core::pin_y ring_cell $column_x $cell_y vtn $orient] $trunk_width
+    ring_core::vline metal3 $vbn_x $jog_vbn $vbn_top $trunk_width
+    ring_core::vline metal3 $vpb_x $track_vpb [ring_core::pin_y ring_cell $column_x $cell_y vpb $orient] $trunk_width
+    ring_core::vline metal3 $vlow_x $jog_vlow $track_vlow $trunk_width
 
     # Bring vbn and vlow down to the bias controller's pins
     foreach port {vbn vlow} trunk [list $vbn_x $vlow_x] jog [list $jog_vbn $jog_vlow] {
@@ -639,7 +641,7 @@ proc draw_ring_core {} {
     set x [expr {($x1 + $x2) / 2.0}]
     ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$track_vpb + 0.19}]
     ring_core::via2 $x $track_vpb
-    ring_core::hline metal3 [expr {$x - 0.2}] $right_edge $track_vpb $m3_width
+    ring_core::hline metal3 [expr {$x - 0.2}] $right_edge $track_vpb $trunk_width
     ring_core::label_port itune metal3 [expr {$right_edge - 0.4}] [expr {$track_vpb - 0.2}] $right_edge [expr {$track_vpb + 0.2}]
 
     # Bring vbn out to the left edge
@@ -672,7 +674,6 @@ proc draw_ring_core {} {
         set high [dict get $row(stage2) $output]
         ring_core::label_port $name metal4 [expr {$trunk_x - 0.15}] [expr {$high - 0.15}] [expr {$trunk_x + 0.15}] [expr {$high + 0.15}]
     }
-    set shadow_y [dict get $row(shadow) y]
     set x [expr {[dict get $row(shadow) inject_x] + 0.3}]
     foreach name {dp dn} output {outp outn} {
         set high [dict get $row(shadow) $output]
@@ -696,7 +697,7 @@ proc draw_ring_core {} {
 proc ring_core::input_track {layer x row port {track_layer ""}} {
     variable column_x
     variable m2_width
-    variable m4_width
+    variable ring_width
     set track_y [dict get $row track_$port]
     set flip [dict get $row flip]
     lassign [pin ring_cell $column_x [dict get $row cell_y] $port [expr {$flip ? "v" : ""}]] x1 y1 x2 y2
@@ -705,7 +706,7 @@ proc ring_core::input_track {layer x row port {track_layer ""}} {
         landing $layer $x $track_y
         hline metal2 $x1 $x $track_y $m2_width
     } else {
-        hline $layer $pin_x [expr {$x + $m4_width / 2.0}] $track_y $m4_width
+        hline $layer $pin_x [expr {$x + $ring_width / 2.0}] $track_y $ring_width
         landing $layer $pin_x $track_y
     }
     if {$flip} {
