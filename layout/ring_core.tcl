@@ -467,17 +467,23 @@ proc draw_ring_core {} {
     set jog_vbn [expr {$clear_top + 0.25}]
     set jog_vlow [expr {$jog_vbn + 0.6}]
 
-    # Place the swing controller and the tuning input in a row above it
+    # Place the swing controller, the tuning input and the band code inverters in a row above it
     set controls_y [expr {$jog_vlow + 0.8}]
     set swing_x $column_x
     set tune_x [expr {$swing_x + [ring_core::width ring_swing]}]
+    set inverter_x [expr {$tune_x + [ring_core::width ring_tune] + 0.5}]
     ring_core::place ring_swing $swing_x $controls_y
     ring_core::place ring_tune $tune_x $controls_y
+    ring_core::place ring_bandinv $inverter_x $controls_y
+    set inverter_right [expr {$inverter_x + [ring_core::width ring_bandinv]}]
     set channel_y [expr {$controls_y + [ring_core::height ring_swing]}]
+
+    # Set the channel's tracks over the row, bits 0 to 2 of the band code from the top down
     set track_vlow [expr {$channel_y + 0.5}]
     set track_vpb [expr {$channel_y + 1.1}]
     set track_vbn [expr {$channel_y + 1.7}]
     set track_vtn [expr {$channel_y + 2.3}]
+    set code_tracks [list [expr {$channel_y + 4.3}] [expr {$channel_y + 3.6}] [expr {$channel_y + 2.9}]]
 
     # Stack the five rows from the shadow up to stage 1
     # Stages 1 and 4 hang upside down, so that the return from stage 4 starts near the top of its
@@ -490,7 +496,12 @@ proc draw_ring_core {} {
         stage4 {ring_input_load ring_dummy 0.6 ring_window 1.4 ring_inject} switch 1
         shadow {ring_input_load ring_input_load ring_window_load 1.4 ring_inject} shadow 0
     }
-    set y [expr {$track_vtn + 1.3}]
+    # Keep the code tracks' metal3 clear of the shadow bank's plates
+    set plate_bottom 1e9
+    foreach plate $::leaf_mim(ring_bank) {
+        set plate_bottom [expr {min($plate_bottom, [lindex $plate 1])}]
+    }
+    set y [expr {max([lindex $code_tracks 0] + 1.3, [lindex $code_tracks 0] + 1.6 - $plate_bottom)}]
     set stages {}
     foreach {name loads inject flip} $rows {
         lappend stages $name
@@ -552,35 +563,12 @@ proc draw_ring_core {} {
         }
     }
 
-    # Put the band code inverters upside down over the top bank, feeding the trunks from above
-    puts "ring_core: band code inverters"
-    set bank_x [dict get $row(stage1) bank_x]
-    set inverter_x [expr {$bank_x + [lindex [dict get $::leaf_pins(ring_bank) n1] 1] \
-        - [lindex [dict get $::leaf_pins(ring_bandinv) n1] 1]}]
-    set inverter_y [expr {[dict get $row(stage1) top] + 1.6}]
-    ring_core::place ring_bandinv $inverter_x $inverter_y v
-    set inverter_right [expr {$inverter_x + [ring_core::width ring_bandinv]}]
-    set top_edge [expr {$inverter_y + [ring_core::height ring_bandinv]}]
-    set bank_top [expr {[dict get $row(stage1) bank_y] + [ring_core::height ring_bank]}]
-    set jog_y [expr {$inverter_y - 0.4}]
-    foreach code {n0 n1 n2} {
-        lassign [ring_core::pin ring_bank $bank_x [dict get $row(stage1) bank_y] $code] bx1 by1 bx2 by2
-        lassign [ring_core::pin ring_bandinv $inverter_x $inverter_y $code v] ix1 iy1 ix2 iy2
-        ring_core::rect metal2 $bx1 [expr {$bank_top - 0.1}] $bx2 [expr {$jog_y + 0.13}]
-        ring_core::rect metal2 [expr {min($bx1, $ix1)}] [expr {$jog_y - 0.13}] [expr {max($bx2, $ix2)}] [expr {$jog_y + 0.13}]
-        ring_core::rect metal2 $ix1 [expr {$jog_y - 0.13}] $ix2 [expr {$iy1 + 0.1}]
+    # End the block over stage 1's vbn line, or over its strap when it is not flipped
+    if {$row_flip(stage1)} {
+        set top_edge [expr {[dict get $row(stage1) top] + 2 * $vbn_line}]
+    } else {
+        set top_edge [expr {[dict get $row(stage1) strap_top] + 0.3}]
     }
-    foreach bit {0 1 2} {
-        set x [ring_core::pin_x ring_bandinv $inverter_x $inverter_y b$bit v]
-        ring_core::via2 $x [expr {$inverter_y + 1.0}]
-        ring_core::vline metal3 $x [expr {$inverter_y + 0.8}] $top_edge $trunk_width
-        ring_core::label_port b$bit metal3 [expr {$x - 0.2}] [expr {$top_edge - 0.4}] [expr {$x + 0.2}] $top_edge
-    }
-
-    # Tie the inverters' vdd to the vdd trunk and their vss to a strap along the top
-    ring_core::rect metal1 $vdd_left [expr {$inverter_y - 0.3}] $inverter_right [expr {$inverter_y + 0.42}]
-    ring_core::supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] [expr {$inverter_y - 0.25}] [expr {$inverter_y + 0.37}]
-    ring_core::rect metal1 0 [expr {$top_edge - 0.42}] $inverter_right $top_edge
 
     # Run the supply trunks up the left channel
     puts "ring_core: trunks and controller wiring"
@@ -617,7 +605,13 @@ proc draw_ring_core {} {
     ring_core::rect metal1 $vdd_left $y1 $x1 $y2
     ring_core::supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] [expr {$y1 + 0.05}] [expr {$y2 - 0.05}]
     lassign [ring_core::pin ring_tune $tune_x $controls_y vdd] x1 y1 x2 y2
-    ring_core::rect metal1 $x1 $y1 $x2 $channel_y
+    ring_core::rect metal1 $x1 $y1 [expr {$inverter_right + 0.5}] $channel_y
+
+    # Tie the inverters' vss rail to the tuning input's and their vdd rail up to its vdd
+    ring_core::rect metal1 [expr {$inverter_x - 0.6}] $controls_y $inverter_x [expr {$controls_y + 0.42}]
+    lassign [ring_core::pin ring_bandinv $inverter_x $controls_y vdd] x1 y1 x2 y2
+    ring_core::rect metal1 [expr {$x2 - 0.1}] $y1 [expr {$x2 + 0.5}] $y2
+    ring_core::rect metal1 $x2 $y1 [expr {$x2 + 0.5}] $channel_y
 
     # Run the controllers' tracks from the trunks to their pins
     foreach {trunk track targets} [list \
@@ -634,6 +628,26 @@ proc draw_ring_core {} {
             set far [expr {max($far, $x2)}]
         }
         ring_core::hline metal2 [expr {$trunk - 0.19}] $far $track $m2_width
+    }
+
+    # Take the band code's outputs on metal3 to the shadow bank's trunks, and its inputs to the right edge
+    set shadow_bank_x [dict get $row(shadow) bank_x]
+    set shadow_bank_y [dict get $row(shadow) bank_y]
+    foreach bit {0 1 2} track $code_tracks {
+        lassign [ring_core::pin ring_bandinv $inverter_x $controls_y n$bit] x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 $track
+        ring_core::via2 $x $track
+        lassign [ring_core::pin ring_bank $shadow_bank_x $shadow_bank_y n$bit] bx1 by1 bx2 by2
+        set bank_code_x [expr {($bx1 + $bx2) / 2.0}]
+        ring_core::hline metal3 $bank_code_x $x $track $trunk_width
+        ring_core::via2 $bank_code_x $track
+        ring_core::rect metal2 $bx1 $track $bx2 [expr {$by1 + 0.1}]
+
+        lassign [ring_core::pin ring_bandinv $inverter_x $controls_y b$bit] x1 y1 x2 y2
+        ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$track + $m2_width / 2.0}]
+        ring_core::hline metal2 $x1 $right_edge $track $m2_width
+        ring_core::label_port b$bit metal2 [expr {$right_edge - 0.4}] [expr {$track - 0.14}] $right_edge [expr {$track + 0.14}]
     }
 
     # Take itune to the right edge under the vtn track
