@@ -434,7 +434,7 @@ proc draw_ring_core {} {
     namespace upvar ::ring_core vss_right vss_right vtn_x vtn_x vbn_x vbn_x vlow_x vlow_x \
         vdd_left vdd_left vdd_right vdd_right vpb_x vpb_x column_x column_x \
         drop_p drop_p drop_n drop_n return_p return_p return_n return_n \
-        strap_height strap_height vbn_line vbn_line m2_width m2_width trunk_width trunk_width
+        vbn_line vbn_line m2_width m2_width trunk_width trunk_width
 
     # Draw every leaf, the delay cell first because the bank reads its pins
     foreach leaf {ring_cell ring_bank ring_input_load ring_window_load ring_window ring_dummy
@@ -496,6 +496,7 @@ proc draw_ring_core {} {
         stage4 {ring_input_load ring_dummy 0.6 ring_window 1.4 ring_inject} switch 1
         shadow {ring_input_load ring_input_load ring_window_load 1.4 ring_inject} shadow 0
     }
+
     # Keep the code tracks' metal3 clear of the shadow bank's plates
     set plate_bottom 1e9
     foreach plate $::leaf_mim(ring_bank) {
@@ -630,7 +631,7 @@ proc draw_ring_core {} {
         ring_core::hline metal2 [expr {$trunk - 0.19}] $far $track $m2_width
     }
 
-    # Take the band code's outputs on metal3 to the shadow bank's trunks, and its inputs to the right edge
+    # Take the code outputs on metal3 to the shadow bank's trunks, and the code inputs to the right edge
     set shadow_bank_x [dict get $row(shadow) bank_x]
     set shadow_bank_y [dict get $row(shadow) bank_y]
     foreach bit {0 1 2} track $code_tracks {
