@@ -131,11 +131,6 @@ proc ring_core::pin {cell x y port {orientation ""}} {
     return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
 }
 
-proc ring_core::pin_x {cell x y port {orientation ""}} {
-    lassign [pin $cell $x $y $port $orientation] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
 proc ring_core::pin_y {cell x y port {orientation ""}} {
     lassign [pin $cell $x $y $port $orientation] x1 y1 x2 y2
     return [expr {($y1 + $y2) / 2.0}]
