@@ -20,8 +20,8 @@ namespace eval ring_core {
     # The halves of a pair run on metal3 and metal4 in turn, which keeps their coupling small.
     variable drop_p 0.5
     variable drop_n 2.0
-    variable return_n 3.5
-    variable return_p 5.0
+    variable return_p 3.5
+    variable return_n 5.0
     variable bank_offset 5.8
 
     # input tracks over a delay cell's top edge, or under its lower edge when flipped
@@ -543,7 +543,8 @@ proc draw_ring_core {} {
     }
 
     # Return stage 4's outputs to stage 1, crossed
-    foreach offset [list $return_p $return_n] output {outp outn} input {inn inp} layer {metal4 metal3} {
+    # op's line lies left of on's, so op's track under stage 1 ends before on's line begins.
+    foreach offset [list $return_p $return_n] output {outp outn} input {inn inp} layer {metal3 metal4} {
         set x [expr {$right + $offset}]
         set bottom [dict get $row(stage4) $output]
         ring_core::ring_line $layer $x $bottom [dict get $row(stage1) track_$input]
