@@ -486,7 +486,7 @@ proc draw_ring_core {} {
     # A row lists its loads from left to right, with the gaps between them in um.
     set rows {
         stage1 {ring_input_load ring_window_load 0.6 ring_dummy} "" 1
-        stage2 {ring_input_load ring_window_load} "" 0
+        stage2 {ring_window_load 0.6 ring_input_load} "" 0
         stage3 {ring_window_load 0.6 ring_dummy} "" 0
         stage4 {ring_input_load ring_dummy 0.6 ring_window 1.4 ring_inject} switch 1
         shadow {ring_input_load ring_input_load ring_window_load 1.4 ring_inject} shadow 0
