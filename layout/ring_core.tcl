@@ -17,25 +17,27 @@ namespace eval ring_core {
     variable column_x 7.4
 
     # gap between delay cell and bank, offsets of its vertical lines from the cell's right edge
+    # The halves of a pair run on metal3 and metal4 in turn, which keeps their coupling small.
     variable drop_p 0.5
-    variable drop_n 1.9
-    variable return_p 3.3
-    variable return_n 4.7
-    variable bank_offset 5.5
+    variable drop_n 2.0
+    variable return_p 3.5
+    variable return_n 5.0
+    variable bank_offset 5.8
 
-    # input tracks above each delay cell, and the channel between rows
-    variable track_p 15.4
-    variable track_n 16.9
+    # input tracks over a delay cell's top edge, or under its lower edge when flipped
+    variable track_p 15.2
+    variable track_n 17.4
+    variable track_under_p 0.8
+    variable track_under_n 2.3
+
+    # vdd strap, and the vbn line's centre outside a row's vss edge
     variable strap_height 0.6
-    variable vbn_line_gap 0.45
+    variable vbn_line 0.6
 
     # metal widths
     variable m2_width 0.28
-    variable m3_width 0.4
-    variable m4_width 0.3
-
-    # placed leaves: name -> list of {x y}
-    variable placed
+    variable ring_width 0.3
+    variable trunk_width 0.4
 }
 
 # Snap a length to the 5 nm grid and give it Magic's unit
@@ -86,6 +88,23 @@ proc ring_core::stack {x y} {
     via3 $x $y
 }
 
+# Drop from metal2 to metal3, or on up to metal4
+proc ring_core::landing {layer x y} {
+    if {$layer eq "metal3"} {
+        via2 $x $y
+    } else {
+        stack $x $y
+    }
+}
+
+# Vertical ring line on metal3 or metal4 from a metal2 bridge to the height of an input track
+proc ring_core::ring_line {layer x from to} {
+    variable ring_width
+    landing $layer $x $from
+    set end [expr {$to > $from ? $to + $ring_width / 2.0 : $to - $ring_width / 2.0}]
+    vline $layer $x $from $end $ring_width
+}
+
 # Tie a metal1 rail to a metal3 trunk over a span of x
 proc ring_core::supply_stack {x1 x2 y1 y2} {
     rect metal2 $x1 $y1 $x2 $y2
@@ -93,16 +112,13 @@ proc ring_core::supply_stack {x1 x2 y1 y2} {
     rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
+# Place a leaf by its lower-left corner, upside down for orientation v
 proc ring_core::place {cell x y {orientation ""}} {
-    variable placed
-    lassign $::leaf_size($cell) width height
     if {$orientation eq "v"} {
-        getcell $cell v child 0 0 parent [um $x] [um [expr {$y + $height}]]
+        getcell $cell v child 0 0 parent [um $x] [um [expr {$y + [height $cell]}]]
     } else {
         getcell $cell child 0 0 parent [um $x] [um $y]
     }
-    lappend placed($cell) [list $x $y $orientation]
-    return [list $x $y]
 }
 
 # Rectangle of a leaf's port once the leaf is placed at x y
@@ -113,11 +129,6 @@ proc ring_core::pin {cell x y port {orientation ""}} {
         lassign [list [expr {$height - $y2}] [expr {$height - $y1}]] y1 y2
     }
     return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
-}
-
-proc ring_core::pin_x {cell x y port {orientation ""}} {
-    lassign [pin $cell $x $y $port $orientation] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
 }
 
 proc ring_core::pin_y {cell x y port {orientation ""}} {
@@ -170,25 +181,46 @@ proc ring_core::label_port {name layer x1 y1 x2 y2} {
 }
 
 # Place one delay stage with its bank, loads and switch, and wire what stays inside the row
+# A flipped row hangs its leaves upside down from its top edge, so its outputs sit near the top.
 # Returns the row's geometry for the wiring between rows.
-proc ring_core::draw_row {y loads inject} {
+proc ring_core::draw_row {y loads inject flip} {
     namespace upvar ::ring_core vtn_x vtn_x vbn_x vbn_x vdd_left vdd_left vdd_right vdd_right \
         vpb_x vpb_x column_x column_x bank_offset bank_offset strap_height strap_height \
-        m2_width m2_width m3_width m3_width m4_width m4_width
-    set row [dict create y $y]
+        track_p track_p track_n track_n track_under_p track_under_p track_under_n track_under_n \
+        vbn_line vbn_line m2_width m2_width ring_width ring_width
+    set orient [expr {$flip ? "v" : ""}]
+    set band [height ring_bank]
+    if {$inject ne ""} {
+        set band [expr {max($band, [height ring_inject])}]
+    }
+    set top [expr {$y + $band}]
+    set row [dict create y $y top $top flip $flip]
 
     # Place the delay cell and its bank
-    set cell_x $column_x
-    set right [expr {$cell_x + [width ring_cell]}]
+    set right [expr {$column_x + [width ring_cell]}]
     set bank_x [expr {$right + $bank_offset}]
-    place ring_cell $cell_x $y
-    place ring_bank $bank_x $y
+    set cell_y [base $y $top ring_cell $flip]
+    set bank_y [base $y $top ring_bank $flip]
+    place ring_cell $column_x $cell_y $orient
+    place ring_bank $bank_x $bank_y $orient
     dict set row right $right
     dict set row bank_x $bank_x
+    dict set row bank_y $bank_y
+    dict set row cell_y $cell_y
+
+    # Set the input tracks beside the cell's top edge, its lower edge when flipped
+    lassign [pin ring_cell $column_x $cell_y inp $orient] x1 y1 x2 y2
+    if {$flip} {
+        dict set row track_inp [expr {$y1 - $track_under_p}]
+        dict set row track_inn [expr {$y1 - $track_under_n}]
+    } else {
+        dict set row track_inp [expr {$y + $track_p}]
+        dict set row track_inn [expr {$y + $track_n}]
+    }
 
     # Bridge the outputs from the cell to the bank
     foreach port {outp outn} {
-        lassign [pin ring_cell $cell_x $y $port] x1 y1 x2 y2
+        lassign [pin ring_cell $column_x $cell_y $port $orient] x1 y1 x2 y2
         rect metal2 $x1 $y1 [expr {$bank_x + 0.1}] $y2
         dict set row $port [expr {($y1 + $y2) / 2.0}]
     }
@@ -204,18 +236,23 @@ proc ring_core::draw_row {y loads inject} {
     set x [expr {max($bank_right + 0.3, $bank_x + $plate_right + 1.3)}]
     set placed_loads {}
     foreach load $loads {
-        if {$load eq "gap"} {
-            set x [expr {$x + 0.6}]
+        if {[string is double -strict $load]} {
+            set x [expr {$x + $load}]
             continue
         }
-        place $load $x $y
-        lappend placed_loads [list $load $x]
+        set load_y [base $y $top $load $flip]
+        place $load $x $load_y $orient
+        lappend placed_loads [list $load $x $load_y]
         set x [expr {$x + [width $load]}]
     }
     set end $x
 
-    # Take both outputs off the bank's metal4 bars and down to the pin heights
-    set bars [right_edge_bars ring_bank metal4]
+    # Take both outputs off the bank's metal4 bars and over to the pin heights
+    set bars {}
+    foreach bar [right_edge_bars ring_bank metal4] {
+        lappend bars [expr {$flip ? $bank_y + [height ring_bank] - $bar : $bank_y + $bar}]
+    }
+    set bars [lsort -real $bars]
     if {$high_p < $high_n} {
         lassign [list [lindex $bars 0] [lindex $bars end]] bar_p bar_n
     } else {
@@ -223,155 +260,176 @@ proc ring_core::draw_row {y loads inject} {
     }
     set trunk_x [expr {[lindex $placed_loads 0 1] + 0.3}]
     foreach bar [list $bar_p $bar_n] high [list $high_p $high_n] {
-        hline metal4 [expr {$bank_right - 0.1}] [expr {$trunk_x + 0.15}] [expr {$y + $bar}] $m4_width
-        vline metal4 $trunk_x [expr {$y + $bar}] $high $m4_width
+        hline metal4 [expr {$bank_right - 0.1}] [expr {$trunk_x + 0.15}] $bar $ring_width
+        vline metal4 $trunk_x $bar $high $ring_width
     }
 
     # Run the outputs over the loads, dropping onto every load's pins
     # A dummy load takes its bottom plates up to metal4 beside its caps, so the outputs pass
     # under and over a dummy that does not end the row.
     foreach entry $placed_loads {
-        lassign $entry load x
+        lassign $entry load x load_y
         set via_x [expr {$x + 0.3}]
         foreach high [list $high_p $high_n] {
-            hline metal4 [expr {$trunk_x - 0.15}] [expr {$via_x + 0.15}] $high $m4_width
+            hline metal4 [expr {$trunk_x - 0.15}] [expr {$via_x + 0.15}] $high $ring_width
         }
         set trunk_x $via_x
         if {$load ne "ring_dummy"} {
-            set ports [expr {$load eq "ring_window" ? {inn inp} : {inp inn}}]
+            switch $load {
+                ring_window {set ports {inn inp}}
+                ring_inject {set ports {op on}}
+                default {set ports {inp inn}}
+            }
             foreach port $ports {
-                stack $via_x [pin_y $load $x $y $port]
+                stack $via_x [pin_y $load $x $load_y $port $orient]
             }
         } elseif {$entry ne [lindex $placed_loads end]} {
             set low_plate 1e9
             set high_plate -1e9
             foreach plate $::leaf_mim(ring_dummy) {
-                set low_plate [expr {min($low_plate, [lindex $plate 1])}]
-                set high_plate [expr {max($high_plate, [lindex $plate 3])}]
+                foreach value [list [lindex $plate 1] [lindex $plate 3]] {
+                    set value [expr {$flip ? $load_y + [height ring_dummy] - $value : $load_y + $value}]
+                    set low_plate [expr {min($low_plate, $value)}]
+                    set high_plate [expr {max($high_plate, $value)}]
+                }
             }
             set next [lindex $placed_loads [expr {[lsearch -exact $placed_loads $entry] + 1}]]
             set next_x [expr {[lindex $next 1] + 0.3}]
-            foreach high [list $high_p $high_n] pass [list [expr {$y + $low_plate - 0.75}] [expr {$y + $high_plate + 0.75}]] {
-                vline metal4 $via_x $high $pass $m4_width
-                hline metal4 [expr {$via_x - 0.15}] [expr {$next_x + 0.15}] $pass $m4_width
-                vline metal4 $next_x $pass $high $m4_width
+            set lower [expr {min($high_p, $high_n)}]
+            foreach high [list $high_p $high_n] {
+                set pass [expr {$high == $lower ? $low_plate - 0.75 : $high_plate + 0.75}]
+                vline metal4 $via_x $high $pass $ring_width
+                hline metal4 [expr {$via_x - 0.15}] [expr {$next_x + 0.15}] $pass $ring_width
+                vline metal4 $next_x $pass $high $ring_width
             }
             set trunk_x $next_x
         }
     }
-    lassign [lindex $placed_loads end] last_load last_x
+
+    # Find the last load before the switch, and the switch itself
+    set inject_entry {}
+    set last_entry {}
+    foreach entry $placed_loads {
+        lassign $entry load x load_y
+        if {$load eq "ring_inject"} {
+            set inject_entry [dict create x $x y $load_y]
+        } else {
+            set last_entry $entry
+        }
+    }
+    lassign $last_entry last_load last_x last_y
     set last_right [expr {$last_x + [width $last_load]}]
     dict set row trunk_x $trunk_x
 
-    # Feed vbn to the window comparator or its load from a line under the row
+    # Feed vbn to the window comparator or its load from a line beside the row's vss edge
+    set line_y [expr {$flip ? $top + $vbn_line : $y - $vbn_line}]
     foreach entry $placed_loads {
-        lassign $entry load x
+        lassign $entry load x load_y
         if {$load ni {ring_window ring_window_load}} continue
-        lassign [pin $load $x $y vbn] x1 y1 x2 y2
+        lassign [pin $load $x $load_y vbn $orient] x1 y1 x2 y2
         set drop_x [expr {$x2 + 0.25}]
-        set line_y [expr {$y - 0.6}]
         hline metal1 [expr {$vbn_x - 0.16}] [expr {$drop_x + 0.16}] $line_y 0.3
         via2 $vbn_x $line_y
         via1 $vbn_x $line_y
         via1 $drop_x $line_y
-        vline metal2 $drop_x $line_y [expr {$y2 + 0.01}] $m2_width
+        vline metal2 $drop_x $line_y [expr {$flip ? $y1 - 0.01 : $y2 + 0.01}] $m2_width
         rect metal2 $x1 $y1 $drop_x $y2
     }
 
+    if {$inject eq "switch"} {
+        # Carry the window output around the switch to its q4 pin on metal3
+        # The switch's caps take their plates up to metal4 between them, and metal3 must keep
+        # clear of the plates, so the line passes beside the switch in the row's free band.
+        lassign [pin ring_window $last_x $last_y q $orient] x1 y1 x2 y2
+        set q_y [expr {($y1 + $y2) / 2.0}]
+        set q_x [expr {$x2 + 0.75}]
+        rect metal2 $x1 $y1 $q_x $y2
+        set inject_y [dict get $inject_entry y]
+        set inject_x [dict get $inject_entry x]
+        set pass [expr {$flip ? $inject_y - 1.3 : $inject_y + [height ring_inject] + 1.3}]
+        set turn_x [expr {$inject_x + [width ring_inject] - 0.25}]
+        set q4_y [pin_y ring_inject $inject_x $inject_y q4 $orient]
+        via2 $q_x $q_y
+        vline metal3 $q_x $q_y $pass $ring_width
+        hline metal3 [expr {$q_x - 0.15}] [expr {$turn_x + 0.15}] $pass $ring_width
+        vline metal3 $turn_x $pass $q4_y $ring_width
+        via2 $turn_x $q4_y
+    } elseif {$inject eq "shadow"} {
+        # Tie the copy's inputs to vss beside it
+        set inject_y [dict get $inject_entry y]
+        set inject_x [dict get $inject_entry x]
+        set tie_x [expr {$end + 0.5}]
+        set far $inject_y
+        foreach port {inj q4} {
+            lassign [pin ring_inject $inject_x $inject_y $port $orient] x1 y1 x2 y2
+            rect metal2 $x1 $y1 [expr {$tie_x + 0.14}] $y2
+            set far [expr {max($far, $y2)}]
+        }
+        set rail_y [expr {$flip ? $top - 0.21 : $y + 0.21}]
+        vline metal2 $tie_x $rail_y $far $m2_width
+        via1 $tie_x $rail_y
+        set end [expr {$tie_x + 0.5}]
+    }
     if {$inject ne ""} {
-        # Place the switch after a channel where the outputs change sides
-        set cross_p [expr {$last_right + 1.9}]
-        set cross_n [expr {$cross_p + 1.4}]
-        set inject_x [expr {$cross_n + 0.8}]
-        place ring_inject $inject_x $y
-        set end [expr {$inject_x + [width ring_inject]}]
-        dict set row inject_x $inject_x
-
-        # Cross the outputs, the switch's op pin being above its on pin
-        # op climbs on metal3 and on passes over it on metal4, so the halves meet only at one crossing.
-        foreach high [list $high_p $high_n] cross [list $cross_p $cross_n] port {op on} {
-            hline metal4 [expr {$trunk_x - 0.15}] $cross $high $m4_width
-            via3 $cross $high
-            lassign [pin ring_inject $inject_x $y $port] x1 y1 x2 y2
-            set port_y [expr {($y1 + $y2) / 2.0}]
-            vline metal3 $cross $high $port_y $m3_width
-            via2 $cross $port_y
-            rect metal2 $cross $y1 $x2 $y2
-        }
-        dict set row cross_p $cross_p
-        dict set row cross_n $cross_n
-
-        if {$inject eq "switch"} {
-            # Carry the window output over the switch to its q4 pin
-            lassign [pin ring_window $last_x $y q] x1 y1 x2 y2
-            set q_y [expr {($y1 + $y2) / 2.0}]
-            set q_x [expr {$x2 + 0.75}]
-            rect metal2 $x1 $y1 $q_x $y2
-            stack $q_x $q_y
-            set turn_x [expr {$end - 0.25}]
-            set q4_y [pin_y ring_inject $inject_x $y q4]
-            hline metal4 $q_x [expr {$turn_x + 0.15}] $q_y $m4_width
-            vline metal4 $turn_x [expr {$q_y - 0.15}] $q4_y $m4_width
-            stack $turn_x $q4_y
-        } else {
-            # Tie the copy's inputs to vss beside it
-            set tie_x [expr {$end + 0.5}]
-            set top $y
-            foreach port {inj q4} {
-                lassign [pin ring_inject $inject_x $y $port] x1 y1 x2 y2
-                rect metal2 $x1 $y1 [expr {$tie_x + 0.14}] $y2
-                set top [expr {max($top, $y2)}]
-            }
-            vline metal2 $tie_x [expr {$y + 0.21}] $top $m2_width
-            via1 $tie_x [expr {$y + 0.21}]
-            set end [expr {$tie_x + 0.5}]
-        }
+        dict set row inject_x [dict get $inject_entry x]
+        dict set row inject_y [dict get $inject_entry y]
     }
 
-    # Draw the vss rail along the row
-    rect metal1 0 $y $end [expr {$y + 0.42}]
+    # Draw the vss rail along the row's vss edge
+    if {$flip} {
+        rect metal1 0 [expr {$top - 0.42}] $end $top
+    } else {
+        rect metal1 0 $y $end [expr {$y + 0.42}]
+    }
 
     # Bring the bias nets across the left channel to the delay cell
     foreach port {vtn vbn vpb} trunk [list $vtn_x $vbn_x $vpb_x] {
-        lassign [pin ring_cell $cell_x $y $port] x1 y1 x2 y2
+        lassign [pin ring_cell $column_x $cell_y $port $orient] x1 y1 x2 y2
         rect metal2 $trunk $y1 [expr {$x1 + 0.1}] $y2
         via2 $trunk [expr {($y1 + $y2) / 2.0}]
     }
 
     # Extend the cell's vdd rail onto the vdd trunk
-    lassign [pin ring_cell $cell_x $y vdd] x1 y1 x2 y2
+    lassign [pin ring_cell $column_x $cell_y vdd $orient] x1 y1 x2 y2
     rect metal1 $vdd_left $y1 $x1 $y2
     supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] [expr {$y1 + 0.05}] [expr {$y2 - 0.05}]
 
-    # Draw the row's vdd strap, over the switch's rail where there is one, and the loads' risers
-    set strap [expr {$y + [height ring_bank] + 0.1}]
-    if {$inject ne ""} {
-        set strap [expr {$y + [height ring_inject] - 0.5}]
+    # Draw the row's vdd strap clear of the bank, and the loads' risers to it
+    if {$flip} {
+        set strap [expr {$y - 0.2 - $strap_height}]
+    } else {
+        set strap [expr {$top + 0.1}]
     }
     set strap_top [expr {$strap + $strap_height}]
     rect metal1 $vdd_left $strap $end $strap_top
     supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] [expr {$strap + 0.05}] [expr {$strap_top - 0.05}]
     foreach entry $placed_loads {
-        lassign $entry load x
+        lassign $entry load x load_y
         if {![dict exists $::leaf_pins($load) vdd]} continue
-        lassign [pin $load $x $y vdd] x1 y1 x2 y2
+        lassign [pin $load $x $load_y vdd $orient] x1 y1 x2 y2
         set middle [expr {($x1 + $x2) / 2.0}]
-        rect metal1 [expr {$middle - 0.5}] $y1 [expr {$middle + 0.5}] [expr {$strap + 0.01}]
+        if {$flip} {
+            rect metal1 [expr {$middle - 0.5}] [expr {$strap_top - 0.01}] [expr {$middle + 0.5}] $y2
+        } else {
+            rect metal1 [expr {$middle - 0.5}] $y1 [expr {$middle + 0.5}] [expr {$strap + 0.01}]
+        }
     }
 
     dict set row strap_top $strap_top
     dict set row end $end
-    dict set row last_x $last_x
-    dict set row last_right $last_right
     return $row
+}
+
+# Lower edge of a leaf in a row, at the row's bottom or hung from its top when flipped
+proc ring_core::base {y top cell flip} {
+    return [expr {$flip ? $top - [height $cell] : $y}]
 }
 
 proc draw_ring_core {} {
     namespace upvar ::ring_core vss_right vss_right vtn_x vtn_x vbn_x vbn_x vlow_x vlow_x \
         vdd_left vdd_left vdd_right vdd_right vpb_x vpb_x column_x column_x \
         drop_p drop_p drop_n drop_n return_p return_p return_n return_n \
-        track_p track_p track_n track_n strap_height strap_height vbn_line_gap vbn_line_gap \
-        m2_width m2_width m3_width m3_width m4_width m4_width placed placed
+        vbn_line vbn_line m2_width m2_width trunk_width trunk_width
 
     # Draw every leaf, the delay cell first because the bank reads its pins
     foreach leaf {ring_cell ring_bank ring_input_load ring_window_load ring_window ring_dummy
@@ -386,7 +444,6 @@ proc draw_ring_core {} {
     delete
     erase labels
     select clear
-    array unset placed
 
     # Place the bias controller at the bottom, right of the vss trunk
     puts "ring_core: controllers"
@@ -395,33 +452,78 @@ proc draw_ring_core {} {
     set bias_top [ring_core::height ring_bias]
     set right_edge [expr {$bias_x + [ring_core::width ring_bias]}]
 
-    # Place the swing controller and the tuning input in a row above it
-    set controls_y [expr {$bias_top + 1.9}]
+    # Keep the channel's metal3 clear of the bias controller's plates
+    # Its vdd rail runs over its caps, so the metal3 above starts 1.6 um over the plates.
+    set plate_top 0
+    foreach plate $::leaf_mim(ring_bias) {
+        set plate_top [expr {max($plate_top, [lindex $plate 3])}]
+    }
+    set clear_top [expr {max($bias_top, $plate_top + 1.6)}]
+    set jog_vbn [expr {$clear_top + 0.25}]
+    set jog_vlow [expr {$jog_vbn + 0.6}]
+
+    # Place the swing controller, the tuning input and the band code inverters in a row above it
+    set controls_y [expr {$jog_vlow + 0.8}]
     set swing_x $column_x
     set tune_x [expr {$swing_x + [ring_core::width ring_swing]}]
+    set inverter_x [expr {$tune_x + [ring_core::width ring_tune] + 0.5}]
     ring_core::place ring_swing $swing_x $controls_y
     ring_core::place ring_tune $tune_x $controls_y
+    ring_core::place ring_bandinv $inverter_x $controls_y
+    set inverter_right [expr {$inverter_x + [ring_core::width ring_bandinv]}]
     set channel_y [expr {$controls_y + [ring_core::height ring_swing]}]
 
+    # Set the channel's tracks over the row, bits 0 to 2 of the band code from the top down
+    set track_vlow [expr {$channel_y + 0.5}]
+    set track_vpb [expr {$channel_y + 1.1}]
+    set track_vbn [expr {$channel_y + 1.7}]
+    set track_vtn [expr {$channel_y + 2.3}]
+    set code_tracks [list [expr {$channel_y + 4.3}] [expr {$channel_y + 3.6}] [expr {$channel_y + 2.9}]]
+
     # Stack the five rows from the shadow up to stage 1
+    # Stages 1 and 4 hang upside down, so that the return from stage 4 starts near the top of its
+    # row and ends under stage 1.
+    # A row lists its loads from left to right, with the gaps between them in um.
     set rows {
-        stage1 {ring_input_load ring_window_load gap ring_dummy} ""
-        stage2 {ring_input_load ring_window_load} ""
-        stage3 {ring_window_load gap ring_dummy} ""
-        stage4 {ring_input_load ring_dummy gap ring_window} switch
-        shadow {ring_input_load ring_input_load ring_window_load} shadow
+        stage1 {ring_input_load ring_window_load 0.6 ring_dummy} "" 1
+        stage2 {ring_window_load 0.6 ring_input_load} "" 0
+        stage3 {ring_window_load 0.6 ring_dummy} "" 0
+        stage4 {ring_input_load ring_dummy 0.6 ring_window 1.4 ring_inject} switch 1
+        shadow {ring_input_load ring_input_load ring_window_load 1.4 ring_inject} shadow 0
     }
-    set y [expr {$channel_y + 3.6}]
+
+    # Keep the code tracks' metal3 clear of the shadow bank's plates
+    set plate_bottom 1e9
+    foreach plate $::leaf_mim(ring_bank) {
+        set plate_bottom [expr {min($plate_bottom, [lindex $plate 1])}]
+    }
+    set y [expr {max([lindex $code_tracks 0] + 1.3, [lindex $code_tracks 0] + 1.6 - $plate_bottom)}]
     set stages {}
-    foreach {name loads inject} $rows {
+    foreach {name loads inject flip} $rows {
         lappend stages $name
         set row_loads($name) $loads
         set row_inject($name) $inject
+        set row_flip($name) $flip
     }
+    set previous_flip 0
     foreach name [lreverse $stages] {
+        set flip $row_flip($name)
+
+        # Share the strap under a flipped row, which lies 0.2 um below it, with the row below
+        if {$flip && !$previous_flip} {
+            set y [expr {$strap_top + 0.2}]
+        }
         puts "ring_core: row $name at [format %.2f $y] um"
-        set row($name) [ring_core::draw_row $y $row_loads($name) $row_inject($name)]
-        set y [expr {[dict get $row($name) strap_top] + 0.3 + 0.3 + $vbn_line_gap}]
+        set row($name) [ring_core::draw_row $y $row_loads($name) $row_inject($name) $flip]
+
+        # Leave room for the next row's vbn line, shared with this row's when this one is flipped
+        set strap_top [dict get $row($name) strap_top]
+        if {$flip} {
+            set y [expr {[dict get $row($name) top] + 2 * $vbn_line}]
+        } else {
+            set y [expr {$strap_top + 0.3 + $vbn_line + 0.15}]
+        }
+        set previous_flip $flip
         set right_edge [expr {max($right_edge, [dict get $row($name) end] + 0.5)}]
     }
 
@@ -429,90 +531,62 @@ proc draw_ring_core {} {
     puts "ring_core: ring wiring between rows"
     set right [dict get $row(stage1) right]
     foreach {from targets} {stage1 stage2 stage2 stage3 stage3 {stage4 shadow}} {
-        foreach offset [list $drop_p $drop_n] output {outp outn} input {inp inn} \
-            track [list $track_p $track_n] {
+        foreach offset [list $drop_p $drop_n] output {outp outn} input {inp inn} layer {metal3 metal4} {
             set x [expr {$right + $offset}]
             set top [dict get $row($from) $output]
-            ring_core::via2 $x $top
-            set bottom $top
             foreach target $targets {
-                set target_y [dict get $row($target) y]
-                set bottom [expr {$target_y + $track}]
-                ring_core::input_track $x $bottom $target_y $input
+                set bottom [dict get $row($target) track_$input]
+                ring_core::ring_line $layer $x $top $bottom
+                ring_core::input_track $layer $x $row($target) $input
             }
-            ring_core::vline metal3 $x $bottom $top $m3_width
         }
     }
 
     # Return stage 4's outputs to stage 1, crossed
-    set first_y [dict get $row(stage1) y]
-    foreach offset [list $return_p $return_n] output {outp outn} input {inn inp} \
-        track [list $track_n $track_p] {
+    # op's line lies left of on's, so op's track under stage 1 ends before on's line begins.
+    foreach offset [list $return_p $return_n] output {outp outn} input {inn inp} layer {metal3 metal4} {
         set x [expr {$right + $offset}]
         set bottom [dict get $row(stage4) $output]
-        set top [expr {$first_y + $track}]
-        ring_core::via2 $x $bottom
-        ring_core::vline metal3 $x $bottom $top $m3_width
-        ring_core::input_track $x $top $first_y $input
+        ring_core::ring_line $layer $x $bottom [dict get $row(stage1) track_$input]
+        ring_core::input_track $layer $x $row(stage1) $input metal2
     }
 
     # Join the bank code trunks from row to row
     foreach {upper lower} {stage1 stage2 stage2 stage3 stage3 stage4 stage4 shadow} {
         foreach code {n0 n1 n2} {
-            lassign [ring_core::pin ring_bank [dict get $row($lower) bank_x] [dict get $row($lower) y] $code] x1 y1 x2 y2
-            ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {[dict get $row($upper) y] + 0.1}]
+            set lower_top [expr {[dict get $row($lower) bank_y] + [ring_core::height ring_bank]}]
+            lassign [ring_core::pin ring_bank [dict get $row($lower) bank_x] [dict get $row($lower) bank_y] $code] x1 y1 x2 y2
+            ring_core::rect metal2 $x1 [expr {$lower_top - 0.1}] $x2 [expr {[dict get $row($upper) bank_y] + 0.1}]
         }
     }
 
-    # Put the band code inverters upside down over the top bank, feeding the trunks from above
-    puts "ring_core: band code inverters"
-    set bank_x [dict get $row(stage1) bank_x]
-    set inverter_x [expr {$bank_x + [lindex [dict get $::leaf_pins(ring_bank) n1] 1] \
-        - [lindex [dict get $::leaf_pins(ring_bandinv) n1] 1]}]
-    set strap_top [dict get $row(stage1) strap_top]
-    set inverter_y [expr {$strap_top + 0.7}]
-    ring_core::place ring_bandinv $inverter_x $inverter_y v
-    set inverter_right [expr {$inverter_x + [ring_core::width ring_bandinv]}]
-    set top_edge [expr {$inverter_y + [ring_core::height ring_bandinv]}]
-    set bank_top [expr {$first_y + [ring_core::height ring_bank]}]
-    set jog_y [expr {$inverter_y - 0.4}]
-    foreach code {n0 n1 n2} {
-        lassign [ring_core::pin ring_bank $bank_x $first_y $code] bx1 by1 bx2 by2
-        lassign [ring_core::pin ring_bandinv $inverter_x $inverter_y $code v] ix1 iy1 ix2 iy2
-        ring_core::rect metal2 $bx1 [expr {$bank_top - 0.1}] $bx2 [expr {$jog_y + 0.13}]
-        ring_core::rect metal2 [expr {min($bx1, $ix1)}] [expr {$jog_y - 0.13}] [expr {max($bx2, $ix2)}] [expr {$jog_y + 0.13}]
-        ring_core::rect metal2 $ix1 [expr {$jog_y - 0.13}] $ix2 [expr {$iy1 + 0.1}]
+    # End the block over stage 1's vbn line, or over its strap when it is not flipped
+    if {$row_flip(stage1)} {
+        set top_edge [expr {[dict get $row(stage1) top] + 2 * $vbn_line}]
+    } else {
+        set top_edge [expr {[dict get $row(stage1) strap_top] + 0.3}]
     }
-    foreach bit {0 1 2} {
-        set x [ring_core::pin_x ring_bandinv $inverter_x $inverter_y b$bit v]
-        ring_core::via2 $x [expr {$inverter_y + 1.0}]
-        ring_core::vline metal3 $x [expr {$inverter_y + 0.8}] $top_edge $m3_width
-        ring_core::label_port b$bit metal3 [expr {$x - 0.2}] [expr {$top_edge - 0.4}] [expr {$x + 0.2}] $top_edge
-    }
-
-    # Tie the inverters' vdd to the top row's strap and their vss to a strap along the top
-    ring_core::rect metal1 $inverter_x [expr {$strap_top - 0.01}] $inverter_right [expr {$inverter_y + 0.42}]
-    ring_core::rect metal1 0 [expr {$top_edge - 0.42}] $inverter_right $top_edge
 
     # Run the supply trunks up the left channel
     puts "ring_core: trunks and controller wiring"
     ring_core::rect metal1 0 0 $vss_right $top_edge
     ring_core::rect metal1 0 0 [expr {$bias_x + 0.1}] 1.0
-    set vdd_bottom [expr {$bias_top - 0.85}]
-    ring_core::rect metal3 $vdd_left $vdd_bottom $vdd_right $top_edge
-    ring_core::supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] $vdd_bottom [expr {$bias_top - 0.15}]
+    set vdd_top [expr {$clear_top + 0.6}]
+    ring_core::rect metal1 $vdd_left [expr {$bias_top - 0.5}] $vdd_right $vdd_top
+    ring_core::rect metal3 $vdd_left $clear_top $vdd_right $top_edge
+    ring_core::supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] $clear_top $vdd_top
 
     # Run the bias trunks up the left channel
-    set track_vlow [expr {$channel_y + 0.5}]
-    set track_vpb [expr {$channel_y + 1.1}]
-    set track_vbn [expr {$channel_y + 1.7}]
-    set track_vtn [expr {$channel_y + 2.3}]
-    set jog_vbn [expr {$bias_top + 0.5}]
-    set jog_vlow [expr {$bias_top + 1.1}]
-    ring_core::vline metal3 $vtn_x $track_vtn [ring_core::pin_y ring_cell $column_x $first_y vtn] $m3_width
-    ring_core::vline metal3 $vbn_x $jog_vbn [ring_core::pin_y ring_cell $column_x $first_y vbn] $m3_width
-    ring_core::vline metal3 $vpb_x $track_vpb [ring_core::pin_y ring_cell $column_x $first_y vpb] $m3_width
-    ring_core::vline metal3 $vlow_x $jog_vlow $track_vlow $m3_width
+    set orient [expr {$row_flip(stage1) ? "v" : ""}]
+    set cell_y [dict get $row(stage1) cell_y]
+    set vbn_top [ring_core::pin_y ring_cell $column_x $cell_y vbn $orient]
+    if {$row_flip(stage1)} {
+        set vbn_top [expr {max($vbn_top, [dict get $row(stage1) top] + $vbn_line)}]
+    }
+    ring_core::vline metal3 $vtn_x $track_vtn [ring_core::pin_y ring_cell $column_x $cell_y vtn $orient] $trunk_width
+    ring_core::vline metal3 $vbn_x $jog_vbn $vbn_top $trunk_width
+    ring_core::vline metal3 $vpb_x $track_vpb [ring_core::pin_y ring_cell $column_x $cell_y vpb $orient] $trunk_width
+    ring_core::vline metal3 $vlow_x $jog_vlow $track_vlow $trunk_width
 
     # Bring vbn and vlow down to the bias controller's pins
     foreach port {vbn vlow} trunk [list $vbn_x $vlow_x] jog [list $jog_vbn $jog_vlow] {
@@ -528,7 +602,13 @@ proc draw_ring_core {} {
     ring_core::rect metal1 $vdd_left $y1 $x1 $y2
     ring_core::supply_stack [expr {$vdd_left + 0.1}] [expr {$vdd_right - 0.1}] [expr {$y1 + 0.05}] [expr {$y2 - 0.05}]
     lassign [ring_core::pin ring_tune $tune_x $controls_y vdd] x1 y1 x2 y2
-    ring_core::rect metal1 $x1 $y1 $x2 $channel_y
+    ring_core::rect metal1 $x1 $y1 [expr {$inverter_right + 0.5}] $channel_y
+
+    # Tie the inverters' vss rail to the tuning input's and their vdd rail up to its vdd
+    ring_core::rect metal1 [expr {$inverter_x - 0.6}] $controls_y $inverter_x [expr {$controls_y + 0.42}]
+    lassign [ring_core::pin ring_bandinv $inverter_x $controls_y vdd] x1 y1 x2 y2
+    ring_core::rect metal1 [expr {$x2 - 0.1}] $y1 [expr {$x2 + 0.5}] $y2
+    ring_core::rect metal1 $x2 $y1 [expr {$x2 + 0.5}] $channel_y
 
     # Run the controllers' tracks from the trunks to their pins
     foreach {trunk track targets} [list \
@@ -547,12 +627,32 @@ proc draw_ring_core {} {
         ring_core::hline metal2 [expr {$trunk - 0.19}] $far $track $m2_width
     }
 
+    # Take the code outputs on metal3 to the shadow bank's trunks, and the code inputs to the right edge
+    set shadow_bank_x [dict get $row(shadow) bank_x]
+    set shadow_bank_y [dict get $row(shadow) bank_y]
+    foreach bit {0 1 2} track $code_tracks {
+        lassign [ring_core::pin ring_bandinv $inverter_x $controls_y n$bit] x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 $track
+        ring_core::via2 $x $track
+        lassign [ring_core::pin ring_bank $shadow_bank_x $shadow_bank_y n$bit] bx1 by1 bx2 by2
+        set bank_code_x [expr {($bx1 + $bx2) / 2.0}]
+        ring_core::hline metal3 $bank_code_x $x $track $trunk_width
+        ring_core::via2 $bank_code_x $track
+        ring_core::rect metal2 $bx1 $track $bx2 [expr {$by1 + 0.1}]
+
+        lassign [ring_core::pin ring_bandinv $inverter_x $controls_y b$bit] x1 y1 x2 y2
+        ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$track + $m2_width / 2.0}]
+        ring_core::hline metal2 $x1 $right_edge $track $m2_width
+        ring_core::label_port b$bit metal2 [expr {$right_edge - 0.4}] [expr {$track - 0.14}] $right_edge [expr {$track + 0.14}]
+    }
+
     # Take itune to the right edge under the vtn track
     lassign [ring_core::pin ring_tune $tune_x $controls_y itune] x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
     ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$track_vpb + 0.19}]
     ring_core::via2 $x $track_vpb
-    ring_core::hline metal3 [expr {$x - 0.2}] $right_edge $track_vpb $m3_width
+    ring_core::hline metal3 [expr {$x - 0.2}] $right_edge $track_vpb $trunk_width
     ring_core::label_port itune metal3 [expr {$right_edge - 0.4}] [expr {$track_vpb - 0.2}] $right_edge [expr {$track_vpb + 0.2}]
 
     # Bring vbn out to the left edge
@@ -563,13 +663,19 @@ proc draw_ring_core {} {
 
     # Take the switch's inj and gate to the right edge
     set inject_x [dict get $row(stage4) inject_x]
-    set stage4_y [dict get $row(stage4) y]
-    lassign [ring_core::pin ring_inject $inject_x $stage4_y inj] x1 y1 x2 y2
+    set inject_y [dict get $row(stage4) inject_y]
+    set orient [expr {$row_flip(stage4) ? "v" : ""}]
+    lassign [ring_core::pin ring_inject $inject_x $inject_y inj $orient] x1 y1 x2 y2
     ring_core::rect metal2 $x1 $y1 $right_edge $y2
     ring_core::label_port inj metal2 [expr {$right_edge - 0.4}] $y1 $right_edge $y2
-    lassign [ring_core::pin ring_inject $inject_x $stage4_y gate] x1 y1 x2 y2
-    set gate_y [expr {[dict get $row(stage4) strap_top] + 0.45}]
-    ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$gate_y + $m2_width / 2.0}]
+    lassign [ring_core::pin ring_inject $inject_x $inject_y gate $orient] x1 y1 x2 y2
+    if {$row_flip(stage4)} {
+        set gate_y [expr {$y1 - 2.0}]
+        ring_core::rect metal2 $x1 [expr {$gate_y - $m2_width / 2.0}] $x2 [expr {$y1 + 0.1}]
+    } else {
+        set gate_y [expr {$y2 + 0.7}]
+        ring_core::rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$gate_y + $m2_width / 2.0}]
+    }
     ring_core::hline metal2 $x1 $right_edge $gate_y $m2_width
     ring_core::label_port gate metal2 [expr {$right_edge - 0.4}] [expr {$gate_y - 0.14}] $right_edge [expr {$gate_y + 0.14}]
 
@@ -579,12 +685,10 @@ proc draw_ring_core {} {
         set high [dict get $row(stage2) $output]
         ring_core::label_port $name metal4 [expr {$trunk_x - 0.15}] [expr {$high - 0.15}] [expr {$trunk_x + 0.15}] [expr {$high + 0.15}]
     }
-    set shadow_y [dict get $row(shadow) y]
-    foreach name {dp dn} cross {cross_p cross_n} output {outp outn} {
-        set x [dict get $row(shadow) $cross]
+    set x [expr {[dict get $row(shadow) inject_x] + 0.3}]
+    foreach name {dp dn} output {outp outn} {
         set high [dict get $row(shadow) $output]
-        set low [expr {$name eq "dp" ? $high + 0.6 : $high - 1.0}]
-        ring_core::label_port $name metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] [expr {$low + 0.4}]
+        ring_core::label_port $name metal4 [expr {$x - 0.15}] [expr {$high - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
     }
 
     # Label the supplies
@@ -598,12 +702,27 @@ proc draw_ring_core {} {
     puts "Saved ring_core, [format %.2f $right_edge] x [format %.2f $top_edge] um"
 }
 
-# Run one input track from a vertical line to a delay cell's input pin on its top edge
-proc ring_core::input_track {x track_y cell_y port} {
+# Run one input track from a vertical line to a delay cell's input pin on its top edge,
+# or on its lower edge in a flipped row
+# A track that crosses other vertical lines runs on metal2 instead of the line's own metal.
+proc ring_core::input_track {layer x row port {track_layer ""}} {
     variable column_x
     variable m2_width
-    via2 $x $track_y
-    lassign [pin ring_cell $column_x $cell_y $port] x1 y1 x2 y2
-    hline metal2 $x1 $x $track_y $m2_width
-    rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$track_y + $m2_width / 2.0}]
+    variable ring_width
+    set track_y [dict get $row track_$port]
+    set flip [dict get $row flip]
+    lassign [pin ring_cell $column_x [dict get $row cell_y] $port [expr {$flip ? "v" : ""}]] x1 y1 x2 y2
+    set pin_x [expr {($x1 + $x2) / 2.0}]
+    if {$track_layer eq "metal2"} {
+        landing $layer $x $track_y
+        hline metal2 $x1 $x $track_y $m2_width
+    } else {
+        hline $layer $pin_x [expr {$x + $ring_width / 2.0}] $track_y $ring_width
+        landing $layer $pin_x $track_y
+    }
+    if {$flip} {
+        rect metal2 $x1 [expr {$track_y - $m2_width / 2.0}] $x2 [expr {$y1 + 0.1}]
+    } else {
+        rect metal2 $x1 [expr {$y2 - 0.1}] $x2 [expr {$track_y + $m2_width / 2.0}]
+    }
 }
