@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each failure below was met in simulation while the loop was built. The run that showed it is
-named, with its cause and the fix that was kept. Figures come from the schematic (no layout is
-drawn yet) or from behavioural stand-ins where the entry says so.
+Each failure below was met in simulation or layout while the loop was built. The run that showed
+it is named, with its cause and the fix that was kept. Figures come from the schematic, from
+behavioural stand-ins, or from the extracted layout of ring_core where the entry says so.
 
 Closing the loop on behavioural blocks
 --------------------------------------
@@ -1482,16 +1482,17 @@ fell from 43.6 to 23.2 ps and the code margin stayed 0.
        decisions, spur -54.6, -44.5 and -42.7 dBc, every pulse flagged), and beta at ss moved
        to 0.566 and 0.533 (inject bench). The pending find gate_flag_delay is mended with it.
 
-Drawing and extracting the ring (not landed)
---------------------------------------------
+Drawing and extracting the ring, first attempt
+----------------------------------------------
 
-The sections below were met while ring_core was drawn in Magic Tcl and put back into the
+The sections below were met while ring_core was first drawn in Magic Tcl and put back into the
 benches, on the branch ``fast`` (commit "Give the dynamic supply sensitivity's pending row its
-separating space"). That work is not on main: a whole ``.ci/run`` of it on a clean clone with an
-empty HOME ended SIGNOFF FAIL only because one pending row's key lacked its separating space
-(mended on the branch afterwards, not rerun), and took 67 minutes on 8 cores and 472 CPU-minutes (28194 s user and 121 s system, from
-``/usr/bin/time``), which a 2-core machine cannot run within CI's 120 minutes. Main keeps the
-schematic ring with its estimated wire loads until the benches fit that budget.
+separating space"). That branch never landed, and it was gone with its machine when the next
+session began, so the ring was drawn again (see The ring drawn again, below). A whole
+``.ci/run`` of the first attempt on a clean clone with an empty HOME ended SIGNOFF FAIL only
+because one pending row's key lacked its separating space, and took 67 minutes on 8 cores and
+472 CPU-minutes (28194 s user and 121 s system, from ``/usr/bin/time``), because Magic writes
+every finger of a device as a device of its own.
 
 Drawing the ring's leaf cells
 -----------------------------
@@ -1668,3 +1669,57 @@ extraction (``signoff run signoff/ullic.toml`` and ``signoff sim signoff/ullic.t
        extremes.
      - Open, with rows f_low, f_high, lock, capture and cold_start_lock. The bank was not
        resized.
+
+The ring drawn again
+--------------------
+
+The ring was drawn a second time from the records above, with the sizes that the first attempt
+ended on (delay cell, its input-load copies and the switch doubled) and the bank scaled with the
+cell (2.69 um MIM units, 0.84 um switches). Each leaf was checked alone with ``signoff run
+--only drc,lvs,pex`` on a scratch configuration, then ``layout/ring_core.tcl`` placed and wired
+them (``make layout extract``, ``signoff run signoff/ring_core.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first drawn ring was lost: the branch that held it was not on the machine when the
+       next session began.
+     - It never landed on main, because its benches did not fit CI's budget, and a branch left
+       on a machine is not kept with it.
+     - The ring was drawn again and lands on main with every miss listed in
+       ``signoff/pending``. The benches simulate its merged extraction, so they fit the budget.
+   * - ring_inject was first drawn 27.4 um tall, against the delay cell's 14.7 um.
+     - The bias divider and its two MIM caps were stacked beside the switch.
+     - Redrawn 15.0 um tall with the divider turned and the caps stacked over it, op and on at
+       the delay cell's output heights, so each row stays as tall as the bank.
+   * - The top level, drawn against the first versions of ring_inject and ring_bias, failed LVS
+       once their later versions were drawn under it ("the ports vbn and vdd are shorted (that
+       net is the substrate's)").
+     - Its wiring assumed the earlier leaves' heights and pin positions.
+     - The top level reads every leaf's size, pins and MIM plates from ``::leaf_size``,
+       ``::leaf_pins`` and ``::leaf_mim``, and was wired again on the final leaves.
+   * - The extracted bank puts about 9 fF more on each output than the schematic at the top band
+       (14.4 fF against 5.2 fF with every switch off, ngspice at tt and 800 MHz on the bank
+       alone).
+     - Each switch node carries about 2 fF to ground (the bottom plate's edge fringe and the
+       switch's own metal) where the schematic has about 0.7 fF.
+     - The kit generator's metal4 take-off of the bottom plate was erased and each switch sits
+       under its own plate. The rest stays, because ring_top is met with margin.
+   * - The wiring in ring_bias shifts the trim's capacitive divider on ndf by about 2 %.
+     - 49 fF from ndf to nd and 19 fF from ndf to vss, next to XC7 (0.85 pF) and XC8 (0.14 pF),
+       take the share that follows nd from about 0.86 to 0.84.
+     - Not compensated. The static supply rows are read on the extraction.
+   * - The controllers' loop-gain deck found an operating point with vlow at -0.87 V in one
+       trial with KLU (schematic flattened by hand, tt).
+     - KLU's operating point search settled on a false solution of the bias loop.
+     - The loop-gain deck uses the default solver, and the bench fails if x or y sits more than
+       50 mV from vlow.
+   * - ``signoff extract`` refused to extract ring_core while its ``extracted`` file did not
+       exist, so the first merged netlist could not be made.
+     - The configuration names the merged netlist, which is made from that extraction.
+     - ``signoff/ring_core.toml`` takes the path from ``[vars]``, and ``make extract`` clears it
+       with ``-D merged=``.

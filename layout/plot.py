@@ -13,7 +13,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=Path, help="GDS that signoff extract wrote")
     parser.add_argument("png", type=Path, help="picture to write")
-    parser.add_argument("--width", type=int, default=900, help="width in pixels")
+    parser.add_argument("--width", type=int, default=640, help="width in pixels")
     arguments = parser.parse_args()
     if not arguments.gds.is_file():
         sys.exit(f"plot: {arguments.gds} is missing, run make layout extract first")
