@@ -405,3 +405,101 @@ model fed with schematic blocks.
      - Each loop run starts a sixteenth of a period behind and prints the period of its first
        passed pulse.
      - The loop bench: the first pulse passed in the first period of injection in every run.
+
+Review of the third landing
+---------------------------
+
+The third landing locked the loop on the schematic at every corner, and drew ring_core on a
+branch that did not land. The review ran CI on a clean clone, recomputed the spur from that run's
+rawfiles, timed the schematic ring written finger by finger, and read the ring's netlists and
+records. The column on the right says what covers each case now, and what is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The spur read clk_out's rising edges only, while one falling edge a reference period came
+       12 to 15 ps late.
+     - High
+     - The spur is read from the waveform, both edges, with each edge's displacement by
+       position in the reference period printed beside it.
+     - ``ullic/spur.py`` and its tests (known modulation on both edges, one late falling edge
+       against an FFT of the sampled waveform). The late falling edge itself was not run down.
+   * - R26
+     - The drawn ring's benches cost 472 CPU-minutes, because Magic writes every finger as a
+       device.
+     - High
+     - The benches simulate the extraction with parallel fingers merged (``layout/merge.py``).
+     - ``tests/test_merge.py`` runs Magic's and the merged netlist and compares their frequency
+       within 0.1 %. The whole run still costs 419 CPU-minutes (CI time in the README), so the
+       2-core budget is open (ci_two_core_budget in ``signoff/pending``).
+   * - R27
+     - The bank kept its size while the cell doubled, so the ring's range fell and f_low and
+       f_high missed.
+     - High
+     - The bank scales with the cell, and the ring was drawn again compactly (25 to 36 fF on
+       each output).
+     - ring_top 1138.0 MHz at ss, 105 C (met). f_low is 611.7 MHz at ff, -40 C (listed).
+   * - R28
+     - A stronger cell was set aside for ff's power, which no row bounds.
+     - Medium
+     - The analog blocks at tt, ratio 8 stay under 10.5 mW.
+     - power 8.525 mW at tt, ratio 8 on the drawn ring.
+   * - R29
+     - The drawn ring's dynamic supply sensitivity rose fourfold, not run down.
+     - High
+     - Runs taking one change at a time, and shielded bias wiring.
+     - Bias nets drawn beside their rail. 0.227 %/% worst on the new layout (listed); the
+       one-change-at-a-time runs were not made.
+   * - R30
+     - The ratio-6 loop settled at the edge of its trend bound.
+     - Medium
+     - Each run's preset is the lock point.
+     - Not built. Trend 14.4 ps at tt, ratio 6 on the drawn ring (bound 16.7).
+   * - R31
+     - model_agreement gave no value in CI.
+     - Medium
+     - Each ratio-8 run goes on to the step and the comparison.
+     - Not built (listed).
+   * - R32
+     - The drawn ring lived only on an unlanded branch.
+     - Medium
+     - The drawn ring lands first, with its misses listed.
+     - The branch was lost and the ring was drawn again; it is on main with
+       ``signoff/ring_core.toml`` and the merged extraction.
+   * - R33
+     - refd's copy of the switch driver is loaded for the undoubled switch.
+     - High
+     - Size the copy and its load from the simulated switch.
+     - pulsegen XC10 was enlarged by estimate only. The detector's zero against the restoring
+       zero is not printed yet, and lock misses at ss and ff (listed).
+   * - R34
+     - An 18 % band step cannot keep code_margin under 22 codes of drift.
+     - High
+     - The drift must fall.
+     - code_margin stays listed (0 at ff on the drawn ring).
+   * - R35
+     - Landing the drawn ring fails rows that the schematic meets.
+     - Medium
+     - Land it with those rows listed with both figures.
+     - ``signoff/pending`` and the README's drawn-ring table.
+   * - R36
+     - The first ripple remedies would not reach the cause.
+     - High
+     - Shield the bias nets, grow the amplifier's current with its compensation, and print each
+       controller's loop gain and phase margin.
+     - The osc bench prints both controllers' loop gain, crossover and phase margin at every
+       corner (``ullic/loopgain.py``). The small-signal ripple method is not built.
+   * - R37
+     - The CI budget cannot hold what is added.
+     - High
+     - Redo the Verification table from measured costs, change the method of the costliest
+       runs.
+     - Costs measured (CI time in the README); the method changes are not made, so the 2-core
+       budget is open.

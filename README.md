@@ -35,13 +35,75 @@ switch in the period before.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, or from the model fed
-with block figures measured on that schematic. No block is drawn yet, so no figure comes from an
-extracted layout. Unless a table says otherwise, its figures come from the clean-clone CI run of
-commit "Give beta's figures with the harder-driven gate flag" (`signoff run signoff/ullic.toml`, recorded under CI time below). CI reruns every bench on
+ring_core is drawn (layout/, Magic Tcl from the kit's device generators) and every bench that
+holds it simulates its extraction with parallel fingers merged. The other blocks are schematics.
+The first section below gives the product's figures on the drawn ring. They come from the whole
+`signoff run signoff/ullic.toml` and `signoff run signoff/ring_core.toml` on the commit "Land the
+drawn ring: merged extraction in every ring bench, the open-via fault, longer time-outs and the
+misses it leaves listed" (development runs on this machine, 8 cores). Model figures come from the
+model fed with block figures measured on that extraction. The sections after it keep the figures
+of the earlier schematic ring with estimated wire loads (clean-clone CI run of commit "Give beta's
+figures with the harder-driven gate flag"), so you can compare the two. CI reruns every bench on
 each landing, and its log holds the figures of that landing.
 
-### Closed loop (loop bench, schematic)
+### Drawn ring (extracted layout)
+
+![ring_core layout](doc/ring_core_layout.png)
+
+ring_core is 117.6 x 153.4 um (18041 um2). The five stages are stacked in one column, each row a
+delay cell, its band bank, its loads and (in stage 4 and the shadow) the injection switch, over a
+row of the two controllers. signoff/ring_core.toml passes DRC (KLayout deck and Magic), LVS and
+extraction, and its open-via fault fails LVS as it must. Each ring output carries 25 to 36 fF of
+wiring, with 1.3 to 2.5 fF between the halves of a pair, against 47 to 64 fF on the first drawn
+attempt. `make layout extract` draws it into build/layout, extracts it with `signoff extract`
+and merges its 539 fingers into 195 devices (`layout/merge.py`), and `make layout-plot` draws
+the picture above.
+
+Top frequency (row ring_top: band 7, DAC at full scale, ring bench, MHz):
+
+| Point | Extracted, this layout | First drawn attempt (extracted) | Schematic with estimated wire loads |
+|---|---|---|---|
+| tt, -40 C | 1576.2 | 1045.8 | 1228.4 |
+| tt, 27 C | 1484.0 | 992.0 | 1165.5 |
+| tt, 105 C | 1362.3 | 917.5 | 1076.5 |
+| ss, -40 C | 1316.6 | 892.2 | 939.4 |
+| ss, 27 C | 1240.8 | 846.1 | 893.3 |
+| ss, 105 C | 1138.0 | 780.3 | 824.7 |
+| ff, -40 C | 1932.7 | 1256.7 | 1653.2 |
+| ff, 27 C | 1817.8 | 1193.2 | 1565.8 |
+| ff, 105 C | 1673.8 | 1109.1 | 1450.5 |
+
+The delay cell, its input-load copies and the switch were doubled and the bank scaled with the
+cell, so the drawn ring is not the circuit of the schematic column. The bare schematic of the
+drawn sizes was not run at every point (2411.7 MHz at tt, 27 C on the osc bench).
+
+Rows on the drawn ring (extracted, or model on its block figures):
+
+| Row | Figure | Limit | Schematic with wire loads |
+|---|---|---|---|
+| f_low | 611.7 MHz at ff, -40 C (missed); 338.8 to 592.7 elsewhere | at most 600 | met |
+| f_high | 1137.9 MHz at ss, 105 C | at least 800 | met |
+| band_overlap | 4.58 % at ss, -40 C | at least 3 | met |
+| supply_sensitivity | 0.171 %/% at ff, 105 C (missed); 0.068 to 0.142 elsewhere | at most 0.15 | met |
+| dynamic_supply_sensitivity | 0.227 %/% at ss, 105 C (missed) | at most 0.04 | 0.158 |
+| injection_beta | 0.315 to 0.454 (missed at all six points) | 0.5 to 0.6 | 0.467 to 0.609 |
+| lock | 1 at tt, 0 at ss and ff (missed) | 1 | met |
+| lock_typical | 1 at ratios 6, 7 and 8 | 1 | met |
+| reference_spur (waveform, both edges) | -38.96, -39.06 and -38.52 dBc at tt, ss and ff | at most -30 | -42.7 to -54.6 (rising edges) |
+| reference_spur_typical | -44.06, -41.19 and -38.96 dBc at ratios 6, 7 and 8 | at most -30 | |
+| power | 8.525 mW at tt, ratio 8 | at most 12 | 6.26 |
+| deterministic_jitter (model) | 9.3, 14.8 and 46.4 ps at tt, ss and ff (missed) | at most 12 | 8.6, 19.4, 5.1 |
+| cold_start_lock (model) | 14.3 us at tt, 15.4 us at ss, no lock at ff, ratio 6 (missed) | at most 20 | 13.1 to 16.7 |
+| capture (model) | 0, 0 and 16 misses at tt, ss and ff (missed) | 0 | 0 |
+| code_margin (model) | 3, 15 and 0 at tt, ss and ff (missed) | at least 1 | 2, 0, 13 |
+| powerup_time | 100 to 940 ns | at most 1500 | 100 to 500 |
+
+The spur is now read from clk_out's whole waveform (both edges, `ullic/spur.py`), so it is not
+the same measurement as the schematic column. At ss and ff the detector stayed on one side
+through the judged window, so those loops are not locked (see signoff/pending). Every miss is
+listed in signoff/pending with its figure and reason.
+
+### Closed loop (loop bench, schematic with estimated wire loads)
 
 Each run starts a sixteenth of a period behind in the locked preset at the 1/64 LSB gear. In
 every run the first pulse passed the ring's window in the first period of injection, hit was high
@@ -587,6 +649,20 @@ list (`signoff sim signoff/ullic.toml logic --corner tt` on the copy, with the r
 and the margin of half an LSB).
 
 ## CI time
+
+The drawn ring doubled the cost of the benches. The whole `signoff run signoff/ullic.toml` on the
+drawn ring's merged extraction took 1 hour 0 minutes 38 seconds on this 8-core machine, with
+other runs beside it, and 419 minutes of CPU (25157 s user and 149 s system, from
+`/usr/bin/time`), against 125 to 210 CPU-minutes for the whole CI on the schematic. The runs
+took, added up and longest (wall minutes under that load): loop 164.3 (38.2), osc 124.9 (16.0),
+model 52.0 (17.6), power-up 50.4 (9.8), inject 37.8 (7.2), bbpd 13.6 and logic 0.9. The
+closed-loop deck at tt, ratio 8 took 1097 s of CPU on the extraction against 657 s on the earlier
+schematic, both run side by side, and dropping every wiring capacitor from the extraction saved
+only about 8 % (a 120 ns part of the same deck). By CPU time a 2-core machine needs about 210
+minutes, over the 100-minute aim and CI's 120, so the costliest runs must change method before a
+2-core machine can run CI; this is listed in signoff/pending (ci_two_core_budget). No run pinned
+to two cores was made. Each time-out is at least twice the longest run above: osc 33 minutes,
+loop 80, model 40, power-up 22, inject 16. signoff/ring_core.toml takes about 2 minutes more.
 
 The newest whole `.ci/run` on a clean clone with an empty HOME, of commit "Record the ring
 layout's design failures and where the drawn ring stands, on the branch that holds it" (the
