@@ -650,6 +650,13 @@ and the margin of half an LSB).
 
 ## CI time
 
+The whole `.ci/run` on a clean clone of commit "Land the drawn ring: merged extraction in every
+ring bench, the open-via fault, longer time-outs and the misses it leaves listed", with an empty
+HOME and shared/ beside it, ended SIGNOFF PASS for ring_core and SIGNOFF OPEN for ullic with
+exit 0, after 55 minutes 9 seconds on this 8-core machine (not pinned) and 388 minutes of CPU
+(23122 s user and 167 s system, from `/usr/bin/time`). pytest passed 204 tests. Its figures equal
+the development run's below.
+
 The drawn ring doubled the cost of the benches. The whole `signoff run signoff/ullic.toml` on the
 drawn ring's merged extraction took 1 hour 0 minutes 38 seconds on this 8-core machine, with
 other runs beside it, and 419 minutes of CPU (25157 s user and 149 s system, from
