@@ -40,7 +40,8 @@ holds it simulates its extraction with parallel fingers merged. The other blocks
 The first section below gives the product's figures on the drawn ring. They come from the whole
 `signoff run signoff/ullic.toml` and `signoff run signoff/ring_core.toml` on the commit "Land the
 drawn ring: merged extraction in every ring bench, the open-via fault, longer time-outs and the
-misses it leaves listed" (development runs on this machine, 8 cores). Model figures come from the
+misses it leaves listed" (development runs on this machine, 8 cores; the clean-clone CI run of that
+commit, under CI time below, gave the same figures). Model figures come from the
 model fed with block figures measured on that extraction. The sections after it keep the figures
 of the earlier schematic ring with estimated wire loads (clean-clone CI run of commit "Give beta's
 figures with the harder-driven gate flag"), so you can compare the two. CI reruns every bench on
@@ -61,7 +62,7 @@ the picture above.
 
 Top frequency (row ring_top: band 7, DAC at full scale, ring bench, MHz):
 
-| Point | Extracted, this layout | First drawn attempt (extracted) | Schematic with estimated wire loads |
+| Point | Extracted, this layout | First drawn attempt (extracted, its branch's development runs, not landed) | Schematic with estimated wire loads (same ring bench deck, development runs) |
 |---|---|---|---|
 | tt, -40 C | 1576.2 | 1045.8 | 1228.4 |
 | tt, 27 C | 1484.0 | 992.0 | 1165.5 |
