@@ -503,3 +503,8 @@ records. The column on the right says what covers each case now, and what is sti
        runs.
      - Costs measured (CI time in the README); the method changes are not made, so the 2-core
        budget is open.
+   * - R38
+     - The README gave reference_spur as met at ss and ff from loop runs that did not settle.
+     - Medium
+     - Show the spur only where the loop settles.
+     - README drawn-ring table (tt only) and the lock row in ``signoff/pending``.

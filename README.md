@@ -90,7 +90,7 @@ Rows on the drawn ring (extracted, or model on its block figures):
 | injection_beta | 0.315 to 0.454 (missed at all six points) | 0.5 to 0.6 | 0.467 to 0.609 |
 | lock | 1 at tt, 0 at ss and ff (missed) | 1 | met |
 | lock_typical | 1 at ratios 6, 7 and 8 | 1 | met |
-| reference_spur (waveform, both edges) | -38.96, -39.06 and -38.52 dBc at tt, ss and ff | at most -30 | -42.7 to -54.6 (rising edges) |
+| reference_spur (waveform, both edges) | -38.96 dBc at tt; not shown at ss and ff, where the loop does not settle (row lock): -39.06 and -38.52 dBc were read from those unsettled runs | at most -30 | -42.7 to -54.6 (rising edges) |
 | reference_spur_typical | -44.06, -41.19 and -38.96 dBc at ratios 6, 7 and 8 | at most -30 | |
 | power | 8.525 mW at tt, ratio 8 | at most 12 | 6.26 |
 | deterministic_jitter (model) | 9.3, 14.8 and 46.4 ps at tt, ss and ff (missed) | at most 12 | 8.6, 19.4, 5.1 |
