@@ -651,12 +651,19 @@ and the margin of half an LSB).
 
 ## CI time
 
-The whole `.ci/run` on a clean clone of commit "Land the drawn ring: merged extraction in every
-ring bench, the open-via fault, longer time-outs and the misses it leaves listed", with an empty
-HOME and shared/ beside it, ended SIGNOFF PASS for ring_core and SIGNOFF OPEN for ullic with
-exit 0, after 55 minutes 9 seconds on this 8-core machine (not pinned) and 388 minutes of CPU
-(23122 s user and 167 s system, from `/usr/bin/time`). pytest passed 204 tests. Its figures equal
-the development run's below.
+The newest whole `.ci/run` was made twice at once on two clean clones of commit "Show the
+reference spur only at tt, where the loop settles", each with an empty HOME and shared/ beside it:
+one pinned to two cores (`taskset -c 0,1`), the other to the six others. Both ended SIGNOFF PASS
+for ring_core and SIGNOFF OPEN for ullic with exit 0, pytest passed 204 tests, and the two runs'
+report.json figures are identical; their worst-case figures equal the table of rows on the drawn
+ring above. The run pinned to two cores took 1 hour 24 minutes 4 seconds (9709 s user and 85 s
+system, from `/usr/bin/time`), under the 100-minute aim, and its longest run of each bench took
+(from each run folder's first and last files): loop 11.1 minutes, model 10.5, osc 4.7, power-up
+3.8, inject 2.7, logic 0.4 and bbpd 0.3, so every time-out is at least twice its longest run. The
+run on six cores took 30 minutes 0 seconds (9333 s user and 92 s system). The earlier CPU times
+below were taken with every core of the machine busy, some with other runs beside them, and
+overstate what two cores need: the previous clean-clone run of the same benches used 388
+CPU-minutes (23122 s user and 167 s system, 55 minutes 9 seconds on 8 cores), this pinned run 163.
 
 The drawn ring doubled the cost of the benches. The whole `signoff run signoff/ullic.toml` on the
 drawn ring's merged extraction took 1 hour 0 minutes 38 seconds on this 8-core machine, with
@@ -666,13 +673,12 @@ took, added up and longest (wall minutes under that load): loop 164.3 (38.2), os
 model 52.0 (17.6), power-up 50.4 (9.8), inject 37.8 (7.2), bbpd 13.6 and logic 0.9. The
 closed-loop deck at tt, ratio 8 took 1097 s of CPU on the extraction against 657 s on the earlier
 schematic, both run side by side, and dropping every wiring capacitor from the extraction saved
-only about 8 % (a 120 ns part of the same deck). By CPU time a 2-core machine needs about 210
-minutes, over the 100-minute aim and CI's 120, so the costliest runs must change method before a
-2-core machine can run CI; this is listed in signoff/pending (ci_two_core_budget). No run pinned
-to two cores was made. Each time-out is at least twice the longest run above: osc 33 minutes,
-loop 80, model 40, power-up 22, inject 16. signoff/ring_core.toml takes about 2 minutes more.
+only about 8 % (a 120 ns part of the same deck). By CPU time under that load a 2-core machine
+would need about 210 minutes; the run pinned to two cores above took 84. Each time-out is at least
+twice the longest run above: osc 33 minutes, loop 80, model 40, power-up 22, inject 16.
+signoff/ring_core.toml takes about 2 minutes more.
 
-The newest whole `.ci/run` on a clean clone with an empty HOME, of commit "Record the ring
+An earlier whole `.ci/run` on a clean clone with an empty HOME, of commit "Record the ring
 layout's design failures and where the drawn ring stands, on the branch that holds it" (the
 benches of the run below, unchanged), ended SIGNOFF OPEN with exit 0 and 20 of 29 spec items met,
 as the run below did (its other figures were not compared one by one), after
@@ -706,7 +712,7 @@ the last three block changes taken back (idac's filter, pulsegen's chain, the ga
 inverter), took 353 to 372 s each. None of the three changes explains the rise, and most of it
 comes from the load of a whole CI run on this machine, where every loop run also carries the
 logic's thread. The CPU time of a fully loaded run therefore overstates what two cores need, and
-no run held to two cores was made. The step comparison (`make agreement`) would
+no run held to two cores was made then. The step comparison (`make agreement`) would
 add about 20 core-minutes, so CI leaves it out and row model_agreement stays listed.
 
 The osc bench's cost for one run before and after its rework (`/usr/bin/time` around
