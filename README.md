@@ -661,8 +661,8 @@ system, from `/usr/bin/time`), under the 100-minute aim, and its longest run of 
 (from each run folder's first and last files): loop 11.1 minutes, model 10.5, osc 4.7, power-up
 3.8, inject 2.7, logic 0.4 and bbpd 0.3, so every time-out is at least twice its longest run. The
 run on six cores took 30 minutes 0 seconds (9333 s user and 92 s system). The earlier CPU times
-below were taken with every core of the machine busy, some with other runs beside them, and
-overstate what two cores need: the previous clean-clone run of the same benches used 388
+below were taken on all eight cores, some with other runs beside them, and overstate what two
+cores need: the previous clean-clone run of the same benches used 388
 CPU-minutes (23122 s user and 167 s system, 55 minutes 9 seconds on 8 cores), this pinned run 163.
 
 The drawn ring doubled the cost of the benches. The whole `signoff run signoff/ullic.toml` on the
